@@ -1,0 +1,3 @@
+from items.cli import main
+
+raise SystemExit(main())
