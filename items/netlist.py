@@ -53,7 +53,7 @@ class Cell:
 
     @property
     def outputs(self):
-        return [port for port in self.ports if self.directions[port] in ("output", "inout")]
+        return [port for port in self.ports if self.directions[port] == "output"]
 
     @property
     def supplies(self):

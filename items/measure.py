@@ -1,0 +1,140 @@
+import math
+
+from items.decks import Schedule
+
+MAX_STEP = "50p"
+STILL_SHARE = 0.10
+SETTLE_SHARE = 0.01
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def fmt(value):
+    return f"{value:.9g}"
+
+
+def slot_window(slot, timing):
+    start = slot.index * timing["slot"]
+    return start, start + timing["slot"]
+
+
+def event_names(prefix, slot, outputs, moved):
+    names = {"qvdd": f"{prefix}_qvdd", "qvss": f"{prefix}_qvss", "qin": f"{prefix}_qin"}
+    for output in outputs:
+        key = output.lower()
+        names[f"qload_{output}"] = f"{prefix}_ql_{key}"
+        names[f"end_{output}"] = f"{prefix}_end_{key}"
+        names[f"max_{output}"] = f"{prefix}_max_{key}"
+        names[f"min_{output}"] = f"{prefix}_min_{key}"
+        if output in moved:
+            names[f"delay_{output}"] = f"{prefix}_d_{key}"
+            names[f"transition_{output}"] = f"{prefix}_t_{key}"
+    return names
+
+
+def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
+    """moved: {output: 'rise'|'fall'} for the outputs that this slot's edge moves."""
+    start, end = slot_window(slot, timing)
+    window = f"from={fmt(start)} to={fmt(end)}"
+    pin = slot.pin
+    lines = [
+        f"meas tran {names['qvdd']} integ i(vdd) {window}",
+        f"meas tran {names['qvss']} integ i(vss) {window}",
+        f"meas tran {names['qin']} integ i(v{pin}) {window}",
+    ]
+    input_level = thresholds[f"input_{slot.edge}"] * vdd
+    for output in outputs:
+        lines += [
+            f"meas tran {names['qload_' + output]} integ i(vload_{output}) {window}",
+            f"meas tran {names['end_' + output]} find v({output}) at={fmt(end)}",
+            f"meas tran {names['max_' + output]} max v({output}) {window}",
+            f"meas tran {names['min_' + output]} min v({output}) {window}",
+        ]
+        if output not in moved:
+            continue
+        edge = moved[output]
+        output_level = thresholds[f"output_{edge}"] * vdd
+        lower = thresholds[f"slew_lower_{edge}"] * vdd
+        upper = thresholds[f"slew_upper_{edge}"] * vdd
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+        lines += [
+            f"meas tran {names['delay_' + output]} trig v({pin}) val={fmt(input_level)} {slot.edge}=1"
+            f" td={fmt(start)} targ v({output}) val={fmt(output_level)} {edge}=1 td={fmt(start)}",
+            f"meas tran {names['transition_' + output]} trig v({output}) val={fmt(first)} {edge}=1"
+            f" td={fmt(start)} targ v({output}) val={fmt(second)} {edge}=1 td={fmt(start)}",
+        ]
+    return lines
+
+
+def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix):
+    """events: {slot.index: {output: edge}} for measured slots; returns (lines, {slot.index: names})."""
+    lines = [f"alterparam {key}={fmt(timing[key])}" for key in ("ramp", "slot", "load")]
+    stop = schedule.count * timing["slot"] + 1e-12
+    lines += ["reset", f"tran 10p {fmt(stop)} 0 {timing.get('step', MAX_STEP)}"]
+    slot_names = {}
+    for slot in schedule.measured():
+        moved = events[slot.index]
+        names = event_names(f"{prefix}s{slot.index}", slot, outputs, moved)
+        lines += measure_lines(slot, timing, names, outputs, moved, thresholds, vdd)
+        slot_names[slot.index] = names
+    printed = [name for names in slot_names.values() for name in names.values()]
+    for start in range(0, len(printed), 8):
+        lines.append("print " + " ".join(printed[start:start + 8]))
+    lines.append("destroy all")
+    return lines, slot_names
+
+
+def rail_energies(values, names, timing, moved, before, after, vdd):
+    """Rail energies of one slot in J, (vdd rail, vss rail), each less its load share and its leakage.
+
+    before and after are the (vdd, vss) leakage currents in A of the states around the edge."""
+    charge_vdd = -values[names["qvdd"]]
+    charge_vss = values[names["qvss"]]
+    for output, edge in moved.items():
+        load = values[names[f"qload_{output}"]]
+        if edge == "rise":
+            charge_vdd -= load
+        else:
+            charge_vss += load
+    edge_time = timing["ramp"] / 2
+    rest = timing["slot"] - edge_time
+    leak_vdd = vdd * (before[0] * edge_time + after[0] * rest)
+    leak_vss = vdd * (before[1] * edge_time + after[1] * rest)
+    return vdd * charge_vdd - leak_vdd, vdd * charge_vss - leak_vss
+
+
+def internal_energy(vdd_rail, vss_rail):
+    return (vdd_rail + vss_rail) / 2
+
+
+def pin_capacitance(values, names, edge, vdd):
+    charge = -values[names["qin"]]
+    if edge == "fall":
+        charge = -charge
+    return charge / vdd
+
+
+def check_settled(values, names, output, expected, vdd, where):
+    end = values[names[f"end_{output}"]]
+    if abs(end - expected * vdd) > SETTLE_SHARE * vdd:
+        raise MeasureError(f"{where}: {output} ends at {end:.4f} V, not within {SETTLE_SHARE:.0%} of vdd "
+                           f"of {expected * vdd:.3f} V; the slot is too short")
+
+
+def check_still(values, names, output, start_level, vdd, where):
+    highest = values[names[f"max_{output}"]]
+    lowest = values[names[f"min_{output}"]]
+    reference = start_level * vdd
+    moved = max(abs(highest - reference), abs(lowest - reference))
+    if moved > STILL_SHARE * vdd:
+        raise MeasureError(f"{where}: output {output} moved by {moved:.3f} V, more than {STILL_SHARE:.0%} of vdd, "
+                           "during an event that must leave it still")
+    return moved
+
+
+def finite(value, what):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{what} is not a number")
+    return value

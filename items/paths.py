@@ -1,0 +1,856 @@
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from functools import lru_cache
+from itertools import product
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from tqdm import tqdm
+
+from items import kit
+from items.netlist import NetlistError, subckt_block
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "tests" / "cases" / "paths" / "paths.v"
+TOP = "paths"
+SCRIPT = ROOT / "tcl" / "paths.tcl"
+LIMITS = ROOT / "spec" / "limits.toml"
+
+CELLS = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1")
+MINIMUM_CELLS = 3
+STAGES = (2, 5)
+ABC_SCRIPT = "+strash;dch;map;topo"
+EDGES = ("rise", "fall")
+FLIP = {"rise": "fall", "fall": "rise"}
+TIMEOUT = 1800
+
+# stimulus and time step, ns
+SETTLE = 0.5
+WINDOW = 3.0
+STEP = 0.01
+# output rails before and after an edge, share of vdd
+RAIL = 0.01
+
+
+class PathsError(RuntimeError):
+    pass
+
+
+@dataclass
+class Library:
+    name: str
+    cells: dict
+    thresholds: dict
+    others: list = field(default_factory=list)
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclass
+class Netlist:
+    inputs: list
+    outputs: list
+    instances: list
+    counts: Counter = field(default_factory=Counter)
+
+
+@dataclass
+class Stage:
+    instance: str
+    input: str
+    output: str
+    net: str
+
+
+@dataclass
+class TimedPath:
+    name: str
+    input: str
+    output: str
+    stages: list
+    side: dict
+    edges: dict
+
+    @property
+    def label(self):
+        return " > ".join([self.input, *(stage.instance for stage in self.stages), self.output])
+
+    def input_edge(self, output_edge):
+        return FLIP[output_edge] if self.edges[self.output] == "fall" else output_edge
+
+
+@dataclass
+class Row:
+    path: str
+    edge: str
+    sta: float
+    spice: float
+    error: float
+    passed: bool
+
+
+@dataclass
+class PathsResult:
+    rows: list
+    limit: float
+    counts: Counter
+    untimed: list = field(default_factory=list)
+
+    @property
+    def worst(self):
+        return worst_row(self.rows)
+
+    @property
+    def passed(self):
+        return bool(self.rows) and all(row.passed for row in self.rows)
+
+
+# liberty functions
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'*&+|^()]))")
+
+
+def tokens(text):
+    found = []
+    text = text.strip()
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise PathsError(f"cannot read function {text!r} at {text[position:]!r}")
+        name, constant, operator = match.groups()
+        if name:
+            found.append(("name", name))
+        elif constant:
+            found.append(("constant", constant == "1"))
+        else:
+            found.append(("operator", operator))
+        position = match.end()
+    return found
+
+
+@lru_cache(maxsize=None)
+def compile_function(text):
+    """Liberty function text to a callable over a dict of pin values."""
+    items = tokens(text)
+    position = 0
+
+    def peek():
+        return items[position] if position < len(items) else (None, None)
+
+    def take():
+        nonlocal position
+        position += 1
+
+    def primary():
+        kind, value = peek()
+        if (kind, value) == ("operator", "!"):
+            take()
+            inner = primary()
+            result = lambda values: not inner(values)
+        elif (kind, value) == ("operator", "("):
+            take()
+            result = disjunction()
+            if peek() != ("operator", ")"):
+                raise PathsError(f"unbalanced parentheses in function {text!r}")
+            take()
+        elif kind == "name":
+            take()
+            result = lambda values, pin=value: values[pin]
+        elif kind == "constant":
+            take()
+            result = lambda values, constant=value: constant
+        else:
+            raise PathsError(f"unexpected {value!r} in function {text!r}")
+        while peek() == ("operator", "'"):
+            take()
+            result = lambda values, inner=result: not inner(values)
+        return result
+
+    def exclusive():
+        result = primary()
+        while peek() == ("operator", "^"):
+            take()
+            left, right = result, primary()
+            result = lambda values, left=left, right=right: left(values) != right(values)
+        return result
+
+    def conjunction():
+        result = exclusive()
+        while True:
+            kind, value = peek()
+            if kind == "operator" and value in "*&":
+                take()
+            elif not (kind in ("name", "constant") or (kind == "operator" and value in "!(")):
+                return result
+            # juxtaposed terms are an and
+            left, right = result, exclusive()
+            result = lambda values, left=left, right=right: left(values) and right(values)
+
+    def disjunction():
+        result = conjunction()
+        while peek() in (("operator", "+"), ("operator", "|")):
+            take()
+            left, right = result, conjunction()
+            result = lambda values, left=left, right=right: left(values) or right(values)
+        return result
+
+    if not items:
+        raise PathsError("empty function")
+    function = disjunction()
+    if position != len(items):
+        raise PathsError(f"cannot read function {text!r}")
+    return function
+
+
+# library
+
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+
+
+def plain(value):
+    return str(getattr(value, "value", value)).strip().strip('"')
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PathsError(f"Liberty file {path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise PathsError(f"cannot parse {path}: {error}") from None
+    thresholds = {}
+    for key in THRESHOLDS:
+        value = library.get(key)
+        if value is None:
+            raise PathsError(f"{path} has no {key}")
+        thresholds[key] = float(plain(value))
+    # liberty's own default
+    derate = library.get("slew_derate_from_library")
+    thresholds["slew_derate_from_library"] = 1.0 if derate is None else float(plain(derate))
+    cells, others = {}, []
+    for group in library.get_groups("cell"):
+        name = plain(group.args[0])
+        inputs, outputs = [], {}
+        for pin in group.get_groups("pin"):
+            direction = plain(pin.get("direction", ""))
+            if direction == "input":
+                inputs.append(plain(pin.args[0]))
+            elif direction == "output" and pin.get("function") is not None and pin.get("three_state") is None:
+                outputs[plain(pin.args[0])] = plain(pin.get("function"))
+                compile_function(outputs[plain(pin.args[0])])
+            else:
+                outputs = {}
+                break
+        if outputs:
+            cells[name] = {"inputs": inputs, "outputs": outputs}
+        else:
+            others.append(name)
+    if not cells:
+        raise PathsError(f"{path} holds no combinational cells")
+    return Library(plain(library.args[0]), cells, thresholds, others)
+
+
+# mapped netlist
+
+def read_netlist(data, library, cells=CELLS):
+    """Yosys JSON of the mapped design to a Netlist in topological order."""
+    try:
+        return netlist_from_json(data, library, cells)
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
+        raise PathsError(f"garbled mapped netlist ({type(error).__name__}: {error})") from None
+
+
+def netlist_from_json(data, library, cells):
+    modules = data.get("modules", {})
+    if TOP not in modules:
+        raise PathsError(f"mapped netlist has no module {TOP}")
+    module = modules[TOP]
+    names = {}
+    for name, port in module["ports"].items():
+        if len(port["bits"]) != 1:
+            raise PathsError(f"port {name} is a bus, the path check takes single-bit ports")
+        bit = port["bits"][0]
+        if isinstance(bit, str):
+            raise PathsError(f"port {name} is tied to constant {bit}")
+        if bit in names:
+            raise PathsError(f"ports {names[bit]} and {name} share one net")
+        names[bit] = name
+    for name, net in module.get("netnames", {}).items():
+        if len(net["bits"]) == 1 and isinstance(net["bits"][0], int):
+            names.setdefault(net["bits"][0], name)
+
+    def net(bit):
+        if bit in ("0", "1"):
+            return bit
+        if isinstance(bit, str):
+            raise PathsError(f"undefined net value {bit!r} in the mapped netlist")
+        return names.get(bit, f"n{bit}")
+
+    inputs = [name for name, port in module["ports"].items() if port["direction"] == "input"]
+    outputs = [name for name, port in module["ports"].items() if port["direction"] == "output"]
+    if len(inputs) + len(outputs) != len(module["ports"]):
+        raise PathsError("the path check takes input and output ports only")
+    instances = []
+    for name, cell in module.get("cells", {}).items():
+        kind = cell["type"]
+        if kind.startswith("$"):
+            raise PathsError(f"netlist is not mapped: {name} is a {kind}")
+        if kind in library.others:
+            raise PathsError(f"{name} is a {kind}, which is not a plain combinational cell")
+        if kind not in library.cells:
+            raise PathsError(f"{name} is a {kind}, which is not in library {library.name}")
+        if kind not in cells:
+            raise PathsError(f"{name} is a {kind}, which is not in the cell list")
+        connections = cell["connections"]
+        expected = set(library.cells[kind]["inputs"]) | set(library.cells[kind]["outputs"])
+        if set(connections) != expected:
+            raise PathsError(f"{name} ({kind}) connects {sorted(connections)}, the library has {sorted(expected)}")
+        if any(len(bits) != 1 for bits in connections.values()):
+            raise PathsError(f"{name} has a bus pin")
+        instances.append(Instance(name, kind, {pin: net(bits[0]) for pin, bits in connections.items()}))
+    counts = Counter(instance.cell for instance in instances)
+    if len(counts) < MINIMUM_CELLS:
+        raise PathsError(f"mapped netlist uses {len(counts)} cells ({', '.join(sorted(counts)) or 'none'}),"
+                         f" the check needs {MINIMUM_CELLS}")
+    netlist = Netlist(inputs, outputs, instances, counts)
+    netlist.instances = order(netlist, library)
+    return netlist
+
+
+def order(netlist, library):
+    """Instances in topological order; fails on a loop, a floating input or a bad output."""
+    driven = set(netlist.inputs)
+    for instance in netlist.instances:
+        for pin in library.cells[instance.cell]["outputs"]:
+            net = instance.pins[pin]
+            if net in driven or net in ("0", "1"):
+                raise PathsError(f"net {net} has more than one driver")
+            driven.add(net)
+    for name in netlist.outputs:
+        if name not in driven:
+            raise PathsError(f"output {name} has no driver")
+        if name in netlist.inputs:
+            raise PathsError(f"output {name} is wired to an input")
+    ready = set(netlist.inputs) | {"0", "1"}
+    remaining = list(netlist.instances)
+    result = []
+    while remaining:
+        progress = []
+        for instance in remaining:
+            nets = [instance.pins[pin] for pin in library.cells[instance.cell]["inputs"]]
+            floating = [net for net in nets if net not in driven and net not in ("0", "1")]
+            if floating:
+                raise PathsError(f"{instance.name} input net {floating[0]} has no driver")
+            if all(net in ready for net in nets):
+                progress.append(instance)
+        if not progress:
+            raise PathsError(f"combinational loop through {', '.join(i.name for i in remaining)}")
+        for instance in progress:
+            result.append(instance)
+            remaining.remove(instance)
+            ready.update(instance.pins[pin] for pin in library.cells[instance.cell]["outputs"])
+    return result
+
+
+def evaluate(netlist, library, inputs):
+    """Every net's value for one input vector; the instances must be in topological order."""
+    values = {"0": False, "1": True, **inputs}
+    for instance in netlist.instances:
+        cell = library.cells[instance.cell]
+        try:
+            pins = {pin: values[instance.pins[pin]] for pin in cell["inputs"]}
+        except KeyError as error:
+            raise PathsError(f"{instance.name} reads net {error} before it is driven") from None
+        for pin, text in cell["outputs"].items():
+            values[instance.pins[pin]] = compile_function(text)(pins)
+    return values
+
+
+# paths
+
+def routes(netlist, library, maximum=STAGES[1]):
+    """Every structural route from an input to an output, as (input, output, stages)."""
+    loads = {}
+    for instance in netlist.instances:
+        for pin in library.cells[instance.cell]["inputs"]:
+            loads.setdefault(instance.pins[pin], []).append((instance, pin))
+    found = []
+
+    def walk(start, net, stages):
+        if net in netlist.outputs and stages:
+            found.append((start, net, list(stages)))
+        if len(stages) > maximum and loads.get(net):
+            label = " > ".join([start, *(stage.instance for stage in stages)])
+            raise PathsError(f"route {label} runs past {maximum} stages, the design must keep"
+                             f" {STAGES[0]} to {STAGES[1]}")
+        for instance, pin in loads.get(net, []):
+            for output in library.cells[instance.cell]["outputs"]:
+                stages.append(Stage(instance.name, pin, output, instance.pins[output]))
+                walk(start, instance.pins[output], stages)
+                stages.pop()
+
+    for name in netlist.inputs:
+        walk(name, name, [])
+    return found
+
+
+def sensitise(netlist, library, start, stages):
+    """First side vector, in port order, under which the route's stages toggle and no side pin does."""
+    instances = {instance.name: instance for instance in netlist.instances}
+    side = [name for name in netlist.inputs if name != start]
+    for vector in product((False, True), repeat=len(side)):
+        state = dict(zip(side, vector))
+        low = evaluate(netlist, library, {**state, start: False})
+        high = evaluate(netlist, library, {**state, start: True})
+        for stage in stages:
+            instance = instances[stage.instance]
+            others = [instance.pins[pin] for pin in library.cells[instance.cell]["inputs"] if pin != stage.input]
+            if any(low[net] != high[net] for net in others) or low[stage.net] == high[stage.net]:
+                break
+        else:
+            edges = {start: "rise"}
+            edges.update({stage.net: "rise" if high[stage.net] else "fall" for stage in stages})
+            return state, edges
+    return None
+
+
+def depends(netlist, library, start, end):
+    side = [name for name in netlist.inputs if name != start]
+    for vector in product((False, True), repeat=len(side)):
+        state = dict(zip(side, vector))
+        if evaluate(netlist, library, {**state, start: False})[end] != \
+                evaluate(netlist, library, {**state, start: True})[end]:
+            return True
+    return False
+
+
+def timed_paths(netlist, library):
+    """Routes that one side vector sensitises alone, and the labels of the routes that none does."""
+    paths, untimed, pairs = [], [], set()
+    found = routes(netlist, library)
+    for start, end, stages in found:
+        label = " > ".join([start, *(stage.instance for stage in stages), end])
+        sensitised = sensitise(netlist, library, start, stages)
+        if sensitised is None:
+            untimed.append(label)
+            continue
+        if not STAGES[0] <= len(stages) <= STAGES[1]:
+            raise PathsError(f"path {label} has {len(stages)} stages, the design must keep"
+                             f" {STAGES[0]} to {STAGES[1]}")
+        side, edges = sensitised
+        paths.append(TimedPath(f"p{len(paths) + 1}", start, end, stages, side, edges))
+        pairs.add((start, end))
+    for start, end, _ in found:
+        if (start, end) not in pairs and depends(netlist, library, start, end):
+            raise PathsError(f"output {end} depends on input {start}, but no route between them"
+                             f" is sensitised alone")
+    if not paths:
+        raise PathsError("the mapped netlist has no sensitisable path from an input to an output")
+    return paths, untimed
+
+
+# tools
+
+def tool(name):
+    found = shutil.which(name)
+    if not found:
+        raise PathsError(f"{name} is not on PATH")
+    return found
+
+
+def run(command, folder, log, env=None):
+    label = Path(command[0]).name
+    try:
+        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise PathsError(f"{label} did not finish within {TIMEOUT} s in {folder}") from None
+    except OSError as error:
+        raise PathsError(f"{label} could not start: {error}") from None
+    (folder / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        message = (done.stderr.strip() or done.stdout.strip()).splitlines()
+        raise PathsError(f"{label} failed with exit code {done.returncode}, see {folder / log}: "
+                         f"{message[-1] if message else 'no output'}")
+    return done
+
+
+def synthesise(liberty, library, folder, cells=CELLS):
+    yosys = tool("yosys")
+    dont_use = "".join(f" -dont_use {name}" for name in [*library.cells, *library.others] if name not in cells)
+    # With no inverter in the cells, map leaves a bare buffer wherever it wanted one, and yosys
+    # connects it as a wire. The netlist is therefore not the function of the RTL; it is timed
+    # as mapped, with side vectors taken from its own logic.
+    script = [
+        f"read_liberty -lib {liberty}",
+        f"read_verilog {DESIGN}",
+        f"hierarchy -check -top {TOP}",
+        "proc; opt; techmap; opt",
+        f"abc -liberty {liberty} -script {ABC_SCRIPT}{dont_use}",
+        "opt_clean -purge",
+        "rename -enumerate",
+        "stat",
+        "write_verilog -noattr mapped.v",
+        "write_json mapped.json",
+    ]
+    (folder / "map.ys").write_text("\n".join(script) + "\n")
+    # abc hangs unless its scratch folder is /tmp
+    run([yosys, "-q", "-s", "map.ys"], folder, "yosys.log", {**os.environ, "TMPDIR": "/tmp"})
+    try:
+        data = json.loads((folder / "mapped.json").read_text())
+    except (OSError, ValueError) as error:
+        raise PathsError(f"cannot read the mapped netlist: {error}") from None
+    return read_netlist(data, library, cells)
+
+
+# opensta
+
+SETTINGS = re.compile(r"^settings input_slew_ns (\S+) output_load_pf (\S+)$")
+PATH = re.compile(r"^path (\w+) (rise|fall)$")
+POINT = re.compile(r"^point (\S+) ([v^]) (\S+)$")
+ARRIVAL = re.compile(r"^arrival (\w+) (rise|fall) (\S+)$")
+MISSING = re.compile(r"^missing (\w+) (rise|fall)$")
+
+
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PathsError(f"cannot parse STA report line {line!r}") from None
+    if not math.isfinite(value):
+        raise PathsError(f"STA report line {line!r} holds no finite number")
+    return value
+
+
+def parse_report(text, paths):
+    """OpenSTA report to the shared settings and the arrival of every path and output edge, ns."""
+    settings = None
+    sections = {}
+    current = None
+    done = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("Warning"):
+            continue
+        if done:
+            raise PathsError(f"STA report continues after its end: {line!r}")
+        if match := SETTINGS.match(line):
+            settings = {"slew": number(match.group(1), line), "load": number(match.group(2), line)}
+        elif match := PATH.match(line):
+            current = match.groups()
+            if current in sections:
+                raise PathsError(f"STA report repeats {current[0]} {current[1]}")
+            sections[current] = [None, []]
+        elif match := POINT.match(line):
+            if current is None:
+                raise PathsError(f"STA report point outside a path: {line!r}")
+            sections[current][1].append((match.group(1), "rise" if match.group(2) == "^" else "fall"))
+            number(match.group(3), line)
+        elif match := ARRIVAL.match(line):
+            if current != match.groups()[:2]:
+                raise PathsError(f"STA report arrival out of place: {line!r}")
+            sections[current][0] = number(match.group(3), line)
+            current = None
+        elif match := MISSING.match(line):
+            raise PathsError(f"OpenSTA found no timing path for {match.group(1)} {match.group(2)}")
+        elif line == "done":
+            done = True
+        else:
+            raise PathsError(f"cannot parse STA report line {line!r}")
+    if not done:
+        raise PathsError("STA report has no end line, the script stopped early")
+    if settings is None or settings["slew"] <= 0 or settings["load"] <= 0:
+        raise PathsError("STA report has no usable settings line")
+    arrivals = {}
+    for path in paths:
+        for edge in EDGES:
+            arrival, points = sections.get((path.name, edge), (None, []))
+            if arrival is None:
+                raise PathsError(f"STA report has no arrival for {path.name} ({path.label}) {edge}")
+            expected = expected_points(path, edge)
+            if points != expected:
+                raise PathsError(f"OpenSTA timed {path.name} {edge} along {points}, expected {expected}")
+            arrivals[(path.name, edge)] = arrival
+    return settings, arrivals
+
+
+def expected_points(path, edge):
+    start = path.input_edge(edge)
+
+    def polarity(net):
+        return path.edges[net] if start == "rise" else FLIP[path.edges[net]]
+
+    points = [(path.input, start)]
+    previous = path.input
+    for stage in path.stages:
+        points.append((f"{stage.instance}/{stage.input}", polarity(previous)))
+        points.append((f"{stage.instance}/{stage.output}", polarity(stage.net)))
+        previous = stage.net
+    points.append((path.output, polarity(path.output)))
+    return points
+
+
+def braced(text):
+    return "{" + str(text) + "}"
+
+
+def time_paths(liberty, folder, paths):
+    sta = tool("sta")
+    lines = [
+        f"set liberty {braced(Path(liberty).resolve())}",
+        f"set netlist {braced((folder / 'mapped.v').resolve())}",
+        f"set top {TOP}",
+        "set paths {",
+    ]
+    for path in paths:
+        side = " ".join(f"{name} {int(value)}" for name, value in path.side.items())
+        for edge in EDGES:
+            lines.append(f"  {{{path.name} {edge} {path.input} {path.output} {{{side}}}}}")
+    lines += ["}", f"source {braced(SCRIPT)}"]
+    (folder / "paths_run.tcl").write_text("\n".join(lines) + "\n")
+    done = run([sta, "-no_init", "-no_splash", "-exit", "paths_run.tcl"], folder, "sta.log")
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith("Error")]
+    if errors:
+        raise PathsError(f"OpenSTA reported {errors[0]}")
+    return parse_report(done.stdout, paths)
+
+
+# ngspice
+
+MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def subckt_ports(cells):
+    try:
+        text = kit.cell_views()["spice"].read_text()
+        return {cell: subckt_block(text, cell)[0].split()[2:] for cell in cells}
+    except (OSError, NetlistError, kit.KitError) as error:
+        raise PathsError(f"cannot read the kit's subcircuits: {error}") from None
+
+
+def ramp_ns(slew, thresholds, edge):
+    share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return slew * thresholds["slew_derate_from_library"] / share
+
+
+def spice_nodes(netlist):
+    nodes = {"0": "0", "1": "vdd"}
+    seen = {}
+    nets = set(netlist.inputs) | set(netlist.outputs)
+    nets.update(net for instance in netlist.instances for net in instance.pins.values())
+    for net in sorted(nets - {"0", "1"}):
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net) or net.lower() in ("vdd", "gnd"):
+            raise PathsError(f"net name {net!r} cannot be a SPICE node")
+        if net.lower() in seen:
+            raise PathsError(f"nets {seen[net.lower()]} and {net} differ only in case, which ngspice ignores")
+        seen[net.lower()] = net
+        nodes[net] = net
+    return nodes
+
+
+def deck(path, netlist, library, ports, settings, corner):
+    vdd = corner.vdd
+    thresholds = library.thresholds
+    nodes = spice_nodes(netlist)
+    first, second = SETTLE, SETTLE + WINDOW
+    rise = first + ramp_ns(settings["slew"], thresholds, "rise")
+    fall = second + ramp_ns(settings["slew"], thresholds, "fall")
+    lines = [
+        f"* items check paths {path.name} ({path.label}) at {corner.name}",
+        f".lib cornerMOSlv.lib {corner.section}",
+        ".include sg13g2_stdcell.spice",
+        ".option num_threads=1",
+        f".temp {corner.temp}",
+        f"vdd vdd 0 {vdd}",
+        f"v_{path.input} {path.input} 0 pwl(0 0 {first}n 0 {rise:.6g}n {vdd} {second}n {vdd} {fall:.6g}n 0)",
+    ]
+    lines += [f"v_{name} {name} 0 {vdd if value else 0}" for name, value in path.side.items()]
+    for instance in netlist.instances:
+        connections = []
+        for port in ports[instance.cell]:
+            if port in instance.pins:
+                connections.append(nodes[instance.pins[port]])
+            elif port in ("VDD", "VSS"):
+                connections.append("vdd" if port == "VDD" else "0")
+            else:
+                raise PathsError(f"{instance.cell} port {port} is neither a Liberty pin nor a supply")
+        lines.append(f"x{instance.name} {' '.join(connections)} {instance.cell}")
+    lines += [f"c_{name} {name} 0 {settings['load']}p" for name in netlist.outputs]
+    lines.append(f".tran {STEP}n {SETTLE + 2 * WINDOW}n 0 {STEP}n")
+    expect = []
+    for edge in EDGES:
+        start = path.input_edge(edge)
+        moment = first if start == "rise" else second
+        trigger = thresholds[f"input_threshold_pct_{start}"] / 100 * vdd
+        target = thresholds[f"output_threshold_pct_{edge}"] / 100 * vdd
+        lines += [
+            f".meas tran delay_{edge} trig v({path.input}) val={trigger:.6g} td={moment}n {start}=1"
+            f" targ v({path.output}) val={target:.6g} td={moment}n {edge}=1",
+            f".meas tran before_{edge} find v({path.output}) at={moment - STEP:.6g}n",
+            f".meas tran after_{edge} find v({path.output}) at={moment + WINDOW - STEP:.6g}n",
+        ]
+        expect += [f"delay_{edge}", f"before_{edge}", f"after_{edge}"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n", expect
+
+
+def read_measures(output, expect, source):
+    values = {}
+    for line in output.splitlines():
+        if match := MEASURE.match(line.strip()):
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    for name in expect:
+        if name not in values or not math.isfinite(values[name]):
+            raise PathsError(f"ngspice left {name} unmeasured in {source}")
+    return values
+
+
+def simulate(path, text, expect, folder, vdd):
+    deck_path = folder / f"{path.name}.sp"
+    deck_path.write_text(text)
+    try:
+        done = subprocess.run([kit.ngspice(), "-b", deck_path.name], cwd=folder, env=kit.spice_env(),
+                              capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise PathsError(f"ngspice did not finish {deck_path} within {TIMEOUT} s") from None
+    except (OSError, kit.KitError) as error:
+        raise PathsError(f"ngspice could not start on {deck_path}: {error}") from None
+    output = done.stdout + done.stderr
+    (folder / f"{path.name}.out").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if line.strip().lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise PathsError(f"ngspice failed on {deck_path}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    values = read_measures(done.stdout, expect, deck_path)
+    for edge in EDGES:
+        before, after = values[f"before_{edge}"], values[f"after_{edge}"]
+        low, high = (before, after) if edge == "rise" else (after, before)
+        if abs(low) > RAIL * vdd or abs(high - vdd) > RAIL * vdd:
+            raise PathsError(f"{path.name} output is off its rails around the {edge} edge"
+                             f" ({before:.3f} V before, {after:.3f} V after) in {deck_path}")
+    return {edge: values[f"delay_{edge}"] * 1e9 for edge in EDGES}
+
+
+def simulate_paths(paths, netlist, library, settings, corner, folder, jobs=None):
+    ports = subckt_ports(sorted(netlist.counts))
+    try:
+        shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    except kit.KitError as error:
+        raise PathsError(str(error)) from None
+    decks = [deck(path, netlist, library, ports, settings, corner) for path in paths]
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+        futures = {pool.submit(simulate, path, text, expect, folder, corner.vdd): path.name
+                   for path, (text, expect) in zip(paths, decks)}
+        bar = tqdm(as_completed(futures), total=len(futures), desc="paths", unit="run",
+                   disable=not sys.stderr.isatty())
+        for future in bar:
+            try:
+                results[futures[future]] = future.result()
+            except PathsError as error:
+                errors.append(str(error))
+    if errors:
+        raise PathsError("; ".join(sorted(errors)))
+    return [results[path.name] for path in paths]
+
+
+# comparison
+
+def limit():
+    try:
+        return float(tomllib.loads(LIMITS.read_text())["paths"]["relative"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise PathsError(f"cannot read [paths] relative from {LIMITS}: {error}") from None
+
+
+def compare(path, edge, sta, spice, relative):
+    if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0:
+        raise PathsError(f"{path} {edge}: cannot compare STA {sta} ns with ngspice {spice} ns")
+    error = (sta - spice) / spice
+    return Row(path, edge, sta, spice, error, abs(error) <= relative)
+
+
+def worst_row(rows):
+    return max(rows, key=lambda row: abs(row.error), default=None)
+
+
+def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELLS, jobs=None):
+    relative = limit()
+    try:
+        corner = kit.corner(corner_name)
+        kit.ngspice()
+    except kit.KitError as error:
+        raise PathsError(str(error)) from None
+    for name in ("yosys", "sta"):
+        tool(name)
+    library = read_library(liberty_path)
+    folder = Path(build) / "paths"
+    # no deck or netlist of an earlier run may stand in for this one
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    netlist = synthesise(Path(liberty_path).resolve(), library, folder, cells)
+    paths, untimed = timed_paths(netlist, library)
+    settings, arrivals = time_paths(liberty_path, folder, paths)
+    delays = simulate_paths(paths, netlist, library, settings, corner, folder, jobs)
+    rows = [compare(path.label, edge, arrivals[(path.name, edge)], delay[edge], relative)
+            for path, delay in zip(paths, delays) for edge in EDGES]
+    return PathsResult(rows, relative, netlist.counts, untimed)
+
+
+def table(result):
+    width = max(len(row.path) for row in [Row("path", "", 0, 0, 0, True), *result.rows])
+    lines = [f"{'path':<{width}}  edge  STA ns  ngspice ns  error %"]
+    for row in result.rows:
+        lines.append(f"{row.path:<{width}}  {row.edge:<4}  {row.sta:6.4f}  {row.spice:10.4f}"
+                     f"  {100 * row.error:+7.2f}{'' if row.passed else '  miss'}")
+    return "\n".join(lines)
+
+
+def main(args=None):
+    parser = argparse.ArgumentParser(prog="items check paths",
+                                     description="time whole paths with OpenSTA and with ngspice")
+    parser.add_argument("--lib", type=Path, default=Path("build/items_typ.lib"))
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--jobs", type=int, default=None)
+    options = parser.parse_args(args)
+    try:
+        result = check_paths(options.lib, options.corner, options.build, jobs=options.jobs)
+    except PathsError as error:
+        print(f"items check paths: {error}", file=sys.stderr)
+        return 1
+    print("mapped cells: " + ", ".join(f"{cell} {count}" for cell, count in sorted(result.counts.items())))
+    for label in result.untimed:
+        print(f"not compared, no side vector sensitises it alone: {label}")
+    print(table(result))
+    worst = result.worst
+    print(f"worst path: {worst.path} {worst.edge}, {100 * worst.error:+.2f} % against a limit of"
+          f" {100 * result.limit:g} %")
+    misses = [row for row in result.rows if not row.passed]
+    if misses:
+        print(f"items check paths: {len(misses)} of {len(result.rows)} path edges miss the limit", file=sys.stderr)
+        return 1
+    return 0

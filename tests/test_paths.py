@@ -1,0 +1,404 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from items import paths
+from items.paths import PathsError
+
+CASES = Path(__file__).parent / "cases" / "paths"
+LIBRARY = CASES / "cells.lib"
+
+
+def chain_json(cells=None, extra=None):
+    """Yosys JSON of chain.v: a and b into xnor u1, u1 and c into nand2b u2, u2 into buf u3."""
+    chain = {
+        "u1": ("sg13g2_xnor2_1", {"A": [2], "B": [3], "Y": [6]}),
+        "u2": ("sg13g2_nand2b_2", {"A_N": [6], "B": [4], "Y": [7]}),
+        "u3": ("sg13g2_buf_8", {"A": [7], "X": [5]}),
+    }
+    chain.update(cells or {})
+    chain.update(extra or {})
+    return {"modules": {"paths": {
+        "ports": {
+            "a": {"direction": "input", "bits": [2]},
+            "b": {"direction": "input", "bits": [3]},
+            "c": {"direction": "input", "bits": [4]},
+            "y": {"direction": "output", "bits": [5]},
+        },
+        "cells": {name: {"type": kind, "connections": pins} for name, (kind, pins) in chain.items()},
+        "netnames": {"n1": {"bits": [6]}, "n2": {"bits": [7]}},
+    }}}
+
+
+@pytest.fixture(scope="module")
+def library():
+    return paths.read_library(LIBRARY)
+
+
+@pytest.fixture(scope="module")
+def chain(library):
+    return paths.read_netlist(chain_json(), library)
+
+
+def report(paths_list, settings="settings input_slew_ns 0.12 output_load_pf 0.03", skip=(), arrival=0.5):
+    lines = [settings]
+    for path in paths_list:
+        for edge in paths.EDGES:
+            if (path.name, edge) in skip:
+                continue
+            lines.append(f"path {path.name} {edge}")
+            for pin, point_edge in paths.expected_points(path, edge):
+                lines.append(f"point {pin} {'^' if point_edge == 'rise' else 'v'} 0.100000")
+            lines.append(f"arrival {path.name} {edge} {arrival:.6f}")
+    lines.append("done")
+    return "\n".join(lines) + "\n"
+
+
+# comparison
+
+def test_compare_inside_and_past_the_limit():
+    relative = paths.limit()
+    spice = 0.25
+    for sign in (1, -1):
+        inside = paths.compare("p", "rise", spice * (1 + sign * relative * 0.999), spice, relative)
+        past = paths.compare("p", "rise", spice * (1 + sign * relative * 1.001), spice, relative)
+        assert inside.passed
+        assert not past.passed
+        assert past.error == pytest.approx(sign * relative * 1.001)
+
+
+def test_compare_refuses_a_nonpositive_or_missing_delay():
+    for sta, spice in ((0.2, 0.0), (0.2, -0.1), (float("nan"), 0.2), (0.2, float("inf"))):
+        with pytest.raises(PathsError):
+            paths.compare("p", "fall", sta, spice, 0.1)
+
+
+def test_limit_is_read_from_the_spec(tmp_path, monkeypatch):
+    assert 0 < paths.limit() < 1
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[nominal]\nrelative = 0.05\n")
+    monkeypatch.setattr(paths, "LIMITS", limits)
+    with pytest.raises(PathsError, match="paths"):
+        paths.limit()
+    monkeypatch.setattr(paths, "LIMITS", tmp_path / "none.toml")
+    with pytest.raises(PathsError):
+        paths.limit()
+
+
+def test_worst_row_in_either_order():
+    small = paths.Row("a > u1 > y", "rise", 0.21, 0.2, 0.05, True)
+    large = paths.Row("b > u1 > y", "fall", 0.17, 0.2, -0.15, False)
+    assert paths.worst_row([small, large]) is large
+    assert paths.worst_row([large, small]) is large
+    positive = paths.Row("c > u1 > y", "rise", 0.23, 0.2, 0.15001, False)
+    assert paths.worst_row([large, positive]) is positive
+    assert paths.worst_row([positive, large]) is positive
+
+
+def test_no_rows_is_no_pass():
+    assert not paths.PathsResult([], 0.1, {}).passed
+    assert paths.worst_row([]) is None
+
+
+# liberty functions
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("!(!A_N*B)", {"A_N": False, "B": True}, False),
+    ("!(!A_N*B)", {"A_N": True, "B": True}, True),
+    ("!(A^B)", {"A": True, "B": False}, False),
+    ("(!S*A0)+(S*A1)", {"S": True, "A0": False, "A1": True}, True),
+    ("(!S*A0)+(S*A1)", {"S": False, "A0": False, "A1": True}, False),
+    ("!((A1*A2)+(B1*B2)+C1)", {"A1": True, "A2": True, "B1": False, "B2": False, "C1": False}, False),
+    ("!((A1*A2)+(B1*B2)+C1)", {"A1": True, "A2": False, "B1": False, "B2": True, "C1": False}, True),
+    ("A B'", {"A": True, "B": False}, True),
+    ("A | B & C", {"A": False, "B": True, "C": False}, False),
+    ("A ^ B C", {"A": True, "B": True, "C": False}, False),
+])
+def test_functions(text, values, expected):
+    assert paths.compile_function(text)(values) is expected
+
+
+@pytest.mark.parametrize("text", ["", "A +", "(A * B", "A # B", "A B)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(PathsError):
+        paths.compile_function(text)
+
+
+# library and netlist
+
+def test_library_reads_cells_and_thresholds(library):
+    assert set(library.cells) == {"sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1", "sg13g2_mux2_1"}
+    assert library.cells["sg13g2_nand2b_2"]["outputs"] == {"Y": "!(!A_N*B)"}
+    assert paths.ramp_ns(0.12, library.thresholds, "rise") == pytest.approx(0.2)
+
+
+def test_library_without_a_threshold_fails(tmp_path):
+    text = LIBRARY.read_text().replace("  slew_upper_threshold_pct_fall : 80;\n", "")
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text)
+    with pytest.raises(PathsError, match="slew_upper_threshold_pct_fall"):
+        paths.read_library(broken)
+    with pytest.raises(PathsError, match="missing"):
+        paths.read_library(tmp_path / "none.lib")
+
+
+def test_chain_netlist(chain):
+    assert chain.inputs == ["a", "b", "c"]
+    assert chain.outputs == ["y"]
+    assert [instance.name for instance in chain.instances] == ["u1", "u2", "u3"]
+    assert chain.instances[1].pins == {"A_N": "n1", "B": "c", "Y": "n2"}
+
+
+def test_unknown_cell_fails(library):
+    data = chain_json(extra={"u4": ("sg13g2_inv_1", {"A": [2], "Y": [8]})})
+    with pytest.raises(PathsError, match="sg13g2_inv_1.*not in library"):
+        paths.read_netlist(data, library)
+
+
+def test_cell_outside_the_list_fails(library):
+    data = chain_json(extra={"u4": ("sg13g2_mux2_1", {"A0": [2], "A1": [3], "S": [4], "X": [8]})})
+    with pytest.raises(PathsError, match="cell list"):
+        paths.read_netlist(data, library)
+    cells = (*paths.CELLS, "sg13g2_mux2_1")
+    assert paths.read_netlist(data, library, cells).counts["sg13g2_mux2_1"] == 1
+
+
+def test_unmapped_netlist_fails(library):
+    data = chain_json(extra={"u4": ("$_AND_", {"A": [2], "B": [3], "Y": [8]})})
+    with pytest.raises(PathsError, match="not mapped"):
+        paths.read_netlist(data, library)
+
+
+def test_too_few_cells_fail(library):
+    data = chain_json(cells={"u3": ("sg13g2_nand2b_2", {"A_N": [7], "B": ["1"], "Y": [5]})})
+    with pytest.raises(PathsError, match="needs 3"):
+        paths.read_netlist(data, library)
+
+
+@pytest.mark.parametrize("damage", ["no module", "no bits", "bad pins", "loop", "floating"])
+def test_garbled_netlist_fails(library, damage):
+    data = chain_json()
+    module = data["modules"]["paths"]
+    if damage == "no module":
+        data["modules"] = {"other": module}
+    elif damage == "no bits":
+        del module["ports"]["a"]["bits"]
+    elif damage == "bad pins":
+        module["cells"]["u2"]["connections"] = {"A": [6], "B": [4], "Y": [7]}
+    elif damage == "loop":
+        module["cells"]["u1"]["connections"]["B"] = [7]
+    elif damage == "floating":
+        module["cells"]["u2"]["connections"]["B"] = [9]
+    with pytest.raises(PathsError):
+        paths.read_netlist(data, library)
+
+
+# side vectors
+
+def test_side_vector_of_the_chain(chain, library):
+    timed, untimed = paths.timed_paths(chain, library)
+    assert untimed == []
+    assert [path.label for path in timed] == ["a > u1 > u2 > u3 > y", "b > u1 > u2 > u3 > y", "c > u2 > u3 > y"]
+    first = timed[0]
+    # xnor passes a whatever b is, nand2b passes A_N only with B high
+    assert first.side == {"b": False, "c": True}
+    assert first.edges == {"a": "rise", "n1": "fall", "n2": "fall", "y": "fall"}
+    assert first.input_edge("rise") == "fall"
+    assert timed[2].side == {"a": False, "b": True}
+    assert timed[2].edges["y"] == "fall"
+
+
+def test_side_vector_holds_the_sensitising_inputs(chain, library):
+    for path in paths.timed_paths(chain, library)[0]:
+        for state in (False, True):
+            values = paths.evaluate(chain, library, {**path.side, path.input: state})
+            flipped = paths.evaluate(chain, library, {**path.side, path.input: not state})
+            assert values["y"] != flipped["y"]
+
+
+def test_one_stage_path_fails(library):
+    data = chain_json(cells={"u2": ("sg13g2_nand2b_2", {"A_N": [6], "B": ["1"], "Y": [7]}),
+                             "u3": ("sg13g2_buf_8", {"A": [7], "X": [8]})},
+                      extra={"u4": ("sg13g2_nand2b_2", {"A_N": [8], "B": [4], "Y": [5]})})
+    netlist = paths.read_netlist(data, library)
+    with pytest.raises(PathsError, match="c > u4 > y has 1 stages"):
+        paths.timed_paths(netlist, library)
+
+
+def test_six_stage_route_fails(library):
+    buffers = {f"s{index}": ("sg13g2_buf_8", {"A": [10 + index], "X": [11 + index]}) for index in range(1, 4)}
+    buffers["s4"] = ("sg13g2_buf_8", {"A": [14], "X": [5]})
+    data = chain_json(cells={"u3": ("sg13g2_buf_8", {"A": [7], "X": [11]})}, extra=buffers)
+    netlist = paths.read_netlist(data, library)
+    with pytest.raises(PathsError, match="runs past 5 stages"):
+        paths.timed_paths(netlist, library)
+
+
+def test_reconvergent_input_fails(library):
+    # a reaches u2 both through u1 and directly, so no vector holds u2's side still
+    data = chain_json(cells={"u2": ("sg13g2_nand2b_2", {"A_N": [6], "B": [2], "Y": [7]})})
+    netlist = paths.read_netlist(data, library)
+    with pytest.raises(PathsError, match="depends on input a"):
+        paths.timed_paths(netlist, library)
+
+
+def test_false_route_is_listed(library):
+    # u1 is a xnor of c with itself, always high, so no route through it ever toggles
+    data = chain_json(cells={"u1": ("sg13g2_xnor2_1", {"A": [4], "B": [4], "Y": [6]}),
+                             "u2": ("sg13g2_nand2b_2", {"A_N": [2], "B": [6], "Y": [7]}),
+                             "u5": ("sg13g2_xnor2_1", {"A": [3], "B": [7], "Y": [9]})},
+                      extra={"u3": ("sg13g2_buf_8", {"A": [9], "X": [5]})})
+    netlist = paths.read_netlist(data, library)
+    timed, untimed = paths.timed_paths(netlist, library)
+    assert set(untimed) == {"c > u1 > u2 > u5 > u3 > y"}
+    assert "a > u2 > u5 > u3 > y" in [path.label for path in timed]
+
+
+# sta report
+
+def test_report_parses(chain, library):
+    timed = paths.timed_paths(chain, library)[0]
+    settings, arrivals = paths.parse_report(report(timed), timed)
+    assert settings == {"slew": 0.12, "load": 0.03}
+    assert arrivals[("p1", "rise")] == 0.5
+    assert len(arrivals) == 2 * len(timed)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("arrival p2 fall 0.500000", "arrival p2 fall 0.5x"),
+    lambda text: text.replace("point u3/X", "pont u3/X", 1),
+    lambda text: text.replace("done\n", ""),
+    lambda text: text.replace("settings input_slew_ns 0.12 output_load_pf 0.03\n", ""),
+    lambda text: text.replace("arrival p1 rise 0.500000", "arrival p1 rise nan"),
+    lambda text: text + "stray line\n",
+    lambda text: text.replace("path p3 rise", "missing p3 rise"),
+    lambda text: text.replace("point u2/Y ^", "point u2/Y v", 1),
+    lambda text: text.replace("point u2/A_N", "point u9/A_N", 1),
+])
+def test_garbled_report_fails(chain, library, change):
+    timed = paths.timed_paths(chain, library)[0]
+    text = report(timed)
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(PathsError):
+        paths.parse_report(changed, timed)
+
+
+def test_missing_report_section_fails(chain, library):
+    timed = paths.timed_paths(chain, library)[0]
+    with pytest.raises(PathsError, match="no arrival for p2"):
+        paths.parse_report(report(timed, skip={("p2", "fall")}), timed)
+
+
+def test_report_warnings_pass(chain, library):
+    timed = paths.timed_paths(chain, library)[0]
+    text = "Warning: cells.lib line 3, library attribute ignored.\n" + report(timed)
+    assert paths.parse_report(text, timed)[0]["slew"] == 0.12
+
+
+def test_sta_honours_when_under_case_analysis(chain, library, tmp_path):
+    # the made-up xnor arcs are slow when B is high and fast when B is low, and the chosen
+    # side vector holds b low, so the fast arcs must be timed
+    shutil.copy(CASES / "chain.v", tmp_path / "mapped.v")
+    timed = paths.timed_paths(chain, library)[0]
+    settings, arrivals = paths.time_paths(LIBRARY, tmp_path, timed)
+    assert settings["slew"] > 0 and settings["load"] > 0
+    assert arrivals[("p1", "rise")] == pytest.approx(0.11 + 0.07 + 0.02)
+    assert arrivals[("p1", "fall")] == pytest.approx(0.12 + 0.08 + 0.03)
+    # b with a low: xnor B arc when !A, negative
+    assert arrivals[("p2", "rise")] == pytest.approx(0.41 + 0.07 + 0.02)
+    assert arrivals[("p3", "rise")] == pytest.approx(0.05 + 0.02)
+
+
+# ngspice deck and output
+
+def test_deck(chain, library):
+    timed = paths.timed_paths(chain, library)[0]
+    ports = {"sg13g2_xnor2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_nand2b_2": ["Y", "A_N", "B", "VDD", "VSS"],
+             "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
+    corner = paths.kit.corner("typ")
+    text, expect = paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "load": 0.03}, corner)
+    lines = text.splitlines()
+    assert lines[0].startswith("* items check paths p1")
+    assert ".lib cornerMOSlv.lib mos_tt" in lines
+    assert ".include sg13g2_stdcell.spice" in lines
+    assert ".option num_threads=1" in lines
+    ramp_end = paths.SETTLE + 0.12 / 0.6
+    assert f"v_a a 0 pwl(0 0 {paths.SETTLE}n 0 {ramp_end:.6g}n 1.2" in text
+    assert "v_b b 0 0" in lines and "v_c c 0 1.2" in lines
+    assert "xu2 n2 n1 c vdd 0 sg13g2_nand2b_2" in lines
+    assert "c_y y 0 0.03p" in lines
+    # output rise comes from the input fall of the second window
+    rise = next(line for line in lines if line.startswith(".meas tran delay_rise"))
+    assert f"td={paths.SETTLE + paths.WINDOW}n fall=1" in rise and "targ v(y) val=0.6" in rise
+    assert set(expect) == {f"{kind}_{edge}" for kind in ("delay", "before", "after") for edge in paths.EDGES}
+
+
+def test_deck_refuses_an_unknown_port(chain, library):
+    timed = paths.timed_paths(chain, library)[0]
+    ports = {"sg13g2_xnor2_1": ["Y", "A", "B", "VDD", "VSS", "VNW"], "sg13g2_nand2b_2": ["Y", "A_N", "B", "VDD", "VSS"],
+             "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
+    with pytest.raises(PathsError, match="VNW"):
+        paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "load": 0.03}, paths.kit.corner("typ"))
+
+
+def test_measures():
+    output = "delay_rise          =  2.5e-10 targ=  1.2e-09 trig=  1.0e-09\nbefore_rise = 1.0e-3\n"
+    assert paths.read_measures(output, ["delay_rise", "before_rise"], "deck")["delay_rise"] == 2.5e-10
+    with pytest.raises(PathsError, match="after_rise"):
+        paths.read_measures(output, ["delay_rise", "after_rise"], "deck")
+    with pytest.raises(PathsError, match="delay_rise"):
+        paths.read_measures("delay_rise = nan\n", ["delay_rise"], "deck")
+    with pytest.raises(PathsError, match="delay_rise"):
+        paths.read_measures("delay_rise = failed\n", ["delay_rise"], "deck")
+
+
+def test_case_blind_net_names_fail(library):
+    data = chain_json()
+    data["modules"]["paths"]["netnames"] = {"N2": {"bits": [6]}, "n2": {"bits": [7]}}
+    netlist = paths.read_netlist(data, library)
+    with pytest.raises(PathsError, match="case"):
+        paths.spice_nodes(netlist)
+
+
+# tools
+
+@pytest.mark.parametrize("missing", ["yosys", "sta", "ngspice"])
+def test_missing_tool_fails(tmp_path, monkeypatch, missing):
+    for name in ("yosys", "sta", "ngspice"):
+        if name != missing:
+            stub = tmp_path / name
+            stub.write_text("#!/bin/sh\nexit 1\n")
+            stub.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PathsError, match=f"{missing} is not on PATH"):
+        paths.check_paths(LIBRARY, build=tmp_path / "build")
+
+
+def test_failing_tool_fails(tmp_path, monkeypatch, library):
+    stub = tmp_path / "yosys"
+    stub.write_text("#!/bin/sh\necho 'ERROR: no abc' >&2\nexit 1\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(PathsError, match="yosys failed.*no abc"):
+        paths.synthesise(LIBRARY.resolve(), library, tmp_path)
+
+
+def test_main_fails_without_a_library(tmp_path, capsys):
+    assert paths.main(["--lib", str(tmp_path / "none.lib"), "--build", str(tmp_path)]) == 1
+    assert "items check paths" in capsys.readouterr().err
+
+
+# whole check
+
+@pytest.mark.ngspice
+@pytest.mark.skipif("ITEMS_PATHS_LIB" not in os.environ,
+                    reason="ITEMS_PATHS_LIB is unset; it names the Liberty file to check")
+def test_whole_paths(tmp_path):
+    result = paths.check_paths(Path(os.environ["ITEMS_PATHS_LIB"]), build=tmp_path)
+    assert result.rows
+    assert sum(result.counts.values()) > 0
+    misses = [row for row in result.rows if not row.passed]
+    assert not misses, paths.table(result)
