@@ -67,14 +67,15 @@ class Characterisation:
     def title(self, purpose):
         return f"{self.cell.name} {self.corner.name} {purpose}"
 
-    def render(self, purpose, sources, control, ramp=1e-10, slot=1e-9, load=1e-15, netlist_text=None):
+    def render(self, purpose, sources, control, ramp=1e-10, slot=1e-9, load=1e-15, netlist_text=None,
+               options=""):
         return decks.render(
             self.template,
             cell=self.cell.name, corner=self.corner.name, purpose=purpose,
             section=self.corner.section, temp=self.corner.temp, vdd=self.vdd,
             ramp=measure.fmt(ramp), slot=measure.fmt(slot), load=measure.fmt(load),
             netlist=netlist_text or netlist.wrapper_subckt(self.cell),
-            sources=sources, outputs=self.outputs, ports=self.cell.ports, control=control,
+            sources=sources, outputs=self.outputs, ports=self.cell.ports, control=control, options=options,
         )
 
     # dc decks
@@ -159,7 +160,8 @@ class Characterisation:
             control += lines
             names[(i, j)] = (timing, slot_names)
         first = self.timing(0, 0, step)
-        deck = self.render(kind, sources, control, ramp=first["ramp"], slot=first["slot"], load=first["load"])
+        deck = self.render(kind, sources, control, ramp=first["ramp"], slot=first["slot"], load=first["load"],
+                           options=measure.NOMINAL_OPTIONS)
         expect = [name for _, slot_names in names.values() for group in slot_names.values()
                   for name in group.values()]
         layout = {"plan": plan, "pairs": pairs, "moved": moved, "names": names}

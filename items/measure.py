@@ -3,6 +3,8 @@ import math
 from items.decks import Schedule
 
 MAX_STEP = "50p"
+# the default tolerances leave 60 % transition errors at the smallest load
+NOMINAL_OPTIONS = "reltol=1e-5 trtol=0.5"
 STILL_SHARE = 0.10
 SETTLE_SHARE = 0.01
 

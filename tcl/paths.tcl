@@ -1,0 +1,37 @@
+# shared with the ngspice decks through the settings line
+set input_slew_ns 0.12
+set output_load_pf 0.03
+
+read_liberty $liberty
+read_verilog $netlist
+link_design $top
+set_cmd_units -time ns -capacitance pF
+
+set_input_transition $input_slew_ns [all_inputs]
+set_load $output_load_pf [all_outputs]
+puts "settings input_slew_ns $input_slew_ns output_load_pf $output_load_pf"
+
+# Each path is timed under case analysis of its side inputs. OpenSTA 3.1.0 then disables every
+# `when` arc whose condition is false, and the default arc beside a true one, so only the
+# sensitised arc of each cell is timed. Without case analysis it takes the worst of all arcs.
+foreach path $paths {
+  lassign $path name edge from to side
+  foreach {pin value} $side {
+    set_case_analysis $value [get_ports $pin]
+  }
+  set ends [find_timing_paths -unconstrained -from [get_ports $from] -${edge}_to [get_ports $to]]
+  if {[llength $ends] != 1} {
+    puts "missing $name $edge"
+  } else {
+    puts "path $name $edge"
+    set points [get_property [lindex $ends 0] points]
+    foreach point $points {
+      puts "point [get_full_name [get_property $point pin]] [$point edge] [get_property $point arrival]"
+    }
+    puts "arrival $name $edge [get_property [lindex $points end] arrival]"
+  }
+  foreach {pin value} $side {
+    unset_case_analysis [get_ports $pin]
+  }
+}
+puts "done"
