@@ -1,6 +1,9 @@
 * {{ cell }} {{ corner }} {{ purpose }}
 .lib cornerMOSlv.lib {{ section }}
 .option num_threads=1
+{% if options %}
+.option {{ options }}
+{% endif %}
 .temp {{ temp }}
 .param vdd={{ vdd }} ramp={{ ramp }} slot={{ slot }} load={{ load }}
 

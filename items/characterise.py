@@ -1,5 +1,6 @@
 import json
 import math
+import tomllib
 from pathlib import Path
 
 from items import decks, kit, liberty, logic, measure, netlist
@@ -13,18 +14,7 @@ class CharacteriseError(RuntimeError):
 
 
 def thresholds(header):
-    values = {}
-    for edge in ("rise", "fall"):
-        values[f"input_{edge}"] = header["attributes"][f"input_threshold_pct_{edge}"] / 100
-        values[f"output_{edge}"] = header["attributes"][f"output_threshold_pct_{edge}"] / 100
-        values[f"slew_lower_{edge}"] = header["attributes"][f"slew_lower_threshold_pct_{edge}"] / 100
-        values[f"slew_upper_{edge}"] = header["attributes"][f"slew_upper_threshold_pct_{edge}"] / 100
-    shares = {values[f"slew_upper_{edge}"] - values[f"slew_lower_{edge}"] for edge in ("rise", "fall")}
-    if len(shares) != 1:
-        raise CharacteriseError("rise and fall slew thresholds differ; one input ramp cannot serve both")
-    values["share"] = shares.pop()
-    values["derate"] = float(header["attributes"].get("slew_derate_from_library", 1.0))
-    return values
+    return {**header["thresholds"], "share": header["slew_share"], "derate": header["derate"]}
 
 
 def split_intervals(index):
@@ -32,6 +22,31 @@ def split_intervals(index):
     for low, high in zip(index, index[1:]):
         points += [low, round((low + high) / 2, 9)]
     return points + [index[-1]]
+
+
+GRID = Path(__file__).resolve().parents[1] / "data" / "grid.toml"
+
+
+def added_points(cell, axis, path=GRID):
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("added", [])
+    points = []
+    for entry in entries:
+        if set(entry) != {"cell", "axis", "value", "reason"}:
+            raise CharacteriseError(f"{path}: an added point needs exactly cell, axis, value and reason: {entry}")
+        if entry["axis"] not in ("slew", "load"):
+            raise CharacteriseError(f"{path}: unknown axis {entry['axis']!r}")
+        if entry["cell"] == cell and entry["axis"] == axis:
+            points.append(float(entry["value"]))
+    return points
+
+
+def merge(index, added, what):
+    merged = sorted(set(index) | set(added))
+    for value in added:
+        if not index[0] < value < index[-1] or value in index:
+            raise CharacteriseError(f"added {what} point {value} is not inside the index {index} or repeats it")
+    return merged
 
 
 def vector_key(vector, inputs):
@@ -44,8 +59,11 @@ class Characterisation:
         self.cell = netlist.read_cell(cell_name)
         self.header = liberty.read_header(corner_name)
         self.thresholds = thresholds(self.header)
-        self.slews = split_intervals(self.header["slews"])
-        self.loads = list(liberty.kit_load_index(corner_name, cell_name))
+        units = self.header["units"]
+        slews = split_intervals([slew * units["time"] / 1e-9 for slew in self.header["slews"]])
+        loads = [load * units["capacitance"] / 1e-12 for load in liberty.kit_load_index(corner_name, cell_name)]
+        self.slews = merge(slews, added_points(cell_name, "slew"), "slew")
+        self.loads = merge(loads, added_points(cell_name, "load"), "load")
         self.build = Path(build)
         self.table = None
         self.events = None
@@ -136,46 +154,48 @@ class Characterisation:
 
     def points(self, kind):
         loads = self.loads if kind == "output" else self.loads[:1]
-        return [(i, j) for i in range(len(self.slews)) for j in range(len(loads))]
+        return [((i, j), self.slews[i], loads[j]) for i in range(len(self.slews)) for j in range(len(loads))]
 
-    def timing(self, i, j, step=measure.MAX_STEP):
-        ramp = self.slews[i] * 1e-9 * self.thresholds["derate"] / self.thresholds["share"]
-        load = self.loads[j] * 1e-12
+    def timing(self, slew, load, step=measure.MAX_STEP):
+        ramp = slew * 1e-9 * self.thresholds["derate"] / self.thresholds["share"]
+        load = load * 1e-12
         return {"ramp": ramp, "slot": ramp + decks.settle_time(self.cell, load), "load": load, "step": step}
 
-    def transient_job(self, kind, step=measure.MAX_STEP):
-        pairs = self.pairs(kind)
+    def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None):
+        pairs = pairs if pairs is not None else self.pairs(kind)
+        points = points if points is not None else self.points(kind)
         if not pairs:
             return None, None
         plan = decks.schedule(self.inputs, [(pin, dict(side)) for pin, side in pairs])
-        moved = {slot.index: self.moved_outputs(slot.pin, pairs[slot.pair][1], slot.edge)
+        # a hidden event moves nothing by definition, and the still guard holds it to that
+        moved = {slot.index: self.moved_outputs(slot.pin, pairs[slot.pair][1], slot.edge) if kind == "output" else {}
                  for slot in plan.measured()}
         sources = [{"pin": pin, "value": plan.pwl(pin)} for pin in self.inputs]
         control = []
         names = {}
-        for i, j in self.points(kind):
-            timing = self.timing(i, j, step)
+        for label, slew, load in points:
+            timing = self.timing(slew, load, step)
             lines, slot_names = measure.point_lines(
-                timing, plan, moved, self.outputs, self.thresholds, self.vdd, f"p{i}_{j}")
+                timing, plan, moved, self.outputs, self.thresholds, self.vdd, "p" + "_".join(map(str, label)))
             control += lines
-            names[(i, j)] = (timing, slot_names)
-        first = self.timing(0, 0, step)
+            names[label] = (slew, load, timing, slot_names)
+        first = self.timing(points[0][1], points[0][2], step)
         deck = self.render(kind, sources, control, ramp=first["ramp"], slot=first["slot"], load=first["load"],
                            options=measure.NOMINAL_OPTIONS)
-        expect = [name for _, slot_names in names.values() for group in slot_names.values()
+        expect = [name for _, _, _, slot_names in names.values() for group in slot_names.values()
                   for name in group.values()]
         layout = {"plan": plan, "pairs": pairs, "moved": moved, "names": names}
-        return Job(f"{self.cell.name}.{self.corner.name}.{kind}", deck, expect), layout
+        return Job(name or f"{self.cell.name}.{self.corner.name}.{kind}", deck, expect), layout
 
     def reduce(self, kind, layout, values):
         plan, pairs, moved = layout["plan"], layout["pairs"], layout["moved"]
         results = {}
-        for (i, j), (timing, slot_names) in layout["names"].items():
+        for label, (slew, load, timing, slot_names) in layout["names"].items():
             for slot in plan.measured():
                 names = slot_names[slot.index]
                 pin, side = pairs[slot.pair]
                 where = (f"{self.cell.name} {kind} event {pin} {slot.edge} when "
-                         f"{logic.term(dict(side)) or '1'} at slew {self.slews[i]} ns, load {self.loads[j]} pF")
+                         f"{logic.term(dict(side)) or '1'} at slew {slew} ns, load {load} pF")
                 edges = moved[slot.index]
                 for output in self.outputs:
                     before = self.table.value(output, slot.before)
@@ -201,7 +221,7 @@ class Characterisation:
                         "delay": values[names[f"delay_{output}"]] * 1e9,
                         "transition": values[names[f"transition_{output}"]] * 1e9 / self.thresholds["derate"],
                     }
-                results[(i, j, pin, side, slot.edge)] = record
+                results[(*label, pin, side, slot.edge)] = record
         return results
 
     # assembly

@@ -192,6 +192,10 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None):
         key = identity(record)
         try:
             match = counterpart(record, candidates.get(key, []))
+            if match is None and record["group"] == "internal_power" and record.get("direction") == "input":
+                # the kit leaves some hidden edges out (sg13g2_nand2b_2 B), so there is nothing to compare
+                result.notes.append(f"{label(record)}: the kit has no hidden-power table here, not compared")
+                continue
             if match is None:
                 result.errors.append(f"{label(record)}: no kit counterpart")
                 continue

@@ -40,9 +40,10 @@ VARIABLE = re.compile(r"\$\{(\w+)\}|\$(\w+)")
 
 
 class SimulationError(RuntimeError):
-    def __init__(self, message, failures=()):
+    def __init__(self, message, failures=(), results=None):
         super().__init__(message)
         self.failures = list(failures)
+        self.results = results
 
 
 @dataclass
@@ -434,7 +435,7 @@ def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
     if failures:
         failures = [failure for _, failure in sorted(failures)]
         lines = [f"  {deck}: {reason}" for deck, reason in failures]
-        raise SimulationError(f"{len(failures)} of {len(jobs)} ngspice runs failed:\n" + "\n".join(lines), failures)
+        raise SimulationError(f"{len(failures)} of {len(jobs)} ngspice runs failed:\n" + "\n".join(lines), failures, found)
     return found
 
 

@@ -173,13 +173,14 @@ def test_zero_kit_value():
     assert off.error == math.inf
 
 
-def test_missing_kit_counterpart_fails(tmp_path):
+def test_hidden_table_the_kit_lacks_is_noted_not_compared(tmp_path):
     data = measurement()
     data["hidden"][0]["pin"] = "B"
     result = compare(tmp_path, library(tmp_path, data))
-    assert not result.passed
-    assert result.errors and all("no kit counterpart" in error for error in result.errors)
-    assert all("pin B" in error for error in result.errors)
+    assert result.errors == []
+    missing = [note for note in result.notes if "no hidden-power table" in note]
+    assert len(missing) == 2 and all("pin B" in note for note in missing)
+    assert not any(point.pin == "B" for point in result.points)
 
 
 def test_unmatched_when_without_fallback_fails(tmp_path):

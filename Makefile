@@ -1,0 +1,48 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNER := typ
+CELLS := sg13g2_nand2b_2,sg13g2_buf_8,sg13g2_xnor2_1
+LIB := build/items_$(CORNER).lib
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
+
+.PHONY: venv run test sample lib compare paths signoff pending report clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+venv: $(VENV)/installed
+
+sample: venv
+	$(PY) -m items sample --cells $(CELLS) --corner $(CORNER) $(JOBS_FLAG)
+
+lib: venv
+	$(PY) -m items lib --corner $(CORNER) -o $(LIB)
+
+compare: venv
+	$(PY) -m items compare --against kit --hist build/hist/ --lib $(LIB)
+	$(PY) -m items compare --against direct --lib $(LIB) $(JOBS_FLAG)
+
+paths: venv
+	$(PY) -m items check paths --lib $(LIB) $(JOBS_FLAG)
+
+signoff:
+	signoff run signoff/items.toml
+
+pending: venv
+	$(PY) -m items pending
+
+report: venv
+	$(PY) -m items report
+
+run: sample lib compare
+
+test: venv
+	PY=$(PY) CELLS=$(CELLS) CORNER=$(CORNER) LIB=$(LIB) JOBS="$(JOBS)" bash tests/stages.sh
+
+clean:
+	rm -rf build

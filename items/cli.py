@@ -1,0 +1,150 @@
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path("spec/limits.toml")
+
+NOT_BUILT = {
+    "fit": "own:fit:brute",
+    "replay": "own:replay:brute",
+    "probe": "own:probe:parameters",
+    "report": "own:report:sections",
+}
+
+
+def limits(path=LIMITS):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def proof_cells():
+    return list(limits()["proof"]["cells"])
+
+
+def cell_list(values):
+    return [cell for value in values or [] for cell in value.split(",") if cell]
+
+
+def command_lib(args):
+    from items import liberty, pending, sample
+
+    rows = pending.read()
+    absent = set(pending.absent_cells(rows, args.corner))
+    cells = cell_list(args.cells) or proof_cells()
+    data = []
+    for cell in cells:
+        if cell in absent:
+            print(f"left out {cell}: listed as items:liberty:{cell}/{args.corner}/present")
+            continue
+        path = sample.nominal_path(args.build, args.corner, cell)
+        if not path.is_file():
+            print(f"{path} is missing; run `items sample --cells {cell} --corner {args.corner}` first")
+            return 1
+        data.append(json.loads(path.read_text()))
+    if not data:
+        print("no cell to write")
+        return 1
+    output = Path(args.output or Path(args.build) / f"items_{args.corner}.lib")
+    try:
+        liberty.write_library(data, args.corner, output)
+    except liberty.LibertyError as error:
+        print(f"items lib failed: {error}")
+        return 1
+    print(f"wrote {output} with {len(data)} cells: {', '.join(item['cell'] for item in data)}")
+    for item in data:
+        if not item["hidden"]:
+            print(f"{item['cell']}: no hidden-power group, because every input edge moves the output")
+    return 0
+
+
+def command_compare(args):
+    if args.against == "kit":
+        from items import compare_kit
+        return compare_kit.main(args)
+    if args.against == "direct":
+        from items import direct
+        return direct.main(args)
+    print(f"items compare --against {args.against} is not built yet; it stands on signoff/pending "
+          f"as own:methods:*")
+    return 2
+
+
+def command_check(args):
+    if args.what == "paths":
+        from items import paths
+        return paths.main(["--lib", str(args.lib or Path(args.build) / f"items_{args.corner}.lib"),
+                           "--corner", args.corner, "--build", str(args.build)]
+                          + (["--jobs", str(args.jobs)] if args.jobs else []))
+    keys = {"sigma-space": "own:sigma_space:*", "round-trip": "own:round_trip:*"}
+    print(f"items check {args.what} is not built yet; it stands on signoff/pending as {keys[args.what]}")
+    return 2
+
+
+def command_not_built(args):
+    print(f"items {args.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[args.command]}")
+    return 2
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="items")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def common(sub):
+        sub.add_argument("--corner", default="typ")
+        sub.add_argument("--build", type=Path, default=Path("build"))
+        sub.add_argument("--jobs", type=int, default=None)
+
+    sub = commands.add_parser("sample", help="nominal measurements of cells")
+    common(sub)
+    sub.add_argument("--cells", action="append", default=[])
+    sub.add_argument("--n", type=int, default=None)
+    sub.add_argument("--seed", type=int, default=None)
+
+    sub = commands.add_parser("lib", help="write the Liberty file")
+    common(sub)
+    sub.add_argument("--cells", action="append", default=[])
+    sub.add_argument("-o", "--output", type=Path, default=None)
+
+    sub = commands.add_parser("compare", help="compare the library with the kit or with direct runs")
+    common(sub)
+    sub.add_argument("--against", choices=("kit", "direct", "brute"), required=True)
+    sub.add_argument("--hist", type=Path, default=Path("build/hist"))
+    sub.add_argument("--lib", type=Path, default=None)
+    sub.add_argument("--limits", type=Path, default=LIMITS)
+
+    sub = commands.add_parser("check", help="project checks")
+    common(sub)
+    sub.add_argument("what", choices=("paths", "sigma-space", "round-trip"))
+    sub.add_argument("--lib", type=Path, default=None)
+
+    sub = commands.add_parser("pending", help="print signoff/pending and refuse accuracy rows")
+    sub.add_argument("--file", type=Path, default=Path("signoff/pending"))
+
+    for name in NOT_BUILT:
+        sub = commands.add_parser(name, help="not built yet")
+        sub.add_argument("rest", nargs=argparse.REMAINDER)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if args.command == "sample":
+        from items import sample
+        args.cells = cell_list(args.cells) or proof_cells()
+        return sample.main(args)
+    if args.command == "lib":
+        return command_lib(args)
+    if args.command == "compare":
+        return command_compare(args)
+    if args.command == "check":
+        return command_check(args)
+    if args.command == "pending":
+        from items import pending
+        return pending.main(args)
+    return command_not_built(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+import csv
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from items import characterise, liberty, runner, sample, table
+
+TEMPLATE = "direct.sp.j2"
+
+
+class DirectError(RuntimeError):
+    pass
+
+
+def midpoint(low, high):
+    return math.sqrt(low * high) if low > 0 else (low + high) / 2
+
+
+def check_points(index):
+    """Geometric midpoints of the first, middle and last interval of an index."""
+    if len(index) < 2:
+        raise DirectError("an index needs two points for an off-grid check")
+    intervals = len(index) - 1
+    chosen = sorted({0, intervals // 2, intervals - 1})
+    return [midpoint(index[k], index[k + 1]) for k in chosen]
+
+
+def limit(path=Path("spec/limits.toml")):
+    with open(path, "rb") as handle:
+        values = tomllib.load(handle)["nominal"]
+    return float(values["relative"]), float(values["absolute_fj"])
+
+
+def allowed(direct_value, relative, absolute):
+    return max(relative * abs(direct_value), absolute)
+
+
+@dataclass
+class Point:
+    cell: str
+    group: str
+    related_pin: str
+    pin: str
+    when: str
+    edge: str
+    slew: float
+    load: float
+    library: float
+    direct: float
+
+    @property
+    def error(self):
+        return self.library - self.direct
+
+    def passes(self, relative, absolute):
+        return abs(self.error) <= allowed(self.direct, relative, absolute)
+
+
+def library_energy(records, cell, pin, related_pin, when, edge, slew, load, energy_unit):
+    group = [record for record in records
+             if record["cell"] == cell and record["group"] == "internal_power" and record["pin"] == pin
+             and (record["related_pin"] or "") == related_pin and (record["when"] or "") == when
+             and record["table"] == f"{edge}_power"]
+    if len(group) != 1:
+        raise DirectError(f"{cell} {pin} related {related_pin or '-'} when {when or '1'}: "
+                          f"{len(group)} {edge}_power tables in the library, expected one")
+    record = group[0]
+    if record["index_2"] is None:
+        value = table.interpolate(record["index_1"], record["values"], slew)
+    else:
+        value = table.interpolate2(record["index_1"], record["index_2"], record["values"], slew, load)
+    return value * energy_unit * 1e15
+
+
+def plan_cell(data, corner, build):
+    work = characterise.Characterisation(data["cell"], corner, build)
+    work.template = TEMPLATE
+    return work
+
+
+def direct_jobs(work, data):
+    slews = check_points(data["slews"])
+    loads = check_points(data["loads"])
+    jobs = []
+    for kind in ("output", "hidden"):
+        for pair in work.pairs(kind):
+            pin, side = pair
+            points = [((a, b), slew, load) for a, slew in enumerate(slews)
+                      for b, load in enumerate(loads if kind == "output" else data["loads"][:1])]
+            for point in points:
+                label = f"{work.cell.name}.{work.corner.name}.direct.{kind}.{work.pairs(kind).index(pair)}" \
+                        f".{point[0][0]}_{point[0][1]}"
+                job, layout = work.transient_job(kind, pairs=[pair], points=[((0, 0), point[1], point[2])],
+                                                 name=label)
+                jobs.append((kind, pair, point, job, layout))
+    return jobs
+
+
+def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
+    records = liberty.read_tables(library_path)
+    energy_unit = liberty.read_header(corner)["units"]["energy"]
+    works = {}
+    dc = []
+    for cell in cells:
+        path = sample.nominal_path(build, corner, cell)
+        if not path.is_file():
+            raise DirectError(f"{path} is missing; run `items sample --cells {cell}` first")
+        data = characterise.json.loads(path.read_text())
+        work = plan_cell(data, corner, build)
+        works[cell] = (work, data)
+        dc += [work.dc_job("function"), work.dc_job("leakage")]
+    for job in dc:
+        job.name = job.name + ".direct"
+    values = runner.run_jobs(dc, jobs_n=jobs_n, build=build, label="direct dc")
+    for number, cell in enumerate(cells):
+        works[cell][0].set_dc(values[2 * number], values[2 * number + 1])
+
+    planned = []
+    for cell in cells:
+        work, data = works[cell]
+        planned += [(cell, *item) for item in direct_jobs(work, data)]
+    results = runner.run_jobs([item[4] for item in planned], jobs_n=jobs_n, build=build, label="direct")
+
+    points = []
+    for (cell, kind, pair, point, job, layout), result in zip(planned, results):
+        work, data = works[cell]
+        records_of = work.reduce(kind, layout, result)
+        pin, side = pair
+        _, slew, load = point
+        for edge in ("rise", "fall"):
+            record = records_of[(0, 0, pin, side, edge)]
+            if kind == "output":
+                for output, moved in record["outputs"].items():
+                    when = characterise.logic.term(dict(side))
+                    value = library_energy(records, cell, output, pin, when, moved["edge"], slew, load,
+                                           energy_unit)
+                    points.append(Point(cell, "output", pin, output, when, moved["edge"], slew, load,
+                                        value, record["energy"]))
+            else:
+                when = characterise.logic.term(dict(side))
+                value = library_energy(records, cell, pin, "", when, edge, slew, load, energy_unit)
+                points.append(Point(cell, "hidden", "", pin, when, edge, slew, load, value, record["energy"]))
+    return points
+
+
+def report(points, relative, absolute, csv_path=None):
+    lines = [f"{'cell':18} {'group':6} {'arc':14} {'when':10} {'edge':4} {'slew ns':>8} {'load pF':>8} "
+             f"{'lib fJ':>8} {'direct fJ':>9} {'error fJ':>8} {'allowed':>7}"]
+    for point in points:
+        arc = f"{point.related_pin}->{point.pin}" if point.related_pin else point.pin
+        mark = "" if point.passes(relative, absolute) else "  MISS"
+        lines.append(f"{point.cell:18} {point.group:6} {arc:14} {point.when or '1':10} {point.edge:4} "
+                     f"{point.slew:8.4f} {point.load:8.4f} {point.library:8.3f} {point.direct:9.3f} "
+                     f"{point.error:+8.3f} {allowed(point.direct, relative, absolute):7.3f}{mark}")
+    if csv_path:
+        csv_path = Path(csv_path)
+        csv_path.parent.mkdir(parents=True, exist_ok=True)
+        with open(csv_path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["cell", "group", "related_pin", "pin", "when", "edge", "slew_ns", "load_pf",
+                             "library_fj", "direct_fj", "error_fj", "allowed_fj"])
+            for point in points:
+                writer.writerow([point.cell, point.group, point.related_pin, point.pin, point.when, point.edge,
+                                 f"{point.slew:.6g}", f"{point.load:.6g}", f"{point.library:.6g}",
+                                 f"{point.direct:.6g}", f"{point.error:.6g}",
+                                 f"{allowed(point.direct, relative, absolute):.6g}"])
+    return "\n".join(lines)
+
+
+def worst(points, relative, absolute):
+    if not points:
+        raise DirectError("no off-grid point was compared")
+    return max(points, key=lambda point: abs(point.error) / allowed(point.direct, relative, absolute))
+
+
+def main(args):
+    library_path = args.lib or Path(args.build) / f"items_{args.corner}.lib"
+    try:
+        relative, absolute = limit(args.limits)
+        if not Path(library_path).is_file():
+            print(f"{library_path} is missing; run `items lib --corner {args.corner}` first")
+            return 1
+        cells = liberty.cell_names(library_path)
+        points = compare(library_path, args.corner, cells, Path(args.build), args.jobs)
+        print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
+        top = worst(points, relative, absolute)
+    except (DirectError, runner.SimulationError, characterise.CharacteriseError, liberty.LibertyError,
+            characterise.measure.MeasureError, OSError, KeyError) as error:
+        print(f"items compare --against direct failed: {error}")
+        return 1
+    misses = [point for point in points if not point.passes(relative, absolute)]
+    print(f"worst: {top.cell} {top.related_pin or top.pin} {top.edge} when {top.when or '1'} at "
+          f"{top.slew:.4f} ns, {top.load:.4f} pF: library {top.library:.3f} fJ, direct {top.direct:.3f} fJ")
+    print(f"{len(points)} off-grid points, {len(misses)} outside {relative:.0%} or {absolute} fJ")
+    return 1 if misses else 0

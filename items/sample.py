@@ -1,0 +1,116 @@
+from pathlib import Path
+
+from items import characterise, decks, kit, liberty, logic, measure, netlist, runner
+
+CELL_ERRORS = (characterise.CharacteriseError, measure.MeasureError, netlist.NetlistError, decks.DeckError,
+               logic.LogicError, liberty.LibertyError, kit.KitError)
+
+
+def nominal_path(build, corner, cell):
+    return Path(build) / corner / "nominal" / f"{cell}.json"
+
+
+def keep_deck(build, corner, job):
+    path = Path(build) / corner / "decks" / f"{job.name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(job.deck)
+    return path
+
+
+def run_stage(jobs_by_cell, failed, jobs_n, build, label):
+    """Runs one job list per cell; returns {cell: [values]} for the cells whose jobs all ran."""
+    order = [(cell, index) for cell, jobs in jobs_by_cell.items() for index in range(len(jobs))]
+    flat = [jobs_by_cell[cell][index] for cell, index in order]
+    try:
+        found = runner.run_jobs(flat, jobs_n=jobs_n, build=build, label=label)
+    except runner.SimulationError as error:
+        found = error.results
+        if found is None:
+            raise
+        names = {job.name: cell for cell, job in zip((cell for cell, _ in order), flat)}
+        for deck, reason in error.failures:
+            cell = names.get(Path(deck).stem, None)
+            failed.setdefault(cell or "?", []).append(f"{deck}: {reason}")
+    values = {}
+    for (cell, index), result in zip(order, found):
+        values.setdefault(cell, [None] * len(jobs_by_cell[cell]))[index] = result
+    return {cell: results for cell, results in values.items()
+            if cell not in failed and all(result is not None for result in results)}
+
+
+def sample(cells, corner, build=Path("build"), jobs_n=None):
+    build = Path(build)
+    failed = {}
+    work = {}
+    for cell in cells:
+        try:
+            work[cell] = characterise.Characterisation(cell, corner, build)
+        except CELL_ERRORS as error:
+            failed[cell] = [str(error)]
+
+    dc_jobs = {cell: [job.dc_job("function"), job.dc_job("leakage")] for cell, job in work.items()}
+    for jobs in dc_jobs.values():
+        for job in jobs:
+            keep_deck(build, corner, job)
+    dc_values = run_stage(dc_jobs, failed, jobs_n, build, "dc")
+    for cell, (function_values, leakage_values) in dc_values.items():
+        try:
+            work[cell].set_dc(function_values, leakage_values)
+        except CELL_ERRORS as error:
+            failed.setdefault(cell, []).append(str(error))
+
+    transient_jobs = {}
+    layouts = {}
+    for cell, job in work.items():
+        if cell in failed or job.table is None:
+            continue
+        try:
+            pairs = [job.transient_job(kind) for kind in ("output", "hidden")]
+        except CELL_ERRORS as error:
+            failed.setdefault(cell, []).append(str(error))
+            continue
+        transient_jobs[cell] = [deck for deck, _ in pairs if deck is not None]
+        layouts[cell] = [(kind, layout) for kind, (deck, layout) in zip(("output", "hidden"), pairs)
+                         if deck is not None]
+        for deck in transient_jobs[cell]:
+            keep_deck(build, corner, deck)
+    transient_values = run_stage(transient_jobs, failed, jobs_n, build, "transient")
+
+    written = []
+    for cell, results in transient_values.items():
+        records = {"output": {}, "hidden": {}}
+        try:
+            for (kind, layout), values, deck in zip(layouts[cell], results, transient_jobs[cell]):
+                try:
+                    records[kind] = work[cell].reduce(kind, layout, values)
+                except measure.MeasureError as error:
+                    raise measure.MeasureError(f"{error} (deck {build / corner / 'decks' / (deck.name + '.sp')})")
+            data = work[cell].result(records["output"], records["hidden"])
+        except CELL_ERRORS as error:
+            failed.setdefault(cell, []).append(str(error))
+            continue
+        path = nominal_path(build, corner, cell)
+        characterise.write(data, path)
+        written.append(path)
+    return written, failed
+
+
+def main(args):
+    if args.n is not None or args.seed is not None:
+        print("Monte Carlo sampling (--n, --seed) comes with the brute method and is not built yet; "
+              "it stands on signoff/pending as own:sample:monte_carlo")
+        return 2
+    cells = [cell for part in args.cells for cell in part.split(",") if cell]
+    if not cells:
+        print("no cells given")
+        return 2
+    written, failed = sample(cells, args.corner, Path(args.build), args.jobs)
+    for path in written:
+        print(f"wrote {path}")
+    for cell, messages in failed.items():
+        for message in messages:
+            print(f"FAIL {cell}: {message}")
+    if failed:
+        print(f"items sample failed for {len(failed)} of {len(cells)} cells")
+        return 1
+    return 0

@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# every stage runs even after one fails, and the exit status says whether any failed
+set -u
+mkdir -p build/stages
+summary=build/stages.tsv
+printf 'stage\tstatus\tseconds\n' > "$summary"
+failed=0
+jobs_flag=${JOBS:+--jobs $JOBS}
+
+stage() {
+    local name=$1
+    shift
+    local log=build/stages/$name.log
+    echo "== $name: $*"
+    local start status micros
+    start=${EPOCHREALTIME/./}
+    "$@" 2>&1 | tee "$log"
+    status=${PIPESTATUS[0]}
+    micros=$(( ${EPOCHREALTIME/./} - start ))
+    printf '%s\t%s\t%d.%d\n' "$name" "$status" $((micros / 1000000)) $((micros / 100000 % 10)) >> "$summary"
+    if [ "$status" -ne 0 ]; then
+        echo "== $name FAILED with status $status"
+        failed=1
+    fi
+}
+
+stage pytest "$PY" -m pytest -q -m "not ngspice" tests
+stage pytest_ngspice "$PY" -m pytest -q -m ngspice tests
+stage sample "$PY" -m items sample --cells "$CELLS" --corner "$CORNER" $jobs_flag
+stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
+stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$LIB"
+stage compare_direct "$PY" -m items compare --against direct --lib "$LIB" $jobs_flag
+stage paths "$PY" -m items check paths --lib "$LIB" $jobs_flag
+stage signoff signoff run signoff/items.toml
+stage pending "$PY" -m items pending
+stage report "$PY" -m items report
+
+echo "== stages"
+cat "$summary"
+if [ "$failed" -ne 0 ]; then
+    echo "make test: at least one stage failed"
+    exit 1
+fi
+echo "make test: every stage passed"
