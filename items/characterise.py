@@ -25,6 +25,8 @@ def split_intervals(index):
 
 
 GRID = Path(__file__).resolve().parents[1] / "data" / "grid.toml"
+# delay and energy bend most between the smallest load and the kit's second one
+FIRST_LOAD_PARTS = 4
 
 
 def added_points(cell, axis, path=GRID):
@@ -49,6 +51,13 @@ def merge(index, added, what):
     return merged
 
 
+def split_first(index, parts=FIRST_LOAD_PARTS):
+    low, high = index[0], index[1]
+    ratio = (high / low) ** (1 / parts)
+    inner = [float(f"{low * ratio ** step:.4g}") for step in range(1, parts)]
+    return [low] + inner + list(index[1:])
+
+
 def vector_key(vector, inputs):
     return tuple(vector[pin] for pin in inputs)
 
@@ -61,7 +70,8 @@ class Characterisation:
         self.thresholds = thresholds(self.header)
         units = self.header["units"]
         slews = split_intervals([slew * units["time"] / 1e-9 for slew in self.header["slews"]])
-        loads = [load * units["capacitance"] / 1e-12 for load in liberty.kit_load_index(corner_name, cell_name)]
+        loads = split_first([load * units["capacitance"] / 1e-12
+                             for load in liberty.kit_load_index(corner_name, cell_name)])
         self.slews = merge(slews, added_points(cell_name, "slew"), "slew")
         self.loads = merge(loads, added_points(cell_name, "load"), "load")
         self.build = Path(build)

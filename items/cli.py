@@ -10,7 +10,6 @@ NOT_BUILT = {
     "fit": "own:fit:brute",
     "replay": "own:replay:brute",
     "probe": "own:probe:parameters",
-    "report": "own:report:sections",
 }
 
 
@@ -122,6 +121,10 @@ def parser():
     sub = commands.add_parser("pending", help="print signoff/pending and refuse accuracy rows")
     sub.add_argument("--file", type=Path, default=Path("signoff/pending"))
 
+    sub = commands.add_parser("report", help="write build/report.md from the logs of make test")
+    sub.add_argument("--corner", default="typ")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+
     for name in NOT_BUILT:
         sub = commands.add_parser(name, help="not built yet")
         sub.add_argument("rest", nargs=argparse.REMAINDER)
@@ -143,6 +146,9 @@ def main(argv=None):
     if args.command == "pending":
         from items import pending
         return pending.main(args)
+    if args.command == "report":
+        from items import report
+        return report.main(args)
     return command_not_built(args)
 
 

@@ -17,7 +17,10 @@ def number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
     if not match:
         raise NetlistError(f"not a number: {text!r}")
-    return float(match.group(1)) * SI.get(match.group(2) or "", 1.0)
+    try:
+        return float(match.group(1)) * SI.get(match.group(2) or "", 1.0)
+    except ValueError:
+        raise NetlistError(f"not a number: {text!r}") from None
 
 
 @dataclass
@@ -121,12 +124,14 @@ def read_cdl(text, name):
             continue
         if words[0].startswith("*") or words[0].lower() == ".ends":
             continue
-        if not words[0].upper().startswith("M"):
+        if not words[0].upper().startswith("M") or len(words) < 6:
             raise NetlistError(f"{name}: unexpected CDL line {line!r}")
         model = words[5]
         if model not in MODELS:
             raise NetlistError(f"{name}: device {words[0]} has unknown model {model}")
         values = parameters(words[6:])
+        if "w" not in values or "l" not in values:
+            raise NetlistError(f"{name}: device {words[0]} has no w or l")
         devices.append(Device(
             name=words[0][1:],
             kind=MODELS[model],
@@ -149,6 +154,9 @@ def read_spice_geometry(text, name):
         if not words or not words[0].upper().startswith("X"):
             continue
         values = parameters(words[6:])
+        missing = [key for key in ("w", "l", "ng", "as", "ad", "ps", "pd") if key not in values]
+        if len(words) < 6 or missing:
+            raise NetlistError(f"{name}: SPICE device {words[0]} lacks {', '.join(missing) or 'nodes'}")
         geometry[words[0][1:]] = {
             "nodes": tuple(words[1:5]),
             "model": words[5],
@@ -162,10 +170,10 @@ def read_lef_area(text, name):
                       text, re.M | re.S)
     if not match:
         raise NetlistError(f"macro {name} not found in the LEF")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.M)
     if not size:
         raise NetlistError(f"macro {name} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+    return round(number(size.group(1)) * number(size.group(2)), 6)
 
 
 def read_cell(name, views=None):

@@ -1,0 +1,190 @@
+Design review
+=============
+
+The plan was reviewed before any code was written, and the findings R1 to R13 were fixed in the plan.
+The table below keeps each of them with the test or run that now covers it, and says which ones the nominal
+flow of the first three cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1) builds.
+A finding whose part is not built yet stands on signoff/pending until that part lands.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 6 26 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - built
+   * - R1
+     - Internal energy from VDD alone put short-circuit charge on the wrong edge: sg13g2_nand2b_2 B at
+       (0.0186 ns, 1 fF) gave -0.96 and 7.50 fJ, and five arcs gave a 49 % median against the kit.
+     - high
+     - Internal and hidden energy are the mean of the VDD and VSS rail energies, each less its own load
+       charge and leakage.
+     - ``items compare --against kit``; tests/test_energy_spice.py (rise plus fall of the mean equals the
+       VDD-only sum within 0.1 fJ)
+     - yes
+   * - R2
+     - A floating stack node kept the voltage of the previous slot, so the hidden energy of
+       sg13g2_a221oi_1 A1 moved by 0.7 fJ with the slot order.
+     - high
+     - Every event is preconditioned by one unmeasured edge pair, in the cell and direct decks alike.
+     - tests/test_energy_spice.py (swapping two slots moves no energy by more than 0.05 fJ)
+     - yes
+   * - R3
+     - The load share computed as C times the swing carried another integration error than the supply
+       charge (sg13g2_buf_8 at 0.3294 ns and 0.5184 pF gave 27.3, 35.5 and 1.0 fJ at 2, 50 and 100 ps).
+     - high
+     - The load charge is measured through a 0 V source. Nominal and direct steps are limited to 50 ps.
+     - tests/test_energy_spice.py (halving the step moves the buf_8 middle-point energy by less than 1 %)
+     - yes
+   * - R4
+     - Per-row statistical gates fail a correct flow in most runs.
+     - high
+     - Replay at a family-wise level of 0.003/R with a fixed seed; methods gated by class median.
+     - not built (own:replay:*, own:methods:*)
+     - no
+   * - R5
+     - A disabled sg13g2_ebufn_2 output floats and moves by several hundred millivolts.
+     - high
+     - Z is held through a switch and judged still by the charge in the holding source.
+     - not built (items:liberty:sg13g2_ebufn_2/typ/present)
+     - no
+   * - R6
+     - One failure stopped ``make test`` before ``signoff run``.
+     - high
+     - Every stage runs after a failure; ``items lib`` leaves out listed cells; own checks honour listed
+       rows; accuracy gates ignore the list.
+     - tests/stages.sh; tests/test_pending.py (listed, unlisted and stale rows); ``items pending`` in CI
+       refuses an accuracy row
+     - yes
+   * - R7
+     - The bpv backward step without cross terms recovered every sigma 16 % low.
+     - medium
+     - Bounded least squares with the file's correlations.
+     - not built (own:fit:bpv)
+     - no
+   * - R8
+     - The cache key left out the compiled PSP model and the included kit netlist.
+     - medium
+     - The key hashes every included and loaded file and the ngspice version; entries are checked on
+       reading.
+     - tests/test_runner.py (a changed include misses the cache; a damaged entry is simulated again)
+     - yes
+   * - R9
+     - The CI budget did not hold at an accurate step.
+     - high
+     - Monte Carlo decks use step control; hidden events run on the slew axis only.
+     - build/report.md prints each stage's time with the core count; the nominal part is built
+     - partly
+   * - R10
+     - The round trip cannot see mobility and width at n = 200.
+     - high
+     - Moment-matched samples; expected errors computed first.
+     - not built (own:round_trip:*)
+     - no
+   * - R11
+     - The 0.01 correlation check alone misses a transposed eigenvector matrix.
+     - medium
+     - An exact covariance check; realistic correlations.
+     - not built (own:sigma_space:*, own:faults:pca_transposed)
+     - no
+   * - R12
+     - ABC refused a two-cell library, and its default script fails without an inverter.
+     - high
+     - Three cells in the first library; ABC's classic ``map`` script.
+     - ``items check paths`` in CI (see F3 below for what the mapped netlist is)
+     - yes
+   * - R13
+     - The kit's 7 by 7 index is too coarse for 5 % between points.
+     - high
+     - Every slew interval is split at its midpoint; points are added where a check shows the need.
+     - signoff's arcs check in CI; ``items compare --against direct`` (see F4 below)
+     - yes
+
+Findings while building the nominal flow
+----------------------------------------
+
+Each of these was found by a run of this flow on the kit, and is fixed in the design as the project builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 6 29 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - At ngspice's default tolerances a 50 ps ceiling leaves the fastest edges under-resolved.
+       sg13g2_nand2b_2 at (0.0186 ns, 1 fF) gave an A_N to Y transition of 29.2 ps against 18.5 ps at a
+       0.5 ps ceiling, and delays up to 3.5 ps off.
+     - high
+     - Nominal and direct decks set ``reltol=1e-5 trtol=0.5`` besides the 50 ps ceiling. Over four points
+       of that cell the worst transition error fell to 0.53 %, the worst delay error to 0.16 ps and the
+       worst energy error to 0.018 fJ, for about 1.5 times the run time.
+     - signoff's arcs check at grid points in CI
+   * - F2
+     - ``signoff run`` stops with SIGNOFF ERROR on a pending row such as ``items:sample:monte_carlo``,
+       because it takes every row under the configuration's name as one of its own checks.
+     - high
+     - The project's own rows use the name ``own`` (``own:CHECK:ITEM``), and signoff's rows keep
+       ``items``. The accuracy-gate guard looks at the check part whatever the name.
+     - ``signoff run`` in CI reads the list; tests/test_pending.py
+   * - F3
+     - R12's classic mapper does not compute the design's logic with the first library. Without an
+       inverter, ABC's ``map`` places a bare buffer where it needs one, and Yosys connects it as a wire;
+       a miter of the mapped netlist against the RTL fails.
+     - medium
+     - The path check times the mapped netlist itself on both sides, and takes its side inputs from the
+       mapped netlist's own logic, so the comparison stands. Routes that no vector sensitises alone are
+       printed and not compared.
+     - ``items check paths`` in CI
+   * - F4
+     - The first load interval of the kit's index spans a factor of 23 to 187 and bends most.
+       signoff's between-point check found sg13g2_xnor2_1 B to Y fall delay 9.6 % low at 796.4 ps and
+       12.2 fF, then 5.9 % low at 6.6 fF once 12.2 fF was added. The direct check found the
+       sg13g2_buf_8 energy 6.0 % high at 2.174 ns and 13.7 fF. A probe of sg13g2_nand2b_2 B to Y at
+       2.5074 ns put the fall delay at 23.9 fF 11 % above the straight line between 1 and 46.8 fF.
+     - high
+     - The first load interval of every cell is split into four geometric steps from the start.
+       data/grid.toml holds any further point with the check that showed the need.
+     - signoff's arcs check (between points) and ``items compare --against direct`` in CI
+   * - F5
+     - The kit has no hidden-power table for sg13g2_nand2b_2 B while A_N is high, so the kit comparison
+       failed for want of a counterpart.
+     - low
+     - A hidden table that the kit lacks is printed as not compared. An output or timing table without a
+       kit counterpart still fails.
+     - tests/test_compare_kit.py
+
+Cases from the second review of the plan
+----------------------------------------
+
+Three cases were raised by reading the plan. All three hold for the plan, and all three concern parts that
+are not built yet, so each stands on signoff/pending and its rule is written into the manual
+(doc/manual.rst, Mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - case
+     - finding
+     - state
+   * - C1
+     - The area and gradient constants describe the difference of a pair of devices, so each device must be
+       drawn with the area constant over the square root of 2 W L, or every sigma is 1.41 times too large.
+     - not built; own:mismatch:pair_constants
+   * - C2
+     - Sensitivities fitted on the same moment-matched runs that are inverted make the round trip recover
+       the injected constants whatever the sensitivities' errors.
+     - not built; own:round_trip:independent_sensitivities
+   * - C3
+     - Step-control error differs between Monte Carlo samples and adds to the sigma.
+     - not built; own:sample:step_scatter

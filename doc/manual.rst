@@ -1,0 +1,239 @@
+ITEMS reference manual
+======================
+
+ITEMS measures the delay, transition, internal energy, hidden energy, pin capacitance and leakage of IHP
+SG13G2 standard cells with ngspice 45 on the kit's transistor netlists and PSP models, and writes them as a
+Liberty library. The nominal flow is built for sg13g2_nand2b_2, sg13g2_buf_8 and sg13g2_xnor2_1 at typ.
+The mismatch part (brute, smos, bpv, the sigma CSV files and their checks) is described at the end and is not
+built yet.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - reads
+     - writes
+     - fails when
+   * - ``items sample --cells LIST --corner typ``
+     - the kit's CDL, SPICE, LEF and Liberty header, decks/
+     - build/typ/nominal/CELL.json, the rendered decks in build/typ/decks/
+     - an ngspice run fails, a measurement is missing, a slot does not settle, or a hidden event moves its
+       output
+   * - ``items lib --corner typ -o build/items_typ.lib``
+     - the measurement files, signoff/pending
+     - the Liberty library
+     - a table has a hole, or an unlisted cell has no measurement file
+   * - ``items compare --against kit --hist build/hist/``
+     - the library, the kit's Liberty
+     - a PNG histogram per class, build/hist/kit_points.csv
+     - the median energy error of a class exceeds the limit, or an output table has no kit counterpart
+   * - ``items compare --against direct``
+     - the library, the measurement files
+     - build/typ/direct.csv
+     - an off-grid point exceeds the limit
+   * - ``items check paths``
+     - the library, tests/cases/paths/paths.v
+     - build/paths/
+     - a path delay exceeds the limit, or a tool fails
+   * - ``items pending``
+     - signoff/pending
+     - the printed list
+     - an accuracy gate stands on the list, or a row is garbled
+   * - ``items report``
+     - the logs of ``make test``
+     - build/report.md
+     - a section has no data
+
+The limits come from the locked spec/limits.toml. A command that needs data from another one stops with a
+message that names the command to run first.
+
+Cells and events
+----------------
+
+A cell is read from the kit's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fact
+     - source
+   * - port directions
+     - ``*.PININFO`` of the kit's CDL
+   * - W, L and ng of each device
+     - the kit's CDL
+   * - as, ad, ps and pd of each device
+     - the kit's SPICE netlist (the two must name the same devices with the same nodes, W and L)
+   * - area
+     - the SIZE of the cell's macro in the kit's LEF
+   * - function and three-state condition
+     - DC operating points over every input vector, with each output pulled to vdd/2 through 1 MΩ
+   * - leakage
+     - DC operating points over every input vector with no pull, vdd times the VDD current
+
+An output counts as 1 above 0.9 vdd, as 0 below 0.1 vdd and as released between 0.4 and 0.6 vdd, and any
+other voltage is an error. The function is written as a minimal sum of products.
+
+An event is one edge of one input while the other inputs hold a side state. An edge that moves an output is an
+output event and becomes a timing group and an internal_power group of that output, with a ``when`` naming the
+side state. An edge that leaves every output still is a hidden event and becomes an internal_power group on
+the input pin with its ``when``. sg13g2_nand2b_2 has four output and four hidden events, sg13g2_xnor2_1 eight
+output events (A and B are positive unate when the other input is high and negative unate when it is low) and
+sg13g2_buf_8 two output events. A cell whose every edge moves its output has no hidden group.
+
+Decks
+-----
+
+decks/cell.sp.j2 is the common template, and each cell has its own template that extends it. The direct
+template decks/direct.sp.j2 extends it too but includes the kit's sg13g2_stdcell.spice and instantiates the
+kit's subcircuit as shipped. Rendering uses StrictUndefined.
+
+Cell decks instantiate the cell through the netlist reader: each transistor becomes an ``items_lv_nmos`` or
+``items_lv_pmos`` instance, a wrapper that includes the kit's parameter file and instantiates the PSP model
+with the device's geometry and four offsets (``dvt``, ``dmu``, ``dl``, ``dw``). With zero offsets the wrapper
+carries the same current as the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``.
+
+A transient deck holds every event of its kind (output or hidden) of one cell, and one ngspice session steps
+through every grid point with ``alterparam`` and ``reset``, prints each measurement as ``name = value`` and
+runs ``destroy all`` after each point. Output events run on the slew and load grid. Hidden events run on the
+slew index at the cell's smallest load.
+
+Each (input, side state) pair has five slots of equal length: a setup slot in which the side inputs move,
+an unmeasured rise and fall of the input (the preconditioning pair), and the measured rise and fall.
+A slot lasts the input ramp plus 1 ns plus 4.6 times the load times a drive resistance of 4 kΩ µm over half the
+narrowest output device width. The deck checks that each moved output ends the slot within 1 % of vdd of its
+rail, so a slot too short for its load is refused.
+
+Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
+tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
+
+Simulation
+----------
+
+items/runner.py gives each worker a run folder build/runs/wN/ with the kit's .spiceinit, starts
+``ngspice -b`` there with ``PDK=ihp-sg13g2`` and one thread, and caches the parsed results in build/cache/
+under the SHA-256 of the deck, the .spiceinit, every included file, every OSDI model that the .spiceinit loads
+and the ngspice version. A cache entry is written to a temporary file and renamed, and it is checked on reading
+by the same rules as a fresh run. A run fails when ngspice exits non-zero, prints an error, or leaves an
+expected measurement missing, failed or not a number. A failed deck and its output are kept in
+build/runs/failed/, and no failed run ever gets a value.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - delay
+     - input crossing of the input threshold to output crossing of the output threshold (50 % and 50 %)
+   * - transition
+     - time between the lower and upper slew thresholds (20 % and 80 %), divided by the slew derate
+   * - rail energy
+     - vdd times the charge through the rail over the slot, less vdd times the load charge that the rail
+       carries (VDD on a rising output, VSS on a falling one), less the leakage energy of the slot
+   * - internal and hidden energy
+     - the mean of the VDD and VSS rail energies of the measured edge
+   * - load charge
+     - the charge through a 0 V source in series with the load capacitor
+   * - leakage over a slot
+     - the leakage of the state before the edge up to the middle of the input ramp, and of the state after it
+       for the rest of the slot, for each rail
+   * - output still
+     - every output of a hidden event stays within 10 % of vdd of its start through the slot
+   * - pin capacitance
+     - the charge into the pin over the slot divided by vdd, for rise and fall, averaged over the pin's
+       events at the first slew and the smallest load
+
+A full input ramp lasts the table slew times the slew derate divided by the share of the swing between the slew
+thresholds (0.6).
+
+Grid
+----
+
+The slew index is the kit header's template with every interval split at its midpoint (13 points). The load
+index is the kit's index for the cell with the first interval split into four geometric steps (10 points),
+because delay and energy bend most there (doc/design_review.rst, F4). Any further point stands in
+data/grid.toml with the check that showed the need, and the report lists it.
+
+The off-grid check points of a two-axis table are the nine combinations of the geometric midpoints of the
+first, the middle and the last interval of each axis, and a one-axis table has the three midpoints of its axis.
+
+Liberty
+-------
+
+The written library carries the kit header's units, thresholds, slew derate, nominal conditions and operating
+conditions, without the wire-load groups, because liberty-parser rewrites their unquoted names and OpenSTA
+then warns. It has a voltage_map for VDD and VSS, and for each cell its area, leakage per input vector, pg_pin
+groups, pins with related_power_pin and related_ground_pin, input capacitances, timing groups and
+internal_power groups, each internal_power group with its related_pg_pin. Energies are written in the
+library's energy unit (capacitive load unit times voltage unit squared, pJ here).
+
+Checks
+------
+
+``items compare --against kit`` compares every energy and timing table with the kit's table of the same cell,
+pin, related pin and kind: the kit group whose ``when`` is equivalent, else the kit group with no ``when``.
+The error at each kit point is the difference over the kit's value. The median of each energy class (output
+rise, output fall, hidden rise, hidden fall, and later three-state enable and disable) must not exceed the
+kit limit of spec/limits.toml. Timing classes are printed. A hidden table that the kit lacks (sg13g2_nand2b_2
+B while A_N is high) is printed as not compared.
+
+``items compare --against direct`` runs each off-grid point of every energy table as its own deck on the
+kit's subcircuit (one event, preconditioned), with the truth table and leakage taken from its own DC runs of
+that subcircuit. The library's value, interpolated as OpenSTA does, must lie within 5 % or 0.5 fJ of the
+direct run, whichever is larger.
+
+``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
+sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
+transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice.
+
+``signoff run signoff/items.toml`` judges the library's logic, Liberty, arcs and reference, and plants the
+faults of signoff/items.toml in a copy of the project.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - the side state of every hidden event inverted, so its ``when`` names a state in which the edge moves
+       the output
+     - tests/faults/inverted_hidden_when.patch
+     - the output-still guard of ``items sample`` on sg13g2_nand2b_2
+   * - the length of XN1 of sg13g2_nand2b_2 doubled
+     - tests/faults/doubled_length.patch
+     - signoff's arcs check after ``items lib`` rebuilds the cell
+
+Pending list
+------------
+
+signoff/pending holds one row for every part of the specification that is not built or not met, each with
+its reason. A cell that is not in the library stands as ``items:liberty:CELL/CORNER/present``, and
+``items lib`` leaves it out. The project's own rows use the name ``own`` (``own:CHECK:ITEM``), because signoff
+takes every row under the configuration's name ``items`` as one of its own checks (doc/design_review.rst, F2).
+An own check that misses on a listed row prints the miss and passes, one that misses on an unlisted row fails,
+and one that passes on a listed row fails and asks for the row to be removed. The accuracy gates (``arcs``,
+``reference``, ``nominal``, ``kit``, ``paths``) never honour the list, and ``items pending`` fails if one of
+them stands on it.
+
+Mismatch
+--------
+
+This part is not built yet. Its rules, including the three cases of the second plan review, are these.
+
+* The area and gradient constants of data/statistics.toml describe the difference of a pair of devices.
+  Each device is drawn with the area constant over the square root of 2 W L, in brute, smos and bpv alike, and a
+  pairwise check covers the area term as well as the gradient term (own:mismatch:pair_constants).
+* The bpv round trip fits its sensitivities on the brute runs and takes only the output sigmas from the
+  moment-matched round-trip runs, and its expected errors are computed for that arrangement
+  (own:round_trip:independent_sensitivities).
+* About 20 Monte Carlo draws of each cell are repeated with the 50 ps ceiling, and the flow fails if the scatter
+  of the energy differences exceeds 10 % of any row's sigma; the Monte Carlo step is tightened until it passes
+  (own:sample:step_scatter).

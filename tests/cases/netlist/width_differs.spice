@@ -1,0 +1,6 @@
+* demo_inv with a wider nmos than the CDL
+
+.subckt demo_inv Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+XN0 Y A VSS VSS sg13_lv_nmos w=750.00n l=130.00n ng=2 ad=1.406e-13 as=2.516e-13 pd=1.5e-06 ps=2.9e-06 m=1
+.ends

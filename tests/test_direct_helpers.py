@@ -1,0 +1,172 @@
+import math
+
+import pytest
+
+from items import direct
+from items.direct import DirectError, Point
+
+RELATIVE = 0.05
+ABSOLUTE = 0.5
+PJ = 1e-12
+
+SLEWS = [0.1, 0.3, 0.9]
+LOADS = [0.01, 0.02, 0.05]
+# every corner differs, so a swapped axis or weight shows
+RISE = [[0.001, 0.002, 0.004], [0.003, 0.005, 0.008], [0.006, 0.009, 0.015]]
+
+
+def near(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def record(table="rise_power", when="B", values=RISE, pin="Y", related_pin="A", index_2=LOADS):
+    return {"cell": "demo_nand", "group": "internal_power", "pin": pin, "related_pin": related_pin,
+            "when": when, "table": table, "index_1": SLEWS, "index_2": index_2, "values": values}
+
+
+def records():
+    return [
+        record(),
+        record(table="fall_power", values=[[value * 2 for value in row] for row in RISE]),
+        record(when="!B", values=[[value * 3 for value in row] for row in RISE]),
+        record(pin="A", related_pin=None, when="!B", index_2=None, values=[0.001, 0.002, 0.005]),
+        {**record(), "group": "timing", "table": "cell_rise"},
+        {**record(), "cell": "demo_inv"},
+    ]
+
+
+def point(library, direct_value, name="demo"):
+    return Point(name, "output", "A", "Y", "B", "rise", 0.3, 0.02, library, direct_value)
+
+
+# check points
+
+def test_check_points_thirteen():
+    index = [float(k + 1) for k in range(13)]
+    assert direct.check_points(index) == near([math.sqrt(2), math.sqrt(56), math.sqrt(156)])
+
+
+def test_check_points_seven():
+    index = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64]
+    assert direct.check_points(index) == near([math.sqrt(0.0002), math.sqrt(0.0128), math.sqrt(0.2048)])
+
+
+def test_check_points_zero_lower_end():
+    index = [0.0, 0.01, 0.04, 0.09, 0.16, 0.25, 0.36]
+    assert direct.check_points(index) == near([0.005, math.sqrt(0.09 * 0.16), math.sqrt(0.25 * 0.36)])
+
+
+def test_check_points_short_index():
+    assert direct.check_points([0.01, 0.04]) == near([0.02])
+    with pytest.raises(DirectError, match="needs two points"):
+        direct.check_points([0.01])
+    with pytest.raises(DirectError, match="needs two points"):
+        direct.check_points([])
+
+
+def test_midpoint():
+    assert direct.midpoint(0.01, 0.04) == near(0.02)
+    assert direct.midpoint(0.0, 0.04) == near(0.02)
+
+
+# limits
+
+def test_allowed_picks_larger_bound():
+    assert direct.allowed(20.0, RELATIVE, ABSOLUTE) == near(1.0)
+    assert direct.allowed(-20.0, RELATIVE, ABSOLUTE) == near(1.0)
+    assert direct.allowed(4.0, RELATIVE, ABSOLUTE) == near(0.5)
+    assert direct.allowed(0.0, RELATIVE, ABSOLUTE) == near(0.5)
+
+
+@pytest.mark.parametrize("direct_value, error, passes", [
+    # 5 % of 20 fJ is 1 fJ, above the 0.5 fJ floor
+    (20.0, 0.99, True), (20.0, -0.99, True), (20.0, 0.51, True), (20.0, -0.51, True),
+    (20.0, 1.01, False), (20.0, -1.01, False),
+    # 5 % of 4 fJ is 0.2 fJ, below the 0.5 fJ floor
+    (4.0, 0.21, True), (4.0, -0.21, True), (4.0, 0.49, True), (4.0, -0.49, True),
+    (4.0, 0.51, False), (4.0, -0.51, False),
+    (-20.0, 0.99, True), (-20.0, -1.01, False),
+])
+def test_point_passes_at_bounds(direct_value, error, passes):
+    assert point(direct_value + error, direct_value).passes(RELATIVE, ABSOLUTE) is passes
+
+
+def test_point_error_sign():
+    assert point(21.0, 20.0).error == near(1.0)
+    assert point(19.0, 20.0).error == near(-1.0)
+
+
+# worst point
+
+def test_worst_is_relative_to_bound():
+    # 0.8 fJ of 1 fJ allowed against 0.45 fJ of 0.5 fJ allowed
+    large = point(20.8, 20.0, "large")
+    small = point(3.55, 4.0, "small")
+    assert direct.worst([large, small], RELATIVE, ABSOLUTE).cell == "small"
+    assert direct.worst([small, large], RELATIVE, ABSOLUTE).cell == "small"
+
+
+def test_worst_in_both_orders_other_way():
+    # 0.95 fJ of 1 fJ allowed against 0.3 fJ of 0.5 fJ allowed
+    large = point(19.05, 20.0, "large")
+    small = point(4.3, 4.0, "small")
+    assert direct.worst([large, small], RELATIVE, ABSOLUTE).cell == "large"
+    assert direct.worst([small, large], RELATIVE, ABSOLUTE).cell == "large"
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(DirectError, match="no off-grid point"):
+        direct.worst([], RELATIVE, ABSOLUTE)
+
+
+# library values
+
+def test_library_energy_last_interval_off_grid():
+    # slew weights 0.75 and 0.25, load weights 0.8 and 0.2, over corners 5, 8, 9 and 15 fJ
+    value = direct.library_energy(records(), "demo_nand", "Y", "A", "B", "rise", 0.45, 0.026, PJ)
+    assert value == near(0.75 * 0.8 * 5 + 0.75 * 0.2 * 8 + 0.25 * 0.8 * 9 + 0.25 * 0.2 * 15)
+    assert value == near(6.75)
+
+
+def test_library_energy_first_interval_off_grid():
+    # slew weights 0.5 and 0.5, load weights 0.75 and 0.25, over corners 1, 2, 3 and 5 fJ
+    value = direct.library_energy(records(), "demo_nand", "Y", "A", "B", "rise", 0.2, 0.0125, PJ)
+    assert value == near(2.375)
+
+
+def test_library_energy_on_grid():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            value = direct.library_energy(records(), "demo_nand", "Y", "A", "B", "rise", slew, load, PJ)
+            assert value == near(RISE[i][j] * 1000)
+
+
+def test_library_energy_picks_edge_and_when():
+    assert direct.library_energy(records(), "demo_nand", "Y", "A", "B", "fall", 0.45, 0.026, PJ) == near(13.5)
+    assert direct.library_energy(records(), "demo_nand", "Y", "A", "!B", "rise", 0.45, 0.026, PJ) == near(20.25)
+
+
+def test_library_energy_one_axis():
+    # hidden tables have no related pin and no load axis
+    assert direct.library_energy(records(), "demo_nand", "A", "", "!B", "rise", 0.6, 0.026, PJ) == near(3.5)
+
+
+def test_library_energy_energy_unit():
+    assert direct.library_energy(records(), "demo_nand", "Y", "A", "B", "rise", 0.45, 0.026, 1e-15) == near(0.00675)
+
+
+@pytest.mark.parametrize("cell, pin, related_pin, when, edge", [
+    ("demo_nand", "Y", "A", "A", "rise"),
+    ("demo_nand", "Y", "B", "B", "rise"),
+    ("demo_nand", "Z", "A", "B", "rise"),
+    ("demo_nand", "A", "", "!B", "fall"),
+    ("demo_buf", "Y", "A", "B", "rise"),
+])
+def test_library_energy_no_table_raises(cell, pin, related_pin, when, edge):
+    with pytest.raises(DirectError, match=f"0 {edge}_power tables in the library, expected one"):
+        direct.library_energy(records(), cell, pin, related_pin, when, edge, 0.45, 0.026, PJ)
+
+
+def test_library_energy_two_tables_raise():
+    with pytest.raises(DirectError, match="2 rise_power tables in the library, expected one"):
+        direct.library_energy(records() + [record()], "demo_nand", "Y", "A", "B", "rise", 0.45, 0.026, PJ)

@@ -1,0 +1,214 @@
+import itertools
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from items import logic
+from items.logic import LogicError, TruthTable
+
+CASES = Path(__file__).parent / "cases" / "events"
+CELLS = ["sg13g2_nand2b_2", "sg13g2_xnor2_1", "sg13g2_buf_8"]
+VDD = 1.2
+STEP = 1e-3
+
+
+def evaluate(expression, vector):
+    words = {"!": "not", "&": "and", "|": "or", "(": "(", ")": ")", "0": "False", "1": "True"}
+    text = []
+    for token in re.findall(r"[A-Za-z_]\w*|\S", expression):
+        if token in vector:
+            text.append(str(bool(vector[token])))
+        elif token in words:
+            text.append(words[token])
+        else:
+            raise ValueError(f"unexpected token {token!r} in {expression!r}")
+    return int(eval(" ".join(text), {"__builtins__": {}}))
+
+
+def hand(cell):
+    with open(CASES / f"{cell}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def table_of(case):
+    table = TruthTable(case["inputs"], case["outputs"])
+    for row in case["truth"]:
+        width = len(case["inputs"])
+        table.add(dict(zip(case["inputs"], row[:width])), dict(zip(case["outputs"], row[width:])))
+    return table
+
+
+def released_table(enable, active):
+    """Y follows A while enable equals active, otherwise Y is released."""
+    table = TruthTable(["A", enable], ["Y"])
+    for vector in logic.vectors(["A", enable]):
+        table.add(vector, {"Y": vector["A"] if vector[enable] == active else "Z"})
+    return table
+
+
+# events of the three proof cells
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_hand_table_is_complete(cell):
+    table_of(hand(cell)).check()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_function_matches_hand_table(cell):
+    case = hand(cell)
+    table = table_of(case)
+    for output in case["outputs"]:
+        found = table.function(output)
+        for vector in logic.vectors(case["inputs"]):
+            assert evaluate(found, vector) == evaluate(case["function"][output], vector), (output, found, vector)
+        assert table.three_state(output) == ""
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_events_match_hand_table(cell):
+    case = hand(cell)
+    found = logic.events(table_of(case))
+    expected = [(event["pin"], event["side"], event["when"], event["kind"], event.get("output", ""),
+                 event.get("sense", "")) for event in case["event"]]
+    got = [(event.pin, event.side_state, event.when, event.kind, event.output, event.sense) for event in found]
+    key = lambda item: (item[0], sorted(item[1].items()), item[4])
+    assert sorted(got, key=key) == sorted(expected, key=key)
+
+
+def test_events_keep_input_order_in_side_state():
+    table = TruthTable(["A", "B", "C"], ["Y"])
+    for vector in logic.vectors(["A", "B", "C"]):
+        table.add(vector, {"Y": vector["A"] & vector["B"] & vector["C"]})
+    event = [event for event in logic.events(table) if event.pin == "B" and event.kind == "output"][0]
+    assert event.side == (("A", 1), ("C", 1))
+    assert event.when == "A&C"
+    assert event.key == "B_A1_C1"
+
+
+def test_single_input_event_has_empty_when():
+    event = logic.events(table_of(hand("sg13g2_buf_8")))[0]
+    assert event.when == ""
+    assert event.key == "A_none"
+
+
+# three-state outputs
+
+def test_released_output_gives_three_state_condition():
+    table = released_table("TE_B", 0)
+    table.check()
+    assert table.three_state("Y") == "TE_B"
+    assert table.function("Y") == "A&!TE_B"
+
+
+def test_edge_to_high_impedance_raises():
+    with pytest.raises(LogicError, match="high impedance"):
+        logic.events(released_table("TE_B", 0))
+
+
+def test_edge_from_high_impedance_raises():
+    with pytest.raises(LogicError, match="high impedance"):
+        logic.events(released_table("EN", 1))
+
+
+# levels
+
+@pytest.mark.parametrize("voltage, expected", [
+    (0.9 * VDD, 1),
+    (0.9 * VDD + STEP, 1),
+    (VDD, 1),
+    (0.1 * VDD, 0),
+    (0.1 * VDD - STEP, 0),
+    (0.0, 0),
+    (0.4 * VDD, "Z"),
+    (0.4 * VDD + STEP, "Z"),
+    (0.6 * VDD, "Z"),
+    (0.6 * VDD - STEP, "Z"),
+])
+def test_level_inside_bands(voltage, expected):
+    assert logic.level(voltage, VDD) == expected
+
+
+@pytest.mark.parametrize("voltage", [
+    0.9 * VDD - STEP,
+    0.1 * VDD + STEP,
+    0.4 * VDD - STEP,
+    0.6 * VDD + STEP,
+    0.25 * VDD,
+    0.75 * VDD,
+])
+def test_level_between_bands_raises(voltage):
+    with pytest.raises(LogicError, match="neither a rail nor released"):
+        logic.level(voltage, VDD)
+
+
+# truth table checks
+
+def full_nand():
+    table = TruthTable(["A", "B"], ["Y"])
+    for vector in logic.vectors(["A", "B"]):
+        table.add(vector, {"Y": 1 - (vector["A"] & vector["B"])})
+    return table
+
+
+def test_check_accepts_full_table():
+    full_nand().check()
+
+
+def test_check_fails_missing_vector():
+    table = full_nand()
+    table.rows.pop()
+    with pytest.raises(LogicError, match="exactly once"):
+        table.check()
+
+
+def test_check_fails_repeated_vector():
+    table = full_nand()
+    table.add({"A": 0, "B": 0}, {"Y": 1})
+    with pytest.raises(LogicError, match="exactly once"):
+        table.check()
+
+
+def test_check_fails_repeat_in_place_of_missing():
+    table = full_nand()
+    table.rows[-1] = table.rows[0]
+    with pytest.raises(LogicError, match="exactly once"):
+        table.check()
+
+
+def test_value_without_row_raises():
+    table = full_nand()
+    table.rows.pop()
+    with pytest.raises(LogicError, match="no row"):
+        table.value("Y", {"A": 1, "B": 1})
+
+
+# minimal sum of products
+
+def test_minimal_sum_is_equivalent_for_every_three_input_function():
+    pins = ["A", "B", "C"]
+    vectors = list(logic.vectors(pins))
+    for mask in range(2 ** len(vectors)):
+        ones = [vector for number, vector in enumerate(vectors) if mask >> number & 1]
+        found = logic.minimal_sum(pins, ones)
+        for number, vector in enumerate(vectors):
+            assert evaluate(found, vector) == (mask >> number & 1), (mask, found, vector)
+
+
+@pytest.mark.parametrize("rule, products", [
+    (lambda a, b, c: a | b | c, {"A", "B", "C"}),
+    (lambda a, b, c: a & b | a & c | b & c, {"A&B", "A&C", "B&C"}),
+    (lambda a, b, c: a & (1 - b) | c, {"A&!B", "C"}),
+])
+def test_minimal_sum_has_fewest_products(rule, products):
+    pins = ["A", "B", "C"]
+    ones = [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=3) if rule(*bits)]
+    found = logic.minimal_sum(pins, ones)
+    assert {product.strip("()") for product in found.split("|")} == products
+
+
+def test_minimal_sum_constants():
+    pins = ["A", "B"]
+    assert logic.minimal_sum(pins, []) == "0"
+    assert logic.minimal_sum(pins, list(logic.vectors(pins))) == "1"

@@ -1,0 +1,245 @@
+import pytest
+
+from items import measure
+from items.decks import Slot, schedule
+from items.measure import MeasureError
+
+VDD = 1.2
+TIMING = {"ramp": 100e-12, "slot": 1e-9, "load": 10e-15}
+FC = 1e-15
+NO_LEAKAGE = (0.0, 0.0)
+# unequal thresholds, so each line shows which one it used
+THRESHOLDS = {
+    "input_rise": 0.5, "input_fall": 0.45,
+    "output_rise": 0.55, "output_fall": 0.4,
+    "slew_lower_rise": 0.2, "slew_upper_rise": 0.8,
+    "slew_lower_fall": 0.3, "slew_upper_fall": 0.7,
+}
+
+
+def near(value, rel=1e-9):
+    # pytest.approx adds an absolute 1e-12, which is larger than every charge and energy here
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def slot(edge, index=3):
+    before = {"A": 0 if edge == "rise" else 1}
+    return Slot(index, "A", edge, True, 0, before, {"A": 1 - before["A"]})
+
+
+def names(edge="rise", moved=None):
+    return measure.event_names("p0_0s3", slot(edge), ["Y"], moved if moved is not None else {"Y": "fall"})
+
+
+def charges(qvdd, qvss, qload, qin=0.0):
+    found = names()
+    return {found["qvdd"]: qvdd * FC, found["qvss"]: qvss * FC, found["qload_Y"]: qload * FC,
+            found["qin"]: qin * FC}
+
+
+# rail energies
+
+def test_rise_puts_load_charge_on_vdd():
+    # VDD gives 30 fC, 20 fC of it into the load, and VSS takes 6 fC
+    vdd_rail, vss_rail = measure.rail_energies(charges(-30, 6, 20), names(), TIMING, {"Y": "rise"},
+                                               NO_LEAKAGE, NO_LEAKAGE, VDD)
+    assert vdd_rail == near(12e-15)
+    assert vss_rail == near(7.2e-15)
+
+
+def test_fall_puts_load_charge_on_vss():
+    # the load gives back 20 fC through VSS
+    vdd_rail, vss_rail = measure.rail_energies(charges(-3, 27, -20), names(), TIMING, {"Y": "fall"},
+                                               NO_LEAKAGE, NO_LEAKAGE, VDD)
+    assert vdd_rail == near(3.6e-15)
+    assert vss_rail == near(8.4e-15)
+
+
+def test_swapped_edge_changes_result():
+    rise = measure.rail_energies(charges(-30, 6, 20), names(), TIMING, {"Y": "rise"}, NO_LEAKAGE, NO_LEAKAGE, VDD)
+    swapped = measure.rail_energies(charges(-30, 6, 20), names(), TIMING, {"Y": "fall"}, NO_LEAKAGE, NO_LEAKAGE,
+                                    VDD)
+    assert swapped == near((36e-15, 31.2e-15))
+    assert swapped[0] != near(rise[0])
+    assert swapped[1] != near(rise[1])
+    fall = measure.rail_energies(charges(-3, 27, -20), names(), TIMING, {"Y": "fall"}, NO_LEAKAGE, NO_LEAKAGE, VDD)
+    swapped = measure.rail_energies(charges(-3, 27, -20), names(), TIMING, {"Y": "rise"}, NO_LEAKAGE, NO_LEAKAGE,
+                                    VDD)
+    assert swapped == near((27.6e-15, 32.4e-15))
+    assert swapped[0] != near(fall[0])
+
+
+def test_leakage_before_edge_then_after():
+    # 1 and 2 uA before the edge for ramp/2 = 50 ps, 3 and 4 uA after it for 950 ps
+    vdd_rail, vss_rail = measure.rail_energies(charges(-30, 6, 20), names(), TIMING, {"Y": "rise"},
+                                               (1e-6, 2e-6), (3e-6, 4e-6), VDD)
+    assert vdd_rail == near(12e-15 - 3.48e-15)
+    assert vss_rail == near(7.2e-15 - 4.68e-15)
+
+
+def test_leakage_states_swapped_changes_result():
+    # 3 and 4 uA for 50 ps, then 1 and 2 uA for 950 ps
+    vdd_rail, vss_rail = measure.rail_energies(charges(-30, 6, 20), names(), TIMING, {"Y": "rise"},
+                                               (3e-6, 4e-6), (1e-6, 2e-6), VDD)
+    assert vdd_rail == near(12e-15 - 1.32e-15)
+    assert vss_rail == near(7.2e-15 - 2.52e-15)
+
+
+def test_hidden_event_subtracts_no_load():
+    vdd_rail, vss_rail = measure.rail_energies(charges(-5, 4, 0.5), names(moved={}), TIMING, {},
+                                               NO_LEAKAGE, NO_LEAKAGE, VDD)
+    assert (vdd_rail, vss_rail) == near((6e-15, 4.8e-15))
+
+
+def test_mean_of_rails_keeps_vdd_only_sum():
+    # rise: VDD 30 fC, VSS 6 fC, load 20 fC, 4 fC left on inner nodes
+    # fall: VDD 3 fC, VSS 27 fC (20 fC from the load, 4 fC from inner nodes)
+    # so 33 fC pass each rail over the pair
+    leakage = ((1e-6, 1e-6), (2e-6, 2e-6))
+    rise = measure.rail_energies(charges(-30, 6, 20), names(), TIMING, {"Y": "rise"}, *leakage, VDD)
+    fall = measure.rail_energies(charges(-3, 27, -20), names(), TIMING, {"Y": "fall"}, *reversed(leakage), VDD)
+    mean_rise = measure.internal_energy(*rise)
+    mean_fall = measure.internal_energy(*fall)
+    assert mean_rise + mean_fall == near(rise[0] + fall[0])
+    assert mean_rise + mean_fall == near(rise[1] + fall[1])
+    # the split between the edges differs
+    assert mean_rise == near(9.6e-15 - 1.2 * (0.05e-15 + 1.9e-15))
+    assert rise[0] == near(12e-15 - 1.2 * (0.05e-15 + 1.9e-15))
+
+
+def test_internal_energy_is_mean():
+    assert measure.internal_energy(-0.96, 8.6) == near(3.82)
+
+
+# pin capacitance
+
+def test_pin_capacitance_rise_and_fall():
+    found = names()
+    # the source gives 2.4 fC into the pin on a rise and takes it back on a fall
+    assert measure.pin_capacitance({found["qin"]: -2.4 * FC}, found, "rise", VDD) == near(2e-15)
+    assert measure.pin_capacitance({found["qin"]: 2.4 * FC}, found, "fall", VDD) == near(2e-15)
+    # the wrong edge gives a negative capacitance
+    assert measure.pin_capacitance({found["qin"]: 2.4 * FC}, found, "rise", VDD) == near(-2e-15)
+    assert measure.pin_capacitance({found["qin"]: -2.4 * FC}, found, "fall", VDD) == near(-2e-15)
+
+
+# settle and still guards
+
+@pytest.mark.parametrize("expected, end", [
+    (1, VDD - 0.0119), (1, VDD + 0.0119), (0, 0.0119), (0, -0.0119), (1, VDD), (0, 0.0),
+])
+def test_check_settled_inside(expected, end):
+    found = names()
+    measure.check_settled({found["end_Y"]: end}, found, "Y", expected, VDD, "demo")
+
+
+@pytest.mark.parametrize("expected, end", [
+    (1, VDD - 0.0121), (1, VDD + 0.0121), (0, 0.0121), (0, -0.0121), (1, 0.0), (0, VDD),
+])
+def test_check_settled_past(expected, end):
+    found = names()
+    with pytest.raises(MeasureError, match="demo: Y ends at"):
+        measure.check_settled({found["end_Y"]: end}, found, "Y", expected, VDD, "demo")
+
+
+def test_check_settled_missing_value_fails():
+    found = names()
+    with pytest.raises(KeyError):
+        measure.check_settled({}, found, "Y", 1, VDD, "demo")
+
+
+@pytest.mark.parametrize("start, highest, lowest, moved", [
+    (0, 0.119, 0.0, 0.119),
+    (0, 0.0, -0.119, 0.119),
+    (1, VDD + 0.119, VDD, 0.119),
+    (1, VDD, VDD - 0.119, 0.119),
+    (1, VDD + 0.05, VDD - 0.08, 0.08),
+    (1, VDD + 0.08, VDD - 0.05, 0.08),
+])
+def test_check_still_inside(start, highest, lowest, moved):
+    found = names(moved={})
+    values = {found["max_Y"]: highest, found["min_Y"]: lowest}
+    assert measure.check_still(values, found, "Y", start, VDD, "demo") == near(moved)
+
+
+@pytest.mark.parametrize("start, highest, lowest", [
+    (0, 0.121, 0.0),
+    (0, 0.0, -0.121),
+    (1, VDD + 0.121, VDD),
+    (1, VDD, VDD - 0.121),
+    (0, 0.05, -0.121),
+    (1, VDD + 0.121, VDD - 0.05),
+])
+def test_check_still_past(start, highest, lowest):
+    found = names(moved={})
+    values = {found["max_Y"]: highest, found["min_Y"]: lowest}
+    with pytest.raises(MeasureError, match="demo: output Y moved by"):
+        measure.check_still(values, found, "Y", start, VDD, "demo")
+
+
+def test_finite():
+    assert measure.finite(1.5, "delay") == 1.5
+    for value in (None, float("nan"), float("inf")):
+        with pytest.raises(MeasureError, match="delay is not a number"):
+            measure.finite(value, "delay")
+
+
+# measurement text
+
+def delay_line(lines):
+    return [line for line in lines if line.startswith("meas tran p0_0s3_d_y ")][0]
+
+
+def transition_line(lines):
+    return [line for line in lines if line.startswith("meas tran p0_0s3_t_y ")][0]
+
+
+def test_measure_lines_rising_input_falling_output():
+    found = names("rise", {"Y": "fall"})
+    lines = measure.measure_lines(slot("rise"), TIMING, found, ["Y"], {"Y": "fall"}, THRESHOLDS, VDD)
+    assert "meas tran p0_0s3_qvdd integ i(vdd) from=3e-09 to=4e-09" in lines
+    assert "meas tran p0_0s3_qin integ i(vA) from=3e-09 to=4e-09" in lines
+    assert "meas tran p0_0s3_ql_y integ i(vload_Y) from=3e-09 to=4e-09" in lines
+    assert "meas tran p0_0s3_end_y find v(Y) at=4e-09" in lines
+    assert delay_line(lines) == ("meas tran p0_0s3_d_y trig v(A) val=0.6 rise=1 td=3e-09"
+                                 " targ v(Y) val=0.48 fall=1 td=3e-09")
+    assert transition_line(lines) == ("meas tran p0_0s3_t_y trig v(Y) val=0.84 fall=1 td=3e-09"
+                                      " targ v(Y) val=0.36 fall=1 td=3e-09")
+
+
+def test_measure_lines_falling_input_rising_output():
+    found = names("fall", {"Y": "rise"})
+    lines = measure.measure_lines(slot("fall"), TIMING, found, ["Y"], {"Y": "rise"}, THRESHOLDS, VDD)
+    assert delay_line(lines) == ("meas tran p0_0s3_d_y trig v(A) val=0.54 fall=1 td=3e-09"
+                                 " targ v(Y) val=0.66 rise=1 td=3e-09")
+    assert transition_line(lines) == ("meas tran p0_0s3_t_y trig v(Y) val=0.24 rise=1 td=3e-09"
+                                      " targ v(Y) val=0.96 rise=1 td=3e-09")
+
+
+def test_measure_lines_still_output_has_no_delay():
+    found = names("rise", {})
+    lines = measure.measure_lines(slot("rise"), TIMING, found, ["Y"], {}, THRESHOLDS, VDD)
+    assert not [line for line in lines if "trig" in line]
+    assert "meas tran p0_0s3_max_y max v(Y) from=3e-09 to=4e-09" in lines
+    assert "meas tran p0_0s3_min_y min v(Y) from=3e-09 to=4e-09" in lines
+
+
+def test_measure_lines_missing_threshold_fails():
+    found = names("rise", {"Y": "fall"})
+    partial = {key: value for key, value in THRESHOLDS.items() if key != "output_fall"}
+    with pytest.raises(KeyError):
+        measure.measure_lines(slot("rise"), TIMING, found, ["Y"], {"Y": "fall"}, partial, VDD)
+
+
+def test_point_lines_prints_every_name():
+    plan = schedule(["A"], [("A", {})])
+    events = {3: {"Y": "rise"}, 4: {"Y": "fall"}}
+    lines, slot_names = measure.point_lines({**TIMING, "step": "50p"}, plan, events, ["Y"], THRESHOLDS, VDD, "p0_0")
+    assert lines[:5] == ["alterparam ramp=1e-10", "alterparam slot=1e-09", "alterparam load=1e-14", "reset",
+                         "tran 10p 5.001e-09 0 50p"]
+    assert lines[-1] == "destroy all"
+    printed = [name for line in lines if line.startswith("print ") for name in line.split()[1:]]
+    expected = [name for names in slot_names.values() for name in names.values()]
+    assert printed == expected
+    assert len(expected) == 2 * 9
+    assert set(slot_names) == {3, 4}

@@ -1,0 +1,57 @@
+# ITEMS
+
+ITEMS (Intra-die Transistor Energy Mismatch Study) characterises the internal and hidden energy of IHP SG13G2
+standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, and writes a Liberty library
+that OpenSTA and Yosys read. The nominal flow covers sg13g2_nand2b_2, sg13g2_buf_8 and sg13g2_xnor2_1 at the
+typical corner (mos_tt, 1.20 V, 25 °C). The mismatch methods (brute, smos, bpv) and the sigma CSV files are not
+built yet; signoff/pending lists every part of the specification that is still open.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make run` | the main job: `items sample`, `items lib` and both comparisons on the built cells at typ |
+| `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
+
+`make test` runs every stage even when an earlier one fails, and exits non-zero if any stage failed.
+`.ci/run` installs what the flow needs and then calls `make test`.
+
+The single steps are also commands of their own (`.venv/bin/python -m items --help`):
+
+| command | writes |
+|---|---|
+| `items sample --cells LIST --corner typ` | build/typ/nominal/CELL.json, one file a cell |
+| `items lib --corner typ -o build/items_typ.lib` | the Liberty library |
+| `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's tables, a histogram per class |
+| `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
+| `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
+| `items pending` | prints signoff/pending and fails if an accuracy gate stands on it |
+| `items report` | build/report.md from the logs of `make test` |
+
+Every command that runs ngspice takes `--jobs N` (default: the number of cores).
+
+## Tools
+
+The flow needs these tools on the machine: ngspice 45, Yosys with ABC, OpenSTA (`sta`), the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command. `signoff run signoff/items.toml`
+judges the written Liberty against fresh ngspice runs of the kit's netlists. Only a last line of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending and is not signed off.
+
+Every ngspice run sets `PDK=ihp-sg13g2`, because the machine's default kit is another one.
+
+## Packages
+
+The Python dependencies are in pyproject.toml. No package named in the specification is replaced by another.
+
+## Layout
+
+| path | contents |
+|---|---|
+| items/ | the Python package |
+| decks/ | SPICE deck templates (Jinja2), one a cell on decks/cell.sp.j2, and decks/direct.sp.j2 |
+| tcl/ | the OpenSTA script of the path check |
+| data/grid.toml | points added to a cell's load index, each with the check that showed the need |
+| spec/limits.toml | the specification's limits (locked copy) |
+| signoff/ | signoff configuration, locked limits and the pending list |
+| tests/ | pytest tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
+| doc/ | the reference manual, the design review table and committed sample outputs |
