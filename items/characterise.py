@@ -79,6 +79,11 @@ class Characterisation:
         self.events = None
         self.leakage = None
         self.template = decks.cell_template(cell_name)
+        self.shipped = False
+
+    def netlist_text(self):
+        # the direct template includes the kit's own subcircuit instead
+        return "" if self.shipped else netlist.wrapper_subckt(self.cell)
 
     @property
     def inputs(self):
@@ -102,7 +107,7 @@ class Characterisation:
             cell=self.cell.name, corner=self.corner.name, purpose=purpose,
             section=self.corner.section, temp=self.corner.temp, vdd=self.vdd,
             ramp=measure.fmt(ramp), slot=measure.fmt(slot), load=measure.fmt(load),
-            netlist=netlist_text or netlist.wrapper_subckt(self.cell),
+            netlist=netlist_text if netlist_text is not None else self.netlist_text(),
             sources=sources, outputs=self.outputs, ports=self.cell.ports, control=control, options=options,
         )
 

@@ -76,6 +76,7 @@ def library_energy(records, cell, pin, related_pin, when, edge, slew, load, ener
 def plan_cell(data, corner, build):
     work = characterise.Characterisation(data["cell"], corner, build)
     work.template = TEMPLATE
+    work.shipped = True
     return work
 
 

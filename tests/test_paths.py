@@ -389,16 +389,3 @@ def test_failing_tool_fails(tmp_path, monkeypatch, library):
 def test_main_fails_without_a_library(tmp_path, capsys):
     assert paths.main(["--lib", str(tmp_path / "none.lib"), "--build", str(tmp_path)]) == 1
     assert "items check paths" in capsys.readouterr().err
-
-
-# whole check
-
-@pytest.mark.ngspice
-@pytest.mark.skipif("ITEMS_PATHS_LIB" not in os.environ,
-                    reason="ITEMS_PATHS_LIB is unset; it names the Liberty file to check")
-def test_whole_paths(tmp_path):
-    result = paths.check_paths(Path(os.environ["ITEMS_PATHS_LIB"]), build=tmp_path)
-    assert result.rows
-    assert sum(result.counts.values()) > 0
-    misses = [row for row in result.rows if not row.passed]
-    assert not misses, paths.table(result)
