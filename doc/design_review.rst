@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written, and the findings R1 to R13 were fixed in the plan.
+The first review of the plan, before any code was written, found R1 to R13, and each was fixed in the plan.
 The table below keeps each of them with the test or run that now covers it, and says which ones the nominal
 flow of the first three cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1) builds.
 A finding whose part is not built yet stands on signoff/pending until that part lands.

@@ -47,7 +47,9 @@ def command_lib(args):
         return 1
     output = Path(args.output or Path(args.build) / f"items_{args.corner}.lib")
     try:
-        liberty.write_library(data, args.corner, output)
+        command = " ".join(["items lib", "--corner", args.corner]
+                           + [f"--cells {cell}" for cell in cell_list(args.cells)] + ["-o", str(output)])
+        liberty.write_library(data, args.corner, output, command)
     except liberty.LibertyError as error:
         print(f"items lib failed: {error}")
         return 1

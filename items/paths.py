@@ -17,7 +17,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from tqdm import tqdm
 
-from items import kit
+from items import kit, liberty
 from items.netlist import NetlistError, subckt_block
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,100 +122,16 @@ class PathsResult:
 
 # liberty functions
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'*&+|^()]))")
-
-
-def tokens(text):
-    found = []
-    text = text.strip()
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise PathsError(f"cannot read function {text!r} at {text[position:]!r}")
-        name, constant, operator = match.groups()
-        if name:
-            found.append(("name", name))
-        elif constant:
-            found.append(("constant", constant == "1"))
-        else:
-            found.append(("operator", operator))
-        position = match.end()
-    return found
-
-
 @lru_cache(maxsize=None)
 def compile_function(text):
     """Liberty function text to a callable over a dict of pin values."""
-    items = tokens(text)
-    position = 0
-
-    def peek():
-        return items[position] if position < len(items) else (None, None)
-
-    def take():
-        nonlocal position
-        position += 1
-
-    def primary():
-        kind, value = peek()
-        if (kind, value) == ("operator", "!"):
-            take()
-            inner = primary()
-            result = lambda values: not inner(values)
-        elif (kind, value) == ("operator", "("):
-            take()
-            result = disjunction()
-            if peek() != ("operator", ")"):
-                raise PathsError(f"unbalanced parentheses in function {text!r}")
-            take()
-        elif kind == "name":
-            take()
-            result = lambda values, pin=value: values[pin]
-        elif kind == "constant":
-            take()
-            result = lambda values, constant=value: constant
-        else:
-            raise PathsError(f"unexpected {value!r} in function {text!r}")
-        while peek() == ("operator", "'"):
-            take()
-            result = lambda values, inner=result: not inner(values)
-        return result
-
-    def exclusive():
-        result = primary()
-        while peek() == ("operator", "^"):
-            take()
-            left, right = result, primary()
-            result = lambda values, left=left, right=right: left(values) != right(values)
-        return result
-
-    def conjunction():
-        result = exclusive()
-        while True:
-            kind, value = peek()
-            if kind == "operator" and value in "*&":
-                take()
-            elif not (kind in ("name", "constant") or (kind == "operator" and value in "!(")):
-                return result
-            # juxtaposed terms are an and
-            left, right = result, exclusive()
-            result = lambda values, left=left, right=right: left(values) and right(values)
-
-    def disjunction():
-        result = conjunction()
-        while peek() in (("operator", "+"), ("operator", "|")):
-            take()
-            left, right = result, conjunction()
-            result = lambda values, left=left, right=right: left(values) or right(values)
-        return result
-
-    if not items:
+    if not text.strip():
         raise PathsError("empty function")
-    function = disjunction()
-    if position != len(items):
-        raise PathsError(f"cannot read function {text!r}")
-    return function
+    try:
+        tree = liberty.parse_expression(text)
+    except liberty.LibertyError as error:
+        raise PathsError(f"cannot read function {text!r}: {error}") from None
+    return lambda values: liberty.evaluate(tree, values)
 
 
 # library
