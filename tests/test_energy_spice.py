@@ -424,12 +424,10 @@ def test_direct_deck_agrees_on_hidden_energy(nand, tmp_path):
     assert len(nominal) == 4
     for number, pair in enumerate(work.pairs("hidden")):
         job, layout = work.transient_job("hidden", pairs=[pair], points=[point], name=f"nand_direct_{number}")
-        # ngspice keeps the first of two definitions of a subcircuit, and the direct deck defines no
-        # wrapper, so a run that passes used the kit's own cell
+        # the direct deck defines no subcircuit of its own, so the cell comes from the kit's netlist
         lines = [line.split() for line in job.deck.splitlines()]
-        assert not any(len(words) > 1 and words[0].lower() == ".subckt" and words[1].startswith("items_lv_")
-                       for words in lines)
-        assert job.deck.index(".include sg13g2_stdcell.spice") < job.deck.index(f".subckt {nand.cell.name}")
+        assert not any(len(words) > 1 and words[0].lower() == ".subckt" for words in lines)
+        assert ".include sg13g2_stdcell.spice" in job.deck
         found = work.reduce("hidden", layout, runner.run_job(job, build=tmp_path))
         assert len(found) == 2
         for key, record in found.items():
