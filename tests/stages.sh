@@ -39,6 +39,11 @@ echo "== stages"
 cat "$summary"
 if [ "$failed" -ne 0 ]; then
     echo "make test: at least one stage failed"
-    exit 1
+else
+    echo "make test: every stage passed"
 fi
-echo "make test: every stage passed"
+
+# the log ends with signoff's verdict
+echo "== signoff verdict"
+tail -n 1 build/stages/signoff.log
+exit "$failed"
