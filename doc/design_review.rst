@@ -127,8 +127,11 @@ Each of these was found by a run of this flow on the kit, and is fixed in the de
      - high
      - Nominal and direct decks set ``reltol=1e-5 trtol=0.5`` besides the 50 ps ceiling. Over four points
        of that cell the worst transition error fell to 0.53 %, the worst delay error to 0.16 ps and the
-       worst energy error to 0.018 fJ, for about 1.5 times the run time.
-     - signoff's arcs check at grid points in CI
+       worst energy error to 0.018 fJ, for about 1.5 times the run time (a probe of four grid points
+       against a 0.5 ps ceiling, run while the flow was built and not kept in the repository).
+     - tests/test_energy_spice.py (at the first grid point of sg13g2_nand2b_2 A_N, the nominal settings
+       agree with a 1 ps ceiling within 2 % in transition and 0.5 ps in delay, and the default tolerances
+       miss by more than 10 %); signoff's arcs check at grid points in CI
    * - F2
      - ``signoff run`` stops with SIGNOFF ERROR on a pending row such as ``items:sample:monte_carlo``,
        because it takes every row under the configuration's name as one of its own checks.
@@ -150,7 +153,8 @@ Each of these was found by a run of this flow on the kit, and is fixed in the de
        signoff's between-point check found sg13g2_xnor2_1 B to Y fall delay 9.6 % low at 796.4 ps and
        12.2 fF, then 5.9 % low at 6.6 fF once 12.2 fF was added. The direct check found the
        sg13g2_buf_8 energy 6.0 % high at 2.174 ns and 13.7 fF. A probe of sg13g2_nand2b_2 B to Y at
-       2.5074 ns put the fall delay at 23.9 fF 11 % above the straight line between 1 and 46.8 fF.
+       2.5074 ns, run at five loads while the flow was built and not kept in the repository, put the fall
+       delay at 23.9 fF 11 % above the straight line between 1 and 46.8 fF.
      - high
      - The first load interval of every cell is split into four geometric steps from the start.
        data/grid.toml holds any further point with the check that showed the need.

@@ -190,6 +190,11 @@ direct run, whichever is larger.
 ``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
 sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
 transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice.
+The largest errors come from OpenSTA's delay calculation, which merges at an output the slews of every arc into
+it, including a conditional arc that case analysis has turned off. On the route b, _16_, _18_, drive, w of the
+path design, the rise slew at the sg13g2_xnor2_1 output is taken from the A to Y arc when !B (112 ps) although B
+is held high, where ngspice gives 51 ps, and the sg13g2_buf_8 stage after it is 16 ps slower in STA than in
+ngspice. That route is 8.5 % slow against ngspice in the run recorded in doc/samples/report_typ_2cores.md.
 
 ``signoff run signoff/items.toml`` judges the library's logic, Liberty, arcs and reference, and plants the
 faults of signoff/items.toml in a copy of the project.

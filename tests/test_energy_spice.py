@@ -432,3 +432,21 @@ def test_direct_deck_agrees_on_hidden_energy(nand, tmp_path):
         assert len(found) == 2
         for key, record in found.items():
             assert abs(record["energy"] - nominal[key]["energy"]) <= 0.05, key
+
+
+def test_nominal_tolerances_resolve_the_fastest_edges(nand, monkeypatch):
+    point = nand.points("output")[0]
+    pairs = [pair for pair in nand.pairs("output") if pair[0] == "A_N"]
+    fine = records(nand, "output", [point], pairs, step="1p", name="nand_fast_fine")
+    nominal = records(nand, "output", [point], pairs, name="nand_fast_nominal")
+    monkeypatch.setattr(measure, "NOMINAL_OPTIONS", "")
+    loose = records(nand, "output", [point], pairs, name="nand_fast_loose")
+    loose_errors = []
+    for key, record in fine.items():
+        for output, reference in record["outputs"].items():
+            got = nominal[key]["outputs"][output]
+            assert got["transition"] == pytest.approx(reference["transition"], rel=0.02), key
+            assert got["delay"] == pytest.approx(reference["delay"], abs=0.0005), key
+            loose_errors.append(abs(loose[key]["outputs"][output]["transition"] / reference["transition"] - 1))
+    # the default tolerances at the same ceiling are what the options are there to mend
+    assert max(loose_errors) > 0.10
