@@ -7,6 +7,9 @@ from items import decks, kit, liberty, logic, measure, netlist
 from items.runner import Job
 
 FJ = 1e15
+GRID = Path(__file__).resolve().parents[1] / "data" / "grid.toml"
+# delay and energy bend most between the smallest load and the kit's second one
+FIRST_LOAD_PARTS = 4
 
 
 class CharacteriseError(RuntimeError):
@@ -22,11 +25,6 @@ def split_intervals(index):
     for low, high in zip(index, index[1:]):
         points += [low, round((low + high) / 2, 9)]
     return points + [index[-1]]
-
-
-GRID = Path(__file__).resolve().parents[1] / "data" / "grid.toml"
-# delay and energy bend most between the smallest load and the kit's second one
-FIRST_LOAD_PARTS = 4
 
 
 def added_points(cell, axis, path=GRID):
@@ -97,17 +95,13 @@ class Characterisation:
     def vdd(self):
         return self.corner.vdd
 
-    def title(self, purpose):
-        return f"{self.cell.name} {self.corner.name} {purpose}"
-
-    def render(self, purpose, sources, control, ramp=1e-10, slot=1e-9, load=1e-15, netlist_text=None,
-               options=""):
+    def render(self, purpose, sources, control, ramp=1e-10, slot=1e-9, load=1e-15, options=""):
         return decks.render(
             self.template,
             cell=self.cell.name, corner=self.corner.name, purpose=purpose,
             section=self.corner.section, temp=self.corner.temp, vdd=self.vdd,
             ramp=measure.fmt(ramp), slot=measure.fmt(slot), load=measure.fmt(load),
-            netlist=netlist_text if netlist_text is not None else self.netlist_text(),
+            netlist=self.netlist_text(),
             sources=sources, outputs=self.outputs, ports=self.cell.ports, control=control, options=options,
         )
 

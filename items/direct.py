@@ -1,10 +1,11 @@
 import csv
+import json
 import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from items import characterise, liberty, runner, sample, table
+from items import characterise, liberty, logic, measure, runner, sample, table
 
 TEMPLATE = "direct.sp.j2"
 
@@ -107,7 +108,7 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
         path = sample.nominal_path(build, corner, cell)
         if not path.is_file():
             raise DirectError(f"{path} is missing; run `items sample --cells {cell}` first")
-        data = characterise.json.loads(path.read_text())
+        data = json.loads(path.read_text())
         work = plan_cell(data, corner, build)
         works[cell] = (work, data)
         dc += [work.dc_job("function"), work.dc_job("leakage")]
@@ -133,13 +134,13 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
             record = records_of[(0, 0, pin, side, edge)]
             if kind == "output":
                 for output, moved in record["outputs"].items():
-                    when = characterise.logic.term(dict(side))
+                    when = logic.term(dict(side))
                     value = library_energy(records, cell, output, pin, when, moved["edge"], slew, load,
                                            energy_unit)
                     points.append(Point(cell, "output", pin, output, when, moved["edge"], slew, load,
                                         value, record["energy"]))
             else:
-                when = characterise.logic.term(dict(side))
+                when = logic.term(dict(side))
                 value = library_energy(records, cell, pin, "", when, edge, slew, load, energy_unit)
                 points.append(Point(cell, "hidden", "", pin, when, edge, slew, load, value, record["energy"]))
     return points
@@ -187,7 +188,7 @@ def main(args):
         print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
         top = worst(points, relative, absolute)
     except (DirectError, runner.SimulationError, characterise.CharacteriseError, liberty.LibertyError,
-            characterise.measure.MeasureError, OSError, KeyError) as error:
+            measure.MeasureError, OSError, KeyError) as error:
         print(f"items compare --against direct failed: {error}")
         return 1
     misses = [point for point in points if not point.passes(relative, absolute)]
