@@ -146,7 +146,7 @@ Measurements
      - every output of a hidden event stays within 10 % of vdd of its start through the slot
    * - pin capacitance
      - the charge into the pin over the slot divided by vdd, for rise and fall, averaged over the pin's
-       events at the first slew and the smallest load
+       output events at the first slew and the smallest load
 
 A full input ramp lasts the table slew times the slew derate divided by the share of the swing between the slew
 thresholds (0.6).

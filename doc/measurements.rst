@@ -26,9 +26,12 @@ Every table is indexed by slew first (rows) and load second (columns).
    * - leakage
      - a list of ``{"when": ..., "value": pW}``, one entry for every input vector
    * - capacitance
-     - ``{PIN: {"rise": pF, "fall": pF}}`` for every input
+     - ``{PIN: {"rise": pF, "fall": pF}}`` for every input, the mean over the pin's output events at the first
+       slew and the smallest load
    * - slews, loads
      - the slew index (ns) and the load index (pF) of the output tables
+   * - kit_slews, kit_loads
+     - the kit's own indexes that the grid was made from (the header template's slews and the cell's loads)
    * - arcs
      - one entry for each input pin and side state that moves an output (see below)
    * - hidden

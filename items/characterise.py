@@ -29,13 +29,23 @@ def split_intervals(index):
 
 def added_points(cell, axis, path=GRID):
     with open(path, "rb") as handle:
-        entries = tomllib.load(handle).get("added", [])
+        content = tomllib.load(handle)
+    unknown = set(content) - {"added"}
+    if unknown:
+        raise CharacteriseError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    known = set(netlist.cell_names())
     points = []
-    for entry in entries:
+    for entry in content.get("added", []):
         if set(entry) != {"cell", "axis", "value", "reason"}:
             raise CharacteriseError(f"{path}: an added point needs exactly cell, axis, value and reason: {entry}")
         if entry["axis"] not in ("slew", "load"):
             raise CharacteriseError(f"{path}: unknown axis {entry['axis']!r}")
+        if entry["cell"] not in known:
+            raise CharacteriseError(f"{path}: {entry['cell']!r} is not a cell of the kit")
+        if not isinstance(entry["value"], (int, float)) or isinstance(entry["value"], bool):
+            raise CharacteriseError(f"{path}: value {entry['value']!r} is not a number")
+        if not str(entry["reason"]).strip():
+            raise CharacteriseError(f"{path}: the added point {entry['value']} of {entry['cell']} gives no reason")
         if entry["cell"] == cell and entry["axis"] == axis:
             points.append(float(entry["value"]))
     return points
@@ -46,6 +56,10 @@ def merge(index, added, what):
     for value in added:
         if not index[0] < value < index[-1] or value in index:
             raise CharacteriseError(f"added {what} point {value} is not inside the index {index} or repeats it")
+    # Liberty is written with six significant digits, so closer points would repeat an index value
+    for low, high in zip(merged, merged[1:]):
+        if f"{low:.6g}" == f"{high:.6g}":
+            raise CharacteriseError(f"{what} points {low} and {high} are the same at six digits")
     return merged
 
 
@@ -67,11 +81,10 @@ class Characterisation:
         self.header = liberty.read_header(corner_name)
         self.thresholds = thresholds(self.header)
         units = self.header["units"]
-        slews = split_intervals([slew * units["time"] / 1e-9 for slew in self.header["slews"]])
-        loads = split_first([load * units["capacitance"] / 1e-12
-                             for load in liberty.kit_load_index(corner_name, cell_name)])
-        self.slews = merge(slews, added_points(cell_name, "slew"), "slew")
-        self.loads = merge(loads, added_points(cell_name, "load"), "load")
+        self.kit_slews = [slew * units["time"] / 1e-9 for slew in self.header["slews"]]
+        self.kit_loads = [load * units["capacitance"] / 1e-12 for load in liberty.kit_load_index(corner_name, cell_name)]
+        self.slews = merge(split_intervals(self.kit_slews), added_points(cell_name, "slew"), "slew")
+        self.loads = merge(split_first(self.kit_loads), added_points(cell_name, "load"), "load")
         self.build = Path(build)
         self.table = None
         self.events = None
@@ -261,15 +274,16 @@ class Characterisation:
                 if record_pin == pin and record_side == side:
                     (rise if edge == "rise" else fall)[i] = record["energy"]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
+        # a pin is timed when its edge moves an output, so only those events set its capacitance
         capacitance = {}
         for pin in self.inputs:
             capacitance[pin] = {}
             for edge in ("rise", "fall"):
-                found = [record["capacitance"] for records in (output_records, hidden_records)
-                         for (i, j, record_pin, _, record_edge), record in records.items()
+                found = [record["capacitance"]
+                         for (i, j, record_pin, _, record_edge), record in output_records.items()
                          if i == 0 and j == 0 and record_pin == pin and record_edge == edge]
                 if not found:
-                    raise CharacteriseError(f"{self.cell.name}: no event measures the capacitance of {pin}")
+                    raise CharacteriseError(f"{self.cell.name}: no output event measures the capacitance of {pin}")
                 capacitance[pin][edge] = sum(found) / len(found)
         leakage = []
         for vector in logic.vectors(self.inputs):
@@ -283,7 +297,8 @@ class Characterisation:
             "three_state": {output: self.table.three_state(output) for output in self.outputs
                             if self.table.three_state(output)},
             "leakage": leakage, "capacitance": capacitance,
-            "slews": self.slews, "loads": self.loads, "arcs": arcs, "hidden": hidden,
+            "slews": self.slews, "loads": self.loads, "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
+            "arcs": arcs, "hidden": hidden,
         }
         check_complete(data)
         return data

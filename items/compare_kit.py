@@ -73,6 +73,7 @@ class Result:
     errors: list = field(default_factory=list)
     notes: list = field(default_factory=list)
     misses: list = field(default_factory=list)
+    tables: dict = field(default_factory=dict)
 
     @property
     def passed(self):
@@ -190,6 +191,8 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None):
         if record["cell"] not in kit_cells:
             continue
         key = identity(record)
+        counts = result.tables.setdefault(kind_of(record), [0, 0])
+        counts[1] += 1
         try:
             match = counterpart(record, candidates.get(key, []))
             if match is None and record["group"] == "internal_power" and record.get("direction") == "input":
@@ -200,6 +203,7 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None):
                 result.errors.append(f"{label(record)}: no kit counterpart")
                 continue
             result.points.extend(points_of(record, match))
+            counts[0] += 1
         except (liberty.LibertyError, TableError) as error:
             result.errors.append(f"{label(record)}: {error}")
 
@@ -273,9 +277,11 @@ def draw(summaries, points, hist_dir):
 
 
 def table(result):
-    lines = [f"{'class':<20} {'points':>6} {'median %':>9} {'worst %':>9}  {'gate':<10} worst point"]
+    lines = [f"{'class':<20} {'tables':>7} {'points':>6} {'median %':>9} {'worst %':>9}  {'gate':<10} worst point"]
     for kind in ENERGY_CLASSES + TIMING_CLASSES:
         summary = result.summaries[kind]
+        compared, total = result.tables.get(kind, (0, 0))
+        tables = f"{compared}/{total}"
         if kind in TIMING_CLASSES:
             status = "not gated"
         elif not summary.points:
@@ -283,10 +289,10 @@ def table(result):
         else:
             status = "pass" if summary.median <= result.limit else "FAIL"
         if not summary.points:
-            lines.append(f"{kind:<20} {0:>6} {'-':>9} {'-':>9}  {status:<10}")
+            lines.append(f"{kind:<20} {tables:>7} {0:>6} {'-':>9} {'-':>9}  {status:<10}")
             continue
         lines.append(
-            f"{kind:<20} {summary.points:>6} {100 * summary.median:>9.2f} {100 * summary.worst.error:>9.2f}  "
+            f"{kind:<20} {tables:>7} {summary.points:>6} {100 * summary.median:>9.2f} {100 * summary.worst.error:>9.2f}  "
             f"{status:<10} {summary.worst.describe()}"
         )
     return "\n".join(lines)

@@ -18,12 +18,12 @@ def midpoint(low, high):
     return math.sqrt(low * high) if low > 0 else (low + high) / 2
 
 
-def check_points(index):
-    """Geometric midpoints of the first, middle and last interval of an index."""
+def check_points(index, more=()):
+    """Geometric midpoints of the first, middle and last interval of an index, and of the intervals in more."""
     if len(index) < 2:
         raise DirectError("an index needs two points for an off-grid check")
     intervals = len(index) - 1
-    chosen = sorted({0, intervals // 2, intervals - 1})
+    chosen = sorted({0, intervals // 2, intervals - 1} | {k for k in more if k < intervals})
     return [midpoint(index[k], index[k + 1]) for k in chosen]
 
 
@@ -83,7 +83,8 @@ def plan_cell(data, corner, build):
 
 def direct_jobs(work, data):
     slews = check_points(data["slews"])
-    loads = check_points(data["loads"])
+    # the intervals of the split first load interval are checked as well
+    loads = check_points(data["loads"], range(characterise.FIRST_LOAD_PARTS))
     jobs = []
     for kind in ("output", "hidden"):
         for pair in work.pairs(kind):

@@ -176,6 +176,11 @@ def read_lef_area(text, name):
     return round(number(size.group(1)) * number(size.group(2)), 6)
 
 
+def cell_names(views=None):
+    views = views or kit.cell_views()
+    return re.findall(r"^\.SUBCKT\s+(\S+)", views["cdl"].read_text(), re.M | re.I)
+
+
 def read_cell(name, views=None):
     views = views or kit.cell_views()
     ports, directions, devices = read_cdl(views["cdl"].read_text(), name)

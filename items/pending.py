@@ -59,7 +59,8 @@ def listed(rows, key):
 
 
 def accuracy_rows(rows):
-    return [row for row in rows if row.check in ACCURACY]
+    # a row's check part is a pattern, so own:kit* or items:* covers an accuracy gate too
+    return [row for row in rows if any(fnmatch.fnmatchcase(gate, row.check) for gate in ACCURACY)]
 
 
 def absent_cells(rows, corner):

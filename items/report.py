@@ -69,7 +69,8 @@ def cell_section(nominal):
 def grid_section(path=characterise.GRID):
     with open(path, "rb") as handle:
         entries = tomllib.load(handle).get("added", [])
-    lines = ["Every slew interval of the kit's index is split at its midpoint.",
+    lines = ["Every slew interval of the kit's index is split at its midpoint, and the first interval of each "
+             f"cell's load index is split into {characterise.FIRST_LOAD_PARTS} geometric steps.",
              "Points added beyond that:", "",
              "| cell | axis | value | reason |", "|---|---|---|---|"]
     for entry in entries:

@@ -17,9 +17,11 @@ from tqdm import tqdm
 
 from items import kit
 
-# ngspice 45 prints these for netlist errors, failed analyses and failed meas
+# ngspice 45 prints these for netlist errors, failed analyses and failed meas; a redefined subcircuit is
+# refused too, because ngspice keeps the first definition without saying which one was meant
 ERRORS = re.compile(
     r"^\s*error\b(?!\s*=)"
+    r"|redefinition of \.subckt"
     r"|failed!\s*$"
     r"|simulation\(s\) aborted"
     r"|timestep too small"

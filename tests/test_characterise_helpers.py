@@ -36,19 +36,19 @@ def grid(tmp_path, text):
 
 GOOD = """
 [[added]]
-cell = "demo_inv"
+cell = "sg13g2_inv_1"
 axis = "load"
 value = 0.0122
 reason = "between points"
 
 [[added]]
-cell = "demo_inv"
+cell = "sg13g2_inv_1"
 axis = "slew"
 value = 0.5
 reason = "off-grid check"
 
 [[added]]
-cell = "demo_nand"
+cell = "sg13g2_nand2_1"
 axis = "load"
 value = 0.03
 reason = "off-grid check"
@@ -57,43 +57,43 @@ reason = "off-grid check"
 
 def test_added_points_by_cell_and_axis(tmp_path):
     path = grid(tmp_path, GOOD)
-    assert characterise.added_points("demo_inv", "load", path) == [0.0122]
-    assert characterise.added_points("demo_inv", "slew", path) == [0.5]
-    assert characterise.added_points("demo_nand", "load", path) == [0.03]
-    assert characterise.added_points("demo_nand", "slew", path) == []
+    assert characterise.added_points("sg13g2_inv_1", "load", path) == [0.0122]
+    assert characterise.added_points("sg13g2_inv_1", "slew", path) == [0.5]
+    assert characterise.added_points("sg13g2_nand2_1", "load", path) == [0.03]
+    assert characterise.added_points("sg13g2_nand2_1", "slew", path) == []
 
 
 def test_added_points_empty_file(tmp_path):
-    assert characterise.added_points("demo_inv", "load", grid(tmp_path, "")) == []
+    assert characterise.added_points("sg13g2_inv_1", "load", grid(tmp_path, "")) == []
 
 
 def test_added_points_without_reason_fails(tmp_path):
-    path = grid(tmp_path, '[[added]]\ncell = "demo_inv"\naxis = "load"\nvalue = 0.01\n')
+    path = grid(tmp_path, '[[added]]\ncell = "sg13g2_inv_1"\naxis = "load"\nvalue = 0.01\n')
     with pytest.raises(CharacteriseError, match="exactly cell, axis, value and reason"):
-        characterise.added_points("demo_inv", "load", path)
+        characterise.added_points("sg13g2_inv_1", "load", path)
 
 
 def test_added_points_extra_key_fails(tmp_path):
     path = grid(tmp_path, GOOD + 'index = 3\n')
     with pytest.raises(CharacteriseError, match="exactly cell, axis, value and reason"):
-        characterise.added_points("demo_inv", "load", path)
+        characterise.added_points("sg13g2_inv_1", "load", path)
 
 
 def test_added_points_unknown_axis_fails(tmp_path):
     path = grid(tmp_path, GOOD.replace('axis = "slew"', 'axis = "temp"'))
     with pytest.raises(CharacteriseError, match="unknown axis 'temp'"):
-        characterise.added_points("demo_inv", "load", path)
+        characterise.added_points("sg13g2_inv_1", "load", path)
 
 
 def test_added_points_garbled_toml_fails(tmp_path):
-    path = grid(tmp_path, '[[added]]\ncell = demo_inv\n')
+    path = grid(tmp_path, '[[added]]\ncell = sg13g2_inv_1\n')
     with pytest.raises(tomllib.TOMLDecodeError):
-        characterise.added_points("demo_inv", "load", path)
+        characterise.added_points("sg13g2_inv_1", "load", path)
 
 
 def test_added_points_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        characterise.added_points("demo_inv", "load", tmp_path / "none.toml")
+        characterise.added_points("sg13g2_inv_1", "load", tmp_path / "none.toml")
 
 
 def test_project_grid_reads():
@@ -130,7 +130,7 @@ def complete():
     single = {"pin": "X", "related_pin": "A", "when": "", "sense": "positive_unate",
               "timing_type": "combinational"} | {name: [[1.0, 2.0], [3.0, 4.0]] for name in TABLES}
     hidden = {"pin": "A", "when": "!B", "rise_energy": [0.5, 0.6], "fall_energy": [0.7, 0.8]}
-    return {"cell": "demo_nand", "arcs": [single, arc], "hidden": [hidden]}
+    return {"cell": "sg13g2_nand2_1", "arcs": [single, arc], "hidden": [hidden]}
 
 
 def test_check_complete_passes():
@@ -143,14 +143,14 @@ def test_check_complete_passes():
 def test_check_complete_finds_arc_hole(hole, name, place):
     data = copy.deepcopy(complete())
     data["arcs"][1][name][place[0]][place[1]] = hole
-    with pytest.raises(CharacteriseError, match=f"demo_nand A->Y when B: {name} has a hole"):
+    with pytest.raises(CharacteriseError, match=f"sg13g2_nand2_1 A->Y when B: {name} has a hole"):
         characterise.check_complete(data)
 
 
 def test_check_complete_names_single_input_arc():
     data = copy.deepcopy(complete())
     data["arcs"][0]["fall_energy"][1][0] = None
-    with pytest.raises(CharacteriseError, match="demo_nand A->X when 1: fall_energy has a hole"):
+    with pytest.raises(CharacteriseError, match="sg13g2_nand2_1 A->X when 1: fall_energy has a hole"):
         characterise.check_complete(data)
 
 
@@ -160,5 +160,36 @@ def test_check_complete_names_single_input_arc():
 def test_check_complete_finds_hidden_hole(hole, name, position):
     data = copy.deepcopy(complete())
     data["hidden"][0][name][position] = hole
-    with pytest.raises(CharacteriseError, match=f"demo_nand A when !B: hidden {name} has a hole"):
+    with pytest.raises(CharacteriseError, match=f"sg13g2_nand2_1 A when !B: hidden {name} has a hole"):
         characterise.check_complete(data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (('cell = "sg13g2_nand2_1"', 'cell = "sg13g2_nand2"'), "not a cell of the kit"),
+    (("value = 0.03", 'value = "0.03"'), "not a number"),
+    (("value = 0.03", "value = true"), "not a number"),
+    (('reason = "off-grid check"', 'reason = " "'), "gives no reason"),
+])
+def test_added_points_garbled_entry_fails(tmp_path, change, message):
+    text = GOOD[::-1].replace(change[0][::-1], change[1][::-1], 1)[::-1]
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.added_points("sg13g2_nand2_1", "load", grid(tmp_path, text))
+
+
+def test_added_points_unknown_table_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="unknown keys addded"):
+        characterise.added_points("sg13g2_inv_1", "load", grid(tmp_path, GOOD.replace("[[added]]", "[[addded]]", 1)))
+
+
+def test_merge_refuses_points_equal_at_six_digits():
+    with pytest.raises(CharacteriseError, match="same at six digits"):
+        characterise.merge([0.001, 0.01368, 0.05], [0.0136800001], "load")
+    assert characterise.merge([0.001, 0.01368, 0.05], [0.013681], "load") == [0.001, 0.01368, 0.013681, 0.05]
+
+
+def test_split_first_makes_four_geometric_steps():
+    assert characterise.split_first([0.001, 0.0468, 0.078]) == [0.001, 0.002616, 0.006841, 0.01789, 0.0468, 0.078]
+    loads = characterise.split_first([0.001, 0.1872, 0.312, 2.4])
+    ratios = [high / low for low, high in zip(loads[:4], loads[1:5])]
+    assert max(ratios) / min(ratios) == pytest.approx(1, abs=1e-3)
+    assert loads[4:] == [0.1872, 0.312, 2.4]

@@ -181,6 +181,10 @@ def test_hidden_table_the_kit_lacks_is_noted_not_compared(tmp_path):
     missing = [note for note in result.notes if "no hidden-power table" in note]
     assert len(missing) == 2 and all("pin B" in note for note in missing)
     assert not any(point.pin == "B" for point in result.points)
+    for kind in ("hidden rise", "hidden fall"):
+        compared, total = result.tables[kind]
+        assert compared == total - 1
+        assert f"{compared}/{total}" in compare_kit.table(result).split(kind)[1].splitlines()[0]
 
 
 def test_unmatched_when_without_fallback_fails(tmp_path):

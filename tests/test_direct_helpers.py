@@ -51,6 +51,15 @@ def test_check_points_seven():
     assert direct.check_points(index) == near([math.sqrt(0.0002), math.sqrt(0.0128), math.sqrt(0.2048)])
 
 
+def test_check_points_with_more_intervals():
+    index = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0, 512.0]
+    found = direct.check_points(index, range(4))
+    assert found == near([math.sqrt(2), math.sqrt(8), math.sqrt(32), math.sqrt(128), math.sqrt(512),
+                          math.sqrt(512 * 256)])
+    # intervals past the end of the index add nothing
+    assert direct.check_points([1.0, 2.0, 4.0], range(9)) == near([math.sqrt(2), math.sqrt(8)])
+
+
 def test_check_points_zero_lower_end():
     index = [0.0, 0.01, 0.04, 0.09, 0.16, 0.25, 0.36]
     assert direct.check_points(index) == near([0.005, math.sqrt(0.09 * 0.16), math.sqrt(0.25 * 0.36)])

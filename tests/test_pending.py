@@ -145,6 +145,16 @@ def test_accuracy_rows():
     assert [row.key for row in found] == ["own:paths:chain", "items:reference:typ"]
 
 
+@pytest.mark.parametrize("key", ["items:*", "own:kit*:median", "own:*:x", "items:arc?:y", "own:[pn]aths:z"])
+def test_accuracy_rows_by_pattern(key):
+    assert [row.key for row in pending.accuracy_rows([Row(key, "r", 1)])] == [key]
+
+
+@pytest.mark.parametrize("key", ["own:kits:x", "own:fit*:x", "items:liberty:*"])
+def test_patterns_that_name_no_gate(key):
+    assert pending.accuracy_rows([Row(key, "r", 1)]) == []
+
+
 def test_absent_cells(tmp_path):
     found = pending.read(write(tmp_path, GOOD + "items:liberty:sg13g2_buf_8/typ_1p50/present  later\n"))
     assert pending.absent_cells(found, "typ") == ["sg13g2_a221oi_1"]

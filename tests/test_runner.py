@@ -100,6 +100,7 @@ def test_parse_last_line_wins_in_both_orders():
     "DC solution failed -",
     "    Simulation interrupted due to error!",
     "Error: parameter 'nope' not found,",
+    "Warning: redefinition of .subckt sg13g2_nand2b_2, ignored",
 ])
 def test_error_lines_are_found(line):
     assert runner.first_error(f"Circuit: test\n\n{line}\nmiddle = 6e-01\n") == line.strip()
