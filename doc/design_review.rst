@@ -192,3 +192,91 @@ are not built yet, so each stands on signoff/pending and its rule is written int
    * - C3
      - Step-control error differs between Monte Carlo samples and adds to the sigma.
      - not built; own:sample:step_scatter
+
+Review of the changed design
+----------------------------
+
+After F1 to F5 were built, a fresh review took the issues, the plan and the changed design (doc/manual.rst and
+the findings above) and worked concrete cases through the code, with ngspice runs of its own outside the
+repository. It raised ten findings. The figures in this table are that review's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and cover
+   * - V1
+     - The 10 % still guard refuses a correct sg13g2_a221oi_1: at 0.0186 ns and 1 fF the B1 edges couple
+       127.7 mV into Y (four events over 120 mV), on the kit subcircuit and at a 1 ps step alike, while the
+       net charge through the load is 0.1 to 0.2 aC against 120 aC for a 10 % move.
+     - high
+     - Judge a hidden event still by the net charge through the load and the output's end level, and print
+       the peak as a figure. The inverted-``when`` fault moves 1200 aC and stays caught.
+     - not built; comes with sg13g2_a221oi_1 (items:liberty:sg13g2_a221oi_1/typ/present)
+   * - V2
+     - The Monte Carlo settings of the plan (1 ns ceiling, default tolerances) put step error into the
+       sigmas: on sg13g2_nand2b_2, 12 draws gave energy sigmas of 0.066 to 0.145 fJ against 0.033 to
+       0.039 fJ at accurate settings, and a B fall transition sigma of 1.75 ps against 0.07 ps.
+     - high
+     - Monte Carlo decks carry the tolerances of F1; the step-scatter check of C3 covers delay and
+       transition as well as energy; the Monte Carlo budget is planned again (sg13g2_a221oi_1 alone takes
+       about 45 min for 800 samples on 2 cores at these settings).
+     - not built; own:sample:step_scatter, own:sample:monte_carlo
+   * - V3
+     - The nominal stage will not hold its budget with sg13g2_a221oi_1: its output deck alone took 804 s
+       on one core, and sg13g2_mux2_1's 312 s.
+     - high
+     - Split a cell's output events into one deck for each input pin, each deck still stepping through every
+       grid point in one session.
+     - not built; comes with sg13g2_a221oi_1 and sg13g2_mux2_1. The built cells take 176 s on 2 cores
+       (doc/samples/report_typ_2cores.md)
+   * - V4
+     - The kit has no hidden-power table for sg13g2_a221oi_1 at all, and none for mux2_1 A0 and A1, so the
+       hidden classes of the kit comparison would rest on 3 of 67 groups.
+     - medium
+     - The comparison prints compared and total tables for every class. The direct check covers every
+       hidden group on the kit's own subcircuit.
+     - built (tests/test_compare_kit.py); a gate on the compared share needs a limit that the
+       specification does not give
+   * - V5
+     - The pin capacitance was the mean over every event of the pin, so hidden side states pulled it
+       down (sg13g2_a221oi_1 B1 2.70 fF against 3.60 fF on its switching edges).
+     - medium
+     - The capacitance is the mean over the pin's output events. The charge over the whole slot stays, because
+       it is the charge that a driver delivers: for sg13g2_buf_8 A the charge during the ramp alone reaches
+       the whole-slot value (9.69 fF) from a slew of 0.3294 ns.
+     - built (tests/test_characterise_helpers.py)
+   * - V6
+     - The direct deck still held the wrapper definition of the cell, and was right only because ngspice keeps
+       the first of two definitions.
+     - medium
+     - The direct deck defines no subcircuit of its own, and a run that prints a redefinition fails.
+     - built (tests/test_energy_spice.py, tests/test_runner.py)
+   * - V7
+     - A pending row ``items:*`` or ``own:kit*:median`` passed the accuracy-row guard.
+     - medium
+     - The guard matches the row's check part as a pattern against every accuracy gate.
+     - built (tests/test_pending.py)
+   * - V8
+     - data/grid.toml accepted a misspelt table or cell, an empty reason, a value given as text, and two
+       points equal at six digits.
+     - medium
+     - The reader refuses each of them.
+     - built (tests/test_characterise_helpers.py)
+   * - V9
+     - After the first-load split the off-grid check no longer looked inside the new sub-intervals (largest
+       error found there 1.9 %).
+     - low
+     - The direct check adds the midpoints of every sub-interval of the split first load interval.
+     - built (tests/test_direct_helpers.py, ``items compare --against direct``)
+   * - V10
+     - The report did not name the first-load split; the measurement file lost the kit's own index, which the
+       Monte Carlo sigma point needs; a three-state level in the still guard would raise a TypeError.
+     - low
+     - The report names the split; the file keeps ``kit_slews`` and ``kit_loads``; the three-state case
+       comes with sg13g2_ebufn_2.
+     - built, except the three-state case (items:liberty:sg13g2_ebufn_2/typ/present)

@@ -151,6 +151,12 @@ Measurements
 A full input ramp lasts the table slew times the slew derate divided by the share of the swing between the slew
 thresholds (0.6).
 
+The pin capacitance counts the charge over the whole slot because that is the charge that a driver delivers.
+Charge that the Miller coupling draws after a fast ramp arrives within the ramp once the ramp is slower: for
+sg13g2_buf_8 A, the charge during the ramp alone reaches the whole-slot value of 9.69 fF from a slew of
+0.3294 ns. Hidden side states present a smaller capacitance (sg13g2_nand2b_2 B 4.2 fF against 6.6 fF), and
+they are left out because the pin is timed only when its edge moves the output.
+
 Grid
 ----
 
@@ -159,8 +165,10 @@ index is the kit's index for the cell with the first interval split into four ge
 because delay and energy bend most there (doc/design_review.rst, F4). Any further point stands in
 data/grid.toml with the check that showed the need, and the report lists it.
 
-The off-grid check points of a two-axis table are the nine combinations of the geometric midpoints of the
-first, the middle and the last interval of each axis, and a one-axis table has the three midpoints of its axis.
+The off-grid check points of a two-axis table are the combinations of the geometric midpoints of the first, the
+middle and the last interval of the slew axis with those of the first, the middle and the last interval of the
+load axis and of every sub-interval of its split first interval (18 points), and a one-axis table has the three
+midpoints of its slew axis.
 
 Liberty
 -------
@@ -231,7 +239,8 @@ them stands on it.
 Mismatch
 --------
 
-This part is not built yet. Its rules, including the three cases of the second plan review, are these.
+This part is not built yet. Its rules, including the three cases of the second plan review and two findings of
+the review of the changed design (doc/design_review.rst, V2), are these.
 
 * The area and gradient constants of data/statistics.toml describe the difference of a pair of devices.
   Each device is drawn with the area constant over the square root of 2 W L, in brute, smos and bpv alike, and a
@@ -239,6 +248,17 @@ This part is not built yet. Its rules, including the three cases of the second p
 * The bpv round trip fits its sensitivities on the brute runs and takes only the output sigmas from the
   moment-matched round-trip runs, and its expected errors are computed for that arrangement
   (own:round_trip:independent_sensitivities).
+* Monte Carlo and replay decks carry the tolerances of the nominal decks (``reltol=1e-5 trtol=0.5``), because
+  at the default tolerances the step error differs between samples and adds to every sigma.
 * About 20 Monte Carlo draws of each cell are repeated with the 50 ps ceiling, and the flow fails if the scatter
-  of the energy differences exceeds 10 % of any row's sigma; the Monte Carlo step is tightened until it passes
-  (own:sample:step_scatter).
+  of the differences in energy, delay or transition exceeds 10 % of any row's sigma; the Monte Carlo step is
+  tightened until it passes (own:sample:step_scatter).
+
+Planned for the next cells
+--------------------------
+
+Two rules of this manual change with sg13g2_mux2_1 and sg13g2_a221oi_1 (doc/design_review.rst, V1 and V3).
+A hidden event will be judged still by the net charge through the load and the output's level at the end of
+the slot, because sg13g2_a221oi_1 couples up to 128 mV into Y at the first point while the output stays put.
+A cell's output events will be split into one deck for each input pin, because the sg13g2_a221oi_1 output deck
+alone takes 804 s on one core.

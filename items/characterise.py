@@ -274,17 +274,7 @@ class Characterisation:
                 if record_pin == pin and record_side == side:
                     (rise if edge == "rise" else fall)[i] = record["energy"]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
-        # a pin is timed when its edge moves an output, so only those events set its capacitance
-        capacitance = {}
-        for pin in self.inputs:
-            capacitance[pin] = {}
-            for edge in ("rise", "fall"):
-                found = [record["capacitance"]
-                         for (i, j, record_pin, _, record_edge), record in output_records.items()
-                         if i == 0 and j == 0 and record_pin == pin and record_edge == edge]
-                if not found:
-                    raise CharacteriseError(f"{self.cell.name}: no output event measures the capacitance of {pin}")
-                capacitance[pin][edge] = sum(found) / len(found)
+        capacitance = pin_capacitances(self.cell.name, self.inputs, output_records)
         leakage = []
         for vector in logic.vectors(self.inputs):
             current = self.leakage[vector_key(vector, self.inputs)][0]
@@ -302,6 +292,21 @@ class Characterisation:
         }
         check_complete(data)
         return data
+
+
+def pin_capacitances(cell, inputs, output_records):
+    # a pin is timed when its edge moves an output, so only those events set its capacitance
+    capacitance = {}
+    for pin in inputs:
+        capacitance[pin] = {}
+        for edge in ("rise", "fall"):
+            found = [record["capacitance"]
+                     for (i, j, record_pin, _, record_edge), record in output_records.items()
+                     if i == 0 and j == 0 and record_pin == pin and record_edge == edge]
+            if not found:
+                raise CharacteriseError(f"{cell}: no output event measures the capacitance of {pin}")
+            capacitance[pin][edge] = sum(found) / len(found)
+    return capacitance
 
 
 def check_complete(data):

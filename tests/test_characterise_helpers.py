@@ -193,3 +193,24 @@ def test_split_first_makes_four_geometric_steps():
     ratios = [high / low for low, high in zip(loads[:4], loads[1:5])]
     assert max(ratios) / min(ratios) == pytest.approx(1, abs=1e-3)
     assert loads[4:] == [0.1872, 0.312, 2.4]
+
+
+def test_pin_capacitance_is_the_mean_of_output_events_at_the_first_point():
+    records = {
+        (0, 0, "B", (("A_N", 0),), "rise"): {"capacitance": 0.0066},
+        (0, 0, "B", (("A_N", 0),), "fall"): {"capacitance": 0.0064},
+        (0, 0, "A_N", (("B", 1),), "rise"): {"capacitance": 0.0028},
+        (0, 0, "A_N", (("B", 1),), "fall"): {"capacitance": 0.0027},
+        (0, 1, "B", (("A_N", 0),), "rise"): {"capacitance": 0.0099},
+        (1, 0, "B", (("A_N", 0),), "rise"): {"capacitance": 0.0099},
+    }
+    found = characterise.pin_capacitances("demo", ["A_N", "B"], records)
+    assert found == {"A_N": {"rise": 0.0028, "fall": 0.0027}, "B": {"rise": 0.0066, "fall": 0.0064}}
+    records[(0, 0, "B", (("A_N", 1),), "rise")] = {"capacitance": 0.0070}
+    assert characterise.pin_capacitances("demo", ["B"], records)["B"]["rise"] == pytest.approx(0.0068)
+
+
+def test_pin_without_output_event_fails():
+    records = {(0, 0, "A", (), "rise"): {"capacitance": 0.001}}
+    with pytest.raises(CharacteriseError, match="no output event measures the capacitance of A"):
+        characterise.pin_capacitances("demo", ["A"], records)
