@@ -13,9 +13,9 @@ class DeckError(RuntimeError):
     pass
 
 
-def environment():
+def environment(folder=DECKS):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(DECKS)),
+        loader=jinja2.FileSystemLoader(str(folder)),
         undefined=jinja2.StrictUndefined,
         trim_blocks=True,
         lstrip_blocks=True,

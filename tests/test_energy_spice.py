@@ -1,7 +1,6 @@
 import math
 from pathlib import Path
 
-import jinja2
 import pytest
 from scipy.optimize import brentq
 
@@ -30,12 +29,7 @@ NODE = UP + DOWN + LOAD
 
 
 def environment():
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(CASES)),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
+    return decks.environment(CASES)
 
 
 def expected_names(slot_names):
