@@ -1,4 +1,3 @@
-import math
 
 from items.decks import Schedule
 
@@ -134,9 +133,3 @@ def check_still(values, names, output, start_level, vdd, where):
         raise MeasureError(f"{where}: output {output} moved by {moved:.3f} V, more than {STILL_SHARE:.0%} of vdd, "
                            "during an event that must leave it still")
     return moved
-
-
-def finite(value, what):
-    if value is None or not math.isfinite(value):
-        raise MeasureError(f"{what} is not a number")
-    return value

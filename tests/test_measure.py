@@ -177,13 +177,6 @@ def test_check_still_past(start, highest, lowest):
         measure.check_still(values, found, "Y", start, VDD, "demo")
 
 
-def test_finite():
-    assert measure.finite(1.5, "delay") == 1.5
-    for value in (None, float("nan"), float("inf")):
-        with pytest.raises(MeasureError, match="delay is not a number"):
-            measure.finite(value, "delay")
-
-
 # measurement text
 
 def delay_line(lines):
