@@ -83,6 +83,10 @@ def spiceinit():
     return path
 
 
+def model_dir():
+    return ngspice_dir() / "models"
+
+
 def spice_env():
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())

@@ -1,4 +1,3 @@
-
 from items.decks import Schedule
 
 MAX_STEP = "50p"
