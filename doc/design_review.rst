@@ -232,7 +232,7 @@ repository. It raised ten findings. The figures in this table are that review's 
      - high
      - Split a cell's output events into one deck for each input pin, each deck still stepping through every
        grid point in one session.
-     - not built; comes with sg13g2_a221oi_1 and sg13g2_mux2_1. The built cells take 176 s on 2 cores
+     - not built; comes with sg13g2_a221oi_1 and sg13g2_mux2_1. The built cells take 164 s on 2 cores
        (doc/samples/report_typ_2cores.md)
    * - V4
      - The kit has no hidden-power table for sg13g2_a221oi_1 at all, and none for mux2_1 A0 and A1, so the
