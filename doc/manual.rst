@@ -102,9 +102,9 @@ slew index at the cell's smallest load.
 
 Each (input, side state) pair has five slots of equal length: a setup slot in which the side inputs move,
 an unmeasured rise and fall of the input (the preconditioning pair), and the measured rise and fall.
-A slot lasts the input ramp plus 1 ns plus 4.6 times the load times a drive resistance of 4 kΩ µm over half the
-narrowest output device width. The deck checks that each moved output ends the slot within 1 % of vdd of its
-rail, so a slot too short for its load is refused.
+A slot lasts the input ramp plus 1 ns plus 4.6 times the load times a drive resistance, 4 kΩ µm over half the
+narrowest width of the nmos or pmos devices on the output, whichever gives more. Each moved output is measured
+at the end of its slot and must lie within 1 % of vdd of its rail, so a slot too short for its load is refused.
 
 Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
 tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
@@ -116,8 +116,8 @@ items/runner.py gives each worker a run folder build/runs/wN/ with the kit's .sp
 ``ngspice -b`` there with ``PDK=ihp-sg13g2`` and one thread, and caches the parsed results in build/cache/
 under the SHA-256 of the deck, the .spiceinit, every included file, every OSDI model that the .spiceinit loads
 and the ngspice version. A cache entry is written to a temporary file and renamed, and it is checked on reading
-by the same rules as a fresh run. A run fails when ngspice exits non-zero, prints an error, or leaves an
-expected measurement missing, failed or not a number. A failed deck and its output are kept in
+by the same rules as a fresh run. A run fails when ngspice exits non-zero, prints an error (a redefined subcircuit counts as one), or
+leaves an expected measurement missing, failed or not a number. A failed deck and its output are kept in
 build/runs/failed/, and no failed run ever gets a value.
 
 Measurements
