@@ -1,10 +1,10 @@
 import argparse
 import json
 import sys
-import tomllib
 from pathlib import Path
 
-LIMITS = Path("spec/limits.toml")
+from items import spec
+
 
 NOT_BUILT = {
     "fit": "own:fit:brute",
@@ -13,13 +13,8 @@ NOT_BUILT = {
 }
 
 
-def limits(path=LIMITS):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
-
-
 def proof_cells():
-    return list(limits()["proof"]["cells"])
+    return list(spec.read()["proof"]["cells"])
 
 
 def cell_list(values):
@@ -113,7 +108,7 @@ def parser():
     sub.add_argument("--against", choices=("kit", "direct", "brute"), required=True)
     sub.add_argument("--hist", type=Path, default=Path("build/hist"))
     sub.add_argument("--lib", type=Path, default=None)
-    sub.add_argument("--limits", type=Path, default=LIMITS)
+    sub.add_argument("--limits", type=Path, default=spec.LIMITS)
 
     sub = commands.add_parser("check", help="project checks")
     common(sub)

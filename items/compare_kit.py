@@ -1,13 +1,12 @@
 import argparse
 import csv
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from items import kit, liberty
+from items import kit, liberty, spec
 from items.table import TableError, interpolate, interpolate2
 
 ENERGY_CLASSES = (
@@ -26,7 +25,7 @@ TIMING_NAMES = {
     "fall_transition": "fall transition",
 }
 COLUMNS = ("class", "cell", "pin", "related_pin", "when", "kit_when", "table", "slew", "load", "ours", "kit", "error")
-LIMITS = Path(__file__).resolve().parents[1] / "spec" / "limits.toml"
+LIMITS = spec.LIMITS
 
 
 @dataclass
@@ -307,14 +306,9 @@ def add_arguments(parser):
 
 def read_limit(path):
     try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise liberty.LibertyError(f"can't read limits {path}: {error}") from None
-    try:
-        return float(limits["kit"]["median"])
-    except (KeyError, TypeError, ValueError):
-        raise liberty.LibertyError(f"{path} has no number [kit] median") from None
+        return spec.number("kit", "median", path)
+    except spec.SpecError as error:
+        raise liberty.LibertyError(str(error)) from None
 
 
 def main(args=None):

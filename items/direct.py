@@ -1,11 +1,10 @@
 import csv
 import json
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from items import characterise, liberty, logic, measure, runner, sample, table
+from items import characterise, liberty, logic, measure, runner, sample, spec, table
 
 TEMPLATE = "direct.sp.j2"
 
@@ -27,10 +26,11 @@ def check_points(index, more=()):
     return [midpoint(index[k], index[k + 1]) for k in chosen]
 
 
-def limit(path=Path("spec/limits.toml")):
-    with open(path, "rb") as handle:
-        values = tomllib.load(handle)["nominal"]
-    return float(values["relative"]), float(values["absolute_fj"])
+def limit(path=spec.LIMITS):
+    try:
+        return spec.number("nominal", "relative", path), spec.number("nominal", "absolute_fj", path)
+    except spec.SpecError as error:
+        raise DirectError(str(error)) from None
 
 
 def allowed(direct_value, relative, absolute):
@@ -87,13 +87,11 @@ def direct_jobs(work, data):
     loads = check_points(data["loads"], range(characterise.FIRST_LOAD_PARTS))
     jobs = []
     for kind in ("output", "hidden"):
-        for pair in work.pairs(kind):
-            pin, side = pair
-            points = [((a, b), slew, load) for a, slew in enumerate(slews)
-                      for b, load in enumerate(loads if kind == "output" else data["loads"][:1])]
+        points = [((a, b), slew, load) for a, slew in enumerate(slews)
+                  for b, load in enumerate(loads if kind == "output" else data["loads"][:1])]
+        for number, pair in enumerate(work.pairs(kind)):
             for point in points:
-                label = f"{work.cell.name}.{work.corner.name}.direct.{kind}.{work.pairs(kind).index(pair)}" \
-                        f".{point[0][0]}_{point[0][1]}"
+                label = f"{work.cell.name}.{work.corner.name}.direct.{kind}.{number}.{point[0][0]}_{point[0][1]}"
                 job, layout = work.transient_job(kind, pairs=[pair], points=[((0, 0), point[1], point[2])],
                                                  name=label)
                 jobs.append((kind, pair, point, job, layout))
@@ -189,7 +187,7 @@ def main(args):
         print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
         top = worst(points, relative, absolute)
     except (DirectError, runner.SimulationError, characterise.CharacteriseError, liberty.LibertyError,
-            measure.MeasureError, OSError, KeyError) as error:
+            measure.MeasureError, OSError) as error:
         print(f"items compare --against direct failed: {error}")
         return 1
     misses = [point for point in points if not point.passes(relative, absolute)]

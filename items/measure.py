@@ -1,5 +1,3 @@
-from items.decks import Schedule
-
 MAX_STEP = "50p"
 # the default tolerances leave 60 % transition errors at the smallest load
 NOMINAL_OPTIONS = "reltol=1e-5 trtol=0.5"

@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -17,14 +16,14 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from tqdm import tqdm
 
-from items import kit, liberty
+from items import kit, liberty, spec
 from items.netlist import NetlistError, subckt_block
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "tests" / "cases" / "paths" / "paths.v"
 TOP = "paths"
 SCRIPT = ROOT / "tcl" / "paths.tcl"
-LIMITS = ROOT / "spec" / "limits.toml"
+LIMITS = spec.LIMITS
 
 CELLS = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1")
 MINIMUM_CELLS = 3
@@ -697,9 +696,9 @@ def simulate_paths(paths, netlist, library, settings, corner, folder, jobs=None)
 
 def limit():
     try:
-        return float(tomllib.loads(LIMITS.read_text())["paths"]["relative"])
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise PathsError(f"cannot read [paths] relative from {LIMITS}: {error}") from None
+        return spec.number("paths", "relative", LIMITS)
+    except spec.SpecError as error:
+        raise PathsError(str(error)) from None
 
 
 def compare(path, edge, sta, spice, relative):

@@ -100,7 +100,7 @@ def main(args):
         print("Monte Carlo sampling (--n, --seed) comes with the brute method and is not built yet; "
               "it stands on signoff/pending as own:sample:monte_carlo")
         return 2
-    cells = [cell for part in args.cells for cell in part.split(",") if cell]
+    cells = args.cells
     if not cells:
         print("no cells given")
         return 2
