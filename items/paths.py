@@ -7,16 +7,14 @@ import shutil
 import subprocess
 import sys
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from functools import lru_cache
 from itertools import product
 from pathlib import Path
 
 from liberty.parser import parse_liberty
-from tqdm import tqdm
 
-from items import kit, liberty, spec
+from items import kit, liberty, runner, spec
 from items.netlist import NetlistError, subckt_block
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +29,6 @@ STAGES = (2, 5)
 ABC_SCRIPT = "+strash;dch;map;topo"
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
-TIMEOUT = 1800
 
 # stimulus and time step, ns
 SETTLE = 0.5
@@ -398,9 +395,7 @@ def tool(name):
 def run(command, folder, log, env=None):
     label = Path(command[0]).name
     try:
-        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise PathsError(f"{label} did not finish within {TIMEOUT} s in {folder}") from None
+        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
     except OSError as error:
         raise PathsError(f"{label} could not start: {error}") from None
     (folder / log).write_text(done.stdout + done.stderr)
@@ -553,7 +548,6 @@ def time_paths(liberty, folder, paths):
 
 # ngspice
 
-MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
 def subckt_ports(cells):
@@ -630,66 +624,32 @@ def deck(path, netlist, library, ports, settings, corner):
     return "\n".join(lines) + "\n", expect
 
 
-def read_measures(output, expect, source):
-    values = {}
-    for line in output.splitlines():
-        if match := MEASURE.match(line.strip()):
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    for name in expect:
-        if name not in values or not math.isfinite(values[name]):
-            raise PathsError(f"ngspice left {name} unmeasured in {source}")
-    return values
-
-
-def simulate(path, text, expect, folder, vdd):
-    deck_path = folder / f"{path.name}.sp"
-    deck_path.write_text(text)
-    try:
-        done = subprocess.run([kit.ngspice(), "-b", deck_path.name], cwd=folder, env=kit.spice_env(),
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise PathsError(f"ngspice did not finish {deck_path} within {TIMEOUT} s") from None
-    except (OSError, kit.KitError) as error:
-        raise PathsError(f"ngspice could not start on {deck_path}: {error}") from None
-    output = done.stdout + done.stderr
-    (folder / f"{path.name}.out").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if line.strip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise PathsError(f"ngspice failed on {deck_path}: {errors[0] if errors else f'exit code {done.returncode}'}")
-    values = read_measures(done.stdout, expect, deck_path)
+def delays(name, values, vdd, source):
+    """Path delays in ns from one deck's measurements, after checking the output's rails around each edge."""
     for edge in EDGES:
+        for key in (f"delay_{edge}", f"before_{edge}", f"after_{edge}"):
+            if not math.isfinite(values.get(key, math.nan)):
+                raise PathsError(f"ngspice left {key} unmeasured in {source}")
         before, after = values[f"before_{edge}"], values[f"after_{edge}"]
         low, high = (before, after) if edge == "rise" else (after, before)
         if abs(low) > RAIL * vdd or abs(high - vdd) > RAIL * vdd:
-            raise PathsError(f"{path.name} output is off its rails around the {edge} edge"
-                             f" ({before:.3f} V before, {after:.3f} V after) in {deck_path}")
+            raise PathsError(f"{name} output is off its rails around the {edge} edge"
+                             f" ({before:.3f} V before, {after:.3f} V after) in {source}")
     return {edge: values[f"delay_{edge}"] * 1e9 for edge in EDGES}
 
 
-def simulate_paths(paths, netlist, library, settings, corner, folder, jobs=None):
+def simulate_paths(paths, netlist, library, settings, corner, folder, build, jobs=None):
     ports = subckt_ports(sorted(netlist.counts))
+    work = []
+    for path in paths:
+        text, expect = deck(path, netlist, library, ports, settings, corner)
+        (folder / f"{path.name}.sp").write_text(text)
+        work.append(runner.Job(f"paths.{path.name}", text, expect))
     try:
-        shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    except kit.KitError as error:
+        found = runner.run_jobs(work, jobs_n=jobs, build=build, label="paths")
+    except runner.SimulationError as error:
         raise PathsError(str(error)) from None
-    decks = [deck(path, netlist, library, ports, settings, corner) for path in paths]
-    results, errors = {}, []
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
-        futures = {pool.submit(simulate, path, text, expect, folder, corner.vdd): path.name
-                   for path, (text, expect) in zip(paths, decks)}
-        bar = tqdm(as_completed(futures), total=len(futures), desc="paths", unit="run",
-                   disable=not sys.stderr.isatty())
-        for future in bar:
-            try:
-                results[futures[future]] = future.result()
-            except PathsError as error:
-                errors.append(str(error))
-    if errors:
-        raise PathsError("; ".join(sorted(errors)))
-    return [results[path.name] for path in paths]
+    return [delays(path.name, values, corner.vdd, folder / f"{path.name}.sp") for path, values in zip(paths, found)]
 
 
 # comparison
@@ -729,9 +689,9 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
     netlist = synthesise(Path(liberty_path).resolve(), library, folder, cells)
     paths, untimed = timed_paths(netlist, library)
     settings, arrivals = time_paths(liberty_path, folder, paths)
-    delays = simulate_paths(paths, netlist, library, settings, corner, folder, jobs)
+    simulated = simulate_paths(paths, netlist, library, settings, corner, folder, Path(build), jobs)
     rows = [compare(path.label, edge, arrivals[(path.name, edge)], delay[edge], relative)
-            for path, delay in zip(paths, delays) for edge in EDGES]
+            for path, delay in zip(paths, simulated) for edge in EDGES]
     return PathsResult(rows, relative, netlist.counts, untimed)
 
 

@@ -4,7 +4,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PENDING = Path("signoff/pending")
-NAME = "items"
 ACCURACY = ("arcs", "reference", "nominal", "kit", "paths")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*-]+(:\S+)?$")
 

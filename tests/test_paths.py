@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 from pathlib import Path
@@ -344,15 +345,20 @@ def test_deck_refuses_an_unknown_port(chain, library):
         paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "load": 0.03}, paths.kit.corner("typ"))
 
 
-def test_measures():
-    output = "delay_rise          =  2.5e-10 targ=  1.2e-09 trig=  1.0e-09\nbefore_rise = 1.0e-3\n"
-    assert paths.read_measures(output, ["delay_rise", "before_rise"], "deck")["delay_rise"] == 2.5e-10
+def test_delays_from_measurements():
+    values = {"delay_rise": 2.5e-10, "before_rise": 1.0e-3, "after_rise": 1.199,
+              "delay_fall": 3.0e-10, "before_fall": 1.199, "after_fall": 1.0e-3}
+    assert paths.delays("p1", values, 1.2, "deck") == {"rise": pytest.approx(0.25), "fall": pytest.approx(0.30)}
     with pytest.raises(PathsError, match="after_rise"):
-        paths.read_measures(output, ["delay_rise", "after_rise"], "deck")
+        paths.delays("p1", {key: value for key, value in values.items() if key != "after_rise"}, 1.2, "deck")
     with pytest.raises(PathsError, match="delay_rise"):
-        paths.read_measures("delay_rise = nan\n", ["delay_rise"], "deck")
-    with pytest.raises(PathsError, match="delay_rise"):
-        paths.read_measures("delay_rise = failed\n", ["delay_rise"], "deck")
+        paths.delays("p1", {**values, "delay_rise": math.nan}, 1.2, "deck")
+    # just past 1 % of vdd off the rail, on either side
+    with pytest.raises(PathsError, match="off its rails around the rise"):
+        paths.delays("p1", {**values, "before_rise": 0.0121}, 1.2, "deck")
+    with pytest.raises(PathsError, match="off its rails around the fall"):
+        paths.delays("p1", {**values, "before_fall": 1.1879}, 1.2, "deck")
+    assert paths.delays("p1", {**values, "before_rise": 0.0119, "before_fall": 1.1881}, 1.2, "deck")
 
 
 def test_case_blind_net_names_fail(library):
