@@ -219,13 +219,15 @@ class Characterisation:
                 where = (f"{self.cell.name} {kind} event {pin} {slot.edge} when "
                          f"{logic.term(dict(side)) or '1'} at slew {slew} ns, load {load} pF")
                 edges = moved[slot.index]
+                peaks = {}
                 for output in self.outputs:
                     before = self.table.value(output, slot.before)
                     after = self.table.value(output, slot.after)
                     if output in edges:
                         measure.check_settled(values, names, output, after, self.vdd, where)
                     else:
-                        measure.check_still(values, names, output, before, self.vdd, where)
+                        peaks[output] = measure.check_still(values, names, output, before, timing["load"],
+                                                            self.vdd, where)
                 leak_before = self.leakage[vector_key(slot.before, self.inputs)]
                 leak_after = self.leakage[vector_key(slot.after, self.inputs)]
                 vdd_rail, vss_rail = measure.rail_energies(
@@ -236,6 +238,7 @@ class Characterisation:
                     "vss_rail": vss_rail * FJ,
                     "capacitance": measure.pin_capacitance(values, names, slot.edge, self.vdd) * 1e12,
                     "outputs": {},
+                    "peaks": peaks,
                 }
                 for output, edge in edges.items():
                     record["outputs"][output] = {
@@ -275,6 +278,12 @@ class Characterisation:
                     (rise if edge == "rise" else fall)[i] = record["energy"]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
         capacitance = pin_capacitances(self.cell.name, self.inputs, output_records)
+        moves = [(volts, key) for key, record in hidden_records.items() for volts in record["peaks"].values()]
+        peak = None
+        if moves:
+            volts, (i, _, pin, side, edge) = max(moves, key=lambda move: move[0])
+            peak = {"volts": volts, "pin": pin, "edge": edge, "when": logic.term(dict(side)) or "1",
+                    "slew": self.slews[i], "load": self.loads[0]}
         leakage = []
         for vector in logic.vectors(self.inputs):
             current = self.leakage[vector_key(vector, self.inputs)][0]
@@ -288,7 +297,7 @@ class Characterisation:
                             if self.table.three_state(output)},
             "leakage": leakage, "capacitance": capacitance,
             "slews": self.slews, "loads": self.loads, "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
-            "arcs": arcs, "hidden": hidden,
+            "arcs": arcs, "hidden": hidden, "hidden_peak": peak,
         }
         check_complete(data)
         return data

@@ -36,7 +36,7 @@ def expected_names(slot_names):
     return [name for names in slot_names.values() for name in names.values()]
 
 
-def rc_run(build, name, timing, drive=1, couple=0.0, resistance=1e3, probe=True):
+def rc_run(build, name, timing, drive=1, couple=0.0, resistance=1e3, probe=True, hold=1e12):
     plan = decks.schedule(["A"], [("A", {})])
     moved = {slot.index: {"X": slot.edge} if drive else {} for slot in plan.measured()}
     lines, slot_names = measure.point_lines(timing, plan, moved, ["X"], THRESHOLDS, VDD, "p")
@@ -46,6 +46,7 @@ def rc_run(build, name, timing, drive=1, couple=0.0, resistance=1e3, probe=True)
         input=measure.fmt(INPUT), up=measure.fmt(UP), down=measure.fmt(DOWN), leak=measure.fmt(LEAK),
         switched=measure.fmt(SWITCHED),
         drive=drive, resistance=measure.fmt(resistance), couple=measure.fmt(couple) if couple else "",
+        hold=measure.fmt(hold),
         probe=probe, control=lines,
     )
     values = runner.run_job(Job(name, deck, expected_names(slot_names)), build=build)
@@ -140,15 +141,28 @@ def test_rc_rails_refuse_missing_charge(rc):
 
 @pytest.mark.parametrize("share, passes", [(0.095, True), (0.105, False)])
 def test_still_guard_at_its_limit(tmp_path, share, passes):
+    # with nothing to pull it back, X keeps the coupled step, so its load charge and end level cross together
     couple = share * NODE / (1 - share)
     slots, values = rc_run(tmp_path, "rc_still", RC_TIMING, drive=0, couple=couple)
     for edge, (slot, moved, names) in slots.items():
         assert values[names["max_X"]] == pytest.approx(share * VDD, rel=1e-3)
+        assert abs(values[names["qload_X"]]) == pytest.approx(share * LOAD * VDD, rel=1e-3)
         if passes:
-            assert measure.check_still(values, names, "X", 0, VDD, f"rc {edge}") <= measure.STILL_SHARE * VDD
+            measure.check_still(values, names, "X", 0, LOAD, VDD, f"rc {edge}")
         else:
-            with pytest.raises(measure.MeasureError, match=f"rc {edge}: output X moved"):
-                measure.check_still(values, names, "X", 0, VDD, f"rc {edge}")
+            with pytest.raises(measure.MeasureError, match=f"rc {edge}: output X took a net charge"):
+                measure.check_still(values, names, "X", 0, LOAD, VDD, f"rc {edge}")
+
+
+def test_still_guard_passes_a_glitch_that_returns(tmp_path):
+    # a 30 % coupled step that a 10 kohm hold pulls back within the slot
+    share = 0.3
+    couple = share * NODE / (1 - share)
+    slots, values = rc_run(tmp_path, "rc_glitch", RC_TIMING, drive=0, couple=couple, hold=1e4)
+    for edge, (slot, moved, names) in slots.items():
+        peak = measure.check_still(values, names, "X", 0, LOAD, VDD, f"rc {edge}")
+        assert 0.2 * VDD < peak < share * VDD
+        assert abs(values[names["qload_X"]]) < 0.01 * LOAD * VDD
 
 
 def settle_deviations(decay):

@@ -148,33 +148,76 @@ def test_check_settled_missing_value_fails():
         measure.check_settled({}, found, "Y", 1, VDD, "demo")
 
 
-@pytest.mark.parametrize("start, highest, lowest, moved", [
-    (0, 0.119, 0.0, 0.119),
-    (0, 0.0, -0.119, 0.119),
-    (1, VDD + 0.119, VDD, 0.119),
-    (1, VDD, VDD - 0.119, 0.119),
-    (1, VDD + 0.05, VDD - 0.08, 0.08),
-    (1, VDD + 0.08, VDD - 0.05, 0.08),
-])
-def test_check_still_inside(start, highest, lowest, moved):
-    found = names(moved={})
-    values = {found["max_Y"]: highest, found["min_Y"]: lowest}
-    assert measure.check_still(values, found, "Y", start, VDD, "demo") == near(moved)
+LOAD = 1e-15
+# 10 % of C vdd at 1 fF and 1.2 V
+CHARGE_LIMIT = 0.1 * LOAD * VDD
 
 
-@pytest.mark.parametrize("start, highest, lowest", [
-    (0, 0.121, 0.0),
-    (0, 0.0, -0.121),
-    (1, VDD + 0.121, VDD),
-    (1, VDD, VDD - 0.121),
-    (0, 0.05, -0.121),
-    (1, VDD + 0.121, VDD - 0.05),
-])
-def test_check_still_past(start, highest, lowest):
+def still_values(found, start, charge=0.0, end=None, highest=None, lowest=None):
+    level = start * VDD
+    return {
+        found["qload_Y"]: charge,
+        found["end_Y"]: level if end is None else end,
+        found["max_Y"]: level if highest is None else highest,
+        found["min_Y"]: level if lowest is None else lowest,
+    }
+
+
+@pytest.mark.parametrize("start, charge", [(0, 0.99 * CHARGE_LIMIT), (0, -0.99 * CHARGE_LIMIT),
+                                           (1, 0.99 * CHARGE_LIMIT), (1, -0.99 * CHARGE_LIMIT)])
+def test_check_still_charge_inside(start, charge):
     found = names(moved={})
-    values = {found["max_Y"]: highest, found["min_Y"]: lowest}
-    with pytest.raises(MeasureError, match="demo: output Y moved by"):
-        measure.check_still(values, found, "Y", start, VDD, "demo")
+    measure.check_still(still_values(found, start, charge=charge), found, "Y", start, LOAD, VDD, "demo")
+
+
+@pytest.mark.parametrize("start, charge", [(0, 1.01 * CHARGE_LIMIT), (0, -1.01 * CHARGE_LIMIT),
+                                           (1, 1.01 * CHARGE_LIMIT), (1, -1.01 * CHARGE_LIMIT)])
+def test_check_still_charge_past(start, charge):
+    found = names(moved={})
+    with pytest.raises(MeasureError, match="demo: output Y took a net charge of .* must leave it still"):
+        measure.check_still(still_values(found, start, charge=charge), found, "Y", start, LOAD, VDD, "demo")
+
+
+def test_check_still_limit_scales_with_load():
+    found = names(moved={})
+    values = still_values(found, 0, charge=1.5 * CHARGE_LIMIT)
+    measure.check_still(values, found, "Y", 0, 2 * LOAD, VDD, "demo")
+    with pytest.raises(MeasureError):
+        measure.check_still(values, found, "Y", 0, LOAD, VDD, "demo")
+
+
+@pytest.mark.parametrize("start, end", [(0, 0.119), (0, -0.119), (1, VDD - 0.119), (1, VDD + 0.119)])
+def test_check_still_end_inside(start, end):
+    found = names(moved={})
+    measure.check_still(still_values(found, start, end=end), found, "Y", start, LOAD, VDD, "demo")
+
+
+@pytest.mark.parametrize("start, end", [(0, 0.121), (0, -0.121), (1, VDD - 0.121), (1, VDD + 0.121)])
+def test_check_still_end_past(start, end):
+    found = names(moved={})
+    with pytest.raises(MeasureError, match="demo: output Y ends 0.121 V from its start level"):
+        measure.check_still(still_values(found, start, end=end), found, "Y", start, LOAD, VDD, "demo")
+
+
+@pytest.mark.parametrize("start, highest, lowest, peak", [
+    (0, 0.3, -0.1, 0.3),
+    (0, 0.1, -0.3, 0.3),
+    (1, VDD + 0.05, VDD - 0.2, 0.2),
+    (1, VDD + 0.2, VDD - 0.05, 0.2),
+])
+def test_check_still_returns_the_larger_peak_without_failing(start, highest, lowest, peak):
+    found = names(moved={})
+    values = still_values(found, start, highest=highest, lowest=lowest)
+    assert measure.check_still(values, found, "Y", start, LOAD, VDD, "demo") == near(peak)
+
+
+@pytest.mark.parametrize("key", ["qload_Y", "end_Y", "max_Y", "min_Y"])
+def test_check_still_missing_value_fails(key):
+    found = names(moved={})
+    values = still_values(found, 0)
+    del values[found[key]]
+    with pytest.raises(KeyError):
+        measure.check_still(values, found, "Y", 0, LOAD, VDD, "demo")
 
 
 # measurement text

@@ -13,7 +13,7 @@ bup VDD X i={{ drive }}*max(0, 2*v(A)/vdd-1)*(v(VDD)-v(X))/{{ resistance }}
 bdown X VSS i={{ drive }}*max(0, 1-2*v(A)/vdd)*(v(X)-v(VSS))/{{ resistance }}
 cup VDD X {{ up }}
 cdown X VSS {{ down }}
-rhold X VSS 1e12
+rhold X VSS {{ hold }}
 rleak VDD VSS {{ leak }}
 bleak VDD VSS i={{ switched }}*(1-v(A)/vdd)
 {% if couple %}
