@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 from items import characterise, decks, kit, liberty, logic, measure, netlist, runner
@@ -38,6 +39,20 @@ def run_stage(jobs_by_cell, failed, jobs_n, build, label):
             if cell not in failed and all(result is not None for result in results)}
 
 
+def transient_decks(job):
+    """One deck for each kind and input pin, each stepping through every grid point of its kind."""
+    made = []
+    for kind in ("output", "hidden"):
+        pairs = job.pairs(kind)
+        for pin in job.inputs:
+            own = [pair for pair in pairs if pair[0] == pin]
+            if not own:
+                continue
+            deck, layout = job.transient_job(kind, pairs=own, name=f"{job.cell.name}.{job.corner.name}.{kind}.{pin}")
+            made.append((kind, deck, layout))
+    return made
+
+
 def sample(cells, corner, build=Path("build"), jobs_n=None):
     build = Path(build)
     failed = {}
@@ -65,13 +80,12 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
         if cell in failed or job.table is None:
             continue
         try:
-            pairs = [job.transient_job(kind) for kind in ("output", "hidden")]
+            made = transient_decks(job)
         except CELL_ERRORS as error:
             failed.setdefault(cell, []).append(str(error))
             continue
-        transient_jobs[cell] = [deck for deck, _ in pairs if deck is not None]
-        layouts[cell] = [(kind, layout) for kind, (deck, layout) in zip(("output", "hidden"), pairs)
-                         if deck is not None]
+        transient_jobs[cell] = [deck for _, deck, _ in made]
+        layouts[cell] = [(kind, layout) for kind, _, layout in made]
         for deck in transient_jobs[cell]:
             keep_deck(build, corner, deck)
     transient_values = run_stage(transient_jobs, failed, jobs_n, build, "transient")
@@ -82,7 +96,7 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
         try:
             for (kind, layout), values, deck in zip(layouts[cell], results, transient_jobs[cell]):
                 try:
-                    records[kind] = work[cell].reduce(kind, layout, values)
+                    records[kind].update(work[cell].reduce(kind, layout, values))
                 except measure.MeasureError as error:
                     raise measure.MeasureError(f"{error} (deck {build / corner / 'decks' / (deck.name + '.sp')})")
             data = work[cell].result(records["output"], records["hidden"])
@@ -107,6 +121,10 @@ def main(args):
     written, failed = sample(cells, args.corner, Path(args.build), args.jobs)
     for path in written:
         print(f"wrote {path}")
+        peak = json.loads(path.read_text())["hidden_peak"]
+        if peak:
+            print(f"  largest output move in a hidden event: {peak['volts'] * 1e3:.1f} mV on {peak['pin']} "
+                  f"{peak['edge']} when {peak['when']} at {peak['slew']} ns, {peak['load']} pF")
     for cell, messages in failed.items():
         for message in messages:
             print(f"FAIL {cell}: {message}")
