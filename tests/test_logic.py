@@ -9,7 +9,7 @@ from items import logic
 from items.logic import LogicError, TruthTable
 
 CASES = Path(__file__).parent / "cases" / "events"
-CELLS = ["sg13g2_nand2b_2", "sg13g2_xnor2_1", "sg13g2_buf_8"]
+CELLS = ["sg13g2_nand2b_2", "sg13g2_xnor2_1", "sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_a221oi_1"]
 VDD = 1.2
 STEP = 1e-3
 
@@ -66,12 +66,42 @@ def test_function_matches_hand_table(cell):
         assert table.three_state(output) == ""
 
 
+def side_of(when):
+    return {word.lstrip("!"): 0 if word.startswith("!") else 1 for word in when.split("&") if word}
+
+
+def hand_events(case):
+    """Events of a hand table, written either one [[event]] each or as when lists per sense and pin."""
+    expected = [(event["pin"], event["side"], event["when"], event["kind"], event.get("output", ""),
+                 event.get("sense", "")) for event in case.get("event", [])]
+    (output,) = case["outputs"]
+    for sense in ("positive_unate", "negative_unate"):
+        for pin, whens in case.get(sense, {}).items():
+            expected += [(pin, side_of(when), when, "output", output, sense) for when in whens]
+    for pin, whens in case.get("hidden", {}).items():
+        expected += [(pin, side_of(when), when, "hidden", "", "") for when in whens]
+    return expected
+
+
+def test_side_of_reads_a_when():
+    assert side_of("A1&!B2&C1") == {"A1": 1, "B2": 0, "C1": 1}
+    assert side_of("") == {}
+
+
+@pytest.mark.parametrize("cell, output, hidden", [
+    ("sg13g2_mux2_1", 6, 6), ("sg13g2_a221oi_1", 21, 59), ("sg13g2_nand2b_2", 2, 2),
+])
+def test_hand_tables_hold_the_pairs_of_the_specification(cell, output, hidden):
+    # 12 hidden events (edges) on sg13g2_mux2_1 and 118 on sg13g2_a221oi_1, each pair giving a rise and a fall
+    kinds = [item[3] for item in hand_events(hand(cell))]
+    assert (kinds.count("output"), kinds.count("hidden")) == (output, hidden)
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_events_match_hand_table(cell):
     case = hand(cell)
     found = logic.events(table_of(case))
-    expected = [(event["pin"], event["side"], event["when"], event["kind"], event.get("output", ""),
-                 event.get("sense", "")) for event in case["event"]]
+    expected = hand_events(case)
     got = [(event.pin, event.side_state, event.when, event.kind, event.output, event.sense) for event in found]
     key = lambda item: (item[0], sorted(item[1].items()), item[4])
     assert sorted(got, key=key) == sorted(expected, key=key)

@@ -1,0 +1,1 @@
+{% extends "cell.sp.j2" %}
