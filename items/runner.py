@@ -396,6 +396,11 @@ def execute(job, build, folders):
     return results(values, job.expect), None
 
 
+def submission_order(jobs):
+    # longest first by measurement count, so that the largest deck does not start last and hold the stage alone
+    return sorted(range(len(jobs)), key=lambda index: -len(jobs[index].expect))
+
+
 def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
     jobs = list(jobs)
     for job in jobs:
@@ -419,7 +424,7 @@ def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
     progress = tqdm(total=len(jobs), desc=label, unit="run", file=sys.stderr, disable=not sys.stderr.isatty())
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        futures = {pool.submit(execute, job, build, folders): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(execute, jobs[index], build, folders): index for index in submission_order(jobs)}
         for future in as_completed(futures):
             values, failure = future.result()
             if failure:

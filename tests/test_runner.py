@@ -433,3 +433,20 @@ def test_every_failed_deck_is_named(tmp_path, launches):
 
     assert run_jobs([jobs[1]], 1, tmp_path)[0]["middle"] == pytest.approx(0.6, rel=1e-6)
     assert len(launches) == 3
+
+
+# submission order
+
+def test_submission_order_puts_the_longest_deck_first():
+    short = Job("short", "* short\n.end\n", ["a"])
+    long = Job("long", "* long\n.end\n", ["a", "b", "c"])
+    middle = Job("middle", "* middle\n.end\n", ["a", "b"])
+    assert runner.submission_order([short, long, middle]) == [1, 2, 0]
+    assert runner.submission_order([long, short, middle]) == [0, 2, 1]
+
+
+def test_submission_order_keeps_ties_in_list_order():
+    first = Job("first", "* first\n.end\n", ["a"])
+    second = Job("second", "* second\n.end\n", ["b"])
+    assert runner.submission_order([first, second]) == [0, 1]
+    assert runner.submission_order([]) == []
