@@ -23,7 +23,7 @@ TOP = "paths"
 SCRIPT = ROOT / "tcl" / "paths.tcl"
 LIMITS = spec.LIMITS
 
-CELLS = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1")
+CELLS = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_a221oi_1")
 MINIMUM_CELLS = 3
 STAGES = (2, 5)
 ABC_SCRIPT = "+strash;dch;map;topo"

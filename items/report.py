@@ -7,8 +7,9 @@ from pathlib import Path
 
 from items import characterise
 
-BUDGETS = {"pytest": 120, "sample": 720, "compare_direct": 300, "signoff": 600}
-WHOLE_BUDGET = 3300
+# seconds on 2 cores; the nominal grids of six cells at typ are given 12 min at the faster solver settings
+BUDGETS = {"pytest": 120, "sample": 720, "compare_direct": 180, "paths": 120, "signoff": 480}
+WHOLE_BUDGET = 3240
 
 
 class ReportError(RuntimeError):
@@ -54,12 +55,16 @@ def cell_section(nominal):
     files = sorted(Path(nominal).glob("*.json"))
     if not files:
         raise ReportError(f"no measurement files in {nominal}; run `items sample` first")
-    lines = ["| cell | output arcs | hidden groups | slews | loads |", "|---|---|---|---|---|"]
+    lines = ["| cell | output arcs | hidden groups | slews | loads | largest output move in a hidden event |",
+             "|---|---|---|---|---|---|"]
     notes = []
     for path in files:
         data = json.loads(path.read_text())
+        peak = data["hidden_peak"]
+        moved = (f"{peak['volts'] * 1e3:.1f} mV ({peak['pin']} {peak['edge']} when {peak['when']}, "
+                 f"{peak['slew']} ns)" if peak else "-")
         lines.append(f"| {data['cell']} | {len(data['arcs'])} | {len(data['hidden'])} | "
-                     f"{len(data['slews'])} | {len(data['loads'])} |")
+                     f"{len(data['slews'])} | {len(data['loads'])} | {moved} |")
         if not data["hidden"]:
             notes.append(f"{data['cell']} has no hidden-power group, because every edge of every input "
                          "moves the output in every side state.")
