@@ -83,6 +83,13 @@ the input pin with its ``when``. sg13g2_nand2b_2 has four output and four hidden
 output events (A and B are positive unate when the other input is high and negative unate when it is low) and
 sg13g2_buf_8 two output events. A cell whose every edge moves its output has no hidden group.
 
+sg13g2_mux2_1 has 12 output and 12 hidden events. Its select input S is non-unate: X rises with S when A0 is
+low and A1 high (``!A0&A1``, positive unate) and falls with it when A0 is high and A1 low (``A0&!A1``,
+negative unate), and each side state has its own timing and internal_power group. sg13g2_a221oi_1 has 42
+output events, all negative unate, and 118 hidden events: each of A1, A2, B1 and B2 moves Y in 3 of its 16 side
+states and C1 in 9. tests/cases/events/ holds a hand table of the truth, side states and senses of each cell,
+and the tests compare both the derived events and the simulated truth table with it.
+
 Decks
 -----
 
@@ -95,10 +102,12 @@ Cell decks instantiate the cell through the netlist reader: each transistor beco
 with the device's geometry and four offsets (``dvt``, ``dmu``, ``dl``, ``dw``). With zero offsets the wrapper
 carries the same current as the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``.
 
-A transient deck holds every event of its kind (output or hidden) of one cell, and one ngspice session steps
-through every grid point with ``alterparam`` and ``reset``, prints each measurement as ``name = value`` and
+A transient deck holds every event of one kind (output or hidden) of one input pin of a cell, and one ngspice
+session steps through every grid point with ``alterparam`` and ``reset``, prints each measurement as ``name = value`` and
 runs ``destroy all`` after each point. Output events run on the slew and load grid. Hidden events run on the
-slew index at the cell's smallest load.
+slew index at the cell's smallest load. One deck per input pin keeps the longest deck short enough to share
+the cores: as one deck, the output events of sg13g2_a221oi_1 took 804 s on one core. The runner starts the
+decks with the most measurements first.
 
 Each (input, side state) pair has five slots of equal length: a setup slot in which the side inputs move,
 an unmeasured rise and fall of the input (the preconditioning pair), and the measured rise and fall.
@@ -143,7 +152,8 @@ Measurements
      - the leakage of the state before the edge up to the middle of the input ramp, and of the state after it
        for the rest of the slot, for each rail
    * - output still
-     - every output of a hidden event stays within 10 % of vdd of its start through the slot
+     - every output of a hidden event takes a net charge through its load of less than 10 % of the load times
+       vdd over the slot, and ends within 10 % of vdd of its start level
    * - pin capacitance
      - the charge into the pin over the slot divided by vdd, for rise and fall, averaged over the pin's
        output events at the first slew and the smallest load
@@ -156,6 +166,13 @@ Charge that the Miller coupling draws after a fast ramp arrives within the ramp 
 sg13g2_buf_8 A, the charge during the ramp alone reaches the whole-slot value of 9.69 fF from a slew of
 0.3294 ns. Hidden side states present a smaller capacitance (sg13g2_nand2b_2 B 4.2 fF against 6.6 fF), and
 they are left out because the pin is timed only when its edge moves the output.
+
+The still guard looks at charge rather than the peak voltage, because coupling from the cell's own input lifts a
+driven output for a few picoseconds while almost no charge stays on the load. On sg13g2_a221oi_1 at 0.0186 ns
+and 1 fF, B1 rising with B2 low lifts Y by 127.8 mV, more than 10 % of vdd, and Y returns within the slot
+(``items sample --cells sg13g2_a221oi_1``). An edge that really moves the output carries the whole load charge
+(1200 aC at 1 fF) and stays at the other rail. The largest peak of each cell is printed by ``items sample``
+and in the report.
 
 Grid
 ----
