@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from items import spec
+from items import kit, netlist, spec
 
 
 NOT_BUILT = {
@@ -18,7 +18,11 @@ def proof_cells():
 
 
 def cell_list(values):
-    return [cell for value in values or [] for cell in value.split(",") if cell]
+    names = [cell.strip() for value in values or [] for cell in value.split(",") if cell.strip()]
+    if not names:
+        return []
+    known = netlist.cell_names()
+    return list(dict.fromkeys(netlist.resolve_cell(name, known) for name in names))
 
 
 def command_lib(args):
@@ -26,7 +30,7 @@ def command_lib(args):
 
     rows = pending.read()
     absent = set(pending.absent_cells(rows, args.corner))
-    cells = cell_list(args.cells) or proof_cells()
+    cells = args.cells or proof_cells()
     data = []
     for cell in cells:
         if cell in absent:
@@ -43,7 +47,7 @@ def command_lib(args):
     output = Path(args.output or Path(args.build) / f"items_{args.corner}.lib")
     try:
         command = " ".join(["items lib", "--corner", args.corner]
-                           + [f"--cells {cell}" for cell in cell_list(args.cells)] + ["-o", str(output)])
+                           + [f"--cells {cell}" for cell in args.cells] + ["-o", str(output)])
         liberty.write_library(data, args.corner, output, command)
     except liberty.LibertyError as error:
         print(f"items lib failed: {error}")
@@ -130,9 +134,15 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    if args.command in ("sample", "lib"):
+        try:
+            args.cells = cell_list(args.cells)
+        except (netlist.NetlistError, kit.KitError, OSError) as error:
+            print(f"items {args.command}: {error}")
+            return 2
     if args.command == "sample":
         from items import sample
-        args.cells = cell_list(args.cells) or proof_cells()
+        args.cells = args.cells or proof_cells()
         return sample.main(args)
     if args.command == "lib":
         return command_lib(args)

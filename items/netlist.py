@@ -1,3 +1,4 @@
+import difflib
 import re
 from dataclasses import dataclass, field
 
@@ -7,6 +8,8 @@ SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 WRAPPERS = {"nmos": "items_lv_nmos", "pmos": "items_lv_pmos"}
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+PREFIX = "sg13g2_"
+SHOWN = 10
 
 
 class NetlistError(RuntimeError):
@@ -179,6 +182,25 @@ def read_lef_area(text, name):
 def cell_names(views=None):
     views = views or kit.cell_views()
     return re.findall(r"^\.SUBCKT\s+(\S+)", views["cdl"].read_text(), re.M | re.I)
+
+
+def resolve_cell(name, names=None):
+    if not name.strip():
+        raise NetlistError("empty cell name")
+    names = cell_names() if names is None else names
+    matches = [known for known in names if known in (name, PREFIX + name)]
+    if len(matches) == 1:
+        return matches[0]
+    if matches:
+        raise NetlistError(f"cell {name!r} is ambiguous in the kit: {', '.join(matches)}")
+    candidates = sorted({known for known in names if name.lower() in known.lower()})
+    if not candidates:
+        short = {known.removeprefix(PREFIX): known for known in names}
+        candidates = [short[close] for close in difflib.get_close_matches(name.removeprefix(PREFIX), short, n=5)]
+    hint = f"; candidates: {', '.join(candidates[:SHOWN])}" if candidates else ""
+    if len(candidates) > SHOWN:
+        hint += f" and {len(candidates) - SHOWN} more"
+    raise NetlistError(f"{name!r} is not a cell of the kit{hint}")
 
 
 def read_cell(name, views=None):
