@@ -96,10 +96,22 @@ def test_added_points_missing_file_fails(tmp_path):
         characterise.added_points("sg13g2_inv_1", "load", tmp_path / "none.toml")
 
 
-def test_project_grid_reads():
-    for cell in ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1"):
+BUILT = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1")
+
+
+def test_project_grid_adds_no_point():
+    for cell in BUILT:
         for axis in ("slew", "load"):
-            characterise.added_points(cell, axis)
+            assert characterise.added_points(cell, axis) == []
+
+
+def test_project_grid_with_an_added_point(tmp_path):
+    path = grid(tmp_path, characterise.GRID.read_text()
+                + '\n[[added]]\ncell = "sg13g2_xnor2_1"\naxis = "load"\nvalue = 0.0302\nreason = "off-grid check"\n')
+    for cell in BUILT:
+        for axis in ("slew", "load"):
+            expected = [0.0302] if (cell, axis) == ("sg13g2_xnor2_1", "load") else []
+            assert characterise.added_points(cell, axis, path) == expected, (cell, axis)
 
 
 # merge

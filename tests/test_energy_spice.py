@@ -36,14 +36,14 @@ def expected_names(slot_names):
     return [name for names in slot_names.values() for name in names.values()]
 
 
-def rc_run(build, name, timing, drive=1, couple=0.0, resistance=1e3, probe=True):
+def rc_run(build, name, timing, drive=1, couple=0.0, resistance=1e3, probe=True, up=UP, down=DOWN):
     plan = decks.schedule(["A"], [("A", {})])
     moved = {slot.index: {"X": slot.edge} if drive else {} for slot in plan.measured()}
     lines, slot_names = measure.point_lines(timing, plan, moved, ["X"], THRESHOLDS, VDD, "p")
     deck = environment().get_template("rc.sp.j2").render(
         options=measure.NOMINAL_OPTIONS, vdd=VDD, ramp=measure.fmt(timing["ramp"]),
         slot=measure.fmt(timing["slot"]), load=measure.fmt(LOAD), pwl=plan.pwl("A"),
-        input=measure.fmt(INPUT), up=measure.fmt(UP), down=measure.fmt(DOWN), leak=measure.fmt(LEAK),
+        input=measure.fmt(INPUT), up=measure.fmt(up), down=measure.fmt(down), leak=measure.fmt(LEAK),
         switched=measure.fmt(SWITCHED),
         drive=drive, resistance=measure.fmt(resistance), couple=measure.fmt(couple) if couple else "",
         probe=probe, control=lines,
@@ -87,12 +87,14 @@ def test_rc_rails_match_hand_figure(rc, edge):
     assert measure.pin_capacitance(values, names, edge, VDD) == pytest.approx(INPUT, rel=1e-3)
 
 
-def test_rc_tolerance_tells_edges_and_factors_apart():
-    assert abs(HAND["rise"] - HAND["fall"]) > 10 * RC_TOLERANCE
-    assert HAND["fall"] > 10 * RC_TOLERANCE
-    for edge in ("rise", "fall"):
-        for wrong in (2 * HAND[edge], HAND[edge] / 2):
-            assert wrong != pytest.approx(HAND[edge], abs=RC_TOLERANCE)
+@pytest.mark.parametrize("up, down", [(DOWN, UP), (2 * UP, 2 * DOWN)], ids=["swapped", "doubled"])
+def test_rc_energy_follows_the_capacitors(tmp_path, up, down):
+    slots, values = rc_run(tmp_path, "rc_changed", RC_TIMING, up=up, down=down)
+    expected = {"rise": down * VDD ** 2 * 1e15, "fall": up * VDD ** 2 * 1e15}
+    for edge, (slot, moved, names) in slots.items():
+        energy = measure.internal_energy(*rc_rails(values, slot, names, RC_TIMING, moved))
+        assert energy == pytest.approx(expected[edge], abs=RC_TOLERANCE), edge
+        assert energy != pytest.approx(HAND[edge], abs=RC_TOLERANCE), edge
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
