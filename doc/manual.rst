@@ -50,6 +50,11 @@ Flow
 The limits come from the locked spec/limits.toml. A command that needs data from another one stops with a
 message that names the command to run first.
 
+``items sample`` and ``items lib`` take cell names with or without the kit's ``sg13g2_`` prefix, so
+``--cells nand2b_2`` and ``--cells sg13g2_nand2b_2`` name the same cell, and the full name is used in every
+file and message. A name that matches no cell of the kit, or more than one, is refused with exit status 2 and a
+list of candidates (the cells whose names contain it, else the closest names).
+
 Cells and events
 ----------------
 
@@ -105,6 +110,18 @@ an unmeasured rise and fall of the input (the preconditioning pair), and the mea
 A slot lasts the input ramp plus 1 ns plus 4.6 times the load times a drive resistance, 4 kΩ µm over half the
 narrowest width of the nmos or pmos devices on the output, whichever gives more. Each moved output is measured
 at the end of its slot and must lie within 1 % of vdd of its rail, so a slot too short for its load is refused.
+
+Every charge of an event is integrated from the start of its slot to its end, and the slot length follows from
+the output's load and drive alone. An internal node that floats after the edge and is moved only by subthreshold
+current is still moving when the slot ends, so its later charge is not counted and the event energy grows slowly
+with the slot. In sg13g2_xnor2_1, when A falls with B low, net3 is charged from Y through MN3 alone, which is
+then near its threshold. At a slew of 0.3678 ns and a load of 21.5 fF, net3 reaches 0.81 V at the end of the
+2.68 ns slot and 0.88 V at ten times the slot, and the event energy is 3.717 fJ, 3.767 fJ with the slot doubled
+and 3.880 fJ at ten times the slot. Doubling the slot must move an event energy by no more than the integration
+bound of the nominal decks (0.1 fJ or 0.5 %, whichever is larger). tests/test_slot_length_spice.py checks this
+for that event and for sg13g2_nand2b_2 A_N when B is high at the first point (A_N rising gives 11.280 fJ and
+11.348 fJ). The tables hold the energy up to the end of the slot as defined above. These figures were measured
+at commit cf2581f with the decks of that test, the net3 voltages with a probe added to its deck.
 
 Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
 tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
