@@ -525,7 +525,17 @@ def braced(text):
     return "{" + str(text) + "}"
 
 
-def time_paths(liberty, folder, paths):
+def side_arcs(path, netlist, library):
+    """(instance, pin, output) of every arc into a path stage from an input that the side vector holds."""
+    instances = {instance.name: instance for instance in netlist.instances}
+    arcs = []
+    for stage in path.stages:
+        cell = instances[stage.instance].cell
+        arcs += [(stage.instance, pin, stage.output) for pin in library.cells[cell]["inputs"] if pin != stage.input]
+    return arcs
+
+
+def time_paths(liberty, folder, paths, netlist, library):
     sta = tool("sta")
     lines = [
         f"set liberty {braced(Path(liberty).resolve())}",
@@ -535,8 +545,9 @@ def time_paths(liberty, folder, paths):
     ]
     for path in paths:
         side = " ".join(f"{name} {int(value)}" for name, value in path.side.items())
+        held = " ".join(" ".join(arc) for arc in side_arcs(path, netlist, library))
         for edge in EDGES:
-            lines.append(f"  {{{path.name} {edge} {path.input} {path.output} {{{side}}}}}")
+            lines.append(f"  {{{path.name} {edge} {path.input} {path.output} {{{side}}} {{{held}}}}}")
     lines += ["}", f"source {braced(SCRIPT)}"]
     (folder / "paths_run.tcl").write_text("\n".join(lines) + "\n")
     done = run([sta, "-no_init", "-no_splash", "-exit", "paths_run.tcl"], folder, "sta.log")
@@ -688,7 +699,7 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
     folder.mkdir(parents=True)
     netlist = synthesise(Path(liberty_path).resolve(), library, folder, cells)
     paths, untimed = timed_paths(netlist, library)
-    settings, arrivals = time_paths(liberty_path, folder, paths)
+    settings, arrivals = time_paths(liberty_path, folder, paths, netlist, library)
     simulated = simulate_paths(paths, netlist, library, settings, corner, folder, Path(build), jobs)
     rows = [compare(path.label, edge, arrivals[(path.name, edge)], delay[edge], relative)
             for path, delay in zip(paths, simulated) for edge in EDGES]

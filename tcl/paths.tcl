@@ -14,10 +14,15 @@ puts "settings input_slew_ns $input_slew_ns output_load_pf $output_load_pf"
 # Each path is timed under case analysis of its side inputs. OpenSTA 3.1.0 then disables every
 # `when` arc whose condition is false, and the default arc beside a true one, so only the
 # sensitised arc of each cell is timed. Without case analysis it takes the worst of all arcs.
+# It still merges into a stage output the slew of arcs from inputs that the side vector holds,
+# so those arcs are disabled too: they carry no edge in the simulated path.
 foreach path $paths {
-  lassign $path name edge from to side
+  lassign $path name edge from to side held
   foreach {pin value} $side {
     set_case_analysis $value [get_ports $pin]
+  }
+  foreach {instance pin output} $held {
+    set_disable_timing -from $pin -to $output [get_cells $instance]
   }
   set ends [find_timing_paths -unconstrained -from [get_ports $from] -${edge}_to [get_ports $to]]
   if {[llength $ends] != 1} {
@@ -32,6 +37,9 @@ foreach path $paths {
   }
   foreach {pin value} $side {
     unset_case_analysis [get_ports $pin]
+  }
+  foreach {instance pin output} $held {
+    unset_disable_timing -from $pin -to $output [get_cells $instance]
   }
 }
 puts "done"

@@ -160,10 +160,11 @@ def test_unknown_cell_fails(library):
 
 def test_cell_outside_the_list_fails(library):
     data = chain_json(extra={"u4": ("sg13g2_mux2_1", {"A0": [2], "A1": [3], "S": [4], "X": [8]})})
+    three = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1")
     with pytest.raises(PathsError, match="cell list"):
-        paths.read_netlist(data, library)
-    cells = (*paths.CELLS, "sg13g2_mux2_1")
-    assert paths.read_netlist(data, library, cells).counts["sg13g2_mux2_1"] == 1
+        paths.read_netlist(data, library, three)
+    assert paths.read_netlist(data, library, (*three, "sg13g2_mux2_1")).counts["sg13g2_mux2_1"] == 1
+    assert paths.read_netlist(data, library).counts["sg13g2_mux2_1"] == 1
 
 
 def test_unmapped_netlist_fails(library):
@@ -304,13 +305,33 @@ def test_sta_honours_when_under_case_analysis(chain, library, tmp_path):
     # side vector holds b low, so the fast arcs must be timed
     shutil.copy(CASES / "chain.v", tmp_path / "mapped.v")
     timed = paths.timed_paths(chain, library)[0]
-    settings, arrivals = paths.time_paths(LIBRARY, tmp_path, timed)
+    settings, arrivals = paths.time_paths(LIBRARY, tmp_path, timed, chain, library)
     assert settings["slew"] > 0 and settings["load"] > 0
     assert arrivals[("p1", "rise")] == pytest.approx(0.11 + 0.07 + 0.02)
     assert arrivals[("p1", "fall")] == pytest.approx(0.12 + 0.08 + 0.03)
     # b with a low: xnor B arc when !A, negative
     assert arrivals[("p2", "rise")] == pytest.approx(0.41 + 0.07 + 0.02)
     assert arrivals[("p3", "rise")] == pytest.approx(0.05 + 0.02)
+
+
+def test_side_arcs_are_the_held_inputs_of_each_stage(chain, library):
+    timed = {path.label: path for path in paths.timed_paths(chain, library)[0]}
+    assert paths.side_arcs(timed["a > u1 > u2 > u3 > y"], chain, library) == [("u1", "B", "Y"), ("u2", "B", "Y")]
+    assert paths.side_arcs(timed["c > u2 > u3 > y"], chain, library) == [("u2", "A_N", "Y")]
+
+
+def test_sta_takes_no_slew_from_a_held_input(tmp_path):
+    # u2's B arc has a 1 ns transition and the buf delay grows with its input slew; c is held on path p1,
+    # so the buf must see the 0.1 ns slew of the A_N arc (OpenSTA merges the B slew unless the arc is disabled)
+    library = paths.read_library(CASES / "slews.lib")
+    chain = paths.read_netlist(chain_json(), library)
+    shutil.copy(CASES / "chain.v", tmp_path / "mapped.v")
+    timed = paths.timed_paths(chain, library)[0]
+    arrivals = paths.time_paths(CASES / "slews.lib", tmp_path, timed, chain, library)[1]
+    assert arrivals[("p1", "rise")] == pytest.approx(0.11 + 0.07 + 0.02)
+    assert arrivals[("p1", "fall")] == pytest.approx(0.12 + 0.08 + 0.03)
+    # on p3 the slow B arc is the path's own, so the buf sees its 1 ns slew
+    assert arrivals[("p3", "rise")] == pytest.approx(0.05 + 0.2)
 
 
 # ngspice deck and output
