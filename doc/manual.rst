@@ -231,12 +231,19 @@ direct run, whichever is larger.
 
 ``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
 sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
-transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice.
-The largest errors come from OpenSTA's delay calculation, which merges at an output the slews of every arc into
-it, including a conditional arc that case analysis has turned off. On the route b, _16_, _18_, drive, w of the
-path design, the rise slew at the sg13g2_xnor2_1 output is taken from the A to Y arc when !B (112 ps) although B
-is held high, where ngspice gives 51 ps, and the sg13g2_buf_8 stage after it is 16 ps slower in STA than in
-ngspice. That route is 8.5 % slow against ngspice in the run recorded in doc/samples/report_typ_2cores.md.
+transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice. The design maps onto all
+five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1),
+and the check needs at least three.
+
+OpenSTA's delay calculation merges at a stage output the slews of every arc into it, including arcs from inputs
+that case analysis holds and conditional arcs that it has turned off. The check therefore disables, for each
+path, the arcs from the held inputs of every stage (``set_disable_timing``), because those arcs carry no edge in
+the simulated circuit. Without that, the route k, _24_, spread, v took the 101 ps fall slew of another arc at
+the sg13g2_a221oi_1 output, where ngspice and the sensitised arc give 54 ps, and came out 13.6 % slow; with it
+the route is 3.1 % slow. A conditional arc of the path's own input can't be disabled alone, and its slew is
+still merged: on the route b, _11_, _13_, drive, w the rise slew at the sg13g2_xnor2_1 output is taken from the
+A to Y arc when !B although B is held high, and the route is 8.5 % slow against ngspice. The figures are from
+``items check paths`` on the five-cell library at the commit that brought sg13g2_mux2_1 and sg13g2_a221oi_1.
 
 ``signoff run signoff/items.toml`` judges the library's logic, Liberty, arcs and reference, and plants the
 faults of signoff/items.toml in a copy of the project.
