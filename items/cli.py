@@ -25,34 +25,65 @@ def cell_list(values):
     return list(dict.fromkeys(netlist.resolve_cell(name, known) for name in names))
 
 
+ALL_NOTE = "written for the kit and direct checks with the left-out cells included; not a release library"
+
+
+def all_path(output):
+    return Path(output).with_name(f"{Path(output).stem}_all.lib")
+
+
+def write_all(data, corner, path, command):
+    from items import liberty
+
+    liberty.write_library(data, corner, path, command)
+    first, rest = path.read_text().split("\n", 1)
+    partial = path.with_name(f".{path.name}.note.tmp")
+    partial.write_text(f"{first}\n/* {ALL_NOTE} */\n{rest}")
+    partial.replace(path)
+
+
 def command_lib(args):
-    from items import liberty, pending, sample
+    from items import decks, liberty, pending, sample
 
     rows = pending.read()
     absent = set(pending.absent_cells(rows, args.corner))
     cells = args.cells or proof_cells()
     data = []
+    everything = []
     for cell in cells:
+        path = sample.nominal_path(args.build, args.corner, cell)
         if cell in absent:
             print(f"left out {cell}: listed as items:liberty:{cell}/{args.corner}/present")
+            if path.is_file():
+                everything.append(json.loads(path.read_text()))
+            elif (decks.DECKS / f"{cell}.sp.j2").is_file():
+                print(f"{path} is missing, so the kit and direct checks can't judge {cell}")
             continue
-        path = sample.nominal_path(args.build, args.corner, cell)
         if not path.is_file():
             print(f"{path} is missing; run `items sample --cells {cell} --corner {args.corner}` first")
             return 1
         data.append(json.loads(path.read_text()))
+        everything.append(data[-1])
     if not data:
         print("no cell to write")
         return 1
     output = Path(args.output or Path(args.build) / f"items_{args.corner}.lib")
+    checked = all_path(output)
+
+    # a stale copy must never reach the checks
+    checked.unlink(missing_ok=True)
+
+    command = " ".join(["items lib", "--corner", args.corner]
+                       + [f"--cells {cell}" for cell in args.cells] + ["-o", str(output)])
     try:
-        command = " ".join(["items lib", "--corner", args.corner]
-                           + [f"--cells {cell}" for cell in args.cells] + ["-o", str(output)])
         liberty.write_library(data, args.corner, output, command)
+        print(f"wrote {output} with {len(data)} cells: {', '.join(item['cell'] for item in data)}")
+        write_all(everything, args.corner, checked, command)
     except liberty.LibertyError as error:
         print(f"items lib failed: {error}")
         return 1
-    print(f"wrote {output} with {len(data)} cells: {', '.join(item['cell'] for item in data)}")
+    print(f"wrote {checked} for the kit and direct checks with {len(everything)} cells: "
+          f"{', '.join(item['cell'] for item in everything)}")
     for item in data:
         if not item["hidden"]:
             print(f"{item['cell']}: no hidden-power group, because every input edge moves the output")
@@ -119,8 +150,9 @@ def parser():
     sub.add_argument("what", choices=("paths", "sigma-space", "round-trip"))
     sub.add_argument("--lib", type=Path, default=None)
 
-    sub = commands.add_parser("pending", help="print signoff/pending and refuse accuracy rows")
+    sub = commands.add_parser("pending", help="print signoff/pending, refuse accuracy rows and judge present rows")
     sub.add_argument("--file", type=Path, default=Path("signoff/pending"))
+    sub.add_argument("--build", type=Path, default=Path("build"))
 
     sub = commands.add_parser("report", help="write build/report.md from the logs of make test")
     sub.add_argument("--corner", default="typ")

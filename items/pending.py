@@ -3,9 +3,20 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from items import kit, verdicts
+from items.decks import DECKS
+
 PENDING = Path("signoff/pending")
 ACCURACY = ("arcs", "reference", "nominal", "kit", "paths")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*-]+(:\S+)?$")
+PRESENT = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/present$")
+
+# checks that run on the library with the left-out cells
+MEASURED = ("kit", "direct")
+MISS = re.compile(r"miss: (?P<check>[a-z_]+) (?P<figure>[^;]*?\d[^;]*?) "
+                  r"\(run: (?P<run>[^;()]+ (?:at commit [0-9a-f]{7,40}|on \d{4}-\d{2}-\d{2}))\)")
+MISS_FORM = ("miss: CHECK FIGURE (run: COMMAND at commit HASH or on YYYY-MM-DD), one clause per check, "
+             "separated by '; '")
 
 
 class PendingError(RuntimeError):
@@ -71,6 +82,86 @@ def absent_cells(rows, corner):
     return absent
 
 
+@dataclass(frozen=True)
+class Miss:
+    check: str
+    figure: str
+    run: str
+
+
+def misses(reason):
+    if not reason.startswith("miss:"):
+        raise PendingError("carries no measured miss and the run that measured it")
+    found = []
+    for clause in reason.split("; "):
+        match = MISS.fullmatch(clause.strip())
+        if not match or "(run:" in match["figure"]:
+            raise PendingError(f"garbled miss {clause!r}; write {MISS_FORM}")
+        if match["check"] not in MEASURED:
+            raise PendingError(f"names the {match['check']} check, which never judges a left-out cell; "
+                               f"name {' or '.join(MEASURED)}")
+        found.append(Miss(match["check"], match["figure"], match["run"]))
+    checks = [miss.check for miss in found]
+    if len(set(checks)) < len(checks):
+        raise PendingError("names one check twice")
+    return found
+
+
+def present_rows(rows):
+    found = []
+    for row in rows:
+        parts = row.key.split(":")
+        if len(parts) == 3 and parts[1] == "liberty":
+            match = PRESENT.match(parts[2])
+            if match:
+                found.append((row, match["cell"], match["corner"]))
+    return found
+
+
+def judge_present(rows, build, decks=None):
+    """(failed, line) for every present row of a cell that has a deck template"""
+    decks = Path(decks or DECKS)
+    lines = []
+    for row, cell, corner in present_rows(rows):
+        if not (decks / f"{cell}.sp.j2").is_file():
+            continue
+        try:
+            listed_misses = misses(row.reason)
+            kit.corner(corner)
+        except (PendingError, kit.KitError) as error:
+            lines.append((True, f"FAIL {row.key} (line {row.line}) {error}"))
+            continue
+
+        found = {}
+        for check in MEASURED:
+            try:
+                cells = verdicts.read(build, corner, check)
+            except verdicts.VerdictError as error:
+                lines.append((True, f"FAIL {row.key}: {error}; a check that can't run is never a pass"))
+                break
+            if cell not in cells:
+                lines.append((True, f"FAIL {row.key}: the {check} check did not judge {cell} "
+                                    f"({verdicts.verdict_path(build, corner, check)})"))
+                break
+            found[check] = cells[cell]
+        if len(found) < len(MEASURED):
+            continue
+
+        figures = "; ".join(f"{check} {'pass' if passed else 'miss'} {figure}"
+                            for check, (passed, figure) in found.items())
+        if all(passed for passed, _ in found.values()):
+            lines.append((True, f"FAIL {row.key}: {figures}; {cell} now passes every check, "
+                                f"so remove its row from signoff/pending"))
+            continue
+        passing = [miss.check for miss in listed_misses if found[miss.check][0]]
+        if passing:
+            lines.append((True, f"FAIL {row.key}: {figures}; the row names a {' and '.join(passing)} miss "
+                                f"that no longer stands, so write the misses measured now"))
+            continue
+        lines.append((False, f"listed miss {row.key}: {figures}"))
+    return lines
+
+
 @dataclass
 class Verdict:
     key: str
@@ -113,4 +204,8 @@ def main(args):
     for row in gates:
         print(f"FAIL {row.key} is an accuracy gate and can't stand on the pending list (line {row.line})")
         status = 1
+    for failed, line in judge_present(rows, args.build):
+        print(line)
+        if failed:
+            status = 1
     return status

@@ -1,9 +1,16 @@
 import argparse
+from pathlib import Path
 
 import pytest
 
-from items import pending
+from items import kit, pending, verdicts
 from items.pending import PendingError, Row
+
+CASES = Path(__file__).parent / "cases" / "pending"
+SIGNOFF_PENDING = Path(__file__).parents[1] / "signoff" / "pending"
+XNOR = "items:liberty:sg13g2_xnor2_1/typ/present"
+KIT_MISS = "miss: kit hidden fall median 45.1 % (run: make test at commit abc1234)"
+DIRECT_MISS = "miss: direct worst B->Y rise 9 % (run: items compare --against direct on 2025-03-02)"
 
 GOOD = """# rows not built or not met yet
 
@@ -163,18 +170,238 @@ def test_absent_cells(tmp_path):
     assert pending.absent_cells(found, "fast") == []
 
 
+# miss text of a present row
+
+def test_misses_one_clause():
+    assert pending.misses(KIT_MISS) == [
+        pending.Miss("kit", "hidden fall median 45.1 %", "make test at commit abc1234")]
+
+
+def test_misses_two_clauses():
+    found = pending.misses(f"{KIT_MISS}; {DIRECT_MISS}")
+    assert [miss.check for miss in found] == ["kit", "direct"]
+    assert found[1].figure == "worst B->Y rise 9 %"
+    assert found[1].run == "items compare --against direct on 2025-03-02"
+
+
+@pytest.mark.parametrize("reason", ["left out for now", "no deck template yet", "kit median 45.1 % in make test"])
+def test_reason_without_miss_is_refused(reason):
+    with pytest.raises(PendingError, match="carries no measured miss"):
+        pending.misses(reason)
+
+
+@pytest.mark.parametrize("reason", [
+    "miss: kit hidden fall median (run: make test at commit abc1234)",
+    "miss: kit hidden fall median 45.1 % (run: make test)",
+    "miss: kit hidden fall median 45.1 %",
+    "miss: kit hidden fall median 45.1 % (run: make test at commit ABC1234)",
+    "miss: kit hidden fall median 45.1 % (run: make test at commit abc12)",
+    "miss: kit hidden fall median 45.1 % (run: make test on 2025-3-2)",
+    "miss: kit hidden fall median 45.1 % (run: make test at commit abc1234) and more",
+    "miss: 45.1 % (run: make test at commit abc1234)",
+    "miss: kit 45.1 % (run: make test at commit abc1234) (run: make test at commit abc1234)",
+    f"{KIT_MISS};{DIRECT_MISS}",
+    f"{KIT_MISS}; left out for now",
+])
+def test_garbled_miss_is_refused(reason):
+    with pytest.raises(PendingError, match="garbled miss"):
+        pending.misses(reason)
+
+
+@pytest.mark.parametrize("check", ["paths", "arcs", "nominal"])
+def test_miss_of_a_check_that_skips_left_out_cells_is_refused(check):
+    with pytest.raises(PendingError, match=f"names the {check} check"):
+        pending.misses(f"miss: {check} worst 12 % (run: make test at commit abc1234)")
+
+
+def test_miss_naming_a_check_twice_is_refused():
+    with pytest.raises(PendingError, match="twice"):
+        pending.misses(f"{KIT_MISS}; {KIT_MISS.replace('45.1', '44')}")
+
+
+def test_present_rows():
+    found = pending.present_rows([Row(XNOR, KIT_MISS, 1), Row("own:liberty:x", "r", 2),
+                                  Row("corners:liberty:sg13g2_buf_8/slow/present", "r", 3),
+                                  Row("items:liberty:sg13g2_buf_8/slow", "r", 4),
+                                  Row("items:arcs:sg13g2_buf_8/typ/present", "r", 5)])
+    assert [(row.line, cell, corner) for row, cell, corner in found] == [
+        (1, "sg13g2_xnor2_1", "typ"), (3, "sg13g2_buf_8", "slow")]
+
+
+# present rows against the verdict files
+
+@pytest.fixture
+def decks(tmp_path):
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    (folder / "sg13g2_xnor2_1.sp.j2").write_text("* stand-in template\n")
+    return folder
+
+
+def verdict_files(build, kit_cells, direct_cells, corner="typ"):
+    if kit_cells is not None:
+        verdicts.write(build, corner, "kit", kit_cells)
+    if direct_cells is not None:
+        verdicts.write(build, corner, "direct", direct_cells)
+
+
+def judged(build, decks, reason, key=XNOR):
+    return pending.judge_present([Row(key, reason, 4)], build, decks)
+
+
+def test_present_row_without_miss_is_refused(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "45 %")}, {"sg13g2_xnor2_1": (False, "9 %")})
+    [(failed, line)] = judged(tmp_path, decks, "left out for now")
+    assert failed
+    assert line == f"FAIL {XNOR} (line 4) carries no measured miss and the run that measured it"
+
+
+def test_present_row_with_garbled_miss_is_refused(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "45 %")}, {"sg13g2_xnor2_1": (False, "9 %")})
+    [(failed, line)] = judged(tmp_path, decks, "miss: kit 45 % (run: make test)")
+    assert failed
+    assert line.startswith(f"FAIL {XNOR} (line 4) garbled miss")
+
+
+def test_left_out_cell_that_misses_is_a_listed_miss(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "hidden fall median 45.1 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    assert judged(tmp_path, decks, KIT_MISS) == [
+        (False, f"listed miss {XNOR}: kit miss hidden fall median 45.1 %; direct pass worst 3 %")]
+
+
+def test_left_out_cell_that_passes_is_stale(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (True, "hidden fall median 12 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert line.startswith(f"FAIL {XNOR}: kit pass hidden fall median 12 %; direct pass worst 3 %;")
+    assert line.endswith("now passes every check, so remove its row from signoff/pending")
+
+
+@pytest.mark.parametrize("kit_passed, direct_passed", [(True, False), (False, True), (False, False)])
+def test_one_miss_keeps_the_row(tmp_path, decks, kit_passed, direct_passed):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (kit_passed, "k")}, {"sg13g2_xnor2_1": (direct_passed, "d")})
+    reason = DIRECT_MISS if kit_passed else KIT_MISS
+    [(failed, line)] = judged(tmp_path, decks, reason)
+    assert not failed
+    assert line.startswith("listed miss")
+
+
+@pytest.mark.parametrize("reason, named", [(KIT_MISS, "kit"), (DIRECT_MISS, "direct"),
+                                           (f"{DIRECT_MISS}; {KIT_MISS}", "kit")])
+def test_row_naming_a_miss_that_now_passes_fails(tmp_path, decks, reason, named):
+    kit_passed = named == "kit"
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (kit_passed, "k")}, {"sg13g2_xnor2_1": (not kit_passed, "d")})
+    [(failed, line)] = judged(tmp_path, decks, reason)
+    assert failed
+    assert f"names a {named} miss that no longer stands" in line
+
+
+@pytest.mark.parametrize("present", [("kit",), ("direct",), ()])
+def test_missing_verdict_file_fails(tmp_path, decks, present):
+    cells = {"sg13g2_xnor2_1": (False, "45 %")}
+    verdict_files(tmp_path, cells if "kit" in present else None, cells if "direct" in present else None)
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert "is missing" in line and "never a pass" in line
+
+
+def test_garbled_verdict_file_fails(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "45 %")}, None)
+    path = verdicts.verdict_path(tmp_path, "typ", "direct")
+    path.write_text("{not json")
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert "garbled" in line
+
+
+@pytest.mark.parametrize("check", ["kit", "direct"])
+def test_verdict_file_without_the_cell_fails(tmp_path, decks, check):
+    other = {"sg13g2_buf_8": (True, "3 %")}
+    cells = {"sg13g2_xnor2_1": (False, "45 %"), **other}
+    verdict_files(tmp_path, other if check == "kit" else cells, other if check == "direct" else cells)
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert f"the {check} check did not judge sg13g2_xnor2_1" in line
+
+
+def test_verdicts_of_another_corner_do_not_count(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "45 %")}, {"sg13g2_xnor2_1": (False, "9 %")}, "slow")
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert "typ/verdicts/kit.json is missing" in line
+
+
+def test_present_row_of_unknown_corner_fails(tmp_path, decks):
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS, "items:liberty:sg13g2_xnor2_1/*/present")
+    assert failed
+    assert "unknown corner" in line
+
+
+def test_cell_without_deck_template_needs_no_miss(tmp_path, decks):
+    assert judged(tmp_path, decks, "no deck template yet", "items:liberty:sg13g2_ebufn_2/typ/present") == []
+
+
+# the project's own list
+
+def test_signoff_pending_lists_every_unbuilt_corner():
+    rows = {row.key: row.reason for row in pending.read(SIGNOFF_PENDING)}
+    for name, corner in kit.CORNERS.items():
+        if name == "typ":
+            continue
+        reason = rows[f"own:corners:{name}"]
+        assert corner.section in reason
+        assert f"{corner.vdd:.2f} V" in reason and f"{corner.temp} C" in reason
+
+
+def test_signoff_pending_present_rows_of_built_cells_carry_a_miss():
+    for row, cell, corner in pending.present_rows(pending.read(SIGNOFF_PENDING)):
+        if (pending.DECKS / f"{cell}.sp.j2").is_file():
+            pending.misses(row.reason)
+
+
 # command
+
+def arguments(path, build):
+    return argparse.Namespace(file=path, build=build)
+
+
+def test_main_judges_present_rows(tmp_path, decks, monkeypatch, capsys):
+    monkeypatch.setattr(pending, "DECKS", decks)
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "hidden fall median 45.1 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    assert pending.main(arguments(CASES / "pending", tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert f"listed miss {XNOR}: kit miss hidden fall median 45.1 %" in out
+    assert "FAIL" not in out
+
+
+def test_main_refuses_present_row_without_miss(tmp_path, decks, monkeypatch, capsys):
+    monkeypatch.setattr(pending, "DECKS", decks)
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "45 %")}, {"sg13g2_xnor2_1": (False, "9 %")})
+    text = (CASES / "pending").read_text().replace(KIT_MISS, "left out for now")
+    assert pending.main(arguments(write(tmp_path, text), tmp_path)) == 1
+    assert f"FAIL {XNOR} (line 2) carries no measured miss" in capsys.readouterr().out
+
+
+def test_main_fails_on_stale_present_row(tmp_path, decks, monkeypatch, capsys):
+    monkeypatch.setattr(pending, "DECKS", decks)
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (True, "12 %")}, {"sg13g2_xnor2_1": (True, "3 %")})
+    assert pending.main(arguments(CASES / "pending", tmp_path)) == 1
+    assert "remove its row" in capsys.readouterr().out
+
 
 def test_main_with_accuracy_row_exits_one(tmp_path, capsys):
     path = write(tmp_path, GOOD + "own:paths:chain   path check misses\n")
-    assert pending.main(argparse.Namespace(file=path)) == 1
+    assert pending.main(arguments(path, tmp_path)) == 1
     out = capsys.readouterr().out
     assert "signoff/pending: 7 rows" in out
     assert "FAIL own:paths:chain is an accuracy gate and can't stand on the pending list (line 9)" in out
 
 
 def test_main_without_accuracy_row_exits_zero(tmp_path, capsys):
-    assert pending.main(argparse.Namespace(file=write(tmp_path, GOOD))) == 0
+    assert pending.main(arguments(write(tmp_path, GOOD), tmp_path)) == 0
     out = capsys.readouterr().out
     assert "signoff/pending: 6 rows" in out
     assert "FAIL" not in out
@@ -183,5 +410,5 @@ def test_main_without_accuracy_row_exits_zero(tmp_path, capsys):
 @pytest.mark.parametrize("text", [None, GOOD + "garbled\n"])
 def test_main_bad_file_exits_one(tmp_path, capsys, text):
     path = write(tmp_path, text) if text is not None else tmp_path / "pending"
-    assert pending.main(argparse.Namespace(file=path)) == 1
+    assert pending.main(arguments(path, tmp_path)) == 1
     assert capsys.readouterr().out.strip()
