@@ -4,6 +4,7 @@ PY := $(VENV)/bin/python
 CORNER := typ
 CELLS := sg13g2_nand2b_2,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_mux2_1,sg13g2_a221oi_1
 LIB := build/items_$(CORNER).lib
+ALL_LIB = $(LIB:.lib=_all.lib)
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
@@ -24,8 +25,8 @@ lib: venv
 	$(PY) -m items lib --corner $(CORNER) -o $(LIB)
 
 compare: venv
-	$(PY) -m items compare --against kit --hist build/hist/ --lib $(LIB)
-	$(PY) -m items compare --against direct --lib $(LIB) $(JOBS_FLAG)
+	$(PY) -m items compare --against kit --hist build/hist/ --lib $(ALL_LIB)
+	$(PY) -m items compare --against direct --lib $(ALL_LIB) $(JOBS_FLAG)
 
 paths: venv
 	$(PY) -m items check paths --lib $(LIB) $(JOBS_FLAG)

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from items import characterise, liberty, logic, measure, runner, sample, spec, table
+from items import characterise, liberty, logic, measure, runner, sample, spec, table, verdicts
 
 TEMPLATE = "direct.sp.j2"
 
@@ -175,8 +175,25 @@ def worst(points, relative, absolute):
     return max(points, key=lambda point: abs(point.error) / allowed(point.direct, relative, absolute))
 
 
+def cell_verdicts(points, relative, absolute):
+    judged = {}
+    for cell in dict.fromkeys(point.cell for point in points):
+        mine = [point for point in points if point.cell == cell]
+        top = worst(mine, relative, absolute)
+        misses = sum(not point.passes(relative, absolute) for point in mine)
+        figure = (f"worst {top.related_pin + '->' if top.related_pin else ''}{top.pin} {top.edge} "
+                  f"when {top.when or '1'} at {top.slew:.4f} ns, {top.load:.4f} pF: error {top.error:+.3f} fJ "
+                  f"against {allowed(top.direct, relative, absolute):.3f} fJ allowed; "
+                  f"{misses} of {len(mine)} points miss")
+        judged[cell] = (misses == 0, figure)
+    return judged
+
+
 def main(args):
     library_path = args.lib or Path(args.build) / f"items_{args.corner}.lib"
+
+    # an old verdict must not outlive a run that fails
+    verdicts.verdict_path(args.build, args.corner, "direct").unlink(missing_ok=True)
     try:
         relative, absolute = limit(args.limits)
         if not Path(library_path).is_file():
@@ -186,6 +203,7 @@ def main(args):
         points = compare(library_path, args.corner, cells, Path(args.build), args.jobs)
         print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
         top = worst(points, relative, absolute)
+        verdicts.write(args.build, args.corner, "direct", cell_verdicts(points, relative, absolute))
     except (DirectError, runner.SimulationError, characterise.CharacteriseError, liberty.LibertyError,
             measure.MeasureError, OSError) as error:
         print(f"items compare --against direct failed: {error}")

@@ -7,6 +7,9 @@ printf 'stage\tstatus\tseconds\n' > "$summary"
 failed=0
 jobs_flag=${JOBS:+--jobs $JOBS}
 
+# items lib writes this beside LIB with the left-out cells for the kit and direct checks
+all_lib=${LIB%.lib}_all.lib
+
 stage() {
     local name=$1
     shift
@@ -28,8 +31,8 @@ stage pytest "$PY" -m pytest -q -m "not ngspice" tests
 stage pytest_ngspice "$PY" -m pytest -q -m ngspice tests
 stage sample "$PY" -m items sample --cells "$CELLS" --corner "$CORNER" $jobs_flag
 stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
-stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$LIB"
-stage compare_direct "$PY" -m items compare --against direct --lib "$LIB" $jobs_flag
+stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$all_lib"
+stage compare_direct "$PY" -m items compare --against direct --lib "$all_lib" $jobs_flag
 stage paths "$PY" -m items check paths --lib "$LIB" $jobs_flag
 stage signoff signoff run signoff/items.toml
 stage pending "$PY" -m items pending
