@@ -270,6 +270,53 @@ and one that passes on a listed row fails and asks for the row to be removed. Th
 ``reference``, ``nominal``, ``kit``, ``paths``) never honour the list, and ``items pending`` fails if one of
 them stands on it.
 
+A cell that has a deck template (decks/CELL.sp.j2) is left out only because a check measured a miss, and its
+row gives that miss and the run that measured it as the whole reason, for example::
+
+   items:liberty:sg13g2_xnor2_1/typ/present   miss: kit hidden fall median 45.1 % (run: make test at commit abc1234)
+
+Each clause has the form ``miss: CHECK FIGURE (run: COMMAND at commit HASH)``, where CHECK is ``kit`` or
+``direct``, the figure holds at least one number, the hash has 7 to 40 lower-case hex digits and ``on
+YYYY-MM-DD`` may stand for the commit. A cell that misses both checks has two clauses separated by ``; ``. A
+cell without a deck template (sg13g2_ebufn_2 today) needs no miss.
+
+Every check still runs on a left-out cell. Beside the library, ``items lib`` writes ``<stem>_all.lib`` (for
+example build/items_typ_all.lib), which holds every listed cell that has a measurement file, the left-out ones
+included, and says in its header that it is not a release library. The kit and direct checks run on that file,
+and the path check and signoff on the library. Each of the two checks writes its verdict for every cell it
+judged to build/CORNER/verdicts/kit.json and direct.json.
+
+``items pending --build build`` judges every such present row at the corner the row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - the row
+     - the verdict files
+     - ``items pending``
+   * - has no miss, or a garbled one
+     - any
+     - fails and names the row
+   * - names a corner the kit does not have
+     - any
+     - fails
+   * - names its misses
+     - a file is missing or garbled, or does not hold the cell
+     - fails, because a check that can't run is never a pass
+   * - names its misses
+     - both checks pass the cell
+     - fails as stale and asks for the row to be removed
+   * - names a check that now passes the cell
+     - the other check misses
+     - fails and asks for the misses measured now
+   * - names its misses
+     - every named check misses the cell
+     - prints the listed miss with both figures and passes
+
+The five corners of the kit that are not built stand as ``own:corners:CORNER`` with their process section,
+voltage and temperature, under the corner names of items/kit.py (slow, fast, typ_1p50, slow_1p35 and
+fast_1p65), until signoff/corners.toml signs them off.
+
 Mismatch
 --------
 
