@@ -24,8 +24,11 @@ def project(tmp_path, monkeypatch, pending_rows):
     return tmp_path / "build"
 
 
-def make_lib(build, cells="demo_kept,demo_left"):
-    return cli.main(["lib", "--cells", cells, "--build", str(build), "-o", str(build / "items_typ.lib")])
+def make_lib(build):
+    # command_lib itself, because cli.main refuses cell names that the kit lacks
+    args = argparse.Namespace(cells=["demo_kept", "demo_left"], corner="typ", build=build,
+                              output=build / "items_typ.lib")
+    return cli.command_lib(args)
 
 
 # library with the left-out cells

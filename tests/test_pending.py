@@ -400,7 +400,8 @@ def test_main_with_accuracy_row_exits_one(tmp_path, capsys):
     assert "FAIL own:paths:chain is an accuracy gate and can't stand on the pending list (line 9)" in out
 
 
-def test_main_without_accuracy_row_exits_zero(tmp_path, capsys):
+def test_main_without_accuracy_row_exits_zero(tmp_path, decks, monkeypatch, capsys):
+    monkeypatch.setattr(pending, "DECKS", decks)
     assert pending.main(arguments(write(tmp_path, GOOD), tmp_path)) == 0
     out = capsys.readouterr().out
     assert "signoff/pending: 6 rows" in out
