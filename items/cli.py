@@ -144,6 +144,7 @@ def parser():
     sub.add_argument("--hist", type=Path, default=Path("build/hist"))
     sub.add_argument("--lib", type=Path, default=None)
     sub.add_argument("--limits", type=Path, default=spec.LIMITS)
+    sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
 
     sub = commands.add_parser("check", help="project checks")
     common(sub)

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from items import characterise, liberty, logic, measure, runner, sample, spec, table, verdicts
+from items import characterise, liberty, logic, measure, pending, runner, sample, spec, table, verdicts
 
 TEMPLATE = "direct.sp.j2"
 
@@ -175,8 +175,11 @@ def worst(points, relative, absolute):
     return max(points, key=lambda point: abs(point.error) / allowed(point.direct, relative, absolute))
 
 
-def cell_verdicts(points, relative, absolute):
+def cell_verdicts(points, relative, absolute, cells):
     judged = {}
+    unjudged = [cell for cell in cells if not any(point.cell == cell for point in points)]
+    if unjudged:
+        raise DirectError(f"no off-grid point was compared for {', '.join(unjudged)}")
     for cell in dict.fromkeys(point.cell for point in points):
         mine = [point for point in points if point.cell == cell]
         top = worst(mine, relative, absolute)
@@ -187,6 +190,21 @@ def cell_verdicts(points, relative, absolute):
                   f"{misses} of {len(mine)} points miss")
         judged[cell] = (misses == 0, figure)
     return judged
+
+
+def gate(judged, absent, corner):
+    """Lines to print and the exit status; a cell left out of the library is printed, and its miss is the pending
+    list's to hold."""
+    lines = []
+    status = 0
+    for cell, (passed, figure) in judged.items():
+        if cell in absent:
+            state = "passes" if passed else "listed miss"
+            lines.append(f"{state} {cell} (left out as items:liberty:{cell}/{corner}/present): {figure}")
+        elif not passed:
+            lines.append(f"FAIL {cell}: {figure}")
+            status = 1
+    return lines, status
 
 
 def main(args):
@@ -203,13 +221,17 @@ def main(args):
         points = compare(library_path, args.corner, cells, Path(args.build), args.jobs)
         print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
         top = worst(points, relative, absolute)
-        verdicts.write(args.build, args.corner, "direct", cell_verdicts(points, relative, absolute))
+        judged = cell_verdicts(points, relative, absolute, cells)
+        verdicts.write(args.build, args.corner, "direct", judged)
+        absent = set(pending.absent_cells(pending.read(args.pending), args.corner))
     except (DirectError, runner.SimulationError, characterise.CharacteriseError, liberty.LibertyError,
-            measure.MeasureError, OSError) as error:
+            measure.MeasureError, pending.PendingError, OSError) as error:
         print(f"items compare --against direct failed: {error}")
         return 1
     misses = [point for point in points if not point.passes(relative, absolute)]
     print(f"worst: {top.cell} {top.related_pin or top.pin} {top.edge} when {top.when or '1'} at "
           f"{top.slew:.4f} ns, {top.load:.4f} pF: library {top.library:.3f} fJ, direct {top.direct:.3f} fJ")
     print(f"{len(points)} off-grid points, {len(misses)} outside {relative:.0%} or {absolute} fJ")
-    return 1 if misses else 0
+    lines, status = gate(judged, absent, args.corner)
+    print("\n".join(lines))
+    return status

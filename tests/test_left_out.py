@@ -92,7 +92,7 @@ def point(cell, library, direct_value, edge="rise"):
 def test_cell_verdicts(order):
     points = [point("demo_a", 20.9, 20.0), point("demo_a", 21.5, 20.0, "fall"),
               point("demo_b", 4.4, 4.0), point("demo_b", 4.2, 4.0, "fall")][::order]
-    judged = direct.cell_verdicts(points, RELATIVE, ABSOLUTE)
+    judged = direct.cell_verdicts(points, RELATIVE, ABSOLUTE, ["demo_a", "demo_b"])
     assert judged["demo_a"] == (False, "worst A->Y fall when B at 0.3000 ns, 0.0200 pF: error +1.500 fJ "
                                        "against 1.000 fJ allowed; 1 of 2 points miss")
     assert judged["demo_b"] == (True, "worst A->Y rise when B at 0.3000 ns, 0.0200 pF: error +0.400 fJ "
@@ -100,14 +100,30 @@ def test_cell_verdicts(order):
 
 
 def test_cell_verdict_just_past_the_limit():
-    assert direct.cell_verdicts([point("demo_a", 21.0001, 20.0)], RELATIVE, ABSOLUTE)["demo_a"][0] is False
-    assert direct.cell_verdicts([point("demo_a", 20.9999, 20.0)], RELATIVE, ABSOLUTE)["demo_a"][0] is True
+    assert direct.cell_verdicts([point("demo_a", 21.0001, 20.0)], RELATIVE, ABSOLUTE, ["demo_a"])["demo_a"][0] is False
+    assert direct.cell_verdicts([point("demo_a", 20.9999, 20.0)], RELATIVE, ABSOLUTE, ["demo_a"])["demo_a"][0] is True
 
 
 def test_failed_direct_check_removes_the_old_verdict(tmp_path):
     verdicts.write(tmp_path, "typ", "direct", {"demo_a": (True, "old")})
     args = argparse.Namespace(lib=tmp_path / "missing.lib", build=tmp_path, corner="typ", limits=direct.spec.LIMITS,
-                              jobs=None)
+                              jobs=None, pending=tmp_path / "pending")
     assert direct.main(args) == 1
     with pytest.raises(verdicts.VerdictError, match="missing"):
         verdicts.read(tmp_path, "typ", "direct")
+
+
+def test_cell_without_a_compared_point_fails():
+    with pytest.raises(direct.DirectError, match="demo_b"):
+        direct.cell_verdicts([point("demo_a", 20.0, 20.0)], RELATIVE, ABSOLUTE, ["demo_a", "demo_b"])
+
+
+def test_gate_holds_a_left_out_miss_and_fails_a_library_miss():
+    judged = {"demo_a": (False, "a misses"), "demo_b": (True, "b passes")}
+    lines, status = direct.gate(judged, {"demo_a"}, "typ")
+    assert status == 0
+    assert lines == ["listed miss demo_a (left out as items:liberty:demo_a/typ/present): a misses"]
+    lines, status = direct.gate(judged, {"demo_b"}, "typ")
+    assert status == 1
+    assert lines == ["FAIL demo_a: a misses", "passes demo_b (left out as items:liberty:demo_b/typ/present): b passes"]
+    assert direct.gate({"demo_b": (True, "b passes")}, set(), "typ") == ([], 0)
