@@ -216,7 +216,9 @@ repository. It raised ten findings. The figures in this table are that review's 
      - high
      - Judge a hidden event still by the net charge through the load and the output's end level, and print
        the peak as a figure. The inverted-``when`` fault moves 1200 aC and stays caught.
-     - not built; comes with sg13g2_a221oi_1 (items:liberty:sg13g2_a221oi_1/typ/present)
+     - built (tests/test_measure.py at the limit, tests/test_energy_spice.py with a coupled step and a
+       returning glitch); ``items sample`` prints the largest move, 127.8 mV on sg13g2_a221oi_1 B1 rise when
+       ``!A1&A2&!B2&!C1``, and signoff's faults check still catches the inverted ``when``
    * - V2
      - The Monte Carlo settings of the plan (1 ns ceiling, default tolerances) put step error into the
        sigmas: on sg13g2_nand2b_2, 12 draws gave energy sigmas of 0.066 to 0.145 fJ against 0.033 to
@@ -232,8 +234,8 @@ repository. It raised ten findings. The figures in this table are that review's 
      - high
      - Split a cell's output events into one deck for each input pin, each deck still stepping through every
        grid point in one session.
-     - not built; comes with sg13g2_a221oi_1 and sg13g2_mux2_1. The built cells take 164 s on 2 cores
-       (doc/samples/report_typ_2cores.md)
+     - built (items/sample.py, one deck per kind and input pin; the runner starts the decks with the most
+       measurements first, tests/test_runner.py). The stage time on 2 cores is in doc/samples/report_typ_2cores.md
    * - V4
      - The kit has no hidden-power table for sg13g2_a221oi_1 at all, and none for mux2_1 A0 and A1, so the
        hidden classes of the kit comparison would rest on 3 of 67 groups.

@@ -3,7 +3,8 @@ ITEMS reference manual
 
 ITEMS measures the delay, transition, internal energy, hidden energy, pin capacitance and leakage of IHP
 SG13G2 standard cells with ngspice 45 on the kit's transistor netlists and PSP models, and writes them as a
-Liberty library. The nominal flow is built for sg13g2_nand2b_2, sg13g2_buf_8 and sg13g2_xnor2_1 at typ.
+Liberty library. The nominal flow is built for sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1
+and sg13g2_a221oi_1 at typ.
 The mismatch part (brute, smos, bpv, the sigma CSV files and their checks) is described at the end and is not
 built yet.
 
@@ -24,24 +25,25 @@ Flow
        output
    * - ``items lib --corner typ -o build/items_typ.lib``
      - the measurement files, signoff/pending
-     - the Liberty library
+     - the Liberty library, and build/items_typ_all.lib with the left-out cells as well
      - a table has a hole, or an unlisted cell has no measurement file
    * - ``items compare --against kit --hist build/hist/``
-     - the library, the kit's Liberty
-     - a PNG histogram per class, build/hist/kit_points.csv
+     - build/items_typ_all.lib, the kit's Liberty
+     - a PNG histogram per class, build/hist/kit_points.csv, build/typ/verdicts/kit.json
      - the median energy error of a class exceeds the limit, or an output table has no kit counterpart
    * - ``items compare --against direct``
-     - the library, the measurement files
-     - build/typ/direct.csv
-     - an off-grid point exceeds the limit
+     - build/items_typ_all.lib, the measurement files, signoff/pending
+     - build/typ/direct.csv, build/typ/verdicts/direct.json
+     - an off-grid point of a cell in the library exceeds the limit, or a cell has no compared point
    * - ``items check paths``
      - the library, tests/cases/paths/paths.v
      - build/paths/
      - a path delay exceeds the limit, or a tool fails
-   * - ``items pending``
-     - signoff/pending
+   * - ``items pending --build build``
+     - signoff/pending, build/CORNER/verdicts/
      - the printed list
-     - an accuracy gate stands on the list, or a row is garbled
+     - an accuracy gate stands on the list, a row is garbled, or a present row of a cell with a deck template
+       lacks its miss, is stale or has no verdict to stand on
    * - ``items report``
      - the logs of ``make test``
      - build/report.md
