@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from items import kit, liberty, spec
+from items import kit, liberty, logic, spec, verdicts
 from items.table import TableError, interpolate, interpolate2
 
 ENERGY_CLASSES = (
@@ -24,8 +24,20 @@ TIMING_NAMES = {
     "rise_transition": "rise transition",
     "fall_transition": "fall transition",
 }
-COLUMNS = ("class", "cell", "pin", "related_pin", "when", "kit_when", "table", "slew", "load", "ours", "kit", "error")
+COLUMNS = (
+    "class", "cell", "pin", "related_pin", "when", "table", "slew", "load",
+    "ours", "kit", "error",
+    "ours_table", "kit_table", "table_error",
+    "ours_input", "kit_input", "kit_when", "ours_input_group", "kit_input_group",
+)
 LIMITS = spec.LIMITS
+CHECK = "kit"
+
+
+def relative(ours, reference):
+    if reference == 0:
+        return 0.0 if ours == 0 else math.inf
+    return abs(ours - reference) / abs(reference)
 
 
 @dataclass
@@ -39,29 +51,68 @@ class Point:
     table: str
     slew: float
     load: float | None
-    ours: float
-    kit: float
+    ours_table: float
+    kit_table: float
+    ours_input: float = 0.0
+    kit_input: float = 0.0
+    ours_input_group: str = "none"
+    kit_input_group: str = "none"
+
+    @property
+    def ours(self):
+        return self.ours_table + self.ours_input
+
+    @property
+    def kit(self):
+        return self.kit_table + self.kit_input
 
     @property
     def error(self):
-        if self.kit == 0:
-            return 0.0 if self.ours == 0 else math.inf
-        return abs(self.ours - self.kit) / abs(self.kit)
+        return relative(self.ours, self.kit)
+
+    @property
+    def table_error(self):
+        return relative(self.ours_table, self.kit_table)
 
     def describe(self):
         load = "" if self.load is None else f" load {self.load:.6g}"
         related = f"<-{self.related_pin}" if self.related_pin else ""
-        return (
-            f"{self.cell} {self.pin}{related} when {self.when!r} slew {self.slew:.6g}{load}: "
-            f"ours {self.ours:.6g} kit {self.kit:.6g}"
-        )
+        text = f"{self.cell} {self.pin}{related} when {self.when!r} slew {self.slew:.6g}{load}: "
+        if self.ours_input or self.kit_input:
+            return text + (
+                f"ours {self.ours:.6g} ({self.ours_table:.6g} + {self.ours_input:.6g}) "
+                f"kit {self.kit:.6g} ({self.kit_table:.6g} + {self.kit_input:.6g})"
+            )
+        return text + f"ours {self.ours:.6g} kit {self.kit:.6g}"
 
 
 @dataclass
 class Summary:
     points: int
     median: float | None
+    table_median: float | None
     worst: Point | None
+
+
+@dataclass
+class Group:
+    cell: str
+    pin: str
+    direction: str
+    related_pin: str
+    when: str
+    kind: str
+    timing_type: str
+    tables: dict = field(default_factory=dict)
+
+    def label(self):
+        related = f" related_pin {self.related_pin}" if self.related_pin else ""
+        return f"{self.cell} pin {self.pin}{related} when {self.when!r} {self.kind}"
+
+    def table(self, name):
+        if name not in self.tables:
+            raise liberty.LibertyError(f"{self.label()} has no {name} table")
+        return self.tables[name]
 
 
 @dataclass
@@ -72,75 +123,260 @@ class Result:
     errors: list = field(default_factory=list)
     notes: list = field(default_factory=list)
     misses: list = field(default_factory=list)
-    tables: dict = field(default_factory=dict)
+    events: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
 
     @property
     def passed(self):
         return not self.errors and not self.misses
 
+    def count(self, cell, kind, compared):
+        for counts in (self.events, self.cells[cell]["events"]):
+            entry = counts.setdefault(kind, [0, 0])
+            entry[1] += 1
+            entry[0] += int(compared)
 
-def kind_of(record):
-    if record["group"] == "timing":
-        return TIMING_NAMES[record["table"]]
-    edge = "rise" if record["table"] == "rise_power" else "fall"
-    if record["direction"] == "input":
-        return f"hidden {edge}"
-    return f"output {edge}"
-
-
-def label(record):
-    related = f" related_pin {record['related_pin']}" if record["related_pin"] else ""
-    return f"{record['cell']} pin {record['pin']}{related} when {record['when']!r} {record['group']} {record['table']}"
+    def fail(self, cell, message):
+        self.errors.append(message)
+        self.cells[cell]["errors"].append(message)
 
 
-def identity(record):
-    keys = ("cell", "pin", "related_pin", "group", "timing_type", "table")
-    return tuple(record[key] for key in keys)
+# reading
+
+def groups_of(records, where):
+    groups = {}
+    for record in records:
+        key = tuple(record[name] for name in ("cell", "pin", "related_pin", "when", "group", "timing_type"))
+        group = groups.get(key)
+        if group is None:
+            group = groups[key] = Group(
+                record["cell"], record["pin"], record["direction"], record["related_pin"], record["when"],
+                record["group"], record["timing_type"],
+            )
+        if record["table"] in group.tables:
+            raise liberty.LibertyError(f"{where}: {group.label()} {record['table']} is given twice")
+        group.tables[record["table"]] = record
+    return list(groups.values())
 
 
-def same(first, second):
-    pins = sorted(liberty.expression_names(first) | liberty.expression_names(second))
-    return liberty.equivalent(first, second, pins)
+def pin_facts(path, cells):
+    facts = {}
+    for cell in liberty.parse(path).get_groups("cell"):
+        name = liberty.text(cell.args[0]) if cell.args else ""
+        if name not in cells:
+            continue
+        pins = {}
+        for pin in cell.get_groups("pin"):
+            pins[liberty.text(pin.args[0]) if pin.args else ""] = {
+                "direction": liberty.text(liberty.single(pin, "direction")),
+                "function": liberty.text(liberty.single(pin, "function")),
+            }
+        facts[name] = pins
+    return facts
 
 
-def counterpart(record, candidates):
-    for candidate in candidates:
-        if same(record["when"], candidate["when"]):
-            return candidate
-    for candidate in candidates:
-        if not candidate["when"]:
-            return candidate
-    return None
+def inputs_of(pins):
+    return [name for name, pin in pins.items() if pin["direction"] == "input"]
 
 
-def points_of(record, match):
-    kind = kind_of(record)
-    if match["index_1"] is None:
+# side states and the default-group rule
+
+def state_text(state):
+    return logic.term(state) or "no side input"
+
+
+def holds(when, state):
+    open_names = liberty.expression_names(when) - set(state)
+    if open_names:
+        raise liberty.LibertyError(f"when {when!r} names {', '.join(sorted(open_names))}, which is not a side input")
+    return bool(liberty.evaluate(liberty.parse_expression(when), state))
+
+
+def side_states(when, side):
+    states = [vector for vector in logic.vectors(side) if holds(when, vector)]
+    if not states:
+        raise liberty.LibertyError(f"when {when!r} holds in no side state")
+    return states
+
+
+def choose(candidates, state):
+    held = [group for group in candidates if group.when and holds(group.when, state)]
+    if len(held) > 1:
+        whens = ", ".join(repr(group.when) for group in held)
+        raise liberty.LibertyError(f"{len(held)} groups hold in {state_text(state)}: {whens}")
+    if held:
+        return held[0]
+    defaults = [group for group in candidates if not group.when]
+    if len(defaults) > 1:
+        raise liberty.LibertyError(f"{len(defaults)} groups without when")
+    return defaults[0] if defaults else None
+
+
+def choose_all(candidates, states, what):
+    # a side state of ours that spans several kit conditions has no single counterpart
+    chosen = {id(group): group for group in (choose(candidates, state) for state in states)}
+    if len(chosen) > 1:
+        raise liberty.LibertyError(f"the {what} groups split the side state")
+    return next(iter(chosen.values()))
+
+
+def input_edge(function, pin, states, output_edge):
+    unknown = liberty.expression_names(function) - set(states[0]) - {pin}
+    if unknown:
+        raise liberty.LibertyError(f"the function {function!r} names {', '.join(sorted(unknown))}, not an input")
+    node = liberty.parse_expression(function)
+    edges = set()
+    for state in states:
+        low = bool(liberty.evaluate(node, {**state, pin: False}))
+        high = bool(liberty.evaluate(node, {**state, pin: True}))
+        if low == high:
+            raise liberty.LibertyError(f"an edge of {pin} leaves the function {function!r} in {state_text(state)}")
+        if high:
+            edges.add(output_edge)
+        else:
+            edges.add("fall" if output_edge == "rise" else "rise")
+    if len(edges) > 1:
+        raise liberty.LibertyError(f"{pin} is unate both ways over the side state")
+    return edges.pop()
+
+
+def group_name(group):
+    if group is None:
+        return "none"
+    return group.when or "default"
+
+
+# points
+
+def grid_points(ours, reference):
+    if reference["index_1"] is None:
         raise liberty.LibertyError("the kit table is scalar")
-    if (record["index_2"] is None) != (match["index_2"] is None):
+    if (ours["index_2"] is None) != (reference["index_2"] is None):
         raise liberty.LibertyError("ours and the kit's table differ in axes")
+    if reference["index_2"] is None:
+        for i, slew in enumerate(reference["index_1"]):
+            value = interpolate(ours["index_1"], ours["values"], slew)
+            yield float(slew), None, value, float(reference["values"][i])
+        return
+    for i, slew in enumerate(reference["index_1"]):
+        for j, load in enumerate(reference["index_2"]):
+            value = interpolate2(ours["index_1"], ours["index_2"], ours["values"], slew, load)
+            yield float(slew), float(load), value, float(reference["values"][i, j])
 
-    points = []
-    common = dict(
-        kind=kind,
-        cell=record["cell"],
-        pin=record["pin"],
-        related_pin=record["related_pin"],
-        when=record["when"],
-        kit_when=match["when"],
-        table=record["table"],
-    )
-    if match["index_2"] is None:
-        for i, slew in enumerate(match["index_1"]):
-            ours = interpolate(record["index_1"], record["values"], slew)
-            points.append(Point(slew=float(slew), load=None, ours=ours, kit=float(match["values"][i]), **common))
-        return points
-    for i, slew in enumerate(match["index_1"]):
-        for j, load in enumerate(match["index_2"]):
-            ours = interpolate2(record["index_1"], record["index_2"], record["values"], slew, load)
-            kit_value = float(match["values"][i, j])
-            points.append(Point(slew=float(slew), load=float(load), ours=ours, kit=kit_value, **common))
-    return points
+
+def input_part(group, table, slew):
+    if group is None:
+        return 0.0
+    record = group.table(table)
+    if record["index_1"] is None or record["index_2"] is not None:
+        raise liberty.LibertyError(f"{group.label()} {table} is not a table over slew alone")
+    return interpolate(record["index_1"], record["values"], slew)
+
+
+class Comparison:
+    def __init__(self, ours, reference, facts, kit_facts):
+        self.facts = facts
+        self.kit_facts = kit_facts
+        self.ours = self.index(ours)
+        self.reference = self.index(reference)
+
+    @staticmethod
+    def index(groups):
+        found = {}
+        for group in groups:
+            key = (group.cell, group.pin, group.related_pin, group.kind, group.timing_type)
+            found.setdefault(key, []).append(group)
+        return found
+
+    def input_groups(self, found, cell, pin):
+        return found.get((cell, pin, "", "internal_power", ""), [])
+
+    def check_functions(self, cell):
+        pins = self.facts[cell]
+        inputs = inputs_of(pins)
+        for name, pin in pins.items():
+            if pin["direction"] not in ("output", "inout"):
+                continue
+            theirs = self.kit_facts.get(cell, {}).get(name, {}).get("function", "")
+            if not pin["function"] or not theirs:
+                raise liberty.LibertyError(f"{cell} pin {name} has no function in one of the libraries")
+            if not liberty.equivalent(pin["function"], theirs, inputs):
+                raise liberty.LibertyError(
+                    f"{cell} pin {name}: our function {pin['function']!r} is not the kit's {theirs!r}"
+                )
+
+    def side(self, group, pin):
+        inputs = inputs_of(self.facts[group.cell])
+        if pin not in inputs:
+            raise liberty.LibertyError(f"{pin} is not an input of {group.cell}")
+        return [name for name in inputs if name != pin]
+
+    def timing(self, group):
+        states = side_states(group.when, self.side(group, group.related_pin))
+        key = (group.cell, group.pin, group.related_pin, "timing", group.timing_type)
+        match = choose_all(self.reference.get(key, []), states, "kit timing")
+        if match is None:
+            raise liberty.LibertyError("no kit counterpart")
+        for table, record in group.tables.items():
+            points = [
+                Point(TIMING_NAMES[table], group.cell, group.pin, group.related_pin, group.when, match.when, table,
+                      slew, load, ours, theirs)
+                for slew, load, ours, theirs in grid_points(record, match.table(table))
+            ]
+            yield TIMING_NAMES[table], points
+
+    def output(self, group):
+        states = side_states(group.when, self.side(group, group.related_pin))
+        key = (group.cell, group.pin, group.related_pin, "internal_power", "")
+        match = choose_all(self.reference.get(key, []), states, "kit output")
+        if match is None:
+            raise liberty.LibertyError("no kit counterpart")
+        function = self.facts[group.cell][group.pin]["function"]
+        own_input = choose_all(self.input_groups(self.ours, group.cell, group.related_pin), states, "our input-pin")
+        kit_input = choose_all(self.input_groups(self.reference, group.cell, group.related_pin), states,
+                               "kit input-pin")
+        for table, record in group.tables.items():
+            edge = "rise" if table == "rise_power" else "fall"
+            paired = f"{input_edge(function, group.related_pin, states, edge)}_power"
+            points = []
+            for slew, load, ours, theirs in grid_points(record, match.table(table)):
+                points.append(Point(
+                    f"output {edge}", group.cell, group.pin, group.related_pin, group.when, match.when, table,
+                    slew, load, ours, theirs,
+                    ours_input=input_part(own_input, paired, slew),
+                    kit_input=input_part(kit_input, paired, slew),
+                    ours_input_group=group_name(own_input),
+                    kit_input_group=group_name(kit_input),
+                ))
+            yield f"output {edge}", points
+
+    def hidden(self, group):
+        states = side_states(group.when, self.side(group, group.pin))
+        match = choose_all(self.input_groups(self.reference, group.cell, group.pin), states, "kit input-pin")
+        for table, record in group.tables.items():
+            kind = "hidden rise" if table == "rise_power" else "hidden fall"
+            if match is None:
+                yield kind, None
+                continue
+            points = [
+                Point(kind, group.cell, group.pin, "", group.when, match.when, table, slew, load, ours, theirs)
+                for slew, load, ours, theirs in grid_points(record, match.table(table))
+            ]
+            yield kind, points
+
+    def run(self, group):
+        if group.kind == "timing":
+            return self.timing(group)
+        if group.direction == "input":
+            return self.hidden(group)
+        return self.output(group)
+
+
+def kind_of(group, table):
+    if group.kind == "timing":
+        return TIMING_NAMES[table]
+    edge = "rise" if table == "rise_power" else "fall"
+    return f"hidden {edge}" if group.direction == "input" else f"output {edge}"
 
 
 def summarise(points):
@@ -148,17 +384,21 @@ def summarise(points):
     for kind in ENERGY_CLASSES + TIMING_CLASSES:
         members = [point for point in points if point.kind == kind]
         if not members:
-            summaries[kind] = Summary(0, None, None)
+            summaries[kind] = Summary(0, None, None, None)
             continue
         errors = [point.error for point in members]
+        tables = [point.table_error for point in members]
         worst = max(members, key=lambda point: point.error)
-        summaries[kind] = Summary(len(members), float(np.median(errors)), worst)
+        summaries[kind] = Summary(len(members), float(np.median(errors)), float(np.median(tables)), worst)
     return summaries
 
 
-def gate(summaries, limit):
+def gate(summaries, events, limit):
     misses = []
     for kind in ENERGY_CLASSES:
+        compared, total = events.get(kind, (0, 0))
+        if total and not compared:
+            misses.append(f"{kind}: nothing compared (0/{total} events)")
         summary = summaries[kind]
         if summary.points and not summary.median <= limit:
             misses.append(f"{kind}: median {100 * summary.median:.2f} % exceeds {100 * limit:.2f} %")
@@ -167,52 +407,92 @@ def gate(summaries, limit):
     return misses
 
 
+def worst_class(summaries):
+    worst = None
+    for kind in ENERGY_CLASSES:
+        summary = summaries[kind]
+        if summary.points and (worst is None or summary.median > summaries[worst].median):
+            worst = kind
+    return worst
+
+
+def cell_verdicts(result):
+    cells = {}
+    for cell, entry in sorted(result.cells.items()):
+        if not entry["in_kit"]:
+            cells[cell] = (False, "not in the kit Liberty")
+            continue
+        if entry["errors"]:
+            count = len(entry["errors"])
+            cells[cell] = (False, f"{count} error{'s' if count > 1 else ''}, first: {entry['errors'][0]}")
+            continue
+        summaries = summarise([point for point in result.points if point.cell == cell])
+        misses = gate(summaries, entry["events"], result.limit)
+        worst = worst_class(summaries)
+        parts = [] if worst is None else [f"worst {worst} median {100 * summaries[worst].median:.2f} %"]
+        cells[cell] = (not misses, "; ".join(parts + misses))
+    return cells
+
+
 def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None):
     limit = float(limit)
     if not math.isfinite(limit) or limit < 0:
         raise ValueError(f"kit median limit {limit} is not a non-negative number")
     result = Result(limit=limit)
 
-    ours = liberty.read_tables(library_path)
-    if not ours:
+    records = liberty.read_tables(library_path)
+    if not records:
         raise liberty.LibertyError(f"{library_path}: no tables")
     kit_path = Path(kit_path) if kit_path else kit.liberty_path(corner_name)
-    cells = {record["cell"] for record in ours}
+    cells = set(liberty.cell_names(library_path))
     kit_cells = set(liberty.cell_names(kit_path))
-    candidates = {}
-    for record in liberty.read_tables(kit_path, cells=cells):
-        key = identity(record)
-        candidates.setdefault(key, []).append(record)
+    ours = groups_of(records, library_path)
+    reference = groups_of(liberty.read_tables(kit_path, cells=cells), kit_path)
+    comparison = Comparison(ours, reference, pin_facts(library_path, cells), pin_facts(kit_path, cells & kit_cells))
 
-    for cell in sorted(cells - kit_cells):
-        result.notes.append(f"{cell} is not in the kit Liberty, not compared")
-    for record in ours:
-        if record["cell"] not in kit_cells:
+    for cell in sorted(cells):
+        result.cells[cell] = {"in_kit": cell in kit_cells, "events": {}, "errors": []}
+        if cell not in kit_cells:
+            result.notes.append(f"{cell} is not in the kit Liberty, not compared")
             continue
-        key = identity(record)
-        counts = result.tables.setdefault(kind_of(record), [0, 0])
-        counts[1] += 1
         try:
-            match = counterpart(record, candidates.get(key, []))
-            if match is None and record["group"] == "internal_power" and record.get("direction") == "input":
-                # the kit leaves some hidden edges out (sg13g2_nand2b_2 B), so there is nothing to compare
-                result.notes.append(f"{label(record)}: the kit has no hidden-power table here, not compared")
-                continue
-            if match is None:
-                result.errors.append(f"{label(record)}: no kit counterpart")
-                continue
-            result.points.extend(points_of(record, match))
-            counts[0] += 1
-        except (liberty.LibertyError, TableError) as error:
-            result.errors.append(f"{label(record)}: {error}")
+            comparison.check_functions(cell)
+        except liberty.LibertyError as error:
+            result.fail(cell, str(error))
 
+    missing = {}
+    for group in ours:
+        if not result.cells[group.cell]["in_kit"]:
+            continue
+        try:
+            compared = list(comparison.run(group))
+        except (liberty.LibertyError, TableError) as error:
+            for table in group.tables:
+                result.count(group.cell, kind_of(group, table), False)
+            result.fail(group.cell, f"{group.label()}: {error}")
+            continue
+        for kind, points in compared:
+            result.count(group.cell, kind, points is not None)
+            if points is not None:
+                result.points.extend(points)
+        if any(points is None for _, points in compared):
+            missing.setdefault((group.cell, group.pin), []).append(group.when)
+
+    for (cell, pin), whens in sorted(missing.items()):
+        if len(whens) <= 4:
+            events = "the hidden events when " + ", ".join(repr(when) for when in whens)
+        else:
+            events = f"{len(whens)} hidden side states"
+        result.notes.append(f"{cell} pin {pin}: the kit has no input-pin group for {events}, not compared")
     result.summaries = summarise(result.points)
-    result.misses = gate(result.summaries, limit)
+    result.misses = gate(result.summaries, result.events, limit)
     if hist_dir is not None:
         write_points(result.points, Path(hist_dir))
         draw(result.summaries, result.points, Path(hist_dir))
     return result
 
+
+# output
 
 def write_points(points, hist_dir):
     hist_dir.mkdir(parents=True, exist_ok=True)
@@ -222,18 +502,12 @@ def write_points(points, hist_dir):
         for point in points:
             writer.writerow(
                 [
-                    point.kind,
-                    point.cell,
-                    point.pin,
-                    point.related_pin,
-                    point.when,
-                    point.kit_when,
-                    point.table,
-                    f"{point.slew:.6g}",
-                    "" if point.load is None else f"{point.load:.6g}",
-                    f"{point.ours:.6g}",
-                    f"{point.kit:.6g}",
-                    f"{point.error:.6g}",
+                    point.kind, point.cell, point.pin, point.related_pin, point.when, point.table,
+                    f"{point.slew:.6g}", "" if point.load is None else f"{point.load:.6g}",
+                    f"{point.ours:.6g}", f"{point.kit:.6g}", f"{point.error:.6g}",
+                    f"{point.ours_table:.6g}", f"{point.kit_table:.6g}", f"{point.table_error:.6g}",
+                    f"{point.ours_input:.6g}", f"{point.kit_input:.6g}", point.kit_when,
+                    point.ours_input_group, point.kit_input_group,
                 ]
             )
 
@@ -268,7 +542,8 @@ def draw(summaries, points, hist_dir):
         if shown.size < errors.size:
             title += f", {errors.size - shown.size} against a zero kit value"
         axes.set_title(title)
-        axes.set_xlabel("error against the kit (%)")
+        axes.set_xlabel("event energy error against the kit (%)" if kind in ENERGY_CLASSES
+                        else "error against the kit (%)")
         axes.set_ylabel("points")
         figure.tight_layout()
         figure.savefig(target, dpi=100)
@@ -276,23 +551,29 @@ def draw(summaries, points, hist_dir):
 
 
 def table(result):
-    lines = [f"{'class':<20} {'tables':>7} {'points':>6} {'median %':>9} {'worst %':>9}  {'gate':<10} worst point"]
+    lines = [
+        f"{'class':<20} {'events':>7} {'points':>6} {'events %':>9} {'tables %':>9} {'worst %':>9}  "
+        f"{'gate':<13} worst point"
+    ]
     for kind in ENERGY_CLASSES + TIMING_CLASSES:
         summary = result.summaries[kind]
-        compared, total = result.tables.get(kind, (0, 0))
-        tables = f"{compared}/{total}"
+        compared, total = result.events.get(kind, (0, 0))
+        events = f"{compared}/{total}"
         if kind in TIMING_CLASSES:
             status = "not gated"
+        elif not total:
+            status = "no events"
         elif not summary.points:
-            status = "no points"
+            status = "FAIL compared"
         else:
             status = "pass" if summary.median <= result.limit else "FAIL"
         if not summary.points:
-            lines.append(f"{kind:<20} {tables:>7} {0:>6} {'-':>9} {'-':>9}  {status:<10}")
+            lines.append(f"{kind:<20} {events:>7} {0:>6} {'-':>9} {'-':>9} {'-':>9}  {status:<13}")
             continue
         lines.append(
-            f"{kind:<20} {tables:>7} {summary.points:>6} {100 * summary.median:>9.2f} {100 * summary.worst.error:>9.2f}  "
-            f"{status:<10} {summary.worst.describe()}"
+            f"{kind:<20} {events:>7} {summary.points:>6} {100 * summary.median:>9.2f} "
+            f"{100 * summary.table_median:>9.2f} {100 * summary.worst.error:>9.2f}  "
+            f"{status:<13} {summary.worst.describe()}"
         )
     return "\n".join(lines)
 
@@ -301,6 +582,7 @@ def add_arguments(parser):
     parser.add_argument("--hist", type=Path, default=Path("build/hist"), help="folder for histograms and points")
     parser.add_argument("--lib", type=Path, default=None, help="written Liberty (default build/items_CORNER.lib)")
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder for the verdict file")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="specification limits file")
 
 
@@ -317,12 +599,17 @@ def main(args=None):
         add_arguments(parser)
         args = parser.parse_args(args)
     corner_name = getattr(args, "corner", None) or "typ"
-    library_path = getattr(args, "lib", None) or Path("build") / f"items_{corner_name}.lib"
+    build = Path(getattr(args, "build", None) or "build")
+    library_path = getattr(args, "lib", None) or build / f"items_{corner_name}.lib"
     hist_dir = getattr(args, "hist", None) or Path("build/hist")
     limits = getattr(args, "limits", None) or LIMITS
 
     try:
         kit.corner(corner_name)
+
+        # a verdict of an earlier run must not outlive a failed one
+        verdicts.verdict_path(build, corner_name, CHECK).unlink(missing_ok=True)
+
         limit = read_limit(limits)
         if not Path(library_path).is_file():
             print(f"{library_path} is missing; run `items lib --corner {corner_name} -o {library_path}` first")
@@ -333,13 +620,17 @@ def main(args=None):
         return 1
 
     print(table(result))
+    cells = cell_verdicts(result)
+    for cell, (passed, figure) in cells.items():
+        print(f"cell {cell:<18} {'pass' if passed else 'FAIL':<5} {figure}")
     for note in result.notes:
         print(f"note: {note}")
     for error in result.errors:
         print(f"error: {error}")
     for miss in result.misses:
         print(f"miss: {miss}")
-    print(f"histograms and kit_points.csv in {hist_dir}")
+    path = verdicts.write(build, corner_name, CHECK, cells)
+    print(f"histograms and kit_points.csv in {hist_dir}, verdicts in {path}")
     verdict = "passed" if result.passed else "FAILED"
-    print(f"kit comparison {verdict} (limit {100 * limit:.0f} % median energy error)")
+    print(f"kit comparison {verdict} (limit {100 * limit:.0f} % median of event energy totals)")
     return 0 if result.passed else 1

@@ -6,17 +6,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from items import compare_kit, liberty
-from items.compare_kit import Point, summarise
+from items import compare_kit, kit, liberty, verdicts
+from items.compare_kit import Point, Summary, summarise
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 KIT_LIKE = CASES / "kit_like.lib"
+EVENTS_OURS = CASES / "events_ours.lib"
+EVENTS_KIT = CASES / "events_kit.lib"
 ENERGY = ("output rise", "output fall", "hidden rise", "hidden fall")
 
-# our side state, and the kit-like group that must serve it
+# our side state, the kit-like group that must serve it, and the kit's input-pin group added to it
 ARCS = [
-    {"related_pin": "A_N", "when": "B", "kit_when": "!(!B)", "sense": "positive_unate"},
-    {"related_pin": "B", "when": "!A_N", "kit_when": "", "sense": "negative_unate"},
+    {"related_pin": "A_N", "when": "B", "kit_when": "!(!B)", "sense": "positive_unate", "input": ""},
+    {"related_pin": "B", "when": "!A_N", "kit_when": "", "sense": "negative_unate", "input": None},
 ]
 HIDDEN = {"pin": "A_N", "when": "!B", "kit_when": "B'"}
 
@@ -31,7 +33,7 @@ def kit_values(records, pin, related_pin, when, table):
 
 
 def measurement(energy=1.25, timing=1.1, hidden=None, cell="demo_nand2b"):
-    # our cell, off the kit-like tables by known factors
+    # our cell, off the kit-like event totals by known factors
     records = liberty.read_tables(KIT_LIKE)
     hidden = energy if hidden is None else hidden
     arcs = []
@@ -47,6 +49,9 @@ def measurement(energy=1.25, timing=1.1, hidden=None, cell="demo_nand2b"):
             entry[table] = (kit_values(records, "Y", arc["related_pin"], arc["kit_when"], table) * timing).tolist()
         for table in ("rise_power", "fall_power"):
             values = kit_values(records, "Y", arc["related_pin"], arc["kit_when"], table)
+            if arc["input"] is not None:
+                # positive unate, so the output edge and the input edge agree
+                values = values + kit_values(records, arc["related_pin"], "", arc["input"], table)[:, None]
             entry[table.replace("power", "energy")] = (values * 1e3 * energy).tolist()
         arcs.append(entry)
     passive = {"pin": HIDDEN["pin"], "when": HIDDEN["when"]}
@@ -78,9 +83,72 @@ def library(tmp_path, *cells, name="items_typ.lib"):
     return path
 
 
-def compare(tmp_path, path, limit=0.4, hist=None):
-    return compare_kit.compare_kit(path, "typ", hist, limit, kit_path=KIT_LIKE)
+def compare(tmp_path, path, limit=0.4, hist=None, kit_path=KIT_LIKE):
+    return compare_kit.compare_kit(path, "typ", hist, limit, kit_path=kit_path)
 
+
+def edited(tmp_path, source, old, new, name="edited.lib"):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.fixture
+def kit_file(monkeypatch):
+    def use(path):
+        monkeypatch.setattr(kit, "liberty_path", lambda corner_name: Path(path))
+
+    return use
+
+
+# event totals against table-to-table
+
+def test_event_totals_pass_where_tables_differ():
+    result = compare_kit.compare_kit(EVENTS_OURS, "typ", None, 0.4, kit_path=EVENTS_KIT)
+    assert result.errors == [] and result.notes == [] and result.passed
+    for kind in ("output rise", "output fall"):
+        summary = result.summaries[kind]
+        assert summary.points == 8
+        assert summary.median < 0.05
+        assert summary.table_median > 0.8
+    first = next(p for p in result.points if p.kind == "output rise" and p.related_pin == "A_N")
+    assert (first.slew, first.load) == (0.02, 0.001)
+    assert first.ours == pytest.approx(0.011) and first.kit_table == pytest.approx(0.004)
+    assert first.kit_input == pytest.approx(0.0065) and first.kit_input_group == "default"
+    assert first.table_error == pytest.approx(1.75)
+    assert first.error == pytest.approx(0.5 / 10.5)
+
+
+def test_conditional_input_group_before_default():
+    result = compare_kit.compare_kit(EVENTS_OURS, "typ", None, 0.4, kit_path=EVENTS_KIT)
+    hidden = {p.pin: p.kit_when for p in result.points if p.kind.startswith("hidden")}
+    assert hidden == {"A_N": "B'", "B": "A_N"}
+    for point in result.points:
+        if point.kind.startswith("hidden"):
+            assert point.ours_input == point.kit_input == 0.0
+            assert point.error == point.table_error
+
+
+def test_input_edge_follows_the_function():
+    # Y = !B while A_N is low, so Y rises on the fall of B
+    result = compare_kit.compare_kit(EVENTS_OURS, "typ", None, 0.4, kit_path=EVENTS_KIT)
+    first = {p.kind: p for p in result.points if p.related_pin == "B" and (p.slew, p.load) == (0.02, 0.001)}
+    assert first["output rise"].kit_input == pytest.approx(0.0021)
+    assert first["output fall"].kit_input == pytest.approx(0.0009)
+    assert first["output rise"].kit == pytest.approx(0.0051)
+
+
+def test_our_own_input_group_is_added_when_it_holds(tmp_path):
+    ours = edited(tmp_path, EVENTS_OURS, 'when : "!B";', 'when : "B";')
+    result = compare_kit.compare_kit(ours, "typ", None, 0.4, kit_path=EVENTS_KIT)
+    point = next(p for p in result.points if p.kind == "output rise" and p.related_pin == "A_N")
+    assert point.ours_input_group == "B" and point.ours_input == pytest.approx(0.0068)
+    assert point.ours == pytest.approx(0.011 + 0.0068)
+
+
+# matching on libraries that items lib writes
 
 def test_matching_by_when_and_fallback(tmp_path):
     result = compare(tmp_path, library(tmp_path))
@@ -88,6 +156,9 @@ def test_matching_by_when_and_fallback(tmp_path):
     for arc in ARCS:
         kit_whens = {p.kit_when for p in result.points if p.related_pin == arc["related_pin"]}
         assert kit_whens == {arc["kit_when"]}
+        groups = {p.kit_input_group for p in result.points
+                  if p.related_pin == arc["related_pin"] and p.kind in ENERGY}
+        assert groups == ({"none"} if arc["input"] is None else {"default"})
     assert {p.kit_when for p in result.points if p.pin == "A_N"} == {HIDDEN["kit_when"]}
 
     # decoys are 10 to 100 times off, so every point shows the built-in factor
@@ -121,22 +192,29 @@ def test_finer_grid_of_ours_lands_on_kit_points(tmp_path):
     assert result.summaries["output rise"].median == pytest.approx(0.25, abs=1e-4)
 
 
+# limits and worst picks
+
 def test_median_just_over_limit_fails_and_just_under_passes(tmp_path):
     path = library(tmp_path)
     assert not compare(tmp_path, path, limit=0.2499).passed
     assert compare(tmp_path, path, limit=0.2501).passed
 
-    # exactly at the median passes, the next float below fails
+    # exactly at the median passes, the next float below fails, for the check and for the cell
     median = max(compare(tmp_path, path).summaries[kind].median for kind in ENERGY)
-    assert compare(tmp_path, path, limit=median).passed
+    held = compare(tmp_path, path, limit=median)
+    assert held.passed and compare_kit.cell_verdicts(held)["demo_nand2b"][0]
     missed = compare(tmp_path, path, limit=float(np.nextafter(median, 0)))
     assert not missed.passed and missed.misses
+    assert not compare_kit.cell_verdicts(missed)["demo_nand2b"][0]
 
 
 def test_one_energy_class_misses(tmp_path):
     result = compare(tmp_path, library(tmp_path, measurement(energy=1.1, hidden=1.5)), limit=0.4)
     assert not result.passed
     assert [miss.split(":")[0] for miss in result.misses] == ["hidden rise", "hidden fall"]
+    passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
+    assert not passed
+    assert figure.startswith("worst hidden rise median 50.00 %")
 
 
 def test_timing_is_not_gated(tmp_path):
@@ -157,6 +235,16 @@ def test_worst_point_whatever_the_order():
         assert summary.points == 2
 
 
+def test_worst_class_whatever_the_order():
+    empty = Summary(0, None, None, None)
+    for low, high in (("output rise", "hidden fall"), ("hidden fall", "output rise")):
+        summaries = {kind: empty for kind in compare_kit.ENERGY_CLASSES}
+        summaries[low] = Summary(3, 0.10, 0.10, None)
+        summaries[high] = Summary(3, 0.30, 0.30, None)
+        assert compare_kit.worst_class(summaries) == high
+    assert compare_kit.worst_class({kind: empty for kind in compare_kit.ENERGY_CLASSES}) is None
+
+
 def test_worst_point_in_a_run(tmp_path):
     data = measurement()
     data["arcs"][1]["rise_energy"][1][0] *= 1.5 / 1.25
@@ -173,37 +261,91 @@ def test_zero_kit_value():
     assert off.error == math.inf
 
 
-def test_hidden_table_the_kit_lacks_is_noted_not_compared(tmp_path):
+# events that can't be compared
+
+def test_hidden_event_the_kit_lacks_is_counted_not_compared(tmp_path):
     data = measurement()
-    data["hidden"][0]["pin"] = "B"
+    data["hidden"].append(dict(data["hidden"][0], pin="B", when="A_N"))
     result = compare(tmp_path, library(tmp_path, data))
-    assert result.errors == []
-    missing = [note for note in result.notes if "no hidden-power table" in note]
-    assert len(missing) == 2 and all("pin B" in note for note in missing)
+    assert result.errors == [] and result.passed
+    assert result.notes == ["demo_nand2b pin B: the kit has no input-pin group for the hidden events when 'A_N', "
+                            "not compared"]
     assert not any(point.pin == "B" for point in result.points)
     for kind in ("hidden rise", "hidden fall"):
-        compared, total = result.tables[kind]
-        assert compared == total - 1
-        assert f"{compared}/{total}" in compare_kit.table(result).split(kind)[1].splitlines()[0]
+        assert result.events[kind] == [1, 2]
+        assert "1/2" in compare_kit.table(result).split(kind)[1].splitlines()[0]
 
 
-def test_unmatched_when_without_fallback_fails(tmp_path):
+def test_class_with_nothing_compared_fails(tmp_path):
+    data = measurement()
+    data["hidden"][0].update(pin="B", when="A_N")
+    result = compare(tmp_path, library(tmp_path, data))
+    assert result.errors == []
+    assert result.misses == ["hidden rise: nothing compared (0/1 events)", "hidden fall: nothing compared (0/1 events)"]
+    passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
+    assert not passed and "hidden rise: nothing compared" in figure
+
+
+def test_output_group_without_counterpart_fails(tmp_path):
+    kit_path = edited(tmp_path, KIT_LIKE, 'when : "!(!B)";\n        rise_power', 'when : "!B&!B";\n        rise_power')
+    result = compare(tmp_path, library(tmp_path), kit_path=kit_path)
+    assert not result.passed and any("no kit counterpart" in error for error in result.errors)
+    assert result.events["output rise"] == [1, 2]
+    assert not compare_kit.cell_verdicts(result)["demo_nand2b"][0]
+
+
+def test_two_kit_groups_that_hold_fail(tmp_path):
+    group = (
+        '      internal_power () {\n        when : "!B";\n'
+        '        rise_power (passive_2) {\n          values ("0.1, 0.1");\n        }\n'
+        '        fall_power (passive_2) {\n          values ("0.1, 0.1");\n        }\n      }\n'
+    )
+    kit_path = edited(tmp_path, KIT_LIKE, "capacitance : 0.002;\n", "capacitance : 0.002;\n" + group)
+    result = compare(tmp_path, library(tmp_path), kit_path=kit_path)
+    assert not result.passed
+    assert any("2 groups hold in !B" in error for error in result.errors)
+
+
+def test_our_side_state_split_by_kit_conditions_fails(tmp_path):
+    data = measurement()
+    data["arcs"][0]["when"] = ""
+    result = compare(tmp_path, library(tmp_path, data))
+    assert any("split the side state" in error for error in result.errors)
+    assert not result.passed
+
+
+def test_output_group_whose_edge_leaves_the_function_fails(tmp_path):
     data = measurement()
     data["arcs"][0]["when"] = "!B"
-    data["hidden"] = []
     result = compare(tmp_path, library(tmp_path, data))
-    # the decoy groups (!B and B') now serve it
-    assert result.errors == []
-    data["arcs"][0]["when"] = "A_N"
-    result = compare(tmp_path, library(tmp_path, data))
-    assert not result.passed and any("no kit counterpart" in error for error in result.errors)
+    assert any("an edge of A_N leaves the function" in error for error in result.errors)
+    assert not result.passed
 
 
-def test_cell_not_in_kit_is_noted(tmp_path):
+def test_kit_function_that_differs_fails(tmp_path):
+    kit_path = edited(tmp_path, KIT_LIKE, 'function : "!(!A_N*B)";', 'function : "!(A_N*B)";')
+    result = compare(tmp_path, library(tmp_path), kit_path=kit_path)
+    assert any("is not the kit's" in error for error in result.errors)
+    assert not result.passed
+
+
+@pytest.mark.parametrize("when, message", [("B&C", "not a side input"), ("B&(", "operand expected"),
+                                           ("B&!B", "holds in no side state")])
+def test_garbled_when_fails(tmp_path, when, message):
+    path = edited(tmp_path, library(tmp_path), 'when : "B";', f'when : "{when}";', "ours.lib")
+    result = compare(tmp_path, path)
+    assert not result.passed
+    assert any(message in error for error in result.errors)
+
+
+def test_cell_not_in_kit_is_noted_and_fails_its_verdict(tmp_path):
     path = library(tmp_path, measurement(), measurement(cell="demo_other"))
     result = compare(tmp_path, path)
     assert result.passed
     assert result.notes == ["demo_other is not in the kit Liberty, not compared"]
+    cells = compare_kit.cell_verdicts(result)
+    assert cells["demo_other"] == (False, "not in the kit Liberty")
+    assert cells["demo_nand2b"][0]
 
 
 def test_no_energy_point_fails(tmp_path):
@@ -212,10 +354,44 @@ def test_no_energy_point_fails(tmp_path):
     assert result.misses == ["no energy point was compared"]
 
 
+# verdict file and command
+
+def test_verdict_file_is_written(tmp_path, kit_file, capsys):
+    kit_file(KIT_LIKE)
+    path = library(tmp_path, measurement(), measurement(cell="demo_other"))
+    build = tmp_path / "build"
+    assert compare_kit.main(["--lib", str(path), "--hist", str(tmp_path / "hist"), "--build", str(build)]) == 0
+    cells = verdicts.read(build, "typ", "kit")
+    assert cells["demo_other"] == (False, "not in the kit Liberty")
+    # every class is off by 25 %, so the worst is any one of them
+    passed, figure = cells["demo_nand2b"]
+    assert passed and figure.startswith("worst ") and figure.endswith(" median 25.00 %")
+    assert "cell demo_nand2b" in capsys.readouterr().out
+
+
+def test_failed_run_leaves_no_verdict(tmp_path, kit_file):
+    kit_file(KIT_LIKE)
+    build = tmp_path / "build"
+    verdicts.write(build, "typ", "kit", {"demo_nand2b": (True, "old")})
+    assert compare_kit.main(["--lib", str(CASES / "garbled.lib"), "--hist", str(tmp_path / "hist"),
+                             "--build", str(build)]) == 1
+    with pytest.raises(verdicts.VerdictError, match="missing"):
+        verdicts.read(build, "typ", "kit")
+
+
+def test_missing_kit_file_fails(tmp_path, kit_file, capsys):
+    kit_file(tmp_path / "absent_kit.lib")
+    path = library(tmp_path)
+    assert compare_kit.main(["--lib", str(path), "--hist", str(tmp_path / "hist"),
+                             "--build", str(tmp_path / "build")]) == 1
+    assert "missing" in capsys.readouterr().out
+
+
 def test_missing_library_fails(tmp_path, capsys):
     with pytest.raises(liberty.LibertyError, match="missing"):
         compare(tmp_path, tmp_path / "absent.lib")
-    assert compare_kit.main(["--lib", str(tmp_path / "absent.lib"), "--hist", str(tmp_path / "hist")]) == 1
+    assert compare_kit.main(["--lib", str(tmp_path / "absent.lib"), "--hist", str(tmp_path / "hist"),
+                             "--build", str(tmp_path / "build")]) == 1
     assert "items lib" in capsys.readouterr().out
 
 
@@ -224,7 +400,8 @@ def test_garbled_library_fails(tmp_path, capsys):
         compare(tmp_path, CASES / "garbled.lib")
     with pytest.raises(liberty.LibertyError):
         compare(tmp_path, CASES / "ragged.lib")
-    assert compare_kit.main(["--lib", str(CASES / "garbled.lib"), "--hist", str(tmp_path / "hist")]) == 1
+    assert compare_kit.main(["--lib", str(CASES / "garbled.lib"), "--hist", str(tmp_path / "hist"),
+                             "--build", str(tmp_path / "build")]) == 1
     assert "does not parse" in capsys.readouterr().out
 
 
@@ -232,8 +409,7 @@ def test_garbled_kit_fails(tmp_path):
     path = library(tmp_path)
     with pytest.raises(liberty.LibertyError, match="does not parse"):
         compare_kit.compare_kit(path, "typ", None, 0.4, kit_path=CASES / "garbled.lib")
-    garbled = tmp_path / "kit_garbled.lib"
-    garbled.write_text(KIT_LIKE.read_text().replace('"0.0068, 0.0112"', '"0.0068, x"'))
+    garbled = edited(tmp_path, KIT_LIKE, '"0.0068, 0.0112"', '"0.0068, x"')
     with pytest.raises(liberty.LibertyError, match="not a list of numbers"):
         compare_kit.compare_kit(path, "typ", None, 0.4, kit_path=garbled)
 
@@ -247,13 +423,15 @@ def test_bad_limit_fails(tmp_path, limit):
 def test_limits_file_without_kit_median_fails(tmp_path, capsys):
     limits = tmp_path / "limits.toml"
     limits.write_text("[nominal]\nrelative = 0.05\n")
-    args = argparse.Namespace(lib=library(tmp_path), hist=tmp_path / "hist", corner="typ", limits=limits)
+    args = argparse.Namespace(lib=library(tmp_path), hist=tmp_path / "hist", corner="typ", limits=limits,
+                              build=tmp_path / "build")
     assert compare_kit.main(args) == 1
     assert "[kit] median" in capsys.readouterr().out
 
 
 def test_main_with_unknown_corner_fails(tmp_path):
-    assert compare_kit.main(["--corner", "nokit", "--hist", str(tmp_path / "hist")]) == 1
+    assert compare_kit.main(["--corner", "nokit", "--hist", str(tmp_path / "hist"),
+                             "--build", str(tmp_path / "build")]) == 1
 
 
 def test_png_and_csv_are_written(tmp_path):
@@ -278,4 +456,4 @@ def test_table_lists_every_class(tmp_path):
     text = compare_kit.table(result)
     for kind in compare_kit.ENERGY_CLASSES + compare_kit.TIMING_CLASSES:
         assert kind in text
-    assert "not gated" in text and "pass" in text
+    assert "not gated" in text and "pass" in text and "tables %" in text
