@@ -25,10 +25,9 @@ TIMING_NAMES = {
     "fall_transition": "fall transition",
 }
 COLUMNS = (
-    "class", "cell", "pin", "related_pin", "when", "table", "slew", "load",
-    "ours", "kit", "error",
-    "ours_table", "kit_table", "table_error",
-    "ours_input", "kit_input", "kit_when", "ours_input_group", "kit_input_group",
+    "class", "cell", "pin", "related_pin", "when", "kit_when", "table", "slew", "load",
+    "ours", "kit", "error", "ours_table", "kit_table", "table_error",
+    "ours_input", "kit_input", "ours_input_group", "kit_input_group",
 )
 LIMITS = spec.LIMITS
 CHECK = "kit"
@@ -502,11 +501,11 @@ def write_points(points, hist_dir):
         for point in points:
             writer.writerow(
                 [
-                    point.kind, point.cell, point.pin, point.related_pin, point.when, point.table,
+                    point.kind, point.cell, point.pin, point.related_pin, point.when, point.kit_when, point.table,
                     f"{point.slew:.6g}", "" if point.load is None else f"{point.load:.6g}",
                     f"{point.ours:.6g}", f"{point.kit:.6g}", f"{point.error:.6g}",
                     f"{point.ours_table:.6g}", f"{point.kit_table:.6g}", f"{point.table_error:.6g}",
-                    f"{point.ours_input:.6g}", f"{point.kit_input:.6g}", point.kit_when,
+                    f"{point.ours_input:.6g}", f"{point.kit_input:.6g}",
                     point.ours_input_group, point.kit_input_group,
                 ]
             )
