@@ -267,14 +267,13 @@ ngspice. That route is 8.5 % slow against ngspice in the run recorded in doc/sam
 
 Power read through OpenSTA 3.1.0 has a limit of its own. OpenSTA weights an output internal_power group by the
 toggle rate of its related pin and the Boolean difference of the function, and does not look at the group's
-``when``, so the conditional groups of one related pin share the weight equally. Input-pin groups are weighted
-by their ``when``. The library keeps one group per side state, because each group is correct for its event.
-With one sg13g2_xnor2_1 read from the three-cell typ library of commit e0f0233, A toggling 0.2 times per
-10 ns clock period at a slew of 120 ps into 30 fF, and B held at 1, ``report_power`` gives 6.31 fJ per A transition. That
-is the mean of the groups A to Y when B (7.73 fJ) and when !B (4.88 fJ), 18 % below the energy of the event,
-and 29 % above it with B held at 0. B must be held with ``set_power_activity -activity 0`` as well as
-``set_case_analysis``, because case analysis alone leaves B at the default input activity of OpenSTA and adds
-its groups to the result.
+``when``, so the conditional groups of one related pin share the weight equally. Input-pin groups are weighted by
+their ``when``. The library keeps one group per side state, because each group is correct for its event. With one
+sg13g2_xnor2_1 read from the three-cell typ library of commit e0f0233, A toggling 0.2 times per 10 ns clock period
+at a slew of 120 ps into 30 fF, and B held at 1, ``report_power`` gives 6.31 fJ per A transition. That is the mean
+of the groups A to Y when B (7.73 fJ) and when !B (4.88 fJ), 18 % below the energy of the event, and 29 % above it
+with B held at 0. B must be held with ``set_power_activity -activity 0`` as well as ``set_case_analysis``, because
+case analysis alone leaves B at the default input activity of OpenSTA and adds its groups to the result.
 
 ``signoff run signoff/items.toml`` judges the library's logic, Liberty, arcs and reference, and plants the
 faults of signoff/items.toml in a copy of the project.
