@@ -222,11 +222,11 @@ event, because the kit places part of some events' energy on the input pin. sg13
 internal_power group with no ``when`` beside its ``!B`` group, and the kit's Y group for A_N leaves that energy
 out. The same split is found on sg13g2_mux2_1 S and on both inputs of sg13g2_ebufn_2. At the first kit point
 (18.6 ps, 1 fF) the A_N to Y rise table of the library is 11.3 fJ against 3.8 fJ in the kit, whereas the event
-totals are 11.3 fJ and 10.4 fJ (``items compare --against kit`` on the three-cell typ library, commit e0f0233).
+totals are 11.3 fJ and 10.4 fJ (``items compare --against kit`` on the five-cell typ library at commit db757ad).
 
-Every internal_power group of the library is one event, and the side state of the event is the assignment of the other inputs
-under which its ``when`` holds. Each library's energy for the event is taken by the default-group rule of
-Liberty in that side state:
+Every internal_power group of the library is one event, and the side state of the event is the assignment of the
+other inputs under which its ``when`` holds. Each library's energy for the event is taken by the default-group
+rule of Liberty in that side state:
 
 * An output event takes the output group of its related pin whose ``when`` holds, else the one with no
   ``when``, plus the related pin's own group whose ``when`` holds, else its group with no ``when``. The input
@@ -237,19 +237,21 @@ Liberty in that side state:
 The error at each point of the kit's table is the difference of the event totals over the kit's total. The median
 of each energy class (output rise, output fall, hidden rise, hidden fall, and later three-state enable and
 disable) must not exceed the kit limit of spec/limits.toml. The medians of table against table, without the
-input-pin share, are printed beside them and are not gated. Timing tables are compared group to group by the same rule and printed.
+input-pin share, are printed beside them and are not gated. Timing tables are compared group to group by the same
+rule and printed.
 
 A hidden event for which the kit has no input-pin group is counted and printed as not compared. This holds for
 sg13g2_nand2b_2 B while A_N is high, sg13g2_mux2_1 A0 and A1, and every input of sg13g2_a221oi_1. An energy class
 that has events of which none could be compared fails, as does a run without any energy point. The check also
 fails when an output event has no kit group, when two groups hold in one side state, when the kit's conditions
-split a side state of the library, when a ``when`` or a function does not parse or names a pin that is not a
-side input, when the kit's function of an output differs, and when a chosen group lacks the table of the edge.
+split a side state of the library, when a ``when`` or a function does not parse or names a pin that is not a side
+input, when the kit's function of an output differs, and when a chosen group lacks the table of the edge.
 
 The command writes build/CORNER/verdicts/kit.json with a verdict for each cell of the library. A cell passes when
 the median of each energy class of its own events is within the limit, and its figure names the worst class and
-that median. A cell that is not in the kit's Liberty, that has an error, or that has a class with nothing
-compared fails. The file of an earlier run is removed first, so a run that stops early leaves none.
+that median. A cell that is not in the kit's Liberty, that has an error, or that has a class with nothing compared
+fails, so sg13g2_a221oi_1 fails its kit verdict while the kit gives none of its hidden events a group. The file of
+an earlier run is removed first, so a run that stops early leaves none.
 
 ``items compare --against direct`` runs each off-grid point of every energy table as its own deck on the
 kit's subcircuit (one event, preconditioned), with the truth table and leakage taken from its own DC runs of
@@ -269,7 +271,7 @@ Power read through OpenSTA 3.1.0 has a limit of its own. OpenSTA weights an outp
 toggle rate of its related pin and the Boolean difference of the function, and does not look at the group's
 ``when``, so the conditional groups of one related pin share the weight equally. Input-pin groups are weighted by
 their ``when``. The library keeps one group per side state, because each group is correct for its event. With one
-sg13g2_xnor2_1 read from the three-cell typ library of commit e0f0233, A toggling 0.2 times per 10 ns clock period
+sg13g2_xnor2_1 read from the five-cell typ library at commit db757ad, A toggling 0.2 times per 10 ns clock period
 at a slew of 120 ps into 30 fF, and B held at 1, ``report_power`` gives 6.31 fJ per A transition. That is the mean
 of the groups A to Y when B (7.73 fJ) and when !B (4.88 fJ), 18 % below the energy of the event, and 29 % above it
 with B held at 0. B must be held with ``set_power_activity -activity 0`` as well as ``set_case_analysis``, because
