@@ -30,7 +30,8 @@ Flow
    * - ``items compare --against kit --hist build/hist/``
      - build/items_typ_all.lib, the kit's Liberty
      - a PNG histogram per class, build/hist/kit_points.csv, build/typ/verdicts/kit.json
-     - the median energy error of a class exceeds the limit, or an output table has no kit counterpart
+     - the median energy error of a class of the library's cells exceeds the limit, a class has events but
+       none compared, or an output event has no kit counterpart
    * - ``items compare --against direct``
      - build/items_typ_all.lib, the measurement files, signoff/pending
      - build/typ/direct.csv, build/typ/verdicts/direct.json

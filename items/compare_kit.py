@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from items import kit, liberty, logic, spec, verdicts
+from items import kit, liberty, logic, pending, spec, verdicts
 from items.table import TableError, interpolate, interpolate2
 
 ENERGY_CLASSES = (
@@ -124,19 +124,23 @@ class Result:
     misses: list = field(default_factory=list)
     events: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
+    absent: frozenset = frozenset()
 
     @property
     def passed(self):
         return not self.errors and not self.misses
 
     def count(self, cell, kind, compared):
-        for counts in (self.events, self.cells[cell]["events"]):
+        # a cell left out of the library is judged on its own and stays out of the class medians
+        pooled = [] if cell in self.absent else [self.events]
+        for counts in (*pooled, self.cells[cell]["events"]):
             entry = counts.setdefault(kind, [0, 0])
             entry[1] += 1
             entry[0] += int(compared)
 
     def fail(self, cell, message):
-        self.errors.append(message)
+        if cell not in self.absent:
+            self.errors.append(message)
         self.cells[cell]["errors"].append(message)
 
 
@@ -392,11 +396,12 @@ def summarise(points):
     return summaries
 
 
-def gate(summaries, events, limit):
+def gate(summaries, events, limit, every_class=True):
+    """Misses of the energy classes; every_class=False lets a class that the kit can't total go uncompared."""
     misses = []
     for kind in ENERGY_CLASSES:
         compared, total = events.get(kind, (0, 0))
-        if total and not compared:
+        if total and not compared and every_class:
             misses.append(f"{kind}: nothing compared (0/{total} events)")
         summary = summaries[kind]
         if summary.points and not summary.median <= limit:
@@ -426,18 +431,22 @@ def cell_verdicts(result):
             cells[cell] = (False, f"{count} error{'s' if count > 1 else ''}, first: {entry['errors'][0]}")
             continue
         summaries = summarise([point for point in result.points if point.cell == cell])
-        misses = gate(summaries, entry["events"], result.limit)
+        # the direct check covers the events that the kit has no group for
+        misses = gate(summaries, entry["events"], result.limit, every_class=False)
         worst = worst_class(summaries)
         parts = [] if worst is None else [f"worst {worst} median {100 * summaries[worst].median:.2f} %"]
-        cells[cell] = (not misses, "; ".join(parts + misses))
+        uncompared = [f"{kind} not compared (0/{total} events)" for kind, (compared, total)
+                      in sorted(entry["events"].items()) if kind in ENERGY_CLASSES and total and not compared]
+        cells[cell] = (not misses, "; ".join(parts + misses + uncompared))
     return cells
 
 
-def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None):
+def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None, absent=()):
+    """absent: cells left out of the library, judged per cell and kept out of the class medians."""
     limit = float(limit)
     if not math.isfinite(limit) or limit < 0:
         raise ValueError(f"kit median limit {limit} is not a non-negative number")
-    result = Result(limit=limit)
+    result = Result(limit=limit, absent=frozenset(absent))
 
     records = liberty.read_tables(library_path)
     if not records:
@@ -483,11 +492,12 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None):
         else:
             events = f"{len(whens)} hidden side states"
         result.notes.append(f"{cell} pin {pin}: the kit has no input-pin group for {events}, not compared")
-    result.summaries = summarise(result.points)
+    pooled = [point for point in result.points if point.cell not in result.absent]
+    result.summaries = summarise(pooled)
     result.misses = gate(result.summaries, result.events, limit)
     if hist_dir is not None:
         write_points(result.points, Path(hist_dir))
-        draw(result.summaries, result.points, Path(hist_dir))
+        draw(result.summaries, pooled, Path(hist_dir))
     return result
 
 
@@ -583,6 +593,7 @@ def add_arguments(parser):
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder for the verdict file")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="specification limits file")
+    parser.add_argument("--pending", type=Path, default=pending.PENDING, help="pending list naming left-out cells")
 
 
 def read_limit(path):
@@ -610,18 +621,23 @@ def main(args=None):
         verdicts.verdict_path(build, corner_name, CHECK).unlink(missing_ok=True)
 
         limit = read_limit(limits)
+        absent = pending.absent_cells(pending.read(getattr(args, "pending", None) or pending.PENDING), corner_name)
         if not Path(library_path).is_file():
             print(f"{library_path} is missing; run `items lib --corner {corner_name} -o {library_path}` first")
             return 1
-        result = compare_kit(library_path, corner_name, hist_dir, limit)
-    except (liberty.LibertyError, kit.KitError, TableError, ValueError, OSError) as error:
+        result = compare_kit(library_path, corner_name, hist_dir, limit, absent=absent)
+    except (liberty.LibertyError, kit.KitError, TableError, pending.PendingError, ValueError, OSError) as error:
         print(f"compare against kit failed: {error}")
         return 1
 
     print(table(result))
     cells = cell_verdicts(result)
     for cell, (passed, figure) in cells.items():
-        print(f"cell {cell:<18} {'pass' if passed else 'FAIL':<5} {figure}")
+        if cell in result.absent:
+            state = "passes" if passed else "listed miss"
+            print(f"cell {cell:<18} {state} (left out as items:liberty:{cell}/{corner_name}/present): {figure}")
+        else:
+            print(f"cell {cell:<18} {'pass' if passed else 'FAIL':<5} {figure}")
     for note in result.notes:
         print(f"note: {note}")
     for error in result.errors:

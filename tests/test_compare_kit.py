@@ -83,8 +83,8 @@ def library(tmp_path, *cells, name="items_typ.lib"):
     return path
 
 
-def compare(tmp_path, path, limit=0.4, hist=None, kit_path=KIT_LIKE):
-    return compare_kit.compare_kit(path, "typ", hist, limit, kit_path=kit_path)
+def compare(tmp_path, path, limit=0.4, hist=None, kit_path=KIT_LIKE, absent=()):
+    return compare_kit.compare_kit(path, "typ", hist, limit, kit_path=kit_path, absent=absent)
 
 
 def edited(tmp_path, source, old, new, name="edited.lib"):
@@ -282,8 +282,28 @@ def test_class_with_nothing_compared_fails(tmp_path):
     result = compare(tmp_path, library(tmp_path, data))
     assert result.errors == []
     assert result.misses == ["hidden rise: nothing compared (0/1 events)", "hidden fall: nothing compared (0/1 events)"]
+    # the cell itself passes on its output classes and names the classes the kit can't total
     passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
-    assert not passed and "hidden rise: nothing compared" in figure
+    assert passed and "hidden rise not compared (0/1 events)" in figure
+
+
+def test_cell_with_no_class_compared_fails(tmp_path):
+    data = measurement()
+    data["hidden"][0].update(pin="B", when="A_N")
+    result = compare(tmp_path, library(tmp_path, data))
+    result.points = [point for point in result.points if point.cell != "demo_nand2b"]
+    passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
+    assert not passed and "no energy point was compared" in figure
+
+
+def test_left_out_cell_stays_out_of_the_class_medians(tmp_path):
+    data = measurement()
+    data["hidden"][0].update(pin="B", when="A_N")
+    result = compare(tmp_path, library(tmp_path, data), absent=["demo_nand2b"])
+    # its uncompared hidden classes no longer fail the run, and its points leave the pooled medians
+    assert result.misses == ["no energy point was compared"]
+    assert result.events == {}
+    assert compare_kit.cell_verdicts(result)["demo_nand2b"][0]
 
 
 def test_output_group_without_counterpart_fails(tmp_path):
