@@ -242,7 +242,9 @@ repository. It raised ten findings. The figures in this table are that review's 
      - medium
      - The comparison prints compared and total tables for every class. The direct check covers every
        hidden group on the kit's own subcircuit.
-     - built (tests/test_compare_kit.py); a gate on the compared share needs a limit that the
+     - built (tests/test_compare_kit.py). A class that has events but none compared fails the run. A cell is
+       judged on the classes that the kit can total and names the others (sg13g2_a221oi_1 has no hidden group
+       in the kit, 0 of 59 hidden events per edge). A gate on the compared share needs a limit that the
        specification does not give
    * - V5
      - The pin capacitance was the mean over every event of the pin, so hidden side states pulled it
@@ -282,3 +284,96 @@ repository. It raised ten findings. The figures in this table are that review's 
      - The report names the split; the file keeps ``kit_slews`` and ``kit_loads``; the three-state case
        comes with sg13g2_ebufn_2.
      - built, except the three-state case (items:liberty:sg13g2_ebufn_2/typ/present)
+
+Repairs after the first library
+--------------------------------
+
+A review of the first library by runs and by reading the code raised seven items (I1 to I7), and the runs that
+brought sg13g2_mux2_1 and sg13g2_a221oi_1 into the library raised P1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and cover
+   * - I1
+     - A row ``items:liberty:sg13g2_xnor2_1/typ/present  left out for now`` appended to signoff/pending let
+       ``items pending`` exit 0 and ``items lib`` write a library without sg13g2_xnor2_1, although its deck
+       template and measurement file exist, so signoff excused the cell and the kit, direct and path checks
+       never judged it.
+     - high
+     - ``items lib`` also writes build/items_typ_all.lib with the left-out cells, and the kit and direct checks
+       run on it, write per-cell verdicts and keep a left-out cell out of their gates. A present row of a cell
+       with a deck template gives its measured miss and run (``miss: CHECK FIGURE (run: COMMAND at commit
+       HASH)``). ``items pending`` refuses it without one, fails it when a verdict is missing or a named check
+       now passes, and fails it as stale when both checks pass the cell.
+     - built (tests/test_pending.py: a row without a miss, a garbled miss, a left-out cell that misses, a
+       left-out cell that passes, a missing verdict file; tests/test_left_out.py; tests/test_compare_kit.py,
+       a left-out cell out of the class medians)
+   * - I2
+     - The kit comparison matched tables, but the kit puts part of an event's energy on the input pin
+       (sg13g2_nand2b_2 A_N has a group with no ``when`` beside its ``!B`` group, as do sg13g2_mux2_1 S and
+       both inputs of sg13g2_ebufn_2). At 18.6 ps and 1 fF the A_N to Y rise table was 11.3 fJ against the
+       kit's 3.8 fJ, while the event totals are 11.3 and 10.4 fJ.
+     - medium
+     - Each event is compared as a total by the default-group rule of Liberty in its side state: the output
+       group whose ``when`` holds, else the one without, plus the related pin's group chosen the same way. A
+       hidden event takes the input pin's group. Class medians of the event totals are gated, and the
+       table-to-table medians are printed beside them.
+     - built (tests/test_compare_kit.py with the hand-written pair tests/cases/liberty/events_ours.lib and
+       events_kit.lib, where event medians are under 5 % and table medians over 80 %). On the five-cell
+       library, nand2b_2 output rise is 10.2 % by events against 122 % by tables
+   * - I3
+     - Two tests could not fail on project code: ``test_rc_tolerance_tells_edges_and_factors_apart`` compared
+       only its own constants, and ``test_project_grid_reads`` asserted nothing.
+     - low
+     - The rc test runs the bench again with the capacitors swapped and doubled and checks the measured
+       energies. The grid test expects no added point for the built cells and reads one added point from a
+       copy of the grid file.
+     - built (tests/test_energy_spice.py, ``test_rc_energy_follows_the_capacitors``;
+       tests/test_characterise_helpers.py)
+   * - I4
+     - OpenSTA 3.1.0 weights an output internal_power group by its related pin's toggle rate and the Boolean
+       difference, not by its ``when``. One sg13g2_xnor2_1 with A toggling (120 ps, 30 fF) and B held at 1
+       gives 6.31 fJ per transition, the mean of A to Y when B (7.73 fJ) and when !B (4.88 fJ), which is 18 %
+       low, and 29 % high with B at 0.
+     - low
+     - The library keeps one group per side state, because each is correct for its event. The manual states
+       the limit with this case, and that a held input needs ``set_power_activity -activity 0`` besides
+       ``set_case_analysis``.
+     - documented (doc/manual.rst, Checks)
+   * - I5
+     - The energy of a floating internal node depends on the slot length. In sg13g2_xnor2_1, A falling when
+       !B at 0.3678 ns and 21.5 fF, net3 creeps up through MN3, and the event gives 3.717, 3.767 and
+       3.880 fJ at one, two and ten times the slot.
+     - low
+     - The manual says where the slot ends and what that means for slow internal nodes. Doubling the slot
+       must stay within 0.1 fJ or 0.5 %: it moves the xnor2_1 event by 0.050 fJ and sg13g2_nand2b_2 A_N when
+       B by 0.068 fJ.
+     - built (tests/test_slot_length_spice.py; a tenfold slot shows that the test can fail)
+   * - I6
+     - ``items sample --cells nand2b_2`` failed with "subcircuit nand2b_2 not found", although the
+       specification's own command line names the cells without the kit's prefix.
+     - medium
+     - sample and lib resolve each name to the full name or to the one ``sg13g2_`` cell of that name. An
+       unknown or ambiguous name exits 2 with its candidates.
+     - built (tests/test_cli_names.py)
+   * - I7
+     - The kit ships six corners, and signoff/pending named none of the five that are not built.
+     - medium
+     - Rows ``own:corners:slow``, ``fast``, ``typ_1p50``, ``slow_1p35`` and ``fast_1p65`` give each corner's
+       cornerMOSlv section, voltage and temperature until signoff/corners.toml signs them off.
+     - built (tests/test_pending.py, every unbuilt corner is listed)
+   * - P1
+     - With sg13g2_a221oi_1 in the path design, the route k, _24_, spread, v was 13.6 % slow in OpenSTA against
+       ngspice. OpenSTA took at the a221oi_1 output the 101 ps fall slew of arcs from inputs that case
+       analysis holds, where the sensitised arc and ngspice give 54 ps.
+     - high
+     - The path check disables, for each path, the arcs from the held inputs of every stage, which carry no
+       edge in the simulated circuit. The route is then 3.1 % slow.
+     - built (tests/test_paths.py with tests/cases/paths/slews.lib, where a held input's slow arc must not
+       reach the next stage; ``items check paths`` in CI)
