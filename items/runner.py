@@ -405,7 +405,7 @@ def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
     jobs = list(jobs)
     for job in jobs:
         check_job(job)
-    workers = jobs_n if jobs_n is not None else os.cpu_count() or 1
+    workers = jobs_n if jobs_n is not None else len(os.sched_getaffinity(0))
     if workers < 1:
         raise ValueError(f"jobs_n must be at least 1, not {workers}")
     workers = max(1, min(workers, len(jobs)))

@@ -450,3 +450,20 @@ def test_submission_order_keeps_ties_in_list_order():
     second = Job("second", "* second\n.end\n", ["b"])
     assert runner.submission_order([first, second]) == [0, 1]
     assert runner.submission_order([]) == []
+
+
+def test_default_workers_are_the_cores_this_process_may_use(monkeypatch, tmp_path):
+    seen = []
+
+    def stop(build, workers):
+        seen.append(workers)
+        raise RuntimeError("stop before any run")
+
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {3, 5})
+    monkeypatch.setattr(runner, "kit_state", lambda: None)
+    monkeypatch.setattr(runner, "version", lambda: "ngspice-45")
+    monkeypatch.setattr(runner, "prepare", stop)
+    jobs = [Job(f"j{index}", f"* j{index}\n.end\n", ["a"]) for index in range(4)]
+    with pytest.raises(RuntimeError, match="stop"):
+        run_jobs(jobs, build=tmp_path)
+    assert seen == [2]
