@@ -2,8 +2,9 @@
 
 ITEMS (Intra-die Transistor Energy Mismatch Study) characterises the internal and hidden energy of IHP SG13G2
 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, and writes a Liberty library
-that OpenSTA and Yosys read. The nominal flow covers sg13g2_nand2b_2, sg13g2_buf_8 and sg13g2_xnor2_1 at the
-typical corner (mos_tt, 1.20 V, 25 °C). The mismatch methods (brute, smos, bpv) and the sigma CSV files are not
+that OpenSTA and Yosys read. The nominal flow covers sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1,
+sg13g2_mux2_1 and sg13g2_a221oi_1 at the typical corner (mos_tt, 1.20 V, 25 °C); sg13g2_ebufn_2 is not built
+yet. The mismatch methods (brute, smos, bpv) and the sigma CSV files are not
 built yet; signoff/pending lists every part of the specification that is still open.
 
 ## Commands
@@ -21,14 +22,15 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | command | writes |
 |---|---|
 | `items sample --cells LIST --corner typ` | build/typ/nominal/CELL.json, one file a cell |
-| `items lib --corner typ -o build/items_typ.lib` | the Liberty library |
-| `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's tables, a histogram per class |
+| `items lib --corner typ -o build/items_typ.lib` | the Liberty library, and build/items_typ_all.lib with any left-out cells for the checks |
+| `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's event totals, a histogram per class |
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
 | `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
-| `items pending` | prints signoff/pending and fails if an accuracy gate stands on it |
+| `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
 | `items report` | build/report.md from the logs of `make test` |
 
-Every command that runs ngspice takes `--jobs N` (default: the number of cores).
+Every command that runs ngspice takes `--jobs N` (default: the cores this process may use). Cells may be named
+with or without the kit's `sg13g2_` prefix (`--cells nand2b_2,buf_8`).
 
 ## Tools
 
