@@ -395,8 +395,9 @@ def test_hidden_deck_refuses_output_edge(nand):
     point = nand.points("hidden")[:1]
     job, layout = nand.transient_job("hidden", pairs=[moving], points=point, name="nand_hidden_moving")
     values = runner.run_job(job, build=nand.build)
-    with pytest.raises(measure.MeasureError,
-                       match=r"^sg13g2_nand2b_2 hidden event A_N rise when B at slew .*: output Y moved by"):
+    # the whole load charge, 1200 aC at 1 fF and 1.2 V
+    with pytest.raises(measure.MeasureError, match=r"^sg13g2_nand2b_2 hidden event A_N rise when B at slew .*: "
+                                                   r"output Y took a net charge of 120\d\.\d aC"):
         nand.reduce("hidden", layout, values)
 
     found = records(nand, "hidden", point, pairs=[still], name="nand_hidden_still")
