@@ -235,7 +235,8 @@ repository. It raised ten findings. The figures in this table are that review's 
      - Split a cell's output events into one deck for each input pin, each deck still stepping through every
        grid point in one session.
      - built (items/sample.py, one deck per kind and input pin; the runner starts the decks with the most
-       measurements first, tests/test_runner.py). The stage time on 2 cores is in doc/samples/report_typ_2cores.md
+       measurements first, tests/test_runner.py). The five cells took 612.7 s on 2 cores against a budget of
+       720 s (doc/samples/report_typ_2cores.md)
    * - V4
      - The kit has no hidden-power table for sg13g2_a221oi_1 at all, and none for mux2_1 A0 and A1, so the
        hidden classes of the kit comparison would rest on 3 of 67 groups.
