@@ -383,12 +383,3 @@ the review of the changed design (doc/design_review.rst, V2), are these.
 * About 20 Monte Carlo draws of each cell are repeated with the 50 ps ceiling, and the flow fails if the scatter
   of the differences in energy, delay or transition exceeds 10 % of any row's sigma; the Monte Carlo step is
   tightened until it passes (own:sample:step_scatter).
-
-Planned for the next cells
---------------------------
-
-Two rules of this manual change with sg13g2_mux2_1 and sg13g2_a221oi_1 (doc/design_review.rst, V1 and V3).
-A hidden event will be judged still by the net charge through the load and the output's level at the end of
-the slot, because sg13g2_a221oi_1 couples up to 128 mV into Y at the first point while the output stays put.
-A cell's output events will be split into one deck for each input pin, because the sg13g2_a221oi_1 output deck
-alone takes 804 s on one core.
