@@ -32,16 +32,6 @@ def all_path(output):
     return Path(output).with_name(f"{Path(output).stem}_all.lib")
 
 
-def write_all(data, corner, path, command):
-    from items import liberty
-
-    liberty.write_library(data, corner, path, command)
-    first, rest = path.read_text().split("\n", 1)
-    partial = path.with_name(f".{path.name}.note.tmp")
-    partial.write_text(f"{first}\n/* {ALL_NOTE} */\n{rest}")
-    partial.replace(path)
-
-
 def command_lib(args):
     from items import decks, liberty, pending, sample
 
@@ -78,7 +68,7 @@ def command_lib(args):
     try:
         liberty.write_library(data, args.corner, output, command)
         print(f"wrote {output} with {len(data)} cells: {', '.join(item['cell'] for item in data)}")
-        write_all(everything, args.corner, checked, command)
+        liberty.write_library(everything, args.corner, checked, command, note=ALL_NOTE)
     except liberty.LibertyError as error:
         print(f"items lib failed: {error}")
         return 1
