@@ -233,5 +233,6 @@ def main(args):
           f"{top.slew:.4f} ns, {top.load:.4f} pF: library {top.library:.3f} fJ, direct {top.direct:.3f} fJ")
     print(f"{len(points)} off-grid points, {len(misses)} outside {relative:.0%} or {absolute} fJ")
     lines, status = gate(judged, absent, args.corner)
-    print("\n".join(lines))
+    for line in lines:
+        print(line)
     return status
