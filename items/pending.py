@@ -9,7 +9,7 @@ from items.decks import DECKS
 PENDING = Path("signoff/pending")
 ACCURACY = ("arcs", "reference", "nominal", "kit", "paths")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*-]+(:\S+)?$")
-PRESENT = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/present$")
+PRESENT = re.compile(r"^(?P<cell>\w+)/(?P<corner>[\w*]+)/present$")
 
 # checks that run on the library with the left-out cells
 MEASURED = ("kit", "direct")
@@ -46,7 +46,12 @@ def read(path=PENDING):
         parts = text.split(None, 1)
         if len(parts) < 2 or not KEY.match(parts[0]):
             raise PendingError(f"{path}:{number}: not a pending row (KEY reason): {raw!r}")
-        rows.append(Row(parts[0], parts[1].strip(), number))
+        row = Row(parts[0], parts[1].strip(), number)
+        item = row.key.split(":")[2] if row.key.count(":") == 2 else ""
+        # a present row takes a cell out of the library, so only the exact form may do so
+        if row.check == "liberty" and "present" in item and not PRESENT.match(item):
+            raise PendingError(f"{path}:{number}: a present row is written CELL/CORNER/present, not {item!r}")
+        rows.append(row)
     keys = [row.key for row in rows]
     repeated = sorted({key for key in keys if keys.count(key) > 1})
     if repeated:
@@ -74,12 +79,7 @@ def accuracy_rows(rows):
 
 
 def absent_cells(rows, corner):
-    absent = []
-    for row in rows:
-        parts = row.key.split(":")
-        if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith(f"/{corner}/present"):
-            absent.append(parts[2].split("/")[0])
-    return absent
+    return [cell for _, cell, row_corner in present_rows(rows) if row_corner == corner]
 
 
 @dataclass(frozen=True)

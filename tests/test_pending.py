@@ -59,6 +59,19 @@ def test_read_garbled_row_fails(tmp_path, line):
         pending.read(path)
 
 
+@pytest.mark.parametrize("key", [
+    "items:liberty:sg13g2_xnor2_1//typ/present",
+    "items:liberty:sg13g2_xnor2_1/any/typ/present",
+    "items:liberty:sg13g2_xnor2_1/typ/present.",
+    "items:liberty:sg13g2_xnor2_1/typpresent",
+])
+def test_read_malformed_present_row_fails(tmp_path, key):
+    # each of these once took sg13g2_xnor2_1 out of the library while no present rule judged the row
+    path = write(tmp_path, GOOD + f"{key}   left out for now\n")
+    with pytest.raises(PendingError, match=r":9: a present row is written CELL/CORNER/present"):
+        pending.read(path)
+
+
 def test_read_repeated_key_fails(tmp_path):
     path = write(tmp_path, GOOD + "own:methods   listed a second time\n")
     with pytest.raises(PendingError, match="rows listed twice: own:methods"):
