@@ -173,7 +173,7 @@ Measurements
        for the rest of the slot, for each rail
    * - output still
      - every output of a hidden event takes a net charge through its load of less than 10 % of the load times
-       vdd over the slot, and ends within 10 % of vdd of its start level
+       vdd over the slot, ends within 10 % of vdd of its start level, and never reaches the output threshold
    * - pin capacitance
      - the charge into the pin over the slot divided by vdd, for rise and fall, averaged over the pin's
        output events at the first slew and the smallest load
@@ -191,7 +191,9 @@ The still guard looks at charge rather than the peak voltage, because coupling f
 driven output for a few picoseconds while almost no charge stays on the load. On sg13g2_a221oi_1 at 0.0186 ns
 and 1 fF, B1 rising with B2 low lifts Y by 127.8 mV, more than 10 % of vdd, and Y returns within the slot
 (``items sample --cells sg13g2_a221oi_1``). An edge that really moves the output carries the whole load charge
-(1200 aC at 1 fF) and stays at the other rail. The largest peak of each cell is printed by ``items sample``
+(1200 aC at 1 fF) and stays at the other rail. A glitch that reaches the output threshold and comes back is
+refused as well, because it is a logic event whose energy grows with the load, and hidden tables are measured at
+the smallest load alone. The largest peak of each cell is printed by ``items sample``
 and in the report.
 
 Grid

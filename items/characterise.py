@@ -226,8 +226,9 @@ class Characterisation:
                     if output in edges:
                         measure.check_settled(values, names, output, after, self.vdd, where)
                     else:
+                        threshold = self.thresholds["output_rise" if before == 0 else "output_fall"]
                         peaks[output] = measure.check_still(values, names, output, before, timing["load"],
-                                                            self.vdd, where)
+                                                            self.vdd, where, threshold)
                 leak_before = self.leakage[vector_key(slot.before, self.inputs)]
                 leak_after = self.leakage[vector_key(slot.after, self.inputs)]
                 vdd_rail, vss_rail = measure.rail_energies(

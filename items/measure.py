@@ -121,8 +121,9 @@ def check_settled(values, names, output, expected, vdd, where):
                            f"of {expected * vdd:.3f} V; the slot is too short")
 
 
-def check_still(values, names, output, start_level, load, vdd, where):
-    """Returns the peak move in V; the output is still when its net load charge and end level stay inside 10 %.
+def check_still(values, names, output, start_level, load, vdd, where, threshold=0.5):
+    """Returns the peak move in V; the output is still when its net load charge and end level stay inside 10 %
+    and it never reaches the output threshold (a share of vdd).
 
     Coupling from the cell's own input can lift a driven output above 10 % of vdd for a few picoseconds at the
     smallest load (sg13g2_a221oi_1 B1 gives 128 mV at 1 fF) while almost no charge stays on the load."""
@@ -130,7 +131,14 @@ def check_still(values, names, output, start_level, load, vdd, where):
     charge = values[names[f"qload_{output}"]]
     limit = STILL_SHARE * load * vdd
     end = values[names[f"end_{output}"]]
-    peak = max(abs(values[names[f"max_{output}"]] - reference), abs(values[names[f"min_{output}"]] - reference))
+    highest = values[names[f"max_{output}"]]
+    lowest = values[names[f"min_{output}"]]
+    peak = max(abs(highest - reference), abs(lowest - reference))
+    # a glitch through the threshold is a logic event, even when the output comes back
+    crossed = highest >= threshold * vdd if start_level == 0 else lowest <= threshold * vdd
+    if crossed:
+        raise MeasureError(f"{where}: output {output} reaches the output threshold ({threshold:.0%} of vdd), "
+                           "during an event that must leave it still")
     if abs(charge) > limit:
         raise MeasureError(f"{where}: output {output} took a net charge of {charge * 1e18:.1f} aC through its load, "
                            f"more than {STILL_SHARE:.0%} of C vdd ({limit * 1e18:.1f} aC), "

@@ -168,6 +168,19 @@ def test_still_guard_passes_a_glitch_that_returns(tmp_path):
         assert abs(values[names["qload_X"]]) < 0.01 * LOAD * VDD
 
 
+def test_still_guard_refuses_a_glitch_through_the_threshold_that_returns(tmp_path):
+    # a 90 % coupled step that a 3 kohm hold pulls back within the slot, so charge and end level alone would pass
+    share = 0.9
+    couple = share * NODE / (1 - share)
+    slots, values = rc_run(tmp_path, "rc_full_glitch", RC_TIMING, drive=0, couple=couple, hold=3e3)
+    slot, moved, names = slots["rise"]
+    assert values[names["max_X"]] > 0.6 * VDD
+    assert abs(values[names["qload_X"]]) < measure.STILL_SHARE * LOAD * VDD
+    assert abs(values[names["end_X"]]) < measure.STILL_SHARE * VDD
+    with pytest.raises(measure.MeasureError, match="rc rise: output X reaches the output threshold"):
+        measure.check_still(values, names, "X", 0, LOAD, VDD, "rc rise", 0.5)
+
+
 def settle_deviations(decay):
     """Shares of vdd that the output lacks at the ends of the two measured slots, after rise, fall, rise, fall."""
     level = 0.0
@@ -395,9 +408,8 @@ def test_hidden_deck_refuses_output_edge(nand):
     point = nand.points("hidden")[:1]
     job, layout = nand.transient_job("hidden", pairs=[moving], points=point, name="nand_hidden_moving")
     values = runner.run_job(job, build=nand.build)
-    # the whole load charge, 1200 aC at 1 fF and 1.2 V
     with pytest.raises(measure.MeasureError, match=r"^sg13g2_nand2b_2 hidden event A_N rise when B at slew .*: "
-                                                   r"output Y took a net charge of 120\d\.\d aC"):
+                                                   r"output Y reaches the output threshold"):
         nand.reduce("hidden", layout, values)
 
     found = records(nand, "hidden", point, pairs=[still], name="nand_hidden_still")

@@ -211,6 +211,30 @@ def test_check_still_returns_the_larger_peak_without_failing(start, highest, low
     assert measure.check_still(values, found, "Y", start, LOAD, VDD, "demo") == near(peak)
 
 
+@pytest.mark.parametrize("start, highest, lowest", [(0, 0.599, -0.2), (1, VDD + 0.2, 0.601)])
+def test_check_still_glitch_short_of_the_threshold_passes(start, highest, lowest):
+    found = names(moved={})
+    values = still_values(found, start, highest=highest, lowest=lowest)
+    measure.check_still(values, found, "Y", start, LOAD, VDD, "demo", 0.5)
+
+
+@pytest.mark.parametrize("start, highest, lowest", [(0, 0.6, 0.0), (0, VDD, -0.1), (1, VDD, 0.6), (1, VDD + 0.1, 0.0)])
+def test_check_still_glitch_to_the_threshold_fails_though_it_returns(start, highest, lowest):
+    found = names(moved={})
+    values = still_values(found, start, highest=highest, lowest=lowest)
+    with pytest.raises(MeasureError, match="demo: output Y reaches the output threshold .* must leave it still"):
+        measure.check_still(values, found, "Y", start, LOAD, VDD, "demo", 0.5)
+
+
+def test_check_still_uses_the_threshold_it_is_given():
+    found = names(moved={})
+    # 0.5 V is short of 45 % of 1.2 V and past 40 %
+    values = still_values(found, 0, highest=0.5)
+    measure.check_still(values, found, "Y", 0, LOAD, VDD, "demo", 0.45)
+    with pytest.raises(MeasureError, match="reaches the output threshold"):
+        measure.check_still(values, found, "Y", 0, LOAD, VDD, "demo", 0.4)
+
+
 @pytest.mark.parametrize("key", ["qload_Y", "end_Y", "max_Y", "min_Y"])
 def test_check_still_missing_value_fails(key):
     found = names(moved={})
