@@ -252,11 +252,14 @@ fails when an output event has no kit group, when two groups hold in one side st
 split a side state of the library, when a ``when`` or a function does not parse or names a pin that is not a side
 input, when the kit's function of an output differs, and when a chosen group lacks the table of the edge.
 
-The command writes build/CORNER/verdicts/kit.json with a verdict for each cell of the library. A cell passes when
-the median of each energy class of its own events is within the limit, and its figure names the worst class and
-that median. A cell that is not in the kit's Liberty, that has an error, or that has a class with nothing compared
-fails, so sg13g2_a221oi_1 fails its kit verdict while the kit gives none of its hidden events a group. The file of
-an earlier run is removed first, so a run that stops early leaves none.
+The command also prints a verdict for each cell, with its timing medians, and writes the verdicts to
+build/CORNER/verdicts/kit.json. A cell's verdict is not gated, because the gate is the class median over the
+library's cells, and it serves the pending list for a left-out cell. A cell passes when the median of each energy
+class of its own events that the kit can total is within the limit, misses when one is past it, and is an error
+when it is not in the kit's Liberty, has an error, or has no compared energy point at all. The figure names the
+worst class and its median, and the classes with nothing compared. sg13g2_a221oi_1 passes on its output classes,
+and its hidden classes, for which the kit has no group, are named as not compared (the direct check covers
+them). The file of an earlier run is removed first, so a run that stops early leaves none.
 
 ``items compare --against direct`` runs each off-grid point of every energy table as its own deck on the
 kit's subcircuit (one event, preconditioned), with the truth table and leakage taken from its own DC runs of
@@ -324,12 +327,14 @@ them stands on it.
 A cell that has a deck template (decks/CELL.sp.j2) is left out only because a check measured a miss, and its
 row gives that miss and the run that measured it as the whole reason, for example::
 
-   items:liberty:sg13g2_xnor2_1/typ/present   miss: kit hidden fall median 45.1 % (run: make test at commit abc1234)
+   items:liberty:sg13g2_xnor2_1/typ/present   miss: kit hidden fall median 45.10 % (run: make test at commit HASH)
 
 Each clause has the form ``miss: CHECK FIGURE (run: COMMAND at commit HASH)``, where CHECK is ``kit`` or
-``direct``, the figure holds at least one number, the hash has 7 to 40 lower-case hex digits and ``on
-YYYY-MM-DD`` may stand for the commit. A cell that misses both checks has two clauses separated by ``; ``. A
-cell without a deck template (sg13g2_ebufn_2 today) needs no miss.
+``direct``, FIGURE is one of the ``;``-separated parts of the figure that the check printed for the cell, word
+for word, the hash names a commit of this repository and ``on YYYY-MM-DD`` may stand for the commit. A cell
+that misses both checks has two clauses separated by ``; ``. The row must be exactly
+``CELL/CORNER/present``, and any other liberty row that names ``present`` is refused, because a present row takes
+a cell out of the library. A cell without a deck template (sg13g2_ebufn_2 today) needs no miss.
 
 Every check still runs on a left-out cell. Beside the library, ``items lib`` writes ``<stem>_all.lib`` (for
 example build/items_typ_all.lib), which holds every listed cell that has a measurement file, the left-out ones
@@ -357,8 +362,11 @@ judged to build/CORNER/verdicts/kit.json and direct.json.
    * - names its misses
      - both checks pass the cell
      - fails as stale and asks for the row to be removed
-   * - names a check that now passes the cell
+   * - names a check that now passes the cell, or that could not judge it (an error)
      - the other check misses
+     - fails and asks for the misses measured now
+   * - quotes a figure that the check did not print, or a commit that the repository lacks
+     - every named check misses the cell
      - fails and asks for the misses measured now
    * - names its misses
      - every named check misses the cell

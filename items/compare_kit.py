@@ -424,21 +424,30 @@ def cell_verdicts(result):
     cells = {}
     for cell, entry in sorted(result.cells.items()):
         if not entry["in_kit"]:
-            cells[cell] = (False, "not in the kit Liberty")
+            cells[cell] = ("error", "not in the kit Liberty")
             continue
         if entry["errors"]:
             count = len(entry["errors"])
-            cells[cell] = (False, f"{count} error{'s' if count > 1 else ''}, first: {entry['errors'][0]}")
+            cells[cell] = ("error", f"{count} error{'s' if count > 1 else ''}, first: {entry['errors'][0]}")
             continue
         summaries = summarise([point for point in result.points if point.cell == cell])
+        if not any(summaries[kind].points for kind in ENERGY_CLASSES):
+            cells[cell] = ("error", "no energy point was compared")
+            continue
         # the direct check covers the events that the kit has no group for
         misses = gate(summaries, entry["events"], result.limit, every_class=False)
         worst = worst_class(summaries)
-        parts = [] if worst is None else [f"worst {worst} median {100 * summaries[worst].median:.2f} %"]
+        parts = [f"worst {worst} median {100 * summaries[worst].median:.2f} %"]
         uncompared = [f"{kind} not compared (0/{total} events)" for kind, (compared, total)
                       in sorted(entry["events"].items()) if kind in ENERGY_CLASSES and total and not compared]
-        cells[cell] = (not misses, "; ".join(parts + misses + uncompared))
+        cells[cell] = ("miss" if misses else "pass", "; ".join(parts + misses + uncompared))
     return cells
+
+
+def timing_medians(result, cell):
+    summaries = summarise([point for point in result.points if point.cell == cell])
+    shown = [f"{kind} {100 * summaries[kind].median:.2f} %" for kind in TIMING_CLASSES if summaries[kind].points]
+    return ", ".join(shown) or "none compared"
 
 
 def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None, absent=()):
@@ -632,12 +641,12 @@ def main(args=None):
 
     print(table(result))
     cells = cell_verdicts(result)
-    for cell, (passed, figure) in cells.items():
-        if cell in result.absent:
-            state = "passes" if passed else "listed miss"
-            print(f"cell {cell:<18} {state} (left out as items:liberty:{cell}/{corner_name}/present): {figure}")
-        else:
-            print(f"cell {cell:<18} {'pass' if passed else 'FAIL':<5} {figure}")
+    print("per cell, not gated (the gate is the class median over the library's cells; a left-out cell's "
+          "verdict is the pending list's):")
+    for cell, (state, figure) in cells.items():
+        left_out = f" (left out as items:liberty:{cell}/{corner_name}/present)" if cell in result.absent else ""
+        print(f"cell {cell:<18} {state:<5} {figure}{left_out}")
+        print(f"     {'':<18} timing medians: {timing_medians(result, cell)}")
     for note in result.notes:
         print(f"note: {note}")
     for error in result.errors:

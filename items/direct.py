@@ -188,7 +188,7 @@ def cell_verdicts(points, relative, absolute, cells):
                   f"when {top.when or '1'} at {top.slew:.4f} ns, {top.load:.4f} pF: error {top.error:+.3f} fJ "
                   f"against {allowed(top.direct, relative, absolute):.3f} fJ allowed; "
                   f"{misses} of {len(mine)} points miss")
-        judged[cell] = (misses == 0, figure)
+        judged[cell] = ("miss" if misses else "pass", figure)
     return judged
 
 
@@ -197,11 +197,11 @@ def gate(judged, absent, corner):
     list's to hold."""
     lines = []
     status = 0
-    for cell, (passed, figure) in judged.items():
+    for cell, (state, figure) in judged.items():
         if cell in absent:
-            state = "passes" if passed else "listed miss"
-            lines.append(f"{state} {cell} (left out as items:liberty:{cell}/{corner}/present): {figure}")
-        elif not passed:
+            shown = "passes" if state == "pass" else "listed miss"
+            lines.append(f"{shown} {cell} (left out as items:liberty:{cell}/{corner}/present): {figure}")
+        elif state != "pass":
             lines.append(f"FAIL {cell}: {figure}")
             status = 1
     return lines, status

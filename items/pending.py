@@ -1,5 +1,6 @@
 import fnmatch
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -147,19 +148,42 @@ def judge_present(rows, build, decks=None):
         if len(found) < len(MEASURED):
             continue
 
-        figures = "; ".join(f"{check} {'pass' if passed else 'miss'} {figure}"
-                            for check, (passed, figure) in found.items())
-        if all(passed for passed, _ in found.values()):
+        figures = "; ".join(f"{check} {state} {figure}" for check, (state, figure) in found.items())
+        if all(state == "pass" for state, _ in found.values()):
             lines.append((True, f"FAIL {row.key}: {figures}; {cell} now passes every check, "
                                 f"so remove its row from signoff/pending"))
             continue
-        passing = [miss.check for miss in listed_misses if found[miss.check][0]]
-        if passing:
-            lines.append((True, f"FAIL {row.key}: {figures}; the row names a {' and '.join(passing)} miss "
-                                f"that no longer stands, so write the misses measured now"))
+        problems = []
+        for miss in listed_misses:
+            state, figure = found[miss.check]
+            if state != "miss":
+                problems.append(f"the {miss.check} check gives {state}, not a measured miss")
+            elif miss.figure not in [part.strip() for part in figure.split(";")]:
+                problems.append(f"{miss.figure!r} is not a figure that the {miss.check} check printed")
+            try:
+                check_run(miss.run)
+            except PendingError as error:
+                problems.append(str(error))
+        if problems:
+            lines.append((True, f"FAIL {row.key}: {figures}; {'; '.join(problems)}, so write the misses measured "
+                                f"now"))
             continue
         lines.append((False, f"listed miss {row.key}: {figures}"))
     return lines
+
+
+def check_run(run):
+    """A run named by commit must name a commit of this repository."""
+    match = re.search(r"at commit ([0-9a-f]{7,40})$", run)
+    if not match:
+        return
+    try:
+        done = subprocess.run(["git", "cat-file", "-e", f"{match[1]}^{{commit}}"], capture_output=True,
+                              cwd=Path(__file__).resolve().parents[1])
+    except OSError as error:
+        raise PendingError(f"cannot ask git for commit {match[1]}: {error}") from None
+    if done.returncode != 0:
+        raise PendingError(f"commit {match[1]} is not in this repository")
 
 
 @dataclass

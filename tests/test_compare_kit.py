@@ -202,18 +202,18 @@ def test_median_just_over_limit_fails_and_just_under_passes(tmp_path):
     # exactly at the median passes, the next float below fails, for the check and for the cell
     median = max(compare(tmp_path, path).summaries[kind].median for kind in ENERGY)
     held = compare(tmp_path, path, limit=median)
-    assert held.passed and compare_kit.cell_verdicts(held)["demo_nand2b"][0]
+    assert held.passed and compare_kit.cell_verdicts(held)["demo_nand2b"][0] == "pass"
     missed = compare(tmp_path, path, limit=float(np.nextafter(median, 0)))
     assert not missed.passed and missed.misses
-    assert not compare_kit.cell_verdicts(missed)["demo_nand2b"][0]
+    assert compare_kit.cell_verdicts(missed)["demo_nand2b"][0] == "miss"
 
 
 def test_one_energy_class_misses(tmp_path):
     result = compare(tmp_path, library(tmp_path, measurement(energy=1.1, hidden=1.5)), limit=0.4)
     assert not result.passed
     assert [miss.split(":")[0] for miss in result.misses] == ["hidden rise", "hidden fall"]
-    passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
-    assert not passed
+    state, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
+    assert state == "miss"
     assert figure.startswith("worst hidden rise median 50.00 %")
 
 
@@ -283,8 +283,8 @@ def test_class_with_nothing_compared_fails(tmp_path):
     assert result.errors == []
     assert result.misses == ["hidden rise: nothing compared (0/1 events)", "hidden fall: nothing compared (0/1 events)"]
     # the cell itself passes on its output classes and names the classes the kit can't total
-    passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
-    assert passed and "hidden rise not compared (0/1 events)" in figure
+    state, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
+    assert state == "pass" and "hidden rise not compared (0/1 events)" in figure
 
 
 def test_cell_with_no_class_compared_fails(tmp_path):
@@ -292,8 +292,7 @@ def test_cell_with_no_class_compared_fails(tmp_path):
     data["hidden"][0].update(pin="B", when="A_N")
     result = compare(tmp_path, library(tmp_path, data))
     result.points = [point for point in result.points if point.cell != "demo_nand2b"]
-    passed, figure = compare_kit.cell_verdicts(result)["demo_nand2b"]
-    assert not passed and "no energy point was compared" in figure
+    assert compare_kit.cell_verdicts(result)["demo_nand2b"] == ("error", "no energy point was compared")
 
 
 def test_left_out_cell_stays_out_of_the_class_medians(tmp_path):
@@ -303,7 +302,7 @@ def test_left_out_cell_stays_out_of_the_class_medians(tmp_path):
     # its uncompared hidden classes no longer fail the run, and its points leave the pooled medians
     assert result.misses == ["no energy point was compared"]
     assert result.events == {}
-    assert compare_kit.cell_verdicts(result)["demo_nand2b"][0]
+    assert compare_kit.cell_verdicts(result)["demo_nand2b"][0] == "pass"
 
 
 def test_output_group_without_counterpart_fails(tmp_path):
@@ -311,7 +310,7 @@ def test_output_group_without_counterpart_fails(tmp_path):
     result = compare(tmp_path, library(tmp_path), kit_path=kit_path)
     assert not result.passed and any("no kit counterpart" in error for error in result.errors)
     assert result.events["output rise"] == [1, 2]
-    assert not compare_kit.cell_verdicts(result)["demo_nand2b"][0]
+    assert compare_kit.cell_verdicts(result)["demo_nand2b"][0] == "error"
 
 
 def test_two_kit_groups_that_hold_fail(tmp_path):
@@ -364,8 +363,8 @@ def test_cell_not_in_kit_is_noted_and_fails_its_verdict(tmp_path):
     assert result.passed
     assert result.notes == ["demo_other is not in the kit Liberty, not compared"]
     cells = compare_kit.cell_verdicts(result)
-    assert cells["demo_other"] == (False, "not in the kit Liberty")
-    assert cells["demo_nand2b"][0]
+    assert cells["demo_other"] == ("error", "not in the kit Liberty")
+    assert cells["demo_nand2b"][0] == "pass"
 
 
 def test_no_energy_point_fails(tmp_path):
@@ -382,17 +381,17 @@ def test_verdict_file_is_written(tmp_path, kit_file, capsys):
     build = tmp_path / "build"
     assert compare_kit.main(["--lib", str(path), "--hist", str(tmp_path / "hist"), "--build", str(build)]) == 0
     cells = verdicts.read(build, "typ", "kit")
-    assert cells["demo_other"] == (False, "not in the kit Liberty")
+    assert cells["demo_other"] == ("error", "not in the kit Liberty")
     # every class is off by 25 %, so the worst is any one of them
-    passed, figure = cells["demo_nand2b"]
-    assert passed and figure.startswith("worst ") and figure.endswith(" median 25.00 %")
+    state, figure = cells["demo_nand2b"]
+    assert state == "pass" and figure.startswith("worst ") and figure.endswith(" median 25.00 %")
     assert "cell demo_nand2b" in capsys.readouterr().out
 
 
 def test_failed_run_leaves_no_verdict(tmp_path, kit_file):
     kit_file(KIT_LIKE)
     build = tmp_path / "build"
-    verdicts.write(build, "typ", "kit", {"demo_nand2b": (True, "old")})
+    verdicts.write(build, "typ", "kit", {"demo_nand2b": ("pass", "old")})
     assert compare_kit.main(["--lib", str(CASES / "garbled.lib"), "--hist", str(tmp_path / "hist"),
                              "--build", str(build)]) == 1
     with pytest.raises(verdicts.VerdictError, match="missing"):

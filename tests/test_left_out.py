@@ -93,19 +93,19 @@ def test_cell_verdicts(order):
     points = [point("demo_a", 20.9, 20.0), point("demo_a", 21.5, 20.0, "fall"),
               point("demo_b", 4.4, 4.0), point("demo_b", 4.2, 4.0, "fall")][::order]
     judged = direct.cell_verdicts(points, RELATIVE, ABSOLUTE, ["demo_a", "demo_b"])
-    assert judged["demo_a"] == (False, "worst A->Y fall when B at 0.3000 ns, 0.0200 pF: error +1.500 fJ "
+    assert judged["demo_a"] == ("miss", "worst A->Y fall when B at 0.3000 ns, 0.0200 pF: error +1.500 fJ "
                                        "against 1.000 fJ allowed; 1 of 2 points miss")
-    assert judged["demo_b"] == (True, "worst A->Y rise when B at 0.3000 ns, 0.0200 pF: error +0.400 fJ "
+    assert judged["demo_b"] == ("pass", "worst A->Y rise when B at 0.3000 ns, 0.0200 pF: error +0.400 fJ "
                                       "against 0.500 fJ allowed; 0 of 2 points miss")
 
 
 def test_cell_verdict_just_past_the_limit():
-    assert direct.cell_verdicts([point("demo_a", 21.0001, 20.0)], RELATIVE, ABSOLUTE, ["demo_a"])["demo_a"][0] is False
-    assert direct.cell_verdicts([point("demo_a", 20.9999, 20.0)], RELATIVE, ABSOLUTE, ["demo_a"])["demo_a"][0] is True
+    assert direct.cell_verdicts([point("demo_a", 21.0001, 20.0)], RELATIVE, ABSOLUTE, ["demo_a"])["demo_a"][0] == "miss"
+    assert direct.cell_verdicts([point("demo_a", 20.9999, 20.0)], RELATIVE, ABSOLUTE, ["demo_a"])["demo_a"][0] == "pass"
 
 
 def test_failed_direct_check_removes_the_old_verdict(tmp_path):
-    verdicts.write(tmp_path, "typ", "direct", {"demo_a": (True, "old")})
+    verdicts.write(tmp_path, "typ", "direct", {"demo_a": ("pass", "old")})
     args = argparse.Namespace(lib=tmp_path / "missing.lib", build=tmp_path, corner="typ", limits=direct.spec.LIMITS,
                               jobs=None, pending=tmp_path / "pending")
     assert direct.main(args) == 1
@@ -119,11 +119,11 @@ def test_cell_without_a_compared_point_fails():
 
 
 def test_gate_holds_a_left_out_miss_and_fails_a_library_miss():
-    judged = {"demo_a": (False, "a misses"), "demo_b": (True, "b passes")}
+    judged = {"demo_a": ("miss", "a misses"), "demo_b": ("pass", "b passes")}
     lines, status = direct.gate(judged, {"demo_a"}, "typ")
     assert status == 0
     assert lines == ["listed miss demo_a (left out as items:liberty:demo_a/typ/present): a misses"]
     lines, status = direct.gate(judged, {"demo_b"}, "typ")
     assert status == 1
     assert lines == ["FAIL demo_a: a misses", "passes demo_b (left out as items:liberty:demo_b/typ/present): b passes"]
-    assert direct.gate({"demo_b": (True, "b passes")}, set(), "typ") == ([], 0)
+    assert direct.gate({"demo_b": ("pass", "b passes")}, set(), "typ") == ([], 0)

@@ -9,7 +9,9 @@ from items.pending import PendingError, Row
 CASES = Path(__file__).parent / "cases" / "pending"
 SIGNOFF_PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 XNOR = "items:liberty:sg13g2_xnor2_1/typ/present"
-KIT_MISS = "miss: kit hidden fall median 45.1 % (run: make test at commit abc1234)"
+# the root commit of this repository, which every clone holds
+ROOT_COMMIT = "6598f644fbf3"
+KIT_MISS = f"miss: kit hidden fall median 45.1 % (run: make test at commit {ROOT_COMMIT})"
 DIRECT_MISS = "miss: direct worst B->Y rise 9 % (run: items compare --against direct on 2025-03-02)"
 
 GOOD = """# rows not built or not met yet
@@ -187,7 +189,7 @@ def test_absent_cells(tmp_path):
 
 def test_misses_one_clause():
     assert pending.misses(KIT_MISS) == [
-        pending.Miss("kit", "hidden fall median 45.1 %", "make test at commit abc1234")]
+        pending.Miss("kit", "hidden fall median 45.1 %", f"make test at commit {ROOT_COMMIT}")]
 
 
 def test_misses_two_clauses():
@@ -251,11 +253,17 @@ def decks(tmp_path):
     return folder
 
 
+def states(cells):
+    # True and False stand for a pass and a measured miss
+    return {cell: (("pass" if state else "miss") if isinstance(state, bool) else state, figure)
+            for cell, (state, figure) in cells.items()}
+
+
 def verdict_files(build, kit_cells, direct_cells, corner="typ"):
     if kit_cells is not None:
-        verdicts.write(build, corner, "kit", kit_cells)
+        verdicts.write(build, corner, "kit", states(kit_cells))
     if direct_cells is not None:
-        verdicts.write(build, corner, "direct", direct_cells)
+        verdicts.write(build, corner, "direct", states(direct_cells))
 
 
 def judged(build, decks, reason, key=XNOR):
@@ -294,7 +302,8 @@ def test_left_out_cell_that_passes_is_stale(tmp_path, decks):
 
 @pytest.mark.parametrize("kit_passed, direct_passed", [(True, False), (False, True), (False, False)])
 def test_one_miss_keeps_the_row(tmp_path, decks, kit_passed, direct_passed):
-    verdict_files(tmp_path, {"sg13g2_xnor2_1": (kit_passed, "k")}, {"sg13g2_xnor2_1": (direct_passed, "d")})
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (kit_passed, "worst output fall 9 %; hidden fall median 45.1 %")},
+                  {"sg13g2_xnor2_1": (direct_passed, "worst B->Y rise 9 %; 3 of 90 points miss")})
     reason = DIRECT_MISS if kit_passed else KIT_MISS
     [(failed, line)] = judged(tmp_path, decks, reason)
     assert not failed
@@ -308,7 +317,40 @@ def test_row_naming_a_miss_that_now_passes_fails(tmp_path, decks, reason, named)
     verdict_files(tmp_path, {"sg13g2_xnor2_1": (kit_passed, "k")}, {"sg13g2_xnor2_1": (not kit_passed, "d")})
     [(failed, line)] = judged(tmp_path, decks, reason)
     assert failed
-    assert f"names a {named} miss that no longer stands" in line
+    assert f"the {named} check gives pass, not a measured miss" in line
+
+
+def test_row_standing_on_a_check_error_fails(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": ("error", "1 error, first: no kit counterpart")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert "the kit check gives error, not a measured miss" in line
+
+
+@pytest.mark.parametrize("figure", ["hidden fall median 45.2 %", "hidden fall median 45.1 % and more",
+                                    "output fall median 45.1 %"])
+def test_row_figure_that_the_check_did_not_print_fails(tmp_path, decks, figure):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, f"worst {figure}; {figure}")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS)
+    assert failed
+    assert "'hidden fall median 45.1 %' is not a figure that the kit check printed" in line
+
+
+def test_row_naming_an_unknown_commit_fails(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (False, "hidden fall median 45.1 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, KIT_MISS.replace(ROOT_COMMIT, "0000000"))
+    assert failed
+    assert "commit 0000000 is not in this repository" in line
+
+
+def test_check_run_accepts_this_repository_and_a_date():
+    pending.check_run(f"make test at commit {ROOT_COMMIT}")
+    pending.check_run("items compare --against direct on 2026-12-20")
+    with pytest.raises(PendingError, match="not in this repository"):
+        pending.check_run("make test at commit abc1234")
 
 
 @pytest.mark.parametrize("present", [("kit",), ("direct",), ()])
