@@ -378,3 +378,75 @@ brought sg13g2_mux2_1 and sg13g2_a221oi_1 into the library raised P1.
        edge in the simulated circuit. The route is then 3.1 % slow.
      - built (tests/test_paths.py with tests/cases/paths/slews.lib, where a held input's slow arc must not
        reach the next stage; ``items check paths`` in CI)
+
+Review of the design with five cells
+------------------------------------
+
+After I1 to I7 and P1 were built, a fresh review took the issues, the plan and the changed design (doc/manual.rst,
+this table and the code behind them) and worked concrete cases, with runs of its own in a scratch copy. It raised
+seven findings. It found no fault in the path check's disabled arcs (P1), because the side vector never toggles a
+held input, or in the pairing of the event-total rule (I2), which it followed through build/hist/kit_points.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and cover
+   * - W1
+     - The row ``items:liberty:sg13g2_xnor2_1//typ/present    left out for now`` took sg13g2_xnor2_1 out of the
+       library, the kit and direct checks printed it as a passing left-out cell, and ``items pending`` exited 0,
+       because the left-out cells and the judged rows were read by two different parses. A key with an extra
+       part did the same.
+     - high
+     - One parse reads both. A liberty row that names ``present`` and is not exactly ``CELL/CORNER/present`` is
+       refused when the list is read, so every command fails on it.
+     - built (tests/test_pending.py, ``test_read_malformed_present_row_fails`` with four keys)
+   * - W2
+     - The charge guard let a hidden event through whose output swung to the other rail and came back: a
+       full-swing glitch at 1 fF leaves no net charge and ends at its start level.
+     - medium
+     - A hidden event whose output reaches the output threshold of the header is refused as well, because it
+       is a logic event whose energy grows with the load while hidden tables are measured at the smallest load.
+       The largest peak of the five cells is 127.8 mV, against 600 mV.
+     - built (tests/test_measure.py at the threshold in both directions; tests/test_energy_spice.py with a 90 %
+       coupled glitch that a 3 kΩ hold pulls back)
+   * - W3
+     - A present row was accepted on a kit verdict that was an error of the comparison, not a measurement, and
+       with a figure and a commit (0000000) that nothing checked.
+     - medium
+     - A verdict is ``pass``, ``miss`` or ``error``, and a row stands only on a ``miss``. The row's figure must be
+       one of the parts of the figure that the check printed, word for word, and a commit must be one of this
+       repository.
+     - built (tests/test_verdicts.py; tests/test_pending.py: a check error, three figures the check did not
+       print, an unknown commit)
+   * - W4
+     - The manual said that sg13g2_a221oi_1 fails its kit verdict, while the code judged a cell on the classes
+       the kit can total and passed it.
+     - low
+     - The manual gives the rule that the code has.
+     - doc/manual.rst, Checks
+   * - W5
+     - No check printed the timing of a left-out cell: the kit check kept it out of its timing table, the
+       direct check covers energy alone, and the path check and signoff run on the library.
+     - low
+     - The kit check prints the timing medians of each cell beside its verdict.
+     - ``items compare --against kit`` output; not gated, because the specification gives the kit timing no
+       limit
+   * - W6
+     - A library cell whose own kit verdict missed was printed as FAIL while the kit check passed, so a left-out
+       cell seemed held to a stricter rule than a cell in the library.
+     - low
+     - Per-cell verdicts are printed under a line that says they are not gated and why; the gate stays the
+       class median over the library's cells.
+     - ``items compare --against kit`` output; doc/manual.rst, Checks
+   * - W7
+     - One deck per pin still leaves the sg13g2_a221oi_1 C1 output deck with 43 % of the cell's output
+       measurements (9 of its 21 side states), so on many cores that deck alone sets the stage time.
+     - low
+     - Not mended: on 2 cores the nominal stage took 612.7 s against its 720 s budget, and the runner starts
+       that deck first. A split by side state is the mend if the stage grows past its budget.
+     - doc/samples/report_typ_2cores.md
