@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 from items import characterise, decks, kit, liberty, logic, measure, netlist, runner
@@ -105,7 +104,7 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
             continue
         path = nominal_path(build, corner, cell)
         characterise.write(data, path)
-        written.append(path)
+        written.append((path, data["hidden_peak"]))
     return written, failed
 
 
@@ -119,9 +118,8 @@ def main(args):
         print("no cells given")
         return 2
     written, failed = sample(cells, args.corner, Path(args.build), args.jobs)
-    for path in written:
+    for path, peak in written:
         print(f"wrote {path}")
-        peak = json.loads(path.read_text())["hidden_peak"]
         if peak:
             print(f"  largest output move in a hidden event: {peak['volts'] * 1e3:.1f} mV on {peak['pin']} "
                   f"{peak['edge']} when {peak['when']} at {peak['slew']} ns, {peak['load']} pF")
