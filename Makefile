@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER := typ
-CELLS := sg13g2_nand2b_2,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_mux2_1,sg13g2_a221oi_1
+CELLS := sg13g2_nand2b_2,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_mux2_1,sg13g2_a221oi_1,sg13g2_ebufn_2
 LIB := build/items_$(CORNER).lib
 ALL_LIB = $(LIB:.lib=_all.lib)
 JOBS ?=

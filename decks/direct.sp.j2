@@ -1,4 +1,4 @@
-{% extends "cell.sp.j2" %}
+{% extends cell_template %}
 {% block wrappers %}
 .include sg13g2_stdcell.spice
 {% endblock %}

@@ -91,6 +91,8 @@ class Characterisation:
         self.leakage = None
         self.template = decks.cell_template(cell_name)
         self.shipped = False
+        # capacitance in F of each three-state output with its driver off, which the held-output guard needs
+        self.released_capacitance = {}
 
     def netlist_text(self):
         # the direct template includes the kit's own subcircuit instead
@@ -108,14 +110,19 @@ class Characterisation:
     def vdd(self):
         return self.corner.vdd
 
-    def render(self, purpose, sources, control, ramp=1e-10, slot=1e-9, load=1e-15, options=""):
+    @property
+    def three_state_outputs(self):
+        return [output for output in self.outputs if self.table and self.table.three_state(output)]
+
+    def render(self, purpose, sources, control, ramp=1e-10, slot=1e-9, load=1e-15, options="", holders=None):
         return decks.render(
             self.template,
             cell=self.cell.name, corner=self.corner.name, purpose=purpose,
             section=self.corner.section, temp=self.corner.temp, vdd=self.vdd,
             ramp=measure.fmt(ramp), slot=measure.fmt(slot), load=measure.fmt(load),
-            netlist=self.netlist_text(),
+            netlist=self.netlist_text(), cell_template=decks.cell_template(self.cell.name),
             sources=sources, outputs=self.outputs, ports=self.cell.ports, control=control, options=options,
+            holders=holders or {},
         )
 
     # dc decks
@@ -174,8 +181,39 @@ class Characterisation:
                 moved[event.output] = "rise" if rises else "fall"
         return moved
 
+    def three_state_events(self, pairs):
+        found = []
+        for pin, side in pairs:
+            for event in self.events:
+                if event.kind == "three_state" and event.pin == pin and event.side == side:
+                    enabling = 0 if event.sense == "negative_unate" else 1
+                    found.append((pin, dict(side), event.output, event.level, enabling))
+        return found
+
+    def plan(self, kind, pairs):
+        if kind == "three_state":
+            events = self.three_state_events(pairs)
+            plan = decks.three_state_schedule(self.inputs, [event for event in events])
+            moved = {slot.index: ({events[slot.pair][2]: "rise" if events[slot.pair][3] else "fall"}
+                                  if slot.role == "enable" else {})
+                     for slot in plan.measured()}
+            return plan, moved
+        plan = decks.schedule(self.inputs, [(pin, dict(side)) for pin, side in pairs])
+        if kind == "hidden":
+            # a three-state output is held through every hidden slot, at its level before the slot (vss when
+            # released), so an edge that drives it shows as charge in the holder
+            for slot in plan.slots:
+                for output in self.three_state_outputs:
+                    level = self.table.value(output, slot.before)
+                    level = 0 if level == "Z" else level
+                    slot.hold[output] = decks.Hold(level, level)
+        # a hidden event moves nothing by definition, and the still guard holds it to that
+        moved = {slot.index: self.moved_outputs(slot.pin, pairs[slot.pair][1], slot.edge) if kind == "output" else {}
+                 for slot in plan.measured()}
+        return plan, moved
+
     def points(self, kind):
-        loads = self.loads if kind == "output" else self.loads[:1]
+        loads = self.loads[:1] if kind == "hidden" else self.loads
         return [((i, j), self.slews[i], loads[j]) for i in range(len(self.slews)) for j in range(len(loads))]
 
     def timing(self, slew, load, step=measure.MAX_STEP):
@@ -188,11 +226,9 @@ class Characterisation:
         points = points if points is not None else self.points(kind)
         if not pairs:
             return None, None
-        plan = decks.schedule(self.inputs, [(pin, dict(side)) for pin, side in pairs])
-        # a hidden event moves nothing by definition, and the still guard holds it to that
-        moved = {slot.index: self.moved_outputs(slot.pin, pairs[slot.pair][1], slot.edge) if kind == "output" else {}
-                 for slot in plan.measured()}
+        plan, moved = self.plan(kind, pairs)
         sources = [{"pin": pin, "value": plan.pwl(pin)} for pin in self.inputs]
+        holders = {output: plan.holder(output) for output in self.outputs if plan.holder(output)}
         control = []
         names = {}
         for label, slew, load in points:
@@ -203,7 +239,7 @@ class Characterisation:
             names[label] = (slew, load, timing, slot_names)
         first = self.timing(points[0][1], points[0][2], step)
         deck = self.render(kind, sources, control, ramp=first["ramp"], slot=first["slot"], load=first["load"],
-                           options=measure.NOMINAL_OPTIONS)
+                           options=measure.NOMINAL_OPTIONS, holders=holders)
         expect = [name for _, _, _, slot_names in names.values() for group in slot_names.values()
                   for name in group.values()]
         layout = {"plan": plan, "pairs": pairs, "moved": moved, "names": names}
@@ -213,20 +249,41 @@ class Characterisation:
         plan, pairs, moved = layout["plan"], layout["pairs"], layout["moved"]
         results = {}
         for label, (slew, load, timing, slot_names) in layout["names"].items():
+            held = {}
             for slot in plan.measured():
                 names = slot_names[slot.index]
                 pin, side = pairs[slot.pair]
-                where = (f"{self.cell.name} {kind} event {pin} {slot.edge} when "
+                step = slot.role if kind == "three_state" else slot.edge
+                where = (f"{self.cell.name} {kind} event {pin} {step} when "
                          f"{logic.term(dict(side)) or '1'} at slew {slew} ns, load {load} pF")
+                if slot.role == "disable_timing":
+                    results[(*label, pin, side, "disable_timing")] = self.disable_timing(values, names, slot, where)
+                    continue
+                if slot.role == "hold":
+                    results[(*label, pin, side, "hold")] = self.released(values, names, slot, where)
+                    continue
                 edges = moved[slot.index]
                 peaks = {}
                 for output in self.outputs:
                     before = self.table.value(output, slot.before)
                     after = self.table.value(output, slot.after)
+                    threshold = self.thresholds["output_rise" if before == 0 else "output_fall"]
                     if output in edges:
                         measure.check_settled(values, names, output, after, self.vdd, where)
+                    elif output in slot.hold:
+                        capacitance = self.released_capacitance.get(output)
+                        if capacitance is None:
+                            raise CharacteriseError(f"{where}: the capacitance of {output} with its driver off is "
+                                                    "not measured yet, so the held-output guard cannot judge it")
+                        level = slot.hold[output].start
+                        peaks[output], charge = measure.check_held(
+                            values, names, output, level, timing["load"], capacitance, self.vdd, where,
+                            self.thresholds["output_rise" if level == 0 else "output_fall"])
+                        held.setdefault((slot.pair, output), []).append((charge, where))
+                    elif slot.role == "disable":
+                        # a released output floats and has nothing to hold still
+                        continue
                     else:
-                        threshold = self.thresholds["output_rise" if before == 0 else "output_fall"]
                         peaks[output] = measure.check_still(values, names, output, before, timing["load"],
                                                             self.vdd, where, threshold)
                 leak_before = self.leakage[vector_key(slot.before, self.inputs)]
@@ -234,6 +291,7 @@ class Characterisation:
                 vdd_rail, vss_rail = measure.rail_energies(
                     values, names, timing, edges, leak_before, leak_after, self.vdd)
                 record = {
+                    "edge": slot.edge,
                     "energy": measure.internal_energy(vdd_rail, vss_rail) * FJ,
                     "vdd_rail": vdd_rail * FJ,
                     "vss_rail": vss_rail * FJ,
@@ -247,12 +305,103 @@ class Characterisation:
                         "delay": values[names[f"delay_{output}"]] * 1e9,
                         "transition": values[names[f"transition_{output}"]] * 1e9 / self.thresholds["derate"],
                     }
-                results[(*label, pin, side, slot.edge)] = record
+                results[(*label, pin, side, slot.role if kind == "three_state" else slot.edge)] = record
+            for (_, output), charges in held.items():
+                measure.check_held_pair(charges, output, timing["load"], self.released_capacitance[output],
+                                        self.vdd)
+        if kind == "three_state":
+            self.set_released(results)
         return results
+
+    def set_released(self, records):
+        # the smaller of rise and fall at the first point gives the stricter guard
+        for (i, j, _, _, role), record in records.items():
+            if role == "hold" and i == 0 and j == 0:
+                output = record["output"]
+                value = record["capacitance"] * 1e-12
+                self.released_capacitance[output] = min(value, self.released_capacitance.get(output, value))
+
+    def disable_timing(self, values, names, slot, where):
+        (output,) = slot.hold
+        start = values[names[f"istart_{output}"]]
+        end = values[names[f"iend_{output}"]]
+        # the driver must carry the holder current before the edge and none after it
+        if abs(start) < measure.DRIVEN_CURRENT:
+            raise measure.MeasureError(f"{where}: {output} carries {start * 1e6:.3f} uA into its holder before the "
+                                       "disable edge, so its driver is not on")
+        if abs(end) > measure.OFF_SHARE * abs(start):
+            raise measure.MeasureError(f"{where}: {output} still carries {end / start:.1%} of its holder current at "
+                                       "the end of the slot, so its driver does not turn off")
+        return {
+            "edge": slot.edge,
+            "output": output,
+            "level": self.table.value(output, slot.before),
+            "delay": values[names[f"delay_{output}"]] * 1e9,
+            "transition": values[names[f"transition_{output}"]] * 1e9 / self.thresholds["derate"],
+        }
+
+    def released(self, values, names, slot, where):
+        """Capacitance in pF of a released output, from the charge that precharges it less the load's."""
+        (output,) = slot.hold
+        hold = slot.hold[output]
+        swing = (hold.end - hold.start) * self.vdd
+        charge = abs(values[names[f"qhold_{output}"]]) - abs(values[names[f"qload_{output}"]])
+        capacitance = charge / abs(swing)
+        if not capacitance > 0:
+            raise measure.MeasureError(f"{where}: {output} with its driver off gives a capacitance of "
+                                       f"{capacitance * 1e15:.3f} fF")
+        return {"output": output, "edge": "rise" if swing > 0 else "fall", "capacitance": capacitance * 1e12}
 
     # assembly
 
-    def result(self, output_records, hidden_records):
+    def three_state_tables(self, records):
+        """Timing groups of each three-state output, and one internal_power group per enable side state.
+
+        Liberty reads the enable arc's rise tables for Z to 1 and its fall tables for Z to 0, and the disable arc's
+        rise tables for 0 to Z and its fall tables for 1 to Z; where several side states give one of them, the
+        slower is kept. The enable energy goes on the edge that the output takes and the disable energy on the
+        other, so each group's rise plus fall is one whole enable and disable cycle."""
+        shape = lambda: [[None] * len(self.loads) for _ in self.slews]
+        arcs = {}
+        powers = []
+        for event in (event for event in self.events if event.kind == "three_state"):
+            enable_edge = "rise" if event.level == 1 else "fall"
+            disable_edge = "rise" if event.level == 0 else "fall"
+            disable_sense = "positive_unate" if event.sense == "negative_unate" else "negative_unate"
+            for timing_type, sense in (("three_state_enable", event.sense), ("three_state_disable", disable_sense)):
+                arcs.setdefault((event.output, event.pin, timing_type), {
+                    "pin": event.output, "related_pin": event.pin, "when": "", "sense": sense,
+                    "timing_type": timing_type,
+                    **{name: shape() for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+            power = {"pin": event.output, "related_pin": event.pin, "when": event.when,
+                     "rise_energy": shape(), "fall_energy": shape()}
+            for (i, j, pin, side, role), record in records.items():
+                if pin != event.pin or side != event.side:
+                    continue
+                if role == "enable":
+                    timing = arcs[(event.output, event.pin, "three_state_enable")]
+                    edge, found = enable_edge, record["outputs"][event.output]
+                    power[f"{enable_edge}_energy"][i][j] = record["energy"]
+                elif role == "disable_timing":
+                    timing = arcs[(event.output, event.pin, "three_state_disable")]
+                    edge, found = disable_edge, record
+                elif role == "disable":
+                    power[f"{disable_edge}_energy"][i][j] = record["energy"]
+                    continue
+                else:
+                    continue
+                for name, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+                    current = timing[name][i][j]
+                    timing[name][i][j] = found[key] if current is None else max(current, found[key])
+            powers.append(power)
+        capacitance = {}
+        for (i, j, _, _, role), record in records.items():
+            if role == "hold" and i == 0 and j == 0:
+                capacitance.setdefault(record["output"], {})[record["edge"]] = record["capacitance"]
+        return list(arcs.values()), powers, capacitance
+
+    def result(self, output_records, hidden_records, three_state_records=None):
+        three_state_records = three_state_records or {}
         arcs = []
         for pin, side in self.pairs("output"):
             for event in self.events:
@@ -278,7 +427,12 @@ class Characterisation:
                 if record_pin == pin and record_side == side:
                     (rise if edge == "rise" else fall)[i] = record["energy"]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
-        capacitance = pin_capacitances(self.cell.name, self.inputs, output_records)
+        three_state_arcs, three_state_power, output_capacitance = self.three_state_tables(three_state_records)
+        arcs += three_state_arcs
+        # an enable pin is timed by its enable and disable edges
+        timed = dict(output_records)
+        timed.update({key: record for key, record in three_state_records.items() if key[4] in ("enable", "disable")})
+        capacitance = pin_capacitances(self.cell.name, self.inputs, timed)
         moves = [(volts, key) for key, record in hidden_records.items() for volts in record["peaks"].values()]
         peak = None
         if moves:
@@ -299,34 +453,44 @@ class Characterisation:
             "leakage": leakage, "capacitance": capacitance,
             "slews": self.slews, "loads": self.loads, "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
             "arcs": arcs, "hidden": hidden, "hidden_peak": peak,
+            "three_state_power": three_state_power, "output_capacitance": output_capacitance,
         }
         check_complete(data)
         return data
 
 
 def pin_capacitances(cell, inputs, output_records):
-    # a pin is timed when its edge moves an output, so only those events set its capacitance
+    # a pin is timed when its edge moves, enables or disables an output, so only those events set its capacitance
     capacitance = {}
     for pin in inputs:
         capacitance[pin] = {}
         for edge in ("rise", "fall"):
             found = [record["capacitance"]
-                     for (i, j, record_pin, _, record_edge), record in output_records.items()
-                     if i == 0 and j == 0 and record_pin == pin and record_edge == edge]
+                     for (i, j, record_pin, _, _), record in output_records.items()
+                     if i == 0 and j == 0 and record_pin == pin and record["edge"] == edge]
             if not found:
-                raise CharacteriseError(f"{cell}: no output event measures the capacitance of {pin}")
+                raise CharacteriseError(f"{cell}: no output or enable event measures the capacitance of {pin}")
             capacitance[pin][edge] = sum(found) / len(found)
     return capacitance
 
 
+TIMING_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_NAMES = ("rise_energy", "fall_energy")
+
+
 def check_complete(data):
-    for arc in data["arcs"]:
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
-            for row in arc[name]:
+    entries = [(arc, TIMING_NAMES + ENERGY_NAMES, "") if arc["timing_type"] == "combinational"
+               else (arc, TIMING_NAMES, f" {arc['timing_type']}") for arc in data["arcs"]]
+    entries += [(power, ENERGY_NAMES, " enable and disable energy") for power in data["three_state_power"]]
+    for entry, names, kind in entries:
+        label = f"{data['cell']} {entry['related_pin']}->{entry['pin']}{kind} when {entry['when'] or '1'}"
+        for name in names:
+            if name not in entry:
+                raise CharacteriseError(f"{label}: no {name} table")
+            for row in entry[name]:
                 for value in row:
                     if value is None or not math.isfinite(value):
-                        raise CharacteriseError(f"{data['cell']} {arc['related_pin']}->{arc['pin']} "
-                                                f"when {arc['when'] or '1'}: {name} has a hole")
+                        raise CharacteriseError(f"{label}: {name} has a hole")
     for group in data["hidden"]:
         for name in ("rise_energy", "fall_energy"):
             if any(value is None or not math.isfinite(value) for value in group[name]):

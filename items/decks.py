@@ -53,6 +53,26 @@ def settle_time(cell, load):
     return SETTLE_FIXED + SETTLE_TAUS * load * max(drive_resistance(cell, output) for output in cell.outputs)
 
 
+# holder of a three-state output: closes this long before a late close, opens this long before an early open,
+# and ramps between these offsets from the slot start
+LATE = "300p"
+EARLY = "100p"
+RAMP_FROM = "50p"
+RAMP_TO = "150p"
+SWITCH = "1p"
+# the holder sits this share of vdd off the driven level while the disable delay is timed
+OFFSET = 0.1
+
+
+@dataclass(frozen=True)
+class Hold:
+    """Holder of one output over one slot; levels are shares of vdd."""
+    start: float
+    end: float
+    closes: str = "start"
+    opens: str = "end"
+
+
 @dataclass
 class Slot:
     index: int
@@ -62,6 +82,8 @@ class Slot:
     pair: int
     before: dict
     after: dict
+    role: str = "event"
+    hold: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -79,12 +101,81 @@ class Schedule:
                 points.append(f"{{{slot.index}*slot+ramp}} {{{new}*{vdd_expression}}}")
         return "pwl(" + " ".join(points) + ")"
 
+    def holder(self, output):
+        """(level, switch) PWL sources of the holder of output, or None when no slot holds it."""
+        if not any(output in slot.hold for slot in self.slots):
+            return None
+        level = [("0", 0.0)]
+        switch = [("0", 0)]
+        closed = False
+        for slot in self.slots:
+            start, end = f"{slot.index}*slot", f"{slot.index + 1}*slot"
+            hold = slot.hold.get(output)
+            if hold is None:
+                if closed:
+                    switch += [(start, 1), (f"{start}+{SWITCH}", 0)]
+                    closed = False
+                continue
+            close = start if hold.closes == "start" else f"{end}-{LATE}"
+            if level[-1][1] != hold.start:
+                # the level steps while the switch is still open, or at the slot start
+                level += [(close, level[-1][1]), (f"{close}+{SWITCH}", hold.start)]
+            if not closed:
+                switch += [(close, 0), (f"{close}+{SWITCH}", 1)]
+                closed = True
+            if hold.end != hold.start:
+                level += [(f"{start}+{RAMP_FROM}", hold.start), (f"{start}+{RAMP_TO}", hold.end)]
+            if hold.opens == "early":
+                switch += [(f"{end}-{EARLY}", 1), (f"{end}-{EARLY}+{SWITCH}", 0)]
+                closed = False
+        return pwl_text(level, "vdd"), pwl_text(switch, "1")
+
     @property
     def count(self):
         return len(self.slots)
 
     def measured(self):
         return [slot for slot in self.slots if slot.measured]
+
+
+def pwl_text(points, scale):
+    parts = [f"{{{time}}} {{{value}*{scale}}}" if time != "0" else f"0 {{{value}*{scale}}}" for time, value in points]
+    return "pwl(" + " ".join(parts) + ")"
+
+
+def three_state_schedule(inputs, events):
+    """events: (pin, side, output, level, enabling value of pin) for each enable and disable pair.
+
+    Each pair gets a setup slot that closes the holder just off the driven level, a disable edge that times the
+    driver turning off against it, a hold slot that precharges the output to the opposite rail and releases it
+    before the enable edge, and then an enable, a disable measured for energy, a second precharge and the
+    measured enable."""
+    plan = Schedule(list(inputs))
+    state = {pin: 0 for pin in inputs}
+    if events:
+        pin, side, _, _, enabling = events[0]
+        state.update(side)
+        state[pin] = enabling
+    for number, (pin, side, output, level, enabling) in enumerate(events):
+        offset = level - OFFSET if level else OFFSET
+        opposite = 1 - level
+        enabled = {**state, **side, pin: enabling}
+        disabled = {**enabled, pin: 1 - enabling}
+        rise_or_fall = {1: "rise", 0: "fall"}
+        steps = [
+            ("setup", "setup", False, state, enabled, Hold(offset, offset, closes="late")),
+            (rise_or_fall[1 - enabling], "disable_timing", True, enabled, disabled, Hold(offset, offset)),
+            ("hold", "hold", False, disabled, disabled, Hold(offset, opposite, opens="early")),
+            (rise_or_fall[enabling], "enable", False, disabled, enabled, None),
+            (rise_or_fall[1 - enabling], "disable", True, enabled, disabled, None),
+            ("hold", "hold", True, disabled, disabled, Hold(level, opposite, opens="early")),
+            (rise_or_fall[enabling], "enable", True, disabled, enabled, None),
+        ]
+        for edge, role, measured, before, after, hold in steps:
+            plan.slots.append(Slot(len(plan.slots), pin, edge, measured, number, dict(before), dict(after), role,
+                                   {output: hold} if hold else {}))
+        state = enabled
+    return plan
 
 
 def schedule(inputs, pairs):

@@ -629,16 +629,23 @@ class Writer:
 
         functions = require(data, "function", name)
         three_state = data.get("three_state") or {}
+        three_state_power = data.get("three_state_power") or []
+        output_capacitance = data.get("output_capacitance") or {}
+        for entry in three_state_power:
+            if require(entry, "pin", f"{name} three-state power") not in outputs:
+                raise LibertyError(f"{name}: three-state power output {entry['pin']!r} is not an output")
         for pin in outputs:
             group.groups.append(
-                self.output(name, pin, directions[pin], functions, three_state, arcs, slews, loads, (power, ground))
+                self.output(name, pin, directions[pin], functions, three_state, arcs, slews, loads, (power, ground),
+                            three_state_power, output_capacitance)
             )
         capacitance = require(data, "capacitance", name)
         for pin in inputs:
             group.groups.append(self.input(name, pin, capacitance, hidden, slews, power, ground))
         return group
 
-    def output(self, name, pin, direction, functions, three_state, arcs, slews, loads, supplies):
+    def output(self, name, pin, direction, functions, three_state, arcs, slews, loads, supplies,
+               three_state_power=(), output_capacitance=None):
         power, ground = supplies
         shape = (len(slews), len(loads))
         group = Group("pin", args=[pin])
@@ -646,6 +653,14 @@ class Writer:
         group.attributes.append(Attribute("function", EscapedString(text(require(functions, pin, f"{name} function")))))
         if three_state.get(pin):
             group.attributes.append(Attribute("three_state", EscapedString(text(three_state[pin]))))
+            # a three-state output drives a bus, so its own capacitance with the driver off is a load
+            values = require(output_capacitance or {}, pin, f"{name} capacitance of three-state output")
+            label = f"{name} {pin} capacitance with its driver off"
+            rise = finite(require(values, "rise", label), f"{label} rise") * self.capacitance
+            fall = finite(require(values, "fall", label), f"{label} fall") * self.capacitance
+            group.attributes.append(Attribute("capacitance", number((rise + fall) / 2)))
+            group.attributes.append(Attribute("rise_capacitance", number(rise)))
+            group.attributes.append(Attribute("fall_capacitance", number(fall)))
         group.attributes.append(Attribute("related_power_pin", power))
         group.attributes.append(Attribute("related_ground_pin", ground))
         group.attributes.append(Attribute("max_capacitance", number(loads[-1])))
@@ -669,6 +684,9 @@ class Writer:
                 values = checked(require(arc, kind, f"{label} timing"), shape, f"{label} timing {kind}")
                 timing.groups.append(self.table(kind, delay, [slews, loads], values * self.time))
             timings.append(timing)
+            if arc["timing_type"] != "combinational":
+                # the energy of enable and disable edges is written per side state below
+                continue
 
             internal = Group("internal_power")
             internal.attributes.append(Attribute("related_pin", EscapedString(related)))
@@ -677,6 +695,20 @@ class Writer:
             internal.attributes.append(Attribute("related_pg_pin", power))
             for kind, key in ENERGY_KEYS.items():
                 values = checked(require(arc, key, f"{label} internal_power"), shape, f"{label} internal_power {kind}")
+                internal.groups.append(self.table(kind, energy, [slews, loads], values * self.energy))
+            powers.append(internal)
+
+        for entry in (entry for entry in three_state_power if entry["pin"] == pin):
+            related = text(require(entry, "related_pin", f"{name} three-state power"))
+            when = text(require(entry, "when", f"{name} three-state power {pin}<-{related}"))
+            label = f"{name}: pin {pin} related_pin {related} enable and disable when {when!r}"
+            internal = Group("internal_power")
+            internal.attributes.append(Attribute("related_pin", EscapedString(related)))
+            if when:
+                internal.attributes.append(Attribute("when", EscapedString(when)))
+            internal.attributes.append(Attribute("related_pg_pin", power))
+            for kind, key in ENERGY_KEYS.items():
+                values = checked(require(entry, key, label), shape, f"{label} {kind}")
                 internal.groups.append(self.table(kind, energy, [slews, loads], values * self.energy))
             powers.append(internal)
 

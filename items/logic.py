@@ -46,8 +46,10 @@ class TruthTable:
             raise LogicError("truth table does not hold every input vector exactly once")
 
     def function(self, output):
+        # released rows are don't-cares, as Liberty reads function only where three_state is false
         ones = [inputs for inputs, outputs in self.rows if outputs[output] == 1]
-        return minimal_sum(self.inputs, ones)
+        released = [inputs for inputs, outputs in self.rows if outputs[output] == "Z"]
+        return minimal_sum(self.inputs, ones, released)
 
     def three_state(self, output):
         released = [inputs for inputs, outputs in self.rows if outputs[output] == "Z"]
@@ -56,12 +58,12 @@ class TruthTable:
         return minimal_sum(self.inputs, released)
 
 
-def minimal_sum(pins, minterms):
+def minimal_sum(pins, minterms, dont_cares=()):
     if not minterms:
         return "0"
-    if len(minterms) == 2 ** len(pins):
+    if len(minterms) + len(dont_cares) == 2 ** len(pins):
         return "1"
-    implicants = {tuple(row[pin] for pin in pins) for row in minterms}
+    implicants = {tuple(row[pin] for pin in pins) for row in [*minterms, *dont_cares]}
     primes = set()
     while implicants:
         merged = set()
@@ -105,11 +107,14 @@ def cheapest_cover(primes, targets):
 
 @dataclass(frozen=True)
 class Event:
+    """kind is output, hidden or three_state; a three_state event's sense is that of its enable edge, and
+    level is the value that the output is driven to while enabled."""
     pin: str
     side: tuple
     kind: str
     output: str = ""
     sense: str = ""
+    level: int | None = None
 
     @property
     def side_state(self):
@@ -139,7 +144,11 @@ def events(table):
                 continue
             for output in moved:
                 if "Z" in (low[output], high[output]):
-                    raise LogicError(f"{pin} moves {output} to or from high impedance; not built yet")
+                    # a released output is enabled by the other edge of its pin
+                    sense = "negative_unate" if high[output] == "Z" else "positive_unate"
+                    level = low[output] if high[output] == "Z" else high[output]
+                    found.append(Event(pin, side_key, "three_state", output, sense, level))
+                    continue
                 sense = "positive_unate" if high[output] == 1 else "negative_unate"
                 found.append(Event(pin, side_key, "output", output, sense))
     return found

@@ -3,6 +3,12 @@ MAX_STEP = "50p"
 NOMINAL_OPTIONS = "reltol=1e-5 trtol=0.5"
 STILL_SHARE = 0.10
 SETTLE_SHARE = 0.01
+# a driver that is on carries at least this into a holder set 10 % of vdd off its level, and one that is off
+# carries less than this share of it at the end of the slot
+DRIVEN_CURRENT = 1e-6
+OFF_SHARE = 0.01
+# the driver counts as off once it carries this share of its holder current
+RELEASED_SHARE = 0.1
 
 
 class MeasureError(RuntimeError):
@@ -26,10 +32,37 @@ def event_names(prefix, slot, outputs, moved):
         names[f"end_{output}"] = f"{prefix}_end_{key}"
         names[f"max_{output}"] = f"{prefix}_max_{key}"
         names[f"min_{output}"] = f"{prefix}_min_{key}"
-        if output in moved:
+        if output in slot.hold:
+            names[f"qhold_{output}"] = f"{prefix}_qh_{key}"
+        if output in moved or (slot.role == "disable_timing" and output in slot.hold):
             names[f"delay_{output}"] = f"{prefix}_d_{key}"
             names[f"transition_{output}"] = f"{prefix}_t_{key}"
+        if slot.role == "disable_timing" and output in slot.hold:
+            names[f"istart_{output}"] = f"{prefix}_is_{key}"
+            names[f"iend_{output}"] = f"{prefix}_ie_{key}"
     return names
+
+
+def disable_lines(slot, window, names, output, thresholds, vdd):
+    """The disable delay runs from the input threshold to the holder current falling to a tenth of its value at
+    the edge, and its transition is the fall of that current between the slew thresholds, so neither depends on
+    the load. At half the current, slow edges gave negative delays (-0.42 ns at 2.5 ns on sg13g2_ebufn_2), because
+    the holder current falls with the gate overdrive long before the input threshold."""
+    start, end = window
+    key = names[f"istart_{output}"]
+    ratio = f"{key}_ratio"
+    input_level = thresholds[f"input_{slot.edge}"] * vdd
+    lower = thresholds["slew_lower_fall"]
+    upper = thresholds["slew_upper_fall"]
+    return [
+        f"meas tran {key} find i(vhold_{output}) at={fmt(start)}",
+        f"meas tran {names['iend_' + output]} find i(vhold_{output}) at={fmt(end)}",
+        f"let {ratio} = i(vhold_{output}) / {key}",
+        f"meas tran {names['delay_' + output]} trig v({slot.pin}) val={fmt(input_level)} {slot.edge}=1"
+        f" td={fmt(start)} targ {ratio} val={fmt(RELEASED_SHARE)} fall=1 td={fmt(start)}",
+        f"meas tran {names['transition_' + output]} trig {ratio} val={fmt(upper)} fall=1 td={fmt(start)}"
+        f" targ {ratio} val={fmt(lower)} fall=1 td={fmt(start)}",
+    ]
 
 
 def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
@@ -42,7 +75,6 @@ def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
         f"meas tran {names['qvss']} integ i(vss) {window}",
         f"meas tran {names['qin']} integ i(v{pin}) {window}",
     ]
-    input_level = thresholds[f"input_{slot.edge}"] * vdd
     for output in outputs:
         lines += [
             f"meas tran {names['qload_' + output]} integ i(vload_{output}) {window}",
@@ -50,9 +82,14 @@ def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
             f"meas tran {names['max_' + output]} max v({output}) {window}",
             f"meas tran {names['min_' + output]} min v({output}) {window}",
         ]
+        if output in slot.hold:
+            lines.append(f"meas tran {names['qhold_' + output]} integ i(vhold_{output}) {window}")
+        if slot.role == "disable_timing" and output in slot.hold:
+            lines += disable_lines(slot, (start, end), names, output, thresholds, vdd)
         if output not in moved:
             continue
         edge = moved[output]
+        input_level = thresholds[f"input_{slot.edge}"] * vdd
         output_level = thresholds[f"output_{edge}"] * vdd
         lower = thresholds[f"slew_lower_{edge}"] * vdd
         upper = thresholds[f"slew_upper_{edge}"] * vdd
@@ -147,3 +184,31 @@ def check_still(values, names, output, start_level, load, vdd, where, threshold=
         raise MeasureError(f"{where}: output {output} ends {abs(end - reference):.3f} V from its start level, "
                            f"more than {STILL_SHARE:.0%} of vdd, during an event that must leave it still")
     return peak
+
+
+def check_held(values, names, output, level, load, capacitance, vdd, where, threshold=0.5):
+    """Returns (move in V, charge in C) of a held output over one slot; the move is what the charge through the
+    holder would give the unheld output (load plus its own capacitance with the driver off), and it must stay
+    short of the output threshold.
+
+    Each input edge of a disabled sg13g2_ebufn_2 pushes about 3 fC through the holder, the channel charge of the
+    output devices, and the opposite edge takes it back, so the net charge is judged over the pair."""
+    charge = values[names[f"qhold_{output}"]]
+    move = abs(charge) / (load + capacitance)
+    reach = abs(threshold - level) * vdd
+    if move >= reach:
+        raise MeasureError(f"{where}: output {output}, held at {level * vdd:.2f} V, took {charge * 1e15:.2f} fC "
+                           f"through its holder, which would move it {move:.3f} V unheld ({(load + capacitance) * 1e15:.2f} "
+                           f"fF), through the output threshold, during an event that must leave it still")
+    return move, charge
+
+
+def check_held_pair(charges, output, load, capacitance, vdd):
+    """charges: (charge in C, where) of the measured slots of one edge pair."""
+    net = sum(charge for charge, _ in charges)
+    limit = STILL_SHARE * (load + capacitance) * vdd
+    if abs(net) > limit:
+        where = charges[-1][1]
+        raise MeasureError(f"{where}: output {output} took a net charge of {net * 1e15:.3f} fC through its holder "
+                           f"over the rise and fall, more than the {limit * 1e15:.3f} fC that moves it "
+                           f"{STILL_SHARE:.0%} of vdd unheld, during an event that must leave it still")

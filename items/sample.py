@@ -41,7 +41,9 @@ def run_stage(jobs_by_cell, failed, jobs_n, build, label):
 def transient_decks(job):
     """One deck for each kind and input pin, each stepping through every grid point of its kind."""
     made = []
-    for kind in ("output", "hidden"):
+    # the three-state decks come first, because the held-output guard of the hidden decks needs the
+    # capacitance that they measure
+    for kind in ("three_state", "output", "hidden"):
         pairs = job.pairs(kind)
         for pin in job.inputs:
             own = [pair for pair in pairs if pair[0] == pin]
@@ -91,14 +93,14 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
 
     written = []
     for cell, results in transient_values.items():
-        records = {"output": {}, "hidden": {}}
+        records = {"three_state": {}, "output": {}, "hidden": {}}
         try:
             for (kind, layout), values, deck in zip(layouts[cell], results, transient_jobs[cell]):
                 try:
                     records[kind].update(work[cell].reduce(kind, layout, values))
                 except measure.MeasureError as error:
                     raise measure.MeasureError(f"{error} (deck {build / corner / 'decks' / (deck.name + '.sp')})")
-            data = work[cell].result(records["output"], records["hidden"])
+            data = work[cell].result(records["output"], records["hidden"], records["three_state"])
         except CELL_ERRORS as error:
             failed.setdefault(cell, []).append(str(error))
             continue

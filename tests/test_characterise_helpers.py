@@ -142,7 +142,18 @@ def complete():
     single = {"pin": "X", "related_pin": "A", "when": "", "sense": "positive_unate",
               "timing_type": "combinational"} | {name: [[1.0, 2.0], [3.0, 4.0]] for name in TABLES}
     hidden = {"pin": "A", "when": "!B", "rise_energy": [0.5, 0.6], "fall_energy": [0.7, 0.8]}
-    return {"cell": "sg13g2_nand2_1", "arcs": [single, arc], "hidden": [hidden]}
+    return {"cell": "sg13g2_nand2_1", "arcs": [single, arc], "hidden": [hidden], "three_state_power": []}
+
+
+def three_state():
+    data = complete()
+    enable = {"pin": "Y", "related_pin": "E", "when": "", "sense": "negative_unate",
+              "timing_type": "three_state_enable"} | {name: [[1.0, 2.0], [3.0, 4.0]] for name in TABLES[:4]}
+    power = {"pin": "Y", "related_pin": "E", "when": "A", "rise_energy": [[1.0, 2.0], [3.0, 4.0]],
+             "fall_energy": [[0.1, 0.2], [0.3, 0.4]]}
+    data["arcs"].append(enable)
+    data["three_state_power"].append(power)
+    return data
 
 
 def test_check_complete_passes():
@@ -156,6 +167,34 @@ def test_check_complete_finds_arc_hole(hole, name, place):
     data = copy.deepcopy(complete())
     data["arcs"][1][name][place[0]][place[1]] = hole
     with pytest.raises(CharacteriseError, match=f"sg13g2_nand2_1 A->Y when B: {name} has a hole"):
+        characterise.check_complete(data)
+
+
+def test_check_complete_passes_three_state_arc_without_energy():
+    characterise.check_complete(three_state())
+
+
+@pytest.mark.parametrize("hole", [None, math.nan])
+@pytest.mark.parametrize("name", TABLES[:4])
+def test_check_complete_finds_three_state_arc_hole(hole, name):
+    data = three_state()
+    data["arcs"][2][name][1][0] = hole
+    with pytest.raises(CharacteriseError, match=f"E->Y three_state_enable when 1: {name} has a hole"):
+        characterise.check_complete(data)
+
+
+def test_check_complete_finds_missing_three_state_table():
+    data = three_state()
+    del data["arcs"][2]["cell_fall"]
+    with pytest.raises(CharacteriseError, match="E->Y three_state_enable when 1: no cell_fall table"):
+        characterise.check_complete(data)
+
+
+@pytest.mark.parametrize("name", ["rise_energy", "fall_energy"])
+def test_check_complete_finds_enable_energy_hole(name):
+    data = three_state()
+    data["three_state_power"][0][name][0][1] = math.inf
+    with pytest.raises(CharacteriseError, match=f"E->Y enable and disable energy when A: {name} has a hole"):
         characterise.check_complete(data)
 
 
@@ -209,20 +248,31 @@ def test_split_first_makes_four_geometric_steps():
 
 def test_pin_capacitance_is_the_mean_of_output_events_at_the_first_point():
     records = {
-        (0, 0, "B", (("A_N", 0),), "rise"): {"capacitance": 0.0066},
-        (0, 0, "B", (("A_N", 0),), "fall"): {"capacitance": 0.0064},
-        (0, 0, "A_N", (("B", 1),), "rise"): {"capacitance": 0.0028},
-        (0, 0, "A_N", (("B", 1),), "fall"): {"capacitance": 0.0027},
-        (0, 1, "B", (("A_N", 0),), "rise"): {"capacitance": 0.0099},
-        (1, 0, "B", (("A_N", 0),), "rise"): {"capacitance": 0.0099},
+        (0, 0, "B", (("A_N", 0),), "rise"): {"edge": "rise", "capacitance": 0.0066},
+        (0, 0, "B", (("A_N", 0),), "fall"): {"edge": "fall", "capacitance": 0.0064},
+        (0, 0, "A_N", (("B", 1),), "rise"): {"edge": "rise", "capacitance": 0.0028},
+        (0, 0, "A_N", (("B", 1),), "fall"): {"edge": "fall", "capacitance": 0.0027},
+        (0, 1, "B", (("A_N", 0),), "rise"): {"edge": "rise", "capacitance": 0.0099},
+        (1, 0, "B", (("A_N", 0),), "rise"): {"edge": "rise", "capacitance": 0.0099},
     }
     found = characterise.pin_capacitances("demo", ["A_N", "B"], records)
     assert found == {"A_N": {"rise": 0.0028, "fall": 0.0027}, "B": {"rise": 0.0066, "fall": 0.0064}}
-    records[(0, 0, "B", (("A_N", 1),), "rise")] = {"capacitance": 0.0070}
+    records[(0, 0, "B", (("A_N", 1),), "rise")] = {"edge": "rise", "capacitance": 0.0070}
     assert characterise.pin_capacitances("demo", ["B"], records)["B"]["rise"] == pytest.approx(0.0068)
 
 
+def test_enable_pin_capacitance_comes_from_its_enable_and_disable_edges():
+    records = {
+        (0, 0, "TE_B", (("A", 0),), "disable"): {"edge": "rise", "capacitance": 0.0061},
+        (0, 0, "TE_B", (("A", 0),), "enable"): {"edge": "fall", "capacitance": 0.0065},
+        (0, 0, "TE_B", (("A", 1),), "disable"): {"edge": "rise", "capacitance": 0.0063},
+        (0, 0, "TE_B", (("A", 1),), "enable"): {"edge": "fall", "capacitance": 0.0067},
+    }
+    found = characterise.pin_capacitances("demo", ["TE_B"], records)
+    assert found["TE_B"] == {"rise": pytest.approx(0.0062), "fall": pytest.approx(0.0066)}
+
+
 def test_pin_without_output_event_fails():
-    records = {(0, 0, "A", (), "rise"): {"capacitance": 0.001}}
-    with pytest.raises(CharacteriseError, match="no output event measures the capacitance of A"):
+    records = {(0, 0, "A", (), "rise"): {"edge": "rise", "capacitance": 0.001}}
+    with pytest.raises(CharacteriseError, match="no output or enable event measures the capacitance of A"):
         characterise.pin_capacitances("demo", ["A"], records)

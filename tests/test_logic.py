@@ -129,17 +129,38 @@ def test_released_output_gives_three_state_condition():
     table = released_table("TE_B", 0)
     table.check()
     assert table.three_state("Y") == "TE_B"
-    assert table.function("Y") == "A&!TE_B"
+    # released rows are don't-cares of the function
+    assert table.function("Y") == "A"
 
 
-def test_edge_to_high_impedance_raises():
-    with pytest.raises(LogicError, match="high impedance"):
-        logic.events(released_table("TE_B", 0))
+def test_released_rows_alone_do_not_make_a_constant():
+    table = TruthTable(["A", "EN"], ["Y"])
+    for vector in logic.vectors(["A", "EN"]):
+        table.add(vector, {"Y": 1 if vector["EN"] else "Z"})
+    assert table.function("Y") == "1"
+    assert table.three_state("Y") == "!EN"
 
 
-def test_edge_from_high_impedance_raises():
-    with pytest.raises(LogicError, match="high impedance"):
-        logic.events(released_table("EN", 1))
+def three_state_events(table):
+    return sorted((event.pin, event.when, event.kind, event.sense, event.level) for event in logic.events(table))
+
+
+def test_low_enable_gives_negative_enable_events_at_both_levels():
+    assert three_state_events(released_table("TE_B", 0)) == [
+        ("A", "!TE_B", "output", "positive_unate", None),
+        ("A", "TE_B", "hidden", "", None),
+        ("TE_B", "!A", "three_state", "negative_unate", 0),
+        ("TE_B", "A", "three_state", "negative_unate", 1),
+    ]
+
+
+def test_high_enable_gives_positive_enable_events():
+    assert three_state_events(released_table("EN", 1)) == [
+        ("A", "!EN", "hidden", "", None),
+        ("A", "EN", "output", "positive_unate", None),
+        ("EN", "!A", "three_state", "positive_unate", 0),
+        ("EN", "A", "three_state", "positive_unate", 1),
+    ]
 
 
 # levels
