@@ -173,6 +173,7 @@ def pin_facts(path, cells):
             pins[liberty.text(pin.args[0]) if pin.args else ""] = {
                 "direction": liberty.text(liberty.single(pin, "direction")),
                 "function": liberty.text(liberty.single(pin, "function")),
+                "three_state": liberty.text(liberty.single(pin, "three_state")),
             }
         facts[name] = pins
     return facts
@@ -353,6 +354,62 @@ class Comparison:
                 ))
             yield f"output {edge}", points
 
+    def enables(self, group):
+        condition = self.facts[group.cell][group.pin].get("three_state", "")
+        return bool(condition) and group.related_pin in liberty.expression_names(condition)
+
+    def three_state(self, group):
+        """Enable and disable energy of an output group related to its enable pin.
+
+        Our group's table for the edge that the enabled output takes is the enable and the other one the
+        disable. The kit's output tables count on the enable alone, because a released output neither rises nor
+        falls, and the enable pin's own group adds its edge to both. The kit's sg13g2_ebufn_2 agrees: its TE_B
+        pin rise_power follows our disable energy over slew, dip below zero included, while its Z fall_power
+        grows to 156 fJ at the largest load, which no disable can draw."""
+        states = side_states(group.when, self.side(group, group.related_pin))
+        key = (group.cell, group.pin, group.related_pin, "internal_power", "")
+        match = choose_all(self.reference.get(key, []), states, "kit enable")
+        if match is None:
+            raise liberty.LibertyError("no kit counterpart")
+        facts = self.facts[group.cell][group.pin]
+        function = liberty.parse_expression(facts["function"])
+        condition = liberty.parse_expression(facts["three_state"])
+        levels = {bool(liberty.evaluate(function, state)) for state in states}
+        if len(levels) != 1:
+            raise liberty.LibertyError(f"the enabled output is not one level over {group.when!r}")
+        # the edge of the enable pin that releases the output
+        disabling = set()
+        for state in states:
+            low, high = (bool(liberty.evaluate(condition, {**state, group.related_pin: value})) for value in (0, 1))
+            if low == high:
+                raise liberty.LibertyError(f"an edge of {group.related_pin} does not enable {group.pin} "
+                                           f"in {state_text(state)}")
+            disabling.add("rise" if high else "fall")
+        if len(disabling) != 1:
+            raise liberty.LibertyError(f"{group.related_pin} enables {group.pin} on both edges over {group.when!r}")
+        disabling = disabling.pop()
+        enabling = "fall" if disabling == "rise" else "rise"
+        enabled_table = "rise_power" if levels.pop() else "fall_power"
+        own_input = choose_all(self.input_groups(self.ours, group.cell, group.related_pin), states, "our input-pin")
+        kit_input = choose_all(self.input_groups(self.reference, group.cell, group.related_pin), states,
+                               "kit input-pin")
+        for table, record in group.tables.items():
+            enable = table == enabled_table
+            kind, paired = ("three-state enable", enabling) if enable else ("three-state disable", disabling)
+            points = []
+            for slew, load, ours, theirs in grid_points(record, match.table(enabled_table)):
+                if not enable:
+                    theirs = 0.0
+                points.append(Point(
+                    kind, group.cell, group.pin, group.related_pin, group.when, match.when, table,
+                    slew, load, ours, theirs,
+                    ours_input=input_part(own_input, f"{paired}_power", slew),
+                    kit_input=input_part(kit_input, f"{paired}_power", slew),
+                    ours_input_group=group_name(own_input),
+                    kit_input_group=group_name(kit_input),
+                ))
+            yield kind, points
+
     def hidden(self, group):
         states = side_states(group.when, self.side(group, group.pin))
         match = choose_all(self.input_groups(self.reference, group.cell, group.pin), states, "kit input-pin")
@@ -367,11 +424,19 @@ class Comparison:
             ]
             yield kind, points
 
+    def kind_of(self, group, table):
+        if group.kind == "internal_power" and group.direction != "input" and self.enables(group):
+            # which table is the enable depends on the level, which a failed group may not give
+            return "three-state enable" if table == "rise_power" else "three-state disable"
+        return kind_of(group, table)
+
     def run(self, group):
         if group.kind == "timing":
             return self.timing(group)
         if group.direction == "input":
             return self.hidden(group)
+        if self.enables(group):
+            return self.three_state(group)
         return self.output(group)
 
 
@@ -485,7 +550,7 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None, absen
             compared = list(comparison.run(group))
         except (liberty.LibertyError, TableError) as error:
             for table in group.tables:
-                result.count(group.cell, kind_of(group, table), False)
+                result.count(group.cell, comparison.kind_of(group, table), False)
             result.fail(group.cell, f"{group.label()}: {error}")
             continue
         for kind, points in compared:

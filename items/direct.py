@@ -7,6 +7,9 @@ from pathlib import Path
 from items import characterise, liberty, logic, measure, pending, runner, sample, spec, table, verdicts
 
 TEMPLATE = "direct.sp.j2"
+# signoff's bound for delay and slew tables, applied here to the disable arcs that signoff does not simulate
+TIMING_RELATIVE = 0.05
+TIMING_ABSOLUTE_NS = 0.002
 
 
 class DirectError(RuntimeError):
@@ -78,6 +81,9 @@ def plan_cell(data, corner, build):
     work = characterise.Characterisation(data["cell"], corner, build)
     work.template = TEMPLATE
     work.shipped = True
+    # the held-output guard of the hidden decks judges with the capacitance that the nominal run measured
+    for output, values in data.get("output_capacitance", {}).items():
+        work.released_capacitance[output] = min(values.values()) * 1e-12
     return work
 
 
@@ -86,9 +92,9 @@ def direct_jobs(work, data):
     # the intervals of the split first load interval are checked as well
     loads = check_points(data["loads"], range(characterise.FIRST_LOAD_PARTS))
     jobs = []
-    for kind in ("output", "hidden"):
+    for kind in ("three_state", "output", "hidden"):
         points = [((a, b), slew, load) for a, slew in enumerate(slews)
-                  for b, load in enumerate(loads if kind == "output" else data["loads"][:1])]
+                  for b, load in enumerate(data["loads"][:1] if kind == "hidden" else loads)]
         for number, pair in enumerate(work.pairs(kind)):
             for point in points:
                 label = f"{work.cell.name}.{work.corner.name}.direct.{kind}.{number}.{point[0][0]}_{point[0][1]}"
@@ -100,7 +106,9 @@ def direct_jobs(work, data):
 
 def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
     records = liberty.read_tables(library_path)
-    energy_unit = liberty.read_header(corner)["units"]["energy"]
+    units = liberty.read_header(corner)["units"]
+    energy_unit = units["energy"]
+    time_unit = units["time"]
     works = {}
     dc = []
     for cell in cells:
@@ -124,11 +132,18 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
     results = runner.run_jobs([item[4] for item in planned], jobs_n=jobs_n, build=build, label="direct")
 
     points = []
+    timings = []
     for (cell, kind, pair, point, job, layout), result in zip(planned, results):
         work, data = works[cell]
         records_of = work.reduce(kind, layout, result)
         pin, side = pair
         _, slew, load = point
+        if kind == "three_state":
+            found_points, found_timings = three_state_points(work, records, records_of, pin, side, slew, load,
+                                                             energy_unit, time_unit)
+            points += found_points
+            timings += found_timings
+            continue
         for edge in ("rise", "fall"):
             record = records_of[(0, 0, pin, side, edge)]
             if kind == "output":
@@ -142,7 +157,67 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
                 when = logic.term(dict(side))
                 value = library_energy(records, cell, pin, "", when, edge, slew, load, energy_unit)
                 points.append(Point(cell, "hidden", "", pin, when, edge, slew, load, value, record["energy"]))
-    return points
+    return points, timings
+
+
+def three_state_points(work, records, found, pin, side, slew, load, energy_unit, time_unit):
+    """Enable and disable energy, and the disable delay and transition, which signoff does not simulate."""
+    points = []
+    timings = []
+    when = logic.term(dict(side))
+    for event in work.events:
+        if event.kind != "three_state" or event.pin != pin or event.side != side:
+            continue
+        output = event.output
+        enabled = "rise" if event.level == 1 else "fall"
+        other = "fall" if enabled == "rise" else "rise"
+        enable = found[(0, 0, pin, side, "enable")]
+        disable = found[(0, 0, pin, side, "disable")]
+        for group, edge, record in (("enable", enabled, enable), ("disable", other, disable)):
+            value = library_energy(records, work.cell.name, output, pin, when, edge, slew, load, energy_unit)
+            points.append(Point(work.cell.name, group, pin, output, when, edge, slew, load, value, record["energy"]))
+        timing = found[(0, 0, pin, side, "disable_timing")]
+        for name, key in ((f"cell_{other}", "delay"), (f"{other}_transition", "transition")):
+            value = library_timing(records, work.cell.name, output, pin, "three_state_disable", name, slew, load,
+                                   time_unit)
+            timings.append(TimingPoint(work.cell.name, f"{pin}->{output} disable {name}", when, slew, load,
+                                       value, timing[key]))
+    return points, timings
+
+
+def library_timing(records, cell, pin, related_pin, timing_type, name, slew, load, time_unit):
+    group = [record for record in records
+             if record["cell"] == cell and record["group"] == "timing" and record["pin"] == pin
+             and (record["related_pin"] or "") == related_pin and record["timing_type"] == timing_type
+             and record["table"] == name]
+    if len(group) != 1:
+        raise DirectError(f"{cell} {pin} related {related_pin} {timing_type}: {len(group)} {name} tables in the "
+                          "library, expected one")
+    record = group[0]
+    value = table.interpolate2(record["index_1"], record["index_2"], record["values"], slew, load)
+    return value * time_unit * 1e9
+
+
+@dataclass
+class TimingPoint:
+    """A disable delay or transition in ns, held to signoff's arcs bound, which signoff does not apply to it."""
+    cell: str
+    arc: str
+    when: str
+    slew: float
+    load: float
+    library: float
+    direct: float
+
+    @property
+    def error(self):
+        return self.library - self.direct
+
+    def allowed(self):
+        return max(TIMING_RELATIVE * abs(self.direct), TIMING_ABSOLUTE_NS)
+
+    def passes(self):
+        return abs(self.error) <= self.allowed()
 
 
 def report(points, relative, absolute, csv_path=None):
@@ -175,7 +250,17 @@ def worst(points, relative, absolute):
     return max(points, key=lambda point: abs(point.error) / allowed(point.direct, relative, absolute))
 
 
-def cell_verdicts(points, relative, absolute, cells):
+def timing_report(timings):
+    lines = [f"{'cell':18} {'arc':34} {'when':6} {'slew ns':>8} {'load pF':>8} {'lib ns':>8} {'direct ns':>9} "
+             f"{'error ns':>9} {'allowed':>7}"]
+    for point in timings:
+        mark = "" if point.passes() else "  MISS"
+        lines.append(f"{point.cell:18} {point.arc:34} {point.when or '1':6} {point.slew:8.4f} {point.load:8.4f} "
+                     f"{point.library:8.4f} {point.direct:9.4f} {point.error:+9.4f} {point.allowed():7.4f}{mark}")
+    return "\n".join(lines)
+
+
+def cell_verdicts(points, relative, absolute, cells, timings=()):
     judged = {}
     unjudged = [cell for cell in cells if not any(point.cell == cell for point in points)]
     if unjudged:
@@ -188,6 +273,14 @@ def cell_verdicts(points, relative, absolute, cells):
                   f"when {top.when or '1'} at {top.slew:.4f} ns, {top.load:.4f} pF: error {top.error:+.3f} fJ "
                   f"against {allowed(top.direct, relative, absolute):.3f} fJ allowed; "
                   f"{misses} of {len(mine)} points miss")
+        mine = [point for point in timings if point.cell == cell]
+        if mine:
+            top = max(mine, key=lambda point: abs(point.error) / point.allowed())
+            late = sum(not point.passes() for point in mine)
+            figure += (f"; disable timing worst {top.arc} when {top.when or '1'} at {top.slew:.4f} ns, "
+                       f"{top.load:.4f} pF: error {top.error * 1e3:+.2f} ps against {top.allowed() * 1e3:.2f} ps "
+                       f"allowed; {late} of {len(mine)} points miss")
+            misses += late
         judged[cell] = ("miss" if misses else "pass", figure)
     return judged
 
@@ -218,10 +311,14 @@ def main(args):
             print(f"{library_path} is missing; run `items lib --corner {args.corner}` first")
             return 1
         cells = liberty.cell_names(library_path)
-        points = compare(library_path, args.corner, cells, Path(args.build), args.jobs)
+        points, timings = compare(library_path, args.corner, cells, Path(args.build), args.jobs)
         print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
+        if timings:
+            print(f"disable arcs, which signoff does not simulate, against {TIMING_RELATIVE:.0%} or "
+                  f"{TIMING_ABSOLUTE_NS * 1e3:g} ps:")
+            print(timing_report(timings))
         top = worst(points, relative, absolute)
-        judged = cell_verdicts(points, relative, absolute, cells)
+        judged = cell_verdicts(points, relative, absolute, cells, timings)
         verdicts.write(args.build, args.corner, "direct", judged)
         absent = set(pending.absent_cells(pending.read(args.pending), args.corner))
     except (DirectError, runner.SimulationError, characterise.CharacteriseError, liberty.LibertyError,
@@ -232,6 +329,10 @@ def main(args):
     print(f"worst: {top.cell} {top.related_pin or top.pin} {top.edge} when {top.when or '1'} at "
           f"{top.slew:.4f} ns, {top.load:.4f} pF: library {top.library:.3f} fJ, direct {top.direct:.3f} fJ")
     print(f"{len(points)} off-grid points, {len(misses)} outside {relative:.0%} or {absolute} fJ")
+    if timings:
+        late = [point for point in timings if not point.passes()]
+        print(f"{len(timings)} disable delays and transitions, {len(late)} outside {TIMING_RELATIVE:.0%} or "
+              f"{TIMING_ABSOLUTE_NS * 1e3:g} ps")
     lines, status = gate(judged, absent, args.corner)
     for line in lines:
         print(line)

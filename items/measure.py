@@ -8,7 +8,7 @@ SETTLE_SHARE = 0.01
 DRIVEN_CURRENT = 1e-6
 OFF_SHARE = 0.01
 # the driver counts as off once it carries this share of its holder current
-RELEASED_SHARE = 0.1
+RELEASED_SHARE = 0.5
 
 
 class MeasureError(RuntimeError):
