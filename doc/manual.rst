@@ -82,7 +82,9 @@ A cell is read from the kit's files.
      - DC operating points over every input vector with no pull, vdd times the VDD current
 
 An output counts as 1 above 0.9 vdd, as 0 below 0.1 vdd and as released between 0.4 and 0.6 vdd, and any
-other voltage is an error. The function is written as a minimal sum of products.
+other voltage is an error. The function is written as a minimal sum of products, with the released rows as
+don't-cares because Liberty reads the function only where the three-state condition is false (sg13g2_ebufn_2
+gives ``A`` and ``three_state : "TE_B"``).
 
 An event is one edge of one input while the other inputs hold a side state. An edge that moves an output is an
 output event and becomes a timing group and an internal_power group of that output, with a ``when`` naming the
@@ -97,6 +99,10 @@ negative unate), and each side state has its own timing and internal_power group
 output events, all negative unate, and 118 hidden events: each of A1, A2, B1 and B2 moves Y in 3 of its 16 side
 states and C1 in 9. tests/cases/events/ holds a hand table of the truth, side states and senses of each cell,
 and the tests compare both the derived events and the simulated truth table with it.
+
+An edge that drives an output from or to the released state is a three-state event. sg13g2_ebufn_2 has two
+output events (A while TE_B is low), two hidden events (A while TE_B is high) and four three-state events: TE_B
+falling enables Z to the level of A, and TE_B rising disables it, each with A low and with A high.
 
 Decks
 -----
@@ -134,6 +140,50 @@ bound of the nominal decks (0.1 fJ or 0.5 %, whichever is larger). tests/test_sl
 for that event and for sg13g2_nand2b_2 A_N when B is high at the first point (A_N rising gives 11.280 fJ and
 11.348 fJ). The tables hold the energy up to the end of the slot as defined above. These figures were measured
 at commit cf2581f with the decks of that test, the net3 voltages with a probe added to its deck.
+
+A released output floats, so the template of a three-state cell (decks/sg13g2_ebufn_2.sp.j2) adds a holder on
+it: an ideal source in series with a voltage-controlled switch of 1 Ω on and 1 TΩ off, both driven by PWL
+sources that follow the slots. Each three-state pair has seven slots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slot
+     - input
+     - holder
+     - measured
+   * - setup
+     - side inputs move, output enabled
+     - closes 300 ps before the end, 10 % of vdd off the driven level toward the other rail
+     - no
+   * - disable
+     - disabling edge
+     - stays at that level
+     - disable delay and transition
+   * - hold
+     - none
+     - ramps to the other rail, opens 100 ps before the end
+     - no
+   * - enable
+     - enabling edge
+     - open
+     - no (preconditioning)
+   * - disable
+     - disabling edge
+     - open, the output floats
+     - disable energy and pin capacitance
+   * - hold
+     - none
+     - closes at the driven level, ramps to the other rail, opens 100 ps before the end
+     - capacitance of the output with its driver off
+   * - enable
+     - enabling edge
+     - open, the output starts at the other rail
+     - enable delay, transition and energy
+
+In the hidden decks of a three-state cell the holder is closed through every slot at the output's level before
+the slot, or at vss where the output is released, so an edge that drives the output shows as charge in the
+holder.
 
 Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
 tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
@@ -176,7 +226,23 @@ Measurements
        vdd over the slot, ends within 10 % of vdd of its start level, and never reaches the output threshold
    * - pin capacitance
      - the charge into the pin over the slot divided by vdd, for rise and fall, averaged over the pin's
-       output events at the first slew and the smallest load
+       output, enable and disable events at the first slew and the smallest load
+   * - enable delay, transition and energy
+     - as for an output event, with the output starting at the other rail
+   * - disable delay
+     - input crossing of the input threshold to the holder current falling to half of its value at the edge
+   * - disable transition
+     - time for the holder current to fall from the upper to the lower slew threshold share of its value at
+       the edge, divided by the slew derate
+   * - disable energy
+     - the mean of the rail energies of the disabling edge, with the output floating
+   * - capacitance of a three-state output
+     - the charge through the holder less the load charge while the holder ramps the released output from rail
+       to rail, divided by vdd, at the first slew and the smallest load
+   * - held output still
+     - over each slot, the charge through the holder divided by the load plus the output's own capacitance with
+       the driver off stays short of the output threshold, and over the measured rise and fall the net charge
+       stays under 10 % of that capacitance times vdd
 
 A full input ramp lasts the table slew times the slew derate divided by the share of the swing between the slew
 thresholds (0.6).
@@ -196,13 +262,30 @@ refused as well, because it is a logic event whose energy grows with the load, a
 the smallest load alone. The largest peak of each cell is printed by ``items sample``
 and in the report.
 
+A held output is judged by the charge through its holder, converted to the move that it would give the
+unheld output. Each A edge of a disabled sg13g2_ebufn_2 pushes 2.9 fC to 3.5 fC through the holder, the
+channel charge of the output devices (measured with a hand deck at 1 fF and 5.5 fF on 2026-12-20), and the
+opposite edge takes it back, so the net charge of a rise and fall pair is 0.09 fC. Unheld at 1 fF the same
+edges swing Z between 0.21 V and 0.86 V. Per edge, the charge is more than the 1.2 fC that moves the unheld
+output 10 % of vdd at the smallest load (5.5 fF plus 4.8 fF), so the 10 % bound is held by the net charge of
+the pair and each edge is held to the output threshold, as a driven output is. The largest per-edge move is
+312.7 mV (A falling at 2.51 ns), against 600 mV to the threshold. An edge that drives Z against its holder
+carries about 250 fC. The driver's disable is timed by the holder current rather than by the output voltage,
+because a held output does not move and a pull resistor would make the delay that of the resistor and the
+load. At a tenth of the start current the delay jumped by 17 ps between neighbouring slews, because the
+coupling of TE_B through the output devices adds to the holder current during the ramp, so half the start
+current is used. The delay is then negative at slow slews for Z from 1 (-425 ps at 2.51 ns), because the
+pull-up of sg13g2_ebufn_2 is gated by TE_B itself and its current halves before TE_B reaches 50 %, as the
+enable delay of Z rising is at slow slews and small loads.
+
 Grid
 ----
 
 The slew index is the kit header's template with every interval split at its midpoint (13 points). The load
 index is the kit's index for the cell with the first interval split into four geometric steps (10 points),
 because delay and energy bend most there (doc/design_review.rst, F4). Any further point stands in
-data/grid.toml with the check that showed the need, and the report lists it.
+data/grid.toml with the check that showed the need, and the report lists it. sg13g2_ebufn_2 has four more
+slews (22.5 ps, 26.3 ps, 32.7 ps and 45.1 ps), because its disable delay and transition bend there.
 
 The off-grid check points of a two-axis table are the combinations of the geometric midpoints of the first, the
 middle and the last interval of the slew axis with those of the first, the middle and the last interval of the
@@ -218,6 +301,14 @@ then warns. It has a voltage_map for VDD and VSS, and for each cell its area, le
 groups, pins with related_power_pin and related_ground_pin, input capacitances, timing groups and
 internal_power groups, each internal_power group with its related_pg_pin. Energies are written in the
 library's energy unit (capacitive load unit times voltage unit squared, pJ here).
+
+A three-state output carries ``three_state``, its capacitance with the driver off, and two timing groups for its
+enable pin without ``when``: ``three_state_enable`` (negative unate for TE_B), whose rise tables are Z to 1 and
+fall tables Z to 0, and ``three_state_disable`` (positive unate), whose rise tables are 0 to Z and fall tables
+1 to Z. Where several side states give one of these transitions the slower is written. Its energy is one
+internal_power group per side state of the enable pin, with that side state as ``when``: the enable energy on
+the edge that the output takes and the disable energy on the other, so that rise plus fall is one whole enable
+and disable cycle.
 
 Checks
 ------
@@ -240,10 +331,18 @@ rule of Liberty in that side state:
 * A hidden event takes the input pin's group whose ``when`` holds, else its group with no ``when``.
 
 The error at each point of the kit's table is the difference of the event totals over the kit's total. The median
-of each energy class (output rise, output fall, hidden rise, hidden fall, and later three-state enable and
+of each energy class (output rise, output fall, hidden rise, hidden fall, three-state enable and three-state
 disable) must not exceed the kit limit of spec/limits.toml. The medians of table against table, without the
 input-pin share, are printed beside them and are not gated. Timing tables are compared group to group by the same
 rule and printed.
+
+An output group related to the pin of its output's three-state condition holds the enable on the table of the
+edge that the enabled output takes and the disable on the other. The kit's output table counts on the enable
+alone, because a released output neither rises nor falls, and the enable pin's own group adds its edge to both.
+The kit's sg13g2_ebufn_2 bears this out: its TE_B rise_power (0.40, -0.05, -0.06, 0.18, 0.90, 2.75 and 6.91 fJ
+over the kit's slews) follows the disable energy of the library (0.15 fJ at 18.6 ps, -0.29 fJ at 96.6 ps and
+7.36 fJ at 2.51 ns), while its Z fall_power for TE_B grows to 156 fJ at the largest load, which no disable can
+draw. On the six-cell typ library of 2026-12-20 the enable median is 21.80 % and the disable median 23.28 %.
 
 A hidden event for which the kit has no input-pin group is counted and printed as not compared. This holds for
 sg13g2_nand2b_2 B while A_N is high, sg13g2_mux2_1 A0 and A1, and every input of sg13g2_a221oi_1. An energy class
@@ -264,7 +363,11 @@ them). The file of an earlier run is removed first, so a run that stops early le
 ``items compare --against direct`` runs each off-grid point of every energy table as its own deck on the
 kit's subcircuit (one event, preconditioned), with the truth table and leakage taken from its own DC runs of
 that subcircuit. The library's value, interpolated as OpenSTA does, must lie within 5 % or 0.5 fJ of the
-direct run, whichever is larger.
+direct run, whichever is larger. For a three-state cell it also times the disable arcs at the off-grid points,
+because signoff notes that it does not simulate ``three_state_disable`` groups. The delay and transition must
+lie within 5 % or 2 ps of the direct run, which is signoff's bound for the arcs that it does simulate. The row
+``own:arcs:sg13g2_ebufn_2/typ/three_state_disable`` on the pending list says so with a reason that starts with
+``tool:``.
 
 ``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
 sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
@@ -307,7 +410,8 @@ Planted faults
    * - the side state of every hidden event inverted, so its ``when`` names a state in which the edge moves
        the output
      - tests/faults/inverted_hidden_when.patch
-     - the output-still guard of ``items sample`` on sg13g2_nand2b_2
+     - the output-still guard of ``items sample`` on sg13g2_nand2b_2, and the held-output guard on
+       sg13g2_ebufn_2, where A edges with TE_B low drive Z against its holder (253 fC at the first point)
    * - the length of XN1 of sg13g2_nand2b_2 doubled
      - tests/faults/doubled_length.patch
      - signoff's arcs check after ``items lib`` rebuilds the cell
@@ -334,7 +438,7 @@ Each clause has the form ``miss: CHECK FIGURE (run: COMMAND at commit HASH)``, w
 for word, the hash names a commit of this repository and ``on YYYY-MM-DD`` may stand for the commit. A cell
 that misses both checks has two clauses separated by ``; ``. The row must be exactly
 ``CELL/CORNER/present``, and any other liberty row that names ``present`` is refused, because a present row takes
-a cell out of the library. A cell without a deck template (sg13g2_ebufn_2 today) needs no miss.
+a cell out of the library. A cell without a deck template needs no miss.
 
 Every check still runs on a left-out cell. Beside the library, ``items lib`` writes ``<stem>_all.lib`` (for
 example build/items_typ_all.lib), which holds every listed cell that has a measurement file, the left-out ones

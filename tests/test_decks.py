@@ -190,3 +190,72 @@ def test_cell_template_missing_raises():
 
 def test_cell_template_found():
     assert decks.cell_template("sg13g2_buf_8") == "sg13g2_buf_8.sp.j2"
+
+
+# three-state pairs and the holder
+
+def three_state_plan():
+    return decks.three_state_schedule(["A", "TE_B"], [("TE_B", {"A": 0}, "Z", 0, 0), ("TE_B", {"A": 1}, "Z", 1, 0)])
+
+
+def test_three_state_slots_per_pair():
+    plan = three_state_plan()
+    roles = [slot.role for slot in plan.slots]
+    pair = ["setup", "disable_timing", "hold", "enable", "disable", "hold", "enable"]
+    assert roles == pair + pair
+    assert [slot.edge for slot in plan.slots[:7]] == ["setup", "rise", "hold", "fall", "rise", "hold", "fall"]
+    assert [slot.index for slot in plan.measured()] == [1, 4, 5, 6, 8, 11, 12, 13]
+
+
+def test_three_state_holder_levels_sit_off_the_driven_level_and_precharge_to_the_other_rail():
+    plan = three_state_plan()
+    low, high = plan.slots[:7], plan.slots[7:]
+    assert low[0].hold["Z"] == decks.Hold(0.1, 0.1, closes="late")
+    assert low[1].hold["Z"] == decks.Hold(0.1, 0.1)
+    assert low[2].hold["Z"] == decks.Hold(0.1, 1, opens="early")
+    assert low[5].hold["Z"] == decks.Hold(0, 1, opens="early")
+    assert high[0].hold["Z"] == decks.Hold(0.9, 0.9, closes="late")
+    assert high[5].hold["Z"] == decks.Hold(1, 0, opens="early")
+    # the enable edges and the measured disable leave the output to the cell
+    assert not low[3].hold and not low[4].hold and not low[6].hold
+
+
+def test_three_state_enable_pin_states():
+    plan = three_state_plan()
+    assert plan.slots[1].before == {"A": 0, "TE_B": 0} and plan.slots[1].after == {"A": 0, "TE_B": 1}
+    assert plan.slots[6].after == {"A": 0, "TE_B": 0}
+    assert plan.slots[7].after == {"A": 1, "TE_B": 0}
+
+
+def test_holder_waveforms():
+    plan = three_state_plan()
+    level, switch = plan.holder("Z")
+    assert switch.startswith("pwl(0 {0*1} {1*slot-300p} {0*1} {1*slot-300p+1p} {1*1}")
+    # closed through the timed disable, open 100 ps before the first enable edge
+    assert "{3*slot-100p} {1*1} {3*slot-100p+1p} {0*1}" in switch
+    assert "{2*slot+50p} {0.1*vdd} {2*slot+150p} {1*vdd}" in level
+    # the second precharge starts from the driven level
+    assert "{5*slot} {1*vdd} {5*slot+1p} {0*vdd}" in level
+
+
+def test_holder_absent_without_held_slot():
+    plan = decks.schedule(["A", "B"], [("A", {"B": 1})])
+    assert plan.holder("Y") is None
+
+
+def test_holder_held_through_every_slot_closes_once():
+    plan = decks.schedule(["A", "B"], [("A", {"B": 1})])
+    for slot in plan.slots:
+        slot.hold["Y"] = decks.Hold(0, 0)
+    level, switch = plan.holder("Y")
+    assert switch == "pwl(0 {0*1} {0*slot} {0*1} {0*slot+1p} {1*1})"
+    assert level == "pwl(0 {0.0*vdd})"
+
+
+def test_holder_level_steps_where_the_held_level_changes():
+    plan = decks.schedule(["A", "B"], [("A", {"B": 1})])
+    for slot in plan.slots:
+        slot.hold["Y"] = decks.Hold(slot.before["A"], slot.before["A"])
+    level, _ = plan.holder("Y")
+    # the third slot starts from A high, so the holder steps to vdd there
+    assert "{2*slot} {0.0*vdd} {2*slot+1p} {1*vdd}" in level

@@ -20,4 +20,4 @@ def test_simulated_truth_table_and_events_match_hand_table(tmp_path, cell):
         for output, value in zip(case["outputs"], row[width:]):
             assert work.table.value(output, vector) == value, (output, logic.term(vector))
     found = sorted((event.pin, event.when, event.kind, event.sense) for event in work.events)
-    assert found == sorted((pin, when, kind, sense) for pin, _, when, kind, _, sense in hand_events(case))
+    assert found == sorted((pin, when, kind, sense) for pin, _, when, kind, _, sense, _ in hand_events(case))

@@ -9,7 +9,7 @@ from items import logic
 from items.logic import LogicError, TruthTable
 
 CASES = Path(__file__).parent / "cases" / "events"
-CELLS = ["sg13g2_nand2b_2", "sg13g2_xnor2_1", "sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_a221oi_1"]
+CELLS = ["sg13g2_nand2b_2", "sg13g2_xnor2_1", "sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_a221oi_1", "sg13g2_ebufn_2"]
 VDD = 1.2
 STEP = 1e-3
 
@@ -61,9 +61,12 @@ def test_function_matches_hand_table(cell):
     table = table_of(case)
     for output in case["outputs"]:
         found = table.function(output)
+        released = case.get("three_state", {}).get(output, "")
         for vector in logic.vectors(case["inputs"]):
+            if released and evaluate(released, vector):
+                continue
             assert evaluate(found, vector) == evaluate(case["function"][output], vector), (output, found, vector)
-        assert table.three_state(output) == ""
+        assert table.three_state(output) == released
 
 
 def side_of(when):
@@ -73,13 +76,13 @@ def side_of(when):
 def hand_events(case):
     """Events of a hand table, written either one [[event]] each or as when lists per sense and pin."""
     expected = [(event["pin"], event["side"], event["when"], event["kind"], event.get("output", ""),
-                 event.get("sense", "")) for event in case.get("event", [])]
+                 event.get("sense", ""), event.get("level")) for event in case.get("event", [])]
     (output,) = case["outputs"]
     for sense in ("positive_unate", "negative_unate"):
         for pin, whens in case.get(sense, {}).items():
-            expected += [(pin, side_of(when), when, "output", output, sense) for when in whens]
+            expected += [(pin, side_of(when), when, "output", output, sense, None) for when in whens]
     for pin, whens in case.get("hidden", {}).items():
-        expected += [(pin, side_of(when), when, "hidden", "", "") for when in whens]
+        expected += [(pin, side_of(when), when, "hidden", "", "", None) for when in whens]
     return expected
 
 
@@ -88,13 +91,15 @@ def test_side_of_reads_a_when():
     assert side_of("") == {}
 
 
-@pytest.mark.parametrize("cell, output, hidden", [
-    ("sg13g2_mux2_1", 6, 6), ("sg13g2_a221oi_1", 21, 59), ("sg13g2_nand2b_2", 2, 2),
+@pytest.mark.parametrize("cell, output, hidden, three_state", [
+    ("sg13g2_mux2_1", 6, 6, 0), ("sg13g2_a221oi_1", 21, 59, 0), ("sg13g2_nand2b_2", 2, 2, 0),
+    ("sg13g2_ebufn_2", 1, 1, 2),
 ])
-def test_hand_tables_hold_the_pairs_of_the_specification(cell, output, hidden):
-    # 12 hidden events (edges) on sg13g2_mux2_1 and 118 on sg13g2_a221oi_1, each pair giving a rise and a fall
+def test_hand_tables_hold_the_pairs_of_the_specification(cell, output, hidden, three_state):
+    # 12 hidden events (edges) on sg13g2_mux2_1 and 118 on sg13g2_a221oi_1, each pair giving a rise and a fall;
+    # sg13g2_ebufn_2 has 8 events, 4 of them enable and disable edges
     kinds = [item[3] for item in hand_events(hand(cell))]
-    assert (kinds.count("output"), kinds.count("hidden")) == (output, hidden)
+    assert (kinds.count("output"), kinds.count("hidden"), kinds.count("three_state")) == (output, hidden, three_state)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -102,7 +107,8 @@ def test_events_match_hand_table(cell):
     case = hand(cell)
     found = logic.events(table_of(case))
     expected = hand_events(case)
-    got = [(event.pin, event.side_state, event.when, event.kind, event.output, event.sense) for event in found]
+    got = [(event.pin, event.side_state, event.when, event.kind, event.output, event.sense, event.level)
+           for event in found]
     key = lambda item: (item[0], sorted(item[1].items()), item[4])
     assert sorted(got, key=key) == sorted(expected, key=key)
 

@@ -303,3 +303,75 @@ def test_point_lines_prints_every_name():
     assert printed == expected
     assert len(expected) == 2 * 9
     assert set(slot_names) == {3, 4}
+
+
+# held outputs
+
+HELD_LOAD = 5.5e-15
+HELD_OWN = 4.8e-15
+
+
+def held_values(charge):
+    return {"qh": charge}
+
+
+HELD = {"qhold_Z": "qh"}
+
+
+@pytest.mark.parametrize("level, threshold", [(0, 0.55), (1, 0.4)])
+def test_check_held_short_of_the_threshold_passes(level, threshold):
+    reach = abs(threshold - level) * VDD * (HELD_LOAD + HELD_OWN)
+    for sign in (1, -1):
+        move, charge = measure.check_held(held_values(sign * reach * 0.999), HELD, "Z", level, HELD_LOAD, HELD_OWN, VDD,
+                                          "here", threshold)
+        assert move == near(abs(threshold - level) * VDD * 0.999)
+        assert charge == near(sign * reach * 0.999)
+
+
+@pytest.mark.parametrize("level, threshold", [(0, 0.55), (1, 0.4)])
+def test_check_held_at_the_threshold_fails(level, threshold):
+    reach = abs(threshold - level) * VDD * (HELD_LOAD + HELD_OWN)
+    for sign in (1, -1):
+        with pytest.raises(MeasureError, match="held at .* through the output threshold, during an event that must"):
+            measure.check_held(held_values(sign * reach * 1.001), HELD, "Z", level, HELD_LOAD, HELD_OWN, VDD, "here",
+                               threshold)
+
+
+def test_check_held_counts_the_output_capacitance():
+    # 3 fC is past the threshold on the load alone and short of it with the output's own capacitance
+    charge = 3.4 * FC
+    measure.check_held(held_values(charge), HELD, "Z", 0, HELD_LOAD, HELD_OWN, VDD, "here", 0.5)
+    with pytest.raises(MeasureError):
+        measure.check_held(held_values(charge), HELD, "Z", 0, HELD_LOAD, 0.0, VDD, "here", 0.5)
+
+
+def test_check_held_missing_value_fails():
+    with pytest.raises(KeyError):
+        measure.check_held({}, HELD, "Z", 0, HELD_LOAD, HELD_OWN, VDD, "here", 0.5)
+
+
+def test_check_held_pair_returned_charge_passes():
+    limit = measure.STILL_SHARE * (HELD_LOAD + HELD_OWN) * VDD
+    for first, second in ((-3.0 * FC, 3.0 * FC + 0.999 * limit), (3.0 * FC + 0.999 * limit, -3.0 * FC)):
+        measure.check_held_pair([(first, "rise"), (second, "fall")], "Z", HELD_LOAD, HELD_OWN, VDD)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_held_pair_net_charge_past_the_limit_fails(sign):
+    limit = measure.STILL_SHARE * (HELD_LOAD + HELD_OWN) * VDD
+    for first, second in ((-3.0 * FC, 3.0 * FC + 1.001 * limit), (3.0 * FC + 1.001 * limit, -3.0 * FC)):
+        with pytest.raises(MeasureError, match="net charge .* over the rise and fall"):
+            measure.check_held_pair([(sign * first, "a"), (sign * second, "b")], "Z", HELD_LOAD, HELD_OWN, VDD)
+
+
+def test_disable_lines_time_the_holder_current():
+    plan = Slot(1, "TE_B", "rise", True, 0, {"A": 1, "TE_B": 0}, {"A": 1, "TE_B": 1}, "disable_timing",
+                {"Z": None})
+    found = measure.event_names("p0s1", plan, ["Z"], {})
+    lines = measure.disable_lines(plan, (1e-9, 2e-9), found, "Z", THRESHOLDS, VDD)
+    text = "\n".join(lines)
+    assert f"meas tran {found['istart_Z']} find i(vhold_Z) at=1e-09" in text
+    assert f"meas tran {found['iend_Z']} find i(vhold_Z) at=2e-09" in text
+    assert f"trig v(TE_B) val=0.6 rise=1 td=1e-09 targ p0s1_is_z_ratio val=0.5 fall=1" in text
+    # the current falls between the fall thresholds, which differ from the rise thresholds here
+    assert "trig p0s1_is_z_ratio val=0.7 fall=1" in text and "targ p0s1_is_z_ratio val=0.3 fall=1" in text
