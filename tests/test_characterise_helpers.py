@@ -276,3 +276,139 @@ def test_pin_without_output_event_fails():
     records = {(0, 0, "A", (), "rise"): {"edge": "rise", "capacitance": 0.001}}
     with pytest.raises(CharacteriseError, match="no output or enable event measures the capacitance of A"):
         characterise.pin_capacitances("demo", ["A"], records)
+
+
+# three-state reduction
+
+from items import logic as logic_module
+from items.decks import Hold, Slot
+from items.measure import MeasureError
+
+
+def bare(events=()):
+    work = object.__new__(characterise.Characterisation)
+    work.corner = type("Corner", (), {"vdd": 1.2})()
+    work.thresholds = {"derate": 0.5}
+    work.slews = [0.1, 0.2]
+    work.loads = [0.001, 0.01]
+    work.events = list(events)
+    table = logic_module.TruthTable(["A", "TE_B"], ["Z"])
+    for vector in logic_module.vectors(["A", "TE_B"]):
+        table.add(vector, {"Z": "Z" if vector["TE_B"] else vector["A"]})
+    work.table = table
+    return work
+
+
+def timing_slot(level=1):
+    before = {"A": level, "TE_B": 0}
+    return Slot(1, "TE_B", "rise", True, 0, before, {**before, "TE_B": 1}, "disable_timing", {"Z": Hold(0.9, 0.9)})
+
+
+TIMED = {"istart_Z": "is", "iend_Z": "ie", "delay_Z": "d", "transition_Z": "t"}
+
+
+def test_disable_timing_reads_delay_and_transition():
+    work = bare()
+    record = characterise.Characterisation.disable_timing(
+        work, {"is": -60e-6, "ie": -0.3e-6, "d": 20e-12, "t": 6e-12}, TIMED, timing_slot(), "here")
+    assert record["delay"] == pytest.approx(0.020) and record["transition"] == pytest.approx(0.012)
+    assert record["level"] == 1 and record["edge"] == "rise"
+
+
+@pytest.mark.parametrize("start", [0.5e-6, -0.5e-6])
+def test_disable_timing_without_driver_current_fails(start):
+    with pytest.raises(MeasureError, match="its driver is not on"):
+        characterise.Characterisation.disable_timing(
+            bare(), {"is": start, "ie": 0.0, "d": 20e-12, "t": 6e-12}, TIMED, timing_slot(), "here")
+
+
+@pytest.mark.parametrize("end, fails", [(0.0099, False), (-0.0099, False), (0.0101, True), (-0.0101, True)])
+def test_disable_timing_driver_still_on_at_the_end(end, fails):
+    values = {"is": 60e-6, "ie": end * 60e-6, "d": 20e-12, "t": 6e-12}
+    if fails:
+        with pytest.raises(MeasureError, match="does not turn off"):
+            characterise.Characterisation.disable_timing(bare(), values, TIMED, timing_slot(), "here")
+    else:
+        characterise.Characterisation.disable_timing(bare(), values, TIMED, timing_slot(), "here")
+
+
+def test_disable_timing_missing_value_fails():
+    with pytest.raises(KeyError):
+        characterise.Characterisation.disable_timing(bare(), {"is": 60e-6, "ie": 0.0}, TIMED, timing_slot(), "here")
+
+
+def hold_slot(start, end):
+    return Slot(5, "TE_B", "hold", True, 0, {"A": 0, "TE_B": 1}, {"A": 0, "TE_B": 1}, "hold", {"Z": Hold(start, end)})
+
+
+HOLD = {"qhold_Z": "qh", "qload_Z": "ql"}
+
+
+@pytest.mark.parametrize("start, end, edge", [(0, 1, "rise"), (1, 0, "fall")])
+def test_released_capacitance_is_the_holder_charge_less_the_load(start, end, edge):
+    # 5.5 fF of load and 4.8 fF of the output itself, swung by 1.2 V
+    values = {"qh": (5.5 + 4.8) * 1.2e-15 * (end - start), "ql": 5.5 * 1.2e-15 * (end - start)}
+    record = characterise.Characterisation.released(bare(), values, HOLD, hold_slot(start, end), "here")
+    assert record == {"output": "Z", "edge": edge, "capacitance": pytest.approx(0.0048)}
+
+
+def test_released_capacitance_below_the_load_fails():
+    values = {"qh": 5.0 * 1.2e-15, "ql": 5.5 * 1.2e-15}
+    with pytest.raises(MeasureError, match="with its driver off gives a capacitance of"):
+        characterise.Characterisation.released(bare(), values, HOLD, hold_slot(0, 1), "here")
+
+
+def three_state_events():
+    return [logic_module.Event("TE_B", (("A", 0),), "three_state", "Z", "negative_unate", 0),
+            logic_module.Event("TE_B", (("A", 1),), "three_state", "Z", "negative_unate", 1)]
+
+
+def three_state_records(scale=1.0):
+    records = {}
+    for level in (0, 1):
+        side = (("A", level),)
+        edge = "rise" if level else "fall"
+        for i in range(2):
+            for j in range(2):
+                base = 1 + i + 2 * j + 10 * level
+                records[(i, j, "TE_B", side, "enable")] = {
+                    "energy": scale * base, "outputs": {"Z": {"edge": edge, "delay": 0.1 * base, "transition": 0.2 * base}}}
+                records[(i, j, "TE_B", side, "disable")] = {"edge": "rise", "energy": -0.01 * base}
+                records[(i, j, "TE_B", side, "disable_timing")] = {"delay": 0.03 * base, "transition": 0.04 * base}
+                records[(i, j, "TE_B", side, "hold")] = {"output": "Z", "edge": "fall" if level else "rise",
+                                                         "capacitance": 0.005 + 0.001 * level + 0.1 * (i + j)}
+    return records
+
+
+def test_three_state_tables_put_each_transition_on_its_table():
+    work = bare(three_state_events())
+    arcs, powers, capacitance = characterise.Characterisation.three_state_tables(work, three_state_records())
+    enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
+    disable = next(arc for arc in arcs if arc["timing_type"] == "three_state_disable")
+    assert (enable["sense"], disable["sense"]) == ("negative_unate", "positive_unate")
+    assert enable["when"] == "" and disable["when"] == ""
+    # Z to 1 comes from A high (base 11 at the first point), Z to 0 from A low
+    assert enable["cell_rise"][0][0] == pytest.approx(1.1) and enable["cell_fall"][0][0] == pytest.approx(0.1)
+    # 0 to Z is the rise table and comes from A low, 1 to Z the fall table from A high
+    assert disable["cell_rise"][1][1] == pytest.approx(0.03 * 4) and disable["cell_fall"][1][1] == pytest.approx(0.03 * 14)
+    low = next(power for power in powers if power["when"] == "!A")
+    high = next(power for power in powers if power["when"] == "A")
+    assert low["fall_energy"][0][1] == 3 and low["rise_energy"][0][1] == pytest.approx(-0.03)
+    assert high["rise_energy"][1][0] == 12 and high["fall_energy"][1][0] == pytest.approx(-0.12)
+    assert capacitance == {"Z": {"rise": 0.005, "fall": 0.006}}
+
+
+def test_three_state_tables_keep_the_slower_side_state_in_either_order():
+    first = logic_module.Event("TE_B", (("A", 1), ("B", 0)), "three_state", "Z", "negative_unate", 1)
+    second = logic_module.Event("TE_B", (("A", 1), ("B", 1)), "three_state", "Z", "negative_unate", 1)
+    records = {}
+    for event, delay in ((first, 0.2), (second, 0.3)):
+        for i in range(2):
+            for j in range(2):
+                records[(i, j, "TE_B", event.side, "enable")] = {
+                    "energy": 1.0, "outputs": {"Z": {"edge": "rise", "delay": delay, "transition": delay / 2}}}
+    for events in ([first, second], [second, first]):
+        arcs, _, _ = characterise.Characterisation.three_state_tables(bare(events), records)
+        enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
+        assert enable["cell_rise"] == [[0.3, 0.3], [0.3, 0.3]]
+        assert enable["rise_transition"] == [[0.15, 0.15], [0.15, 0.15]]

@@ -476,3 +476,59 @@ def test_table_lists_every_class(tmp_path):
     for kind in compare_kit.ENERGY_CLASSES + compare_kit.TIMING_CLASSES:
         assert kind in text
     assert "not gated" in text and "pass" in text and "tables %" in text
+
+
+# three-state groups
+
+def three_state_group(pin, related_pin, when, tables, direction="output"):
+    group = compare_kit.Group("demo_ebuf", pin, direction, related_pin, when, "internal_power", "")
+    for name, values in tables.items():
+        values = np.array(values, dtype=float)
+        group.tables[name] = {"index_1": np.array([0.1, 0.3]),
+                              "index_2": None if values.ndim == 1 else np.array([0.01, 0.02]),
+                              "values": values}
+    return group
+
+
+def three_state_comparison():
+    facts = {"demo_ebuf": {"Z": {"direction": "output", "function": "A", "three_state": "TE_B"},
+                           "A": {"direction": "input", "function": "", "three_state": ""},
+                           "TE_B": {"direction": "input", "function": "", "three_state": ""}}}
+    ours = [three_state_group("Z", "TE_B", "A", {"rise_power": [[10, 11], [12, 13]], "fall_power": [[1, 2], [3, 4]]}),
+            three_state_group("Z", "TE_B", "!A", {"rise_power": [[2, 3], [4, 5]], "fall_power": [[20, 21], [22, 23]]})]
+    kit = [three_state_group("Z", "TE_B", "", {"rise_power": [[5, 6], [7, 8]], "fall_power": [[50, 60], [70, 80]]}),
+           three_state_group("TE_B", "", "", {"rise_power": [0.5, 0.7], "fall_power": [9, 11]}, direction="input")]
+    return compare_kit.Comparison(ours, kit, facts, facts), ours
+
+
+def test_three_state_enable_takes_the_kit_output_table_and_the_pin_edge():
+    comparison, ours = three_state_comparison()
+    found = dict(comparison.three_state(ours[0]))
+    enable = found["three-state enable"][0]
+    # A high: Z rises on the enable, so the kit's rise table plus the TE_B fall of its pin group
+    assert (enable.table, enable.ours, enable.kit) == ("rise_power", 10, 5 + 9)
+    disable = found["three-state disable"][0]
+    # the disable has no kit output table, only the TE_B rise of the pin group
+    assert (disable.table, disable.ours, disable.kit) == ("fall_power", 1, 0.5)
+
+
+def test_three_state_enable_to_zero_takes_the_fall_table():
+    comparison, ours = three_state_comparison()
+    found = dict(comparison.three_state(ours[1]))
+    enable = found["three-state enable"][-1]
+    assert (enable.table, enable.ours, enable.kit) == ("fall_power", 23, 80 + 11)
+    assert found["three-state disable"][-1].kit == 0.7
+
+
+def test_three_state_group_that_does_not_enable_fails():
+    comparison, ours = three_state_comparison()
+    comparison.facts["demo_ebuf"]["Z"]["three_state"] = "TE_B|!TE_B"
+    with pytest.raises(liberty.LibertyError, match="does not enable Z"):
+        list(comparison.three_state(ours[0]))
+
+
+def test_three_state_group_over_both_levels_fails():
+    comparison, ours = three_state_comparison()
+    group = three_state_group("Z", "TE_B", "", {"rise_power": [[1, 1], [1, 1]]})
+    with pytest.raises(liberty.LibertyError, match="not one level"):
+        list(comparison.three_state(group))

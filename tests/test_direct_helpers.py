@@ -179,3 +179,51 @@ def test_library_energy_no_table_raises(cell, pin, related_pin, when, edge):
 def test_library_energy_two_tables_raise():
     with pytest.raises(DirectError, match="2 rise_power tables in the library, expected one"):
         direct.library_energy(records() + [record()], "demo_nand", "Y", "A", "B", "rise", 0.45, 0.026, PJ)
+
+
+# disable arcs
+
+def disable_records():
+    timing = {"cell": "demo_ebuf", "group": "timing", "pin": "Z", "related_pin": "TE_B", "when": None,
+              "timing_type": "three_state_disable", "index_1": SLEWS, "index_2": LOADS}
+    # values in ns; every corner differs
+    return [{**timing, "table": "cell_rise", "values": RISE},
+            {**timing, "table": "cell_fall", "values": [[value * 2 for value in row] for row in RISE]},
+            {**timing, "timing_type": "three_state_enable", "table": "cell_rise", "values": RISE}]
+
+
+def test_library_timing_off_grid_in_both_axes_and_the_last_interval():
+    value = direct.library_timing(disable_records(), "demo_ebuf", "Z", "TE_B", "three_state_disable",
+                                  "cell_fall", 0.45, 0.026, 1e-9)
+    assert value == near(2 * 0.00675)
+
+
+def test_library_timing_missing_table_fails():
+    with pytest.raises(DirectError, match="0 fall_transition tables"):
+        direct.library_timing(disable_records(), "demo_ebuf", "Z", "TE_B", "three_state_disable",
+                              "fall_transition", 0.45, 0.026, 1e-9)
+
+
+def timing_point(library, direct_value):
+    return direct.TimingPoint("demo_ebuf", "TE_B->Z disable cell_fall", "A", 0.3, 0.02, library, direct_value)
+
+
+@pytest.mark.parametrize("direct_value, error, passes", [
+    (0.020, 0.001999, True), (0.020, 0.002001, False), (0.020, -0.002001, False),
+    (0.100, 0.004999, True), (0.100, 0.005001, False), (0.100, -0.005001, False),
+])
+def test_timing_point_bound(direct_value, error, passes):
+    assert timing_point(direct_value + error, direct_value).passes() is passes
+
+
+def test_cell_verdict_names_a_disable_miss_in_either_order():
+    energy = [Point("demo_ebuf", "enable", "TE_B", "Z", "A", "rise", 0.3, 0.02, 10.0, 10.0)]
+    late = timing_point(0.0300, 0.0250)
+    fine = timing_point(0.0251, 0.0250)
+    for timings in ([late, fine], [fine, late]):
+        judged = direct.cell_verdicts(energy, RELATIVE, ABSOLUTE, ["demo_ebuf"], timings)
+        state, figure = judged["demo_ebuf"]
+        assert state == "miss"
+        assert "disable timing worst TE_B->Z disable cell_fall when A" in figure and "+5.00 ps" in figure
+        assert "1 of 2 points miss" in figure
+    assert direct.cell_verdicts(energy, RELATIVE, ABSOLUTE, ["demo_ebuf"], [fine])["demo_ebuf"][0] == "pass"

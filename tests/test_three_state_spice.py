@@ -1,0 +1,78 @@
+import shutil
+import subprocess
+
+import pytest
+
+from items import characterise, kit, measure, runner
+
+pytestmark = pytest.mark.ngspice
+
+CELL = "sg13g2_ebufn_2"
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    build = tmp_path_factory.mktemp("three_state")
+    found = characterise.Characterisation(CELL, "typ", build)
+    function, leakage = runner.run_jobs([found.dc_job("function"), found.dc_job("leakage")], jobs_n=1, build=build)
+    found.set_dc(function, leakage)
+    first = [((0, 0), found.slews[0], found.loads[0])]
+    job, layout = found.transient_job("three_state", points=first, name="three_state.first")
+    (values,) = runner.run_jobs([job], jobs_n=1, build=build)
+    found.three_state_records = found.reduce("three_state", layout, values)
+    return found
+
+
+def hidden_run(work, side):
+    point = [((0, 0), work.slews[0], work.loads[0])]
+    job, layout = work.transient_job("hidden", pairs=[("A", (("TE_B", side),))], points=point,
+                                     name=f"hidden.te_b{side}")
+    (values,) = runner.run_jobs([job], jobs_n=1, build=work.build)
+    return work.reduce("hidden", layout, values)
+
+
+def test_input_edge_with_the_driver_off_stays_inside_the_held_limit(work):
+    # the reduction applies the held-output guard to each edge and to the net charge of the pair
+    records = hidden_run(work, 1)
+    for edge in ("rise", "fall"):
+        move = records[(0, 0, "A", (("TE_B", 1),), edge)]["peaks"]["Z"]
+        assert 0 < move < work.thresholds["output_rise"] * work.vdd
+
+
+def test_same_edge_with_the_driver_on_is_refused(work):
+    with pytest.raises(measure.MeasureError, match="held at .* during an event that must leave it still"):
+        hidden_run(work, 0)
+
+
+def test_released_capacitance_against_a_second_simulation(work, tmp_path):
+    # the kit's own subcircuit with TE_B high and A low, Z swept by a source from 0 to vdd
+    deck = f"""* {CELL} typ capacitance of Z with the driver off
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.option num_threads=1 reltol=1e-5 trtol=0.5
+.temp 25
+vdd VDD 0 1.2
+vss VSS 0 0
+va A 0 0
+vte TE_B 0 1.2
+vz Z 0 pwl(0 0 1n 0 1.1n 1.2)
+x1 Z A TE_B VDD VSS {CELL}
+.control
+tran 1p 3n 0 10p
+meas tran q integ i(vz) from=0.5n to=3n
+print q
+.endc
+.end
+"""
+    (tmp_path / "cz.sp").write_text(deck)
+    shutil.copyfile(kit.spiceinit(), tmp_path / ".spiceinit")
+    result = subprocess.run([kit.ngspice(), "-b", "cz.sp"], cwd=tmp_path, env=kit.spice_env(), capture_output=True,
+                            text=True, check=True)
+    values, garbled = runner.parse_output(result.stdout)
+    assert not garbled
+    charge = values["q"]
+    second = abs(charge) / 1.2
+    rise = next(record["capacitance"] for (i, j, _, side, role), record in work.three_state_records.items()
+                if role == "hold" and i == 0 and j == 0 and dict(side)["A"] == 0) * 1e-12
+    # 4.80 fF from the precharge slot and 4.47 fF here on 2026-12-20; a factor of 2 or a lost load shows
+    assert rise == pytest.approx(second, rel=0.15)
