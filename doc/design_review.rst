@@ -51,9 +51,10 @@ Findings of the plan review
    * - R5
      - A disabled sg13g2_ebufn_2 output floats and moves by several hundred millivolts.
      - high
-     - Z is held through a switch and judged still by the charge in the holding source.
-     - not built (items:liberty:sg13g2_ebufn_2/typ/present)
-     - no
+     - Z is held through a switch and judged still by the charge in the holding source; the charge rule was
+       changed when built (H1 below).
+     - tests/test_three_state_spice.py; the inverted-``when`` fault on sg13g2_ebufn_2 in signoff/items.toml
+     - yes
    * - R6
      - One failure stopped ``make test`` before ``signoff run``.
      - high
@@ -450,3 +451,58 @@ held input, or in the pairing of the event-total rule (I2), which it followed th
      - Not mended: on 2 cores the nominal stage took 612.7 s against its 720 s budget, and the runner starts
        that deck first. A split by side state is the mend if the stage grows past its budget.
      - doc/samples/report_typ_2cores.md
+
+Findings while building the three-state cell
+--------------------------------------------
+
+Each of these was found by a run of the flow or of a hand deck on sg13g2_ebufn_2 while the cell was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The planned rule for a held output, net charge through the holder per edge under the charge that moves
+       the unheld output 10 % of vdd, refuses every A edge of a disabled sg13g2_ebufn_2. Each edge pushes 2.9 fC
+       to 3.5 fC through the holder (the channel charge of MN2 and MP3, hand deck at 1 fF and 5.5 fF on
+       2026-12-20), against 1.2 fC at the smallest load with the output's own 4.8 fF counted, and the opposite
+       edge takes it back (net 0.09 fC over the pair). An edge that drives Z against the holder carries 250 fC to
+       420 fC.
+     - high
+     - Each slot's holder charge, over the load plus the output's own capacitance with the driver off, must
+       stay short of the output threshold, as a driven output's glitch must, and the net charge of the measured
+       rise and fall must stay under 10 % of that capacitance times vdd. The largest per-edge move is 312.7 mV
+       against 600 mV.
+     - tests/test_measure.py (both limits, both signs, both orders); tests/test_three_state_spice.py (driver
+       off passes, driver on is refused)
+   * - H2
+     - The disable of a held output does not move it, and a pull resistor would time the resistor and the load.
+       Timed by the holder current at a tenth of its start value, the delay of Z from 1 jumped from 66 ps to
+       49 ps between slews of 77.1 ps and 96.6 ps (probe of the three-state deck on 2026-12-20), because the
+       coupling of TE_B through the output devices adds up to 17 % of the start current during the ramp.
+     - medium
+     - The delay is timed to half of the start current. It is negative at slow slews for Z from 1 (-425 ps at
+       2.51 ns), because the pull-up is gated by TE_B itself. Four slews were added to the cell where the delay
+       and transition bend (data/grid.toml).
+     - ``items compare --against direct``, 72 disable points within 5 % or 2 ps
+   * - H3
+     - signoff notes "entry types that are not simulated: three_state_disable", so no signoff check judges the
+       disable delay and transition.
+     - medium
+     - The direct check times both disable arcs at the off-grid points against signoff's own bound of 5 % or
+       2 ps, and the row ``own:arcs:sg13g2_ebufn_2/typ/three_state_disable`` stands on the pending list with a
+       reason that starts with ``tool:``.
+     - tests/test_direct_helpers.py; ``items compare --against direct``
+   * - H4
+     - Read as applying to both edges, the kit's Z tables for TE_B would give a disable up to 156 fJ at the
+       largest load, and the disable class median was 94.74 %.
+     - medium
+     - The kit's output tables count on the enable alone, because a released output neither rises nor falls.
+       The kit's TE_B pin rise_power follows the library's disable energy over slew, dip below zero included.
+       The medians are 21.80 % (enable) and 23.28 % (disable).
+     - tests/test_compare_kit.py; doc/manual.rst, Checks
