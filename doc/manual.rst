@@ -183,7 +183,10 @@ sources that follow the slots. Each three-state pair has seven slots.
 
 In the hidden decks of a three-state cell the holder is closed through every slot at the output's level before
 the slot, or at vss where the output is released, so an edge that drives the output shows as charge in the
-holder.
+holder. The hidden energy of a released output depends on the level at which the bus holds it, and
+a ``when`` cannot name that level. The tables are for a bus at vss. Held at vdd instead, the hidden energy of
+sg13g2_ebufn_2 A changes by -0.03 fJ to -0.11 fJ on its rise and by +0.39 fJ to +0.55 fJ on its fall, up to 13 %
+(a probe of the hidden deck at every slew on 2026-12-20).
 
 Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
 tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).

@@ -39,6 +39,46 @@ def test_input_edge_with_the_driver_off_stays_inside_the_held_limit(work):
         assert 0 < move < work.thresholds["output_rise"] * work.vdd
 
 
+def run_hand_deck(tmp_path, body):
+    (tmp_path / "hand.sp").write_text(body)
+    shutil.copyfile(kit.spiceinit(), tmp_path / ".spiceinit")
+    result = subprocess.run([kit.ngspice(), "-b", "hand.sp"], cwd=tmp_path, env=kit.spice_env(), capture_output=True,
+                            text=True, check=True)
+    values, garbled = runner.parse_output(result.stdout)
+    assert not garbled
+    return values
+
+
+def test_held_charge_against_a_second_simulation(work, tmp_path):
+    # the kit's own subcircuit, disabled, with Z on a plain 0 V source and A toggled twice with an 18.6 ps slew
+    ramp = work.timing(work.slews[0], work.loads[0])["ramp"]
+    values = run_hand_deck(tmp_path, f"""* {CELL} typ charge into a held Z on A edges
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.option num_threads=1 reltol=1e-5 trtol=0.5
+.temp 25
+vdd VDD 0 1.2
+vss VSS 0 0
+vte TE_B 0 1.2
+va A 0 pwl(0 0 1n 0 {{1n+{ramp}}} 1.2 3n 1.2 {{3n+{ramp}}} 0 5n 0 {{5n+{ramp}}} 1.2 7n 1.2 {{7n+{ramp}}} 0)
+vz Z 0 0
+x1 Z A TE_B VDD VSS {CELL}
+.control
+tran 1p 9n 0 10p
+meas tran qrise integ i(vz) from=5n to=7n
+meas tran qfall integ i(vz) from=7n to=9n
+print qrise qfall
+.endc
+.end
+""")
+    records = hidden_run(work, 1)
+    capacitance = work.loads[0] * 1e-12 + work.released_capacitance["Z"]
+    for edge, hand in (("rise", values["qrise"]), ("fall", values["qfall"])):
+        move = records[(0, 0, "A", (("TE_B", 1),), edge)]["peaks"]["Z"]
+        # about 3 fC an edge on 2026-12-20; a lost capacitance or a doubled charge shows
+        assert move * capacitance == pytest.approx(abs(hand), rel=0.15), edge
+
+
 def test_same_edge_with_the_driver_on_is_refused(work):
     with pytest.raises(measure.MeasureError, match="held at .* during an event that must leave it still"):
         hidden_run(work, 0)
@@ -64,13 +104,7 @@ print q
 .endc
 .end
 """
-    (tmp_path / "cz.sp").write_text(deck)
-    shutil.copyfile(kit.spiceinit(), tmp_path / ".spiceinit")
-    result = subprocess.run([kit.ngspice(), "-b", "cz.sp"], cwd=tmp_path, env=kit.spice_env(), capture_output=True,
-                            text=True, check=True)
-    values, garbled = runner.parse_output(result.stdout)
-    assert not garbled
-    charge = values["q"]
+    charge = run_hand_deck(tmp_path, deck)["q"]
     second = abs(charge) / 1.2
     rise = next(record["capacitance"] for (i, j, _, side, role), record in work.three_state_records.items()
                 if role == "hold" and i == 0 and j == 0 and dict(side)["A"] == 0) * 1e-12
