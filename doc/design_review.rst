@@ -495,7 +495,7 @@ Each of these was found by a run of the flow or of a hand deck on sg13g2_ebufn_2
        disable delay and transition.
      - medium
      - The direct check times both disable arcs at the off-grid points against signoff's own bound of 5 % or
-       2 ps, and the row ``own:arcs:sg13g2_ebufn_2/typ/three_state_disable`` stands on the pending list with a
+       2 ps, and the row ``own:disable_timing:sg13g2_ebufn_2/typ`` stands on the pending list with a
        reason that starts with ``tool:``.
      - tests/test_direct_helpers.py; ``items compare --against direct``
    * - H4

@@ -369,7 +369,7 @@ that subcircuit. The library's value, interpolated as OpenSTA does, must lie wit
 direct run, whichever is larger. For a three-state cell it also times the disable arcs at the off-grid points,
 because signoff notes that it does not simulate ``three_state_disable`` groups. The delay and transition must
 lie within 5 % or 2 ps of the direct run, which is signoff's bound for the arcs that it does simulate. The row
-``own:arcs:sg13g2_ebufn_2/typ/three_state_disable`` on the pending list says so with a reason that starts with
+``own:disable_timing:sg13g2_ebufn_2/typ`` on the pending list says so with a reason that starts with
 ``tool:``.
 
 ``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every

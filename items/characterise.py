@@ -84,7 +84,10 @@ class Characterisation:
         self.kit_slews = [slew * units["time"] / 1e-9 for slew in self.header["slews"]]
         self.kit_loads = [load * units["capacitance"] / 1e-12 for load in liberty.kit_load_index(corner_name, cell_name)]
         self.slews = merge(split_intervals(self.kit_slews), added_points(cell_name, "slew"), "slew")
+        # a three-state cell's index is set again once its output's own capacitance is measured (set_released)
         self.loads = merge(split_first(self.kit_loads), added_points(cell_name, "load"), "load")
+        # a table's load is the whole net, and OpenSTA adds a three-state output's own capacitance to it
+        self.own_capacitance = {}
         self.build = Path(build)
         self.table = None
         self.events = None
@@ -217,9 +220,97 @@ class Characterisation:
         return [((i, j), self.slews[i], loads[j]) for i in range(len(self.slews)) for j in range(len(loads))]
 
     def timing(self, slew, load, step=measure.MAX_STEP):
+        """load is the table's, in pF; the deck's capacitor is that less the output's own capacitance where
+        the library writes one."""
         ramp = slew * 1e-9 * self.thresholds["derate"] / self.thresholds["share"]
-        load = load * 1e-12
-        return {"ramp": ramp, "slot": ramp + decks.settle_time(self.cell, load), "load": load, "step": step}
+        own = max(self.own_capacitance.values(), default=0.0)
+        external = (load - own) * 1e-12
+        if external <= 0:
+            raise CharacteriseError(f"{self.cell.name}: the load {load} pF is not above the output's own "
+                                    f"{own} pF")
+        return {"ramp": ramp, "slot": ramp + decks.settle_time(self.cell, external), "load": external, "step": step}
+
+    # capacitance of a released output
+
+    # the holder sweeps up and down twice in each slot, 1 ns apart, and the second cycle is measured, so that an
+    # internal node behind a weakly-on device starts from where the sweeps leave it rather than from its DC level
+    RELEASED_SLOT = 4.4e-9
+
+    def released_vectors(self):
+        return [(output, vector) for output in self.three_state_outputs for vector in logic.vectors(self.inputs)
+                if self.table.value(output, vector) == "Z"]
+
+    def released_job(self):
+        """Each released output is swept from vss to vdd and back by its holder, once in every input vector that
+        releases it, with no load."""
+        found = self.released_vectors()
+        if not found:
+            return None
+        slot = self.RELEASED_SLOT
+        inputs = {pin: [("0", found[0][1][pin])] for pin in self.inputs}
+        holders = {}
+        control = ["reset", f"tran 1p {measure.fmt(len(found) * slot)} 0 10p"]
+        # every value below is printed per sweep
+        expect = []
+        for number, (output, vector) in enumerate(found):
+            start = number * slot
+            if number:
+                for pin in self.inputs:
+                    inputs[pin] += [(f"{start}", found[number - 1][1][pin]), (f"{start + 20e-12}", vector[pin])]
+            level = holders.setdefault(output, [("0", 0)])
+            for cycle in (0, 2e-9):
+                level += [(f"{start + cycle + 300e-12}", 0), (f"{start + cycle + 400e-12}", 1),
+                          (f"{start + cycle + 1300e-12}", 1), (f"{start + cycle + 1400e-12}", 0)]
+            for step, (begin, end) in (("up", (2250e-12, 3250e-12)), ("down", (3250e-12, 4350e-12))):
+                window = f"from={measure.fmt(start + begin)} to={measure.fmt(start + end)}"
+                names = {key: f"c{number}_{step}_{key}" for key in ("qh", "ql", "v0", "v1")}
+                control += [
+                    f"meas tran {names['qh']} integ i(vhold_{output}) {window}",
+                    f"meas tran {names['ql']} integ i(vload_{output}) {window}",
+                    f"meas tran {names['v0']} find v({output}) at={measure.fmt(start + begin)}",
+                    f"meas tran {names['v1']} find v({output}) at={measure.fmt(start + end)}",
+                ]
+                expect += list(names.values())
+        control.append("print " + " ".join(expect))
+        control.append("destroy all")
+        sources = [{"pin": pin, "value": "pwl(" + " ".join(f"{time} {{{value}*vdd}}" for time, value in points) + ")"}
+                   for pin, points in inputs.items()]
+        waveforms = {output: ("pwl(" + " ".join(f"{time} {{{value}*vdd}}" for time, value in level) + ")", "dc 1")
+                     for output, level in holders.items()}
+        deck = self.render("released", sources, control, load=1e-18, options=measure.NOMINAL_OPTIONS,
+                           holders=waveforms)
+        return Job(f"{self.cell.name}.{self.corner.name}.released", deck, expect)
+
+    def set_released(self, values):
+        """The largest capacitance over the releasing vectors and both sweeps, rounded to four digits in pF, is
+        written to the library, and the load index becomes the kit's external loads plus it."""
+        found = {}
+        for number, (output, vector) in enumerate(self.released_vectors()):
+            for step in ("up", "down"):
+                name = f"c{number}_{step}"
+                swing = values[f"{name}_v1"] - values[f"{name}_v0"]
+                if abs(swing) < 0.9 * self.vdd:
+                    raise CharacteriseError(f"{self.cell.name} {output} when {logic.term(vector)}: the holder "
+                                            f"swept it by {swing:.3f} V only")
+                charge = abs(values[f"{name}_qh"]) - abs(values[f"{name}_ql"])
+                capacitance = charge / abs(swing)
+                if not capacitance > 0:
+                    raise CharacteriseError(f"{self.cell.name} {output} when {logic.term(vector)}: its "
+                                            f"capacitance with the driver off is {capacitance * 1e15:.3f} fF")
+                found.setdefault(output, []).append(capacitance)
+        for output, values_of in found.items():
+            own = float(f"{max(values_of) * 1e12:.4g}")
+            self.own_capacitance[output] = own
+            self.released_capacitance[output] = own * 1e-12
+        kit_own = max(liberty.kit_pin_capacitance(self.corner.name, self.cell.name, output) for output in found)
+        unit = self.header["units"]["capacitance"] / 1e-12
+        external = [load - kit_own * unit for load in self.kit_loads]
+        if external[0] <= 0:
+            raise CharacteriseError(f"{self.cell.name}: the kit's first load {self.kit_loads[0]} pF is not above "
+                                    f"its own output capacitance {kit_own * unit} pF")
+        own = max(self.own_capacitance.values())
+        totals = [float(f"{load + own:.6g}") for load in split_first([float(f"{load:.6g}") for load in external])]
+        self.loads = merge(totals, added_points(self.cell.name, "load"), "load")
 
     def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None):
         pairs = pairs if pairs is not None else self.pairs(kind)
@@ -259,9 +350,6 @@ class Characterisation:
                 if slot.role == "disable_timing":
                     results[(*label, pin, side, "disable_timing")] = self.disable_timing(values, names, slot, where)
                     continue
-                if slot.role == "hold":
-                    results[(*label, pin, side, "hold")] = self.released(values, names, slot, where)
-                    continue
                 edges = moved[slot.index]
                 peaks = {}
                 for output in self.outputs:
@@ -281,15 +369,16 @@ class Characterisation:
                             self.thresholds["output_rise" if level == 0 else "output_fall"])
                         held.setdefault((slot.pair, output), []).append((charge, where))
                     elif slot.role == "disable":
-                        # a released output floats and has nothing to hold still
-                        continue
+                        # once its driver lets go the output floats, and it must stay where the driver left it
+                        measure.check_released(values, names, output, before, self.vdd, where, self.thresholds)
                     else:
                         peaks[output] = measure.check_still(values, names, output, before, timing["load"],
                                                             self.vdd, where, threshold)
                 leak_before = self.leakage[vector_key(slot.before, self.inputs)]
                 leak_after = self.leakage[vector_key(slot.after, self.inputs)]
                 vdd_rail, vss_rail = measure.rail_energies(
-                    values, names, timing, edges, leak_before, leak_after, self.vdd)
+                    values, names, timing, edges, leak_before, leak_after, self.vdd,
+                    {output: self.own_capacitance.get(output, 0.0) * 1e-12 for output in edges})
                 record = {
                     "edge": slot.edge,
                     "energy": measure.internal_energy(vdd_rail, vss_rail) * FJ,
@@ -309,17 +398,7 @@ class Characterisation:
             for (_, output), charges in held.items():
                 measure.check_held_pair(charges, output, timing["load"], self.released_capacitance[output],
                                         self.vdd)
-        if kind == "three_state":
-            self.set_released(results)
         return results
-
-    def set_released(self, records):
-        # the smaller of rise and fall at the first point gives the stricter guard
-        for (i, j, _, _, role), record in records.items():
-            if role == "hold" and i == 0 and j == 0:
-                output = record["output"]
-                value = record["capacitance"] * 1e-12
-                self.released_capacitance[output] = min(value, self.released_capacitance.get(output, value))
 
     def disable_timing(self, values, names, slot, where):
         (output,) = slot.hold
@@ -340,53 +419,49 @@ class Characterisation:
             "transition": values[names[f"transition_{output}"]] * 1e9 / self.thresholds["derate"],
         }
 
-    def released(self, values, names, slot, where):
-        """Capacitance in pF of a released output, from the charge that precharges it less the load's."""
-        (output,) = slot.hold
-        hold = slot.hold[output]
-        swing = (hold.end - hold.start) * self.vdd
-        charge = abs(values[names[f"qhold_{output}"]]) - abs(values[names[f"qload_{output}"]])
-        capacitance = charge / abs(swing)
-        if not capacitance > 0:
-            raise measure.MeasureError(f"{where}: {output} with its driver off gives a capacitance of "
-                                       f"{capacitance * 1e15:.3f} fF")
-        return {"output": output, "edge": "rise" if swing > 0 else "fall", "capacitance": capacitance * 1e12}
-
     # assembly
 
     def three_state_tables(self, records):
-        """Timing groups of each three-state output, and one internal_power group per enable side state.
+        """Timing groups of each three-state output, and one internal_power group on the enable pin per side state.
 
         Liberty reads the enable arc's rise tables for Z to 1 and its fall tables for Z to 0, and the disable arc's
         rise tables for 0 to Z and its fall tables for 1 to Z; where several side states give one of them, the
-        slower is kept. The enable energy goes on the edge that the output takes and the disable energy on the
-        other, so each group's rise plus fall is one whole enable and disable cycle."""
+        slower is kept. The energy sits on the enable pin, because OpenSTA weights an output group by the
+        output's toggles, which a released output does not make: the enabling edge's table holds the enable and
+        the other the disable, both at the smallest load, so each group's rise plus fall is one whole cycle."""
         shape = lambda: [[None] * len(self.loads) for _ in self.slews]
         arcs = {}
         powers = []
         for event in (event for event in self.events if event.kind == "three_state"):
             enable_edge = "rise" if event.level == 1 else "fall"
             disable_edge = "rise" if event.level == 0 else "fall"
+            enabling = "fall" if event.sense == "negative_unate" else "rise"
+            disabling = "rise" if enabling == "fall" else "fall"
             disable_sense = "positive_unate" if event.sense == "negative_unate" else "negative_unate"
-            for timing_type, sense in (("three_state_enable", event.sense), ("three_state_disable", disable_sense)):
+            for timing_type, sense, names in (("three_state_enable", event.sense, TIMING_NAMES),
+                                              ("three_state_disable", disable_sense, TIMING_NAMES)):
                 arcs.setdefault((event.output, event.pin, timing_type), {
                     "pin": event.output, "related_pin": event.pin, "when": "", "sense": sense,
-                    "timing_type": timing_type,
-                    **{name: shape() for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
-            power = {"pin": event.output, "related_pin": event.pin, "when": event.when,
-                     "rise_energy": shape(), "fall_energy": shape()}
+                    "timing_type": timing_type, **{name: shape() for name in names}})
+            power = {"pin": event.pin, "when": event.when, "output": event.output,
+                     "rise_energy": [None] * len(self.slews), "fall_energy": [None] * len(self.slews)}
             for (i, j, pin, side, role), record in records.items():
                 if pin != event.pin or side != event.side:
                     continue
                 if role == "enable":
                     timing = arcs[(event.output, event.pin, "three_state_enable")]
                     edge, found = enable_edge, record["outputs"][event.output]
-                    power[f"{enable_edge}_energy"][i][j] = record["energy"]
+                    if j == 0:
+                        power[f"{enabling}_energy"][i] = record["energy"]
                 elif role == "disable_timing":
                     timing = arcs[(event.output, event.pin, "three_state_disable")]
-                    edge, found = disable_edge, record
+                    # a released output stays where its driver left it (check_released), so its disable makes
+                    # no transition; OpenSTA merges every arc's slew at the output, and a current fall time here
+                    # slowed the data path by 108 % with a slow enable edge
+                    edge, found = disable_edge, {"delay": record["delay"], "transition": 0.0}
                 elif role == "disable":
-                    power[f"{disable_edge}_energy"][i][j] = record["energy"]
+                    if j == 0:
+                        power[f"{disabling}_energy"][i] = record["energy"]
                     continue
                 else:
                     continue
@@ -394,11 +469,7 @@ class Characterisation:
                     current = timing[name][i][j]
                     timing[name][i][j] = found[key] if current is None else max(current, found[key])
             powers.append(power)
-        capacitance = {}
-        for (i, j, _, _, role), record in records.items():
-            if role == "hold" and i == 0 and j == 0:
-                capacitance.setdefault(record["output"], {})[record["edge"]] = record["capacitance"]
-        return list(arcs.values()), powers, capacitance
+        return list(arcs.values()), powers
 
     def result(self, output_records, hidden_records, three_state_records=None):
         three_state_records = three_state_records or {}
@@ -427,7 +498,8 @@ class Characterisation:
                 if record_pin == pin and record_side == side:
                     (rise if edge == "rise" else fall)[i] = record["energy"]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
-        three_state_arcs, three_state_power, output_capacitance = self.three_state_tables(three_state_records)
+        three_state_arcs, three_state_power = self.three_state_tables(three_state_records)
+        output_capacitance = {output: {"rise": value, "fall": value} for output, value in self.own_capacitance.items()}
         arcs += three_state_arcs
         # an enable pin is timed by its enable and disable edges
         timed = dict(output_records)
@@ -479,9 +551,10 @@ ENERGY_NAMES = ("rise_energy", "fall_energy")
 
 
 def check_complete(data):
-    entries = [(arc, TIMING_NAMES + ENERGY_NAMES, "") if arc["timing_type"] == "combinational"
-               else (arc, TIMING_NAMES, f" {arc['timing_type']}") for arc in data["arcs"]]
-    entries += [(power, ENERGY_NAMES, " enable and disable energy") for power in data["three_state_power"]]
+    names_of = {"combinational": TIMING_NAMES + ENERGY_NAMES, "three_state_enable": TIMING_NAMES,
+                "three_state_disable": TIMING_NAMES}
+    entries = [(arc, names_of[arc["timing_type"]], "" if arc["timing_type"] == "combinational"
+                else f" {arc['timing_type']}") for arc in data["arcs"]]
     for entry, names, kind in entries:
         label = f"{data['cell']} {entry['related_pin']}->{entry['pin']}{kind} when {entry['when'] or '1'}"
         for name in names:
@@ -491,6 +564,14 @@ def check_complete(data):
                 for value in row:
                     if value is None or not math.isfinite(value):
                         raise CharacteriseError(f"{label}: {name} has a hole")
+    for group in data["three_state_power"]:
+        for name in ENERGY_NAMES:
+            if name not in group:
+                raise CharacteriseError(f"{data['cell']} {group['pin']} enable and disable when {group['when']}: "
+                                        f"no {name} table")
+            if any(value is None or not math.isfinite(value) for value in group[name]):
+                raise CharacteriseError(f"{data['cell']} {group['pin']} enable and disable when {group['when']}: "
+                                        f"{name} has a hole")
     for group in data["hidden"]:
         for name in ("rise_energy", "fall_energy"):
             if any(value is None or not math.isfinite(value) for value in group[name]):

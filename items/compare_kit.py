@@ -354,61 +354,68 @@ class Comparison:
                 ))
             yield f"output {edge}", points
 
-    def enables(self, group):
-        condition = self.facts[group.cell][group.pin].get("three_state", "")
-        return bool(condition) and group.related_pin in liberty.expression_names(condition)
+    def enabled(self, cell, pin):
+        """Outputs of cell whose three-state condition names pin."""
+        return [name for name, facts in self.facts[cell].items()
+                if facts.get("three_state") and pin in liberty.expression_names(facts["three_state"])]
 
     def three_state(self, group):
-        """Enable and disable energy of an output group related to its enable pin.
+        """Enable and disable energy on an enable pin's own group.
 
-        Our group's table for the edge that the enabled output takes is the enable and the other one the
-        disable. The kit's output tables count on the enable alone, because a released output neither rises nor
-        falls, and the enable pin's own group adds its edge to both. The kit's sg13g2_ebufn_2 agrees: its TE_B
-        pin rise_power follows our disable energy over slew, dip below zero included, while its Z fall_power
-        grows to 156 fJ at the largest load, which no disable can draw."""
-        states = side_states(group.when, self.side(group, group.related_pin))
-        key = (group.cell, group.pin, group.related_pin, "internal_power", "")
-        match = choose_all(self.reference.get(key, []), states, "kit enable")
-        if match is None:
-            raise liberty.LibertyError("no kit counterpart")
-        facts = self.facts[group.cell][group.pin]
+        The enabling edge's table is the enable and the other one the disable. The kit adds to the enable its
+        output table of the enabled output's edge, at the kit's smallest load, because our group is measured
+        there; the kit's output tables count on the enable alone, because a released output neither rises nor
+        falls. The kit's sg13g2_ebufn_2 agrees: its TE_B rise_power follows our disable energy over slew, dip
+        below zero included, while its Z fall_power for TE_B grows to 156 fJ at the largest load."""
+        outputs = self.enabled(group.cell, group.pin)
+        if len(outputs) != 1:
+            raise liberty.LibertyError(f"{group.pin} enables {len(outputs)} outputs")
+        output = outputs[0]
+        states = side_states(group.when, self.side(group, group.pin))
+        facts = self.facts[group.cell][output]
         function = liberty.parse_expression(facts["function"])
         condition = liberty.parse_expression(facts["three_state"])
         levels = {bool(liberty.evaluate(function, state)) for state in states}
         if len(levels) != 1:
-            raise liberty.LibertyError(f"the enabled output is not one level over {group.when!r}")
-        # the edge of the enable pin that releases the output
+            raise liberty.LibertyError(f"the enabled {output} is not one level over {group.when!r}")
         disabling = set()
         for state in states:
-            low, high = (bool(liberty.evaluate(condition, {**state, group.related_pin: value})) for value in (0, 1))
+            low, high = (bool(liberty.evaluate(condition, {**state, group.pin: value})) for value in (0, 1))
             if low == high:
-                raise liberty.LibertyError(f"an edge of {group.related_pin} does not enable {group.pin} "
-                                           f"in {state_text(state)}")
+                raise liberty.LibertyError(f"an edge of {group.pin} does not enable {output} in {state_text(state)}")
             disabling.add("rise" if high else "fall")
         if len(disabling) != 1:
-            raise liberty.LibertyError(f"{group.related_pin} enables {group.pin} on both edges over {group.when!r}")
+            raise liberty.LibertyError(f"{group.pin} enables {output} on both edges over {group.when!r}")
         disabling = disabling.pop()
-        enabling = "fall" if disabling == "rise" else "rise"
         enabled_table = "rise_power" if levels.pop() else "fall_power"
-        own_input = choose_all(self.input_groups(self.ours, group.cell, group.related_pin), states, "our input-pin")
-        kit_input = choose_all(self.input_groups(self.reference, group.cell, group.related_pin), states,
-                               "kit input-pin")
+        key = (group.cell, output, group.pin, "internal_power", "")
+        kit_output = choose_all(self.reference.get(key, []), states, "kit enable")
+        kit_input = choose_all(self.input_groups(self.reference, group.cell, group.pin), states, "kit input-pin")
+        if kit_input is None and kit_output is None:
+            raise liberty.LibertyError("no kit counterpart")
         for table, record in group.tables.items():
-            enable = table == enabled_table
-            kind, paired = ("three-state enable", enabling) if enable else ("three-state disable", disabling)
+            edge = "rise" if table == "rise_power" else "fall"
+            enable = edge != disabling
+            kind = "three-state enable" if enable else "three-state disable"
             points = []
-            for slew, load, ours, theirs in grid_points(record, match.table(enabled_table)):
-                if not enable:
-                    theirs = 0.0
-                points.append(Point(
-                    kind, group.cell, group.pin, group.related_pin, group.when, match.when, table,
-                    slew, load, ours, theirs,
-                    ours_input=input_part(own_input, f"{paired}_power", slew),
-                    kit_input=input_part(kit_input, f"{paired}_power", slew),
-                    ours_input_group=group_name(own_input),
-                    kit_input_group=group_name(kit_input),
-                ))
+            for slew in self.kit_slews(kit_input, kit_output, enabled_table):
+                ours = interpolate(record["index_1"], record["values"], slew)
+                theirs = input_part(kit_input, table, slew)
+                part = 0.0
+                if enable and kit_output is not None:
+                    reference = kit_output.table(enabled_table)
+                    part = interpolate2(reference["index_1"], reference["index_2"], reference["values"], slew,
+                                        reference["index_2"][0])
+                # the pin groups are the tables here, and the kit's output table of an enable is the other part
+                points.append(Point(kind, group.cell, group.pin, "", group.when, group_name(kit_input), table, slew,
+                                    None, ours, theirs, kit_input=part,
+                                    kit_input_group=group_name(kit_output) if enable else "none"))
             yield kind, points
+
+    @staticmethod
+    def kit_slews(kit_input, kit_output, table):
+        source = kit_input.table("rise_power") if kit_input is not None else kit_output.table(table)
+        return [float(slew) for slew in source["index_1"]]
 
     def hidden(self, group):
         states = side_states(group.when, self.side(group, group.pin))
@@ -425,18 +432,18 @@ class Comparison:
             yield kind, points
 
     def kind_of(self, group, table):
-        if group.kind == "internal_power" and group.direction != "input" and self.enables(group):
-            # which table is the enable depends on the level, which a failed group may not give
-            return "three-state enable" if table == "rise_power" else "three-state disable"
+        if group.kind == "internal_power" and group.direction == "input" and self.enabled(group.cell, group.pin):
+            # which edge enables depends on the condition, which a failed group may not give
+            return "three-state enable" if table == "fall_power" else "three-state disable"
         return kind_of(group, table)
 
     def run(self, group):
         if group.kind == "timing":
             return self.timing(group)
         if group.direction == "input":
+            if self.enabled(group.cell, group.pin):
+                return self.three_state(group)
             return self.hidden(group)
-        if self.enables(group):
-            return self.three_state(group)
         return self.output(group)
 
 

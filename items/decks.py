@@ -118,8 +118,11 @@ class Schedule:
                 continue
             close = start if hold.closes == "start" else f"{end}-{LATE}"
             if level[-1][1] != hold.start:
-                # the level steps while the switch is still open, or at the slot start
-                level += [(close, level[-1][1]), (f"{close}+{SWITCH}", hold.start)]
+                # the level steps just before the switch closes, or before the slot where it stays closed
+                if close == "0*slot":
+                    level = [("0", hold.start)]
+                else:
+                    level += [(f"{close}-2*{SWITCH}", level[-1][1]), (f"{close}-{SWITCH}", hold.start)]
             if not closed:
                 switch += [(close, 0), (f"{close}+{SWITCH}", 1)]
                 closed = True
@@ -168,7 +171,7 @@ def three_state_schedule(inputs, events):
             ("hold", "hold", False, disabled, disabled, Hold(offset, opposite, opens="early")),
             (rise_or_fall[enabling], "enable", False, disabled, enabled, None),
             (rise_or_fall[1 - enabling], "disable", True, enabled, disabled, None),
-            ("hold", "hold", True, disabled, disabled, Hold(level, opposite, opens="early")),
+            ("hold", "hold", False, disabled, disabled, Hold(level, opposite, opens="early")),
             (rise_or_fall[enabling], "enable", True, disabled, enabled, None),
         ]
         for edge, role, measured, before, after, hold in steps:

@@ -83,7 +83,8 @@ def plan_cell(data, corner, build):
     work.shipped = True
     # the held-output guard of the hidden decks judges with the capacitance that the nominal run measured
     for output, values in data.get("output_capacitance", {}).items():
-        work.released_capacitance[output] = min(values.values()) * 1e-12
+        work.own_capacitance[output] = max(values.values())
+        work.released_capacitance[output] = max(values.values()) * 1e-12
     return work
 
 
@@ -153,6 +154,9 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
                                            energy_unit)
                     points.append(Point(cell, "output", pin, output, when, moved["edge"], slew, load,
                                         value, record["energy"]))
+                    if output in work.three_state_outputs:
+                        timings += output_timings(records, cell, output, pin, when, "combinational", moved, slew,
+                                                  load, time_unit)
             else:
                 when = logic.term(dict(side))
                 value = library_energy(records, cell, pin, "", when, edge, slew, load, energy_unit)
@@ -161,7 +165,7 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
 
 
 def three_state_points(work, records, found, pin, side, slew, load, energy_unit, time_unit):
-    """Enable and disable energy, and the disable delay and transition, which signoff does not simulate."""
+    """Enable and disable energy, and the disable delay, which signoff does not simulate."""
     points = []
     timings = []
     when = logic.term(dict(side))
@@ -171,13 +175,19 @@ def three_state_points(work, records, found, pin, side, slew, load, energy_unit,
         output = event.output
         enabled = "rise" if event.level == 1 else "fall"
         other = "fall" if enabled == "rise" else "rise"
+        enabling = "fall" if event.sense == "negative_unate" else "rise"
+        disabling = "rise" if enabling == "fall" else "fall"
         enable = found[(0, 0, pin, side, "enable")]
         disable = found[(0, 0, pin, side, "disable")]
-        for group, edge, record in (("enable", enabled, enable), ("disable", other, disable)):
-            value = library_energy(records, work.cell.name, output, pin, when, edge, slew, load, energy_unit)
-            points.append(Point(work.cell.name, group, pin, output, when, edge, slew, load, value, record["energy"]))
+        # the enable pin's own group, measured at the smallest load, is held to the energy at every load
+        for group, edge, record in (("enable", enabling, enable), ("disable", disabling, disable)):
+            value = library_energy(records, work.cell.name, pin, "", when, edge, slew, load, energy_unit)
+            points.append(Point(work.cell.name, group, "", pin, when, edge, slew, load, value, record["energy"]))
+        moved = enable["outputs"][output]
+        timings += output_timings(records, work.cell.name, output, pin, "", "three_state_enable", moved, slew, load,
+                                  time_unit, when)
         timing = found[(0, 0, pin, side, "disable_timing")]
-        for name, key in ((f"cell_{other}", "delay"), (f"{other}_transition", "transition")):
+        for name, key in ((f"cell_{other}", "delay"),):
             value = library_timing(records, work.cell.name, output, pin, "three_state_disable", name, slew, load,
                                    time_unit)
             timings.append(TimingPoint(work.cell.name, f"{pin}->{output} disable {name}", when, slew, load,
@@ -185,11 +195,23 @@ def three_state_points(work, records, found, pin, side, slew, load, energy_unit,
     return points, timings
 
 
-def library_timing(records, cell, pin, related_pin, timing_type, name, slew, load, time_unit):
+def output_timings(records, cell, output, pin, when, timing_type, moved, slew, load, time_unit, side_when=None):
+    """Delay and transition of an arc into a three-state output, which signoff times at another load convention."""
+    edge = moved["edge"]
+    found = []
+    for name, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+        value = library_timing(records, cell, output, pin, timing_type, name, slew, load, time_unit, when)
+        label = "enable" if timing_type == "three_state_enable" else "data"
+        found.append(TimingPoint(cell, f"{pin}->{output} {label} {name}", side_when if side_when is not None else when,
+                                 slew, load, value, moved[key]))
+    return found
+
+
+def library_timing(records, cell, pin, related_pin, timing_type, name, slew, load, time_unit, when=None):
     group = [record for record in records
              if record["cell"] == cell and record["group"] == "timing" and record["pin"] == pin
              and (record["related_pin"] or "") == related_pin and record["timing_type"] == timing_type
-             and record["table"] == name]
+             and record["table"] == name and (when is None or (record["when"] or "") == when)]
     if len(group) != 1:
         raise DirectError(f"{cell} {pin} related {related_pin} {timing_type}: {len(group)} {name} tables in the "
                           "library, expected one")
@@ -200,7 +222,7 @@ def library_timing(records, cell, pin, related_pin, timing_type, name, slew, loa
 
 @dataclass
 class TimingPoint:
-    """A disable delay or transition in ns, held to signoff's arcs bound, which signoff does not apply to it."""
+    """A delay or transition in ns of an arc into a three-state output, held to signoff's arcs bound."""
     cell: str
     arc: str
     when: str
@@ -277,7 +299,7 @@ def cell_verdicts(points, relative, absolute, cells, timings=()):
         if mine:
             top = max(mine, key=lambda point: abs(point.error) / point.allowed())
             late = sum(not point.passes() for point in mine)
-            figure += (f"; disable timing worst {top.arc} when {top.when or '1'} at {top.slew:.4f} ns, "
+            figure += (f"; three-state timing worst {top.arc} when {top.when or '1'} at {top.slew:.4f} ns, "
                        f"{top.load:.4f} pF: error {top.error * 1e3:+.2f} ps against {top.allowed() * 1e3:.2f} ps "
                        f"allowed; {late} of {len(mine)} points miss")
             misses += late
@@ -314,8 +336,8 @@ def main(args):
         points, timings = compare(library_path, args.corner, cells, Path(args.build), args.jobs)
         print(report(points, relative, absolute, Path(args.build) / args.corner / "direct.csv"))
         if timings:
-            print(f"disable arcs, which signoff does not simulate, against {TIMING_RELATIVE:.0%} or "
-                  f"{TIMING_ABSOLUTE_NS * 1e3:g} ps:")
+            print(f"arcs into three-state outputs, against {TIMING_RELATIVE:.0%} or {TIMING_ABSOLUTE_NS * 1e3:g} ps "
+                  "(signoff does not simulate the disable arcs, and loads these outputs at another convention):")
             print(timing_report(timings))
         top = worst(points, relative, absolute)
         judged = cell_verdicts(points, relative, absolute, cells, timings)
@@ -331,8 +353,8 @@ def main(args):
     print(f"{len(points)} off-grid points, {len(misses)} outside {relative:.0%} or {absolute} fJ")
     if timings:
         late = [point for point in timings if not point.passes()]
-        print(f"{len(timings)} disable delays and transitions, {len(late)} outside {TIMING_RELATIVE:.0%} or "
-              f"{TIMING_ABSOLUTE_NS * 1e3:g} ps")
+        print(f"{len(timings)} delays and transitions into three-state outputs, {len(late)} outside "
+              f"{TIMING_RELATIVE:.0%} or {TIMING_ABSOLUTE_NS * 1e3:g} ps")
     lines, status = gate(judged, absent, args.corner)
     for line in lines:
         print(line)

@@ -242,6 +242,25 @@ def kit_load_index(corner_name, cell):
     raise LibertyError(f"{path}: cell {cell} has no timing table")
 
 
+def kit_pin_capacitance(corner_name, cell, pin, attribute="rise_capacitance"):
+    """A pin's capacitance in the kit's Liberty, in its capacitive load unit."""
+    library = kit_library(corner_name)
+    where = f"{kit.liberty_path(corner_name)}: {cell} pin {pin}"
+    for group in library.get_groups("cell"):
+        if group.args and text(group.args[0]) == cell:
+            for found in group.get_groups("pin"):
+                if found.args and text(found.args[0]) == pin:
+                    value = single(found, attribute)
+                    if value is None:
+                        raise LibertyError(f"{where} has no {attribute}")
+                    try:
+                        return float(text(value))
+                    except ValueError:
+                        raise LibertyError(f"{where}: {attribute} {text(value)!r} is not a number") from None
+            raise LibertyError(f"{where} is missing")
+    raise LibertyError(f"{where}: the cell is missing")
+
+
 # table reading
 
 def cell_names(path):
@@ -632,8 +651,8 @@ class Writer:
         three_state_power = data.get("three_state_power") or []
         output_capacitance = data.get("output_capacitance") or {}
         for entry in three_state_power:
-            if require(entry, "pin", f"{name} three-state power") not in outputs:
-                raise LibertyError(f"{name}: three-state power output {entry['pin']!r} is not an output")
+            if require(entry, "pin", f"{name} three-state power") not in inputs:
+                raise LibertyError(f"{name}: enable and disable energy on {entry['pin']!r}, which is not an input")
         for pin in outputs:
             group.groups.append(
                 self.output(name, pin, directions[pin], functions, three_state, arcs, slews, loads, (power, ground),
@@ -641,7 +660,11 @@ class Writer:
             )
         capacitance = require(data, "capacitance", name)
         for pin in inputs:
-            group.groups.append(self.input(name, pin, capacitance, hidden, slews, power, ground))
+            # the enable and disable energy of an enable pin is an input-pin group with its side state, as a
+            # hidden group is
+            groups = hidden + [{"pin": entry["pin"], "when": entry["when"], "rise_energy": entry["rise_energy"],
+                                "fall_energy": entry["fall_energy"]} for entry in three_state_power]
+            group.groups.append(self.input(name, pin, capacitance, groups, slews, power, ground))
         return group
 
     def output(self, name, pin, direction, functions, three_state, arcs, slews, loads, supplies,
@@ -695,20 +718,6 @@ class Writer:
             internal.attributes.append(Attribute("related_pg_pin", power))
             for kind, key in ENERGY_KEYS.items():
                 values = checked(require(arc, key, f"{label} internal_power"), shape, f"{label} internal_power {kind}")
-                internal.groups.append(self.table(kind, energy, [slews, loads], values * self.energy))
-            powers.append(internal)
-
-        for entry in (entry for entry in three_state_power if entry["pin"] == pin):
-            related = text(require(entry, "related_pin", f"{name} three-state power"))
-            when = text(require(entry, "when", f"{name} three-state power {pin}<-{related}"))
-            label = f"{name}: pin {pin} related_pin {related} enable and disable when {when!r}"
-            internal = Group("internal_power")
-            internal.attributes.append(Attribute("related_pin", EscapedString(related)))
-            if when:
-                internal.attributes.append(Attribute("when", EscapedString(when)))
-            internal.attributes.append(Attribute("related_pg_pin", power))
-            for kind, key in ENERGY_KEYS.items():
-                values = checked(require(entry, key, label), shape, f"{label} {kind}")
                 internal.groups.append(self.table(kind, energy, [slews, loads], values * self.energy))
             powers.append(internal)
 

@@ -121,14 +121,16 @@ def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix):
     return lines, slot_names
 
 
-def rail_energies(values, names, timing, moved, before, after, vdd):
+def rail_energies(values, names, timing, moved, before, after, vdd, own=None):
     """Rail energies of one slot in J, (vdd rail, vss rail), each less its load share and its leakage.
 
-    before and after are the (vdd, vss) leakage currents in A of the states around the edge."""
+    before and after are the (vdd, vss) leakage currents in A of the states around the edge. own gives the
+    capacitance in F that the library writes on a moved output, whose charge a power engine counts with the
+    load's, so it is taken off as well."""
     charge_vdd = -values[names["qvdd"]]
     charge_vss = values[names["qvss"]]
     for output, edge in moved.items():
-        load = values[names[f"qload_{output}"]]
+        load = values[names[f"qload_{output}"]] + (own or {}).get(output, 0.0) * vdd * (1 if edge == "rise" else -1)
         if edge == "rise":
             charge_vdd -= load
         else:
@@ -184,6 +186,20 @@ def check_still(values, names, output, start_level, load, vdd, where, threshold=
         raise MeasureError(f"{where}: output {output} ends {abs(end - reference):.3f} V from its start level, "
                            f"more than {STILL_SHARE:.0%} of vdd, during an event that must leave it still")
     return peak
+
+
+def check_released(values, names, output, level, vdd, where, thresholds):
+    """A released output must not reach the first slew threshold away from the level its driver left, so it makes
+    no transition. Coupling may push it beyond its rail (sg13g2_ebufn_2 Z to -0.134 V at the smallest load)."""
+    if level == 0:
+        limit = thresholds["slew_lower_rise"] * vdd
+        reached = values[names[f"max_{output}"]] >= limit
+    else:
+        limit = thresholds["slew_upper_fall"] * vdd
+        reached = values[names[f"min_{output}"]] <= limit
+    if reached:
+        raise MeasureError(f"{where}: released output {output} reaches the slew threshold at {limit:.3f} V, "
+                           f"so it makes a transition after its driver lets go")
 
 
 def check_held(values, names, output, level, load, capacitance, vdd, where, threshold=0.5):

@@ -75,6 +75,21 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
         except CELL_ERRORS as error:
             failed.setdefault(cell, []).append(str(error))
 
+    # a three-state output's own capacitance sets its load index, so it is measured before the transients
+    released_jobs = {}
+    for cell, job in work.items():
+        if cell in failed or job.table is None:
+            continue
+        made = job.released_job()
+        if made:
+            released_jobs[cell] = [made]
+            keep_deck(build, corner, made)
+    for cell, (values,) in run_stage(released_jobs, failed, jobs_n, build, "released").items():
+        try:
+            work[cell].set_released(values)
+        except CELL_ERRORS as error:
+            failed.setdefault(cell, []).append(str(error))
+
     transient_jobs = {}
     layouts = {}
     for cell, job in work.items():

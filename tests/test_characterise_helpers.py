@@ -149,8 +149,7 @@ def three_state():
     data = complete()
     enable = {"pin": "Y", "related_pin": "E", "when": "", "sense": "negative_unate",
               "timing_type": "three_state_enable"} | {name: [[1.0, 2.0], [3.0, 4.0]] for name in TABLES[:4]}
-    power = {"pin": "Y", "related_pin": "E", "when": "A", "rise_energy": [[1.0, 2.0], [3.0, 4.0]],
-             "fall_energy": [[0.1, 0.2], [0.3, 0.4]]}
+    power = {"pin": "E", "output": "Y", "when": "A", "rise_energy": [1.0, 2.0], "fall_energy": [0.1, 0.2]}
     data["arcs"].append(enable)
     data["three_state_power"].append(power)
     return data
@@ -193,8 +192,8 @@ def test_check_complete_finds_missing_three_state_table():
 @pytest.mark.parametrize("name", ["rise_energy", "fall_energy"])
 def test_check_complete_finds_enable_energy_hole(name):
     data = three_state()
-    data["three_state_power"][0][name][0][1] = math.inf
-    with pytest.raises(CharacteriseError, match=f"E->Y enable and disable energy when A: {name} has a hole"):
+    data["three_state_power"][0][name][1] = math.inf
+    with pytest.raises(CharacteriseError, match=f"E enable and disable when A: {name} has a hole"):
         characterise.check_complete(data)
 
 
@@ -337,25 +336,62 @@ def test_disable_timing_missing_value_fails():
         characterise.Characterisation.disable_timing(bare(), {"is": 60e-6, "ie": 0.0}, TIMED, timing_slot(), "here")
 
 
-def hold_slot(start, end):
-    return Slot(5, "TE_B", "hold", True, 0, {"A": 0, "TE_B": 1}, {"A": 0, "TE_B": 1}, "hold", {"Z": Hold(start, end)})
+def ebufn_with_table():
+    work = characterise.Characterisation("sg13g2_ebufn_2", "typ")
+    work.table = bare().table
+    return work
 
 
-HOLD = {"qhold_Z": "qh", "qload_Z": "ql"}
+def sweep_values(capacitances, swing=1.2):
+    """Released-capacitance deck values for TE_B high with A low and then A high, each swept up and down."""
+    values = {}
+    for number, pair in enumerate(capacitances):
+        for step, capacitance in zip(("up", "down"), pair):
+            sign = 1 if step == "up" else -1
+            values[f"c{number}_{step}_v0"] = 0.0 if step == "up" else swing
+            values[f"c{number}_{step}_v1"] = swing if step == "up" else 0.0
+            values[f"c{number}_{step}_ql"] = sign * 1e-18 * swing
+            values[f"c{number}_{step}_qh"] = sign * (capacitance + 1e-18) * swing
+    return values
 
 
-@pytest.mark.parametrize("start, end, edge", [(0, 1, "rise"), (1, 0, "fall")])
-def test_released_capacitance_is_the_holder_charge_less_the_load(start, end, edge):
-    # 5.5 fF of load and 4.8 fF of the output itself, swung by 1.2 V
-    values = {"qh": (5.5 + 4.8) * 1.2e-15 * (end - start), "ql": 5.5 * 1.2e-15 * (end - start)}
-    record = characterise.Characterisation.released(bare(), values, HOLD, hold_slot(start, end), "here")
-    assert record == {"output": "Z", "edge": edge, "capacitance": pytest.approx(0.0048)}
+def test_released_vectors_are_those_that_release_the_output():
+    work = ebufn_with_table()
+    assert work.released_vectors() == [("Z", {"A": 0, "TE_B": 1}), ("Z", {"A": 1, "TE_B": 1})]
 
 
-def test_released_capacitance_below_the_load_fails():
-    values = {"qh": 5.0 * 1.2e-15, "ql": 5.5 * 1.2e-15}
-    with pytest.raises(MeasureError, match="with its driver off gives a capacitance of"):
-        characterise.Characterisation.released(bare(), values, HOLD, hold_slot(0, 1), "here")
+@pytest.mark.parametrize("capacitances", [((4.45e-15, 4.44e-15), (5.10e-15, 5.196e-15)),
+                                          ((5.196e-15, 5.10e-15), (4.45e-15, 4.44e-15))])
+def test_set_released_writes_the_largest_in_either_order(capacitances):
+    work = ebufn_with_table()
+    work.set_released(sweep_values(capacitances))
+    assert work.own_capacitance == {"Z": 0.005196}
+    assert work.released_capacitance["Z"] == pytest.approx(5.196e-15)
+    # the kit's loads less its own 4.4993 fF, split, plus the measured capacitance; the first is 1 fF outside
+    assert work.loads[0] == pytest.approx(0.006196)
+    assert work.loads[-1] == pytest.approx(0.605196)
+    assert work.timing(work.loads[0] * 1.0, work.loads[0])["load"] == pytest.approx(1e-15)
+
+
+def test_set_released_short_sweep_fails():
+    work = ebufn_with_table()
+    with pytest.raises(CharacteriseError, match="swept it by 1.000 V only"):
+        work.set_released(sweep_values(((4.45e-15, 4.44e-15), (5.1e-15, 5.2e-15)), swing=1.0))
+
+
+def test_set_released_missing_value_fails():
+    work = ebufn_with_table()
+    values = sweep_values(((4.45e-15, 4.44e-15), (5.1e-15, 5.2e-15)))
+    del values["c1_down_qh"]
+    with pytest.raises(KeyError):
+        work.set_released(values)
+
+
+def test_timing_refuses_a_load_below_the_own_capacitance():
+    work = ebufn_with_table()
+    work.own_capacitance = {"Z": 0.005196}
+    with pytest.raises(CharacteriseError, match="not above the output's own"):
+        work.timing(0.1, 0.005196)
 
 
 def three_state_events():
@@ -382,7 +418,7 @@ def three_state_records(scale=1.0):
 
 def test_three_state_tables_put_each_transition_on_its_table():
     work = bare(three_state_events())
-    arcs, powers, capacitance = characterise.Characterisation.three_state_tables(work, three_state_records())
+    arcs, powers = characterise.Characterisation.three_state_tables(work, three_state_records())
     enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
     disable = next(arc for arc in arcs if arc["timing_type"] == "three_state_disable")
     assert (enable["sense"], disable["sense"]) == ("negative_unate", "positive_unate")
@@ -391,11 +427,14 @@ def test_three_state_tables_put_each_transition_on_its_table():
     assert enable["cell_rise"][0][0] == pytest.approx(1.1) and enable["cell_fall"][0][0] == pytest.approx(0.1)
     # 0 to Z is the rise table and comes from A low, 1 to Z the fall table from A high
     assert disable["cell_rise"][1][1] == pytest.approx(0.03 * 4) and disable["cell_fall"][1][1] == pytest.approx(0.03 * 14)
+    # a released output makes no transition
+    assert disable["rise_transition"] == [[0.0, 0.0], [0.0, 0.0]] == disable["fall_transition"]
+    # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load
     low = next(power for power in powers if power["when"] == "!A")
     high = next(power for power in powers if power["when"] == "A")
-    assert low["fall_energy"][0][1] == 3 and low["rise_energy"][0][1] == pytest.approx(-0.03)
-    assert high["rise_energy"][1][0] == 12 and high["fall_energy"][1][0] == pytest.approx(-0.12)
-    assert capacitance == {"Z": {"rise": 0.005, "fall": 0.006}}
+    assert low["pin"] == "TE_B" and low["output"] == "Z"
+    assert low["fall_energy"] == [1, 2] and low["rise_energy"] == pytest.approx([-0.01, -0.02])
+    assert high["fall_energy"] == [11, 12] and high["rise_energy"] == pytest.approx([-0.11, -0.12])
 
 
 def test_three_state_tables_keep_the_slower_side_state_in_either_order():
@@ -408,7 +447,7 @@ def test_three_state_tables_keep_the_slower_side_state_in_either_order():
                 records[(i, j, "TE_B", event.side, "enable")] = {
                     "energy": 1.0, "outputs": {"Z": {"edge": "rise", "delay": delay, "transition": delay / 2}}}
     for events in ([first, second], [second, first]):
-        arcs, _, _ = characterise.Characterisation.three_state_tables(bare(events), records)
+        arcs, _ = characterise.Characterisation.three_state_tables(bare(events), records)
         enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
         assert enable["cell_rise"] == [[0.3, 0.3], [0.3, 0.3]]
         assert enable["rise_transition"] == [[0.15, 0.15], [0.15, 0.15]]

@@ -494,30 +494,38 @@ def three_state_comparison():
     facts = {"demo_ebuf": {"Z": {"direction": "output", "function": "A", "three_state": "TE_B"},
                            "A": {"direction": "input", "function": "", "three_state": ""},
                            "TE_B": {"direction": "input", "function": "", "three_state": ""}}}
-    ours = [three_state_group("Z", "TE_B", "A", {"rise_power": [[10, 11], [12, 13]], "fall_power": [[1, 2], [3, 4]]}),
-            three_state_group("Z", "TE_B", "!A", {"rise_power": [[2, 3], [4, 5]], "fall_power": [[20, 21], [22, 23]]})]
+    # ours: the enable on TE_B falling, the disable on TE_B rising, per side state
+    ours = [three_state_group("TE_B", "", "A", {"rise_power": [0.2, 0.4], "fall_power": [10, 12]}, "input"),
+            three_state_group("TE_B", "", "!A", {"rise_power": [0.3, 0.5], "fall_power": [20, 22]}, "input")]
     kit = [three_state_group("Z", "TE_B", "", {"rise_power": [[5, 6], [7, 8]], "fall_power": [[50, 60], [70, 80]]}),
            three_state_group("TE_B", "", "", {"rise_power": [0.5, 0.7], "fall_power": [9, 11]}, direction="input")]
     return compare_kit.Comparison(ours, kit, facts, facts), ours
 
 
-def test_three_state_enable_takes_the_kit_output_table_and_the_pin_edge():
+def test_three_state_enable_takes_the_kit_output_table_at_its_smallest_load():
     comparison, ours = three_state_comparison()
     found = dict(comparison.three_state(ours[0]))
-    enable = found["three-state enable"][0]
-    # A high: Z rises on the enable, so the kit's rise table plus the TE_B fall of its pin group
-    assert (enable.table, enable.ours, enable.kit) == ("rise_power", 10, 5 + 9)
-    disable = found["three-state disable"][0]
+    enable = found["three-state enable"]
+    # A high: Z rises on the enable, so the kit's Z rise table at its first load plus its TE_B fall
+    assert [(point.table, point.slew, point.ours, point.kit) for point in enable] == [
+        ("fall_power", 0.1, 10, 9 + 5), ("fall_power", 0.3, 12, 11 + 7)]
+    disable = found["three-state disable"]
     # the disable has no kit output table, only the TE_B rise of the pin group
-    assert (disable.table, disable.ours, disable.kit) == ("fall_power", 1, 0.5)
+    assert [(point.table, point.ours, point.kit) for point in disable] == [("rise_power", 0.2, 0.5),
+                                                                          ("rise_power", 0.4, 0.7)]
 
 
 def test_three_state_enable_to_zero_takes_the_fall_table():
     comparison, ours = three_state_comparison()
     found = dict(comparison.three_state(ours[1]))
-    enable = found["three-state enable"][-1]
-    assert (enable.table, enable.ours, enable.kit) == ("fall_power", 23, 80 + 11)
-    assert found["three-state disable"][-1].kit == 0.7
+    assert [point.kit for point in found["three-state enable"]] == [9 + 50, 11 + 70]
+    assert [point.kit for point in found["three-state disable"]] == [0.5, 0.7]
+
+
+def test_three_state_kind_of_a_failed_group():
+    comparison, ours = three_state_comparison()
+    assert comparison.kind_of(ours[0], "fall_power") == "three-state enable"
+    assert comparison.kind_of(ours[0], "rise_power") == "three-state disable"
 
 
 def test_three_state_group_that_does_not_enable_fails():
@@ -529,6 +537,13 @@ def test_three_state_group_that_does_not_enable_fails():
 
 def test_three_state_group_over_both_levels_fails():
     comparison, ours = three_state_comparison()
-    group = three_state_group("Z", "TE_B", "", {"rise_power": [[1, 1], [1, 1]]})
+    group = three_state_group("TE_B", "", "", {"rise_power": [1, 1]}, "input")
     with pytest.raises(liberty.LibertyError, match="not one level"):
         list(comparison.three_state(group))
+
+
+def test_three_state_group_without_kit_counterpart_fails():
+    comparison, ours = three_state_comparison()
+    comparison.reference = {}
+    with pytest.raises(liberty.LibertyError, match="no kit counterpart"):
+        list(comparison.three_state(ours[0]))

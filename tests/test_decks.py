@@ -204,7 +204,7 @@ def test_three_state_slots_per_pair():
     pair = ["setup", "disable_timing", "hold", "enable", "disable", "hold", "enable"]
     assert roles == pair + pair
     assert [slot.edge for slot in plan.slots[:7]] == ["setup", "rise", "hold", "fall", "rise", "hold", "fall"]
-    assert [slot.index for slot in plan.measured()] == [1, 4, 5, 6, 8, 11, 12, 13]
+    assert [slot.index for slot in plan.measured()] == [1, 4, 6, 8, 11, 13]
 
 
 def test_three_state_holder_levels_sit_off_the_driven_level_and_precharge_to_the_other_rail():
@@ -231,11 +231,13 @@ def test_holder_waveforms():
     plan = three_state_plan()
     level, switch = plan.holder("Z")
     assert switch.startswith("pwl(0 {0*1} {1*slot-300p} {0*1} {1*slot-300p+1p} {1*1}")
+    # the level is at 10 % of vdd before the switch closes in the setup slot
+    assert "{1*slot-300p-2*1p} {0.0*vdd} {1*slot-300p-1p} {0.1*vdd}" in level
     # closed through the timed disable, open 100 ps before the first enable edge
     assert "{3*slot-100p} {1*1} {3*slot-100p+1p} {0*1}" in switch
     assert "{2*slot+50p} {0.1*vdd} {2*slot+150p} {1*vdd}" in level
-    # the second precharge starts from the driven level
-    assert "{5*slot} {1*vdd} {5*slot+1p} {0*vdd}" in level
+    # the second precharge starts from the driven level, set just before the switch closes
+    assert "{5*slot-2*1p} {1*vdd} {5*slot-1p} {0*vdd}" in level
 
 
 def test_holder_absent_without_held_slot():
@@ -258,4 +260,4 @@ def test_holder_level_steps_where_the_held_level_changes():
         slot.hold["Y"] = decks.Hold(slot.before["A"], slot.before["A"])
     level, _ = plan.holder("Y")
     # the third slot starts from A high, so the holder steps to vdd there
-    assert "{2*slot} {0.0*vdd} {2*slot+1p} {1*vdd}" in level
+    assert "{2*slot-2*1p} {0.0*vdd} {2*slot-1p} {1*vdd}" in level

@@ -224,6 +224,6 @@ def test_cell_verdict_names_a_disable_miss_in_either_order():
         judged = direct.cell_verdicts(energy, RELATIVE, ABSOLUTE, ["demo_ebuf"], timings)
         state, figure = judged["demo_ebuf"]
         assert state == "miss"
-        assert "disable timing worst TE_B->Z disable cell_fall when A" in figure and "+5.00 ps" in figure
+        assert "three-state timing worst TE_B->Z disable cell_fall when A" in figure and "+5.00 ps" in figure
         assert "1 of 2 points miss" in figure
     assert direct.cell_verdicts(energy, RELATIVE, ABSOLUTE, ["demo_ebuf"], [fine])["demo_ebuf"][0] == "pass"

@@ -422,25 +422,33 @@ def test_write_three_state_without_its_capacitance_fails(tmp_path):
 def test_write_three_state_arcs_and_enable_energy(tmp_path):
     data = demo()
     data["three_state"] = {"Y": "B&!A_N"}
-    data["output_capacitance"] = {"Y": {"rise": 0.0048, "fall": 0.0057}}
+    data["output_capacitance"] = {"Y": {"rise": 0.0048, "fall": 0.0048}}
     shape = [[0.05, 0.06], [0.07, 0.08]]
     data["arcs"].append({"pin": "Y", "related_pin": "A_N", "when": "", "sense": "positive_unate",
                          "timing_type": "three_state_disable", "cell_rise": shape, "cell_fall": shape,
-                         "rise_transition": shape, "fall_transition": shape})
-    data["three_state_power"] = [{"pin": "Y", "related_pin": "A_N", "when": "B",
-                                  "rise_energy": [[1.0, 2.0], [3.0, 4.0]], "fall_energy": [[5.0, 6.0], [7.0, 8.0]]}]
+                         "rise_transition": [[0.0, 0.0], [0.0, 0.0]], "fall_transition": [[0.0, 0.0], [0.0, 0.0]]})
+    data["three_state_power"] = [{"pin": "A_N", "output": "Y", "when": "B", "rise_energy": [1.0, 2.0],
+                                  "fall_energy": [5.0, 6.0]}]
     library = parse_liberty(written(tmp_path, [data]).read_text())
-    output = library.get_group("cell", "demo_nand2b").get_group("pin", "Y")
-    disable = [group for group in output.get_groups("timing")
-               if group["timing_type"] == "three_state_disable"]
+    cell = library.get_group("cell", "demo_nand2b")
+    output = cell.get_group("pin", "Y")
+    disable = [group for group in output.get_groups("timing") if group["timing_type"] == "three_state_disable"]
     assert len(disable) == 1 and disable[0].get("when") is None
-    plain = parse_liberty(written(tmp_path / "plain", [demo()]).read_text())
-    before = plain.get_group("cell", "demo_nand2b").get_group("pin", "Y").get_groups("internal_power")
-    powers = output.get_groups("internal_power")
-    # the disable arc writes no energy of its own, only the group per side state does
-    assert len(powers) == len(before) + 1
-    assert powers[-1]["when"].value == "B" and powers[-1]["related_pin"].value == "A_N"
-    assert "0.005, 0.006" in str(powers[-1].get_group("fall_power")["values"])
+    # the disable arc writes no energy of its own; the enable pin carries it, with its side state
+    assert not [group for group in output.get_groups("internal_power") if group["related_pin"].value == "A_N"
+                and group.get("when") is None]
+    groups = [group for group in cell.get_group("pin", "A_N").get_groups("internal_power")
+              if group["when"].value == "B"]
+    assert len(groups) == 1
+    assert "0.005, 0.006" in str(groups[0].get_group("fall_power")["values"])
+
+
+def test_write_enable_energy_on_an_output_fails(tmp_path):
+    data = demo()
+    data["three_state_power"] = [{"pin": "Y", "output": "Y", "when": "B", "rise_energy": [1.0, 2.0],
+                                  "fall_energy": [5.0, 6.0]}]
+    with pytest.raises(LibertyError, match="not an input"):
+        written(tmp_path, [data])
 
 
 def test_read_tables_repeated_attribute_fails(tmp_path):

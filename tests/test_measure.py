@@ -375,3 +375,41 @@ def test_disable_lines_time_the_holder_current():
     assert f"trig v(TE_B) val=0.6 rise=1 td=1e-09 targ p0s1_is_z_ratio val=0.5 fall=1" in text
     # the current falls between the fall thresholds, which differ from the rise thresholds here
     assert "trig p0s1_is_z_ratio val=0.7 fall=1" in text and "targ p0s1_is_z_ratio val=0.3 fall=1" in text
+
+
+# released outputs
+
+RELEASED = {"max_Z": "hi", "min_Z": "lo", "end_Z": "end"}
+
+
+@pytest.mark.parametrize("level, values, fails", [
+    # from 0 the output must stay below the lower rise threshold (0.2 of vdd here), and may go below vss
+    (0, {"hi": 0.2 * VDD - 0.001, "lo": -0.134, "end": 0.0}, False),
+    (0, {"hi": 0.2 * VDD + 0.001, "lo": 0.0, "end": 0.0}, True),
+    # from 1 it must stay above the upper fall threshold (0.7 of vdd here)
+    (1, {"hi": VDD + 0.134, "lo": 0.7 * VDD + 0.001, "end": VDD}, False),
+    (1, {"hi": VDD, "lo": 0.7 * VDD - 0.001, "end": VDD}, True),
+])
+def test_check_released(level, values, fails):
+    if fails:
+        with pytest.raises(MeasureError, match="released output Z reaches the slew threshold"):
+            measure.check_released(values, RELEASED, "Z", level, VDD, "here", THRESHOLDS)
+    else:
+        measure.check_released(values, RELEASED, "Z", level, VDD, "here", THRESHOLDS)
+
+
+def test_check_released_missing_value_fails():
+    with pytest.raises(KeyError):
+        measure.check_released({"lo": 0.0}, RELEASED, "Z", 0, VDD, "here", THRESHOLDS)
+
+
+def test_rail_energies_take_the_written_output_capacitance_off_the_supplying_rail():
+    found = names("rise", {"Y": "rise"})
+    values = {found["qvdd"]: -30 * FC, found["qvss"]: 2 * FC, found["qload_Y"]: 10 * FC}
+    plain = measure.rail_energies(values, found, TIMING, {"Y": "rise"}, NO_LEAKAGE, NO_LEAKAGE, VDD)
+    own = measure.rail_energies(values, found, TIMING, {"Y": "rise"}, NO_LEAKAGE, NO_LEAKAGE, VDD, {"Y": 5e-15})
+    assert own[0] == near(plain[0] - 5e-15 * VDD * VDD) and own[1] == near(plain[1])
+    values = {found["qvdd"]: -2 * FC, found["qvss"]: 30 * FC, found["qload_Y"]: -10 * FC}
+    plain = measure.rail_energies(values, found, TIMING, {"Y": "fall"}, NO_LEAKAGE, NO_LEAKAGE, VDD)
+    own = measure.rail_energies(values, found, TIMING, {"Y": "fall"}, NO_LEAKAGE, NO_LEAKAGE, VDD, {"Y": 5e-15})
+    assert own[1] == near(plain[1] - 5e-15 * VDD * VDD) and own[0] == near(plain[0])

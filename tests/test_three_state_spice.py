@@ -16,10 +16,8 @@ def work(tmp_path_factory):
     found = characterise.Characterisation(CELL, "typ", build)
     function, leakage = runner.run_jobs([found.dc_job("function"), found.dc_job("leakage")], jobs_n=1, build=build)
     found.set_dc(function, leakage)
-    first = [((0, 0), found.slews[0], found.loads[0])]
-    job, layout = found.transient_job("three_state", points=first, name="three_state.first")
-    (values,) = runner.run_jobs([job], jobs_n=1, build=build)
-    found.three_state_records = found.reduce("three_state", layout, values)
+    (values,) = runner.run_jobs([found.released_job()], jobs_n=1, build=build)
+    found.set_released(values)
     return found
 
 
@@ -84,29 +82,31 @@ def test_same_edge_with_the_driver_on_is_refused(work):
         hidden_run(work, 0)
 
 
-def test_released_capacitance_against_a_second_simulation(work, tmp_path):
-    # the kit's own subcircuit with TE_B high and A low, Z swept by a source from 0 to vdd
-    deck = f"""* {CELL} typ capacitance of Z with the driver off
+@pytest.mark.parametrize("level", [0, 1])
+def test_released_capacitance_against_a_second_simulation(work, tmp_path, level):
+    # the kit's own subcircuit, disabled, Z swept by a plain source twice and measured on the second rise
+    values = run_hand_deck(tmp_path, f"""* {CELL} typ capacitance of Z with the driver off
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .option num_threads=1 reltol=1e-5 trtol=0.5
 .temp 25
 vdd VDD 0 1.2
 vss VSS 0 0
-va A 0 0
+va A 0 {1.2 * level}
 vte TE_B 0 1.2
-vz Z 0 pwl(0 0 1n 0 1.1n 1.2)
+vz Z 0 pwl(0 0 0.5n 0 0.6n 1.2 1.5n 1.2 1.6n 0 2.5n 0 2.6n 1.2 3.5n 1.2)
 x1 Z A TE_B VDD VSS {CELL}
 .control
-tran 1p 3n 0 10p
-meas tran q integ i(vz) from=0.5n to=3n
+tran 1p 3.5n 0 10p
+meas tran q integ i(vz) from=2.4n to=3.5n
 print q
 .endc
 .end
-"""
-    charge = run_hand_deck(tmp_path, deck)["q"]
-    second = abs(charge) / 1.2
-    rise = next(record["capacitance"] for (i, j, _, side, role), record in work.three_state_records.items()
-                if role == "hold" and i == 0 and j == 0 and dict(side)["A"] == 0) * 1e-12
-    # 4.80 fF from the precharge slot and 4.47 fF here on 2026-12-20; a factor of 2 or a lost load shows
-    assert rise == pytest.approx(second, rel=0.15)
+""")
+    second = abs(values["q"]) / 1.2
+    # the written value is the larger of A low (4.44 fF) and A high (5.21 fF) on 2026-12-20
+    written = work.own_capacitance["Z"] * 1e-12
+    if level:
+        assert written == pytest.approx(second, rel=0.05)
+    else:
+        assert second < written < 1.3 * second
