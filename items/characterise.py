@@ -193,7 +193,7 @@ class Characterisation:
                     found.append((pin, dict(side), event.output, event.level, enabling))
         return found
 
-    def plan(self, kind, pairs):
+    def plan(self, kind, pairs, released_level=0):
         if kind == "three_state":
             events = self.three_state_events(pairs)
             plan = decks.three_state_schedule(self.inputs, [event for event in events])
@@ -203,12 +203,12 @@ class Characterisation:
             return plan, moved
         plan = decks.schedule(self.inputs, [(pin, dict(side)) for pin, side in pairs])
         if kind == "hidden":
-            # a three-state output is held through every hidden slot, at its level before the slot (vss when
-            # released), so an edge that drives it shows as charge in the holder
+            # a three-state output is held through every hidden slot, at its level before the slot (released_level
+            # when released), so an edge that drives it shows as charge in the holder
             for slot in plan.slots:
                 for output in self.three_state_outputs:
                     level = self.table.value(output, slot.before)
-                    level = 0 if level == "Z" else level
+                    level = released_level if level == "Z" else level
                     slot.hold[output] = decks.Hold(level, level)
         # a hidden event moves nothing by definition, and the still guard holds it to that
         moved = {slot.index: self.moved_outputs(slot.pin, pairs[slot.pair][1], slot.edge) if kind == "output" else {}
@@ -312,12 +312,12 @@ class Characterisation:
         totals = [float(f"{load + own:.6g}") for load in split_first([float(f"{load:.6g}") for load in external])]
         self.loads = merge(totals, added_points(self.cell.name, "load"), "load")
 
-    def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None):
+    def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None, released_level=0):
         pairs = pairs if pairs is not None else self.pairs(kind)
         points = points if points is not None else self.points(kind)
         if not pairs:
             return None, None
-        plan, moved = self.plan(kind, pairs)
+        plan, moved = self.plan(kind, pairs, released_level)
         sources = [{"pin": pin, "value": plan.pwl(pin)} for pin in self.inputs]
         holders = {output: plan.holder(output) for output in self.outputs if plan.holder(output)}
         control = []
@@ -333,7 +333,7 @@ class Characterisation:
                            options=measure.NOMINAL_OPTIONS, holders=holders)
         expect = [name for _, _, _, slot_names in names.values() for group in slot_names.values()
                   for name in group.values()]
-        layout = {"plan": plan, "pairs": pairs, "moved": moved, "names": names}
+        layout = {"plan": plan, "pairs": pairs, "moved": moved, "names": names, "released_level": released_level}
         return Job(name or f"{self.cell.name}.{self.corner.name}.{kind}", deck, expect), layout
 
     def reduce(self, kind, layout, values):
@@ -511,6 +511,13 @@ class Characterisation:
             volts, (i, _, pin, side, edge) = max(moves, key=lambda move: move[0])
             peak = {"volts": volts, "pin": pin, "edge": edge, "when": logic.term(dict(side)) or "1",
                     "slew": self.slews[i], "load": self.loads[0]}
+        spreads = [(abs(record["spread"]), record["spread"], key) for key, record in hidden_records.items()
+                   if "spread" in record]
+        spread = None
+        if spreads:
+            _, value, (i, _, pin, side, edge) = max(spreads, key=lambda item: item[0])
+            spread = {"fj": value, "pin": pin, "edge": edge, "when": logic.term(dict(side)) or "1",
+                      "slew": self.slews[i]}
         leakage = []
         for vector in logic.vectors(self.inputs):
             current = self.leakage[vector_key(vector, self.inputs)][0]
@@ -524,11 +531,30 @@ class Characterisation:
                             if self.table.three_state(output)},
             "leakage": leakage, "capacitance": capacitance,
             "slews": self.slews, "loads": self.loads, "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
-            "arcs": arcs, "hidden": hidden, "hidden_peak": peak,
+            "arcs": arcs, "hidden": hidden, "hidden_peak": peak, "held_spread": spread,
             "three_state_power": three_state_power, "output_capacitance": output_capacitance,
         }
         check_complete(data)
         return data
+
+
+def combine_held(low, high):
+    """Hidden records of a cell whose output is released, run with the bus held at vss (low) and at vdd (high):
+    the energy is the mean of the two, because a when can't name the level of the bus, and each record keeps the
+    larger move and the spread."""
+    if set(low) != set(high):
+        raise CharacteriseError("the hidden runs at vss and at vdd hold different events")
+    combined = {}
+    for key, record in low.items():
+        other = high[key]
+        merged = dict(record)
+        for name in ("energy", "vdd_rail", "vss_rail"):
+            merged[name] = (record[name] + other[name]) / 2
+        merged["spread"] = other["energy"] - record["energy"]
+        merged["peaks"] = {output: max(value, other["peaks"].get(output, value))
+                           for output, value in record["peaks"].items()}
+        combined[key] = merged
+    return combined
 
 
 def pin_capacitances(cell, inputs, output_records):

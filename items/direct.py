@@ -99,9 +99,11 @@ def direct_jobs(work, data):
         for number, pair in enumerate(work.pairs(kind)):
             for point in points:
                 label = f"{work.cell.name}.{work.corner.name}.direct.{kind}.{number}.{point[0][0]}_{point[0][1]}"
-                job, layout = work.transient_job(kind, pairs=[pair], points=[((0, 0), point[1], point[2])],
-                                                 name=label)
-                jobs.append((kind, pair, point, job, layout))
+                levels = (0, 1) if kind == "hidden" and work.three_state_outputs else (0,)
+                for level in levels:
+                    job, layout = work.transient_job(kind, pairs=[pair], points=[((0, 0), point[1], point[2])],
+                                                     name=label + (".vdd" if level else ""), released_level=level)
+                    jobs.append((kind, pair, point, job, layout))
     return jobs
 
 
@@ -134,9 +136,17 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
 
     points = []
     timings = []
+    # a hidden run with the bus held at vdd is paired with the run at vss before it
+    reduced = []
     for (cell, kind, pair, point, job, layout), result in zip(planned, results):
+        records_of = works[cell][0].reduce(kind, layout, result)
+        if kind == "hidden" and layout["released_level"]:
+            previous = reduced[-1]
+            reduced[-1] = (*previous[:-1], characterise.combine_held(previous[-1], records_of))
+            continue
+        reduced.append((cell, kind, pair, point, job, layout, records_of))
+    for cell, kind, pair, point, job, layout, records_of in reduced:
         work, data = works[cell]
-        records_of = work.reduce(kind, layout, result)
         pin, side = pair
         _, slew, load = point
         if kind == "three_state":

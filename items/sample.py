@@ -45,12 +45,16 @@ def transient_decks(job):
     # capacitance that they measure
     for kind in ("three_state", "output", "hidden"):
         pairs = job.pairs(kind)
+        # a released output's hidden events run with the bus held at vss and again at vdd
+        levels = (0, 1) if kind == "hidden" and job.three_state_outputs else (0,)
         for pin in job.inputs:
             own = [pair for pair in pairs if pair[0] == pin]
             if not own:
                 continue
-            deck, layout = job.transient_job(kind, pairs=own, name=f"{job.cell.name}.{job.corner.name}.{kind}.{pin}")
-            made.append((kind, deck, layout))
+            for level in levels:
+                name = f"{job.cell.name}.{job.corner.name}.{kind}{'_vdd' if level else ''}.{pin}"
+                deck, layout = job.transient_job(kind, pairs=own, name=name, released_level=level)
+                made.append((kind, deck, layout))
     return made
 
 
@@ -108,20 +112,23 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
 
     written = []
     for cell, results in transient_values.items():
-        records = {"three_state": {}, "output": {}, "hidden": {}}
+        records = {"three_state": {}, "output": {}, "hidden": {}, "hidden_vdd": {}}
         try:
             for (kind, layout), values, deck in zip(layouts[cell], results, transient_jobs[cell]):
+                target = "hidden_vdd" if kind == "hidden" and layout["released_level"] else kind
                 try:
-                    records[kind].update(work[cell].reduce(kind, layout, values))
+                    records[target].update(work[cell].reduce(kind, layout, values))
                 except measure.MeasureError as error:
                     raise measure.MeasureError(f"{error} (deck {build / corner / 'decks' / (deck.name + '.sp')})")
+            if records["hidden_vdd"]:
+                records["hidden"] = characterise.combine_held(records["hidden"], records["hidden_vdd"])
             data = work[cell].result(records["output"], records["hidden"], records["three_state"])
         except CELL_ERRORS as error:
             failed.setdefault(cell, []).append(str(error))
             continue
         path = nominal_path(build, corner, cell)
         characterise.write(data, path)
-        written.append((path, data["hidden_peak"]))
+        written.append((path, data["hidden_peak"], data["held_spread"]))
     return written, failed
 
 
@@ -135,11 +142,15 @@ def main(args):
         print("no cells given")
         return 2
     written, failed = sample(cells, args.corner, Path(args.build), args.jobs)
-    for path, peak in written:
+    for path, peak, spread in written:
         print(f"wrote {path}")
         if peak:
             print(f"  largest output move in a hidden event: {peak['volts'] * 1e3:.1f} mV on {peak['pin']} "
                   f"{peak['edge']} when {peak['when']} at {peak['slew']} ns, {peak['load']} pF")
+        if spread:
+            print(f"  largest change of a hidden energy from a bus held at vss to one at vdd: {spread['fj']:+.3f} fJ "
+                  f"on {spread['pin']} {spread['edge']} when {spread['when']} at {spread['slew']} ns "
+                  "(the table holds the mean)")
     for cell, messages in failed.items():
         for message in messages:
             print(f"FAIL {cell}: {message}")

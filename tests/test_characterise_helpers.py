@@ -451,3 +451,25 @@ def test_three_state_tables_keep_the_slower_side_state_in_either_order():
         enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
         assert enable["cell_rise"] == [[0.3, 0.3], [0.3, 0.3]]
         assert enable["rise_transition"] == [[0.15, 0.15], [0.15, 0.15]]
+
+
+def held_record(energy, peak):
+    return {"energy": energy, "vdd_rail": 2 * energy, "vss_rail": 0.0, "peaks": {"Z": peak}}
+
+
+def test_combine_held_takes_the_mean_energy_and_the_larger_move_in_either_order():
+    key = (0, 0, "A", (("TE_B", 1),), "fall")
+    for low, high in ((held_record(4.15, 0.30), held_record(4.68, 0.52)),
+                      (held_record(4.68, 0.52), held_record(4.15, 0.30))):
+        combined = characterise.combine_held({key: low}, {key: high})[key]
+        assert combined["energy"] == pytest.approx(4.415)
+        assert combined["vdd_rail"] == pytest.approx(8.83)
+        assert combined["peaks"] == {"Z": 0.52}
+        assert combined["spread"] == pytest.approx(high["energy"] - low["energy"])
+
+
+def test_combine_held_refuses_different_events():
+    key = (0, 0, "A", (("TE_B", 1),), "fall")
+    other = (0, 0, "A", (("TE_B", 1),), "rise")
+    with pytest.raises(CharacteriseError, match="hold different events"):
+        characterise.combine_held({key: held_record(4.0, 0.3)}, {other: held_record(4.0, 0.3)})

@@ -110,3 +110,20 @@ print q
         assert written == pytest.approx(second, rel=0.05)
     else:
         assert second < written < 1.3 * second
+
+
+def disable_delay(work, offset, monkeypatch):
+    monkeypatch.setattr("items.decks.OFFSET", offset)
+    point = [((0, 0), work.slews[-1], work.loads[0])]
+    job, layout = work.transient_job("three_state", pairs=[("TE_B", (("A", 1),))], points=point,
+                                     name=f"three_state.offset{offset}")
+    (values,) = runner.run_jobs([job], jobs_n=1, build=work.build)
+    return work.reduce("three_state", layout, values)[(0, 0, "TE_B", (("A", 1),), "disable_timing")]["delay"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss own:disable_offset:sg13g2_ebufn_2/typ: the disable delay "
+                                       "depends on how far the holder sits off the driven level")
+def test_disable_delay_does_not_depend_on_the_holder_offset(work, monkeypatch):
+    near = disable_delay(work, 0.05, monkeypatch)
+    far = disable_delay(work, 0.2, monkeypatch)
+    assert abs(near - far) <= 0.002, (near, far)
