@@ -365,8 +365,7 @@ class Characterisation:
                                                     "not measured yet, so the held-output guard cannot judge it")
                         level = slot.hold[output].start
                         peaks[output], charge = measure.check_held(
-                            values, names, output, level, timing["load"], capacitance, self.vdd, where,
-                            self.thresholds["output_rise" if level == 0 else "output_fall"])
+                            values, names, output, level, timing["load"], capacitance, self.vdd, where)
                         held.setdefault((slot.pair, output), []).append((charge, where))
                     elif slot.role == "disable":
                         # once its driver lets go the output floats, and it must stay where the driver left it

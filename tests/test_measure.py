@@ -318,36 +318,36 @@ def held_values(charge):
 HELD = {"qhold_Z": "qh"}
 
 
-@pytest.mark.parametrize("level, threshold", [(0, 0.55), (1, 0.4)])
-def test_check_held_short_of_the_threshold_passes(level, threshold):
-    reach = abs(threshold - level) * VDD * (HELD_LOAD + HELD_OWN)
+@pytest.mark.parametrize("level", [0, 1])
+def test_check_held_short_of_a_full_swing_passes(level):
+    reach = VDD * (HELD_LOAD + HELD_OWN)
     for sign in (1, -1):
-        move, charge = measure.check_held(held_values(sign * reach * 0.999), HELD, "Z", level, HELD_LOAD, HELD_OWN, VDD,
-                                          "here", threshold)
-        assert move == near(abs(threshold - level) * VDD * 0.999)
+        move, charge = measure.check_held(held_values(sign * reach * 0.999), HELD, "Z", level, HELD_LOAD, HELD_OWN,
+                                          VDD, "here")
+        assert move == near(VDD * 0.999)
         assert charge == near(sign * reach * 0.999)
 
 
-@pytest.mark.parametrize("level, threshold", [(0, 0.55), (1, 0.4)])
-def test_check_held_at_the_threshold_fails(level, threshold):
-    reach = abs(threshold - level) * VDD * (HELD_LOAD + HELD_OWN)
+@pytest.mark.parametrize("level", [0, 1])
+def test_check_held_at_a_full_swing_fails(level):
+    reach = VDD * (HELD_LOAD + HELD_OWN)
     for sign in (1, -1):
-        with pytest.raises(MeasureError, match="held at .* through the output threshold, during an event that must"):
-            measure.check_held(held_values(sign * reach * 1.001), HELD, "Z", level, HELD_LOAD, HELD_OWN, VDD, "here",
-                               threshold)
+        with pytest.raises(MeasureError, match="held at .* a full swing or more, during an event that must"):
+            measure.check_held(held_values(sign * reach * 1.001), HELD, "Z", level, HELD_LOAD, HELD_OWN, VDD,
+                               "here")
 
 
 def test_check_held_counts_the_output_capacitance():
-    # 3 fC is past the threshold on the load alone and short of it with the output's own capacitance
-    charge = 3.4 * FC
-    measure.check_held(held_values(charge), HELD, "Z", 0, HELD_LOAD, HELD_OWN, VDD, "here", 0.5)
+    # 7 fC is past a full swing on the load alone and short of it with the output's own capacitance
+    charge = 7.0 * FC
+    measure.check_held(held_values(charge), HELD, "Z", 0, HELD_LOAD, HELD_OWN, VDD, "here")
     with pytest.raises(MeasureError):
-        measure.check_held(held_values(charge), HELD, "Z", 0, HELD_LOAD, 0.0, VDD, "here", 0.5)
+        measure.check_held(held_values(charge), HELD, "Z", 0, HELD_LOAD, 0.0, VDD, "here")
 
 
 def test_check_held_missing_value_fails():
     with pytest.raises(KeyError):
-        measure.check_held({}, HELD, "Z", 0, HELD_LOAD, HELD_OWN, VDD, "here", 0.5)
+        measure.check_held({}, HELD, "Z", 0, HELD_LOAD, HELD_OWN, VDD, "here")
 
 
 def test_check_held_pair_returned_charge_passes():

@@ -34,7 +34,7 @@ def test_input_edge_with_the_driver_off_stays_inside_the_held_limit(work):
     records = hidden_run(work, 1)
     for edge in ("rise", "fall"):
         move = records[(0, 0, "A", (("TE_B", 1),), edge)]["peaks"]["Z"]
-        assert 0 < move < work.thresholds["output_rise"] * work.vdd
+        assert 0 < move < work.vdd
 
 
 def run_hand_deck(tmp_path, body):
@@ -78,7 +78,7 @@ print qrise qfall
 
 
 def test_same_edge_with_the_driver_on_is_refused(work):
-    with pytest.raises(measure.MeasureError, match="held at .* during an event that must leave it still"):
+    with pytest.raises(measure.MeasureError, match="held at .* a full swing or more, during an event that must"):
         hidden_run(work, 0)
 
 
