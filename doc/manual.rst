@@ -143,7 +143,18 @@ at commit cf2581f with the decks of that test, the net3 voltages with a probe ad
 
 A released output floats, so the template of a three-state cell (decks/sg13g2_ebufn_2.sp.j2) adds a holder on
 it: an ideal source in series with a voltage-controlled switch of 1 Ω on and 1 TΩ off, both driven by PWL
-sources that follow the slots. Each three-state pair has seven slots.
+sources that follow the slots. The level of the source moves 1 ps before the switch closes.
+
+The library writes the output's own capacitance with the driver off, and OpenSTA adds it to the net's load
+(tests/test_opensta_load.py), so the load index of a three-state output is the whole net. A first deck measures
+the capacitance: in every input vector that releases the output, the holder sweeps it from vss to vdd and back
+twice with no load, and the charge of the second cycle less the load's, over the measured swing, is taken. The
+largest value over the vectors and both directions, rounded to four digits, is written (5.214 fF for
+sg13g2_ebufn_2, against 4.44 fF with A low). The load index is then the kit's external loads (its index less its
+own 4.4993 fF) with the first interval split as for any cell, plus that capacitance, so the first point is 1 fF
+outside the cell. Every deck of the cell loads the output with the table's load less the written capacitance.
+
+Each three-state pair has seven slots.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +170,7 @@ sources that follow the slots. Each three-state pair has seven slots.
    * - disable
      - disabling edge
      - stays at that level
-     - disable delay and transition
+     - disable delay
    * - hold
      - none
      - ramps to the other rail, opens 100 ps before the end
@@ -171,22 +182,21 @@ sources that follow the slots. Each three-state pair has seven slots.
    * - disable
      - disabling edge
      - open, the output floats
-     - disable energy and pin capacitance
+     - disable energy and pin capacitance; the output must not reach a slew threshold
    * - hold
      - none
      - closes at the driven level, ramps to the other rail, opens 100 ps before the end
-     - capacitance of the output with its driver off
+     - no
    * - enable
      - enabling edge
      - open, the output starts at the other rail
      - enable delay, transition and energy
 
 In the hidden decks of a three-state cell the holder is closed through every slot at the output's level before
-the slot, or at vss where the output is released, so an edge that drives the output shows as charge in the
-holder. The hidden energy of a released output depends on the level at which the bus holds it, and
-a ``when`` cannot name that level. The tables are for a bus at vss. Held at vdd instead, the hidden energy of
-sg13g2_ebufn_2 A changes by -0.03 fJ to -0.11 fJ on its rise and by +0.39 fJ to +0.55 fJ on its fall, up to 13 %
-(a probe of the hidden deck at every slew on 2026-12-20).
+the slot, so an edge that drives the output shows as charge in the holder. Where the output is released, the
+bus level is not named by any ``when``, and the deck runs twice, with the bus held at vss and at vdd. The table
+holds the mean, and ``items sample`` prints the largest change between the two (for sg13g2_ebufn_2 A falling,
+0.39 fJ to 0.55 fJ, up to 13 %, in a probe of 2026-12-20).
 
 Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
 tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
@@ -235,17 +245,16 @@ Measurements
    * - disable delay
      - input crossing of the input threshold to the holder current falling to half of its value at the edge
    * - disable transition
-     - time for the holder current to fall from the upper to the lower slew threshold share of its value at
-       the edge, divided by the slew derate
+     - none: the floating output must not reach a slew threshold after the edge, and the table holds 0
    * - disable energy
      - the mean of the rail energies of the disabling edge, with the output floating
-   * - capacitance of a three-state output
-     - the charge through the holder less the load charge while the holder ramps the released output from rail
-       to rail, divided by vdd, at the first slew and the smallest load
+   * - rail energy of an edge that moves a three-state output
+     - as for any output, less vdd times the written capacitance of the output times vdd as well, because a power
+       engine counts that capacitance with the net
    * - held output still
-     - over each slot, the charge through the holder divided by the load plus the output's own capacitance with
-       the driver off stays short of the output threshold, and over the measured rise and fall the net charge
-       stays under 10 % of that capacitance times vdd
+     - over each slot, the charge through the holder divided by the load plus the output's own capacitance
+       stays short of vdd, and over the measured rise and fall the net charge stays under 10 % of that
+       capacitance times vdd
 
 A full input ramp lasts the table slew times the slew derate divided by the share of the swing between the slew
 thresholds (0.6).
@@ -266,20 +275,28 @@ the smallest load alone. The largest peak of each cell is printed by ``items sam
 and in the report.
 
 A held output is judged by the charge through its holder, converted to the move that it would give the
-unheld output. Each A edge of a disabled sg13g2_ebufn_2 pushes 2.9 fC to 3.5 fC through the holder, the
-channel charge of the output devices (measured with a hand deck at 1 fF and 5.5 fF on 2026-12-20), and the
-opposite edge takes it back, so the net charge of a rise and fall pair is 0.09 fC. Unheld at 1 fF the same
-edges swing Z between 0.21 V and 0.86 V. Per edge, the charge is more than the 1.2 fC that moves the unheld
-output 10 % of vdd at the smallest load (5.5 fF plus 4.8 fF), so the 10 % bound is held by the net charge of
-the pair and each edge is held to the output threshold, as a driven output is. The largest per-edge move is
-312.7 mV (A falling at 2.51 ns), against 600 mV to the threshold. An edge that drives Z against its holder
-carries about 250 fC. The driver's disable is timed by the holder current rather than by the output voltage,
-because a held output does not move and a pull resistor would make the delay that of the resistor and the
-load. At a tenth of the start current the delay jumped by 17 ps between neighbouring slews, because the
-coupling of TE_B through the output devices adds to the holder current during the ramp, so half the start
-current is used. The delay is then negative at slow slews for Z from 1 (-425 ps at 2.51 ns), because the
-pull-up of sg13g2_ebufn_2 is gated by TE_B itself and its current halves before TE_B reaches 50 %, as the
-enable delay of Z rising is at slow slews and small loads.
+unheld output. Each A edge of a disabled sg13g2_ebufn_2 pushes 3 fC to 3.7 fC through the holder, the channel
+charge of the output devices, and the opposite edge takes it back (net 0.09 fC over the pair in a hand deck of
+2026-12-20). At the smallest load of the whole-net index (1 fF outside the cell, 6.21 fF in all) the charge would
+move a floating bus by up to 0.60 V, which is as far as the output threshold: a disabled sg13g2_ebufn_2 on an
+undriven bus that light is upset by its own A input. The 10 % bound is therefore held by the net charge of the
+pair, and each edge is held short of a full swing, which an edge that drives Z against the holder exceeds many
+times over (253 fC at the first point). The largest per-edge move is printed by ``items sample``.
+
+The driver's disable is timed by the holder current rather than by the output voltage, because a held output does
+not move and a pull resistor would make the delay that of the resistor and the load. At a tenth of the start
+current the delay jumped by 17 ps between neighbouring slews, because the coupling of TE_B through the output
+devices adds to the holder current during the ramp, so half the start current is used (a probe of the
+three-state deck at twenty slews on 2026-12-20). The delay is then negative at slow slews for Z from 1, because
+the pull-up of sg13g2_ebufn_2 is gated by TE_B itself and its current halves before TE_B reaches 50 %, as the
+enable delay of Z rising is at slow slews and small loads. It also depends on how far the holder sits off the
+driven level (-341.9 ps at 5 % of vdd and -551.0 ps at 20 %, at 2.51 ns), which stands on the pending list as
+``own:disable_offset:sg13g2_ebufn_2/typ``.
+
+A released output makes no transition. OpenSTA merges the slew of every arc at the output, so a disable
+transition taken from the holder current (1.25 ns at a 2.51 ns enable slew) slowed a data path through the output
+by 108 % in a run of OpenSTA on 2026-12-20. The disable tables of transition hold 0, and the disable slot refuses
+an output that reaches a slew threshold after its driver lets go.
 
 Grid
 ----
@@ -287,8 +304,10 @@ Grid
 The slew index is the kit header's template with every interval split at its midpoint (13 points). The load
 index is the kit's index for the cell with the first interval split into four geometric steps (10 points),
 because delay and energy bend most there (doc/design_review.rst, F4). Any further point stands in
-data/grid.toml with the check that showed the need, and the report lists it. sg13g2_ebufn_2 has four more
-slews (22.5 ps, 26.3 ps, 32.7 ps and 45.1 ps), because its disable delay and transition bend there.
+data/grid.toml with the check that showed the need, and the report lists it. sg13g2_ebufn_2 has five more
+slews (22.5 ps, 26.3 ps, 32.7 ps, 45.1 ps and 2.174 ns) and five more loads (9.7 fF, 10.8 fF, 14.2 fF, 16.7 fF
+and 34.6 fF), because its disable delay bends at fast slews and its enable delay of Z rising bends with the load
+at slow slews.
 
 The off-grid check points of a two-axis table are the combinations of the geometric midpoints of the first, the
 middle and the last interval of the slew axis with those of the first, the middle and the last interval of the
@@ -305,13 +324,16 @@ groups, pins with related_power_pin and related_ground_pin, input capacitances, 
 internal_power groups, each internal_power group with its related_pg_pin. Energies are written in the
 library's energy unit (capacitive load unit times voltage unit squared, pJ here).
 
-A three-state output carries ``three_state``, its capacitance with the driver off, and two timing groups for its
-enable pin without ``when``: ``three_state_enable`` (negative unate for TE_B), whose rise tables are Z to 1 and
-fall tables Z to 0, and ``three_state_disable`` (positive unate), whose rise tables are 0 to Z and fall tables
-1 to Z. Where several side states give one of these transitions the slower is written. Its energy is one
-internal_power group per side state of the enable pin, with that side state as ``when``: the enable energy on
-the edge that the output takes and the disable energy on the other, so that rise plus fall is one whole enable
-and disable cycle.
+A three-state output carries ``three_state``, its capacitance with the driver off (the same value for
+``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, because the index adds one value), and two timing
+groups for its enable pin without ``when``: ``three_state_enable`` (negative unate for TE_B), whose rise tables
+are Z to 1 and fall tables Z to 0, and ``three_state_disable`` (positive unate), whose rise tables are 0 to Z and
+fall tables 1 to Z. Where several side states give one of these transitions the slower is written. The enable and
+disable energy is an internal_power group on the enable pin per side state, with that side state as ``when``:
+the enabling edge's table holds the enable and the other edge's the disable, both over slew at the smallest
+load, so that rise plus fall is one whole cycle. OpenSTA weights an output's group by the output's toggles, which
+a released output does not make, and in a run of OpenSTA on 2026-12-20 it counted no enable or disable energy from
+groups on Z. The direct check holds the enable table to the energy at every load.
 
 Checks
 ------
@@ -339,13 +361,13 @@ disable) must not exceed the kit limit of spec/limits.toml. The medians of table
 input-pin share, are printed beside them and are not gated. Timing tables are compared group to group by the same
 rule and printed.
 
-An output group related to the pin of its output's three-state condition holds the enable on the table of the
-edge that the enabled output takes and the disable on the other. The kit's output table counts on the enable
-alone, because a released output neither rises nor falls, and the enable pin's own group adds its edge to both.
-The kit's sg13g2_ebufn_2 bears this out: its TE_B rise_power (0.40, -0.05, -0.06, 0.18, 0.90, 2.75 and 6.91 fJ
-over the kit's slews) follows the disable energy of the library (0.15 fJ at 18.6 ps, -0.29 fJ at 96.6 ps and
-7.36 fJ at 2.51 ns), while its Z fall_power for TE_B grows to 156 fJ at the largest load, which no disable can
-draw. On the six-cell typ library of 2026-12-20 the enable median is 21.80 % and the disable median 23.28 %.
+An input-pin group of a pin that a three-state condition names holds the enable on its enabling edge and the
+disable on the other. The kit's total for the enable adds its output table of the enabled output's edge at the
+kit's smallest load, because the library's group is measured there, and the kit's output tables count on the
+enable alone, because a released output neither rises nor falls. The kit's sg13g2_ebufn_2 bears this out: its
+TE_B rise_power (0.40, -0.05, -0.06, 0.18, 0.90, 2.75 and 6.91 fJ over the kit's slews) follows the disable energy
+of the library within 0.3 fJ, dip below zero included, while its Z fall_power for TE_B grows to 156 fJ at the
+largest load, which no disable can draw.
 
 A hidden event for which the kit has no input-pin group is counted and printed as not compared. This holds for
 sg13g2_nand2b_2 B while A_N is high, sg13g2_mux2_1 A0 and A1, and every input of sg13g2_a221oi_1. An energy class
@@ -366,11 +388,13 @@ them). The file of an earlier run is removed first, so a run that stops early le
 ``items compare --against direct`` runs each off-grid point of every energy table as its own deck on the
 kit's subcircuit (one event, preconditioned), with the truth table and leakage taken from its own DC runs of
 that subcircuit. The library's value, interpolated as OpenSTA does, must lie within 5 % or 0.5 fJ of the
-direct run, whichever is larger. For a three-state cell it also times the disable arcs at the off-grid points,
-because signoff notes that it does not simulate ``three_state_disable`` groups. The delay and transition must
-lie within 5 % or 2 ps of the direct run, which is signoff's bound for the arcs that it does simulate. The row
-``own:disable_timing:sg13g2_ebufn_2/typ`` on the pending list says so with a reason that starts with
-``tool:``.
+direct run, whichever is larger. For a three-state cell it also times every arc into the three-state output at
+the off-grid points, with the table's load as the whole net: the data arcs, the enable arcs and the disable
+delay. Their delay and transition must lie within 5 % or 2 ps of the direct run, which is signoff's bound for
+the arcs that it simulates. signoff notes that it does not simulate ``three_state_disable`` groups, and its arcs
+check loads a three-state output with the table's load as an outside capacitor, on top of the output's own. Two
+rows on the pending list, ``own:disable_timing:sg13g2_ebufn_2/typ`` and ``own:load_convention:sg13g2_ebufn_2/typ``,
+say so with reasons that start with ``tool:``.
 
 ``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
 sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
