@@ -369,6 +369,14 @@ TE_B rise_power (0.40, -0.05, -0.06, 0.18, 0.90, 2.75 and 6.91 fJ over the kit's
 of the library within 0.3 fJ, dip below zero included, while its Z fall_power for TE_B grows to 156 fJ at the
 largest load, which no disable can draw.
 
+On the six-cell library of 2026-12-20 (``make test``) the three-state classes, which hold sg13g2_ebufn_2 alone,
+miss: the enable median is 45.58 % and the disable median 63.72 %, and the cell's own output classes are 49.51 %
+and 47.98 %. The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
+error is large where both are near zero. The enable and output classes miss by about the energy of the output's
+own capacitance, which the library takes off (Measurements): with half of 5.214 fF times vdd squared (3.754 fJ)
+added back, the enable to 0 at the first kit point is 11.76 fJ against the kit's 15.85 fJ. The cell is
+therefore left out of the typ library and stands on the pending list (doc/design_review.rst, H5).
+
 A hidden event for which the kit has no input-pin group is counted and printed as not compared. This holds for
 sg13g2_nand2b_2 B while A_N is high, sg13g2_mux2_1 A0 and A1, and every input of sg13g2_a221oi_1. An energy class
 that has events of which none could be compared fails, as does a run without any energy point. The check also

@@ -2,9 +2,10 @@
 
 ITEMS (Intra-die Transistor Energy Mismatch Study) characterises the internal and hidden energy of IHP SG13G2
 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, and writes a Liberty library
-that OpenSTA and Yosys read. The nominal flow covers the six proof cells sg13g2_nand2b_2, sg13g2_buf_8,
+that OpenSTA and Yosys read. The nominal flow characterises the six proof cells sg13g2_nand2b_2, sg13g2_buf_8,
 sg13g2_xnor2_1, sg13g2_mux2_1, sg13g2_a221oi_1 and the three-state sg13g2_ebufn_2 at the typical corner
-(mos_tt, 1.20 V, 25 °C). The mismatch methods (brute, smos, bpv) and the sigma CSV files are not
+(mos_tt, 1.20 V, 25 °C). sg13g2_ebufn_2 misses the kit comparison and is left out of build/items_typ.lib; it is in
+build/items_typ_all.lib, which the kit and direct checks read, and signoff/pending gives its figures. The mismatch methods (brute, smos, bpv) and the sigma CSV files are not
 built yet; signoff/pending lists every part of the specification that is still open.
 
 ## Commands
