@@ -8,6 +8,14 @@ from items import characterise, kit, measure, runner
 pytestmark = pytest.mark.ngspice
 
 CELL = "sg13g2_ebufn_2"
+# the kit's own subcircuit at typ, for the hand decks
+KIT_CELL = """.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.option num_threads=1 reltol=1e-5 trtol=0.5
+.temp 25
+vdd VDD 0 1.2
+vss VSS 0 0
+"""
 
 
 @pytest.fixture(scope="module")
@@ -51,13 +59,7 @@ def test_held_charge_against_a_second_simulation(work, tmp_path):
     # the kit's own subcircuit, disabled, with Z on a plain 0 V source and A toggled twice with an 18.6 ps slew
     ramp = work.timing(work.slews[0], work.loads[0])["ramp"]
     values = run_hand_deck(tmp_path, f"""* {CELL} typ charge into a held Z on A edges
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-.option num_threads=1 reltol=1e-5 trtol=0.5
-.temp 25
-vdd VDD 0 1.2
-vss VSS 0 0
-vte TE_B 0 1.2
+{KIT_CELL}vte TE_B 0 1.2
 va A 0 pwl(0 0 1n 0 {{1n+{ramp}}} 1.2 3n 1.2 {{3n+{ramp}}} 0 5n 0 {{5n+{ramp}}} 1.2 7n 1.2 {{7n+{ramp}}} 0)
 vz Z 0 0
 x1 Z A TE_B VDD VSS {CELL}
@@ -86,13 +88,7 @@ def test_same_edge_with_the_driver_on_is_refused(work):
 def test_released_capacitance_against_a_second_simulation(work, tmp_path, level):
     # the kit's own subcircuit, disabled, Z swept by a plain source twice and measured on the second rise
     values = run_hand_deck(tmp_path, f"""* {CELL} typ capacitance of Z with the driver off
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-.option num_threads=1 reltol=1e-5 trtol=0.5
-.temp 25
-vdd VDD 0 1.2
-vss VSS 0 0
-va A 0 {1.2 * level}
+{KIT_CELL}va A 0 {1.2 * level}
 vte TE_B 0 1.2
 vz Z 0 pwl(0 0 0.5n 0 0.6n 1.2 1.5n 1.2 1.6n 0 2.5n 0 2.6n 1.2 3.5n 1.2)
 x1 Z A TE_B VDD VSS {CELL}
