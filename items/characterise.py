@@ -415,7 +415,6 @@ class Characterisation:
             "output": output,
             "level": self.table.value(output, slot.before),
             "delay": values[names[f"delay_{output}"]] * 1e9,
-            "transition": values[names[f"transition_{output}"]] * 1e9 / self.thresholds["derate"],
         }
 
     # assembly

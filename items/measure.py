@@ -7,7 +7,7 @@ SETTLE_SHARE = 0.01
 # carries less than this share of it at the end of the slot
 DRIVEN_CURRENT = 1e-6
 OFF_SHARE = 0.01
-# the driver counts as off once it carries this share of its holder current
+# the disable delay is timed to the driver carrying this share of its holder current
 RELEASED_SHARE = 0.5
 
 
@@ -34,34 +34,31 @@ def event_names(prefix, slot, outputs, moved):
         names[f"min_{output}"] = f"{prefix}_min_{key}"
         if output in slot.hold:
             names[f"qhold_{output}"] = f"{prefix}_qh_{key}"
-        if output in moved or (slot.role == "disable_timing" and output in slot.hold):
+        if output in moved:
             names[f"delay_{output}"] = f"{prefix}_d_{key}"
             names[f"transition_{output}"] = f"{prefix}_t_{key}"
         if slot.role == "disable_timing" and output in slot.hold:
+            names[f"delay_{output}"] = f"{prefix}_d_{key}"
             names[f"istart_{output}"] = f"{prefix}_is_{key}"
             names[f"iend_{output}"] = f"{prefix}_ie_{key}"
     return names
 
 
 def disable_lines(slot, window, names, output, thresholds, vdd):
-    """The disable delay runs from the input threshold to the holder current falling to a tenth of its value at
-    the edge, and its transition is the fall of that current between the slew thresholds, so neither depends on
-    the load. At half the current, slow edges gave negative delays (-0.42 ns at 2.5 ns on sg13g2_ebufn_2), because
-    the holder current falls with the gate overdrive long before the input threshold."""
+    """The disable delay runs from the input threshold to the holder current falling to half of its value at the
+    edge, so it does not depend on the load. At a tenth of the current the delay jumped between neighbouring slews,
+    because the coupling of the enable input through the output devices adds to the holder current during the
+    ramp."""
     start, end = window
     key = names[f"istart_{output}"]
     ratio = f"{key}_ratio"
     input_level = thresholds[f"input_{slot.edge}"] * vdd
-    lower = thresholds["slew_lower_fall"]
-    upper = thresholds["slew_upper_fall"]
     return [
         f"meas tran {key} find i(vhold_{output}) at={fmt(start)}",
         f"meas tran {names['iend_' + output]} find i(vhold_{output}) at={fmt(end)}",
         f"let {ratio} = i(vhold_{output}) / {key}",
         f"meas tran {names['delay_' + output]} trig v({slot.pin}) val={fmt(input_level)} {slot.edge}=1"
         f" td={fmt(start)} targ {ratio} val={fmt(RELEASED_SHARE)} fall=1 td={fmt(start)}",
-        f"meas tran {names['transition_' + output]} trig {ratio} val={fmt(upper)} fall=1 td={fmt(start)}"
-        f" targ {ratio} val={fmt(lower)} fall=1 td={fmt(start)}",
     ]
 
 

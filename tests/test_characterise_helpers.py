@@ -303,14 +303,14 @@ def timing_slot(level=1):
     return Slot(1, "TE_B", "rise", True, 0, before, {**before, "TE_B": 1}, "disable_timing", {"Z": Hold(0.9, 0.9)})
 
 
-TIMED = {"istart_Z": "is", "iend_Z": "ie", "delay_Z": "d", "transition_Z": "t"}
+TIMED = {"istart_Z": "is", "iend_Z": "ie", "delay_Z": "d"}
 
 
 def test_disable_timing_reads_delay_and_transition():
     work = bare()
     record = characterise.Characterisation.disable_timing(
         work, {"is": -60e-6, "ie": -0.3e-6, "d": 20e-12, "t": 6e-12}, TIMED, timing_slot(), "here")
-    assert record["delay"] == pytest.approx(0.020) and record["transition"] == pytest.approx(0.012)
+    assert record["delay"] == pytest.approx(0.020) and "transition" not in record
     assert record["level"] == 1 and record["edge"] == "rise"
 
 

@@ -373,8 +373,7 @@ def test_disable_lines_time_the_holder_current():
     assert f"meas tran {found['istart_Z']} find i(vhold_Z) at=1e-09" in text
     assert f"meas tran {found['iend_Z']} find i(vhold_Z) at=2e-09" in text
     assert f"trig v(TE_B) val=0.6 rise=1 td=1e-09 targ p0s1_is_z_ratio val=0.5 fall=1" in text
-    # the current falls between the fall thresholds, which differ from the rise thresholds here
-    assert "trig p0s1_is_z_ratio val=0.7 fall=1" in text and "targ p0s1_is_z_ratio val=0.3 fall=1" in text
+    assert "transition_Z" not in found and len(lines) == 4
 
 
 # released outputs
