@@ -522,7 +522,7 @@ figures are from runs of 2026-12-20.
      - signoff's arcs check loads a three-state output with the table's load as an outside capacitor on top of
        the cell's own, while OpenSTA adds the written capacitance of the output to the outside load. With the
        whole-net index, 12 of 339 arcs items failed, all of them on Z (the enable fall at 7.83 fF: 79.47 ps in
-       the table, 92.44 ps from signoff, and the energy of A when !TE_B, 9.856 fJ against 18.51 fJ counted with
+       the table, 92.44 ps from signoff, in ``make test`` with the cell in the library, and the energy of A when !TE_B, 9.856 fJ against 18.51 fJ counted with
        the outside load alone).
      - high
      - The index stays the whole net, as OpenSTA and the kit's own index read it. The direct check times every
@@ -563,8 +563,8 @@ of sg13g2_ebufn_4, sg13g2_ebufn_8, sg13g2_einvn_2 and sg13g2_einvn_8, and the sl
        merged it into the slew of Z on the data path, slowing it by 108 %.
      - high
      - A released output makes no transition: the disable slot refuses an output that reaches a slew
-       threshold after its driver lets go, and the transition tables hold 0. OpenSTA warns on a timing group
-       without them, so they stay.
+       threshold after its driver lets go. OpenSTA warns on a timing group without transition tables, and a 0
+       made a min path short (U3), so they hold the smaller of the data and enable transitions.
      - tests/test_measure.py (check_released at both levels, past each threshold)
    * - T3
      - The disable delay depends on the holder offset: -341.9 ps at 5 % of vdd and -551.0 ps at 20 % (Z from 1,
@@ -618,12 +618,74 @@ of sg13g2_ebufn_4, sg13g2_ebufn_8, sg13g2_einvn_2 and sg13g2_einvn_8, and the sl
    * - T10
      - The manual did not say how OpenSTA prices A edges while Z is released.
      - low
-     - Not re-measured with the groups on TE_B; the OpenSTA paragraph of Checks covers output and input-pin
-       weighting only.
-     - none
+     - Measured again in the second review (U2) and stated in the manual.
+     - ``own:power_reading:sg13g2_ebufn_2/typ``
    * - T11
      - The holder level stepped in the same picosecond as the switch closed, so the source was 25 % short of its
        level when it met Z.
      - low
      - The level moves 1 ps before the switch closes.
      - tests/test_decks.py
+
+Second review of the three-state design
+---------------------------------------
+
+After T1 to T11, the cell was left out on its kit miss (H5), and a second fresh review took the issue, the plan,
+the manual, this table and the pending list, with runs of OpenSTA 3.1.0 on the ``_all`` library and ngspice decks
+on the kit's subcircuit. It raised six findings. It found sound the TE_B groups with their ``when`` (OpenSTA reads
+them, 3.89 fJ per transition, the mean of the group's rise and fall), the charge taken off the data edges (OpenSTA
+adds back 4.474 fJ per Z transition, half of 6.214 fF times vdd squared), the guard against the planted fault (at
+least 29 times a full swing at both ends of the slew axis), the mean over the two bus levels, the whole-net index
+with the first load 1 fF outside, and the three rows that name the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - OpenSTA counts no switching of a three-state bus that an enable moves (0 W for two sg13g2_ebufn_2 on one
+       net with TE_B toggling), while every enable had the whole net's charge taken off; and with A at the level
+       the bus holds, a TE_B cycle draws 5.79 fJ in ngspice against 7.79 fJ from the groups.
+     - high
+     - Not mended in the library: the groups keep the enable measured from the other rail, as the plan asks.
+       The manual states both limits and the annotation that removes the first.
+     - ``own:power_reading:sg13g2_ebufn_2/typ``; doc/manual.rst, Checks
+   * - U2
+     - With TE_B held high, OpenSTA prices an A edge at 13.30 fJ against the hidden group's 4.19 fJ.
+     - medium
+     - Stated in the manual; the direct check of the hidden group stands in.
+     - ``own:power_reading:sg13g2_ebufn_2/typ``
+   * - U3
+     - Disable transitions of 0 gave Z a min slew of 0 in OpenSTA, and a min path through a following
+       sg13g2_buf_8 came out 18 % short (448 ps against 548 ps).
+     - medium
+     - The disable transition is the smaller of the data and enable transitions of the same edge at each point,
+       which moves neither merge.
+     - tests/test_characterise_helpers.py (in both orders, and without a driving arc)
+   * - U4
+     - The kit comparison read the library at the kit's index values, although the kit's whole-net index holds
+       its own capacitance of each edge (4.4993 fF rise, 7.40361 fF fall): the A to Z fall transition was read
+       33 % high at the kit's first point.
+     - medium
+     - Each kit load of a three-state output is taken to its outside load with the table's edge and read at
+       that load plus the library's capacitance. The cell's kit medians did not move past the second decimal,
+       except output fall (47.98 % to 47.99 %).
+     - tests/test_compare_kit.py
+   * - U5
+     - The row for the disable arcs named 72 points and a disable transition, where the direct check compares 36
+       delays.
+     - low
+     - The row gives 36 delays and says what the transition tables hold.
+     - signoff/pending
+   * - U6
+     - Several figures disagreed with their runs: the enable fall of H6 (7.73 fF, 92.21 ps in the row against
+       7.83 fF, 92.44 ps in the run), the planted fault (253 fC against 215.98 fC), the own capacitance in a comment
+       (5.196 fF against 5.214 fF), and a docstring that described a tenth of the current.
+     - low
+     - Each figure is taken from the run named beside it.
+     - signoff/pending, doc/manual.rst, data/grid.toml, items/measure.py

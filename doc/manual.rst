@@ -150,8 +150,8 @@ The library writes the output's own capacitance with the driver off, and OpenSTA
 the capacitance: in every input vector that releases the output, the holder sweeps it from vss to vdd and back
 twice with no load, and the charge of the second cycle less the load's, over the measured swing, is taken. The
 largest value over the vectors and both directions, rounded to four digits, is written (5.214 fF for
-sg13g2_ebufn_2, against 4.44 fF with A low). The load index is then the kit's external loads (its index less its
-own 4.4993 fF) with the first interval split as for any cell, plus that capacitance, so the first point is 1 fF
+sg13g2_ebufn_2, against 4.44 fF with A low). The load index is then the kit's external loads (its rise index less its
+own rise capacitance of 4.4993 fF) with the first interval split as for any cell, plus that capacitance, so the first point is 1 fF
 outside the cell. Every deck of the cell loads the output with the table's load less the written capacitance.
 
 Each three-state pair has seven slots.
@@ -245,7 +245,8 @@ Measurements
    * - disable delay
      - input crossing of the input threshold to the holder current falling to half of its value at the edge
    * - disable transition
-     - none: the floating output must not reach a slew threshold after the edge, and the table holds 0
+     - none: the floating output must not reach a slew threshold after the edge, and the table holds the
+       smaller of the data and enable transitions of the same edge
    * - disable energy
      - the mean of the rail energies of the disabling edge, with the output floating
    * - rail energy of an edge that moves a three-state output
@@ -281,7 +282,8 @@ charge of the output devices, and the opposite edge takes it back (net 0.09 fC o
 move a floating bus by up to 0.60 V, which is as far as the output threshold: a disabled sg13g2_ebufn_2 on an
 undriven bus that light is upset by its own A input. The 10 % bound is therefore held by the net charge of the
 pair, and each edge is held short of a full swing, which an edge that drives Z against the holder exceeds many
-times over (253 fC at the first point). The largest per-edge move is printed by ``items sample``.
+times over (215.98 fC at the first point in signoff's run of the planted fault). The largest per-edge move is
+printed by ``items sample``.
 
 The driver's disable is timed by the holder current rather than by the output voltage, because a held output does
 not move and a pull resistor would make the delay that of the resistor and the load. At a tenth of the start
@@ -293,10 +295,13 @@ enable delay of Z rising is at slow slews and small loads. It also depends on ho
 driven level (-341.9 ps at 5 % of vdd and -551.0 ps at 20 %, at 2.51 ns), which stands on the pending list as
 ``own:disable_offset:sg13g2_ebufn_2/typ``.
 
-A released output makes no transition. OpenSTA merges the slew of every arc at the output, so a disable
-transition taken from the holder current (1.25 ns at a 2.51 ns enable slew) slowed a data path through the output
-by 108 % in a run of OpenSTA on 2026-12-20. The disable tables of transition hold 0, and the disable slot refuses
-an output that reaches a slew threshold after its driver lets go.
+A released output makes no transition, and the disable slot refuses an output that reaches a slew threshold
+after its driver lets go. OpenSTA merges the slew of every arc at the output, the largest into the max and the
+smallest into the min. A disable transition taken from the holder current (1.25 ns at a 2.51 ns enable slew)
+slowed a data path through the output by 108 %, and a transition of 0 made a min path 18 % short (runs of
+OpenSTA in the two reviews of 2026-12-20). The disable transition tables therefore hold the smaller of the data
+and enable transitions of the same edge at each point, which moves neither merge; they are not a measurement
+of the disable.
 
 Grid
 ----
@@ -369,6 +374,11 @@ TE_B rise_power (0.40, -0.05, -0.06, 0.18, 0.90, 2.75 and 6.91 fJ over the kit's
 of the library within 0.3 fJ, dip below zero included, while its Z fall_power for TE_B grows to 156 fJ at the
 largest load, which no disable can draw.
 
+The kit's index of a three-state output is the whole net too, but with its own capacitance of each edge (1 fF
+plus 4.4993 fF on the rise tables and plus 7.40361 fF on the fall tables of sg13g2_ebufn_2). Each kit load is
+therefore taken to its outside load with the capacitance of the table's edge and read from the library at that
+load plus the library's own capacitance.
+
 On the six-cell library of 2026-12-20 (``make test``) the three-state classes, which hold sg13g2_ebufn_2 alone,
 miss: the enable median is 45.58 % and the disable median 63.72 %, and the cell's own output classes are 49.51 %
 and 47.98 %. The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
@@ -430,6 +440,14 @@ of the groups A to Y when B (7.73 fJ) and when !B (4.88 fJ), 18 % below the ener
 with B held at 0. B must be held with ``set_power_activity -activity 0`` as well as ``set_case_analysis``, because
 case analysis alone leaves B at the default input activity of OpenSTA and adds its groups to the result.
 
+A three-state output has two more limits in OpenSTA 3.1.0, found by a fresh review on 2026-12-20. OpenSTA takes the
+activity of the output from its function alone, so it counts no switching of a bus that an enable moves, and the
+enable groups on TE_B assume that the bus moves on every enable: with A at the level the bus already holds, a TE_B
+cycle draws 5.79 fJ in ngspice against 7.79 fJ from the groups. With TE_B held high, OpenSTA prices an A edge at
+13.30 fJ against the 4.19 fJ of the hidden group, because it adds the A to Z groups without their ``when`` and the
+switching of the released Z. Annotating the activity of Z (``set_power_activity`` on the driver pin) removes the
+switching part. Both stand on the pending list as ``own:power_reading:sg13g2_ebufn_2/typ``.
+
 ``signoff run signoff/items.toml`` judges the library's logic, Liberty, arcs and reference, and plants the
 faults of signoff/items.toml in a copy of the project.
 
@@ -446,7 +464,7 @@ Planted faults
        the output
      - tests/faults/inverted_hidden_when.patch
      - the output-still guard of ``items sample`` on sg13g2_nand2b_2, and the held-output guard on
-       sg13g2_ebufn_2, where A edges with TE_B low drive Z against its holder (253 fC at the first point)
+       sg13g2_ebufn_2, where A edges with TE_B low drive Z against its holder (215.98 fC at the first point)
    * - the length of XN1 of sg13g2_nand2b_2 doubled
      - tests/faults/doubled_length.patch
      - signoff's arcs check after ``items lib`` rebuilds the cell

@@ -453,10 +453,8 @@ class Characterisation:
                         power[f"{enabling}_energy"][i] = record["energy"]
                 elif role == "disable_timing":
                     timing = arcs[(event.output, event.pin, "three_state_disable")]
-                    # a released output stays where its driver left it (check_released), so its disable makes
-                    # no transition; OpenSTA merges every arc's slew at the output, and a current fall time here
-                    # slowed the data path by 108 % with a slow enable edge
-                    edge, found = disable_edge, {"delay": record["delay"], "transition": 0.0}
+                    # the transition is set from the other arcs into the output (disable_transitions)
+                    edge, found = disable_edge, {"delay": record["delay"], "transition": math.inf}
                 elif role == "disable":
                     if j == 0:
                         power[f"{disabling}_energy"][i] = record["energy"]
@@ -498,6 +496,7 @@ class Characterisation:
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
         three_state_arcs, three_state_power = self.three_state_tables(three_state_records)
         output_capacitance = {output: {"rise": value, "fall": value} for output, value in self.own_capacitance.items()}
+        disable_transitions(arcs + three_state_arcs)
         arcs += three_state_arcs
         # an enable pin is timed by its enable and disable edges
         timed = dict(output_records)
@@ -534,6 +533,22 @@ class Characterisation:
         }
         check_complete(data)
         return data
+
+
+def disable_transitions(arcs):
+    """A released output stays where its driver left it (measure.check_released), so a disable makes no
+    transition. OpenSTA merges the slews of every arc at an output, the largest into the max and the smallest
+    into the min, so a disable table holds the smaller of the data and enable transitions of the same edge at each
+    point, which moves neither. A current fall time here slowed a data path by 108 %, and 0 made a min path 18 %
+    short."""
+    for disable in (arc for arc in arcs if arc["timing_type"] == "three_state_disable"):
+        others = [arc for arc in arcs if arc["pin"] == disable["pin"]
+                  and arc["timing_type"] in ("combinational", "three_state_enable")]
+        if not others:
+            raise CharacteriseError(f"{disable['pin']} has a disable arc and no arc that drives it")
+        for name in ("rise_transition", "fall_transition"):
+            disable[name] = [[min(arc[name][i][j] for arc in others) for j in range(len(row))]
+                             for i, row in enumerate(disable[name])]
 
 
 def combine_held(low, high):

@@ -174,6 +174,8 @@ def pin_facts(path, cells):
                 "direction": liberty.text(liberty.single(pin, "direction")),
                 "function": liberty.text(liberty.single(pin, "function")),
                 "three_state": liberty.text(liberty.single(pin, "three_state")),
+                **{name: liberty.text(liberty.single(pin, name))
+                   for name in ("capacitance", "rise_capacitance", "fall_capacitance")},
             }
         facts[name] = pins
     return facts
@@ -252,7 +254,12 @@ def group_name(group):
 
 # points
 
-def grid_points(ours, reference):
+def same_load(load):
+    return load
+
+
+def grid_points(ours, reference, convert=same_load):
+    """convert maps a kit load to the library's load of the same net."""
     if reference["index_1"] is None:
         raise liberty.LibertyError("the kit table is scalar")
     if (ours["index_2"] is None) != (reference["index_2"] is None):
@@ -264,7 +271,7 @@ def grid_points(ours, reference):
         return
     for i, slew in enumerate(reference["index_1"]):
         for j, load in enumerate(reference["index_2"]):
-            value = interpolate2(ours["index_1"], ours["index_2"], ours["values"], slew, load)
+            value = interpolate2(ours["index_1"], ours["index_2"], ours["values"], slew, convert(load))
             yield float(slew), float(load), value, float(reference["values"][i, j])
 
 
@@ -322,10 +329,11 @@ class Comparison:
         if match is None:
             raise liberty.LibertyError("no kit counterpart")
         for table, record in group.tables.items():
+            convert = self.load_map(group.cell, group.pin, table)
             points = [
                 Point(TIMING_NAMES[table], group.cell, group.pin, group.related_pin, group.when, match.when, table,
                       slew, load, ours, theirs)
-                for slew, load, ours, theirs in grid_points(record, match.table(table))
+                for slew, load, ours, theirs in grid_points(record, match.table(table), convert)
             ]
             yield TIMING_NAMES[table], points
 
@@ -343,7 +351,8 @@ class Comparison:
             edge = "rise" if table == "rise_power" else "fall"
             paired = f"{input_edge(function, group.related_pin, states, edge)}_power"
             points = []
-            for slew, load, ours, theirs in grid_points(record, match.table(table)):
+            convert = self.load_map(group.cell, group.pin, table)
+            for slew, load, ours, theirs in grid_points(record, match.table(table), convert):
                 points.append(Point(
                     f"output {edge}", group.cell, group.pin, group.related_pin, group.when, match.when, table,
                     slew, load, ours, theirs,
@@ -353,6 +362,21 @@ class Comparison:
                     kit_input_group=group_name(kit_input),
                 ))
             yield f"output {edge}", points
+
+    def load_map(self, cell, pin, table):
+        """Kit load to the library's for a three-state output, whose indexes are both the whole net: the kit's
+        with its own capacitance of the table's edge, the library's with its single one."""
+        ours = self.facts[cell][pin]
+        if not ours.get("three_state"):
+            return same_load
+        edge = "rise" if "rise" in table else "fall"
+        theirs = self.kit_facts.get(cell, {}).get(pin, {})
+        kit_own = theirs.get(f"{edge}_capacitance") or theirs.get("capacitance")
+        own = ours.get(f"{edge}_capacitance") or ours.get("capacitance")
+        if not kit_own or not own:
+            raise liberty.LibertyError(f"{cell} pin {pin}: a three-state output needs its capacitance in both "
+                                       "libraries")
+        return lambda load: load - float(kit_own) + float(own)
 
     def enabled(self, cell, pin):
         """Outputs of cell whose three-state condition names pin."""

@@ -427,8 +427,8 @@ def test_three_state_tables_put_each_transition_on_its_table():
     assert enable["cell_rise"][0][0] == pytest.approx(1.1) and enable["cell_fall"][0][0] == pytest.approx(0.1)
     # 0 to Z is the rise table and comes from A low, 1 to Z the fall table from A high
     assert disable["cell_rise"][1][1] == pytest.approx(0.03 * 4) and disable["cell_fall"][1][1] == pytest.approx(0.03 * 14)
-    # a released output makes no transition
-    assert disable["rise_transition"] == [[0.0, 0.0], [0.0, 0.0]] == disable["fall_transition"]
+    # the disable transition is set later from the arcs that drive the output
+    assert disable["rise_transition"] == [[math.inf, math.inf], [math.inf, math.inf]]
     # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load
     low = next(power for power in powers if power["when"] == "!A")
     high = next(power for power in powers if power["when"] == "A")
@@ -473,3 +473,23 @@ def test_combine_held_refuses_different_events():
     other = (0, 0, "A", (("TE_B", 1),), "rise")
     with pytest.raises(CharacteriseError, match="hold different events"):
         characterise.combine_held({key: held_record(4.0, 0.3)}, {other: held_record(4.0, 0.3)})
+
+
+def transition_arc(timing_type, rise, fall):
+    return {"pin": "Z", "timing_type": timing_type, "rise_transition": rise, "fall_transition": fall}
+
+
+def test_disable_transition_is_the_smaller_of_the_data_and_enable_transitions_in_either_order():
+    data = transition_arc("combinational", [[0.02, 0.30]], [[0.05, 0.20]])
+    enable = transition_arc("three_state_enable", [[0.04, 0.10]], [[0.01, 0.40]])
+    for order in ((data, enable), (enable, data)):
+        disable = transition_arc("three_state_disable", [[math.inf, math.inf]], [[math.inf, math.inf]])
+        characterise.disable_transitions([*order, disable])
+        assert disable["rise_transition"] == [[0.02, 0.10]]
+        assert disable["fall_transition"] == [[0.01, 0.20]]
+
+
+def test_disable_transition_without_a_driving_arc_fails():
+    disable = transition_arc("three_state_disable", [[math.inf]], [[math.inf]])
+    with pytest.raises(CharacteriseError, match="no arc that drives it"):
+        characterise.disable_transitions([disable])

@@ -547,3 +547,27 @@ def test_three_state_group_without_kit_counterpart_fails():
     comparison.reference = {}
     with pytest.raises(liberty.LibertyError, match="no kit counterpart"):
         list(comparison.three_state(ours[0]))
+
+
+def test_load_map_of_a_three_state_output_reads_the_same_outside_load():
+    comparison, _ = three_state_comparison()
+    comparison.facts["demo_ebuf"]["Z"].update(capacitance="0.0052", rise_capacitance="0.0052",
+                                              fall_capacitance="0.0052")
+    comparison.kit_facts = {"demo_ebuf": {"Z": {"capacitance": "0.006", "rise_capacitance": "0.0045",
+                                                "fall_capacitance": "0.0074"}}}
+    # the kit's first rise point is 1 fF outside plus its 4.5 fF, its first fall point 1 fF plus 7.4 fF
+    assert comparison.load_map("demo_ebuf", "Z", "cell_rise")(0.0055) == pytest.approx(0.0062)
+    assert comparison.load_map("demo_ebuf", "Z", "fall_power")(0.0084) == pytest.approx(0.0062)
+
+
+def test_load_map_of_a_plain_output_is_the_same_load():
+    comparison, _ = three_state_comparison()
+    comparison.facts["demo_ebuf"]["Z"]["three_state"] = ""
+    assert comparison.load_map("demo_ebuf", "Z", "cell_rise")(0.0123) == 0.0123
+
+
+def test_load_map_without_a_capacitance_fails():
+    comparison, _ = three_state_comparison()
+    comparison.kit_facts = {"demo_ebuf": {"Z": {}}}
+    with pytest.raises(liberty.LibertyError, match="needs its capacitance in both"):
+        comparison.load_map("demo_ebuf", "Z", "cell_rise")
