@@ -94,8 +94,6 @@ class Characterisation:
         self.leakage = None
         self.template = decks.cell_template(cell_name)
         self.shipped = False
-        # capacitance in F of each three-state output with its driver off, which the held-output guard needs
-        self.released_capacitance = {}
 
     def netlist_text(self):
         # the direct template includes the kit's own subcircuit instead
@@ -112,6 +110,11 @@ class Characterisation:
     @property
     def vdd(self):
         return self.corner.vdd
+
+    @property
+    def released_capacitance(self):
+        """Capacitance in F of each three-state output with its driver off, which the held-output guard needs."""
+        return {output: value * 1e-12 for output, value in self.own_capacitance.items()}
 
     @property
     def three_state_outputs(self):
@@ -196,7 +199,7 @@ class Characterisation:
     def plan(self, kind, pairs, released_level=0):
         if kind == "three_state":
             events = self.three_state_events(pairs)
-            plan = decks.three_state_schedule(self.inputs, [event for event in events])
+            plan = decks.three_state_schedule(self.inputs, events)
             moved = {slot.index: ({events[slot.pair][2]: "rise" if events[slot.pair][3] else "fall"}
                                   if slot.role == "enable" else {})
                      for slot in plan.measured()}
@@ -299,9 +302,7 @@ class Characterisation:
                                             f"capacitance with the driver off is {capacitance * 1e15:.3f} fF")
                 found.setdefault(output, []).append(capacitance)
         for output, values_of in found.items():
-            own = float(f"{max(values_of) * 1e12:.4g}")
-            self.own_capacitance[output] = own
-            self.released_capacitance[output] = own * 1e-12
+            self.own_capacitance[output] = float(f"{max(values_of) * 1e12:.4g}")
         kit_own = max(liberty.kit_pin_capacitance(self.corner.name, self.cell.name, output) for output in found)
         unit = self.header["units"]["capacitance"] / 1e-12
         external = [load - kit_own * unit for load in self.kit_loads]

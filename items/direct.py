@@ -84,7 +84,6 @@ def plan_cell(data, corner, build):
     # the held-output guard of the hidden decks judges with the capacitance that the nominal run measured
     for output, values in data.get("output_capacitance", {}).items():
         work.own_capacitance[output] = max(values.values())
-        work.released_capacitance[output] = max(values.values()) * 1e-12
     return work
 
 

@@ -656,7 +656,7 @@ class Writer:
         for pin in outputs:
             group.groups.append(
                 self.output(name, pin, directions[pin], functions, three_state, arcs, slews, loads, (power, ground),
-                            three_state_power, output_capacitance)
+                            output_capacitance)
             )
         capacitance = require(data, "capacitance", name)
         for pin in inputs:
@@ -668,7 +668,7 @@ class Writer:
         return group
 
     def output(self, name, pin, direction, functions, three_state, arcs, slews, loads, supplies,
-               three_state_power=(), output_capacitance=None):
+               output_capacitance=None):
         power, ground = supplies
         shape = (len(slews), len(loads))
         group = Group("pin", args=[pin])
@@ -708,7 +708,7 @@ class Writer:
                 timing.groups.append(self.table(kind, delay, [slews, loads], values * self.time))
             timings.append(timing)
             if arc["timing_type"] != "combinational":
-                # the energy of enable and disable edges is written per side state below
+                # the energy of enable and disable edges is on the enable pin (Writer.input)
                 continue
 
             internal = Group("internal_power")

@@ -41,8 +41,6 @@ def run_stage(jobs_by_cell, failed, jobs_n, build, label):
 def transient_decks(job):
     """One deck for each kind and input pin, each stepping through every grid point of its kind."""
     made = []
-    # the three-state decks come first, because the held-output guard of the hidden decks needs the
-    # capacitance that they measure
     for kind in ("three_state", "output", "hidden"):
         pairs = job.pairs(kind)
         # a released output's hidden events run with the bus held at vss and again at vdd
