@@ -276,10 +276,8 @@ class Characterisation:
                 expect += list(names.values())
         control.append("print " + " ".join(expect))
         control.append("destroy all")
-        sources = [{"pin": pin, "value": "pwl(" + " ".join(f"{time} {{{value}*vdd}}" for time, value in points) + ")"}
-                   for pin, points in inputs.items()]
-        waveforms = {output: ("pwl(" + " ".join(f"{time} {{{value}*vdd}}" for time, value in level) + ")", "dc 1")
-                     for output, level in holders.items()}
+        sources = [{"pin": pin, "value": decks.pwl_text(points, "vdd")} for pin, points in inputs.items()]
+        waveforms = {output: (decks.pwl_text(level, "vdd"), "dc 1") for output, level in holders.items()}
         deck = self.render("released", sources, control, load=1e-18, options=measure.NOMINAL_OPTIONS,
                            holders=waveforms)
         return Job(f"{self.cell.name}.{self.corner.name}.released", deck, expect)
@@ -453,9 +451,9 @@ class Characterisation:
                     if j == 0:
                         power[f"{enabling}_energy"][i] = record["energy"]
                 elif role == "disable_timing":
-                    timing = arcs[(event.output, event.pin, "three_state_disable")]
                     # the transition is set from the other arcs into the output (disable_transitions)
-                    edge, found = disable_edge, {"delay": record["delay"], "transition": math.inf}
+                    timing = arcs[(event.output, event.pin, "three_state_disable")]
+                    edge, found = disable_edge, {"delay": record["delay"]}
                 elif role == "disable":
                     if j == 0:
                         power[f"{disabling}_energy"][i] = record["energy"]
@@ -463,6 +461,8 @@ class Characterisation:
                 else:
                     continue
                 for name, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+                    if key not in found:
+                        continue
                     current = timing[name][i][j]
                     timing[name][i][j] = found[key] if current is None else max(current, found[key])
             powers.append(power)
@@ -604,18 +604,15 @@ def check_complete(data):
                 for value in row:
                     if value is None or not math.isfinite(value):
                         raise CharacteriseError(f"{label}: {name} has a hole")
-    for group in data["three_state_power"]:
+    groups = [(group, f"{group['pin']} when {group['when']}: hidden ") for group in data["hidden"]]
+    groups += [(group, f"{group['pin']} enable and disable when {group['when']}: ")
+               for group in data["three_state_power"]]
+    for group, label in groups:
         for name in ENERGY_NAMES:
             if name not in group:
-                raise CharacteriseError(f"{data['cell']} {group['pin']} enable and disable when {group['when']}: "
-                                        f"no {name} table")
+                raise CharacteriseError(f"{data['cell']} {label}no {name} table")
             if any(value is None or not math.isfinite(value) for value in group[name]):
-                raise CharacteriseError(f"{data['cell']} {group['pin']} enable and disable when {group['when']}: "
-                                        f"{name} has a hole")
-    for group in data["hidden"]:
-        for name in ("rise_energy", "fall_energy"):
-            if any(value is None or not math.isfinite(value) for value in group[name]):
-                raise CharacteriseError(f"{data['cell']} {group['pin']} when {group['when']}: hidden {name} has a hole")
+                raise CharacteriseError(f"{data['cell']} {label}{name} has a hole")
 
 
 def write(data, path):

@@ -398,16 +398,12 @@ class Comparison:
         states = side_states(group.when, self.side(group, group.pin))
         facts = self.facts[group.cell][output]
         function = liberty.parse_expression(facts["function"])
-        condition = liberty.parse_expression(facts["three_state"])
         levels = {bool(liberty.evaluate(function, state)) for state in states}
         if len(levels) != 1:
             raise liberty.LibertyError(f"the enabled {output} is not one level over {group.when!r}")
-        disabling = set()
-        for state in states:
-            low, high = (bool(liberty.evaluate(condition, {**state, group.pin: value})) for value in (0, 1))
-            if low == high:
-                raise liberty.LibertyError(f"an edge of {group.pin} does not enable {output} in {state_text(state)}")
-            disabling.add("rise" if high else "fall")
+        disabling = self.disabling_edges(group.cell, output, group.pin, states)
+        if None in disabling:
+            raise liberty.LibertyError(f"an edge of {group.pin} does not enable {output} over {group.when!r}")
         if len(disabling) != 1:
             raise liberty.LibertyError(f"{group.pin} enables {output} on both edges over {group.when!r}")
         disabling = disabling.pop()
@@ -436,6 +432,15 @@ class Comparison:
                                     kit_input_group=group_name(kit_output) if enable else "none"))
             yield kind, points
 
+    def disabling_edges(self, cell, output, pin, states):
+        """The edges of pin that release output over the side states, None for a state where pin does not."""
+        condition = liberty.parse_expression(self.facts[cell][output]["three_state"])
+        edges = set()
+        for state in states:
+            low, high = (bool(liberty.evaluate(condition, {**state, pin: value})) for value in (0, 1))
+            edges.add(None if low == high else "rise" if high else "fall")
+        return edges
+
     @staticmethod
     def kit_slews(kit_input, kit_output, table):
         source = kit_input.table("rise_power") if kit_input is not None else kit_output.table(table)
@@ -456,9 +461,13 @@ class Comparison:
             yield kind, points
 
     def kind_of(self, group, table):
-        if group.kind == "internal_power" and group.direction == "input" and self.enabled(group.cell, group.pin):
-            # which edge enables depends on the condition, which a failed group may not give
-            return "three-state enable" if table == "fall_power" else "three-state disable"
+        outputs = self.enabled(group.cell, group.pin) if group.direction == "input" else []
+        if group.kind == "internal_power" and outputs:
+            states = list(logic.vectors(self.side(group, group.pin)))
+            disabling = self.disabling_edges(group.cell, outputs[0], group.pin, states) - {None}
+            edge = "rise" if table == "rise_power" else "fall"
+            # a group that failed on a malformed condition is counted with the enables; its error fails the run
+            return "three-state disable" if disabling == {edge} else "three-state enable"
         return kind_of(group, table)
 
     def run(self, group):

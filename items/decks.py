@@ -142,8 +142,14 @@ class Schedule:
 
 
 def pwl_text(points, scale):
-    parts = [f"{{{time}}} {{{value}*{scale}}}" if time != "0" else f"0 {{{value}*{scale}}}" for time, value in points]
-    return "pwl(" + " ".join(parts) + ")"
+    """points: (time, share of scale); a time that is a number is written as it is, an expression in braces."""
+    def time_text(time):
+        try:
+            float(time)
+        except ValueError:
+            return f"{{{time}}}"
+        return time
+    return "pwl(" + " ".join(f"{time_text(time)} {{{value}*{scale}}}" for time, value in points) + ")"
 
 
 def three_state_schedule(inputs, events):
@@ -159,12 +165,12 @@ def three_state_schedule(inputs, events):
         pin, side, _, _, enabling = events[0]
         state.update(side)
         state[pin] = enabling
+    rise_or_fall = {1: "rise", 0: "fall"}
     for number, (pin, side, output, level, enabling) in enumerate(events):
         offset = level - OFFSET if level else OFFSET
         opposite = 1 - level
         enabled = {**state, **side, pin: enabling}
         disabled = {**enabled, pin: 1 - enabling}
-        rise_or_fall = {1: "rise", 0: "fall"}
         steps = [
             ("setup", "setup", False, state, enabled, Hold(offset, offset, closes="late")),
             (rise_or_fall[1 - enabling], "disable_timing", True, enabled, disabled, Hold(offset, offset)),

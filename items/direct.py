@@ -61,20 +61,27 @@ class Point:
         return abs(self.error) <= allowed(self.direct, relative, absolute)
 
 
-def library_energy(records, cell, pin, related_pin, when, edge, slew, load, energy_unit):
-    group = [record for record in records
-             if record["cell"] == cell and record["group"] == "internal_power" and record["pin"] == pin
-             and (record["related_pin"] or "") == related_pin and (record["when"] or "") == when
-             and record["table"] == f"{edge}_power"]
-    if len(group) != 1:
-        raise DirectError(f"{cell} {pin} related {related_pin or '-'} when {when or '1'}: "
-                          f"{len(group)} {edge}_power tables in the library, expected one")
-    record = group[0]
+def library_value(records, cell, pin, related_pin, name, slew, load, group="internal_power", when=None,
+                  timing_type=None):
+    """The library's table of that name, interpolated as OpenSTA does; when and timing_type narrow the search
+    where given."""
+    found = [record for record in records
+             if record["cell"] == cell and record["group"] == group and record["pin"] == pin
+             and (record["related_pin"] or "") == related_pin and record["table"] == name
+             and (when is None or (record["when"] or "") == when)
+             and (timing_type is None or record["timing_type"] == timing_type)]
+    if len(found) != 1:
+        kind = timing_type or f"when {when or '1'}"
+        raise DirectError(f"{cell} {pin} related {related_pin or '-'} {kind}: "
+                          f"{len(found)} {name} tables in the library, expected one")
+    record = found[0]
     if record["index_2"] is None:
-        value = table.interpolate(record["index_1"], record["values"], slew)
-    else:
-        value = table.interpolate2(record["index_1"], record["index_2"], record["values"], slew, load)
-    return value * energy_unit * 1e15
+        return table.interpolate(record["index_1"], record["values"], slew)
+    return table.interpolate2(record["index_1"], record["index_2"], record["values"], slew, load)
+
+
+def library_energy(records, cell, pin, related_pin, when, edge, slew, load, energy_unit):
+    return library_value(records, cell, pin, related_pin, f"{edge}_power", slew, load, when=when) * energy_unit * 1e15
 
 
 def plan_cell(data, corner, build):
@@ -182,8 +189,8 @@ def three_state_points(work, records, found, pin, side, slew, load, energy_unit,
         if event.kind != "three_state" or event.pin != pin or event.side != side:
             continue
         output = event.output
-        enabled = "rise" if event.level == 1 else "fall"
-        other = "fall" if enabled == "rise" else "rise"
+        # the disable arc's rise tables are 0 to Z
+        released = "rise" if event.level == 0 else "fall"
         enabling = "fall" if event.sense == "negative_unate" else "rise"
         disabling = "rise" if enabling == "fall" else "fall"
         enable = found[(0, 0, pin, side, "enable")]
@@ -195,12 +202,10 @@ def three_state_points(work, records, found, pin, side, slew, load, energy_unit,
         moved = enable["outputs"][output]
         timings += output_timings(records, work.cell.name, output, pin, "", "three_state_enable", moved, slew, load,
                                   time_unit, when)
-        timing = found[(0, 0, pin, side, "disable_timing")]
-        for name, key in ((f"cell_{other}", "delay"),):
-            value = library_timing(records, work.cell.name, output, pin, "three_state_disable", name, slew, load,
-                                   time_unit)
-            timings.append(TimingPoint(work.cell.name, f"{pin}->{output} disable {name}", when, slew, load,
-                                       value, timing[key]))
+        value = library_timing(records, work.cell.name, output, pin, "three_state_disable", f"cell_{released}", slew,
+                               load, time_unit)
+        timings.append(TimingPoint(work.cell.name, f"{pin}->{output} disable cell_{released}", when, slew, load,
+                                   value, found[(0, 0, pin, side, "disable_timing")]["delay"]))
     return points, timings
 
 
@@ -217,16 +222,8 @@ def output_timings(records, cell, output, pin, when, timing_type, moved, slew, l
 
 
 def library_timing(records, cell, pin, related_pin, timing_type, name, slew, load, time_unit, when=None):
-    group = [record for record in records
-             if record["cell"] == cell and record["group"] == "timing" and record["pin"] == pin
-             and (record["related_pin"] or "") == related_pin and record["timing_type"] == timing_type
-             and record["table"] == name and (when is None or (record["when"] or "") == when)]
-    if len(group) != 1:
-        raise DirectError(f"{cell} {pin} related {related_pin} {timing_type}: {len(group)} {name} tables in the "
-                          "library, expected one")
-    record = group[0]
-    value = table.interpolate2(record["index_1"], record["index_2"], record["values"], slew, load)
-    return value * time_unit * 1e9
+    return library_value(records, cell, pin, related_pin, name, slew, load, group="timing", when=when,
+                         timing_type=timing_type) * time_unit * 1e9
 
 
 @dataclass

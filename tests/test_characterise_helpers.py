@@ -427,8 +427,8 @@ def test_three_state_tables_put_each_transition_on_its_table():
     assert enable["cell_rise"][0][0] == pytest.approx(1.1) and enable["cell_fall"][0][0] == pytest.approx(0.1)
     # 0 to Z is the rise table and comes from A low, 1 to Z the fall table from A high
     assert disable["cell_rise"][1][1] == pytest.approx(0.03 * 4) and disable["cell_fall"][1][1] == pytest.approx(0.03 * 14)
-    # the disable transition is set later from the arcs that drive the output
-    assert disable["rise_transition"] == [[math.inf, math.inf], [math.inf, math.inf]]
+    # the disable transition is left unset here and set later from the arcs that drive the output
+    assert disable["rise_transition"] == [[None, None], [None, None]] == disable["fall_transition"]
     # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load
     low = next(power for power in powers if power["when"] == "!A")
     high = next(power for power in powers if power["when"] == "A")

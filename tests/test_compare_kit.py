@@ -571,3 +571,11 @@ def test_load_map_without_a_capacitance_fails():
     comparison.kit_facts = {"demo_ebuf": {"Z": {}}}
     with pytest.raises(liberty.LibertyError, match="needs its capacitance in both"):
         comparison.load_map("demo_ebuf", "Z", "cell_rise")
+
+
+def test_three_state_kind_of_an_active_high_enable():
+    comparison, ours = three_state_comparison()
+    # released while TE_B is low, so TE_B falling disables and rising enables
+    comparison.facts["demo_ebuf"]["Z"]["three_state"] = "!TE_B"
+    assert comparison.kind_of(ours[0], "fall_power") == "three-state disable"
+    assert comparison.kind_of(ours[0], "rise_power") == "three-state enable"

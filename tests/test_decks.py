@@ -261,3 +261,8 @@ def test_holder_level_steps_where_the_held_level_changes():
     level, _ = plan.holder("Y")
     # the third slot starts from A high, so the holder steps to vdd there
     assert "{2*slot-2*1p} {0.0*vdd} {2*slot-1p} {1*vdd}" in level
+
+
+def test_pwl_text_braces_expressions_only():
+    assert decks.pwl_text([("0", 0), ("4.4e-09", 1), ("2*slot-1p", 0)], "vdd") == (
+        "pwl(0 {0*vdd} 4.4e-09 {1*vdd} {2*slot-1p} {0*vdd})")
