@@ -8,7 +8,7 @@ ALL_LIB = $(LIB:.lib=_all.lib)
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: venv run test sample lib compare paths signoff pending report clean
+.PHONY: venv run test sample lib compare paths signoff pending report bench clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +39,9 @@ pending: venv
 
 report: venv
 	$(PY) -m items report
+
+bench: venv
+	$(PY) -m items bench --corner $(CORNER) -o build/bench_$(CORNER).md $(JOBS_FLAG)
 
 run: sample lib compare
 

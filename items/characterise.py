@@ -311,7 +311,8 @@ class Characterisation:
         totals = [float(f"{load + own:.6g}") for load in split_first([float(f"{load:.6g}") for load in external])]
         self.loads = merge(totals, added_points(self.cell.name, "load"), "load")
 
-    def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None, released_level=0):
+    def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None, released_level=0,
+                      options=None, usage=False):
         pairs = pairs if pairs is not None else self.pairs(kind)
         points = points if points is not None else self.points(kind)
         if not pairs:
@@ -324,12 +325,12 @@ class Characterisation:
         for label, slew, load in points:
             timing = self.timing(slew, load, step)
             lines, slot_names = measure.point_lines(
-                timing, plan, moved, self.outputs, self.thresholds, self.vdd, "p" + "_".join(map(str, label)))
+                timing, plan, moved, self.outputs, self.thresholds, self.vdd, "p" + "_".join(map(str, label)), usage)
             control += lines
             names[label] = (slew, load, timing, slot_names)
         first = self.timing(points[0][1], points[0][2], step)
         deck = self.render(kind, sources, control, ramp=first["ramp"], slot=first["slot"], load=first["load"],
-                           options=measure.NOMINAL_OPTIONS, holders=holders)
+                           options=measure.NOMINAL_OPTIONS if options is None else options, holders=holders)
         expect = [name for _, _, _, slot_names in names.values() for group in slot_names.values()
                   for name in group.values()]
         layout = {"plan": plan, "pairs": pairs, "moved": moved, "names": names, "released_level": released_level}

@@ -145,9 +145,15 @@ def parser():
     sub.add_argument("--file", type=Path, default=Path("signoff/pending"))
     sub.add_argument("--build", type=Path, default=Path("build"))
 
+    sub = commands.add_parser("bench", help="score solver settings against a tight reference on a grid subset")
+    common(sub)
+    sub.add_argument("--config", type=Path, default=None)
+    sub.add_argument("-o", "--output", type=Path, default=None)
+
     sub = commands.add_parser("report", help="write build/report.md from the logs of make test")
     sub.add_argument("--corner", default="typ")
     sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--before", type=Path, default=None, help="stages.tsv of an earlier run to print beside")
 
     for name in NOT_BUILT:
         sub = commands.add_parser(name, help="not built yet")
@@ -176,6 +182,9 @@ def main(argv=None):
     if args.command == "pending":
         from items import pending
         return pending.main(args)
+    if args.command == "bench":
+        from items import bench
+        return bench.main(args)
     if args.command == "report":
         from items import report
         return report.main(args)

@@ -100,11 +100,15 @@ def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
     return lines
 
 
-def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix):
-    """events: {slot.index: {output: edge}} for measured slots; returns (lines, {slot.index: names})."""
+def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix, usage=False):
+    """events: {slot.index: {output: edge}} for measured slots; returns (lines, {slot.index: names}).
+
+    usage adds ngspice's count of Newton iterations and its analysis time of the transient, for the benchmark."""
     lines = [f"alterparam {key}={fmt(timing[key])}" for key in ("ramp", "slot", "load")]
     stop = schedule.count * timing["slot"] + 1e-12
     lines += ["reset", f"tran 10p {fmt(stop)} 0 {timing.get('step', MAX_STEP)}"]
+    if usage:
+        lines.append("rusage traniter trantime")
     slot_names = {}
     for slot in schedule.measured():
         moved = events[slot.index]

@@ -37,17 +37,33 @@ def read_stages(path):
     return rows
 
 
-def stage_section(rows, cpu_count):
-    lines = [f"Measured on {cpu_count} cores (the cores this process may use).", "",
-             "| stage | status | seconds | budget on 2 cores (s) |", "|---|---|---|---|"]
+def stage_section(rows, cpu_count, before=None, before_path=None):
+    """before: the stage rows of an earlier run, printed beside these for comparison."""
+    lines = [f"Measured on {cpu_count} cores (the cores this process may use)."]
+    if before is not None:
+        lines.append(f"The before column is the earlier run of {before_path}.")
+    lines.append("")
+    if before is None:
+        lines += ["| stage | status | seconds | budget on 2 cores (s) |", "|---|---|---|---|"]
+    else:
+        lines += ["| stage | status | seconds | before (s) | budget on 2 cores (s) |", "|---|---|---|---|---|"]
+    earlier = {row["stage"]: row["seconds"] for row in before or []}
     total = 0.0
     for row in rows:
         budget = BUDGETS.get(row["stage"])
         status = "pass" if row["status"] == 0 else f"FAIL ({row['status']})"
         over = " over budget" if budget and row["seconds"] > budget else ""
-        lines.append(f"| {row['stage']} | {status} | {row['seconds']:.1f} | {budget or '-'}{over} |")
+        then = f" {earlier[row['stage']]:.1f} |" if row["stage"] in earlier else " - |"
+        lines.append(f"| {row['stage']} | {status} | {row['seconds']:.1f} |{then if before is not None else ''}"
+                     f" {budget or '-'}{over} |")
         total += row["seconds"]
-    lines.append(f"| all stages | | {total:.1f} | {WHOLE_BUDGET} |")
+    if before is None:
+        lines.append(f"| all stages | | {total:.1f} | {WHOLE_BUDGET} |")
+        return lines
+    for row in before:
+        if row["stage"] not in {item["stage"] for item in rows}:
+            lines.append(f"| {row['stage']} | not run | - | {row['seconds']:.1f} | {BUDGETS.get(row['stage'], '-')} |")
+    lines.append(f"| all stages | | {total:.1f} | {sum(earlier.values()):.1f} | {WHOLE_BUDGET} |")
     return lines
 
 
@@ -95,11 +111,12 @@ def log_section(path, pattern, what):
     return ["```"] + picked + ["```"]
 
 
-def build(build_dir=Path("build"), corner="typ"):
+def build(build_dir=Path("build"), corner="typ", before=None):
     build_dir = Path(build_dir)
     stages = build_dir / "stages"
+    earlier = read_stages(before) if before is not None else None
     sections = [
-        ("Stage times", stage_section(read_stages(build_dir / "stages.tsv"), cores())),
+        ("Stage times", stage_section(read_stages(build_dir / "stages.tsv"), cores(), earlier, before)),
         ("Cells", cell_section(build_dir / corner / "nominal")),
         ("Grid", grid_section()),
         ("Kit comparison (`items compare --against kit`)",
@@ -120,7 +137,7 @@ def build(build_dir=Path("build"), corner="typ"):
 
 def main(args):
     try:
-        text = build(args.build, args.corner)
+        text = build(args.build, args.corner, args.before)
     except (ReportError, OSError, KeyError, ValueError, json.JSONDecodeError) as error:
         print(f"items report failed: {error}")
         return 1

@@ -363,17 +363,8 @@ def check_job(job):
         raise ValueError(f"job name {job.name!r} is not a plain file-name stem")
 
 
-def execute(job, build, folders):
-    try:
-        key = cache_key(job.deck)
-    except SimulationError as error:
-        return None, (keep_failure(build, job, f"{error}\n"), str(error))
-
-    entry = Path(build) / "cache" / f"{key}.json"
-    cached = read_entry(entry, job.expect)
-    if cached is not None:
-        return results(cached, job.expect), None
-
+def simulate(job, build, folders):
+    """Runs job in a free run folder without the cache; returns (values, output, failure)."""
     folder = folders.get()
     try:
         deck_file = folder / f"{job.name}.sp"
@@ -390,10 +381,33 @@ def execute(job, build, folders):
     else:
         reason = error or missing(values, garbled, job.expect)
     if reason:
-        return None, (keep_failure(build, job, output), reason)
+        return None, output, (keep_failure(build, job, output), reason)
+    return values, output, None
 
+
+def execute(job, build, folders):
+    try:
+        key = cache_key(job.deck)
+    except SimulationError as error:
+        return None, (keep_failure(build, job, f"{error}\n"), str(error))
+
+    entry = Path(build) / "cache" / f"{key}.json"
+    cached = read_entry(entry, job.expect)
+    if cached is not None:
+        return results(cached, job.expect), None
+
+    values, _, failure = simulate(job, build, folders)
+    if failure:
+        return None, failure
     write_entry(entry, values, job.expect)
     return results(values, job.expect), None
+
+
+def execute_fresh(job, build, folders):
+    values, output, failure = simulate(job, build, folders)
+    if failure:
+        return None, failure
+    return (results(values, job.expect), output), None
 
 
 def submission_order(jobs):
@@ -402,6 +416,17 @@ def submission_order(jobs):
 
 
 def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
+    jobs = list(jobs)
+    return pool(jobs, jobs_n, build, label, execute, submission_order(jobs))
+
+
+def run_fresh(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
+    """Simulates every job again, in the order given, and returns (values, output) for each; a timing run must
+    not read the cache, and its jobs are interleaved so that a change in the machine's load touches all alike."""
+    return pool(jobs, jobs_n, build, label, execute_fresh, range(len(jobs)))
+
+
+def pool(jobs, jobs_n, build, label, work, order):
     jobs = list(jobs)
     for job in jobs:
         check_job(job)
@@ -422,9 +447,9 @@ def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
     found = [None] * len(jobs)
     failures = []
     progress = tqdm(total=len(jobs), desc=label, unit="run", file=sys.stderr, disable=not sys.stderr.isatty())
-    pool = ThreadPoolExecutor(max_workers=workers)
+    executor = ThreadPoolExecutor(max_workers=workers)
     try:
-        futures = {pool.submit(execute, jobs[index], build, folders): index for index in submission_order(jobs)}
+        futures = {executor.submit(work, jobs[index], build, folders): index for index in order}
         for future in as_completed(futures):
             values, failure = future.result()
             if failure:
@@ -433,10 +458,10 @@ def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
                 found[futures[future]] = values
             progress.update()
     except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
+        executor.shutdown(wait=True, cancel_futures=True)
         raise
     finally:
-        pool.shutdown(wait=True)
+        executor.shutdown(wait=True)
         progress.close()
 
     if failures:

@@ -274,8 +274,9 @@ def test_half_step_moves_middle_energy_under_one_percent(buf):
     load = liberty.kit_load_index(CORNER, buf.cell.name)[3] * units["capacitance"] / 1e-12
     assert (slew, load) == (pytest.approx(0.3294), pytest.approx(0.5184))
     point = [((0, 0), slew, load)]
-    coarse = records(buf, "output", point, step="50p", name="buf_middle_50p")
-    fine = records(buf, "output", point, step="25p", name="buf_middle_25p")
+    ceiling = float(measure.MAX_STEP.removesuffix("p"))
+    coarse = records(buf, "output", point, name="buf_middle_ceiling")
+    fine = records(buf, "output", point, step=f"{ceiling / 2:g}p", name="buf_middle_half")
     assert coarse.keys() == fine.keys() and len(coarse) == 2
     for key in coarse:
         assert fine[key]["energy"] > 10

@@ -25,6 +25,23 @@ def test_failed_stage_shows_its_status(tmp_path):
     assert "| paths | FAIL (1) | 10.0 | 120 |" in report.stage_section(report.read_stages(path), 2)
 
 
+def test_before_run_is_printed_beside(tmp_path):
+    path = stages_file(tmp_path, "stage\tstatus\tseconds\nsample\t0\t600.0\npaths\t0\t40.0\n")
+    earlier = tmp_path / "before.tsv"
+    earlier.write_text("stage\tstatus\tseconds\nsample\t0\t946.2\nreport\t0\t1.5\n")
+    lines = report.stage_section(report.read_stages(path), 2, report.read_stages(earlier), earlier)
+    assert f"The before column is the earlier run of {earlier}." in lines
+    assert "| sample | pass | 600.0 | 946.2 | 720 |" in lines
+    assert "| paths | pass | 40.0 | - | 120 |" in lines
+    assert "| report | not run | - | 1.5 | - |" in lines
+    assert lines[-1] == f"| all stages | | 640.0 | 947.7 | {report.WHOLE_BUDGET} |"
+
+
+def test_garbled_before_run_fails(tmp_path):
+    with pytest.raises(ReportError):
+        report.build(tmp_path, before=stages_file(tmp_path, "stage\tstatus\tseconds\nsample\t0\n"))
+
+
 @pytest.mark.parametrize("text", ["", "stage\tstatus\tseconds\n", "stage\tstatus\tseconds\nsample\tok\t1\n",
                                   "stage\tstatus\tseconds\nsample\t0\n"])
 def test_garbled_or_empty_stages_fail(tmp_path, text):

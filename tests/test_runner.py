@@ -435,6 +435,27 @@ def test_every_failed_deck_is_named(tmp_path, launches):
     assert len(launches) == 3
 
 
+@pytest.mark.ngspice
+def test_fresh_runs_skip_the_cache_and_return_the_output(tmp_path, launches):
+    job = Job("divider", divider(control="rusage traniter"), ["middle"])
+    run_jobs([job], 1, tmp_path)
+    first, second = runner.run_fresh([job, job], 1, tmp_path)
+    assert len(launches) == 3
+    assert first[0]["middle"] == second[0]["middle"] == pytest.approx(0.6, rel=1e-6)
+    assert "Transient iterations" in first[1]
+    assert len(entries(tmp_path)) == 1
+
+
+@pytest.mark.ngspice
+def test_fresh_runs_keep_the_error_rules(tmp_path, launches):
+    jobs = [Job("good", divider("good"), ["middle"]), Job("bad", divider("bad"), ["middle", "absent"])]
+    with pytest.raises(SimulationError) as caught:
+        runner.run_fresh(jobs, 2, tmp_path)
+    assert str(caught.value).startswith("1 of 2 ngspice runs failed")
+    assert "absent was not printed" in str(caught.value)
+    assert not entries(tmp_path)
+
+
 # submission order
 
 def test_submission_order_puts_the_longest_deck_first():
