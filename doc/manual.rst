@@ -198,8 +198,71 @@ bus level is not named by any ``when``, and the deck runs twice, with the bus he
 holds the mean, and ``items sample`` prints the largest change between the two (for sg13g2_ebufn_2 A falling,
 0.39 fJ to 0.55 fJ, up to 13 %, in a probe of 2026-12-20).
 
-Nominal and direct decks use ``.option reltol=1e-5 trtol=0.5`` and a 50 ps step ceiling. At the default
-tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
+Solver settings
+~~~~~~~~~~~~~~~
+
+Nominal and direct decks use ``.option reltol=1e-5 trtol=2 chgtol=1e-15`` and a 100 ps step ceiling, which
+``make bench`` chose. Until issue 10 they used ``reltol=1e-5 trtol=0.5`` and a 50 ps ceiling, and at ngspice's
+default tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
+
+``items bench`` simulates a fixed subset of grid points (data/bench.toml) at a reference setting and at each
+candidate setting, and scores every delay, transition and energy of the subset against the reference in units
+of its bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - bound, the larger of
+   * - delay, transition (including the disable delay)
+     - 1 % and 0.5 ps
+   * - energy
+     - 0.5 % and 0.1 fJ
+
+The subset holds the output decks of sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_buf_8 at the slews 0.0186,
+0.3294 and 2.5074 ns by four loads from the smallest to the largest, the hidden deck of sg13g2_nand2b_2 at the
+same slews, and the three-state deck of sg13g2_ebufn_2 at the same slews by its smallest and largest load.
+The reference is ``reltol=1e-6 trtol=0.5 chgtol=1e-15`` with a 1 ps ceiling (``chgtol=1e-16`` stops the
+three-state deck with a time step too small). It is run again at a 2 ps ceiling with ``chgtol=1e-14``, and the
+benchmark fails unless the two agree within 0.1 of every bound.
+
+Each candidate runs the subset five times, the candidates interleaved within each repeat, without the cache.
+The CPU time is the transient analysis time that ngspice's ``rusage trantime`` prints and the iteration count
+its ``rusage traniter``, each summed over the subset, as the median of the repeats and as a ratio to the
+setting before issue 10. The benchmark picks the fastest setting whose worst score in every quantity stays
+within 0.75, so that a quarter of each bound is left for the points and cells outside the subset.
+doc/samples/bench_typ.md holds its result. The figures below come from the run of ``make bench`` that the
+sample names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - ceiling
+     - worst delay
+     - worst transition
+     - worst energy
+     - CPU time
+     - iterations
+   * - ``reltol=1e-5 trtol=0.5`` (before)
+     - 50 ps
+     - 0.69
+     - 1.00
+     - 0.54
+     - 1
+     - 1
+   * - ``reltol=1e-5 trtol=2 chgtol=1e-15`` (chosen)
+     - 100 ps
+     - BENCH_DELAY
+     - BENCH_TRANSITION
+     - BENCH_ENERGY
+     - BENCH_CPU
+     - BENCH_ITERATIONS
+
+``chgtol=1e-15`` alone takes the worst transition score from 1.00 to 0.24 at 1.4 times the CPU time, and the
+longer ceiling and ``trtol=2`` give most of that time back. ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps
+ceiling each gave a worst score above 0.75. The step-halving test of R3 (doc/design_review.rst) runs at the
+chosen ceiling and at half of it.
 
 Simulation
 ----------
@@ -379,9 +442,9 @@ plus 4.4993 fF on the rise tables and plus 7.40361 fF on the fall tables of sg13
 therefore taken to its outside load with the capacitance of the table's edge and read from the library at that
 load plus the library's own capacitance.
 
-On the six-cell library of 2026-12-20 (``make test``) the three-state classes, which hold sg13g2_ebufn_2 alone,
-miss: the enable median is 45.58 % and the disable median 63.72 %, and the cell's own output classes are 49.51 %
-and 47.98 %. The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
+On the six-cell library of 2026-12-20 (``make test`` at the solver settings that ``make bench`` chose) the
+three-state classes, which hold sg13g2_ebufn_2 alone, miss: the enable median is 45.61 % and the disable median
+62.39 %, and the cell's own output classes are 49.51 % and 47.95 %. The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
 error is large where both are near zero. The enable and output classes miss by about the energy of the output's
 own capacitance, which the library takes off (Measurements): with half of 5.214 fF times vdd squared (3.754 fJ)
 added back, the enable to 0 at the first kit point is 11.76 fJ against the kit's 15.85 fJ. The cell is
@@ -545,8 +608,8 @@ the review of the changed design (doc/design_review.rst, V2), are these.
 * The bpv round trip fits its sensitivities on the brute runs and takes only the output sigmas from the
   moment-matched round-trip runs, and its expected errors are computed for that arrangement
   (own:round_trip:independent_sensitivities).
-* Monte Carlo and replay decks carry the tolerances of the nominal decks (``reltol=1e-5 trtol=0.5``), because
-  at the default tolerances the step error differs between samples and adds to every sigma.
-* About 20 Monte Carlo draws of each cell are repeated with the 50 ps ceiling, and the flow fails if the scatter
+* Monte Carlo and replay decks carry the tolerances of the nominal decks (Solver settings), because at the
+  default tolerances the step error differs between samples and adds to every sigma.
+* About 20 Monte Carlo draws of each cell are repeated with the nominal ceiling, and the flow fails if the scatter
   of the differences in energy, delay or transition exceeds 10 % of any row's sigma; the Monte Carlo step is
   tightened until it passes (own:sample:step_scatter).

@@ -1,6 +1,7 @@
-MAX_STEP = "50p"
-# the default tolerances leave 60 % transition errors at the smallest load
-NOMINAL_OPTIONS = "reltol=1e-5 trtol=0.5"
+# chosen by items bench (doc/samples/bench_typ.md); the default tolerances leave 60 % transition errors at the
+# smallest load, and chgtol=1e-15 is what keeps the transition at 1 fF inside its bound
+MAX_STEP = "100p"
+NOMINAL_OPTIONS = "reltol=1e-5 trtol=2 chgtol=1e-15"
 STILL_SHARE = 0.10
 SETTLE_SHARE = 0.01
 # a driver that is on carries at least this into a holder set 10 % of vdd off its level, and one that is off

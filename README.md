@@ -14,6 +14,7 @@ built yet; signoff/pending lists every part of the specification that is still o
 |---|---|
 | `make run` | the main job: `items sample`, `items lib` and both comparisons on the built cells at typ |
 | `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
+| `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (about 15 min on 6 cores with an empty cache, most of it the reference) |
 
 `make test` runs every stage even when an earlier one fails, and exits non-zero if any stage failed.
 `.ci/run` installs what the flow needs and then calls `make test`.
@@ -28,7 +29,8 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
 | `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
 | `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
-| `items report` | build/report.md from the logs of `make test` |
+| `items report` | build/report.md from the logs of `make test`; `--before FILE` prints an earlier run's stage times beside |
+| `items bench` | the solver-settings benchmark that `make bench` runs |
 
 Every command that runs ngspice takes `--jobs N` (default: the cores this process may use). Cells may be named
 with or without the kit's `sg13g2_` prefix (`--cells nand2b_2,buf_8`).
@@ -54,6 +56,7 @@ The Python dependencies are in pyproject.toml. No package named in the specifica
 | decks/ | SPICE deck templates (Jinja2), one a cell on decks/cell.sp.j2, and decks/direct.sp.j2 |
 | tcl/ | the OpenSTA script of the path check |
 | data/grid.toml | points added to a cell's load index, each with the check that showed the need |
+| data/bench.toml | the grid subset, reference and candidate solver settings of `make bench` |
 | spec/limits.toml | the specification's limits (locked copy) |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | pytest tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
