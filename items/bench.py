@@ -39,6 +39,8 @@ class Deck:
     kind: str
     slews: tuple
     loads: tuple
+    # positions in the load grid, for a three-state cell whose loads move with its measured own capacitance
+    positions: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -97,15 +99,21 @@ def read_config(path=CONFIG):
     found = []
     for entry in content.get("deck", []):
         where = f"{path} [[deck]] {entry.get('cell')} {entry.get('kind')}"
-        if not {"cell", "kind", "slews"} <= set(entry) <= {"cell", "kind", "slews", "loads"}:
-            raise BenchError(f"{where}: a deck needs cell, kind, slews and, except a hidden one, loads")
+        if not {"cell", "kind", "slews"} <= set(entry) <= {"cell", "kind", "slews", "loads", "load_positions"}:
+            raise BenchError(f"{where}: a deck needs cell, kind, slews and, except a hidden one, loads or "
+                             "load_positions")
         if entry["kind"] not in KINDS:
             raise BenchError(f"{where}: unknown kind {entry['kind']!r}")
-        if (entry["kind"] == "hidden") == ("loads" in entry):
+        given = [name for name in ("loads", "load_positions") if name in entry]
+        if len(given) != (entry["kind"] != "hidden"):
             raise BenchError(f"{where}: a hidden deck runs at the smallest load alone and gives no loads; "
-                             "every other deck gives them")
+                             "every other deck gives either loads or load_positions")
         loads = numbers(entry["loads"], "loads", where) if "loads" in entry else ()
-        found.append(Deck(entry["cell"], entry["kind"], numbers(entry["slews"], "slews", where), loads))
+        positions = tuple(entry.get("load_positions", ()))
+        if "load_positions" in entry and (not positions or not all(
+                isinstance(position, int) and not isinstance(position, bool) for position in positions)):
+            raise BenchError(f"{where}: load_positions must be a list of whole numbers")
+        found.append(Deck(entry["cell"], entry["kind"], numbers(entry["slews"], "slews", where), loads, positions))
     if not found:
         raise BenchError(f"{path}: no deck")
     return Config(repeats, content["baseline"], reference, twin, settings, tuple(found))
@@ -122,12 +130,17 @@ def index_of(value, grid, what, where):
 
 def deck_points(deck, work):
     where = f"{deck.cell} {deck.kind}"
-    loads = deck.loads or (work.loads[0],)
+    if deck.positions:
+        for position in deck.positions:
+            if not -len(work.loads) <= position < len(work.loads):
+                raise BenchError(f"{where}: load position {position} is outside the grid of {len(work.loads)} loads")
+        columns = [position % len(work.loads) for position in deck.positions]
+    else:
+        columns = [index_of(load, work.loads, "load", where) for load in deck.loads or (work.loads[0],)]
     points = []
     for slew in deck.slews:
         i = index_of(slew, work.slews, "slew", where)
-        for load in loads:
-            j = index_of(load, work.loads, "load", where)
+        for j in columns:
             points.append(((i, j), work.slews[i], work.loads[j]))
     return points
 
@@ -344,7 +357,8 @@ def report(config, result, corner, workers, source=CONFIG):
         "|---|---|---|",
     ]
     for deck in config.decks:
-        loads = ", ".join(f"{load:g}" for load in deck.loads) or "smallest"
+        loads = (", ".join(f"{load:g}" for load in deck.loads)
+                 or ", ".join(f"position {position}" for position in deck.positions) or "smallest")
         lines.append(f"| {deck.cell} {deck.kind} | {', '.join(f'{slew:g}' for slew in deck.slews)} | {loads} |")
     lines += [
         "",

@@ -237,6 +237,9 @@ def test_project_config_is_read():
     ({"loads": ""}, "loads"),
     ({"loads": "loads = [0.001, -2.4]"}, "positive"),
     ({"kind": "leakage"}, "unknown kind"),
+    ({"loads": "load_positions = [0, 1.5]"}, "whole numbers"),
+    ({"loads": "load_positions = []"}, "whole numbers"),
+    ({"loads": "loads = [0.001]\nload_positions = [0]"}, "either loads or load_positions"),
 ])
 def test_bad_config_fails(tmp_path, change, match):
     with pytest.raises(BenchError, match=match):
@@ -262,6 +265,17 @@ def test_points_follow_the_grid():
     assert bench.deck_points(deck, Grid) == [((0, 2), 0.0186, 2.4), ((2, 2), 2.5074, 2.4)]
     hidden = bench.Deck("sg13g2_buf_8", "hidden", (0.3294,), ())
     assert bench.deck_points(hidden, Grid) == [((1, 0), 0.3294, 0.001)]
+
+
+def test_load_positions_count_from_either_end():
+    deck = bench.Deck("sg13g2_buf_8", "three_state", (0.3294,), (), (0, -1))
+    assert bench.deck_points(deck, Grid) == [((1, 0), 0.3294, 0.001), ((1, 2), 0.3294, 2.4)]
+
+
+@pytest.mark.parametrize("position", [3, -4])
+def test_load_position_past_the_grid_fails(position):
+    with pytest.raises(BenchError, match="outside the grid"):
+        bench.deck_points(bench.Deck("sg13g2_buf_8", "three_state", (0.3294,), (), (position,)), Grid)
 
 
 @pytest.mark.parametrize("slews, loads", [((0.0187,), (2.4,)), ((0.0186,), (2.5,))])
