@@ -15,6 +15,9 @@ KINDS = ("output", "hidden", "three_state")
 BOUNDS = {"delay": (0.01, 0.0005), "transition": (0.01, 0.0005), "energy": (0.005, 0.1)}
 # the chosen setting keeps a quarter of every bound for the points and cells outside the subset
 MARGIN = 0.75
+# settings within this share of the baseline's CPU time of the fastest count as equally fast, because whole runs
+# of the benchmark moved a setting's median ratio by more than that
+EQUAL_COST = 0.10
 # the reference must agree with its twin at a longer ceiling within this share of every bound
 TWIN_SHARE = 0.1
 CEILING = re.compile(r"\d+(?:\.\d+)?p")
@@ -211,10 +214,20 @@ def median(values):
     return statistics.median(values)
 
 
+def largest_score(row):
+    return max(score for score, _ in row["worst"].values())
+
+
 def choose(rows):
-    """The fastest setting whose worst score in every quantity stays within MARGIN; None if no setting does."""
-    kept = [row for row in rows if max(score for score, _ in row["worst"].values()) <= MARGIN]
-    return min(kept, key=lambda row: (row["cpu_ratio"], row["name"]))["name"] if kept else None
+    """Of the settings whose worst score in every quantity stays within MARGIN, those within EQUAL_COST of the
+    fastest count as equally fast, and the one with the smallest worst score among them is chosen; None if no
+    setting stays within MARGIN."""
+    kept = [row for row in rows if largest_score(row) <= MARGIN]
+    if not kept:
+        return None
+    fastest = min(row["cpu_ratio"] for row in kept)
+    equal = [row for row in kept if row["cpu_ratio"] <= fastest + EQUAL_COST]
+    return min(equal, key=lambda row: (largest_score(row), row["cpu_ratio"], row["name"]))["name"]
 
 
 # runs
@@ -293,15 +306,17 @@ def bench(config, corner="typ", build=Path("build"), jobs_n=None):
 def score_rows(config, measured, reference):
     """measured: {setting: {"figures", "iterations", "seconds"}}, the last two one total per repeat."""
     base = measured[config.baseline]
-    base_seconds, base_iterations = median(base["seconds"]), median(base["iterations"])
     rows = []
     for chosen in config.settings:
         entry = measured[chosen.name]
-        seconds, iterations = median(entry["seconds"]), median(entry["iterations"])
+        # each repeat is divided by the baseline of the same repeat, which ran beside it
+        ratios = [seconds / before for seconds, before in zip(entry["seconds"], base["seconds"])]
+        iterations = [count / before for count, before in zip(entry["iterations"], base["iterations"])]
         rows.append({"name": chosen.name, "options": chosen.options, "ceiling": chosen.ceiling,
                      "worst": worst_scores(entry["figures"], reference),
-                     "seconds": seconds, "iterations": iterations,
-                     "cpu_ratio": seconds / base_seconds, "iteration_ratio": iterations / base_iterations})
+                     "seconds": median(entry["seconds"]), "iterations": median(entry["iterations"]),
+                     "cpu_ratio": median(ratios), "cpu_range": (min(ratios), max(ratios)),
+                     "iteration_ratio": median(iterations)})
     return rows
 
 
@@ -346,8 +361,9 @@ def report(config, result, corner, workers, source=CONFIG):
         "scores are the largest error over the subset against the reference, in units of the bound: the larger "
         "of 1 % and 0.5 ps in delay and transition, and of 0.5 % and 0.1 fJ in energy. CPU time is ngspice's "
         "transient analysis time (rusage trantime) and iterations its Newton iterations (rusage traniter), each "
-        f"summed over the subset, as the median of the repeats and as a ratio to the `{config.baseline}` "
-        "setting.",
+        f"summed over the subset. The ratios to the `{config.baseline}` setting are taken within each repeat, "
+        "and the table gives their median and range; the CPU seconds and iterations are medians of the "
+        "repeats.",
         "",
         f"The reference is `{config.reference.options}` with a {config.reference.ceiling}s ceiling. Its twin, "
         f"`{config.twin.options}` with a {config.twin.ceiling}s ceiling, differs from it by at most "
@@ -362,23 +378,26 @@ def report(config, result, corner, workers, source=CONFIG):
         lines.append(f"| {deck.cell} {deck.kind} | {', '.join(f'{slew:g}' for slew in deck.slews)} | {loads} |")
     lines += [
         "",
-        "| setting | options | ceiling | delay | transition | energy | CPU time | iterations | CPU s | iterations |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| setting | options | ceiling | delay | transition | energy | CPU time | range | iterations | CPU s "
+        "| iterations |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         worst = row["worst"]
         lines.append(f"| {row['name']} | `{row['options']}` | {row['ceiling']}s | "
                      + " | ".join(f"{worst[quantity][0]:.2f}" for quantity in ("delay", "transition", "energy"))
-                     + f" | {row['cpu_ratio']:.3f} | {row['iteration_ratio']:.3f} | {row['seconds']:.1f} | "
-                     f"{row['iterations']:.0f} |")
+                     + f" | {row['cpu_ratio']:.3f} | {row['cpu_range'][0]:.3f} to {row['cpu_range'][1]:.3f} | "
+                     f"{row['iteration_ratio']:.3f} | {row['seconds']:.1f} | {row['iterations']:.0f} |")
     lines.append("")
     chosen = result["chosen"]
     if chosen is None:
         lines.append(f"No setting keeps every worst score within {MARGIN}.")
     else:
         row = next(row for row in rows if row["name"] == chosen)
-        lines.append(f"The fastest setting whose worst scores all stay within {MARGIN} is `{chosen}`, at "
-                     f"{row['cpu_ratio']:.3f} of the CPU time of `{config.baseline}`. Its worst points are:")
+        lines.append(f"Of the settings whose worst scores all stay within {MARGIN}, those within "
+                     f"{EQUAL_COST} of the fastest CPU time count as equally fast, and `{chosen}` has the smallest "
+                     f"worst score among them, at {row['cpu_ratio']:.3f} of the CPU time of `{config.baseline}`. "
+                     "Its worst points are:")
         lines.append("")
         for quantity in ("delay", "transition", "energy"):
             score, key = row["worst"][quantity]

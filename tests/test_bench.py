@@ -177,13 +177,16 @@ def measured(before_seconds, faster_seconds, faster_delay=0.1):
     }
 
 
-def test_ratios_are_medians_against_the_baseline(tmp_path):
+def test_ratios_are_taken_within_each_repeat(tmp_path):
     config = bench.read_config(config_file(tmp_path))
-    rows = bench.score_rows(config, measured([10.0, 30.0, 20.0], [9.0, 11.0, 13.0]), REFERENCE)
+    rows = bench.score_rows(config, measured([10.0, 30.0, 20.0], [9.0, 12.0, 13.0]), REFERENCE)
     assert [row["name"] for row in rows] == ["before", "faster"]
     assert rows[0]["cpu_ratio"] == 1.0
-    assert rows[1]["cpu_ratio"] == pytest.approx(11.0 / 20.0)
+    # 0.9, 0.4 and 0.65 within the repeats; the ratio of the medians would be 0.6
+    assert rows[1]["cpu_ratio"] == pytest.approx(0.65)
+    assert rows[1]["cpu_range"] == (pytest.approx(0.4), pytest.approx(0.9))
     assert rows[1]["iteration_ratio"] == pytest.approx(0.7)
+    assert rows[1]["seconds"] == 12.0
 
 
 def row(name, ratio, score):
@@ -201,6 +204,18 @@ def test_choice_keeps_a_score_at_the_margin_and_drops_one_past_it():
     assert bench.choose([row("slow", 1.0, 0.2), row("fast", 0.6, 0.75)]) == "fast"
     assert bench.choose([row("slow", 1.0, 0.2), row("fast", 0.6, 0.7501)]) == "slow"
     assert bench.choose([row("slow", 1.0, 0.8)]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_equally_fast_settings_are_split_by_their_worst_score(order):
+    rows = [row("thin", 0.60, 0.70), row("wide", 0.69, 0.50)][::order]
+    assert bench.choose(rows) == "wide"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_a_setting_just_past_the_cost_band_is_not_equal(order):
+    rows = [row("thin", 0.60, 0.70), row("wide", 0.7001, 0.50)][::order]
+    assert bench.choose(rows) == "thin"
 
 
 def test_current_setting_is_found_among_the_candidates(tmp_path, monkeypatch):
