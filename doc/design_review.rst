@@ -39,7 +39,8 @@ Findings of the plan review
      - The load share computed as C times the swing carried another integration error than the supply
        charge (sg13g2_buf_8 at 0.3294 ns and 0.5184 pF gave 27.3, 35.5 and 1.0 fJ at 2, 50 and 100 ps).
      - high
-     - The load charge is measured through a 0 V source. Nominal and direct steps are limited to 50 ps.
+     - The load charge is measured through a 0 V source. Nominal and direct steps are limited to 50 ps,
+       and to 100 ps since the solver benchmark (manual, Solver settings).
      - tests/test_energy_spice.py (halving the step moves the buf_8 middle-point energy by less than 1 %)
      - yes
    * - R4

@@ -149,7 +149,7 @@ The library writes the output's own capacitance with the driver off, and OpenSTA
 (tests/test_opensta_load.py), so the load index of a three-state output is the whole net. A first deck measures
 the capacitance: in every input vector that releases the output, the holder sweeps it from vss to vdd and back
 twice with no load, and the charge of the second cycle less the load's, over the measured swing, is taken. The
-largest value over the vectors and both directions, rounded to four digits, is written (5.214 fF for
+largest value over the vectors and both directions, rounded to four digits, is written (5.215 fF for
 sg13g2_ebufn_2, against 4.44 fF with A low). The load index is then the kit's external loads (its rise index less its
 own rise capacitance of 4.4993 fF) with the first interval split as for any cell, plus that capacitance, so the first point is 1 fF
 outside the cell. Every deck of the cell loads the output with the table's load less the written capacitance.
@@ -202,8 +202,8 @@ Solver settings
 ~~~~~~~~~~~~~~~
 
 Nominal and direct decks use ``.option reltol=1e-5 trtol=2 chgtol=1e-15`` and a 100 ps step ceiling, which
-``make bench`` chose. Until issue 10 they used ``reltol=1e-5 trtol=0.5`` and a 50 ps ceiling, and at ngspice's
-default tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
+``make bench`` chose. Before the benchmark they used ``reltol=1e-5 trtol=0.5`` and a 50 ps ceiling, and at
+ngspice's default tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
 
 ``items bench`` simulates a fixed subset of grid points (data/bench.toml) at a reference setting and at each
 candidate setting, and scores every delay, transition and energy of the subset against the reference in units
@@ -228,9 +228,13 @@ benchmark fails unless the two agree within 0.1 of every bound.
 
 Each candidate runs the subset five times, the candidates interleaved within each repeat, without the cache.
 The CPU time is the transient analysis time that ngspice's ``rusage trantime`` prints and the iteration count
-its ``rusage traniter``, each summed over the subset, as the median of the repeats and as a ratio to the
-setting before issue 10. The benchmark picks the fastest setting whose worst score in every quantity stays
-within 0.75, so that a quarter of each bound is left for the points and cells outside the subset.
+its ``rusage traniter``, each summed over the subset. Each is divided by the figure of the earlier setting
+(``before``) in the same repeat, and the median of these ratios is the setting's cost. Settings whose worst score in every quantity stays
+within 0.75 are kept, so that a quarter of each bound is left for the points and cells outside the subset.
+Those within 0.10 of the fastest kept setting count as equally fast, and the one with the smallest worst score
+among them is chosen. Whole runs of the benchmark move a setting's ratio by more than 0.10: three runs of
+2026-12-20, two of them while other jobs shared the machine, gave the chosen setting 0.917, 0.829 and 0.675 as a
+ratio of medians, and the 150 ps ceiling came out faster in one of them and slower in another.
 doc/samples/bench_typ.md holds its result. The figures below come from the run of ``make bench`` that the
 sample names.
 
@@ -253,16 +257,17 @@ sample names.
      - 1
    * - ``reltol=1e-5 trtol=2 chgtol=1e-15`` (chosen)
      - 100 ps
-     - BENCH_DELAY
-     - BENCH_TRANSITION
-     - BENCH_ENERGY
-     - BENCH_CPU
-     - BENCH_ITERATIONS
+     - 0.28
+     - 0.52
+     - 0.33
+     - 0.842
+     - 0.835
 
-``chgtol=1e-15`` alone takes the worst transition score from 1.00 to 0.24 at 1.4 times the CPU time, and the
-longer ceiling and ``trtol=2`` give most of that time back. ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps
-ceiling each gave a worst score above 0.75. The step-halving test of R3 (doc/design_review.rst) runs at the
-chosen ceiling and at half of it.
+``chgtol=1e-15`` alone takes the worst transition score from 1.00 to 0.24 at 1.34 times the CPU time, and the
+longer ceiling and ``trtol=2`` give that time back and 16 % more. The probe behind the plan had found 1.47 times
+less CPU time for the chosen setting; this subset, which adds sg13g2_buf_8, the hidden deck and the three-state
+deck, shows 1.19. ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps ceiling each gave a worst score above
+0.75. The step-halving test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it.
 
 Simulation
 ----------
@@ -446,7 +451,7 @@ On the six-cell library of 2026-12-20 (``make test`` at the solver settings that
 three-state classes, which hold sg13g2_ebufn_2 alone, miss: the enable median is 45.61 % and the disable median
 62.39 %, and the cell's own output classes are 49.51 % and 47.95 %. The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
 error is large where both are near zero. The enable and output classes miss by about the energy of the output's
-own capacitance, which the library takes off (Measurements): with half of 5.214 fF times vdd squared (3.754 fJ)
+own capacitance, which the library takes off (Measurements): with half of 5.215 fF times vdd squared (3.755 fJ)
 added back, the enable to 0 at the first kit point is 11.76 fJ against the kit's 15.85 fJ. The cell is
 therefore left out of the typ library and stands on the pending list (doc/design_review.rst, H5).
 
