@@ -1,3 +1,5 @@
+import resource
+
 import pytest
 
 from items import bench, measure, runner
@@ -313,3 +315,19 @@ def test_usage_lines_come_once_for_each_point(tmp_path):
     assert iterations > 100 and seconds > 0
     found = bench.figures(deck, work.reduce("output", layout, values), layout["values"])
     assert len(found) == 2 * 2 * 3
+
+
+@pytest.mark.ngspice
+def test_analysis_time_is_most_of_the_cpu_time_of_the_process(tmp_path):
+    # a second measure of the CPU time: the operating system's count for the ngspice process, which also holds
+    # the start-up and parsing that the transient analysis time leaves out
+    work = bench.prepare(["sg13g2_buf_8"], "typ", tmp_path, 1)["sg13g2_buf_8"]
+    deck = bench.Deck("sg13g2_buf_8", "output", (0.3294, 2.5074), (0.05061, 2.4))
+    chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
+    job, layout = bench.deck_job(work, deck, chosen, "bench_cpu", True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    [(_, output)] = runner.run_fresh([job], 1, tmp_path)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    _, seconds = bench.usage(output, len(layout["names"]), job.name)
+    assert 0.5 * process < seconds <= process
