@@ -238,8 +238,10 @@ repository. It raised ten findings. The figures in this table are that review's 
        grid point in one session.
      - built (items/sample.py, one deck per kind and input pin; the runner starts the decks with the most
        measurements first, tests/test_runner.py). The five cells took 612.7 s on 2 cores against a budget of
-       720 s (clean clone at dc4b0e3); with sg13g2_ebufn_2 the stage took 946.2 s (clean clone at d0ede02,
-       doc/samples/report_typ_2cores.md), which stands on the pending list as ``own:budget:typ_2cores``
+       720 s (clean clone at dc4b0e3). With sg13g2_ebufn_2 the stage took 946.2 s (clean clone at
+       d0ede02), then 534.4 s at 91cc692 and 512.9 s at the benchmark's solver settings (clean clones at
+       36b0632, both while other jobs used the remaining six cores; doc/samples/report_typ_2cores.md), so
+       ``own:budget:typ_2cores`` is off the pending list
    * - V4
      - The kit has no hidden-power table for sg13g2_a221oi_1 at all, and none for mux2_1 A0 and A1, so the
        hidden classes of the kit comparison would rest on 3 of 67 groups.
@@ -451,8 +453,9 @@ held input, or in the pairing of the event-total rule (I2), which it followed th
        measurements (9 of its 21 side states), so on many cores that deck alone sets the stage time.
      - low
      - Not mended: on 2 cores the nominal stage of the five cells took 612.7 s against its 720 s budget, and
-       the runner starts that deck first. With sg13g2_ebufn_2 the stage took 946.2 s, past its budget, and
-       stands on the pending list; a split by side state and the solver settings of issue 10 are the mends.
+       the runner starts that deck first. With sg13g2_ebufn_2 the stage took 946.2 s at d0ede02 and
+       512.9 s at 36b0632, the second with the benchmark's solver settings; a split by side state is not
+       built.
      - doc/samples/report_typ_2cores.md
 
 Findings while building the three-state cell

@@ -269,6 +269,13 @@ less CPU time for the chosen setting; this subset, which adds sg13g2_buf_8, the 
 deck, shows 1.19. ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps ceiling each gave a worst score above
 0.75. The step-halving test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it.
 
+On 2 cores the sample stage of ``make test`` took 534.4 s before the change and 512.9 s after it, and the
+direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``taskset -c 0,1``, 2026-12-20,
+doc/samples/report_typ_2cores.md). Both runs shared the machine with other ngspice jobs on the remaining cores,
+and in them the stages whose work did not change moved by up to 36 % (signoff, 59.5 s and 81.0 s), so the
+stage times do not resolve the 16 % that the benchmark measures. The rusage analysis time also leaves out the
+start-up and parsing of each ngspice run, about a third of the CPU time of a four-point deck.
+
 Simulation
 ----------
 

@@ -41,7 +41,7 @@ def stage_section(rows, cpu_count, before=None, before_path=None):
     """before: the stage rows of an earlier run, printed beside these for comparison."""
     lines = [f"Measured on {cpu_count} cores (the cores this process may use)."]
     if before is not None:
-        lines.append(f"The before column is the earlier run of {before_path}.")
+        lines.append(f"The before column is the run recorded in {before_path}.")
     lines.append("")
     if before is None:
         lines += ["| stage | status | seconds | budget on 2 cores (s) |", "|---|---|---|---|"]

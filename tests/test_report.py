@@ -30,7 +30,7 @@ def test_before_run_is_printed_beside(tmp_path):
     earlier = tmp_path / "before.tsv"
     earlier.write_text("stage\tstatus\tseconds\nsample\t0\t946.2\nreport\t0\t1.5\n")
     lines = report.stage_section(report.read_stages(path), 2, report.read_stages(earlier), earlier)
-    assert f"The before column is the earlier run of {earlier}." in lines
+    assert f"The before column is the run recorded in {earlier}." in lines
     assert "| sample | pass | 600.0 | 946.2 | 720 |" in lines
     assert "| paths | pass | 40.0 | - | 120 |" in lines
     assert "| report | not run | - | 1.5 | - |" in lines
