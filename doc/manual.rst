@@ -274,7 +274,8 @@ direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``ta
 doc/samples/report_typ_2cores.md). Both runs shared the machine with other ngspice jobs on the remaining cores,
 and in them the stages whose work did not change moved by up to 36 % (signoff, 59.5 s and 81.0 s), so the
 stage times do not resolve the 16 % that the benchmark measures. The rusage analysis time also leaves out the
-start-up and parsing of each ngspice run, about a third of the CPU time of a four-point deck.
+start-up and parsing of each ngspice run, 0.29 s of the 0.91 s of CPU time of a four-point sg13g2_buf_8
+output deck in a run of 2026-12-20.
 
 Simulation
 ----------
