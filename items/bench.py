@@ -11,12 +11,17 @@ from items import characterise, measure, runner
 
 CONFIG = Path(__file__).resolve().parents[1] / "data" / "bench.toml"
 KINDS = ("output", "hidden", "three_state")
-# each quantity's bound is the larger of a share of the reference and a floor, in ns or fJ
-BOUNDS = {"delay": (0.01, 0.0005), "transition": (0.01, 0.0005), "energy": (0.005, 0.1)}
+QUANTITIES = ("delay", "transition", "energy", "capacitance")
+# each quantity's bound is the larger of a share of the reference and a floor, in ns, fJ or pF; the pin
+# capacitance is an integrated charge as the energy is, so its floor is the energy's 0.1 fJ over vdd squared at
+# 1.2 V
+BOUNDS = {"delay": (0.01, 0.0005), "transition": (0.01, 0.0005), "energy": (0.005, 0.1),
+          "capacitance": (0.005, 0.00007)}
 # the chosen setting keeps a quarter of every bound for the points and cells outside the subset
 MARGIN = 0.75
-# settings within this share of the baseline's CPU time of the fastest count as equally fast, because whole runs
-# of the benchmark moved a setting's median ratio by more than that
+# settings within this share of the baseline's iterations of the cheapest count as equally cheap, because the
+# subset's iteration ratio differs from that of whole decks by up to 0.063 and the CPU time of an iteration
+# differs between settings
 EQUAL_COST = 0.10
 # the reference must agree with its twin at a longer ceiling within this share of every bound
 TWIN_SHARE = 0.1
@@ -161,12 +166,15 @@ def score(quantity, value, reference):
 
 def figures(deck, records, points):
     """{(cell, kind, slew, load, pin, side, step, output, quantity): value} of one deck's reduced records;
-    points gives the (slew, load) of each grid label."""
+    points gives the (slew, load) of each grid label. The pin capacitance is taken where the library takes it,
+    at the first point of the grid of output and three-state events."""
     found = {}
     for (i, j, pin, side, step), record in records.items():
         point = (deck.cell, deck.kind, *points[(i, j)], pin, side, step)
         if "energy" in record:
             found[(*point, "", "energy")] = record["energy"]
+        if (i, j) == (0, 0) and deck.kind != "hidden" and "capacitance" in record:
+            found[(*point, "", "capacitance")] = record["capacitance"]
         if step == "disable_timing":
             found[(*point, record["output"], "delay")] = record["delay"]
         for output, timing in record.get("outputs", {}).items():
@@ -220,14 +228,14 @@ def largest_score(row):
 
 def choose(rows):
     """Of the settings whose worst score in every quantity stays within MARGIN, those within EQUAL_COST of the
-    fastest count as equally fast, and the one with the smallest worst score among them is chosen; None if no
-    setting stays within MARGIN."""
+    fewest Newton iterations count as equally cheap, and the one with the smallest worst score among them is
+    chosen; None if no setting stays within MARGIN. Iterations repeat exactly, and CPU time does not."""
     kept = [row for row in rows if largest_score(row) <= MARGIN]
     if not kept:
         return None
-    fastest = min(row["cpu_ratio"] for row in kept)
-    equal = [row for row in kept if row["cpu_ratio"] <= fastest + EQUAL_COST]
-    return min(equal, key=lambda row: (largest_score(row), row["cpu_ratio"], row["name"]))["name"]
+    cheapest = min(row["iteration_ratio"] for row in kept)
+    equal = [row for row in kept if row["iteration_ratio"] <= cheapest + EQUAL_COST]
+    return min(equal, key=lambda row: (largest_score(row), row["iteration_ratio"], row["name"]))["name"]
 
 
 # runs
@@ -245,23 +253,33 @@ def prepare(cells, corner, build, jobs_n):
     return work
 
 
-def deck_job(work, deck, chosen, name, use):
+def deck_jobs(work, deck, chosen, name, use, split):
+    """The jobs of one deck entry, split as items sample splits them (one job for each input pin) or one job for
+    each (pin, side state) pair. Short transients keep the reference clear of the time step too small that it
+    hits late in a long deck."""
     points = deck_points(deck, work)
-    job, layout = work.transient_job(deck.kind, step=chosen.ceiling, points=points, name=name,
-                                     options=chosen.options, usage=use)
-    if job is None:
+    pairs = work.pairs(deck.kind)
+    if not pairs:
         raise BenchError(f"{deck.cell} has no {deck.kind} events")
-    layout["values"] = {label: (slew, load) for label, slew, load in points}
-    return job, layout
+    groups = ([[pair] for pair in pairs] if split == "pair"
+              else [[pair for pair in pairs if pair[0] == pin] for pin in work.inputs])
+    made = []
+    for number, group in enumerate(group for group in groups if group):
+        job, layout = work.transient_job(deck.kind, step=chosen.ceiling, pairs=group, points=points,
+                                         name=f"{name}.{number}", options=chosen.options, usage=use)
+        layout["values"] = {label: (slew, load) for label, slew, load in points}
+        made.append((job, layout))
+    return made
 
 
 def reference_figures(config, work, build, jobs_n, which):
     chosen = config.reference if which == "reference" else config.twin
-    made = [deck_job(work[deck.cell], deck, chosen, f"bench.{which}.{deck.cell}.{deck.kind}", False)
-            for deck in config.decks]
-    values = runner.run_jobs([job for job, _ in made], jobs_n, build, which)
+    made = [(deck, job, layout) for deck in config.decks
+            for job, layout in deck_jobs(work[deck.cell], deck, chosen, f"bench.{which}.{deck.cell}.{deck.kind}",
+                                         False, "pair")]
+    values = runner.run_jobs([job for _, job, _ in made], jobs_n, build, which)
     found = {}
-    for deck, (_, layout), result in zip(config.decks, made, values):
+    for (deck, _, layout), result in zip(made, values):
         found.update(figures(deck, work[deck.cell].reduce(deck.kind, layout, result), layout["values"]))
     return found
 
@@ -281,12 +299,12 @@ def bench(config, corner="typ", build=Path("build"), jobs_n=None):
         for chosen in config.settings:
             for deck in config.decks:
                 name = f"bench.{chosen.name}.r{repeat}.{deck.cell}.{deck.kind}"
-                job, layout = deck_job(work[deck.cell], deck, chosen, name, True)
-                made.append((repeat, chosen, deck, job, layout))
+                for job, layout in deck_jobs(work[deck.cell], deck, chosen, name, True, "pin"):
+                    made.append((repeat, chosen, deck, job, layout))
     runs = runner.run_fresh([job for *_, job, _ in made], jobs_n, build, "bench")
 
     measured = {}
-    for (repeat, chosen, deck, job, layout), (values, output) in zip(made, runs):
+    for (repeat, chosen, deck, job, layout), (values, output, seconds) in zip(made, runs):
         entry = measured.setdefault(chosen.name, {"figures": {}, "iterations": [0.0] * config.repeats,
                                                   "seconds": [0.0] * config.repeats})
         found = figures(deck, work[deck.cell].reduce(deck.kind, layout, values), layout["values"])
@@ -296,7 +314,10 @@ def bench(config, corner="typ", build=Path("build"), jobs_n=None):
                 raise BenchError(f"{job.name}: {key} is {value} in repeat {repeat} and {entry['figures'][key]} "
                                  "before")
             entry["figures"][key] = value
-        iterations, seconds = usage(output, len(layout["names"]), job.name)
+        iterations, analysis = usage(output, len(layout["names"]), job.name)
+        if not seconds >= analysis > 0:
+            raise BenchError(f"{job.name}: the process took {seconds:.3f} s of CPU time and its transients "
+                             f"{analysis:.3f} s")
         entry["iterations"][repeat] += iterations
         entry["seconds"][repeat] += seconds
     rows = score_rows(config, measured, reference)
@@ -359,11 +380,13 @@ def report(config, result, corner, workers, source=CONFIG):
         "",
         f"Each setting simulated the subset below {config.repeats} times, interleaved with the others. The "
         "scores are the largest error over the subset against the reference, in units of the bound: the larger "
-        "of 1 % and 0.5 ps in delay and transition, and of 0.5 % and 0.1 fJ in energy. CPU time is ngspice's "
-        "transient analysis time (rusage trantime) and iterations its Newton iterations (rusage traniter), each "
-        f"summed over the subset. The ratios to the `{config.baseline}` setting are taken within each repeat, "
-        "and the table gives their median and range; the CPU seconds and iterations are medians of the "
-        "repeats.",
+        "of 1 % and 0.5 ps in delay and transition, of 0.5 % and 0.1 fJ in energy, and of 0.5 % and 0.07 fF in "
+        "pin capacitance. Iterations are ngspice's Newton iterations of the transients (rusage traniter) and "
+        "CPU time the user and system time of the ngspice processes, each summed over the subset. The ratios "
+        f"to the `{config.baseline}` setting are taken within each repeat, and the table gives their median and "
+        "the range of the CPU time ratio; the CPU seconds and iterations are medians of the repeats. The "
+        "reference runs one (pin, side state) pair to a transient, and the settings one input pin to a "
+        "transient, as items sample does.",
         "",
         f"The reference is `{config.reference.options}` with a {config.reference.ceiling}s ceiling. Its twin, "
         f"`{config.twin.options}` with a {config.twin.ceiling}s ceiling, differs from it by at most "
@@ -378,16 +401,16 @@ def report(config, result, corner, workers, source=CONFIG):
         lines.append(f"| {deck.cell} {deck.kind} | {', '.join(f'{slew:g}' for slew in deck.slews)} | {loads} |")
     lines += [
         "",
-        "| setting | options | ceiling | delay | transition | energy | CPU time | range | iterations | CPU s "
-        "| iterations |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| setting | options | ceiling | delay | transition | energy | capacitance | iterations | CPU time "
+        "| range | CPU s | iterations |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         worst = row["worst"]
         lines.append(f"| {row['name']} | `{row['options']}` | {row['ceiling']}s | "
-                     + " | ".join(f"{worst[quantity][0]:.2f}" for quantity in ("delay", "transition", "energy"))
-                     + f" | {row['cpu_ratio']:.3f} | {row['cpu_range'][0]:.3f} to {row['cpu_range'][1]:.3f} | "
-                     f"{row['iteration_ratio']:.3f} | {row['seconds']:.1f} | {row['iterations']:.0f} |")
+                     + " | ".join(f"{worst[quantity][0]:.2f}" for quantity in QUANTITIES)
+                     + f" | {row['iteration_ratio']:.3f} | {row['cpu_ratio']:.3f} | {row['cpu_range'][0]:.3f} to "
+                     f"{row['cpu_range'][1]:.3f} | {row['seconds']:.1f} | {row['iterations']:.0f} |")
     lines.append("")
     chosen = result["chosen"]
     if chosen is None:
@@ -395,11 +418,11 @@ def report(config, result, corner, workers, source=CONFIG):
     else:
         row = next(row for row in rows if row["name"] == chosen)
         lines.append(f"Of the settings whose worst scores all stay within {MARGIN}, those within "
-                     f"{EQUAL_COST} of the fastest CPU time count as equally fast, and `{chosen}` has the smallest "
-                     f"worst score among them, at {row['cpu_ratio']:.3f} of the CPU time of `{config.baseline}`. "
-                     "Its worst points are:")
+                     f"{EQUAL_COST} of the fewest iterations count as equally cheap, and `{chosen}` has the "
+                     f"smallest worst score among them, at {row['iteration_ratio']:.3f} of the iterations and "
+                     f"{row['cpu_ratio']:.3f} of the CPU time of `{config.baseline}`. Its worst points are:")
         lines.append("")
-        for quantity in ("delay", "transition", "energy"):
+        for quantity in QUANTITIES:
             score, key = row["worst"][quantity]
             lines.append(f"- {quantity} {score:.2f}: {where(key)}")
     lines.append("")

@@ -331,11 +331,22 @@ def write_entry(path, values, expect):
 # running
 
 def launch(folder, deck_file):
-    finished = subprocess.run(
+    """Runs ngspice on deck_file in folder; returns (exit code, output, CPU seconds of the process)."""
+    process = subprocess.Popen(
         [kit.ngspice(), "-b", deck_file.name], cwd=folder, env=kit.spice_env(), stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
     )
-    return finished.returncode, finished.stdout
+    try:
+        with process.stdout:
+            output = process.stdout.read()
+        # wait4 rather than wait, for the CPU time of this process alone
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, output, usage.ru_utime + usage.ru_stime
 
 
 def keep_failure(build, job, output):
@@ -364,12 +375,12 @@ def check_job(job):
 
 
 def simulate(job, build, folders):
-    """Runs job in a free run folder without the cache; returns (values, output, failure)."""
+    """Runs job in a free run folder without the cache; returns (values, output, CPU seconds, failure)."""
     folder = folders.get()
     try:
         deck_file = folder / f"{job.name}.sp"
         deck_file.write_text(job.deck)
-        code, output = launch(folder, deck_file)
+        code, output, seconds = launch(folder, deck_file)
         deck_file.unlink(missing_ok=True)
     finally:
         folders.put(folder)
@@ -381,8 +392,8 @@ def simulate(job, build, folders):
     else:
         reason = error or missing(values, garbled, job.expect)
     if reason:
-        return None, output, (keep_failure(build, job, output), reason)
-    return values, output, None
+        return None, output, seconds, (keep_failure(build, job, output), reason)
+    return values, output, seconds, None
 
 
 def execute(job, build, folders):
@@ -396,7 +407,7 @@ def execute(job, build, folders):
     if cached is not None:
         return results(cached, job.expect), None
 
-    values, _, failure = simulate(job, build, folders)
+    values, _, _, failure = simulate(job, build, folders)
     if failure:
         return None, failure
     write_entry(entry, values, job.expect)
@@ -404,10 +415,10 @@ def execute(job, build, folders):
 
 
 def execute_fresh(job, build, folders):
-    values, output, failure = simulate(job, build, folders)
+    values, output, seconds, failure = simulate(job, build, folders)
     if failure:
         return None, failure
-    return (results(values, job.expect), output), None
+    return (results(values, job.expect), output, seconds), None
 
 
 def submission_order(jobs):
@@ -421,8 +432,9 @@ def run_jobs(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
 
 
 def run_fresh(jobs, jobs_n=None, build=Path("build"), label="ngspice"):
-    """Simulates every job again, in the order given, and returns (values, output) for each; a timing run must
-    not read the cache, and its jobs are interleaved so that a change in the machine's load touches all alike."""
+    """Simulates every job again, in the order given, and returns (values, output, CPU seconds) for each; a timing
+    run must not read the cache, and its jobs are interleaved so that a change in the machine's load touches all
+    alike."""
     return pool(jobs, jobs_n, build, label, execute_fresh, range(len(jobs)))
 
 

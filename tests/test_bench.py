@@ -42,7 +42,8 @@ def config_file(tmp_path, repeats=3, baseline="before", twin="2p", kind="output"
 
 
 def key(quantity, slew=0.3294, pin="A"):
-    return ("sg13g2_buf_8", "output", slew, 0.001, pin, (), "rise", "X" if quantity != "energy" else "", quantity)
+    output = "X" if quantity in ("delay", "transition") else ""
+    return ("sg13g2_buf_8", "output", slew, 0.001, pin, (), "rise", output, quantity)
 
 
 # bounds
@@ -55,6 +56,8 @@ def key(quantity, slew=0.3294, pin="A"):
     ("energy", 50.0, 50.249, 50.251),
     ("energy", 2.0, 1.901, 1.899),
     ("energy", -3.0, -3.099, -3.101),
+    ("capacitance", 0.02, 0.020099, 0.020101),
+    ("capacitance", 0.004, 0.003931, 0.003929),
 ])
 def test_score_just_inside_and_just_past_each_bound(quantity, reference, inside, past):
     assert bench.score(quantity, inside, reference) < 1
@@ -67,24 +70,28 @@ def test_reference_of_a_figure_sets_its_bound():
     assert bench.bound("delay", 0.01) == pytest.approx(0.0005)
     assert bench.bound("energy", -40.0) == pytest.approx(0.2)
     assert bench.bound("energy", 4.0) == pytest.approx(0.1)
+    assert bench.bound("capacitance", 0.02) == pytest.approx(0.0001)
+    assert bench.bound("capacitance", 0.004) == pytest.approx(0.00007)
 
 
 def full(values):
     return {key(quantity, slew): value for (quantity, slew), value in values.items()}
 
 
-REFERENCE = full({("delay", 0.1): 0.1, ("delay", 0.2): 0.2, ("transition", 0.1): 0.05, ("energy", 0.1): 10.0})
+REFERENCE = full({("delay", 0.1): 0.1, ("delay", 0.2): 0.2, ("transition", 0.1): 0.05, ("energy", 0.1): 10.0,
+                  ("capacitance", 0.1): 0.003})
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
 def test_worst_score_is_the_largest_in_either_order(order):
-    found = full({("delay", 0.1): 0.1005, ("delay", 0.2): 0.203, ("transition", 0.1): 0.05, ("energy", 0.1): 10.0})
+    found = full({("delay", 0.1): 0.1005, ("delay", 0.2): 0.203, ("transition", 0.1): 0.05, ("energy", 0.1): 10.0,
+                  ("capacitance", 0.1): 0.003})
     found = dict(list(found.items())[::order])
     reference = dict(list(REFERENCE.items())[::order])
     worst = bench.worst_scores(found, reference)
     assert worst["delay"][0] == pytest.approx(1.5)
     assert worst["delay"][1] == key("delay", 0.2)
-    assert worst["transition"][0] == worst["energy"][0] == 0
+    assert worst["transition"][0] == worst["energy"][0] == worst["capacitance"][0] == 0
 
 
 def test_missing_reference_figure_fails():
@@ -112,20 +119,33 @@ def test_subset_without_a_quantity_fails():
 
 def test_figures_take_every_quantity_and_the_disable_delay():
     records = {
-        (0, 1, "A", (), "rise"): {"energy": 5.0, "outputs": {"X": {"delay": 0.1, "transition": 0.2}}},
+        (0, 1, "A", (), "rise"): {"energy": 5.0, "capacitance": 0.003,
+                                  "outputs": {"X": {"delay": 0.1, "transition": 0.2}}},
         (0, 1, "TE_B", (("A", 1),), "disable_timing"): {"output": "Z", "delay": 0.3},
-        (0, 1, "B", (), "fall"): {"energy": -1.0, "outputs": {}},
+        (0, 1, "B", (), "fall"): {"energy": -1.0, "capacitance": 0.004, "outputs": {}},
+        (0, 0, "B", (), "fall"): {"energy": -2.0, "capacitance": 0.005, "outputs": {}},
     }
     deck = bench.Deck("sg13g2_buf_8", "output", (0.0186,), (0.002,))
-    found = bench.figures(deck, records, {(0, 1): (0.0186, 0.002)})
+    found = bench.figures(deck, records, {(0, 1): (0.0186, 0.002), (0, 0): (0.0186, 0.001)})
     point = ("sg13g2_buf_8", "output", 0.0186, 0.002)
+    first = ("sg13g2_buf_8", "output", 0.0186, 0.001)
+    # the capacitance counts at the grid's first point alone, where the library takes it
     assert found == {
         (*point, "A", (), "rise", "", "energy"): 5.0,
         (*point, "A", (), "rise", "X", "delay"): 0.1,
         (*point, "A", (), "rise", "X", "transition"): 0.2,
         (*point, "TE_B", (("A", 1),), "disable_timing", "Z", "delay"): 0.3,
         (*point, "B", (), "fall", "", "energy"): -1.0,
+        (*first, "B", (), "fall", "", "energy"): -2.0,
+        (*first, "B", (), "fall", "", "capacitance"): 0.005,
     }
+
+
+def test_hidden_records_give_no_capacitance():
+    records = {(0, 0, "B", (), "fall"): {"energy": -2.0, "capacitance": 0.005, "outputs": {}}}
+    deck = bench.Deck("sg13g2_nand2b_2", "hidden", (0.0186,), ())
+    found = bench.figures(deck, records, {(0, 0): (0.0186, 0.001)})
+    assert [name[-1] for name in found] == ["energy"]
 
 
 # usage
@@ -192,8 +212,9 @@ def test_ratios_are_taken_within_each_repeat(tmp_path):
 
 
 def row(name, ratio, score):
-    return {"name": name, "cpu_ratio": ratio,
-            "worst": {"delay": (score, None), "transition": (0.1, None), "energy": (0.1, None)}}
+    return {"name": name, "iteration_ratio": ratio, "cpu_ratio": 1.0,
+            "worst": {"delay": (score, None), "transition": (0.1, None), "energy": (0.1, None),
+                      "capacitance": (0.1, None)}}
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
@@ -209,7 +230,7 @@ def test_choice_keeps_a_score_at_the_margin_and_drops_one_past_it():
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
-def test_equally_fast_settings_are_split_by_their_worst_score(order):
+def test_equally_cheap_settings_are_split_by_their_worst_score(order):
     rows = [row("thin", 0.60, 0.70), row("wide", 0.69, 0.50)][::order]
     assert bench.choose(rows) == "wide"
 
@@ -307,27 +328,46 @@ def test_point_off_the_grid_fails(slews, loads):
 def test_usage_lines_come_once_for_each_point(tmp_path):
     work = bench.prepare(["sg13g2_buf_8"], "typ", tmp_path, 1)["sg13g2_buf_8"]
     deck = bench.Deck("sg13g2_buf_8", "output", (0.0186,), (0.001, 0.003699))
-    chosen = bench.Setting("before", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
-    job, layout = bench.deck_job(work, deck, chosen, "bench_usage", True)
-    [(values, output)] = runner.run_fresh([job], 1, tmp_path)
+    chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
+    [(job, layout)] = bench.deck_jobs(work, deck, chosen, "bench_usage", True, "pin")
+    [(values, output, _)] = runner.run_fresh([job], 1, tmp_path)
     iterations, seconds = bench.usage(output, len(layout["names"]), job.name)
     assert len(layout["names"]) == 2
     assert iterations > 100 and seconds > 0
     found = bench.figures(deck, work.reduce("output", layout, values), layout["values"])
-    assert len(found) == 2 * 2 * 3
+    # delay, transition and energy of both edges at both points, and the capacitance at the first
+    assert len(found) == 2 * 2 * 3 + 2
 
 
 @pytest.mark.ngspice
-def test_analysis_time_is_most_of_the_cpu_time_of_the_process(tmp_path):
-    # a second measure of the CPU time: the operating system's count for the ngspice process, which also holds
-    # the start-up and parsing that the transient analysis time leaves out
+def test_process_cpu_time_matches_the_operating_system_and_holds_the_analysis(tmp_path):
+    # two other measures of the CPU time: the operating system's count for all children of this process, and
+    # ngspice's own transient analysis time, which leaves out start-up and parsing
     work = bench.prepare(["sg13g2_buf_8"], "typ", tmp_path, 1)["sg13g2_buf_8"]
     deck = bench.Deck("sg13g2_buf_8", "output", (0.3294, 2.5074), (0.05061, 2.4))
     chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
-    job, layout = bench.deck_job(work, deck, chosen, "bench_cpu", True)
+    [(job, layout)] = bench.deck_jobs(work, deck, chosen, "bench_cpu", True, "pin")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    [(_, output)] = runner.run_fresh([job], 1, tmp_path)
+    [(_, output, seconds)] = runner.run_fresh([job], 1, tmp_path)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    process = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    _, seconds = bench.usage(output, len(layout["names"]), job.name)
-    assert 0.5 * process < seconds <= process
+    children = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    _, analysis = bench.usage(output, len(layout["names"]), job.name)
+    assert seconds == pytest.approx(children, rel=0.02)
+    assert 0.5 * seconds < analysis <= seconds
+
+
+@pytest.mark.ngspice
+def test_split_by_pair_gives_the_figures_of_the_split_by_pin(tmp_path):
+    work = bench.prepare(["sg13g2_nand2b_2"], "typ", tmp_path, 1)["sg13g2_nand2b_2"]
+    deck = bench.Deck("sg13g2_nand2b_2", "hidden", (0.0186,), ())
+    chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
+    found = {}
+    for split in ("pin", "pair"):
+        made = bench.deck_jobs(work, deck, chosen, f"bench_{split}", False, split)
+        values = runner.run_jobs([job for job, _ in made], 1, tmp_path)
+        found[split] = {}
+        for (_, layout), result in zip(made, values):
+            found[split].update(bench.figures(deck, work.reduce("hidden", layout, result), layout["values"]))
+    assert found["pin"].keys() == found["pair"].keys() and len(found["pin"]) == 4
+    for name, value in found["pin"].items():
+        assert bench.score(name[-1], value, found["pair"][name]) < 0.1, name

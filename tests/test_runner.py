@@ -443,6 +443,7 @@ def test_fresh_runs_skip_the_cache_and_return_the_output(tmp_path, launches):
     assert len(launches) == 3
     assert first[0]["middle"] == second[0]["middle"] == pytest.approx(0.6, rel=1e-6)
     assert "Transient iterations" in first[1]
+    assert 0 < first[2] < 60
     assert len(entries(tmp_path)) == 1
 
 
