@@ -329,7 +329,7 @@ def test_usage_lines_come_once_for_each_point(tmp_path):
     work = bench.prepare(["sg13g2_buf_8"], "typ", tmp_path, 1)["sg13g2_buf_8"]
     deck = bench.Deck("sg13g2_buf_8", "output", (0.0186,), (0.001, 0.003699))
     chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
-    [(job, layout)] = bench.deck_jobs(work, deck, chosen, "bench_usage", True, "pin")
+    [(job, layout)] = bench.deck_jobs(work, deck, chosen, "bench_usage", True)
     [(values, output, _)] = runner.run_fresh([job], 1, tmp_path)
     iterations, seconds = bench.usage(output, len(layout["names"]), job.name)
     assert len(layout["names"]) == 2
@@ -346,7 +346,7 @@ def test_process_cpu_time_matches_the_operating_system_and_holds_the_analysis(tm
     work = bench.prepare(["sg13g2_buf_8"], "typ", tmp_path, 1)["sg13g2_buf_8"]
     deck = bench.Deck("sg13g2_buf_8", "output", (0.3294, 2.5074), (0.05061, 2.4))
     chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
-    [(job, layout)] = bench.deck_jobs(work, deck, chosen, "bench_cpu", True, "pin")
+    [(job, layout)] = bench.deck_jobs(work, deck, chosen, "bench_cpu", True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     [(_, output, seconds)] = runner.run_fresh([job], 1, tmp_path)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -354,20 +354,3 @@ def test_process_cpu_time_matches_the_operating_system_and_holds_the_analysis(tm
     _, analysis = bench.usage(output, len(layout["names"]), job.name)
     assert seconds == pytest.approx(children, rel=0.02)
     assert 0.5 * seconds < analysis <= seconds
-
-
-@pytest.mark.ngspice
-def test_split_by_pair_gives_the_figures_of_the_split_by_pin(tmp_path):
-    work = bench.prepare(["sg13g2_nand2b_2"], "typ", tmp_path, 1)["sg13g2_nand2b_2"]
-    deck = bench.Deck("sg13g2_nand2b_2", "hidden", (0.0186,), ())
-    chosen = bench.Setting("nominal", measure.NOMINAL_OPTIONS, measure.MAX_STEP)
-    found = {}
-    for split in ("pin", "pair"):
-        made = bench.deck_jobs(work, deck, chosen, f"bench_{split}", False, split)
-        values = runner.run_jobs([job for job, _ in made], 1, tmp_path)
-        found[split] = {}
-        for (_, layout), result in zip(made, values):
-            found[split].update(bench.figures(deck, work.reduce("hidden", layout, result), layout["values"]))
-    assert found["pin"].keys() == found["pair"].keys() and len(found["pin"]) == 4
-    for name, value in found["pin"].items():
-        assert bench.score(name[-1], value, found["pair"][name]) < 0.1, name
