@@ -695,3 +695,75 @@ with the first load 1 fF outside, and the three rows that name the cell.
      - low
      - Each figure is taken from the run named beside it.
      - signoff/pending, doc/manual.rst, data/grid.toml, items/measure.py
+
+Review of the solver settings
+-----------------------------
+
+A fresh review was given the issue, the architecture and the changed design at 36b0632 (the manual's Solver
+settings, items/bench.py, data/bench.toml, doc/samples/bench_typ.md and the two changed tests). It ran the
+chosen setting, the earlier one and the reference on points outside the benchmark's subset (sg13g2_a221oi_1 and
+sg13g2_mux2_1 output and hidden decks, sg13g2_ebufn_2 three-state points at middle slews and loads), whole output
+decks of sg13g2_nand2b_2 and sg13g2_xnor2_1 with their process times, and the rc decks of the still guard. It
+found sound the mux2_1 points (worst 0.57 of a bound), the ebufn_2 middle points (0.53), the peaks of the rc
+glitches at 100 ps (within 0.0002 vdd of 1 ps) and the iteration counts across ``reset``. It raised five
+findings, and a sixth came from mending the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The reference stopped with a time step too small on sg13g2_a221oi_1, the cell with 160 of the 210
+       events: at 5 of 9 output points and 4 of 5 hidden slews (near 0.3 µs into decks that held every pair of
+       the kind), so the setting was never scored on that cell.
+     - high
+     - The benchmark runs one input pin to a transient, as items sample does, in the reference and every
+       setting alike, and sg13g2_a221oi_1 output and hidden points and sg13g2_mux2_1 output points join the
+       subset. A failed reference run fails the benchmark.
+     - doc/samples/bench_typ.md (the run of ae3afb6 scores both cells)
+   * - S2
+     - The choice followed CPU noise: with the committed rows, the 100 ps setting won only because its ratio
+       0.842 lay inside the band edge 0.844, and at 0.917, one of the ratios the manual quotes, the 150 ps
+       setting would have won.
+     - medium
+     - The choice ranks on Newton iterations, which repeat exactly, and CPU time is reported beside them.
+     - tests/test_bench.py (choice in both orders, just inside and just past the band)
+   * - S3
+     - The cost overstated what CI saves: ``rusage trantime`` leaves out start-up, parsing and measurement,
+       and whole output decks gave iteration ratios of 0.867 (nand2b_2) and 0.898 (xnor2_1) against the
+       subset's 0.835, and CPU ratios of about 0.91 to 0.97.
+     - medium
+     - CPU time is the user and system time of each ngspice process (``os.wait4``), checked to hold the
+       transient analysis time, and the settings run as items sample runs them. The 2-core stage times before
+       and after stand in doc/samples/report_typ_2cores.md.
+     - tests/test_bench.py (process time against the operating system's count for all children, and against
+       the analysis time)
+   * - S4
+     - The architecture still gives ``reltol=1e-5 trtol=0.5`` with a 50 ps ceiling, a 1.47 speed-up and stage
+       budgets built on it, and the step-scatter check ``at the 50 ps ceiling``.
+     - low
+     - The manual (Solver settings) gives the settings as built; the architecture lies outside the
+       repository and is not edited, so the difference stands on the pending list. The step-scatter row names
+       the nominal ceiling.
+     - ``own:design:solver_settings``
+   * - S5
+     - Pin capacitance is written to the library but was not scored: mux2_1 A1 rise when !A0&S was 1.22 % off
+       at the chosen setting (3.567 against 3.524 fF).
+     - low
+     - The benchmark scores the capacitance where the library takes it, at the first grid point of output and
+       three-state events, against 0.5 % or 0.07 fF (the energy's 0.1 fJ over vdd squared).
+     - tests/test_bench.py (bounds just inside and past, and no capacitance from hidden decks)
+   * - S6
+     - With the reference one pair to a transient (the first mend of S1), every setting scored 1.39 in
+       energy: the sg13g2_a221oi_1 B1 and B2 hidden falls when A1&A2&C1 are -0.347 fJ with their pair alone
+       and -0.505 fJ in the pin's deck (0.0576 ns), so an internal node keeps a state that the preconditioning
+       pair does not set.
+     - medium
+     - Not mended in the library, which keeps the value of the pin's deck; the benchmark runs the reference
+       in the same decks as the settings.
+     - tests/test_energy_spice.py (a listed xfail); ``own:history:sg13g2_a221oi_1/typ``

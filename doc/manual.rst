@@ -206,8 +206,8 @@ Nominal and direct decks use ``.option reltol=1e-5 trtol=2 chgtol=1e-15`` and a 
 ngspice's default tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
 
 ``items bench`` simulates a fixed subset of grid points (data/bench.toml) at a reference setting and at each
-candidate setting, and scores every delay, transition and energy of the subset against the reference in units
-of its bound:
+candidate setting, and scores every delay, transition, energy and pin capacitance of the subset against the
+reference in units of its bound:
 
 .. list-table::
    :header-rows: 1
@@ -218,64 +218,69 @@ of its bound:
      - 1 % and 0.5 ps
    * - energy
      - 0.5 % and 0.1 fJ
+   * - pin capacitance, at the first grid point of output and three-state events, where the library takes it
+     - 0.5 % and 0.07 fF (the energy's 0.1 fJ over vdd squared)
 
 The subset holds the output decks of sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_buf_8 at the slews 0.0186,
-0.3294 and 2.5074 ns by four loads from the smallest to the largest, the hidden deck of sg13g2_nand2b_2 at the
-same slews, and the three-state deck of sg13g2_ebufn_2 at the same slews by its smallest and largest load.
-The reference is ``reltol=1e-6 trtol=0.5 chgtol=1e-15`` with a 1 ps ceiling (``chgtol=1e-16`` stops the
-three-state deck with a time step too small). It is run again at a 2 ps ceiling with ``chgtol=1e-14``, and the
-benchmark fails unless the two agree within 0.1 of every bound.
+0.3294 and 2.5074 ns by four loads from the smallest to the largest, sg13g2_mux2_1 and sg13g2_a221oi_1 output
+points at small and middle slews and loads, the hidden decks of sg13g2_a221oi_1 and sg13g2_nand2b_2, and the
+three-state deck of sg13g2_ebufn_2 at the three slews by its smallest and largest load. Every deck runs one
+input pin to a transient, as items sample runs it, because a hidden energy can depend on the other events of
+its transient (doc/design_review.rst, S6). The reference is ``reltol=1e-6 trtol=0.5 chgtol=1e-15`` with a 1 ps
+ceiling (``chgtol=1e-16`` stops the three-state deck with a time step too small). It is run again at a 2 ps
+ceiling with ``chgtol=1e-14``, and the benchmark fails unless the two agree within 0.1 of every bound.
 
 Each candidate runs the subset five times, the candidates interleaved within each repeat, without the cache.
-The CPU time is the transient analysis time that ngspice's ``rusage trantime`` prints and the iteration count
-its ``rusage traniter``, each summed over the subset. Each is divided by the figure of the earlier setting
-(``before``) in the same repeat, and the median of these ratios is the setting's cost. Settings whose worst score in every quantity stays
+The iteration count is the transient's Newton iterations that ngspice's ``rusage traniter`` prints, and the CPU
+time the user and system time of each ngspice process, each summed over the subset and divided by the figure
+of the earlier setting (``before``) in the same repeat. Settings whose worst score in every quantity stays
 within 0.75 are kept, so that a quarter of each bound is left for the points and cells outside the subset.
-Those within 0.10 of the fastest kept setting count as equally fast, and the one with the smallest worst score
-among them is chosen. Whole runs of the benchmark move a setting's ratio by more than 0.10: three runs of
-2026-12-20, two of them while other jobs shared the machine, gave the chosen setting 0.917, 0.829 and 0.675 as a
-ratio of medians, and the 150 ps ceiling came out faster in one of them and slower in another.
-doc/samples/bench_typ.md holds its result. The figures below come from the run of ``make bench`` that the
-sample names.
+Those within 0.10 of the fewest iterations count as equally cheap, and the one with the smallest worst score
+among them is chosen. The choice ranks on iterations because they repeat exactly: on CPU time, the 100 ps and
+150 ps settings changed places between runs. doc/samples/bench_typ.md holds the result of the run that the
+figures below come from.
 
 .. list-table::
    :header-rows: 1
 
    * - setting
      - ceiling
-     - worst delay
-     - worst transition
-     - worst energy
-     - CPU time
+     - delay
+     - transition
+     - energy
+     - capacitance
      - iterations
+     - CPU time
    * - ``reltol=1e-5 trtol=0.5`` (before)
      - 50 ps
      - 0.69
      - 1.00
      - 0.54
+     - 1.13
      - 1
      - 1
    * - ``reltol=1e-5 trtol=2 chgtol=1e-15`` (chosen)
      - 100 ps
      - 0.28
-     - 0.52
-     - 0.33
-     - 0.842
-     - 0.835
+     - 0.61
+     - 0.42
+     - 0.57
+     - 0.925
+     - 1.021 (0.766 to 1.182)
 
-``chgtol=1e-15`` alone takes the worst transition score from 1.00 to 0.24 at 1.34 times the CPU time, and the
-longer ceiling and ``trtol=2`` give that time back and 16 % more. The probe behind the plan had found 1.47 times
-less CPU time for the chosen setting; this subset, which adds sg13g2_buf_8, the hidden deck and the three-state
-deck, shows 1.19. ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps ceiling each gave a worst score above
-0.75. The step-halving test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it.
+The earlier setting misses the transition and capacitance bounds, and ``chgtol=1e-15`` is what mends them: alone
+it takes the worst scores to 0.30 and under, at 1.36 times the iterations. The longer ceiling and ``trtol=2``
+give those iterations back. The chosen setting is an accuracy fix at about the earlier cost, not the speed-up
+that the plan hoped for: the probe behind the plan found 1.47 times less CPU time on output decks of two cells,
+and this subset shows 0.925 of the iterations and no CPU saving that the scatter of the repeats resolves.
+``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps ceiling each gave a worst score above 0.75. The step-halving
+test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it.
 
 On 2 cores the sample stage of ``make test`` took 534.4 s before the change and 512.9 s after it, and the
 direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``taskset -c 0,1``, 2026-12-20,
 doc/samples/report_typ_2cores.md). Both runs shared the machine with other ngspice jobs on the remaining cores,
 and in them the stages whose work did not change moved by up to 36 % (signoff, 59.5 s and 81.0 s), so the
-stage times do not resolve the 16 % that the benchmark measures. The rusage analysis time also leaves out the
-start-up and parsing of each ngspice run, 0.29 s of the 0.91 s of CPU time of a four-point sg13g2_buf_8
-output deck in a run of 2026-12-20.
+stage times resolve no change of cost either.
 
 Simulation
 ----------

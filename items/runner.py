@@ -479,7 +479,8 @@ def pool(jobs, jobs_n, build, label, work, order):
     if failures:
         failures = [failure for _, failure in sorted(failures)]
         lines = [f"  {deck}: {reason}" for deck, reason in failures]
-        raise SimulationError(f"{len(failures)} of {len(jobs)} ngspice runs failed:\n" + "\n".join(lines), failures, found)
+        raise SimulationError(f"{len(failures)} of {len(jobs)} ngspice runs failed:\n" + "\n".join(lines), failures,
+                              found)
     return found
 
 

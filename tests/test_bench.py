@@ -170,7 +170,8 @@ def test_usage_with_a_missing_transient_fails():
                                   "Transient iterations = 7\n"), 3, "deck")
 
 
-@pytest.mark.parametrize("text", ["Transient iterations = many", "Transient analysis time = -", "Transient iterations ="])
+@pytest.mark.parametrize("text", ["Transient iterations = many", "Transient analysis time = -",
+                                  "Transient iterations ="])
 def test_garbled_usage_fails(text):
     with pytest.raises(BenchError):
         bench.usage(USAGE + text + "\n", 3, "deck")

@@ -268,6 +268,19 @@ def test_slot_order_moves_no_energy(nand, kind):
         assert abs(forward[key]["energy"] - backward[key]["energy"]) <= 0.05, key
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss own:history:sg13g2_a221oi_1/typ")
+def test_hidden_energy_does_not_depend_on_the_other_pairs_of_its_deck(tmp_path_factory):
+    work = characterised("sg13g2_a221oi_1", tmp_path_factory.mktemp("aoi"))
+    point = point_at(work, "hidden", 0.0576)
+    pairs = [pair for pair in work.pairs("hidden") if pair[0] == "B1"]
+    side = (("A1", 1), ("A2", 1), ("B2", 1), ("C1", 1))
+    assert (("B1", side) in pairs) and len(pairs) > 1
+    alone = records(work, "hidden", [point], [("B1", side)], name="aoi_b1_alone")
+    shared = records(work, "hidden", [point], pairs, name="aoi_b1_shared")
+    key = (*point[0], "B1", side, "fall")
+    assert abs(alone[key]["energy"] - shared[key]["energy"]) <= 0.05
+
+
 def test_half_step_moves_middle_energy_under_one_percent(buf):
     units = buf.header["units"]
     slew = buf.header["slews"][3] * units["time"] / 1e-9

@@ -14,7 +14,7 @@ built yet; signoff/pending lists every part of the specification that is still o
 |---|---|
 | `make run` | the main job: `items sample`, `items lib` and both comparisons on the built cells at typ |
 | `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
-| `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (153 s on 6 cores with the reference in the cache, about 15 min without it, runs of 2026-12-20) |
+| `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (502 s on 8 cores in a run of 2026-12-20 that found most of the 1 ps reference in the cache; the reference takes longer than the settings when it is not) |
 
 `make test` runs every stage even when an earlier one fails, and exits non-zero if any stage failed.
 `.ci/run` installs what the flow needs and then calls `make test`.
