@@ -1,5 +1,5 @@
 # chosen by items bench (doc/samples/bench_typ.md); the default tolerances leave 60 % transition errors at the
-# smallest load, and chgtol=1e-15 is what keeps the transition at 1 fF inside its bound
+# smallest load, and chgtol=1e-15 is what keeps the transition at 1 fF and the pin capacitance inside their bounds
 MAX_STEP = "100p"
 NOMINAL_OPTIONS = "reltol=1e-5 trtol=2 chgtol=1e-15"
 STILL_SHARE = 0.10
