@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from items import characterise, measure, runner
+from items import characterise, measure, runner, sample
 
 CONFIG = Path(__file__).resolve().parents[1] / "data" / "bench.toml"
 KINDS = ("output", "hidden", "three_state")
@@ -241,15 +241,11 @@ def choose(rows):
 # runs
 
 def prepare(cells, corner, build, jobs_n):
-    work = {cell: characterise.Characterisation(cell, corner, build) for cell in cells}
-    jobs = [job for item in work.values() for job in (item.dc_job("function"), item.dc_job("leakage"))]
-    found = runner.run_jobs(jobs, jobs_n, build, "dc")
-    for index, item in enumerate(work.values()):
-        item.set_dc(found[2 * index], found[2 * index + 1])
-    released = [(item, item.released_job()) for item in work.values()]
-    released = [(item, job) for item, job in released if job is not None]
-    for (item, _), values in zip(released, runner.run_jobs([job for _, job in released], jobs_n, build, "released")):
-        item.set_released(values)
+    failed = {}
+    work = sample.prepared(cells, corner, Path(build), jobs_n, failed)
+    if failed:
+        raise BenchError("; ".join(f"{cell}: {message}" for cell, messages in failed.items()
+                                   for message in messages))
     return work
 
 
@@ -272,12 +268,11 @@ def deck_jobs(work, deck, chosen, name, use):
     return made
 
 
-def reference_figures(config, work, build, jobs_n, which):
-    chosen = config.reference if which == "reference" else config.twin
+def reference_figures(config, work, build, jobs_n, chosen):
     made = [(deck, job, layout) for deck in config.decks
-            for job, layout in deck_jobs(work[deck.cell], deck, chosen, f"bench.{which}.{deck.cell}.{deck.kind}",
-                                         False)]
-    values = runner.run_jobs([job for _, job, _ in made], jobs_n, build, which)
+            for job, layout in deck_jobs(work[deck.cell], deck, chosen,
+                                         f"bench.{chosen.name}.{deck.cell}.{deck.kind}", False)]
+    values = runner.run_jobs([job for _, job, _ in made], jobs_n, build, chosen.name)
     found = {}
     for (deck, _, layout), result in zip(made, values):
         found.update(figures(deck, work[deck.cell].reduce(deck.kind, layout, result), layout["values"]))
@@ -287,8 +282,8 @@ def reference_figures(config, work, build, jobs_n, which):
 def bench(config, corner="typ", build=Path("build"), jobs_n=None):
     cells = list(dict.fromkeys(deck.cell for deck in config.decks))
     work = prepare(cells, corner, build, jobs_n)
-    reference = reference_figures(config, work, build, jobs_n, "reference")
-    twin = worst_scores(reference_figures(config, work, build, jobs_n, "twin"), reference)
+    reference = reference_figures(config, work, build, jobs_n, config.reference)
+    twin = worst_scores(reference_figures(config, work, build, jobs_n, config.twin), reference)
     if max(score for score, _ in twin.values()) > TWIN_SHARE:
         raise BenchError(f"the reference does not agree with its twin ({config.twin.options}, "
                          f"{config.twin.ceiling}) within {TWIN_SHARE} of every bound: {describe(twin)}")
@@ -310,7 +305,7 @@ def bench(config, corner="typ", build=Path("build"), jobs_n=None):
         found = figures(deck, work[deck.cell].reduce(deck.kind, layout, values), layout["values"])
         for key, value in found.items():
             # the same deck must give the same figures in every repeat
-            if key in entry["figures"] and entry["figures"][key] != value and repeat:
+            if key in entry["figures"] and entry["figures"][key] != value:
                 raise BenchError(f"{job.name}: {key} is {value} in repeat {repeat} and {entry['figures'][key]} "
                                  "before")
             entry["figures"][key] = value

@@ -56,9 +56,9 @@ def transient_decks(job):
     return made
 
 
-def sample(cells, corner, build=Path("build"), jobs_n=None):
-    build = Path(build)
-    failed = {}
+def prepared(cells, corner, build, jobs_n, failed):
+    """Characterisations with their truth tables, leakage and, for a three-state cell, its released capacitance;
+    a cell that fails is named in failed with its messages."""
     work = {}
     for cell in cells:
         try:
@@ -91,6 +91,13 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
             work[cell].set_released(values)
         except CELL_ERRORS as error:
             failed.setdefault(cell, []).append(str(error))
+    return work
+
+
+def sample(cells, corner, build=Path("build"), jobs_n=None):
+    build = Path(build)
+    failed = {}
+    work = prepared(cells, corner, build, jobs_n, failed)
 
     transient_jobs = {}
     layouts = {}

@@ -355,3 +355,8 @@ def test_process_cpu_time_matches_the_operating_system_and_holds_the_analysis(tm
     _, analysis = bench.usage(output, len(layout["names"]), job.name)
     assert seconds == pytest.approx(children, rel=0.02)
     assert 0.5 * seconds < analysis <= seconds
+
+
+def test_a_cell_that_cannot_be_prepared_fails_the_bench(tmp_path):
+    with pytest.raises(BenchError, match="sg13g2_nokit_1"):
+        bench.prepare(["sg13g2_nokit_1"], "typ", tmp_path, 1)
