@@ -274,7 +274,10 @@ give those iterations back. The chosen setting is an accuracy fix at about the e
 that the plan hoped for: the probe behind the plan found 1.47 times less CPU time on output decks of two cells,
 and this subset shows 0.925 of the iterations and no CPU saving that the scatter of the repeats resolves.
 ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps ceiling each gave a worst score above 0.75. The step-halving
-test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it.
+test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it, on the sg13g2_buf_8
+middle point as before, on the hidden decks of sg13g2_nand2b_2 and on the three-state deck of sg13g2_ebufn_2
+(1 % or 0.1 fJ in energy, 1 % or 0.5 ps in delay and transition). The step-scatter check is not built
+(``own:sample:step_scatter``).
 
 On 2 cores the sample stage of ``make test`` took 534.4 s before the change and 512.9 s after it, and the
 direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``taskset -c 0,1``, 2026-12-20,

@@ -296,6 +296,42 @@ def test_half_step_moves_middle_energy_under_one_percent(buf):
         assert abs(coarse[key]["energy"] - fine[key]["energy"]) < 0.01 * abs(fine[key]["energy"]), key
 
 
+def halved(work, kind, point, name):
+    ceiling = float(measure.MAX_STEP.removesuffix("p"))
+    coarse = records(work, kind, [point], name=f"{name}_ceiling")
+    fine = records(work, kind, [point], step=f"{ceiling / 2:g}p", name=f"{name}_half")
+    assert coarse.keys() == fine.keys() and coarse
+    return coarse, fine
+
+
+def test_half_step_moves_hidden_energy_under_one_percent_or_a_tenth_of_a_femtojoule(nand):
+    # the hidden events of the nominal setting, at the middle slew of the grid
+    point = point_at(nand, "hidden", 0.3294)
+    coarse, fine = halved(nand, "hidden", point, "nand_hidden_middle")
+    for key in coarse:
+        allowed = max(0.01 * abs(fine[key]["energy"]), 0.1)
+        assert abs(coarse[key]["energy"] - fine[key]["energy"]) < allowed, key
+
+
+def test_half_step_moves_three_state_figures_under_one_percent(tmp_path_factory):
+    work = characterised("sg13g2_ebufn_2", tmp_path_factory.mktemp("ebufn"))
+    (values,) = runner.run_jobs([work.released_job()], jobs_n=1, build=work.build)
+    work.set_released(values)
+    slew = 0.3294
+    load = work.loads[len(work.loads) // 2]
+    point = ((work.slews.index(slew), work.loads.index(load)), slew, load)
+    coarse, fine = halved(work, "three_state", point, "ebufn_middle")
+    for key, record in coarse.items():
+        if "energy" in record:
+            allowed = max(0.01 * abs(fine[key]["energy"]), 0.1)
+            assert abs(record["energy"] - fine[key]["energy"]) < allowed, key
+        timings = [(record["delay"], fine[key]["delay"])] if key[-1] == "disable_timing" else [
+            (timing[name], fine[key]["outputs"][output][name])
+            for output, timing in record["outputs"].items() for name in ("delay", "transition")]
+        for got, reference in timings:
+            assert abs(got - reference) < max(0.01 * abs(reference), 0.0005), key
+
+
 # wrappers against the kit's transistors
 
 WRAPPED = [("sg13g2_nand2b_2", "N0"), ("sg13g2_nand2b_2", "P0"), ("sg13g2_buf_8", "N1"),
