@@ -240,8 +240,9 @@ repository. It raised ten findings. The figures in this table are that review's 
        measurements first, tests/test_runner.py). The five cells took 612.7 s on 2 cores against a budget of
        720 s (clean clone at dc4b0e3). With sg13g2_ebufn_2 the stage took 946.2 s (clean clone at
        d0ede02), then 534.4 s at 91cc692 and 512.9 s at the benchmark's solver settings (clean clones at
-       36b0632, both while other jobs used the remaining six cores; doc/samples/report_typ_2cores.md), so
-       ``own:budget:typ_2cores`` is off the pending list
+       36b0632, both while other jobs used the remaining six cores; doc/samples/report_typ_2cores.md). The
+       direct check took 187.2 s against its 180 s budget in the clean clone at e937d6a, so
+       ``own:budget:typ_2cores`` stands on the pending list
    * - V4
      - The kit has no hidden-power table for sg13g2_a221oi_1 at all, and none for mux2_1 A0 and A1, so the
        hidden classes of the kit comparison would rest on 3 of 67 groups.

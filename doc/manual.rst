@@ -283,7 +283,8 @@ On 2 cores the sample stage of ``make test`` took 534.4 s before the change and 
 direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``taskset -c 0,1``, 2026-12-20,
 doc/samples/report_typ_2cores.md). Both runs shared the machine with other ngspice jobs on the remaining cores,
 and in them the stages whose work did not change moved by up to 36 % (signoff, 59.5 s and 81.0 s), so the
-stage times resolve no change of cost either.
+stage times resolve no change of cost either. A later clean clone at e937d6a took 527.7 s and 187.2 s, the
+direct check past its 180 s budget (``own:budget:typ_2cores``).
 
 Simulation
 ----------
