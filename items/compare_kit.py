@@ -27,7 +27,7 @@ TIMING_NAMES = {
 COLUMNS = (
     "class", "cell", "pin", "related_pin", "when", "kit_when", "table", "slew", "load",
     "ours", "kit", "error", "ours_table", "kit_table", "table_error",
-    "ours_input", "kit_input", "ours_input_group", "kit_input_group",
+    "ours_input", "kit_input", "ours_input_group", "kit_input_group", "ours_own",
 )
 LIMITS = spec.LIMITS
 CHECK = "kit"
@@ -56,10 +56,12 @@ class Point:
     kit_input: float = 0.0
     ours_input_group: str = "none"
     kit_input_group: str = "none"
+    # the charge of a three-state output's own capacitance, which the library leaves to the net
+    ours_own: float = 0.0
 
     @property
     def ours(self):
-        return self.ours_table + self.ours_input
+        return self.ours_table + self.ours_own + self.ours_input
 
     @property
     def kit(self):
@@ -71,17 +73,20 @@ class Point:
 
     @property
     def table_error(self):
-        return relative(self.ours_table, self.kit_table)
+        return relative(self.ours_table + self.ours_own, self.kit_table)
 
     def describe(self):
         load = "" if self.load is None else f" load {self.load:.6g}"
         related = f"<-{self.related_pin}" if self.related_pin else ""
         text = f"{self.cell} {self.pin}{related} when {self.when!r} slew {self.slew:.6g}{load}: "
+        own = f" + own {self.ours_own:.6g}" if self.ours_own else ""
         if self.ours_input or self.kit_input:
             return text + (
-                f"ours {self.ours:.6g} ({self.ours_table:.6g} + {self.ours_input:.6g}) "
+                f"ours {self.ours:.6g} ({self.ours_table:.6g}{own} + {self.ours_input:.6g}) "
                 f"kit {self.kit:.6g} ({self.kit_table:.6g} + {self.kit_input:.6g})"
             )
+        if own:
+            return text + f"ours {self.ours:.6g} ({self.ours_table:.6g}{own}) kit {self.kit:.6g}"
         return text + f"ours {self.ours:.6g} kit {self.kit:.6g}"
 
 
@@ -179,6 +184,13 @@ def pin_facts(path, cells):
             }
         facts[name] = pins
     return facts
+
+
+def voltage_unit(path):
+    found = liberty.single(liberty.parse(path), "voltage_unit")
+    if found is None:
+        raise liberty.LibertyError(f"{path}: no voltage_unit")
+    return liberty.scale(found, "v", f"{path} voltage_unit")
 
 
 def inputs_of(pins):
@@ -285,9 +297,11 @@ def input_part(group, table, slew):
 
 
 class Comparison:
-    def __init__(self, ours, reference, facts, kit_facts):
+    def __init__(self, ours, reference, facts, kit_facts, vdd=None):
+        """vdd is in the library's voltage unit, and only a three-state output needs it."""
         self.facts = facts
         self.kit_facts = kit_facts
+        self.vdd = vdd
         self.ours = self.index(ours)
         self.reference = self.index(reference)
 
@@ -352,6 +366,7 @@ class Comparison:
             paired = f"{input_edge(function, group.related_pin, states, edge)}_power"
             points = []
             convert = self.load_map(group.cell, group.pin, table)
+            own = self.own_charge(group.cell, group.pin, edge)
             for slew, load, ours, theirs in grid_points(record, match.table(table), convert):
                 points.append(Point(
                     f"output {edge}", group.cell, group.pin, group.related_pin, group.when, match.when, table,
@@ -360,6 +375,7 @@ class Comparison:
                     kit_input=input_part(kit_input, paired, slew),
                     ours_input_group=group_name(own_input),
                     kit_input_group=group_name(kit_input),
+                    ours_own=own,
                 ))
             yield f"output {edge}", points
 
@@ -377,6 +393,20 @@ class Comparison:
             raise liberty.LibertyError(f"{cell} pin {pin}: a three-state output needs its capacitance in both "
                                        "libraries")
         return lambda load: load - float(kit_own) + float(own)
+
+    def own_charge(self, cell, pin, edge):
+        """Half of vdd squared times the library's own capacitance of a three-state output for an edge that moves
+        it, in the library's energy unit, and 0 for any other output. The library leaves that charge to the net,
+        as OpenSTA counts it there, while the kit's tables keep it."""
+        facts = self.facts[cell][pin]
+        if not facts.get("three_state"):
+            return 0.0
+        own = facts.get(f"{edge}_capacitance") or facts.get("capacitance")
+        if not own:
+            raise liberty.LibertyError(f"{cell} pin {pin}: a three-state output needs its own capacitance")
+        if self.vdd is None:
+            raise liberty.LibertyError(f"{cell} pin {pin}: the conversion of a three-state output needs vdd")
+        return 0.5 * self.vdd ** 2 * float(own)
 
     def enabled(self, cell, pin):
         """Outputs of cell whose three-state condition names pin."""
@@ -407,7 +437,8 @@ class Comparison:
         if len(disabling) != 1:
             raise liberty.LibertyError(f"{group.pin} enables {output} on both edges over {group.when!r}")
         disabling = disabling.pop()
-        enabled_table = "rise_power" if levels.pop() else "fall_power"
+        enabled_edge = "rise" if levels.pop() else "fall"
+        enabled_table = f"{enabled_edge}_power"
         key = (group.cell, output, group.pin, "internal_power", "")
         kit_output = choose_all(self.reference.get(key, []), states, "kit enable")
         kit_input = choose_all(self.input_groups(self.reference, group.cell, group.pin), states, "kit input-pin")
@@ -417,6 +448,8 @@ class Comparison:
             edge = "rise" if table == "rise_power" else "fall"
             enable = edge != disabling
             kind = "three-state enable" if enable else "three-state disable"
+            # a disable leaves the output where it was
+            own = self.own_charge(group.cell, output, enabled_edge) if enable else 0.0
             points = []
             for slew in self.kit_slews(kit_input, kit_output, enabled_table):
                 ours = interpolate(record["index_1"], record["values"], slew)
@@ -429,7 +462,7 @@ class Comparison:
                 # the pin groups are the tables here, and the kit's output table of an enable is the other part
                 points.append(Point(kind, group.cell, group.pin, "", group.when, group_name(kit_input), table, slew,
                                     None, ours, theirs, kit_input=part,
-                                    kit_input_group=group_name(kit_output) if enable else "none"))
+                                    kit_input_group=group_name(kit_output) if enable else "none", ours_own=own))
             yield kind, points
 
     def disabling_edges(self, cell, output, pin, states):
@@ -570,7 +603,9 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None, absen
     kit_cells = set(liberty.cell_names(kit_path))
     ours = groups_of(records, library_path)
     reference = groups_of(liberty.read_tables(kit_path, cells=cells), kit_path)
-    comparison = Comparison(ours, reference, pin_facts(library_path, cells), pin_facts(kit_path, cells & kit_cells))
+    vdd = kit.corner(corner_name).vdd / voltage_unit(library_path)
+    comparison = Comparison(ours, reference, pin_facts(library_path, cells), pin_facts(kit_path, cells & kit_cells),
+                            vdd)
 
     for cell in sorted(cells):
         result.cells[cell] = {"in_kit": cell in kit_cells, "events": {}, "errors": []}
@@ -630,7 +665,7 @@ def write_points(points, hist_dir):
                     f"{point.ours:.6g}", f"{point.kit:.6g}", f"{point.error:.6g}",
                     f"{point.ours_table:.6g}", f"{point.kit_table:.6g}", f"{point.table_error:.6g}",
                     f"{point.ours_input:.6g}", f"{point.kit_input:.6g}",
-                    point.ours_input_group, point.kit_input_group,
+                    point.ours_input_group, point.kit_input_group, f"{point.ours_own:.6g}",
                 ]
             )
 

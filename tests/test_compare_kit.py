@@ -491,7 +491,8 @@ def three_state_group(pin, related_pin, when, tables, direction="output"):
 
 
 def three_state_comparison():
-    facts = {"demo_ebuf": {"Z": {"direction": "output", "function": "A", "three_state": "TE_B"},
+    # own charge of Z: 0.5 * 2.0 V squared * 0.5 pF = 1.0
+    facts = {"demo_ebuf": {"Z": {"direction": "output", "function": "A", "three_state": "TE_B", "capacitance": "0.5"},
                            "A": {"direction": "input", "function": "", "three_state": ""},
                            "TE_B": {"direction": "input", "function": "", "three_state": ""}}}
     # ours: the enable on TE_B falling, the disable on TE_B rising, per side state
@@ -499,7 +500,7 @@ def three_state_comparison():
             three_state_group("TE_B", "", "!A", {"rise_power": [0.3, 0.5], "fall_power": [20, 22]}, "input")]
     kit = [three_state_group("Z", "TE_B", "", {"rise_power": [[5, 6], [7, 8]], "fall_power": [[50, 60], [70, 80]]}),
            three_state_group("TE_B", "", "", {"rise_power": [0.5, 0.7], "fall_power": [9, 11]}, direction="input")]
-    return compare_kit.Comparison(ours, kit, facts, facts), ours
+    return compare_kit.Comparison(ours, kit, facts, facts, vdd=2.0), ours
 
 
 def test_three_state_enable_takes_the_kit_output_table_at_its_smallest_load():
@@ -508,9 +509,9 @@ def test_three_state_enable_takes_the_kit_output_table_at_its_smallest_load():
     enable = found["three-state enable"]
     # A high: Z rises on the enable, so the kit's Z rise table at its first load plus its TE_B fall
     assert [(point.table, point.slew, point.ours, point.kit) for point in enable] == [
-        ("fall_power", 0.1, 10, 9 + 5), ("fall_power", 0.3, 12, 11 + 7)]
+        ("fall_power", 0.1, 10 + 1, 9 + 5), ("fall_power", 0.3, 12 + 1, 11 + 7)]
     disable = found["three-state disable"]
-    # the disable has no kit output table, only the TE_B rise of the pin group
+    # the disable has no kit output table, only the TE_B rise of the pin group, and moves no charge of Z
     assert [(point.table, point.ours, point.kit) for point in disable] == [("rise_power", 0.2, 0.5),
                                                                           ("rise_power", 0.4, 0.7)]
 
@@ -547,6 +548,65 @@ def test_three_state_group_without_kit_counterpart_fails():
     comparison.reference = {}
     with pytest.raises(liberty.LibertyError, match="no kit counterpart"):
         list(comparison.three_state(ours[0]))
+
+
+def test_own_charge_goes_on_edges_that_move_a_three_state_output_only():
+    comparison, _ = three_state_comparison()
+    comparison.facts["demo_ebuf"]["Z"].update(rise_capacitance="0.25", fall_capacitance="0.75")
+    assert comparison.own_charge("demo_ebuf", "Z", "rise") == pytest.approx(0.5, rel=1e-12)
+    assert comparison.own_charge("demo_ebuf", "Z", "fall") == pytest.approx(1.5, rel=1e-12)
+    assert comparison.own_charge("demo_ebuf", "A", "rise") == 0.0
+    comparison.facts["demo_ebuf"]["Z"]["three_state"] = ""
+    assert comparison.own_charge("demo_ebuf", "Z", "rise") == 0.0
+
+
+def test_output_group_of_a_three_state_output_gets_its_own_charge():
+    comparison, _ = three_state_comparison()
+    comparison.facts["demo_ebuf"]["Z"].update(rise_capacitance="0.5", fall_capacitance="0.25")
+    comparison.kit_facts = {"demo_ebuf": {"Z": {"rise_capacitance": "0.5", "fall_capacitance": "0.25"}}}
+    data = three_state_group("Z", "A", "!TE_B", {"rise_power": [[1, 2], [3, 4]], "fall_power": [[5, 6], [7, 8]]})
+    comparison.ours = comparison.index([data])
+    comparison.reference = comparison.index(
+        [three_state_group("Z", "A", "", {"rise_power": [[1, 2], [3, 4]], "fall_power": [[5, 6], [7, 8]]})])
+    found = dict(comparison.output(data))
+    # 0.5 * 2.0 V squared * 0.5 pF on the rise and * 0.25 pF on the fall, on top of the table
+    assert [point.ours_own for point in found["output rise"]] == pytest.approx([1.0] * 4, rel=1e-12)
+    assert [point.ours_own for point in found["output fall"]] == pytest.approx([0.5] * 4, rel=1e-12)
+    assert [point.ours for point in found["output rise"]] == pytest.approx([2, 3, 4, 5], rel=1e-12)
+    assert [point.table_error for point in found["output fall"]] == pytest.approx([0.1, 0.5 / 6, 1 / 14, 0.0625])
+
+
+def test_hidden_group_of_a_three_state_cell_gets_no_own_charge():
+    comparison, _ = three_state_comparison()
+    data = three_state_group("A", "", "TE_B", {"rise_power": [1, 2], "fall_power": [3, 4]}, "input")
+    comparison.reference = comparison.index(
+        [three_state_group("A", "", "", {"rise_power": [1, 2], "fall_power": [3, 4]}, "input")])
+    for _, points in comparison.hidden(data):
+        assert [point.ours_own for point in points] == [0.0, 0.0]
+        assert [point.error for point in points] == [0.0, 0.0]
+
+
+def test_own_charge_needs_the_capacitance_and_vdd():
+    comparison, _ = three_state_comparison()
+    comparison.vdd = None
+    with pytest.raises(liberty.LibertyError, match="needs vdd"):
+        comparison.own_charge("demo_ebuf", "Z", "rise")
+    comparison, _ = three_state_comparison()
+    del comparison.facts["demo_ebuf"]["Z"]["capacitance"]
+    with pytest.raises(liberty.LibertyError, match="needs its own capacitance"):
+        comparison.own_charge("demo_ebuf", "Z", "rise")
+
+
+@pytest.mark.parametrize("unit, volts", [("1V", 1.0), ("1mV", 1e-3), ("10mV", 1e-2)])
+def test_voltage_unit_of_the_library(tmp_path, unit, volts):
+    path = edited(tmp_path, library(tmp_path), 'voltage_unit : "1V"', f'voltage_unit : "{unit}"')
+    assert compare_kit.voltage_unit(path) == pytest.approx(volts, rel=1e-12)
+
+
+def test_library_without_a_voltage_unit_fails(tmp_path):
+    path = edited(tmp_path, library(tmp_path), 'voltage_unit : "1V";', "")
+    with pytest.raises(liberty.LibertyError, match="no voltage_unit"):
+        compare_kit.voltage_unit(path)
 
 
 def test_load_map_of_a_three_state_output_reads_the_same_outside_load():
