@@ -662,8 +662,8 @@ class Writer:
         for pin in inputs:
             # the enable and disable energy of an enable pin is an input-pin group with its side state, as a
             # hidden group is
-            groups = hidden + [{"pin": entry["pin"], "when": entry["when"], "rise_energy": entry["rise_energy"],
-                                "fall_energy": entry["fall_energy"]} for entry in three_state_power]
+            groups = hidden + [{key: require(entry, key, f"{name} three-state power")
+                                for key in ("pin", "when", *ENERGY_KEYS.values())} for entry in three_state_power]
             group.groups.append(self.input(name, pin, capacitance, groups, slews, power, ground))
         return group
 
