@@ -1,9 +1,70 @@
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from items import characterise, decks, kit, liberty, logic, measure, netlist, runner
+from items import characterise, decks, kit, liberty, logic, measure, netlist, runner, spec
 
 CELL_ERRORS = (characterise.CharacteriseError, measure.MeasureError, netlist.NetlistError, decks.DeckError,
                logic.LogicError, liberty.LibertyError, kit.KitError)
+
+
+MONTE_CARLO = Path(__file__).resolve().parents[1] / "data" / "monte_carlo.toml"
+RUN_KEYS = {"cells", "corner", "samples", "seed"}
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class MonteCarloRun:
+    name: str
+    cells: tuple
+    corner: str
+    samples: int
+    seed: int
+
+
+def monte_carlo_run(name, path=MONTE_CARLO, limits=spec.LIMITS):
+    """The cells, corner, sample count and seed of the ci run (path) or the proof run (the specification)."""
+    if name == "proof":
+        try:
+            entry = spec.read(limits).get("proof")
+        except spec.SpecError as error:
+            raise RunError(str(error)) from None
+        where = f"{limits} [proof]"
+    elif name == "ci":
+        try:
+            with open(path, "rb") as handle:
+                entry = tomllib.load(handle).get("ci")
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RunError(f"can't read {path}: {error}") from None
+        where = f"{path} [ci]"
+    else:
+        raise RunError(f"no Monte Carlo run {name!r}; the runs are ci and proof")
+    if not isinstance(entry, dict):
+        raise RunError(f"{where} is missing")
+    keys = set(entry)
+    if keys != RUN_KEYS:
+        raise RunError(f"{where}: missing {sorted(RUN_KEYS - keys)}, extra {sorted(keys - RUN_KEYS)}")
+    cells = entry["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise RunError(f"{where}: cells is not a list of cell names")
+    if len(set(cells)) < len(cells):
+        raise RunError(f"{where}: a cell is named twice")
+    missing = [cell for cell in cells if not (decks.DECKS / f"{cell}.sp.j2").is_file()]
+    if missing:
+        raise RunError(f"{where}: no deck template for {', '.join(missing)}")
+    try:
+        kit.corner(entry["corner"])
+    except kit.KitError as error:
+        raise RunError(f"{where}: {error}") from None
+    for key in ("samples", "seed"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < (2 if key == "samples" else 0):
+            raise RunError(f"{where}: {key} = {value!r} is not a whole number of at least "
+                           f"{2 if key == 'samples' else 0}")
+    return MonteCarloRun(name, tuple(cells), entry["corner"], entry["samples"], entry["seed"])
 
 
 def nominal_path(build, corner, cell):
