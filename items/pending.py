@@ -11,12 +11,22 @@ PENDING = Path("signoff/pending")
 ACCURACY = ("arcs", "reference", "nominal", "kit", "paths")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*-]+(:\S+)?$")
 PRESENT = re.compile(r"^(?P<cell>\w+)/(?P<corner>[\w*]+)/present$")
+# a whole corner left out, as signoff names it
+CORNER_PRESENT = re.compile(r"^(?P<corner>\w+)/present$")
+# rows that only make release judges: the release configuration's own, and own:CHECK:release/ITEM
+RELEASE = "release"
 
 # checks that run on the library with the left-out cells
 MEASURED = ("kit", "direct")
-MISS = re.compile(r"miss: (?P<check>[a-z_]+) (?P<figure>[^;]*?\d[^;]*?) "
-                  r"\(run: (?P<run>[^;()]+ (?:at commit [0-9a-f]{7,40}|on \d{4}-\d{2}-\d{2}))\)")
+RUN = r"\(run: (?P<run>[^;()]+ (?:at commit [0-9a-f]{7,40}|on \d{4}-\d{2}-\d{2}))\)"
+MISS = re.compile(r"miss: (?P<check>[a-z_]+) (?P<figure>[^;]*?\d[^;]*?) " + RUN)
 MISS_FORM = ("miss: CHECK FIGURE (run: COMMAND at commit HASH or on YYYY-MM-DD), one clause per check, "
+             "separated by '; '")
+# a cell that signoff itself can't judge: the tool's fault with its measured figures, then what the kit and direct
+# checks print of the cell, pass or miss
+TOOL = re.compile(r"tool: (?P<text>[^;]*?\d[^;]*?) " + RUN)
+FIGURE = re.compile(r"(?P<check>[a-z_]+) (?P<figure>[^;]*?\d[^;]*?) " + RUN)
+TOOL_FORM = ("tool: WHAT SIGNOFF DOES, WITH ITS FIGURES (run: ...); CHECK FIGURE (run: ...), one clause per check, "
              "separated by '; '")
 
 
@@ -50,8 +60,11 @@ def read(path=PENDING):
         row = Row(parts[0], parts[1].strip(), number)
         item = row.key.split(":")[2] if row.key.count(":") == 2 else ""
         # a present row takes a cell out of the library, so only the exact form may do so
-        if row.check == "liberty" and "present" in item and not PRESENT.match(item):
-            raise PendingError(f"{path}:{number}: a present row is written CELL/CORNER/present, not {item!r}")
+        corner_row = CORNER_PRESENT.match(item)
+        if row.check == "liberty" and "present" in item and not PRESENT.match(item) and not (
+                corner_row and corner_row["corner"] in kit.CORNERS):
+            raise PendingError(f"{path}:{number}: a present row is written CELL/CORNER/present or CORNER/present, "
+                               f"not {item!r}")
         rows.append(row)
     keys = [row.key for row in rows]
     repeated = sorted({key for key in keys if keys.count(key) > 1})
@@ -79,6 +92,11 @@ def accuracy_rows(rows):
     return [row for row in rows if any(fnmatch.fnmatchcase(gate, row.check) for gate in ACCURACY)]
 
 
+def release_row(row):
+    parts = row.key.split(":")
+    return parts[0] == RELEASE or (len(parts) == 3 and parts[2].startswith(f"{RELEASE}/"))
+
+
 def absent_cells(rows, corner):
     return [cell for _, cell, row_corner in present_rows(rows) if row_corner == corner]
 
@@ -90,14 +108,18 @@ class Miss:
     run: str
 
 
-def misses(reason):
-    if not reason.startswith("miss:"):
-        raise PendingError("carries no measured miss and the run that measured it")
+@dataclass(frozen=True)
+class Tool:
+    text: str
+    run: str
+
+
+def quoted(clauses, pattern, form, kind):
     found = []
-    for clause in reason.split("; "):
-        match = MISS.fullmatch(clause.strip())
+    for clause in clauses:
+        match = pattern.fullmatch(clause.strip())
         if not match or "(run:" in match["figure"]:
-            raise PendingError(f"garbled miss {clause!r}; write {MISS_FORM}")
+            raise PendingError(f"garbled {kind} {clause!r}; write {form}")
         if match["check"] not in MEASURED:
             raise PendingError(f"names the {match['check']} check, which never judges a left-out cell; "
                                f"name {' or '.join(MEASURED)}")
@@ -108,9 +130,37 @@ def misses(reason):
     return found
 
 
+def misses(reason):
+    if not reason.startswith("miss:"):
+        raise PendingError("carries no measured miss and the run that measured it")
+    return quoted(reason.split("; "), MISS, MISS_FORM, "miss")
+
+
+def tool_figures(reason):
+    """The tool clause of a row whose cell signoff can't judge, and the kit and direct figures that it quotes."""
+    first, _, rest = reason.partition("; ")
+    match = TOOL.fullmatch(first.strip())
+    if not match or "(run:" in match["text"]:
+        raise PendingError(f"garbled tool clause {first!r}; write {TOOL_FORM}")
+    if not rest:
+        raise PendingError(f"quotes no figure of the {' or '.join(MEASURED)} check; write {TOOL_FORM}")
+    return Tool(match["text"], match["run"]), quoted(rest.split("; "), FIGURE, TOOL_FORM, "figure")
+
+
+def present_reason(reason):
+    """(tool, figures): a row that starts with 'tool:' keeps its cell out whatever the checks give, and any other
+    present row of a built cell must carry a measured miss."""
+    if reason.startswith("tool:"):
+        return tool_figures(reason)
+    return None, misses(reason)
+
+
 def present_rows(rows):
+    """Present rows of the configurations that CI runs; make release judges its own."""
     found = []
     for row in rows:
+        if release_row(row):
+            continue
         parts = row.key.split(":")
         if len(parts) == 3 and parts[1] == "liberty":
             match = PRESENT.match(parts[2])
@@ -127,8 +177,10 @@ def judge_present(rows, build, decks=None):
         if not (decks / f"{cell}.sp.j2").is_file():
             continue
         try:
-            listed_misses = misses(row.reason)
+            tool, listed_misses = present_reason(row.reason)
             kit.corner(corner)
+            if tool:
+                check_run(tool.run)
         except (PendingError, kit.KitError) as error:
             lines.append((True, f"FAIL {row.key} (line {row.line}) {error}"))
             continue
@@ -149,14 +201,16 @@ def judge_present(rows, build, decks=None):
             continue
 
         figures = "; ".join(f"{check} {state} {figure}" for check, (state, figure) in found.items())
-        if all(state == "pass" for state, _ in found.values()):
+        if not tool and all(state == "pass" for state, _ in found.values()):
             lines.append((True, f"FAIL {row.key}: {figures}; {cell} now passes every check, "
                                 f"so remove its row from signoff/pending"))
             continue
         problems = []
         for miss in listed_misses:
             state, figure = found[miss.check]
-            if state != "miss":
+            if tool and state == "error":
+                problems.append(f"the {miss.check} check gives error, not a measured figure")
+            elif not tool and state != "miss":
                 problems.append(f"the {miss.check} check gives {state}, not a measured miss")
             elif miss.figure not in [part.strip() for part in figure.split(";")]:
                 problems.append(f"{miss.figure!r} is not a figure that the {miss.check} check printed")
@@ -165,10 +219,11 @@ def judge_present(rows, build, decks=None):
             except PendingError as error:
                 problems.append(str(error))
         if problems:
-            lines.append((True, f"FAIL {row.key}: {figures}; {'; '.join(problems)}, so write the misses measured "
-                                f"now"))
+            lines.append((True, f"FAIL {row.key}: {figures}; {'; '.join(problems)}, so write the "
+                                f"{'figures' if tool else 'misses'} measured now"))
             continue
-        lines.append((False, f"listed miss {row.key}: {figures}"))
+        kind = "listed tool row" if tool else "listed miss"
+        lines.append((False, f"{kind} {row.key}: {figures}"))
     return lines
 
 
@@ -222,7 +277,13 @@ def main(args):
         return 1
     print(f"signoff/pending: {len(rows)} rows")
     for row in rows:
-        print(f"  {row.key}  {row.reason}")
+        if not release_row(row):
+            print(f"  {row.key}  {row.reason}")
+    later = [row for row in rows if release_row(row)]
+    if later:
+        print(f"judged by make release, not here: {len(later)} rows")
+        for row in later:
+            print(f"  {row.key}  {row.reason}")
     status = 0
     gates = accuracy_rows(rows)
     for row in gates:

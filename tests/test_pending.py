@@ -398,6 +398,105 @@ def test_cell_without_deck_template_needs_no_miss(tmp_path, decks):
     assert judged(tmp_path, decks, "no deck template yet", "items:liberty:sg13g2_ebufn_2/typ/present") == []
 
 
+# present rows of cells that signoff itself can't judge
+
+TOOL = f"tool: signoff loads Z outside its own 5.2 fF, 12 of 339 arcs items fail (run: make test at commit {ROOT_COMMIT})"
+KIT_FIGURE = f"kit worst output rise median 9.1 % (run: make test at commit {ROOT_COMMIT})"
+DIRECT_FIGURE = "direct worst A->Z rise 0.4 % (run: items compare --against direct on 2026-12-20)"
+
+
+def test_tool_row_quotes_the_tool_and_the_checks():
+    tool, found = pending.present_reason(f"{TOOL}; {KIT_FIGURE}; {DIRECT_FIGURE}")
+    assert tool.text == "signoff loads Z outside its own 5.2 fF, 12 of 339 arcs items fail"
+    assert tool.run == f"make test at commit {ROOT_COMMIT}"
+    assert [(miss.check, miss.figure) for miss in found] == [("kit", "worst output rise median 9.1 %"),
+                                                             ("direct", "worst A->Z rise 0.4 %")]
+
+
+@pytest.mark.parametrize("reason, message", [
+    (f"tool: signoff loads Z at another convention (run: make test on 2026-12-20); {KIT_FIGURE}", "garbled tool"),
+    (f"tool: 12 of 339 arcs items fail; {KIT_FIGURE}", "garbled tool"),
+    ("tool: 12 of 339 arcs items fail (run: make test)", "garbled tool"),
+    (TOOL, "quotes no figure"),
+    (f"{TOOL}; {KIT_FIGURE.replace(' (run', ' run')}", "garbled figure"),
+    (f"{TOOL}; arcs 12 of 339 items fail (run: make test on 2026-12-20)", "names the arcs check"),
+    (f"{TOOL}; {KIT_FIGURE}; {KIT_FIGURE}", "names one check twice"),
+    (f"{TOOL};{KIT_FIGURE}", "garbled tool"),
+])
+def test_garbled_tool_row_is_refused(reason, message):
+    with pytest.raises(PendingError, match=message):
+        pending.present_reason(reason)
+
+
+@pytest.mark.parametrize("kit_passed, direct_passed", [(True, True), (False, True), (True, False)])
+def test_tool_row_stands_whatever_the_checks_give(tmp_path, decks, kit_passed, direct_passed):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (kit_passed, "worst output rise median 9.1 %")},
+                  {"sg13g2_xnor2_1": (direct_passed, "worst A->Z rise 0.4 %; 0 of 90 points miss")})
+    [(failed, line)] = judged(tmp_path, decks, f"{TOOL}; {KIT_FIGURE}; {DIRECT_FIGURE}")
+    assert not failed
+    assert line.startswith(f"listed tool row {XNOR}: kit ")
+
+
+def test_tool_row_figure_that_the_check_did_not_print_fails(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (True, "worst output rise median 9.2 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, f"{TOOL}; {KIT_FIGURE}")
+    assert failed
+    assert "'worst output rise median 9.1 %' is not a figure that the kit check printed" in line
+    assert line.endswith("so write the figures measured now")
+
+
+def test_tool_row_on_a_check_error_fails(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": ("error", "worst output rise median 9.1 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, f"{TOOL}; {KIT_FIGURE}")
+    assert failed
+    assert "the kit check gives error, not a measured figure" in line
+
+
+def test_tool_row_naming_an_unknown_commit_fails(tmp_path, decks):
+    verdict_files(tmp_path, {"sg13g2_xnor2_1": (True, "worst output rise median 9.1 %")},
+                  {"sg13g2_xnor2_1": (True, "worst 3 %")})
+    [(failed, line)] = judged(tmp_path, decks, f"{TOOL.replace(ROOT_COMMIT, '0000000')}; {KIT_FIGURE}")
+    assert failed
+    assert "commit 0000000 is not in this repository" in line
+
+
+# rows that make release judges
+
+RELEASE = """release:liberty:slow/present                 make release builds this corner
+release:liberty:sg13g2_xnor2_1/typ/present   make release judges this cell
+own:corners:release/fast                     make release builds this corner
+"""
+
+
+def test_release_rows_are_read_and_left_to_make_release(tmp_path, decks, monkeypatch, capsys):
+    rows = pending.read(write(tmp_path, RELEASE))
+    assert [pending.release_row(row) for row in rows] == [True, True, True]
+    assert pending.present_rows(rows) == [] and pending.absent_cells(rows, "typ") == []
+    monkeypatch.setattr(pending, "DECKS", decks)
+    assert pending.main(arguments(write(tmp_path, RELEASE), tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert "judged by make release, not here: 3 rows" in out and "FAIL" not in out
+
+
+def test_release_row_is_not_a_ci_row(tmp_path):
+    rows = pending.read(write(tmp_path, GOOD + "own:corners:slow   not built\n"))
+    assert not any(pending.release_row(row) for row in rows)
+
+
+@pytest.mark.parametrize("key", ["release:liberty:nokit/present", "items:liberty:nokit/present"])
+def test_corner_present_row_of_an_unknown_corner_fails(tmp_path, key):
+    with pytest.raises(PendingError, match="a present row is written"):
+        pending.read(write(tmp_path, f"{key}   not built\n"))
+
+
+def test_accuracy_row_under_the_release_name_still_fails(tmp_path, capsys):
+    path = write(tmp_path, "release:arcs:sg13g2_buf_8   misses\n")
+    assert pending.main(arguments(path, tmp_path)) == 1
+    assert "FAIL release:arcs:sg13g2_buf_8 is an accuracy gate" in capsys.readouterr().out
+
+
 # the project's own list
 
 def test_signoff_pending_lists_every_unbuilt_corner():
@@ -413,7 +512,7 @@ def test_signoff_pending_lists_every_unbuilt_corner():
 def test_signoff_pending_present_rows_of_built_cells_carry_a_miss():
     for row, cell, corner in pending.present_rows(pending.read(SIGNOFF_PENDING)):
         if (pending.DECKS / f"{cell}.sp.j2").is_file():
-            pending.misses(row.reason)
+            assert pending.present_reason(row.reason)[1]
 
 
 # command
