@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from items import characterise, kit, measure, runner
+from items import characterise, compare_kit, kit, liberty, measure, runner
 
 pytestmark = pytest.mark.ngspice
 
@@ -123,3 +123,63 @@ def test_disable_delay_does_not_depend_on_the_holder_offset(work, monkeypatch):
     near = disable_delay(work, 0.05, monkeypatch)
     far = disable_delay(work, 0.2, monkeypatch)
     assert abs(near - far) <= 0.002, (near, far)
+
+
+def kit_z_sum():
+    """The kit's A to Z rise plus fall energy at its first point, in fJ, and that point."""
+    found = {record["table"]: record for record in liberty.read_tables(kit.liberty_path("typ"), cells={CELL})
+             if record["group"] == "internal_power" and record["pin"] == "Z" and record["related_pin"] == "A"}
+    units = liberty.read_header("typ")["units"]
+    total = sum(float(found[table]["values"][0, 0]) for table in ("rise_power", "fall_power"))
+    return total * units["energy"] / 1e-15, float(found["rise_power"]["index_1"][0]), float(
+        found["rise_power"]["index_2"][0])
+
+
+def test_kit_conversion_of_the_output_energy_against_a_second_simulation(work, tmp_path):
+    slew, load = work.slews[0], work.loads[0]
+    own = work.own_capacitance["Z"]
+    kit_sum, kit_slew, kit_load = kit_z_sum()
+    # the kit's first point is 1 fF outside Z, as the library's first load is
+    assert (slew, load - own) == (pytest.approx(kit_slew, rel=1e-6), pytest.approx(0.001, rel=1e-6))
+    assert kit_load == pytest.approx(0.0054993, rel=1e-6)
+
+    # the library's definition, the own charge left to the net
+    side = (("TE_B", 0),)
+    job, layout = work.transient_job("output", pairs=[("A", side)], points=[((0, 0), slew, load)],
+                                     name="output.kit_point")
+    (values,) = runner.run_jobs([job], jobs_n=1, build=work.build)
+    found = work.reduce("output", layout, values)
+    library = [found[(0, 0, "A", side, edge)]["energy"] for edge in ("rise", "fall")]
+
+    # the kit's subcircuit with 1 fF on Z, only that load's charge taken off: over a rise and a fall VDD
+    # supplies everything, and leakage (under 1e-4 fJ over the pair) is left in
+    ramp = work.timing(slew, load)["ramp"]
+    hand = run_hand_deck(tmp_path, f"""* {CELL} typ A rise and fall at the kit's first point, 1 fF outside Z
+{KIT_CELL}vte TE_B 0 0
+va A 0 pwl(0 0 1n 0 {{1n+{ramp}}} 1.2 3n 1.2 {{3n+{ramp}}} 0 5n 0 {{5n+{ramp}}} 1.2 7n 1.2 {{7n+{ramp}}} 0)
+x1 Z A TE_B VDD VSS {CELL}
+vz Z zl 0
+cl zl 0 1f
+.control
+tran 1p 9n 0 10p
+meas tran qvdd integ i(vdd) from=5n to=9n
+meas tran qload integ i(vz) from=5n to=7n
+print qvdd qload
+.endc
+.end
+""")
+    second = 1.2 * (-hand["qvdd"] - hand["qload"]) * 1e15
+    assert hand["qload"] == pytest.approx(1.2e-15, rel=0.02)
+
+    facts = {CELL: {"Z": {"three_state": "TE_B", "capacitance": f"{own}"}}}
+    comparison = compare_kit.Comparison([], [], facts, facts, vdd=1.2)
+    units = liberty.read_header("typ")["units"]
+    charge = comparison.own_charge(CELL, "Z", "rise") * units["energy"] / 1e-15
+    converted = sum(library) + 2 * charge
+    # 17.36 fJ against the kit's 17.45 fJ on 2026-12-20
+    assert second == pytest.approx(kit_sum, rel=0.05)
+    assert converted == pytest.approx(second, rel=0.05)
+    assert converted == pytest.approx(kit_sum, rel=0.05)
+    # the whole index taken off, and the conversion put on a third edge that leaves Z, both miss
+    assert sum(library) != pytest.approx(kit_sum, rel=0.05)
+    assert converted + charge != pytest.approx(kit_sum, rel=0.05)
