@@ -582,10 +582,18 @@ def cell_verdicts(result):
     return cells
 
 
-def timing_medians(result, cell):
+def class_medians(result, cell, kinds):
     summaries = summarise([point for point in result.points if point.cell == cell])
-    shown = [f"{kind} {100 * summaries[kind].median:.2f} %" for kind in TIMING_CLASSES if summaries[kind].points]
+    shown = [f"{kind} {100 * summaries[kind].median:.2f} %" for kind in kinds if summaries[kind].points]
     return ", ".join(shown) or "none compared"
+
+
+def timing_medians(result, cell):
+    return class_medians(result, cell, TIMING_CLASSES)
+
+
+def converted(result, cell):
+    return any(point.ours_own for point in result.points if point.cell == cell)
 
 
 def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None, absent=()):
@@ -786,6 +794,9 @@ def main(args=None):
     for cell, (state, figure) in cells.items():
         left_out = f" (left out as items:liberty:{cell}/{corner_name}/present)" if cell in result.absent else ""
         print(f"cell {cell:<18} {state:<5} {figure}{left_out}")
+        own = " (three-state output energy with its own charge added, as the kit counts it)" if converted(
+            result, cell) else ""
+        print(f"     {'':<18} energy medians: {class_medians(result, cell, ENERGY_CLASSES)}{own}")
         print(f"     {'':<18} timing medians: {timing_medians(result, cell)}")
     for note in result.notes:
         print(f"note: {note}")

@@ -609,6 +609,18 @@ def test_library_without_a_voltage_unit_fails(tmp_path):
         compare_kit.voltage_unit(path)
 
 
+def test_cell_energy_medians_and_the_conversion_note():
+    result = compare_kit.Result(limit=0.4)
+    # errors 0.6, 0.3 and 0.2, the first with its own charge
+    result.points = [Point("output rise", "demo_ebuf", "Z", "A", "", "", "rise_power", 0.1, 0.01, ours, 1.0,
+                           ours_own=own) for ours, own in ((1.1, 0.5), (1.3, 0.0), (1.2, 0.0))]
+    result.points.append(Point("hidden fall", "demo_nand", "A", "", "B", "", "fall_power", 0.1, None, 0.5, 1.0))
+    assert compare_kit.class_medians(result, "demo_ebuf", compare_kit.ENERGY_CLASSES) == "output rise 30.00 %"
+    assert compare_kit.class_medians(result, "demo_nand", compare_kit.ENERGY_CLASSES) == "hidden fall 50.00 %"
+    assert compare_kit.class_medians(result, "demo_other", compare_kit.ENERGY_CLASSES) == "none compared"
+    assert compare_kit.converted(result, "demo_ebuf") and not compare_kit.converted(result, "demo_nand")
+
+
 def test_load_map_of_a_three_state_output_reads_the_same_outside_load():
     comparison, _ = three_state_comparison()
     comparison.facts["demo_ebuf"]["Z"].update(capacitance="0.0052", rise_capacitance="0.0052",
