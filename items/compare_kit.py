@@ -575,7 +575,8 @@ def cell_verdicts(result):
         # the direct check covers the events that the kit has no group for
         misses = gate(summaries, entry["events"], result.limit, every_class=False)
         worst = worst_class(summaries)
-        parts = [f"worst {worst} median {100 * summaries[worst].median:.2f} %"]
+        parts = [f"worst {worst} median {100 * summaries[worst].median:.2f} %",
+                 f"energy medians {class_medians(result, cell, ENERGY_CLASSES)}"]
         uncompared = [f"{kind} not compared (0/{total} events)" for kind, (compared, total)
                       in sorted(entry["events"].items()) if kind in ENERGY_CLASSES and total and not compared]
         cells[cell] = ("miss" if misses else "pass", "; ".join(parts + misses + uncompared))

@@ -384,7 +384,10 @@ def test_verdict_file_is_written(tmp_path, kit_file, capsys):
     assert cells["demo_other"] == ("error", "not in the kit Liberty")
     # every class is off by 25 %, so the worst is any one of them
     state, figure = cells["demo_nand2b"]
-    assert state == "pass" and figure.startswith("worst ") and figure.endswith(" median 25.00 %")
+    worst, medians = figure.split("; ")
+    assert state == "pass" and worst.startswith("worst ") and worst.endswith(" median 25.00 %")
+    assert medians == ("energy medians output rise 25.00 %, output fall 25.00 %, hidden rise 25.00 %, "
+                       "hidden fall 25.00 %")
     assert "cell demo_nand2b" in capsys.readouterr().out
 
 
