@@ -464,13 +464,29 @@ plus 4.4993 fF on the rise tables and plus 7.40361 fF on the fall tables of sg13
 therefore taken to its outside load with the capacitance of the table's edge and read from the library at that
 load plus the library's own capacitance.
 
-On the six-cell library of 2026-12-20 (``make test`` at the solver settings that ``make bench`` chose) the
-three-state classes, which hold sg13g2_ebufn_2 alone, miss: the enable median is 45.61 % and the disable median
-62.39 %, and the cell's own output classes are 49.51 % and 47.95 %. The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
-error is large where both are near zero. The enable and output classes miss by about the energy of the output's
-own capacitance, which the library takes off (Measurements): with half of 5.215 fF times vdd squared (3.755 fJ)
-added back, the enable to 0 at the first kit point is 11.76 fJ against the kit's 15.85 fJ. The cell is
-therefore left out of the typ library and stands on the pending list (doc/design_review.rst, H5).
+The two libraries also define the energy of an edge that moves a three-state output differently. The library
+leaves the charge of the output's own capacitance to the net, because OpenSTA counts that capacitance as part of
+the net's load (Measurements), while the kit's output tables keep it. The check therefore adds half of vdd squared
+times the library's own capacitance of the output of that edge (3.755 fJ for 5.215 fF at 1.2 V) to each library
+energy of an edge that moves the output, which is every output group of the output and the enable, and to no
+other, and then compares event totals as for every other cell. The CSV column ``ours_own`` holds the part added.
+A second simulation holds the conversion at the kit's first point of sg13g2_ebufn_2 (18.6 ps, 1 fF outside Z).
+The kit's subcircuit with only the outside load's charge taken off gives an A rise plus fall of 17.37 fJ, the
+kit's Z tables give 9.315 plus 8.134 fJ, and the converted library energy is 17.36 fJ. The library's energy
+without the conversion, 9.85 fJ, misses by 44 %, and a conversion put on a third edge would miss by 21 %
+(tests/test_three_state_spice.py, 2026-12-20). The kit also has an A input-pin group without a ``when``, whose
+values follow the hidden energy of A while the output is disabled (3.64 and 3.05 fJ at 18.6 ps), and OpenSTA adds
+that group to every A edge. Under Liberty's default-group rule it is part of the kit's event total of an A to Z
+edge, and the library has no such group, so the converted output classes are compared against 24.14 fJ at that
+point.
+
+On the six-cell library of 2026-12-20 (``items compare --against kit`` on the library of ``make test``) the
+converted classes of sg13g2_ebufn_2 are output rise 23.31 %, output fall 16.94 %, three-state enable 21.62 % and
+three-state disable 62.39 %, against 49.51 %, 47.95 % and 45.61 % for the first three before the conversion. The
+disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative error is large
+where both are near zero, and the disable class still misses. The cell stays out of the library in any case,
+because signoff's arcs check loads Z at another convention (the direct check below, and
+doc/design_review.rst, G1).
 
 A hidden event for which the kit has no input-pin group is counted and printed as not compared. This holds for
 sg13g2_nand2b_2 B while A_N is high, sg13g2_mux2_1 A0 and A1, and every input of sg13g2_a221oi_1. An energy class
@@ -495,9 +511,9 @@ direct run, whichever is larger. For a three-state cell it also times every arc 
 the off-grid points, with the table's load as the whole net: the data arcs, the enable arcs and the disable
 delay. Their delay and transition must lie within 5 % or 2 ps of the direct run, which is signoff's bound for
 the arcs that it simulates. signoff notes that it does not simulate ``three_state_disable`` groups, and its arcs
-check loads a three-state output with the table's load as an outside capacitor, on top of the output's own. Two
-rows on the pending list, ``own:disable_timing:sg13g2_ebufn_2/typ`` and ``own:load_convention:sg13g2_ebufn_2/typ``,
-say so with reasons that start with ``tool:``.
+check loads a three-state output with the table's load as an outside capacitor, on top of the output's own. The
+row ``own:disable_timing:sg13g2_ebufn_2/typ`` and the cell's present row say so with reasons that start with
+``tool:``.
 
 ``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
 sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
@@ -614,9 +630,25 @@ judged to build/CORNER/verdicts/kit.json and direct.json.
      - every named check misses the cell
      - prints the listed miss with both figures and passes
 
+A cell that signoff itself can't judge is written whole or not at all, because OpenSTA reads a missing
+``rise_power`` or ``fall_power`` as zero without a warning. Its present row starts with a clause on what signoff
+does, with the figures that showed it and the run, and then quotes what the kit or direct check prints for the
+cell, pass or miss::
+
+   items:liberty:CELL/CORNER/present   tool: WHAT, WITH FIGURES (run: ...); kit FIGURE (run: ...)
+
+``items pending`` refuses such a row without a figure or a run in the first clause, or without a quoted figure
+after it, and fails it when a quoted figure is not one that the check printed or the check could not judge the
+cell. Passing checks do not make the row stale, because the cause lies in signoff. sg13g2_ebufn_2 stands so at
+typ (doc/design_review.rst, G1).
+
 The five corners of the kit that are not built stand as ``own:corners:CORNER`` with their process section,
 voltage and temperature, under the corner names of items/kit.py (slow, fast, typ_1p50, slow_1p35 and
-fast_1p65), until signoff/corners.toml signs them off.
+fast_1p65). ``make release`` builds them and runs ``signoff run --release`` on signoff/release.toml, and neither
+is written yet. Once it is, a row that only the release run judges carries the name ``release``
+(``release:liberty:CORNER/present``, ``release:liberty:CELL/CORNER/present``) or the form
+``own:CHECK:release/ITEM``. ``items pending`` in CI prints such rows as judged by ``make release``, does not take
+a cell out of the CI library for them, and still fails an accuracy gate under that name.
 
 Mismatch
 --------

@@ -567,3 +567,11 @@ def test_main_bad_file_exits_one(tmp_path, capsys, text):
     path = write(tmp_path, text) if text is not None else tmp_path / "pending"
     assert pending.main(arguments(path, tmp_path)) == 1
     assert capsys.readouterr().out.strip()
+
+
+def test_signoff_pending_keeps_the_three_state_cell_out_on_a_tool_row():
+    rows = {row.key: row for row in pending.read(SIGNOFF_PENDING)}
+    tool, figures = pending.present_reason(rows["items:liberty:sg13g2_ebufn_2/typ/present"].reason)
+    assert "12 of 339 arcs items failed" in tool.text and "ratio of 1.88" in tool.text
+    assert [figure.check for figure in figures] == ["kit"]
+    assert "own:load_convention:sg13g2_ebufn_2/typ" not in rows
