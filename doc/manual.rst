@@ -495,12 +495,12 @@ fails when an output event has no kit group, when two groups hold in one side st
 split a side state of the library, when a ``when`` or a function does not parse or names a pin that is not a side
 input, when the kit's function of an output differs, and when a chosen group lacks the table of the edge.
 
-The command also prints a verdict for each cell, with its timing medians, and writes the verdicts to
+The command also prints a verdict for each cell, with its energy and timing medians, and writes the verdicts to
 build/CORNER/verdicts/kit.json. A cell's verdict is not gated, because the gate is the class median over the
 library's cells, and it serves the pending list for a left-out cell. A cell passes when the median of each energy
 class of its own events that the kit can total is within the limit, misses when one is past it, and is an error
 when it is not in the kit's Liberty, has an error, or has no compared energy point at all. The figure names the
-worst class and its median, and the classes with nothing compared. sg13g2_a221oi_1 passes on its output classes,
+worst class and its median, the median of each energy class, and the classes with nothing compared. sg13g2_a221oi_1 passes on its output classes,
 and its hidden classes, for which the kit has no group, are named as not compared (the direct check covers
 them). The file of an earlier run is removed first, so a run that stops early leaves none.
 
