@@ -366,11 +366,11 @@ def test_set_released_writes_the_largest_in_either_order(capacitances):
     work = ebufn_with_table()
     work.set_released(sweep_values(capacitances))
     assert work.own_capacitance == {"Z": 0.005196}
-    assert work.released_capacitance["Z"] == pytest.approx(5.196e-15)
+    assert work.released_capacitance["Z"] == pytest.approx(5.196e-15, rel=1e-9, abs=0)
     # the kit's loads less its own 4.4993 fF, split, plus the measured capacitance; the first is 1 fF outside
     assert work.loads[0] == pytest.approx(0.006196)
     assert work.loads[-1] == pytest.approx(0.605196)
-    assert work.timing(work.loads[0] * 1.0, work.loads[0])["load"] == pytest.approx(1e-15)
+    assert work.timing(work.loads[0] * 1.0, work.loads[0])["load"] == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 def test_set_released_short_sweep_fails():

@@ -579,3 +579,45 @@ def test_three_state_kind_of_an_active_high_enable():
     comparison.facts["demo_ebuf"]["Z"]["three_state"] = "!TE_B"
     assert comparison.kind_of(ours[0], "fall_power") == "three-state disable"
     assert comparison.kind_of(ours[0], "rise_power") == "three-state enable"
+
+
+# histograms
+
+def drawn(tmp_path, monkeypatch, values):
+    """What draw hands matplotlib for hidden rise points of (ours, kit), with a median of 10 %."""
+    from matplotlib.axes import Axes
+
+    seen = {}
+    hist, set_title = Axes.hist, Axes.set_title
+
+    def record_hist(self, data, **kwargs):
+        seen["range"] = kwargs["range"]
+        return hist(self, data, **kwargs)
+
+    def record_title(self, label, *args, **kwargs):
+        seen["title"] = label
+        return set_title(self, label, *args, **kwargs)
+
+    monkeypatch.setattr(Axes, "hist", record_hist)
+    monkeypatch.setattr(Axes, "set_title", record_title)
+    points = [Point("hidden rise", "c", "A", "", "B", "B", "rise_power", 0.02, None, ours, kit) for ours, kit in values]
+    compare_kit.draw({"hidden rise": Summary(len(points), 0.1, 0.1, None)}, points, tmp_path / "hist")
+    assert (tmp_path / "hist" / "kit_hidden_rise.png").is_file()
+    return seen
+
+
+@pytest.mark.parametrize("step, widened", [(0.0, True), (5e-8, True), (2e-7, False)])
+def test_histogram_widens_a_flat_spread(tmp_path, monkeypatch, step, widened):
+    # a spread under 1e-6 of the larger error, 1e-5 % at 10 %, counts as flat
+    low, high = 100 * 0.1, 100 * (0.1 + step)
+    expected = (low - 0.5, high + 0.5) if widened else (low, high)
+    found = drawn(tmp_path, monkeypatch, [(1.1, 1.0), (1.1 + step, 1.0)])["range"]
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_histogram_title_counts_points_against_a_zero_kit_value(tmp_path, monkeypatch):
+    # ours 0 against a kit 0 is no error and is drawn
+    title = drawn(tmp_path, monkeypatch, [(1.1, 1.0), (0.1, 0.0), (0.0, 0.0)])["title"]
+    assert title == "hidden rise: median 10.0 %, 3 points, 1 against a zero kit value"
+    title = drawn(tmp_path, monkeypatch, [(1.1, 1.0), (0.0, 0.0)])["title"]
+    assert title == "hidden rise: median 10.0 %, 2 points"

@@ -1,8 +1,11 @@
+import json
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from items import direct
+from items import characterise, direct, liberty, logic, runner, sample
 from items.direct import DirectError, Point
 
 RELATIVE = 0.05
@@ -227,3 +230,111 @@ def test_cell_verdict_names_a_disable_miss_in_either_order():
         assert "three-state timing worst TE_B->Z disable cell_fall when A" in figure and "+5.00 ps" in figure
         assert "1 of 2 points miss" in figure
     assert direct.cell_verdicts(energy, RELATIVE, ABSOLUTE, ["demo_ebuf"], [fine])["demo_ebuf"][0] == "pass"
+
+
+# jobs and the comparison on a three-state cell
+
+EBUFN = {"cell": "sg13g2_ebufn_2", "slews": [0.02, 0.1, 0.5], "loads": [0.006, 0.01, 0.05, 0.2],
+         "output_capacitance": {"Z": {"rise": 0.005, "fall": 0.005}}}
+
+
+def dc_values(inputs):
+    """DC results of the enable buffer: Z follows A while TE_B is low and sits at mid-rail while it is high."""
+    function = {}
+    leakage = {}
+    for number, vector in enumerate(logic.vectors(inputs)):
+        function[f"f{number}_z"] = 0.6 if vector["TE_B"] else 1.2 * vector["A"]
+        leakage[f"l{number}_vdd"] = 1e-12
+        leakage[f"l{number}_vss"] = 1e-12
+    return function, leakage
+
+
+def ebufn():
+    work = direct.plan_cell(EBUFN, "typ", Path("build"))
+    work.set_dc(*dc_values(work.inputs))
+    return work
+
+
+def test_direct_jobs_hold_hidden_events_to_the_smallest_load():
+    jobs = direct.direct_jobs(ebufn(), EBUFN)
+    slews = direct.check_points(EBUFN["slews"])
+    loads = direct.check_points(EBUFN["loads"], range(4))
+    assert len(slews) == 2 and len(loads) == 3
+    # TE_B has a pair for each level of A, and A one with TE_B low
+    for kind, pairs in (("three_state", 2), ("output", 1)):
+        found = [(point[1], point[2]) for found_kind, _, point, _, _ in jobs if found_kind == kind]
+        assert found == [(slew, load) for slew in slews for load in loads] * pairs
+    hidden = [(point[1], point[2], layout["released_level"])
+              for kind, _, point, _, layout in jobs if kind == "hidden"]
+    # a released output is held at vss and then at vdd
+    assert hidden == [(slew, EBUFN["loads"][0], level) for slew in slews for level in (0, 1)]
+
+
+def held_energy(self, kind, layout, values):
+    pin, side = layout["pairs"][0]
+    level = layout["released_level"]
+    record = {"energy": 1.0 + level, "vdd_rail": 0.0, "vss_rail": 0.0, "peaks": {}, "delay": 0.1,
+              "outputs": {"Z": {"edge": "rise", "delay": 0.1, "transition": 0.05}}}
+    return {(0, 0, pin, side, step): dict(record) for step in ("rise", "fall", "enable", "disable", "disable_timing")}
+
+
+def run_compare(tmp_path, monkeypatch):
+    """compare on the enable buffer with ngspice, the library and the reduction stubbed; returns its energy points
+    and what the transient runner was handed."""
+    path = sample.nominal_path(tmp_path, "typ", EBUFN["cell"])
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(EBUFN))
+    handed = []
+
+    def run_jobs(jobs, jobs_n=None, build=None, label=""):
+        if label == "direct dc":
+            return list(dc_values(["A", "TE_B"]))
+        handed.extend(jobs)
+        return [{} for _ in jobs]
+
+    # the kit's own library is still read for the load index
+    library = tmp_path / "items_typ.lib"
+    read_tables = liberty.read_tables
+    monkeypatch.setattr(liberty, "read_tables",
+                        lambda path, **kwargs: [] if path == library else read_tables(path, **kwargs))
+    monkeypatch.setattr(runner, "run_jobs", run_jobs)
+    monkeypatch.setattr(direct, "library_value", lambda *args, **kwargs: 0.0)
+    monkeypatch.setattr(characterise.Characterisation, "reduce", held_energy)
+    points, _ = direct.compare(library, "typ", [EBUFN["cell"]], build=tmp_path)
+    return points, handed
+
+
+def test_compare_hands_the_runner_jobs(tmp_path, monkeypatch):
+    _, handed = run_compare(tmp_path, monkeypatch)
+    assert len(handed) == 22
+    assert all(isinstance(job, runner.Job) for job in handed)
+
+
+def test_compare_averages_hidden_energy_over_both_bus_levels(tmp_path, monkeypatch):
+    points, _ = run_compare(tmp_path, monkeypatch)
+    hidden = [found for found in points if found.group == "hidden"]
+    assert len(hidden) == 4
+    assert [found.direct for found in hidden] == near([1.5] * 4)
+
+
+# three-state energy edges
+
+def enable_records():
+    moved = {"Z": {"edge": "rise", "delay": 0.1, "transition": 0.05}}
+    return {(0, 0, "TE", (("A", 1),), "enable"): {"energy": 4.0, "outputs": moved},
+            (0, 0, "TE", (("A", 1),), "disable"): {"energy": 3.0},
+            (0, 0, "TE", (("A", 1),), "disable_timing"): {"delay": 0.2}}
+
+
+@pytest.mark.parametrize("sense, edges", [
+    ("negative_unate", [("enable", "fall", 2.0, 4.0), ("disable", "rise", 1.0, 3.0)]),
+    ("positive_unate", [("enable", "rise", 1.0, 4.0), ("disable", "fall", 2.0, 3.0)]),
+])
+def test_three_state_points_take_the_enabling_edge_from_the_sense(monkeypatch, sense, edges):
+    energy = {"rise_power": 1.0, "fall_power": 2.0}
+    monkeypatch.setattr(direct, "library_value", lambda records, cell, pin, related_pin, name, *args, **kwargs:
+                        energy.get(name, 0.0))
+    event = logic.Event("TE", (("A", 1),), "three_state", "Z", sense, 1)
+    work = SimpleNamespace(events=[event], cell=SimpleNamespace(name="demo_ebuf"))
+    points, _ = direct.three_state_points(work, [], enable_records(), "TE", (("A", 1),), 0.1, 0.02, 1e-15, 1e-9)
+    assert [(found.group, found.edge, found.library, found.direct) for found in points] == edges

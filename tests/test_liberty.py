@@ -2,6 +2,7 @@ import copy
 import functools
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -48,9 +49,9 @@ def test_header_conventions():
     assert header["slew_share"] == pytest.approx(0.6)
     assert header["derate"] == pytest.approx(1.0)
     assert header["units"]["time"] == pytest.approx(1e-9)
-    assert header["units"]["capacitance"] == pytest.approx(1e-12)
-    assert header["units"]["energy"] == pytest.approx(1e-12)
-    assert header["units"]["leakage"] == pytest.approx(1e-12)
+    assert header["units"]["capacitance"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header["units"]["energy"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header["units"]["leakage"] == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header["templates"]["POWER_7x7ds1"]["variables"] == [
         "input_transition_time",
         "total_output_net_capacitance",
@@ -100,6 +101,30 @@ def test_header_missing_unit_fails(fake_kit):
     fake_kit(CASES / "header_missing.lib")
     with pytest.raises(LibertyError, match="time_unit"):
         liberty.read_header("typ")
+
+
+# units
+
+@pytest.mark.parametrize("value, base, expected", [
+    ([0.5, "fF"], "f", 5e-16), ("0.5fF", "f", 5e-16), ("5e-1FF", "f", 5e-16), (EscapedString("0.5ff"), "f", 5e-16),
+    ("2kohm", "ohm", 2000.0), ([2, "Kohm"], "ohm", 2000.0),
+    ("2pf", "f", 2e-12), ("1.5ns", "s", 1.5e-9), ("2.5uW", "w", 2.5e-6), ("3mV", "v", 3e-3), ("1s", "s", 1.0),
+])
+def test_scale_reads_the_prefix(value, base, expected):
+    assert liberty.scale(value, base, "here") == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("value, base, message", [
+    ([1], "f", "unit [1] is not (number, unit)"),
+    ([1, "f", "f"], "f", "unit [1, 'f', 'f'] is not (number, unit)"),
+    ("1ps", "f", "unit '1ps' is not in f"),
+    ("0.5fF2", "f", "unit '0.5fF2' is not in f"),
+    ("1gs", "s", "unknown prefix in unit '1gs'"),
+    ("1kkohm", "ohm", "unknown prefix in unit '1kkohm'"),
+])
+def test_scale_refuses_a_garbled_unit(value, base, message):
+    with pytest.raises(LibertyError, match=re.escape(f"here: {message}")):
+        liberty.scale(value, base, "here")
 
 
 # kit load index
