@@ -768,3 +768,124 @@ findings, and a sixth came from mending the first.
      - Not mended in the library, which keeps the value of the pin's deck; the benchmark runs the reference
        in the same decks as the settings.
      - tests/test_energy_spice.py (a listed xfail); ``own:history:sg13g2_a221oi_1/typ``
+
+Review repairs after the six-cell library
+-----------------------------------------
+
+The plan was changed after the six-cell library: the kit comparison converts the energy of an edge that moves a
+three-state output to the kit's definition, a cell is written whole or not at all, sg13g2_ebufn_2 stays out on
+a row that names signoff's load convention, rows that only ``make release`` judges carry its name, and the Monte
+Carlo CI sample takes sg13g2_xnor2_1 in place of sg13g2_mux2_1. The review of that change (G1 to G5) is kept
+here with the part of this repository that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - With its converted kit medians passing, sg13g2_ebufn_2 would be written, and signoff's arcs check then
+       fails its Z items, because it loads Z with the table's load outside the cell's own capacitance. A run
+       with the cell in the library at b7f58aa failed 12 of 339 items, all on Z (the TE_B to Z rise at 2341 ps
+       and 15.45 fF: 68.11 ps in the table, 155.6 ps in signoff's ngspice), and the A to Z energy by a factor of
+       1.88 (9.852 against 18.51 fJ).
+     - high
+     - The cell stays out on a present row whose reason starts with ``tool:`` and carries those figures and
+       the run, then the converted kit medians. ``items pending`` accepts such a row only with figures and a
+       run in the tool clause and figures that the kit or direct check printed, and does not find it stale when
+       the checks pass. ``own:load_convention`` is folded into it. The direct check times every arc into Z.
+     - tests/test_pending.py (tool rows: garbled, unprinted figure, check error, unknown commit, passing
+       checks); ``items pending`` and ``signoff run`` in CI
+   * - G2
+     - Left out alone, the disable ``rise_power`` of the TE_B groups reads as zero in OpenSTA without a warning.
+     - high
+     - A cell is written whole or not at all. A three-state power entry without one of its tables raised a
+       KeyError and is now refused by name, as a hidden or output group without one already was.
+     - tests/test_liberty_whole.py (every power group written holds both tables; each missing table refused)
+   * - G3
+     - Rows of corners or cells that only ``make release`` builds would fail ``items pending`` in CI, which has
+       no verdict for them.
+     - high
+     - Rows under the name ``release`` and ``own:CHECK:release/ITEM`` rows are printed by ``items pending`` as
+       judged by ``make release``, take no cell out of the CI library, and still fail as accuracy gates.
+       ``CORNER/present`` is read for a known corner. ``make release`` itself is not written, so the unbuilt
+       corners stand as ``own:corners:CORNER`` and say so.
+     - tests/test_pending.py (release rows read and left to ``make release``, a release accuracy row, an
+       unknown corner); the release run's half is not built
+   * - G4
+     - sg13g2_mux2_1 costs 2.4 core-seconds a Monte Carlo sample, as much as the other CI cells together, so
+       800 samples would take the whole 30 min stage.
+     - medium
+     - The CI sample is sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_ebufn_2 (n = 200, seed 7), in
+       data/monte_carlo.toml, which ``sample.monte_carlo_run`` reads with the proof run of spec/limits.toml.
+     - tests/test_monte_carlo_run.py (the sample, the proof run, and each garbled entry)
+   * - G5
+     - The conversion was justified against the kit's Z tables, while the gate compares event totals, which
+       add the kit's A group without a ``when``.
+     - medium
+     - The manual (Checks) states both: the Z tables keep the own charge, and the A group holds the
+       disabled-A hidden energy that OpenSTA adds to every A edge. ``items compare --against kit`` adds half of
+       vdd squared times the library's own capacitance to every output group of the output and to the enable,
+       and to nothing else. On 2026-12-20 the kit's subcircuit gave 17.37 fJ at the kit's first point with only
+       the outside load taken off, the kit's Z tables 17.45 fJ, and the converted library 17.36 fJ, while the
+       unconverted 9.85 fJ and a conversion on a third edge (21.11 fJ) miss 5 %.
+     - tests/test_three_state_spice.py (the second simulation); tests/test_compare_kit.py (which groups are
+       converted, by edge capacitance, and the refusals)
+
+Mutants that survived the fast tests
+------------------------------------
+
+A random draw of 60 mutants of items/table.py, verdicts.py, pending.py, compare_kit.py, liberty.py, logic.py,
+measure.py and direct.py (seed 20261220, against the fast tests at 3d2bf54) left eight survivors, each a real
+change of behaviour. Tests were written for each, and each mutant below was applied alone to a copy of the tree
+at f8d0fd1 and made ``pytest -m "not ngspice"`` fail. Where the draw named a behaviour and not the line, the
+mutant was written here from the description and first run against 3d2bf54, where it survived.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - mutant
+     - failing tests
+   * - M1
+     - items/direct.py ``direct_jobs``: ``kind == "hidden"`` made ``!=``, so hidden events run at every load
+       and the others at the smallest
+     - tests/test_direct_helpers.py ``test_direct_jobs_hold_hidden_events_to_the_smallest_load`` and both
+       ``compare`` tests
+   * - M2
+     - items/direct.py ``compare``: the runner handed ``item[2]`` (the pair) instead of ``item[4]`` (the job)
+     - ``test_compare_hands_the_runner_jobs``
+   * - M3
+     - items/direct.py ``compare``: the bus-level mean built from ``previous[:1]`` instead of ``previous[:-1]``
+     - ``test_compare_averages_hidden_energy_over_both_bus_levels`` (1.0 fJ at vss and 2.0 fJ at vdd give
+       1.5 fJ)
+   * - M4
+     - items/direct.py ``three_state_points``: ``event.sense == "negative_unate"`` made ``!=``, so the disable
+       is judged against the enabling edge's table
+     - ``test_three_state_points_take_the_enabling_edge_from_the_sense``, in both senses
+   * - M5
+     - items/liberty.py ``PREFIXES``: the femto factor 1e-15 made 5e-16 (and, written from the description as
+       well, 1e-16)
+     - tests/test_liberty.py ``test_scale_reads_the_prefix`` (four femto cases)
+   * - M6
+     - items/liberty.py ``PREFIXES``: the kilo factor 1e3 made 2000 (and 1e-3)
+     - ``test_scale_reads_the_prefix`` (two kilo cases)
+   * - M7
+     - items/compare_kit.py ``draw``: a flat spread widened to ``high + 1.5`` instead of ``high + 0.5``
+     - tests/test_compare_kit.py ``test_histogram_widens_a_flat_spread`` (spreads of 0 and 5e-6 widened,
+       2e-5 not)
+   * - M8
+     - items/compare_kit.py ``draw``: the zero-kit-value note written when ``shown.size > errors.size``
+     - ``test_histogram_title_counts_points_against_a_zero_kit_value``
+
+Further one-token mutants of ``scale`` and ``draw`` that survived the old tests (other prefix factors, the
+``.lower()`` of the prefix, the list length test, ``fullmatch`` made ``match``, the exponent's sign, the flat
+bound's ``max``, the note's comparison) are killed by the same tests. Five assertions that used
+``pytest.approx``'s default absolute tolerance of 1e-12 on figures of 1e-12 or less (tests/test_liberty.py
+units, tests/test_characterise_helpers.py released and deck capacitance) are relative now, and fail with the
+figures doubled. No mutant of the eight survives, so none stands on the pending list.
