@@ -842,7 +842,7 @@ Mutants that survived the fast tests
 A random draw of 60 mutants of items/table.py, verdicts.py, pending.py, compare_kit.py, liberty.py, logic.py,
 measure.py and direct.py (seed 20261220, against the fast tests at 3d2bf54) left eight survivors, each a real
 change of behaviour. Tests were written for each, and each mutant below was applied alone to a copy of the tree
-at f8d0fd1 and made ``pytest -m "not ngspice"`` fail. Where the draw named a behaviour and not the line, the
+at 26578d9 and made ``pytest -m "not ngspice"`` fail. Where the draw named a behaviour and not the line, the
 mutant was written here from the description and first run against 3d2bf54, where it survived.
 
 .. list-table::
