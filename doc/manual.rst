@@ -125,6 +125,25 @@ decks with the most measurements first.
 
 Each (input, side state) pair has five slots of equal length: a setup slot in which the side inputs move,
 an unmeasured rise and fall of the input (the preconditioning pair), and the measured rise and fall.
+A hidden pair has a sixth slot ahead of the setup, the conditioning slot, in which every side input takes the
+opposite of its side value with the input low. The setup edge then drives the stack nodes that the input's own
+edges leave floating, so they no longer keep what the earlier pairs of the deck left on them.
+
+In sg13g2_a221oi_1 with A1 and A2 high, net1 (between the A and B pull-up devices) and net3 (between the B
+devices and MP2) are cut off from VDD, and with C1 high as well no B edge drives them. The pair alone starts
+them at their DC level of 1.150 V. In the B2 deck the pair before it (A1&A2&B1&!C1) had pulled them toward Y
+through MP2 and left 0.41 V and 0.19 V, and the B2 fall when A1&A2&B1&C1 at 0.0576 ns gave -0.368 fJ alone and
+-0.505 fJ in the deck. The conditioning slot holds A1 and A2 low before the setup, and net1 and net3 start the
+measured pair at 1.200 V in both decks. Every hidden event of the cell at 0.0186, 0.3294 and 2.5074 ns now agrees
+with its pair alone within 0.0012 fJ at ``reltol=1e-6 trtol=0.5`` and a 5 ps ceiling, against 0.142 fJ before.
+Where a node sits at a pmos threshold above a low output (A1&A2&!C1), it still sinks by subthreshold current,
+and the conditioned energy differs from a start at the DC level by up to 0.11 fJ (B2 rise when A1&A2&B1&!C1 at
+0.0186 ns, 0.675 fJ against 0.561 fJ).
+
+Output pairs are not conditioned, because their edges drive the output and the nodes on its path. The output
+events of sg13g2_a221oi_1 agree with their pairs alone within 0.0012 fJ without it (first, middle and last slew
+at the first, fifth and last load).
+
 A slot lasts the input ramp plus 1 ns plus 4.6 times the load times a drive resistance, 4 kΩ µm over half the
 narrowest width of the nmos or pmos devices on the output, whichever gives more. Each moved output is measured
 at the end of its slot and must lie within 1 % of vdd of its rail, so a slot too short for its load is refused.

@@ -204,7 +204,8 @@ class Characterisation:
                                   if slot.role == "enable" else {})
                      for slot in plan.measured()}
             return plan, moved
-        plan = decks.schedule(self.inputs, [(pin, dict(side)) for pin, side in pairs])
+        # a hidden edge drives no output, so the stack nodes that it leaves floating are set by a conditioning slot
+        plan = decks.schedule(self.inputs, [(pin, dict(side)) for pin, side in pairs], condition=kind == "hidden")
         if kind == "hidden":
             # a three-state output is held through every hidden slot, at its level before the slot (released_level
             # when released), so an edge that drives it shows as charge in the holder

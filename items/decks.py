@@ -187,14 +187,27 @@ def three_state_schedule(inputs, events):
     return plan
 
 
-def schedule(inputs, pairs):
-    """pairs: list of (pin, side) with side a dict of the other inputs."""
+def inverted(side):
+    return {pin: 1 - value for pin, value in side.items()}
+
+
+def schedule(inputs, pairs, condition=False):
+    """pairs: list of (pin, side) with side a dict of the other inputs.
+
+    condition puts a slot ahead of each setup in which every side input takes the opposite of its side value, so
+    that the setup edge drives the stack nodes that the pair's own edges leave floating, whatever the earlier
+    pairs of the deck left on them."""
     plan = Schedule(list(inputs))
     state = {pin: 0 for pin in inputs}
     if pairs:
-        state.update(pairs[0][1])
-        state[pairs[0][0]] = 0
+        pin, side = pairs[0]
+        state.update(inverted(side) if condition else side)
+        state[pin] = 0
     for number, (pin, side) in enumerate(pairs):
+        if condition:
+            conditioned = {**state, **inverted(side), pin: 0}
+            plan.slots.append(Slot(len(plan.slots), pin, "condition", False, number, dict(state), conditioned))
+            state = conditioned
         setup = {**state, **side, pin: 0}
         plan.slots.append(Slot(len(plan.slots), pin, "setup", False, number, dict(state), setup))
         state = setup

@@ -82,6 +82,44 @@ def test_schedule_pin_held_high_by_earlier_pair_starts_low():
     assert setup.after == {"A": 0, "B": 1}
 
 
+def conditioned():
+    return decks.schedule(["A", "B", "C"], [("A", {"B": 1, "C": 0}), ("B", {"A": 1, "C": 1})], condition=True)
+
+
+def test_conditioned_schedule_slots_per_pair():
+    plan = conditioned()
+    assert plan.count == 12
+    expected = [("condition", False), ("setup", False), ("rise", False), ("fall", False), ("rise", True),
+                ("fall", True)]
+    for number in range(2):
+        group = plan.slots[6 * number:6 * number + 6]
+        assert [(slot.edge, slot.measured) for slot in group] == expected
+        assert {slot.pair for slot in group} == {number}
+    assert [slot.index for slot in plan.measured()] == [4, 5, 10, 11]
+
+
+def test_conditioned_schedule_enters_each_side_state_from_its_opposite():
+    plan = conditioned()
+    # the deck starts in the first conditioning state, so its first slot moves nothing
+    assert plan.slots[0].before == plan.slots[0].after == {"A": 0, "B": 0, "C": 1}
+    assert plan.slots[1].after == {"A": 0, "B": 1, "C": 0}
+    # the second conditioning lowers B, its pin, and finds A and C already opposite to their side values
+    assert plan.slots[6].before == {"A": 0, "B": 1, "C": 0}
+    assert plan.slots[6].after == {"A": 0, "B": 0, "C": 0}
+    assert plan.slots[7].after == {"A": 1, "B": 0, "C": 1}
+    for slot in plan.slots:
+        if slot.edge in ("rise", "fall"):
+            pin, side = [("A", {"B": 1, "C": 0}), ("B", {"A": 1, "C": 1})][slot.pair]
+            assert {name: value for name, value in slot.before.items() if name != pin} == side
+
+
+def test_conditioned_pwl_starts_without_a_step():
+    # a step at time 0 would repeat the first time point of the source
+    text = conditioned().pwl("C")
+    assert text.startswith("pwl(0 {1*vdd} {1*slot} {1*vdd} {1*slot+ramp} {0*vdd}")
+    assert "{0*slot}" not in text
+
+
 # pwl sources
 
 def test_pwl_text():

@@ -268,17 +268,26 @@ def test_slot_order_moves_no_energy(nand, kind):
         assert abs(forward[key]["energy"] - backward[key]["energy"]) <= 0.05, key
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss own:history:sg13g2_a221oi_1/typ")
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss own:history:sg13g2_a221oi_1/typ: with the conditioning slot every pair agrees with its pin's deck "
+    "within 0.0012 fJ at reltol=1e-6 trtol=0.5 and a 5 ps ceiling, but at the nominal setting B2 fall when "
+    "!A1&!A2&!B1&C1 at 0.0186 ns is 0.355 fJ in the B2 deck and 0.428 fJ alone, from the Simpson rule of meas integ"))
 def test_hidden_energy_does_not_depend_on_the_other_pairs_of_its_deck(tmp_path_factory):
     work = characterised("sg13g2_a221oi_1", tmp_path_factory.mktemp("aoi"))
-    point = point_at(work, "hidden", 0.0576)
-    pairs = [pair for pair in work.pairs("hidden") if pair[0] == "B1"]
-    side = (("A1", 1), ("A2", 1), ("B2", 1), ("C1", 1))
-    assert (("B1", side) in pairs) and len(pairs) > 1
-    alone = records(work, "hidden", [point], [("B1", side)], name="aoi_b1_alone")
-    shared = records(work, "hidden", [point], pairs, name="aoi_b1_shared")
-    key = (*point[0], "B1", side, "fall")
-    assert abs(alone[key]["energy"] - shared[key]["energy"]) <= 0.05
+    points = [point_at(work, "hidden", slew) for slew in (0.0186, 0.3294, 2.5074)]
+    pairs = work.pairs("hidden")
+    planned = [work.transient_job("hidden", pairs=[pair for pair in pairs if pair[0] == pin], points=points,
+                                  name=f"aoi_hidden_{pin}") for pin in work.inputs]
+    planned += [work.transient_job("hidden", pairs=[pair], points=points, name=f"aoi_hidden_alone_{number}")
+                for number, pair in enumerate(pairs)]
+    results = runner.run_jobs([job for job, _ in planned], jobs_n=2, build=work.build)
+    found = [work.reduce("hidden", layout, values) for (_, layout), values in zip(planned, results)]
+    shared = {key: record["energy"] for records in found[:len(work.inputs)] for key, record in records.items()}
+    alone = {key: record["energy"] for records in found[len(work.inputs):] for key, record in records.items()}
+    assert shared.keys() == alone.keys() and len(shared) == 118 * len(points)
+    differences = {key: abs(shared[key] - alone[key]) for key in shared}
+    worst = max(differences, key=differences.get)
+    assert differences[worst] <= 0.05, (worst, shared[worst], alone[worst])
 
 
 def test_half_step_moves_middle_energy_under_one_percent(buf):
