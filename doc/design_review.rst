@@ -768,5 +768,4 @@ findings, and a sixth came from mending the first.
      - The node is net1 and net3, which no B edge drives when A1, A2 and C1 are high. Every hidden pair now
        enters its side state from the opposite one in a conditioning slot (manual, Decks); the benchmark runs
        the reference in the same decks as the settings.
-     - tests/test_energy_spice.py (every hidden event of the cell at three slews; a listed xfail while meas
-       integ leaves 0.074 fJ at 0.0186 ns); ``own:history:sg13g2_a221oi_1/typ``
+     - tests/test_energy_spice.py (every hidden event of the cell at three slews within 0.05 fJ)

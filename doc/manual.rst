@@ -134,14 +134,14 @@ devices and MP2) are cut off from VDD, and with C1 high as well no B edge drives
 them at their DC level of 1.150 V. In the B2 deck the pair before it (A1&A2&B1&!C1) had pulled them toward Y
 through MP2 and left 0.41 V and 0.19 V, and the B2 fall when A1&A2&B1&C1 at 0.0576 ns gave -0.368 fJ alone and
 -0.505 fJ in the deck. The conditioning slot holds A1 and A2 low before the setup, and net1 and net3 start the
-measured pair at 1.200 V in both decks. Every hidden event of the cell at 0.0186, 0.3294 and 2.5074 ns now agrees
-with its pair alone within 0.0012 fJ at ``reltol=1e-6 trtol=0.5`` and a 5 ps ceiling, against 0.142 fJ before.
+measured pair at 1.200 V in both decks. Every hidden event of the cell now agrees with its pair alone within
+0.0012 fJ at every slew of the index, where they differed by up to 0.142 fJ before.
 Where a node sits at a pmos threshold above a low output (A1&A2&!C1), it still sinks by subthreshold current,
 and the conditioned energy differs from a start at the DC level by up to 0.11 fJ (B2 rise when A1&A2&B1&!C1 at
 0.0186 ns, 0.675 fJ against 0.561 fJ).
 
 Output pairs are not conditioned, because their edges drive the output and the nodes on its path. The output
-events of sg13g2_a221oi_1 agree with their pairs alone within 0.0012 fJ without it (first, middle and last slew
+events of sg13g2_a221oi_1 agree with their pairs alone within 0.007 fJ without it (first, middle and last slew
 at the first, fifth and last load).
 
 A slot lasts the input ramp plus 1 ns plus 4.6 times the load times a drive resistance, 4 kΩ µm over half the
@@ -168,7 +168,7 @@ The library writes the output's own capacitance with the driver off, and OpenSTA
 (tests/test_opensta_load.py), so the load index of a three-state output is the whole net. A first deck measures
 the capacitance: in every input vector that releases the output, the holder sweeps it from vss to vdd and back
 twice with no load, and the charge of the second cycle less the load's, over the measured swing, is taken. The
-largest value over the vectors and both directions, rounded to four digits, is written (5.215 fF for
+largest value over the vectors and both directions, rounded to four digits, is written (5.216 fF for
 sg13g2_ebufn_2, against 4.44 fF with A low). The load index is then the kit's external loads (its rise index less its
 own rise capacitance of 4.4993 fF) with the first interval split as for any cell, plus that capacitance, so the first point is 1 fF
 outside the cell. Every deck of the cell loads the output with the table's load less the written capacitance.
@@ -244,10 +244,10 @@ The subset holds the output decks of sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_
 0.3294 and 2.5074 ns by four loads from the smallest to the largest, sg13g2_mux2_1 and sg13g2_a221oi_1 output
 points at small and middle slews and loads, the hidden decks of sg13g2_a221oi_1 and sg13g2_nand2b_2, and the
 three-state deck of sg13g2_ebufn_2 at the three slews by its smallest and largest load. Every deck runs one
-input pin to a transient, as items sample runs it, because a hidden energy can depend on the other events of
-its transient (doc/design_review.rst, S6). The reference is ``reltol=1e-6 trtol=0.5 chgtol=1e-15`` with a 1 ps
-ceiling (``chgtol=1e-16`` stops the three-state deck with a time step too small). It is run again at a 2 ps
-ceiling with ``chgtol=1e-14``, and the benchmark fails unless the two agree within 0.1 of every bound.
+input pin to a transient, as items sample runs it (doc/design_review.rst, S6). The reference is
+``reltol=1e-6 trtol=0.5 chgtol=1e-15`` with a 1 ps ceiling (``chgtol=1e-16`` stops the three-state deck with a
+time step too small). It is run again at a 2 ps ceiling with ``chgtol=1e-14``, and the benchmark fails unless the
+two agree within 0.1 of every bound.
 
 Each candidate runs the subset five times, the candidates interleaved within each repeat, without the cache.
 The iteration count is the transient's Newton iterations that ngspice's ``rusage traniter`` prints, and the CPU
@@ -257,7 +257,8 @@ within 0.75 are kept, so that a quarter of each bound is left for the points and
 Those within 0.10 of the fewest iterations count as equally cheap, and the one with the smallest worst score
 among them is chosen. The choice ranks on iterations because they repeat exactly: on CPU time, the 100 ps and
 150 ps settings changed places between runs. doc/samples/bench_typ.md holds the result of the run that the
-figures below come from.
+figures below come from, which read its charges with ``meas integ`` (Measurements) and has not been repeated
+since.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +364,14 @@ Measurements
 
 A full input ramp lasts the table slew times the slew derate divided by the share of the swing between the slew
 thresholds (0.6).
+
+Every charge is the running trapezoid integral of its source current (``integ`` in the control language) read at
+the two ends of its window. ngspice's ``meas integ`` is not used, because it switches to Simpson's rules wherever
+neighbouring time steps are equal, which misreads the currents of the trapezoidal solver at the step ceiling.
+sg13g2_nand2b_2 B falling when !A_N at 0.0576 ns and 0.6 pF gave 3.926 fJ with it, against 3.860 fJ with the
+trapezoid and 3.860 fJ at a 1 ps ceiling, and the change moved no energy of sg13g2_nand2b_2 or sg13g2_xnor2_1 by
+more than 0.065 fJ. The released capacitance of sg13g2_ebufn_2 went from 5.215 fF to 5.216 fF (5.2157 fF at a
+1 ps ceiling).
 
 The pin capacitance counts the charge over the whole slot because that is the charge that a driver delivers.
 Charge that the Miller coupling draws after a fast ramp arrives within the ramp once the ramp is slower: for

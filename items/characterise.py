@@ -254,6 +254,8 @@ class Characterisation:
         inputs = {pin: [("0", found[0][1][pin])] for pin in self.inputs}
         holders = {}
         control = ["reset", f"tran 1p {measure.fmt(len(found) * slot)} 0 10p"]
+        control += measure.charge_vectors(list(dict.fromkeys(
+            f"{source}_{output}" for output, _ in found for source in ("vhold", "vload"))))
         # every value below is printed per sweep
         expect = []
         for number, (output, vector) in enumerate(found):
@@ -266,11 +268,10 @@ class Characterisation:
                 level += [(f"{start + cycle + 300e-12}", 0), (f"{start + cycle + 400e-12}", 1),
                           (f"{start + cycle + 1300e-12}", 1), (f"{start + cycle + 1400e-12}", 0)]
             for step, (begin, end) in (("up", (2250e-12, 3250e-12)), ("down", (3250e-12, 4350e-12))):
-                window = f"from={measure.fmt(start + begin)} to={measure.fmt(start + end)}"
                 names = {key: f"c{number}_{step}_{key}" for key in ("qh", "ql", "v0", "v1")}
+                control += measure.charge_lines(names["qh"], f"vhold_{output}", start + begin, start + end)
+                control += measure.charge_lines(names["ql"], f"vload_{output}", start + begin, start + end)
                 control += [
-                    f"meas tran {names['qh']} integ i(vhold_{output}) {window}",
-                    f"meas tran {names['ql']} integ i(vload_{output}) {window}",
                     f"meas tran {names['v0']} find v({output}) at={measure.fmt(start + begin)}",
                     f"meas tran {names['v1']} find v({output}) at={measure.fmt(start + end)}",
                 ]

@@ -63,25 +63,41 @@ def disable_lines(slot, window, names, output, thresholds, vdd):
     ]
 
 
+def charge_vectors(sources):
+    """Running charge through each source, integrated by the trapezoid rule as the solver's own steps are.
+
+    meas integ switches to Simpson's rules wherever neighbouring time steps are equal, which misreads the
+    currents of the trapezoidal solver at the step ceiling: sg13g2_nand2b_2 B falling when !A_N at 0.0576 ns and
+    0.6 pF gave 3.926 fJ against 3.860 fJ at a 1 ps ceiling, and the trapezoid gives 3.860 fJ."""
+    return [f"let q_{source} = integ(i({source}))" for source in sources]
+
+
+def charge_lines(name, source, start, end):
+    return [
+        f"meas tran {name}_from find q_{source} at={fmt(start)}",
+        f"meas tran {name}_to find q_{source} at={fmt(end)}",
+        f"let {name} = {name}_to - {name}_from",
+    ]
+
+
 def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
-    """moved: {output: 'rise'|'fall'} for the outputs that this slot's edge moves."""
+    """moved: {output: 'rise'|'fall'} for the outputs that this slot's edge moves; the charges need the running
+    charges of charge_vectors."""
     start, end = slot_window(slot, timing)
     window = f"from={fmt(start)} to={fmt(end)}"
     pin = slot.pin
-    lines = [
-        f"meas tran {names['qvdd']} integ i(vdd) {window}",
-        f"meas tran {names['qvss']} integ i(vss) {window}",
-        f"meas tran {names['qin']} integ i(v{pin}) {window}",
-    ]
+    lines = charge_lines(names["qvdd"], "vdd", start, end)
+    lines += charge_lines(names["qvss"], "vss", start, end)
+    lines += charge_lines(names["qin"], f"v{pin}", start, end)
     for output in outputs:
+        lines += charge_lines(names["qload_" + output], f"vload_{output}", start, end)
         lines += [
-            f"meas tran {names['qload_' + output]} integ i(vload_{output}) {window}",
             f"meas tran {names['end_' + output]} find v({output}) at={fmt(end)}",
             f"meas tran {names['max_' + output]} max v({output}) {window}",
             f"meas tran {names['min_' + output]} min v({output}) {window}",
         ]
         if output in slot.hold:
-            lines.append(f"meas tran {names['qhold_' + output]} integ i(vhold_{output}) {window}")
+            lines += charge_lines(names["qhold_" + output], f"vhold_{output}", start, end)
         if slot.role == "disable_timing" and output in slot.hold:
             lines += disable_lines(slot, (start, end), names, output, thresholds, vdd)
         if output not in moved:
@@ -110,6 +126,10 @@ def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix, usag
     lines += ["reset", f"tran 10p {fmt(stop)} 0 {timing.get('step', MAX_STEP)}"]
     if usage:
         lines.append("rusage traniter trantime")
+    sources = ["vdd", "vss"] + list(dict.fromkeys(f"v{slot.pin}" for slot in schedule.measured()))
+    sources += [f"vload_{output}" for output in outputs]
+    sources += list(dict.fromkeys(f"vhold_{output}" for slot in schedule.measured() for output in slot.hold))
+    lines += charge_vectors(sources)
     slot_names = {}
     for slot in schedule.measured():
         moved = events[slot.index]

@@ -127,7 +127,7 @@ def test_rc_swapped_edge_gives_wrong_energy(rc, edge):
 
 
 def test_rc_without_load_probe_fails(tmp_path):
-    with pytest.raises(SimulationError, match="ql_x"):
+    with pytest.raises(SimulationError, match=r"integ\(i\(vload_x\)\)"):
         rc_run(tmp_path, "rc_no_probe", RC_TIMING, probe=False)
 
 
@@ -268,10 +268,6 @@ def test_slot_order_moves_no_energy(nand, kind):
         assert abs(forward[key]["energy"] - backward[key]["energy"]) <= 0.05, key
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss own:history:sg13g2_a221oi_1/typ: with the conditioning slot every pair agrees with its pin's deck "
-    "within 0.0012 fJ at reltol=1e-6 trtol=0.5 and a 5 ps ceiling, but at the nominal setting B2 fall when "
-    "!A1&!A2&!B1&C1 at 0.0186 ns is 0.355 fJ in the B2 deck and 0.428 fJ alone, from the Simpson rule of meas integ"))
 def test_hidden_energy_does_not_depend_on_the_other_pairs_of_its_deck(tmp_path_factory):
     work = characterised("sg13g2_a221oi_1", tmp_path_factory.mktemp("aoi"))
     points = [point_at(work, "hidden", slew) for slew in (0.0186, 0.3294, 2.5074)]

@@ -257,9 +257,11 @@ def transition_line(lines):
 def test_measure_lines_rising_input_falling_output():
     found = names("rise", {"Y": "fall"})
     lines = measure.measure_lines(slot("rise"), TIMING, found, ["Y"], {"Y": "fall"}, THRESHOLDS, VDD)
-    assert "meas tran p0_0s3_qvdd integ i(vdd) from=3e-09 to=4e-09" in lines
-    assert "meas tran p0_0s3_qin integ i(vA) from=3e-09 to=4e-09" in lines
-    assert "meas tran p0_0s3_ql_y integ i(vload_Y) from=3e-09 to=4e-09" in lines
+    for name, source in (("qvdd", "vdd"), ("qin", "vA"), ("ql_y", "vload_Y")):
+        start = lines.index(f"meas tran p0_0s3_{name}_from find q_{source} at=3e-09")
+        assert lines[start + 1:start + 3] == [f"meas tran p0_0s3_{name}_to find q_{source} at=4e-09",
+                                              f"let p0_0s3_{name} = p0_0s3_{name}_to - p0_0s3_{name}_from"]
+    assert not any(" integ " in line for line in lines)
     assert "meas tran p0_0s3_end_y find v(Y) at=4e-09" in lines
     assert delay_line(lines) == ("meas tran p0_0s3_d_y trig v(A) val=0.6 rise=1 td=3e-09"
                                  " targ v(Y) val=0.48 fall=1 td=3e-09")
@@ -295,8 +297,9 @@ def test_point_lines_prints_every_name():
     plan = schedule(["A"], [("A", {})])
     events = {3: {"Y": "rise"}, 4: {"Y": "fall"}}
     lines, slot_names = measure.point_lines({**TIMING, "step": "50p"}, plan, events, ["Y"], THRESHOLDS, VDD, "p0_0")
-    assert lines[:5] == ["alterparam ramp=1e-10", "alterparam slot=1e-09", "alterparam load=1e-14", "reset",
-                         "tran 10p 5.001e-09 0 50p"]
+    assert lines[:9] == ["alterparam ramp=1e-10", "alterparam slot=1e-09", "alterparam load=1e-14", "reset",
+                         "tran 10p 5.001e-09 0 50p", "let q_vdd = integ(i(vdd))", "let q_vss = integ(i(vss))",
+                         "let q_vA = integ(i(vA))", "let q_vload_Y = integ(i(vload_Y))"]
     assert lines[-1] == "destroy all"
     printed = [name for line in lines if line.startswith("print ") for name in line.split()[1:]]
     expected = [name for names in slot_names.values() for name in names.values()]
