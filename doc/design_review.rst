@@ -765,9 +765,12 @@ findings, and a sixth came from mending the first.
        and -0.505 fJ in the pin's deck (0.0576 ns), so an internal node keeps a state that the preconditioning
        pair does not set.
      - medium
-     - Not mended in the library, which keeps the value of the pin's deck; the benchmark runs the reference
-       in the same decks as the settings.
-     - tests/test_energy_spice.py (a listed xfail); ``own:history:sg13g2_a221oi_1/typ``
+     - The node is net1 and net3, which no B edge drives when A1, A2 and C1 are high. Every hidden pair now
+       enters its side state from the opposite one in a conditioning slot (manual, Decks), and every charge is
+       read from the running trapezoid integral, because ``meas integ`` left 0.074 fJ at 0.0186 ns by its
+       Simpson rule (manual, Measurements). Every hidden event of the cell then agrees with its pair alone
+       within 0.0012 fJ at every slew. The benchmark runs the reference in the same decks as the settings.
+     - tests/test_energy_spice.py (every hidden event of the cell at three slews within 0.05 fJ)
 
 Review repairs after the six-cell library
 -----------------------------------------
