@@ -7,9 +7,9 @@ from pathlib import Path
 
 from items import characterise
 
-# seconds on 2 cores; the nominal grids of six cells at typ are given 12 min at the faster solver settings
-BUDGETS = {"pytest": 120, "sample": 720, "compare_direct": 180, "paths": 120, "signoff": 480}
-WHOLE_BUDGET = 3240
+# seconds on 2 cores, from the architecture's budget table; the whole CI's 56 min less 3 min of installs
+BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
+WHOLE_BUDGET = 3180
 
 
 class ReportError(RuntimeError):

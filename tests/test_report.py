@@ -13,11 +13,11 @@ def stages_file(tmp_path, text):
 
 
 def test_stage_just_over_budget_is_flagged(tmp_path):
-    path = stages_file(tmp_path, "stage\tstatus\tseconds\nsample\t0\t720.1\nsignoff\t0\t480.0\n")
+    path = stages_file(tmp_path, "stage\tstatus\tseconds\nsample\t0\t660.1\nsignoff\t0\t240.0\n")
     lines = report.stage_section(report.read_stages(path), 2)
-    assert "| sample | pass | 720.1 | 720 over budget |" in lines
-    assert "| signoff | pass | 480.0 | 480 |" in lines
-    assert lines[-1] == f"| all stages | | 1200.1 | {report.WHOLE_BUDGET} |"
+    assert "| sample | pass | 660.1 | 660 over budget |" in lines
+    assert "| signoff | pass | 240.0 | 240 |" in lines
+    assert lines[-1] == f"| all stages | | 900.1 | {report.WHOLE_BUDGET} |"
 
 
 def test_failed_stage_shows_its_status(tmp_path):
@@ -31,7 +31,7 @@ def test_before_run_is_printed_beside(tmp_path):
     earlier.write_text("stage\tstatus\tseconds\nsample\t0\t946.2\nreport\t0\t1.5\n")
     lines = report.stage_section(report.read_stages(path), 2, report.read_stages(earlier), earlier)
     assert f"The before column is the run recorded in {earlier}." in lines
-    assert "| sample | pass | 600.0 | 946.2 | 720 |" in lines
+    assert "| sample | pass | 600.0 | 946.2 | 660 |" in lines
     assert "| paths | pass | 40.0 | - | 120 |" in lines
     assert "| report | not run | - | 1.5 | - |" in lines
     assert lines[-1] == f"| all stages | | 640.0 | 947.7 | {report.WHOLE_BUDGET} |"
