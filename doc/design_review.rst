@@ -793,9 +793,9 @@ here with the part of this repository that covers each.
    * - G1
      - With its converted kit medians passing, sg13g2_ebufn_2 would be written, and signoff's arcs check then
        fails its Z items, because it loads Z with the table's load outside the cell's own capacitance. A run
-       with the cell in the library at b7f58aa failed 12 of 339 items, all on Z (the TE_B to Z rise at 2341 ps
-       and 15.45 fF: 68.11 ps in the table, 155.6 ps in signoff's ngspice), and the A to Z energy by a factor of
-       1.88 (9.852 against 18.51 fJ).
+       with the cell in the library at 74157f9 failed 12 of 339 items, all on Z (the TE_B to Z rise at 2341 ps
+       and 15.45 fF: 68.09 ps in the table, 155.6 ps in signoff's ngspice), and the A to Z energy by a factor of
+       1.88 (9.851 against 18.51 fJ).
      - high
      - The cell stays out on a present row whose reason starts with ``tool:`` and carries those figures and
        the run, then the converted kit medians. ``items pending`` accepts such a row only with figures and a
@@ -835,7 +835,7 @@ here with the part of this repository that covers each.
        vdd squared times the library's own capacitance to every output group of the output and to the enable,
        and to nothing else. On 2026-12-20 the kit's subcircuit gave 17.37 fJ at the kit's first point with only
        the outside load taken off, the kit's Z tables 17.45 fJ, and the converted library 17.36 fJ, while the
-       unconverted 9.85 fJ and a conversion on a third edge (21.11 fJ) miss 5 %.
+       unconverted 9.85 fJ and a conversion on a third edge (21.12 fJ) miss 5 %.
      - tests/test_three_state_spice.py (the second simulation); tests/test_compare_kit.py (which groups are
        converted, by edge capacitance, and the refusals)
 

@@ -495,7 +495,7 @@ load plus the library's own capacitance.
 The two libraries also define the energy of an edge that moves a three-state output differently. The library
 leaves the charge of the output's own capacitance to the net, because OpenSTA counts that capacitance as part of
 the net's load (Measurements), while the kit's output tables keep it. The check therefore adds half of vdd squared
-times the library's own capacitance of the output of that edge (3.755 fJ for 5.215 fF at 1.2 V) to each library
+times the library's own capacitance of the output of that edge (3.756 fJ for 5.216 fF at 1.2 V) to each library
 energy of an edge that moves the output, which is every output group of the output and the enable, and to no
 other, and then compares event totals as for every other cell. The CSV column ``ours_own`` holds the part added.
 A second simulation holds the conversion at the kit's first point of sg13g2_ebufn_2 (18.6 ps, 1 fF outside Z).
@@ -508,9 +508,10 @@ that group to every A edge. Under Liberty's default-group rule it is part of the
 edge, and the library has no such group, so the converted output classes are compared against 24.14 fJ at that
 point.
 
-On the six-cell library of 2026-12-20 (``items compare --against kit`` on the library of ``make test``) the
-converted classes of sg13g2_ebufn_2 are output rise 23.31 %, output fall 16.94 %, three-state enable 21.62 % and
-three-state disable 62.39 %, against 49.51 %, 47.95 % and 45.61 % for the first three before the conversion. The
+On the six-cell library of ``make test`` at 74157f9 the converted classes of sg13g2_ebufn_2 are output rise
+23.31 %, output fall 16.94 %, three-state enable 21.56 % and three-state disable 62.39 %, against 49.51 %,
+47.95 % and 45.61 % for the first three before the conversion (``make test`` on 2026-12-20 at the earlier
+settings of Measurements). The
 disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative error is large
 where both are near zero, and the disable class still misses. The cell stays out of the library in any case,
 because signoff's arcs check loads Z at another convention (the direct check below, and
