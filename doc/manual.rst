@@ -508,7 +508,7 @@ that group to every A edge. Under Liberty's default-group rule it is part of the
 edge, and the library has no such group, so the converted output classes are compared against 24.14 fJ at that
 point.
 
-On the six-cell library of ``make test`` at 74157f9 the converted classes of sg13g2_ebufn_2 are output rise
+On the six-cell library of ``make test`` at 1c6b374 the converted classes of sg13g2_ebufn_2 are output rise
 23.31 %, output fall 16.94 %, three-state enable 21.56 % and three-state disable 62.39 %, against 49.51 %,
 47.95 % and 45.61 % for the first three before the conversion (``make test`` on 2026-12-20 at the earlier
 settings of Measurements). The
