@@ -304,7 +304,10 @@ direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``ta
 doc/samples/report_typ_2cores.md). Both runs shared the machine with other ngspice jobs on the remaining cores,
 and in them the stages whose work did not change moved by up to 36 % (signoff, 59.5 s and 81.0 s), so the
 stage times resolve no change of cost either. A later clean clone at e937d6a took 527.7 s and 187.2 s, the
-direct check past its 180 s budget (``own:budget:typ_2cores``).
+direct check past the 180 s budget of then. The architecture now gives the nominal grids 11 min and the direct
+runs 4 min on 2 cores, and a clean clone at 953f114, with the conditioned hidden pairs and the trapezoid charges,
+took 398.3 s and 119.5 s (``taskset -c 0,1``, 2026-12-20, other jobs on the remaining cores; the report of that run
+is doc/samples/report_typ_2cores.md, its stage times doc/samples/stages_typ_2cores_953f114.tsv).
 
 Simulation
 ----------
