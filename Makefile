@@ -8,7 +8,7 @@ ALL_LIB = $(LIB:.lib=_all.lib)
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: venv run test sample lib compare paths signoff pending report bench clean
+.PHONY: venv run test sample monte_carlo lib compare paths signoff pending report bench clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,10 @@ venv: $(VENV)/installed
 
 sample: venv
 	$(PY) -m items sample --cells $(CELLS) --corner $(CORNER) $(JOBS_FLAG)
+
+monte_carlo: venv
+	$(PY) -m items sample --run ci --corner $(CORNER) $(JOBS_FLAG)
+	$(PY) -m items fit --method brute --run ci --corner $(CORNER)
 
 lib: venv
 	$(PY) -m items lib --corner $(CORNER) -o $(LIB)
@@ -43,7 +47,7 @@ report: venv
 bench: venv
 	$(PY) -m items bench --corner $(CORNER) -o build/bench_$(CORNER).md $(JOBS_FLAG)
 
-run: sample lib compare
+run: sample monte_carlo lib compare
 
 test: venv
 	PY=$(PY) CELLS=$(CELLS) CORNER=$(CORNER) LIB=$(LIB) JOBS="$(JOBS)" bash tests/stages.sh

@@ -10,6 +10,8 @@ FJ = 1e15
 GRID = Path(__file__).resolve().parents[1] / "data" / "grid.toml"
 # delay and energy bend most between the smallest load and the kit's second one
 FIRST_LOAD_PARTS = 4
+# the Monte Carlo sigma point is this position of the kit's slew and load index
+SIGMA_INDEX = 3
 
 
 class CharacteriseError(RuntimeError):
@@ -86,6 +88,8 @@ class Characterisation:
         self.slews = merge(split_intervals(self.kit_slews), added_points(cell_name, "slew"), "slew")
         # a three-state cell's index is set again once its output's own capacitance is measured (set_released)
         self.loads = merge(split_first(self.kit_loads), added_points(cell_name, "load"), "load")
+        # the kit's own load index in this library's terms, the whole net for a three-state output
+        self.index_loads = list(self.kit_loads)
         # a table's load is the whole net, and OpenSTA adds a three-state output's own capacitance to it
         self.own_capacitance = {}
         self.build = Path(build)
@@ -94,10 +98,16 @@ class Characterisation:
         self.leakage = None
         self.template = decks.cell_template(cell_name)
         self.shipped = False
+        # mismatch of each device, {device: {"dvt", "dmu", "dl", "dw"}}, for a Monte Carlo deck
+        self.offsets = {}
 
     def netlist_text(self):
         # the direct template includes the kit's own subcircuit instead
-        return "" if self.shipped else netlist.wrapper_subckt(self.cell)
+        if self.shipped:
+            if self.offsets:
+                raise CharacteriseError(f"{self.cell.name}: the kit's own subcircuit takes no mismatch offsets")
+            return ""
+        return netlist.wrapper_subckt(self.cell, self.offsets)
 
     @property
     def inputs(self):
@@ -234,6 +244,62 @@ class Characterisation:
                                     f"{own} pF")
         return {"ramp": ramp, "slot": ramp + decks.settle_time(self.cell, external), "load": external, "step": step}
 
+    # monte carlo
+
+    def sigma_point(self):
+        """(i, j, slew, load) of the Monte Carlo sigma point, the middle point of the kit's index."""
+        slew = self.kit_slews[SIGMA_INDEX]
+        load = self.index_loads[SIGMA_INDEX]
+        if slew not in self.slews or load not in self.loads:
+            raise CharacteriseError(f"{self.cell.name}: the sigma point {slew} ns, {load} pF is not on the grid")
+        return self.slews.index(slew), self.loads.index(load), slew, load
+
+    def monte_carlo_job(self, name, step=measure.MAX_STEP):
+        """One deck that runs every event of the cell in turn at the sigma point, with self.offsets on its devices;
+        hidden and three-state events run at the sigma point's load as well, which their one-axis tables do not
+        index."""
+        i, j, slew, load = self.sigma_point()
+        parts = []
+        for kind in ("three_state", "output", "hidden"):
+            pairs = self.pairs(kind)
+            if not pairs:
+                continue
+            for level in ((0, 1) if kind == "hidden" and self.three_state_outputs else (0,)):
+                plan, moved = self.plan(kind, pairs, level)
+                parts.append((kind, level, pairs, plan, moved))
+        if not parts:
+            raise CharacteriseError(f"{self.cell.name}: no event to run")
+        joined, maps = decks.concatenate(self.inputs, [part[3] for part in parts])
+        moved = {maps[number][index]: edges for number, part in enumerate(parts) for index, edges in part[4].items()}
+        timing = self.timing(slew, load, step)
+        control, slot_names = measure.point_lines(timing, joined, moved, self.outputs, self.thresholds, self.vdd,
+                                                  "m")
+        sources = [{"pin": pin, "value": joined.pwl(pin)} for pin in self.inputs]
+        holders = {output: joined.holder(output) for output in self.outputs if joined.holder(output)}
+        deck = self.render("monte_carlo", sources, control, ramp=timing["ramp"], slot=timing["slot"],
+                           load=timing["load"], options=measure.NOMINAL_OPTIONS, holders=holders)
+        expect = [name for group in slot_names.values() for name in group.values()]
+        layouts = []
+        for number, (kind, level, pairs, plan, plan_moved) in enumerate(parts):
+            slots = [joined.slots[maps[number][slot.index]] for slot in plan.slots]
+            layouts.append((kind, {
+                "plan": decks.Schedule(list(self.inputs), slots), "pairs": pairs,
+                "moved": {maps[number][index]: edges for index, edges in plan_moved.items()},
+                "names": {(i, j): (slew, load, timing, slot_names)}, "released_level": level}))
+        return Job(name, deck, expect), layouts
+
+    def reduce_monte_carlo(self, layouts, values):
+        """Records of one Monte Carlo deck by kind, the hidden events of a released output as the mean over the
+        two bus levels."""
+        records = {"three_state": {}, "output": {}, "hidden": {}, "hidden_vdd": {}}
+        for kind, layout in layouts:
+            target = "hidden_vdd" if kind == "hidden" and layout["released_level"] else kind
+            records[target].update(self.reduce(kind, layout, values))
+        if records["hidden_vdd"]:
+            records["hidden"] = combine_held(records["hidden"], records["hidden_vdd"])
+        del records["hidden_vdd"]
+        return records
+
     # capacitance of a released output
 
     # the holder sweeps up and down twice in each slot, 1 ns apart, and the second cycle is measured, so that an
@@ -312,6 +378,7 @@ class Characterisation:
         own = max(self.own_capacitance.values())
         totals = [float(f"{load + own:.6g}") for load in split_first([float(f"{load:.6g}") for load in external])]
         self.loads = merge(totals, added_points(self.cell.name, "load"), "load")
+        self.index_loads = [float(f"{float(f'{load:.6g}') + own:.6g}") for load in external]
 
     def transient_job(self, kind, step=measure.MAX_STEP, pairs=None, points=None, name=None, released_level=0,
                       options=None, usage=False):
@@ -537,6 +604,49 @@ class Characterisation:
         }
         check_complete(data)
         return data
+
+
+def monte_carlo_rows(records):
+    """Figures of one Monte Carlo deck, {(pin, related_pin, when, edge, kind): value}, in fJ, ns and pF.
+
+    Energy rows sit where the library writes the energy: an output event on its output with the input as related
+    pin and the output's edge, a hidden, enable or disable event on its input with the input's edge. A delay or
+    transition row takes the output's edge, and a disable delay the edge of Liberty's disable tables (rise for 0
+    to Z). The pin capacitance of an edge is the mean over the output, enable and disable events of that pin, as
+    the library takes it."""
+    rows = {}
+    charges = {}
+
+    def put(key, value):
+        if key in rows:
+            raise CharacteriseError(f"two Monte Carlo figures for {key}")
+        if value is None or not math.isfinite(value):
+            raise CharacteriseError(f"Monte Carlo figure {key} is {value}")
+        rows[key] = value
+
+    for (_, _, pin, side, edge), record in records["output"].items():
+        when = logic.term(dict(side))
+        for output, moved in record["outputs"].items():
+            put((output, pin, when, moved["edge"], "output_energy"), record["energy"])
+            put((output, pin, when, moved["edge"], "delay"), moved["delay"])
+            put((output, pin, when, moved["edge"], "transition"), moved["transition"])
+        charges.setdefault((pin, record["edge"]), []).append(record["capacitance"])
+    for (_, _, pin, side, edge), record in records["hidden"].items():
+        put((pin, "", logic.term(dict(side)), edge, "hidden_energy"), record["energy"])
+    for (_, _, pin, side, role), record in records["three_state"].items():
+        when = logic.term(dict(side))
+        if role == "disable_timing":
+            released = "rise" if record["level"] == 0 else "fall"
+            put((record["output"], pin, when, released, "disable_delay"), record["delay"])
+            continue
+        put((pin, "", when, record["edge"], f"{role}_energy"), record["energy"])
+        charges.setdefault((pin, record["edge"]), []).append(record["capacitance"])
+        for output, moved in record["outputs"].items():
+            put((output, pin, when, moved["edge"], "enable_delay"), moved["delay"])
+            put((output, pin, when, moved["edge"], "enable_transition"), moved["transition"])
+    for (pin, edge), found in charges.items():
+        put((pin, "", "", edge, "capacitance"), sum(found) / len(found))
+    return rows
 
 
 def disable_transitions(arcs):

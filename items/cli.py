@@ -7,9 +7,7 @@ from items import kit, netlist, spec
 
 
 NOT_BUILT = {
-    "fit": "own:fit:brute",
     "replay": "own:replay:brute",
-    "probe": "own:probe:parameters",
 }
 
 
@@ -74,6 +72,21 @@ def command_lib(args):
         return 1
     print(f"wrote {checked} for the kit and direct checks with {len(everything)} cells: "
           f"{', '.join(item['cell'] for item in everything)}")
+
+    # a left-out cell's sigmas do not depend on what kept it out, so its file is written as well
+    from items import fit
+    fitted = set(fit.fitted_cells(args.build, args.corner))
+    for item in everything:
+        if item["cell"] not in fitted:
+            continue
+        path = fit.sigma_csv_path(output, item["cell"])
+        try:
+            content = json.loads(fit.fit_path(args.build, args.corner, "brute", item["cell"]).read_text())
+            fit.write_sigma_csv({"brute": content}, path, command)
+        except (fit.FitError, ValueError, KeyError, OSError) as error:
+            print(f"items lib failed: the sigma file of {item['cell']}: {error}")
+            return 1
+        print(f"wrote {path} with {len(content['rows'])} rows")
     for item in data:
         if not item["hidden"]:
             print(f"{item['cell']}: no hidden-power group, because every input edge moves the output")
@@ -122,6 +135,8 @@ def parser():
     sub.add_argument("--cells", action="append", default=[])
     sub.add_argument("--n", type=int, default=None)
     sub.add_argument("--seed", type=int, default=None)
+    sub.add_argument("--run", choices=("ci", "proof"), default=None,
+                     help="the Monte Carlo run whose cells, sample count and seed fill those not given")
 
     sub = commands.add_parser("lib", help="write the Liberty file")
     common(sub)
@@ -141,6 +156,12 @@ def parser():
     sub.add_argument("what", choices=("paths", "sigma-space", "round-trip"))
     sub.add_argument("--lib", type=Path, default=None)
 
+    sub = commands.add_parser("fit", help="sigmas per row from the Monte Carlo samples")
+    common(sub)
+    sub.add_argument("--method", choices=("brute", "smos", "bpv"), required=True)
+    sub.add_argument("--cells", action="append", default=[])
+    sub.add_argument("--run", choices=("ci", "proof"), default=None, help="fit the cells of this Monte Carlo run")
+
     sub = commands.add_parser("pending", help="print signoff/pending, refuse accuracy rows and judge present rows")
     sub.add_argument("--file", type=Path, default=Path("signoff/pending"))
     sub.add_argument("--build", type=Path, default=Path("build"))
@@ -149,6 +170,9 @@ def parser():
     common(sub)
     sub.add_argument("--config", type=Path, default=None)
     sub.add_argument("-o", "--output", type=Path, default=None)
+
+    sub = commands.add_parser("probe", help="which instance parameters of the PSP model move the drain current")
+    common(sub)
 
     sub = commands.add_parser("report", help="write build/report.md from the logs of make test")
     sub.add_argument("--corner", default="typ")
@@ -163,7 +187,7 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    if args.command in ("sample", "lib"):
+    if args.command in ("sample", "lib", "fit"):
         try:
             args.cells = cell_list(args.cells)
         except (netlist.NetlistError, kit.KitError, OSError) as error:
@@ -171,10 +195,18 @@ def main(argv=None):
             return 2
     if args.command == "sample":
         from items import sample
-        args.cells = args.cells or proof_cells()
+        if args.n is None and args.seed is None and args.run is None:
+            args.cells = args.cells or proof_cells()
         return sample.main(args)
     if args.command == "lib":
         return command_lib(args)
+    if args.command == "fit":
+        from items import fit
+        if args.method not in fit.BUILT:
+            print(f"items fit --method {args.method} is not built yet; it stands on signoff/pending as "
+                  f"own:fit:{args.method}")
+            return 2
+        return fit.main(args)
     if args.command == "compare":
         return command_compare(args)
     if args.command == "check":
@@ -185,6 +217,9 @@ def main(argv=None):
     if args.command == "bench":
         from items import bench
         return bench.main(args)
+    if args.command == "probe":
+        from items import probe
+        return probe.main(args)
     if args.command == "report":
         from items import report
         return report.main(args)

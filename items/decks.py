@@ -217,3 +217,31 @@ def schedule(inputs, pairs, condition=False):
                 plan.slots.append(Slot(len(plan.slots), pin, edge, measured, number, dict(state), after))
                 state = after
     return plan
+
+
+def concatenate(inputs, plans):
+    """One schedule that runs the slots of every plan in turn, with an unmeasured slot between two plans that
+    carries the inputs from where one ends to where the next starts. Returns the schedule and, for each plan, a map
+    from its slot indexes to the new ones.
+
+    The slot between holds no output, so a holder opens there and takes the next plan's level before it closes
+    again; held straight on, its level would step at the end of the last measured slot of the plan before."""
+    joined = Schedule(list(inputs))
+    maps = []
+    for plan in plans:
+        if not plan.slots:
+            maps.append({})
+            continue
+        first = plan.slots[0]
+        if joined.slots:
+            last = joined.slots[-1].after
+            changed = [pin for pin in inputs if last[pin] != first.before[pin]] or list(inputs)
+            joined.slots.append(Slot(len(joined.slots), changed[0], "setup", False, -1, dict(last),
+                                     dict(first.before), "between"))
+        mapping = {}
+        for slot in plan.slots:
+            mapping[slot.index] = len(joined.slots)
+            joined.slots.append(Slot(len(joined.slots), slot.pin, slot.edge, slot.measured, slot.pair,
+                                     dict(slot.before), dict(slot.after), slot.role, dict(slot.hold)))
+        maps.append(mapping)
+    return joined, maps

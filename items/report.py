@@ -5,10 +5,10 @@ import re
 import tomllib
 from pathlib import Path
 
-from items import characterise
+from items import characterise, sample
 
 # seconds on 2 cores, from the architecture's budget table; the whole CI's 56 min less 3 min of installs
-BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
+BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240, "monte_carlo": 1800}
 WHOLE_BUDGET = 3180
 
 
@@ -111,12 +111,69 @@ def log_section(path, pattern, what):
     return ["```"] + picked + ["```"]
 
 
+def monte_carlo_section(build_dir, corner, stages, method="brute"):
+    """The step ceiling that the scatter check chose, and the sigmas of every fitted cell."""
+    if "monte_carlo" not in {row["stage"] for row in stages}:
+        return ["The monte_carlo stage did not run in this `make test`, so there are no Monte Carlo figures."]
+    folder = Path(build_dir) / corner / "monte_carlo" / method
+    path = folder / "step_scatter.json"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing, so the Monte Carlo section has no data")
+    scatter = json.loads(path.read_text())
+    lines = [f"Step scatter over the first {scatter['draws']} draws (seed {scatter['seed']}), each longer ceiling "
+             f"against {scatter['ceilings'][0]}, limit {scatter['share']:.0%} of every row's sigma:", "",
+             "| ceiling | cell | rows past the limit | worst row | scatter over sigma |", "|---|---|---|---|---|"]
+    for ceiling in scatter["ceilings"][1:]:
+        for cell, entry in scatter["cells"].get(ceiling, {}).items():
+            sigma = entry["worst_sigma"]
+            share = f"{entry['worst_scatter'] / sigma:.1%}" if sigma > 0 else "no sigma"
+            lines.append(f"| {ceiling} | {cell} | {entry['failing']} of {entry['rows']} | "
+                         f"{sample.row_text(entry['worst_row'])} | {share} |")
+    lines += ["", f"Monte Carlo step ceiling: {scatter['chosen']}.", ""]
+    fits = sorted((Path(build_dir) / corner / "fit" / method).glob("*.json"))
+    if not fits:
+        raise ReportError(f"no {method} fits in {Path(build_dir) / corner / 'fit' / method}; run `items fit` first")
+    lines += [f"{method} sigmas at the sigma point, median and largest of each kind:", "",
+              "| cell | kind | rows | median sigma | largest sigma | samples | seed | run |",
+              "|---|---|---|---|---|---|---|---|"]
+    for path in fits:
+        content = json.loads(path.read_text())
+        kinds = {}
+        for row in content["rows"]:
+            kinds.setdefault(row["key"][4], []).append(row["sigma"])
+        for kind, sigmas in sorted(kinds.items()):
+            sigmas.sort()
+            lines.append(f"| {content['cell']} | {kind} | {len(sigmas)} | {sigmas[len(sigmas) // 2]:.4g} | "
+                         f"{sigmas[-1]:.4g} | {content['rows'][0]['samples']} | {content['seed']} | "
+                         f"{content['run']} |")
+    lines += ["", "Energy in fJ, delay and transition in ns, capacitance in pF. The sigma CSV of each cell is in "
+              f"build/items_{corner}/."]
+    return lines
+
+
+def probe_section(path, rows):
+    """path: the table of items probe; rows: the stages of the run, which say whether the probe ran."""
+    path = Path(path)
+    if not path.is_file():
+        if any(row["stage"] == "probe" for row in rows):
+            raise ReportError(f"{path} is missing although the run has a probe stage")
+        return [f"The run has no probe stage and {path} is missing."]
+    lines = path.read_text().splitlines()
+    if lines and lines[0].startswith("# "):
+        lines = lines[1:]
+    if not any(line.startswith("|") for line in lines):
+        raise ReportError(f"{path} holds no table")
+    # the file's own headings go under the section's
+    return [f"##{line}" if line.startswith("#") else line for line in lines]
+
+
 def build(build_dir=Path("build"), corner="typ", before=None):
     build_dir = Path(build_dir)
     stages = build_dir / "stages"
     earlier = read_stages(before) if before is not None else None
+    stage_rows = read_stages(build_dir / "stages.tsv")
     sections = [
-        ("Stage times", stage_section(read_stages(build_dir / "stages.tsv"), cores(), earlier, before)),
+        ("Stage times", stage_section(stage_rows, cores(), earlier, before)),
         ("Cells", cell_section(build_dir / corner / "nominal")),
         ("Grid", grid_section()),
         ("Kit comparison (`items compare --against kit`)",
@@ -126,6 +183,9 @@ def build(build_dir=Path("build"), corner="typ", before=None):
          log_section(stages / "compare_direct.log", r"^worst:|off-grid points", "direct comparison")),
         ("Timed paths (`items check paths`)",
          log_section(stages / "paths.log", r"^worst path|^mapped cells", "paths")),
+        ("Instance parameters (`items probe`)", probe_section(build_dir / "probe.md", stage_rows)),
+        ("Monte Carlo (`items sample --run ci`, `items fit --method brute`)",
+         monte_carlo_section(build_dir, corner, stage_rows)),
         ("Sign-off (`signoff run signoff/items.toml`)",
          log_section(stages / "signoff.log", r"^(PASS|FAIL|OPEN|N/A|SKIP) |^SIGNOFF", "signoff")),
     ]

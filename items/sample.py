@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -198,11 +199,222 @@ def sample(cells, corner, build=Path("build"), jobs_n=None):
     return written, failed
 
 
-def main(args):
-    if args.n is not None or args.seed is not None:
-        print("Monte Carlo sampling (--n, --seed) comes with the brute method and is not built yet; "
-              "it stands on signoff/pending as own:sample:monte_carlo")
+# monte carlo
+
+METHOD = "brute"
+# the first of these is the nominal ceiling, and the step-scatter check tries the others on the first draws
+CEILINGS = (measure.MAX_STEP, "200p", "400p")
+SCATTER_DRAWS = 20
+SCATTER_SHARE = 0.10
+
+
+def row_text(key):
+    pin, related_pin, when, edge, kind = key
+    arc = f"{related_pin}->{pin}" if related_pin else pin
+    return f"{arc} {edge} {kind} when {when or '1'}"
+
+
+def monte_carlo_path(build, corner, method, cell):
+    return Path(build) / corner / "monte_carlo" / method / f"{cell}.json"
+
+
+def scatter_path(build, corner, method):
+    return Path(build) / corner / "monte_carlo" / method / "step_scatter.json"
+
+
+def monte_carlo_jobs(work, samples, step, tag):
+    """One deck per sample, every event of the cell at the sigma point; the layouts are the same for all."""
+    jobs = []
+    layouts = None
+    try:
+        for number, offsets in enumerate(samples):
+            work.offsets = offsets
+            job, layouts = work.monte_carlo_job(f"{work.cell.name}.{work.corner.name}.mc.{tag}.{number}", step)
+            jobs.append(job)
+    finally:
+        work.offsets = {}
+    return jobs, layouts
+
+
+def figures(work, layouts, results):
+    """{(pin, related_pin, when, edge, kind): [value per sample]} over the runs of one cell."""
+    columns = {}
+    for number, values in enumerate(results):
+        rows = characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, values))
+        if number and set(rows) != set(columns):
+            raise characterise.CharacteriseError(f"{work.cell.name}: Monte Carlo run {number} gives other rows")
+        for key, value in rows.items():
+            columns.setdefault(key, []).append(value)
+    return columns
+
+
+def step_scatter(reference, candidate, share=SCATTER_SHARE):
+    """Rows of one cell, each a list over the same draws at the nominal ceiling (reference) and at a longer one.
+
+    Returns {row: (scatter, sigma)} and the rows whose scatter of the differences exceeds share of their sigma at
+    the nominal ceiling, because a step error that differs from draw to draw adds to the sigma."""
+    if set(reference) != set(candidate):
+        raise characterise.CharacteriseError("the step-scatter runs hold other rows than the nominal ones")
+    found = {}
+    failing = []
+    for key, values in reference.items():
+        other = candidate[key]
+        if len(values) != len(other) or len(values) < 2:
+            raise characterise.CharacteriseError(f"{key}: {len(values)} and {len(other)} draws, not two equal sets")
+        differences = [b - a for a, b in zip(values, other)]
+        scatter = sample_sigma(differences)
+        sigma = sample_sigma(values)
+        found[key] = (scatter, sigma)
+        if not scatter <= share * sigma:
+            failing.append(key)
+    return found, failing
+
+
+def worst_row(found):
+    """The row of {row: (scatter, sigma)} whose scatter is the largest share of its sigma."""
+    return max(found.items(), key=lambda item: item[1][0] / item[1][1] if item[1][1] > 0 else math.inf)
+
+
+def sample_sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def choose_ceiling(passed, ceilings=CEILINGS):
+    """The longest ceiling that passes for every cell; the nominal one needs no check."""
+    chosen = ceilings[0]
+    for ceiling in ceilings[1:]:
+        if passed.get(ceiling):
+            chosen = ceiling
+        else:
+            break
+    return chosen
+
+
+def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=None):
+    from items import draws, statistics
+
+    build = Path(build)
+    failed = {}
+    mismatch = statistics.read()
+    work = prepared(cells, corner, build, jobs_n, failed)
+    offsets = {}
+    for cell, job in work.items():
+        if cell in failed or job.table is None:
+            continue
+        try:
+            offsets[cell] = draws.brute(job.cell, mismatch, samples, seed)
+        except draws.DrawError as error:
+            failed.setdefault(cell, []).append(str(error))
+    scatter_count = min(SCATTER_DRAWS, samples)
+
+    # step scatter on the first draws, each longer ceiling against the nominal one
+    columns = {}
+    for ceiling in CEILINGS:
+        batch = {}
+        layouts = {}
+        for cell in offsets:
+            batch[cell], layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell][:scatter_count], ceiling,
+                                                          f"{seed}.{ceiling}")
+        for cell, results in run_stage(batch, failed, jobs_n, build, f"step scatter {ceiling}").items():
+            try:
+                columns[(cell, ceiling)] = figures(work[cell], layouts[cell], results)
+            except CELL_ERRORS as error:
+                failed.setdefault(cell, []).append(str(error))
+    report = {}
+    passed = {}
+    for ceiling in CEILINGS[1:]:
+        ok = True
+        for cell in offsets:
+            if cell in failed:
+                continue
+            found, failing = step_scatter(columns[(cell, CEILINGS[0])], columns[(cell, ceiling)])
+            key, (scatter, sigma) = worst_row(found)
+            report.setdefault(ceiling, {})[cell] = {
+                "rows": len(found), "failing": len(failing), "worst_row": list(key),
+                "worst_scatter": scatter, "worst_sigma": sigma}
+            ok = ok and not failing
+        passed[ceiling] = ok
+    ceiling = choose_ceiling(passed)
+
+    # every draw at the chosen ceiling, and the zero-offset deck
+    batch = {}
+    layouts = {}
+    for cell in offsets:
+        if cell in failed:
+            continue
+        jobs_of, layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell], ceiling, f"{seed}.{ceiling}")
+        zero_jobs, _ = monte_carlo_jobs(work[cell], [draws.zero(work[cell].cell)], ceiling, f"zero.{ceiling}")
+        batch[cell] = jobs_of + zero_jobs
+    written = []
+    for cell, results in run_stage(batch, failed, jobs_n, build, f"monte carlo {ceiling}").items():
+        try:
+            found = figures(work[cell], layouts[cell], results)
+        except CELL_ERRORS as error:
+            failed.setdefault(cell, []).append(str(error))
+            continue
+        i, j, slew, load = work[cell].sigma_point()
+        content = {
+            "cell": cell, "corner": corner, "method": METHOD, "run": run, "seed": seed, "samples": samples,
+            "ceiling": ceiling, "sigma_point": {"i": i, "j": j, "slew": slew, "load": load},
+            "rows": [{"key": list(key), "values": values[:-1], "zero": values[-1]}
+                     for key, values in sorted(found.items())],
+        }
+        path = monte_carlo_path(build, corner, METHOD, cell)
+        characterise.write(content, path)
+        written.append(path)
+    summary = {"ceilings": list(CEILINGS), "chosen": ceiling, "draws": scatter_count, "share": SCATTER_SHARE,
+               "seed": seed, "passed": passed, "cells": report}
+    characterise.write(summary, scatter_path(build, corner, METHOD))
+    return written, failed, summary
+
+
+def monte_carlo_main(args):
+    run = args.run or "adhoc"
+    if args.run:
+        try:
+            planned = monte_carlo_run(args.run)
+        except RunError as error:
+            print(f"items sample: {error}")
+            return 2
+        cells = args.cells or list(planned.cells)
+        samples = args.n if args.n is not None else planned.samples
+        seed = args.seed if args.seed is not None else planned.seed
+        if args.corner != planned.corner:
+            print(f"items sample: the {args.run} run is at {planned.corner}, not {args.corner}")
+            return 2
+    else:
+        cells, samples, seed = args.cells, args.n, args.seed
+    if not cells or samples is None or seed is None:
+        print("items sample: a Monte Carlo run needs --cells, --n and --seed, or --run")
         return 2
+    if samples < 2 or seed < 0:
+        print(f"items sample: --n {samples} and --seed {seed} must be at least 2 and 0")
+        return 2
+    written, failed, summary = monte_carlo(cells, args.corner, samples, seed, run, Path(args.build), args.jobs)
+    for ceiling in CEILINGS[1:]:
+        state = "passes" if summary["passed"].get(ceiling) else "fails"
+        print(f"step scatter at {ceiling} against {CEILINGS[0]} over {summary['draws']} draws {state}:")
+        for cell, entry in summary["cells"].get(ceiling, {}).items():
+            sigma = entry["worst_sigma"]
+            share = entry["worst_scatter"] / sigma if sigma > 0 else math.inf
+            print(f"  {cell}: {entry['failing']} of {entry['rows']} rows past {SCATTER_SHARE:.0%} of their sigma; "
+                  f"worst {row_text(entry['worst_row'])} at {share:.1%}")
+    print(f"Monte Carlo step ceiling: {summary['chosen']}")
+    for path in written:
+        print(f"wrote {path}")
+    for cell, messages in failed.items():
+        for message in messages:
+            print(f"FAIL {cell}: {message}")
+    if failed:
+        print(f"items sample failed for {len(failed)} of {len(cells)} cells")
+        return 1
+    return 0
+
+
+def main(args):
+    if args.n is not None or args.seed is not None or getattr(args, "run", None):
+        return monte_carlo_main(args)
     cells = args.cells
     if not cells:
         print("no cells given")

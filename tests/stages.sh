@@ -29,7 +29,10 @@ stage() {
 
 stage pytest "$PY" -m pytest -q -m "not ngspice" tests
 stage pytest_ngspice "$PY" -m pytest -q -m ngspice tests
+stage probe "$PY" -m items probe
 stage sample "$PY" -m items sample --cells "$CELLS" --corner "$CORNER" $jobs_flag
+stage monte_carlo "$PY" -m items sample --run ci --corner "$CORNER" $jobs_flag
+stage fit "$PY" -m items fit --method brute --run ci --corner "$CORNER"
 stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
 stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$all_lib"
 stage compare_direct "$PY" -m items compare --against direct --lib "$all_lib" $jobs_flag

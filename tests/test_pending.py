@@ -575,3 +575,12 @@ def test_signoff_pending_keeps_the_three_state_cell_out_on_a_tool_row():
     assert "12 of 339 arcs items failed" in tool.text and "ratio of 1.88" in tool.text
     assert [figure.check for figure in figures] == ["kit"]
     assert "own:load_convention:sg13g2_ebufn_2/typ" not in rows
+
+
+def test_a_run_sees_only_its_own_monte_carlo_rows():
+    rows = [Row("own:methods:proof/hidden_fall", "misses at 23 %", 1), Row("own:round_trip:ci/pmos_width", "r", 2)]
+    # a ci check that passes is not made stale by the proof's row, and the proof's miss stays listed
+    assert not pending.judge(rows, "own:methods:ci/hidden_fall", True, "8 %").fails
+    assert not pending.judge(rows, "own:methods:proof/hidden_fall", False, "23 %").fails
+    assert pending.judge(rows, "own:round_trip:ci/pmos_width", True, "3 %").fails
+    assert not pending.judge(rows, "own:round_trip:proof/pmos_width", True, "3 %").fails

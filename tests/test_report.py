@@ -83,3 +83,44 @@ def test_log_section_without_summary_fails(tmp_path):
         report.log_section(log, r"^worst path", "paths")
     with pytest.raises(ReportError, match="missing"):
         report.log_section(tmp_path / "absent.log", r"^worst path", "paths")
+
+
+def monte_carlo_files(build):
+    folder = build / "typ" / "monte_carlo" / "brute"
+    folder.mkdir(parents=True)
+    (folder / "step_scatter.json").write_text(json.dumps({
+        "ceilings": ["100p", "200p"], "chosen": "100p", "draws": 20, "share": 0.1, "seed": 7, "passed": {"200p": False},
+        "cells": {"200p": {"demo": {"rows": 2, "failing": 1, "worst_row": ["Y", "A", "B", "fall", "delay"],
+                                    "worst_scatter": 0.2, "worst_sigma": 1.0}}}}))
+    fits = build / "typ" / "fit" / "brute"
+    fits.mkdir(parents=True)
+    (fits / "demo.json").write_text(json.dumps({"cell": "demo", "seed": 7, "run": "ci", "rows": [
+        {"key": ["Y", "A", "B", "fall", "delay"], "sigma": 0.003, "samples": 200},
+        {"key": ["Y", "A", "B", "rise", "delay"], "sigma": 0.001, "samples": 200},
+        {"key": ["Y", "A", "B", "rise", "delay"], "sigma": 0.002, "samples": 200}]}))
+
+
+STAGES = [{"stage": "monte_carlo", "status": 0, "seconds": 1.0}]
+
+
+def test_monte_carlo_section(tmp_path):
+    monte_carlo_files(tmp_path)
+    lines = report.monte_carlo_section(tmp_path, "typ", STAGES)
+    assert "| 200p | demo | 1 of 2 | A->Y fall delay when B | 20.0% |" in lines
+    assert "Monte Carlo step ceiling: 100p." in lines
+    assert "| demo | delay | 3 | 0.002 | 0.003 | 200 | 7 | ci |" in lines
+
+
+def test_monte_carlo_section_without_its_files_fails(tmp_path):
+    with pytest.raises(ReportError, match="step_scatter.json is missing"):
+        report.monte_carlo_section(tmp_path, "typ", STAGES)
+    monte_carlo_files(tmp_path)
+    for path in (tmp_path / "typ" / "fit" / "brute").glob("*.json"):
+        path.unlink()
+    with pytest.raises(ReportError, match="no brute fits"):
+        report.monte_carlo_section(tmp_path, "typ", STAGES)
+
+
+def test_monte_carlo_section_of_a_run_without_the_stage_says_so(tmp_path):
+    lines = report.monte_carlo_section(tmp_path, "typ", [{"stage": "sample", "status": 0, "seconds": 1.0}])
+    assert lines == ["The monte_carlo stage did not run in this `make test`, so there are no Monte Carlo figures."]
