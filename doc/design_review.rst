@@ -172,9 +172,8 @@ Each of these was found by a run of this flow on the kit, and is fixed in the de
 Cases from the second review of the plan
 ----------------------------------------
 
-Three cases were raised by reading the plan. All three hold for the plan, and all three concern parts that
-are not built yet, so each stands on signoff/pending and its rule is written into the manual
-(doc/manual.rst, Mismatch).
+Three cases were raised by reading the plan. All three hold for the plan. Their rules are written into the
+manual (doc/manual.rst, Mismatch), and C1 and C3 are built with the brute method.
 
 .. list-table::
    :header-rows: 1
@@ -186,14 +185,19 @@ are not built yet, so each stands on signoff/pending and its rule is written int
    * - C1
      - The area and gradient constants describe the difference of a pair of devices, so each device must be
        drawn with the area constant over the square root of 2 W L, or every sigma is 1.41 times too large.
-     - not built; own:mismatch:pair_constants
+     - built: items/draws.py takes the area constant over the square root of 2 W L (tests/test_draws.py,
+       6.8 mV for one device and 9.7 mV for the difference of two at 3 mV µm, 0.74 µm by 0.13 µm, and the
+       pair difference of drawn devices against A over the square root of W L)
    * - C2
      - Sensitivities fitted on the same moment-matched runs that are inverted make the round trip recover
        the injected constants whatever the sensitivities' errors.
      - not built; own:round_trip:independent_sensitivities
    * - C3
      - Step-control error differs between Monte Carlo samples and adds to the sigma.
-     - not built; own:sample:step_scatter
+     - built: ``items sample --run ci`` runs the first 20 draws at the nominal ceiling and at 200 ps and
+       400 ps, and keeps the longest ceiling whose scatter stays within 10 % of every row's sigma
+       (tests/test_monte_carlo.py, just inside and just past the limit); it kept 100 ps (manual, Step
+       scatter)
 
 Review of the changed design
 ----------------------------
@@ -229,7 +233,8 @@ repository. It raised ten findings. The figures in this table are that review's 
      - Monte Carlo decks carry the tolerances of F1; the step-scatter check of C3 covers delay and
        transition as well as energy; the Monte Carlo budget is planned again (sg13g2_a221oi_1 alone takes
        about 45 min for 800 samples on 2 cores at these settings).
-     - not built; own:sample:step_scatter, own:sample:monte_carlo
+     - built: Monte Carlo decks carry ``NOMINAL_OPTIONS`` and the step-scatter check covers every row,
+       delay and transition included; the brute run of the CI sample is timed in the report
    * - V3
      - The nominal stage will not hold its budget with sg13g2_a221oi_1: its output deck alone took 804 s
        on one core, and sg13g2_mux2_1's 312 s.
@@ -892,3 +897,60 @@ bound's ``max``, the note's comparison) are killed by the same tests. Five asser
 ``pytest.approx``'s default absolute tolerance of 1e-12 on figures of 1e-12 or less (tests/test_liberty.py
 units, tests/test_characterise_helpers.py released and deck capacitance) are relative now, and fail with the
 figures doubled. No mutant of the eight survives, so none stands on the pending list.
+
+Findings while building the brute Monte Carlo
+---------------------------------------------
+
+Each of these was found by a run of the flow or of a hand deck while the probe, the statistics file and the brute
+Monte Carlo were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - One deck for each sample runs the plans of the three-state, output and hidden events in turn. With the
+       sg13g2_ebufn_2 hidden plans at the two bus levels back to back, the holder stayed closed and its level
+       stepped 2 ps before the end of the last measured slot at vss, so Z took -158 fC through the holder and the
+       held-output guard refused the event.
+     - high
+     - An unmeasured slot that holds nothing stands between two plans, so the holder opens there and takes the
+       next level before it closes again.
+     - tests/test_monte_carlo.py (the level steps inside the slot between); tests/test_monte_carlo_spice.py
+       (the deck of every event against the pin decks)
+   * - B2
+     - A longer Monte Carlo ceiling adds step error that differs from draw to draw: over the first 20 draws the
+       sg13g2_nand2b_2 B to Y fall energy when !A_N scattered by 23.4 % of its sigma between 200 ps and 100 ps,
+       and by 19.1 % at 400 ps (``items sample --run ci`` on 2026-12-20, 6 workers).
+     - medium
+     - The step-scatter check keeps the nominal 100 ps ceiling.
+     - ``items sample --run ci`` in CI, and the report's Monte Carlo section
+   * - B3
+     - factuo scales the channel's gain and not the model's series resistance, so the current change falls
+       short of the step at high gate voltage (pmos 0.583 of the step at 1.2 V), which a proportional estimate
+       would call a 42 % miss.
+     - low
+     - ``items probe`` compares factuo in the linear region 0.2 V above the threshold (0.908 and 0.974 of the
+       step for pmos and nmos), and says why.
+     - tests/test_probe.py; manual, Instance parameters
+   * - B4
+     - The hidden and three-state events of a Monte Carlo deck run at the sigma point's load, while their
+       one-axis tables are measured at the smallest load, and the leakage taken off each slot is the nominal
+       one.
+     - low
+     - Each row's mean is the nominal value plus the shift from a zero-offset deck at the same settings, so
+       the load enters only the sigma, and the CSV gives the load of the run. The leakage of a slot is under
+       1e-3 fJ. Both are stated in the manual.
+     - manual, Monte Carlo decks
+   * - B5
+     - The assumed gradient constants (0.004 mV/µm for the threshold) make the gradient term about 0.02 mV over
+       a cell, against about 8 mV of area sigma, so smos will differ little from brute in these cells.
+     - low
+     - Kept, as the figures of the published range that the statistics file takes; smos and its claims are to
+       be judged with them.
+     - ``own:fit:smos``; data/statistics.toml

@@ -5,8 +5,8 @@ ITEMS measures the delay, transition, internal energy, hidden energy, pin capaci
 SG13G2 standard cells with ngspice 45 on the kit's transistor netlists and PSP models, and writes them as a
 Liberty library. The nominal flow is built for sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1
 and sg13g2_a221oi_1 at typ.
-The mismatch part (brute, smos, bpv, the sigma CSV files and their checks) is described at the end and is not
-built yet.
+The mismatch part is described at the end: ``items probe``, the statistics file, the brute method on the CI
+sample and the sigma CSV files are built, while smos, bpv, the replay and the proof run are not.
 
 Flow
 ----
@@ -23,9 +23,18 @@ Flow
      - build/typ/nominal/CELL.json, the rendered decks in build/typ/decks/
      - an ngspice run fails, a measurement is missing, a slot does not settle, or a hidden event moves its
        output
+   * - ``items sample --run ci`` (or ``--cells LIST --n N --seed S``)
+     - as above, data/statistics.toml, data/monte_carlo.toml
+     - build/typ/monte_carlo/brute/CELL.json and step_scatter.json
+     - the statistics file is refused, an ngspice run or a measurement fails, or a figure is not a number
+   * - ``items fit --method brute --run ci``
+     - the Monte Carlo and measurement files
+     - build/typ/fit/brute/CELL.json
+     - a file is missing or garbled, a row lacks samples, or the sigma point is off the nominal grid
    * - ``items lib --corner typ -o build/items_typ.lib``
-     - the measurement files, signoff/pending
-     - the Liberty library, and build/items_typ_all.lib with the left-out cells as well
+     - the measurement files, the brute fits, signoff/pending
+     - the Liberty library, build/items_typ_all.lib with the left-out cells as well, and build/items_typ/CELL.csv
+       for every fitted cell
      - a table has a hole, or an unlisted cell has no measurement file
    * - ``items compare --against kit --hist build/hist/``
      - build/items_typ_all.lib, the kit's Liberty
@@ -45,10 +54,16 @@ Flow
      - the printed list
      - an accuracy gate stands on the list, a row is garbled, or a present row of a cell with a deck template
        lacks its miss, is stale or has no verdict to stand on
+   * - ``items probe``
+     - the kit's CDL and SPICE of sg13g2_inv_1, the compiled PSP model
+     - build/probe.md
+     - the model's parameter list does not parse, one of the flow's four offsets has no effect, the delvto or
+       factuo effect is off its estimate by more than 20 %, or an ngspice run fails
    * - ``items report``
      - the logs of ``make test``
      - build/report.md
-     - a section has no data
+     - a section has no data, or build/probe.md or the Monte Carlo figures are missing although the run has
+       their stage
 
 The limits come from the locked spec/limits.toml. A command that needs data from another one stops with a
 message that names the command to run first.
@@ -296,8 +311,8 @@ and this subset shows 0.925 of the iterations and no CPU saving that the scatter
 ``trtol`` of 3 or 4, ``reltol=2e-5`` and a 200 ps ceiling each gave a worst score above 0.75. The step-halving
 test of R3 (doc/design_review.rst) runs at the chosen ceiling and at half of it, on the sg13g2_buf_8
 middle point as before, on the hidden decks of sg13g2_nand2b_2 and on the three-state deck of sg13g2_ebufn_2
-(1 % or 0.1 fJ in energy, 1 % or 0.5 ps in delay and transition). The step-scatter check is not built
-(``own:sample:step_scatter``).
+(1 % or 0.1 fJ in energy, 1 % or 0.5 ps in delay and transition). The step-scatter check of the Monte Carlo
+decks (Mismatch) keeps the same 100 ps ceiling for them.
 
 On 2 cores the sample stage of ``make test`` took 534.4 s before the change and 512.9 s after it, and the
 direct check 174.3 s and 156.4 s (clean clones at 91cc692 and 36b0632 under ``taskset -c 0,1``, 2026-12-20,
@@ -685,17 +700,205 @@ a cell out of the CI library for them, and still fails an accuracy gate under th
 Mismatch
 --------
 
-This part is not built yet. Its rules, including the three cases of the second plan review and two findings of
-the review of the changed design (doc/design_review.rst, V2), are these.
+Transistor mismatch reaches the PSP model through four instance parameters of each device, which the project's
+wrapper subcircuits take as offsets: ``dvt`` is added to ``delvto`` in V, ``dmu`` multiplies the mobility as
+``factuo = 1 + dmu``, and ``dl`` and ``dw`` are added to the length and width in m. ``items probe`` shows that
+the compiled model honours each of them (Instance parameters below).
 
-* The area and gradient constants of data/statistics.toml describe the difference of a pair of devices.
-  Each device is drawn with the area constant over the square root of 2 W L, in brute, smos and bpv alike, and a
-  pairwise check covers the area term as well as the gradient term (own:mismatch:pair_constants).
+Statistics file
+~~~~~~~~~~~~~~~
+
+data/statistics.toml holds, for nmos and pmos, the area and gradient constants of threshold (mV µm, mV/µm),
+mobility (% µm, %/µm), length and width (nm µm, nm/µm), and a correlation matrix of the four parameters in that
+order. Its first key says that the values are assumed and not measured on silicon. They are typical published
+figures for a 130 nm process, not the kit's. The constants describe the difference of a pair of devices, so one
+device carries the area constant over the square root of 2 W L, with W and L in µm (W = 0.74 µm, L = 0.13 µm and
+3 mV µm give 6.8 mV for one device and 9.7 mV for the difference of two). The correlations are of the size that
+short-channel devices show, several above 0.3 in magnitude (nmos threshold and length 0.55, threshold and
+mobility -0.45). items/statistics.py refuses a file whose first key is not that statement, any missing, extra or
+non-numeric key, an area constant that is not positive, a negative gradient constant, and a matrix that is not
+symmetric, has no unit diagonal, holds an entry outside -1 to 1 or is not positive definite.
+
+Brute draws
+~~~~~~~~~~~
+
+``items sample --run ci`` (or ``--cells LIST --n N --seed S``) draws every device of every cell on its own: its
+four offsets are normal with the covariance D R D, where R is the correlation matrix of its type and D holds its
+per-device area sigmas. The generator of a cell is seeded by the run's seed and the cell's name, so a cell's
+draws do not depend on the other cells of the run, and the first k samples are the same for any sample count.
+The brute method leaves out the gradient term, which belongs to smos. The CI run (``ci``) is
+sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_ebufn_2 with 200 samples and seed 7, in data/monte_carlo.toml, and
+``make proof`` takes the cells, count and seed of ``[proof]`` in spec/limits.toml. sg13g2_ebufn_2 is sampled
+although it is left out of the library, because its sigmas do not depend on signoff's load convention.
+
+Monte Carlo decks
+~~~~~~~~~~~~~~~~~
+
+One deck for each sample holds every event of its cell at the sigma point, the middle point of the kit's index
+(0.3294 ns, the fourth load of the kit's index of the cell, for a three-state output the whole net). The plans of
+the nominal decks, the three-state events, the output events and the hidden events (for a three-state cell at both
+bus levels), run in turn in one transient, with an unmeasured slot between two plans that carries the inputs
+from the end of one to the start of the next and lets a holder take the next plan's level with its switch open.
+Hidden and three-state events therefore run at the sigma point's load, which their one-axis tables do not index.
+The decks carry the tolerances of the nominal decks. The leakage taken off each slot is the nominal leakage of the
+cell's states, not the sample's, which moves an energy by less than 1e-3 fJ over a slot. A deck with zero
+offsets is run at the same settings, and each row's mean is the nominal table value plus the shift of the Monte
+Carlo mean from that deck. The enable and disable timing tables of a three-state cell keep the slower side state,
+so those rows have no nominal value of their own and carry the Monte Carlo mean.
+
+With zero offsets the deck of sg13g2_nand2b_2 gives the output energies of the pin decks within 0.02 fJ and the
+delays within 0.5 ps, and a higher nmos threshold slows the falls of Y (tests/test_monte_carlo_spice.py).
+
+Step scatter
+~~~~~~~~~~~~
+
+A step error that differs from sample to sample adds to the sigma and does not cancel. Before the Monte Carlo
+run, the first 20 draws of each cell are simulated at the nominal 100 ps ceiling and at each longer candidate
+(200 ps and 400 ps). A candidate passes when, for every row of every cell, the sample sigma of the differences
+between the two ceilings stays within 10 % of the row's sigma at the nominal ceiling. The Monte Carlo ceiling is
+the longest candidate that passes together with every shorter one, and the nominal ceiling when none does.
+The command prints each candidate's worst row, build/CORNER/monte_carlo/brute/step_scatter.json keeps the
+figures, and the report gives the chosen ceiling.
+
+Fit and sigma files
+~~~~~~~~~~~~~~~~~~~
+
+``items fit --method brute`` takes the sample sigma (n - 1) and the mean of every row and writes
+build/CORNER/fit/brute/CELL.json. It fails when the Monte Carlo or nominal file of a cell is missing or garbled,
+when a row has fewer finite samples than the run, and when the sigma point does not lie on the nominal grid.
+``items lib`` then writes one CSV for every fitted cell beside the library, in build/items_CORNER/CELL.csv, with
+the columns cell, pin, related_pin, when, edge, kind, slew_ns, load_pf, mean, sigma_brute, sigma_smos, sigma_bpv,
+samples, seed and run. Its comment lines name the command, say that the smos and bpv columns stay empty until
+those methods exist, and give the units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - pin, related_pin and edge
+     - unit
+   * - output_energy, delay, transition
+     - the output, the input, the output's edge
+     - fJ, ns
+   * - hidden_energy, enable_energy, disable_energy
+     - the input, none, the input's edge
+     - fJ
+   * - enable_delay, enable_transition, disable_delay
+     - the three-state output, the enable input, the edge of Liberty's table (rise for 0 to Z on a disable)
+     - ns
+   * - capacitance
+     - the input, none, its edge, the mean over the output, enable and disable events of the pin
+     - pF
+
+The rules of the methods still to be built stand as they were planned:
+
+* The area and gradient constants describe the difference of a pair of devices in brute, smos and bpv alike, and
+  a pairwise check covers the area term as well as the gradient term.
 * The bpv round trip fits its sensitivities on the brute runs and takes only the output sigmas from the
   moment-matched round-trip runs, and its expected errors are computed for that arrangement
   (own:round_trip:independent_sensitivities).
-* Monte Carlo and replay decks carry the tolerances of the nominal decks (Solver settings), because at the
-  default tolerances the step error differs between samples and adds to every sigma.
-* About 20 Monte Carlo draws of each cell are repeated with the nominal ceiling, and the flow fails if the scatter
-  of the differences in energy, delay or transition exceeds 10 % of any row's sigma; the Monte Carlo step is
-  tightened until it passes (own:sample:step_scatter).
+
+Instance parameters
+~~~~~~~~~~~~~~~~~~~
+
+Mismatch offsets reach the PSP model through instance parameters of the compiled OSDI model (psp103va). The flow
+uses four of them: ``delvto`` (added to the threshold, V), ``factuo`` (the zero-field mobility factor, 1 plus the
+offset), ``l`` and ``w`` (added, m). The wrappers take them as ``dvt``, ``dmu``, ``dl`` and ``dw``. ``items probe``
+checks that each of the four moves the drain current as expected, and finds which other instance parameters move
+it at all.
+
+The candidates are the ``in`` and ``inout`` instance parameters that ``devhelp -csv psp103va`` prints in an
+ngspice session. Every line of that section must parse, and every candidate must be stepped or left out with a
+reason, so a model that gains a parameter stops the probe. The multipliers (``m``, ``_mfactor``, ``mult``), the
+finger count ``nf``, the gate contact count ``ngcon`` and the temperatures (``temp``, ``dt``, ``dta``, ``trise``)
+are left out, because they set the device count, the layout or the temperature rather than a device offset.
+
+The devices are those of sg13g2_inv_1 with the kit's junction geometry (nmos 0.74 µm by 0.13 µm, pmos 1.12 µm by
+0.13 µm) at typ. decks/probe.sp.j2 extends the cell template, so the four offsets go through the wrappers
+themselves. Every other parameter is stepped on a direct instance of the model, in a subcircuit that includes the
+kit's parameter file as the wrapper does. The direct instance without a step must carry the wrapper's current to
+1e-9, and every step is read back from its instance, so that a step the model ignores is not taken for a parameter
+without effect. Each device has its own drain source, and one ngspice session for each device type holds them
+all, with the currents printed to 15 digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - \|Vgs\|
+     - \|Vds\|
+   * - change of every step, and whether it moves the current
+     - 1.2 V
+     - 1.2 V
+   * - square-law fit of the threshold Vt and gain k
+     - 0.7 V and 1.0 V
+     - 1.2 V
+   * - delvto effect against its estimate
+     - 0.85 V
+     - 1.2 V
+   * - factuo effect against its estimate
+     - 0.6 V
+     - 0.05 V
+
+The square law sqrt(Id) = sqrt(k) (Vgs - Vt) is fitted through the two points, which lie in saturation and at
+least 0.27 V above the threshold. The delvto estimate is the relative change of k (Vgs - Vt)² at the middle point
+when Vt grows by the step. The factuo estimate is the step itself, against the change in the linear region. factuo scales the gain of
+the channel but not the model's series resistance, so the change falls short of the step as the channel
+resistance falls. The pmos gave 0.908 of the step at 0.6 V, 0.740 at 0.85 V and 0.583 at 1.2 V, and with the
+kit's series resistance factors (``sg13g2_lv_nmos_rsw1``, ``sg13g2_lv_pmos_rsw1``) set to 1e-6 both types gave
+1.000 at all three (hand decks of 2026-12-20). The factuo point therefore sits about 0.2 V above the threshold, where the
+channel resistance dominates.
+
+The probe fails when one of the four moves the current at 1.2 V by less than 0.1 %, when a ratio of measured to
+estimated effect lies outside 0.8 to 1.2, when a step is not read back, or when an ngspice run fails or leaves a
+value missing. It writes build/probe.md, which ``items report`` includes. ``items probe`` of 2026-12-20 gave these
+figures (pmos voltages, currents and thresholds are magnitudes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - step
+     - nmos change
+     - pmos change
+   * - ``delvto`` (``dvt``)
+     - +10 mV
+     - -2.18 %
+     - -2.16 %
+   * - ``factuo`` (``dmu``)
+     - +0.02
+     - +1.79 %
+     - +1.39 %
+   * - ``l`` (``dl``)
+     - +2 nm
+     - -0.201 %
+     - -2.38 %
+   * - ``w`` (``dw``)
+     - +4 nm
+     - +0.58 %
+     - +0.352 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - Vt
+     - delvto measured, estimate, ratio
+     - factuo measured, estimate, ratio
+   * - nmos
+     - 0.4267 V
+     - -4.73 %, -4.67 %, 1.013
+     - +1.95 %, +2 %, 0.974
+   * - pmos
+     - 0.3713 V
+     - -4.18 %, -4.13 %, 1.011
+     - +1.82 %, +2 %, 0.908
+
+A positive delvto lowers the current of both types, so it raises the threshold magnitude of the pmos as it does
+that of the nmos, and tests/test_probe.py checks that sign. The nmos ``l`` step is the closest to the floor, at
+twice it. None of the 23 other parameters moves the current. The stress (``sa``, ``sb``, ``sd``), well proximity
+(``sc``, ``sca``, ``scb``, ``scc``), edge transistor (``delvtoedge``, ``factuoedge``), gate resistance (``xgw``),
+diffusion square (``nrs``, ``nrd``) and junction (``as``, ``ps``, ``absource``, ``lssource``, ``lgsource``, ``jw``,
+and their drain counterparts) parameters change the current at 1.2 V by nothing within 15 digits, except ``ad``
+and ``pd`` at 1e-14 to 2e-13 of it. The kit's parameter file leaves the edge transistor off (``swedge`` = 0) and sets
+the stress and well proximity coefficients and the diffusion sheet resistance to 0.

@@ -5,14 +5,19 @@ standard cells with ngspice 45 on the kit's own transistor netlists and PSP mode
 that OpenSTA and Yosys read. The nominal flow characterises the six proof cells sg13g2_nand2b_2, sg13g2_buf_8,
 sg13g2_xnor2_1, sg13g2_mux2_1, sg13g2_a221oi_1 and the three-state sg13g2_ebufn_2 at the typical corner
 (mos_tt, 1.20 V, 25 °C). sg13g2_ebufn_2 misses the kit comparison and is left out of build/items_typ.lib; it is in
-build/items_typ_all.lib, which the kit and direct checks read, and signoff/pending gives its figures. The mismatch methods (brute, smos, bpv) and the sigma CSV files are not
-built yet; signoff/pending lists every part of the specification that is still open.
+build/items_typ_all.lib, which the kit and direct checks read, and signoff/pending gives its figures.
+
+Of the three mismatch methods, brute is built: every device is drawn on its own from the assumed statistics of
+data/statistics.toml, and the brute sigma of every event of the CI sample (sg13g2_nand2b_2, sg13g2_xnor2_1 and
+sg13g2_ebufn_2, 200 samples, seed 7) is written to a CSV file beside the library, one a cell, in
+build/items_typ/. smos, bpv, the replay and the proof run are not built yet; signoff/pending lists every part of
+the specification that is still open.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: `items sample`, `items lib` and both comparisons on the built cells at typ |
+| `make run` | the main job: `items sample`, the brute Monte Carlo of the CI sample, `items fit`, `items lib` and both comparisons on the built cells at typ |
 | `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
 | `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (502 s on 8 cores in a run of 2026-12-20 that found most of the 1 ps reference in the cache; the reference takes longer than the settings when it is not) |
 
@@ -24,13 +29,16 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | command | writes |
 |---|---|
 | `items sample --cells LIST --corner typ` | build/typ/nominal/CELL.json, one file a cell |
-| `items lib --corner typ -o build/items_typ.lib` | the Liberty library, and build/items_typ_all.lib with any left-out cells for the checks |
+| `items sample --run ci` (or `--cells LIST --n N --seed S`) | brute Monte Carlo samples at the sigma point, build/typ/monte_carlo/brute/CELL.json, after the step-scatter check has chosen the step ceiling (step_scatter.json) |
+| `items fit --method brute --run ci` | mean and sigma of every row, build/typ/fit/brute/CELL.json |
+| `items lib --corner typ -o build/items_typ.lib` | the Liberty library, build/items_typ_all.lib with any left-out cells for the checks, and the sigma CSV of every fitted cell in build/items_typ/ |
 | `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's event totals, a histogram per class |
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
 | `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
 | `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
 | `items report` | build/report.md from the logs of `make test`; `--before FILE` prints an earlier run's stage times beside |
 | `items bench` | the solver-settings benchmark that `make bench` runs |
+| `items probe` | build/probe.md, which instance parameters of the PSP model move the drain current, and whether the flow's four offsets act as expected |
 
 Every command that runs ngspice takes `--jobs N` (default: the cores this process may use). Cells may be named
 with or without the kit's `sg13g2_` prefix (`--cells nand2b_2,buf_8`).
@@ -53,10 +61,12 @@ The Python dependencies are in pyproject.toml. No package named in the specifica
 | path | contents |
 |---|---|
 | items/ | the Python package |
-| decks/ | SPICE deck templates (Jinja2), one a cell on decks/cell.sp.j2, and decks/direct.sp.j2 |
+| decks/ | SPICE deck templates (Jinja2), one a cell on decks/cell.sp.j2, decks/direct.sp.j2 and decks/probe.sp.j2 |
 | tcl/ | the OpenSTA script of the path check |
 | data/grid.toml | points added to a cell's load index, each with the check that showed the need |
 | data/bench.toml | the grid subset, reference and candidate solver settings of `make bench` |
+| data/statistics.toml | the assumed mismatch statistics: area and gradient constants and correlations |
+| data/monte_carlo.toml | the cells, sample count and seed of the Monte Carlo run in CI |
 | spec/limits.toml | the specification's limits (locked copy) |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | pytest tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
