@@ -6,11 +6,6 @@ from pathlib import Path
 from items import kit, netlist, spec
 
 
-NOT_BUILT = {
-    "replay": "own:replay:brute",
-}
-
-
 def proof_cells():
     return list(spec.read()["proof"]["cells"])
 
@@ -116,11 +111,6 @@ def command_check(args):
     return 2
 
 
-def command_not_built(args):
-    print(f"items {args.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[args.command]}")
-    return 2
-
-
 def parser():
     top = argparse.ArgumentParser(prog="items")
     commands = top.add_subparsers(dest="command", required=True)
@@ -178,10 +168,14 @@ def parser():
     sub.add_argument("--corner", default="typ")
     sub.add_argument("--build", type=Path, default=Path("build"))
     sub.add_argument("--before", type=Path, default=None, help="stages.tsv of an earlier run to print beside")
+    sub.add_argument("--proof", action="store_true", help="the report of make proof, from build/proof/")
 
-    for name in NOT_BUILT:
-        sub = commands.add_parser(name, help="not built yet")
-        sub.add_argument("rest", nargs=argparse.REMAINDER)
+    sub = commands.add_parser("replay", help="the brute sigmas again with the next seed, and one sigma by finite "
+                                             "differences")
+    common(sub)
+    sub.add_argument("--run", choices=("ci", "proof"), default="ci")
+    sub.add_argument("--limits", type=Path, default=spec.LIMITS)
+    sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     return top
 
 
@@ -223,7 +217,10 @@ def main(argv=None):
     if args.command == "report":
         from items import report
         return report.main(args)
-    return command_not_built(args)
+    if args.command == "replay":
+        from items import replay
+        return replay.main(args)
+    parser().error(f"unknown command {args.command}")
 
 
 if __name__ == "__main__":

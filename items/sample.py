@@ -291,7 +291,10 @@ def choose_ceiling(passed, ceilings=CEILINGS):
     return chosen
 
 
-def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=None):
+def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=None, ceiling=None, folder=METHOD):
+    """Brute samples of every cell at the sigma point, written to build/CORNER/monte_carlo/FOLDER/CELL.json.
+
+    Without a ceiling the step-scatter check chooses it; a replay passes the ceiling of the run it repeats."""
     from items import draws, statistics
 
     build = Path(build)
@@ -307,8 +310,43 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
         except draws.DrawError as error:
             failed.setdefault(cell, []).append(str(error))
     scatter_count = min(SCATTER_DRAWS, samples)
+    if ceiling is None:
+        ceiling, summary = choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n)
+        characterise.write(summary, scatter_path(build, corner, folder))
+    else:
+        summary = {"chosen": ceiling}
 
-    # step scatter on the first draws, each longer ceiling against the nominal one
+    # every draw at the chosen ceiling, and the zero-offset deck
+    batch = {}
+    layouts = {}
+    for cell in offsets:
+        if cell in failed:
+            continue
+        jobs_of, layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell], ceiling, f"{seed}.{ceiling}")
+        zero_jobs, _ = monte_carlo_jobs(work[cell], [draws.zero(work[cell].cell)], ceiling, f"zero.{ceiling}")
+        batch[cell] = jobs_of + zero_jobs
+    written = []
+    for cell, results in run_stage(batch, failed, jobs_n, build, f"monte carlo {ceiling}").items():
+        try:
+            found = figures(work[cell], layouts[cell], results)
+        except CELL_ERRORS as error:
+            failed.setdefault(cell, []).append(str(error))
+            continue
+        i, j, slew, load = work[cell].sigma_point()
+        content = {
+            "cell": cell, "corner": corner, "method": METHOD, "run": run, "seed": seed, "samples": samples,
+            "ceiling": ceiling, "sigma_point": {"i": i, "j": j, "slew": slew, "load": load},
+            "rows": [{"key": list(key), "values": values[:-1], "zero": values[-1]}
+                     for key, values in sorted(found.items())],
+        }
+        path = monte_carlo_path(build, corner, folder, cell)
+        characterise.write(content, path)
+        written.append(path)
+    return written, failed, summary
+
+
+def choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n):
+    """The longest ceiling whose step scatter over the first draws passes, and the figures of every candidate."""
     columns = {}
     for ceiling in CEILINGS:
         batch = {}
@@ -336,37 +374,9 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
             ok = ok and not failing
         passed[ceiling] = ok
     ceiling = choose_ceiling(passed)
-
-    # every draw at the chosen ceiling, and the zero-offset deck
-    batch = {}
-    layouts = {}
-    for cell in offsets:
-        if cell in failed:
-            continue
-        jobs_of, layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell], ceiling, f"{seed}.{ceiling}")
-        zero_jobs, _ = monte_carlo_jobs(work[cell], [draws.zero(work[cell].cell)], ceiling, f"zero.{ceiling}")
-        batch[cell] = jobs_of + zero_jobs
-    written = []
-    for cell, results in run_stage(batch, failed, jobs_n, build, f"monte carlo {ceiling}").items():
-        try:
-            found = figures(work[cell], layouts[cell], results)
-        except CELL_ERRORS as error:
-            failed.setdefault(cell, []).append(str(error))
-            continue
-        i, j, slew, load = work[cell].sigma_point()
-        content = {
-            "cell": cell, "corner": corner, "method": METHOD, "run": run, "seed": seed, "samples": samples,
-            "ceiling": ceiling, "sigma_point": {"i": i, "j": j, "slew": slew, "load": load},
-            "rows": [{"key": list(key), "values": values[:-1], "zero": values[-1]}
-                     for key, values in sorted(found.items())],
-        }
-        path = monte_carlo_path(build, corner, METHOD, cell)
-        characterise.write(content, path)
-        written.append(path)
     summary = {"ceilings": list(CEILINGS), "chosen": ceiling, "draws": scatter_count, "share": SCATTER_SHARE,
                "seed": seed, "passed": passed, "cells": report}
-    characterise.write(summary, scatter_path(build, corner, METHOD))
-    return written, failed, summary
+    return ceiling, summary
 
 
 def monte_carlo_main(args):

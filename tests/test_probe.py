@@ -202,7 +202,6 @@ def arguments(build):
 def test_probe_is_a_command():
     args = cli.parser().parse_args(["probe", "--build", "somewhere"])
     assert args.command == "probe" and args.build == Path("somewhere")
-    assert "probe" not in cli.NOT_BUILT
 
 
 def test_missing_kit_fails_and_leaves_no_table(tmp_path, monkeypatch, capsys):

@@ -1,0 +1,214 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+from items import characterise, draws, fit, pending, runner, sample, spec, statistics
+
+SAMPLES = 100
+FOLDER = "brute_replay"
+# the events whose sigma a second simulation recomputes, one output and one hidden event of this cell
+SENSITIVITY_CELL = "sg13g2_nand2b_2"
+SENSITIVITY_ROWS = (("Y", "A_N", "B", "rise", "output_energy"), ("A_N", "", "!B", "rise", "hidden_energy"))
+# finite-difference step, in per-device sigmas
+STEP_SIGMAS = 1.0
+
+
+class ReplayError(RuntimeError):
+    pass
+
+
+def level(path=spec.LIMITS):
+    try:
+        return spec.number("replay", "level", path)
+    except spec.SpecError as error:
+        raise ReplayError(str(error)) from None
+
+
+def ratio_interval(fitted, replayed, family_level, rows):
+    """The interval of the ratio of two sample sigmas of one normal population, fitted over replayed samples, at
+    the family-wise level over rows."""
+    if rows < 1 or replayed < 2 or fitted < 2 or not 0 < family_level < 1:
+        raise ReplayError(f"no interval for {rows} rows of {fitted} and {replayed} samples at {family_level}")
+    alpha = family_level / rows
+    low = stats.f.ppf(alpha / 2, fitted - 1, replayed - 1)
+    high = stats.f.ppf(1 - alpha / 2, fitted - 1, replayed - 1)
+    return math.sqrt(low), math.sqrt(high)
+
+
+def judge(fitted, replayed, family_level):
+    """fitted and replayed: {row: (sigma, samples)} over the same rows. Returns (row, ratio, low, high) of every
+    row, and the rows whose ratio lies outside its interval."""
+    if set(fitted) != set(replayed):
+        missing = sorted(set(fitted) ^ set(replayed))
+        raise ReplayError(f"the replay and the fit hold other rows: {missing[:3]}")
+    if not fitted:
+        raise ReplayError("no row to replay")
+    found = []
+    outside = []
+    for key in sorted(fitted):
+        (sigma, samples), (again, count) = fitted[key], replayed[key]
+        if not sigma > 0 or not math.isfinite(sigma):
+            raise ReplayError(f"{' '.join(key)}: sigma {sigma} fitted")
+        if not again > 0:
+            raise ReplayError(f"{' '.join(key)}: sigma {again} replayed")
+        low, high = ratio_interval(samples, count, family_level, len(fitted))
+        ratio = sigma / again
+        found.append((key, ratio, low, high))
+        if not low <= ratio <= high:
+            outside.append(key)
+    return found, outside
+
+
+# second simulation of a sigma
+
+def combine(sensitivities, sigmas, correlation):
+    """The sigma of a linear function of correlated parameters: sensitivities and sigmas per parameter."""
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    covariance = np.outer(sigmas, sigmas) * np.asarray(correlation, dtype=float)
+    return math.sqrt(float(sensitivities @ covariance @ sensitivities))
+
+
+def central_difference(low, high, step):
+    return (high - low) / (2 * step)
+
+
+def sensitivity_jobs(work, mismatch, ceiling):
+    """Two decks for each device and parameter, the parameter moved by a per-device sigma down and up."""
+    jobs = []
+    planned = []
+    layouts = None
+    keys = [draws.OFFSETS[parameter] for parameter in statistics.PARAMETERS]
+    for device in work.cell.devices:
+        sigmas = draws.sigma(device, mismatch)
+        for index, key in enumerate(keys):
+            step = STEP_SIGMAS * sigmas[index]
+            for sign in (-1, 1):
+                offsets = draws.zero(work.cell)
+                offsets[device.name][key] = sign * step
+                work.offsets = offsets
+                try:
+                    job, layouts = work.monte_carlo_job(
+                        f"{work.cell.name}.{work.corner.name}.fd.{device.name}.{key}.{'up' if sign > 0 else 'down'}",
+                        ceiling)
+                finally:
+                    work.offsets = {}
+                jobs.append(job)
+            planned.append((device, index, step))
+    return jobs, planned, layouts
+
+
+def second_simulation(corner, build, jobs_n, ceiling, fitted_rows):
+    """For each row of SENSITIVITY_ROWS: the sigma from central-difference sensitivities to every device parameter,
+    combined with the per-device sigmas and the correlation of its type, against the brute sigma."""
+    failed = {}
+    mismatch = statistics.read()
+    work = sample.prepared([SENSITIVITY_CELL], corner, build, jobs_n, failed).get(SENSITIVITY_CELL)
+    if failed or work is None:
+        raise ReplayError(f"{SENSITIVITY_CELL} can't be prepared: {failed}")
+    jobs, planned, layouts = sensitivity_jobs(work, mismatch, ceiling)
+    results = runner.run_jobs(jobs, jobs_n=jobs_n, build=build, label="finite differences")
+    rows = [characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, values)) for values in results]
+    found = {}
+    for key in SENSITIVITY_ROWS:
+        if key not in fitted_rows:
+            raise ReplayError(f"the brute fit of {SENSITIVITY_CELL} has no row {sample.row_text(key)}")
+        variance = 0.0
+        for device in work.cell.devices:
+            sensitivities = []
+            for number, (owner, index, step) in enumerate(planned):
+                if owner is device:
+                    low, high = rows[2 * number][key], rows[2 * number + 1][key]
+                    sensitivities.append(central_difference(low, high, step))
+            variance += combine(sensitivities, draws.sigma(device, mismatch),
+                                mismatch[device.kind].correlation) ** 2
+        found[key] = math.sqrt(variance)
+    return found
+
+
+def sampling_interval(samples, family_level, rows):
+    """The interval of a sample sigma over the true sigma, for samples from a normal population."""
+    alpha = family_level / rows
+    return (math.sqrt(stats.chi2.ppf(alpha / 2, samples - 1) / (samples - 1)),
+            math.sqrt(stats.chi2.ppf(1 - alpha / 2, samples - 1) / (samples - 1)))
+
+
+def fit_rows(build, corner, cell):
+    path = fit.fit_path(build, corner, "brute", cell)
+    if not path.is_file():
+        raise ReplayError(f"{path} is missing; run `items fit --method brute` first")
+    try:
+        content = json.loads(path.read_text())
+        return content, {tuple(row["key"]): (row["sigma"], row["samples"]) for row in content["rows"]}
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReplayError(f"{path} is garbled: {error!r}") from None
+
+
+def main(args):
+    try:
+        family_level = level(args.limits)
+        run = sample.monte_carlo_run(args.run)
+        fits = {cell: fit_rows(args.build, args.corner, cell) for cell in run.cells}
+        seeds = {content["seed"] for content, _ in fits.values()}
+        ceilings = {content["ceiling"] for content, _ in fits.values()}
+        if seeds != {run.seed} or len(ceilings) != 1:
+            raise ReplayError(f"the fits of the {run.name} run hold seeds {sorted(seeds)} and ceilings "
+                              f"{sorted(ceilings)}, not seed {run.seed} at one ceiling")
+        ceiling = ceilings.pop()
+        written, failed, _ = sample.monte_carlo(list(run.cells), args.corner, SAMPLES, run.seed + 1, run.name,
+                                                args.build, args.jobs, ceiling=ceiling, folder=FOLDER)
+        if failed:
+            raise ReplayError("; ".join(f"{cell}: {' '.join(messages)}" for cell, messages in failed.items()))
+        fitted = {}
+        replayed = {}
+        for path in written:
+            content = json.loads(Path(path).read_text())
+            for row in content["rows"]:
+                key = (content["cell"], *row["key"])
+                fitted[key] = fits[content["cell"]][1][tuple(row["key"])]
+                replayed[key] = (fit.sample_sigma(row["values"]), len(row["values"]))
+        found, outside = judge(fitted, replayed, family_level)
+        fitted_nand = fits.get(SENSITIVITY_CELL, (None, {}))[1]
+        second = second_simulation(args.corner, args.build, args.jobs, ceiling, fitted_nand) if fitted_nand else {}
+        rows = pending.read(args.pending)
+    except (ReplayError, sample.RunError, fit.FitError, spec.SpecError, pending.PendingError,
+            runner.SimulationError, characterise.CharacteriseError, OSError, KeyError) as error:
+        print(f"items replay failed: {error}")
+        return 1
+
+    low, high = found[0][2], found[0][3]
+    print(f"replay of the brute sigmas of the {run.name} run: {SAMPLES} samples with seed {run.seed + 1} against "
+          f"{run.samples} with seed {run.seed}, {len(found)} rows at the family-wise level {family_level:g}, "
+          f"sigma ratio interval {low:.3f} to {high:.3f}")
+    shown = sorted(found, key=lambda item: abs(math.log(item[1])), reverse=True)[:5]
+    for key, ratio, low, high in shown:
+        mark = "" if low <= ratio <= high else "  OUTSIDE"
+        print(f"  {key[0]} {sample.row_text(key[1:])}: ratio {ratio:.3f}{mark}")
+    status = 0
+    verdict = pending.judge(rows, f"own:replay:{run.name}/brute", not outside,
+                            f"{len(outside)} of {len(found)} rows outside their interval")
+    print(verdict.line())
+    status |= int(verdict.fails)
+
+    if second:
+        interval = sampling_interval(run.samples, family_level, len(second))
+        print(f"second simulation of the brute sigma, central differences of one per-device sigma on every "
+              f"device parameter of {SENSITIVITY_CELL}, against the brute sigma of {run.samples} samples "
+              f"(interval of the ratio {interval[0]:.3f} to {interval[1]:.3f}):")
+        misses = []
+        for key, value in second.items():
+            brute = fitted_nand[key][0]
+            ratio = brute / value
+            inside = interval[0] <= ratio <= interval[1]
+            print(f"  {sample.row_text(key)}: brute {brute:.4g}, finite differences {value:.4g}, ratio {ratio:.3f}"
+                  f"{'' if inside else '  OUTSIDE'}")
+            if not inside:
+                misses.append(key)
+        verdict = pending.judge(rows, f"own:replay:{run.name}/finite_difference", not misses,
+                                f"{len(misses)} of {len(second)} rows outside")
+        print(verdict.line())
+        status |= int(verdict.fails)
+    return status

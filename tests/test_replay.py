@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+import pytest
+
+from items import replay
+from items.replay import ReplayError
+
+# rows of the CI run: sg13g2_nand2b_2 20, sg13g2_xnor2_1 28, sg13g2_ebufn_2 22
+CI_ROWS = 70
+
+
+def test_ratio_interval_of_the_architecture():
+    low, high = replay.ratio_interval(200, 100, 0.003, 360)
+    assert (low, high) == (pytest.approx(0.69, abs=0.01), pytest.approx(1.51, abs=0.01))
+
+
+def test_fewer_rows_give_a_narrower_interval():
+    wide = replay.ratio_interval(200, 100, 0.003, 360)
+    narrow = replay.ratio_interval(200, 100, 0.003, CI_ROWS)
+    assert wide[0] < narrow[0] < 1 < narrow[1] < wide[1]
+
+
+@pytest.mark.parametrize("arguments", [(200, 100, 0.003, 0), (200, 1, 0.003, 5), (200, 100, 0.0, 5),
+                                       (200, 100, 1.0, 5)])
+def test_ratio_interval_refuses_what_it_cannot_judge(arguments):
+    with pytest.raises(ReplayError):
+        replay.ratio_interval(*arguments)
+
+
+def sample_sets(scale, rows=CI_ROWS, seed=11):
+    generator = np.random.default_rng(seed)
+    sigmas = np.exp(generator.normal(size=rows))
+    fitted = {}
+    replayed = {}
+    for number, sigma in enumerate(sigmas):
+        key = ("demo", "Y", "A", "", "rise", f"row{number}")
+        first = generator.normal(0, sigma, 200)
+        second = generator.normal(0, sigma * scale, 100)
+        fitted[key] = (float(np.std(first, ddof=1)), 200)
+        replayed[key] = (float(np.std(second, ddof=1)), 100)
+    return fitted, replayed
+
+
+@pytest.mark.parametrize("seed", [11, 12, 13])
+def test_two_sample_sets_of_one_generator_pass(seed):
+    found, outside = replay.judge(*sample_sets(1.0, seed=seed), 0.003)
+    assert len(found) == CI_ROWS and outside == []
+
+
+@pytest.mark.parametrize("seed", [11, 12, 13])
+def test_every_sigma_scaled_by_one_and_a_half_fails(seed):
+    _, outside = replay.judge(*sample_sets(1.5, seed=seed), 0.003)
+    assert outside
+
+
+def test_one_row_just_past_its_interval_fails_in_both_directions():
+    low, high = replay.ratio_interval(200, 100, 0.003, 2)
+    for ratio, passes in ((high * 0.999, True), (high * 1.001, False), (low * 1.001, True), (low * 0.999, False)):
+        fitted = {("a",): (ratio, 200), ("b",): (2.0, 200)}
+        replayed = {("a",): (1.0, 100), ("b",): (2.0, 100)}
+        assert (replay.judge(fitted, replayed, 0.003)[1] == []) == passes, ratio
+
+
+@pytest.mark.parametrize("fitted, replayed, message", [
+    ({("a",): (1.0, 200)}, {("b",): (1.0, 100)}, "other rows"),
+    ({}, {}, "no row"),
+    ({("a",): (0.0, 200)}, {("a",): (1.0, 100)}, "sigma 0.0"),
+    ({("a",): (1.0, 200)}, {("a",): (math.nan, 100)}, "nan replayed"),
+    ({("a",): (1.0, 200)}, {("a",): (0.0, 100)}, "0.0 replayed"),
+])
+def test_replay_of_bad_rows_fails(fitted, replayed, message):
+    with pytest.raises(ReplayError, match=message):
+        replay.judge(fitted, replayed, 0.003)
+
+
+# the finite-difference combination
+
+def test_combination_of_a_linear_function_by_hand():
+    # f = 3 x - 2 y, sigma x 0.5, sigma y 2, correlation 0.4
+    by_hand = math.sqrt(9 * 0.25 + 4 * 4 - 2 * 3 * 2 * 0.4 * 0.5 * 2)
+    assert replay.combine([3, -2], [0.5, 2], [[1, 0.4], [0.4, 1]]) == pytest.approx(by_hand, rel=1e-12)
+    # the other order of the parameters
+    assert replay.combine([-2, 3], [2, 0.5], [[1, 0.4], [0.4, 1]]) == pytest.approx(by_hand, rel=1e-12)
+    # a swapped correlation sign shows
+    assert replay.combine([3, -2], [0.5, 2], [[1, -0.4], [-0.4, 1]]) > by_hand * 1.1
+
+
+def test_central_difference_of_a_linear_and_a_square_term():
+    function = lambda x: 3 * x + 5 * x ** 2 + 1
+    assert replay.central_difference(function(-0.1), function(0.1), 0.1) == pytest.approx(3, rel=1e-12)
+
+
+def test_sensitivities_and_combination_recover_a_linear_function():
+    # the same steps as the flow: one sigma down and up on each parameter
+    sigmas = [0.5, 2.0]
+    function = lambda x, y: 3 * x - 2 * y
+    sensitivities = [replay.central_difference(function(-sigmas[0], 0), function(sigmas[0], 0), sigmas[0]),
+                     replay.central_difference(function(0, -sigmas[1]), function(0, sigmas[1]), sigmas[1])]
+    assert sensitivities == pytest.approx([3, -2], rel=1e-12)
+
+
+def test_sampling_interval_catches_a_factor_of_two():
+    low, high = replay.sampling_interval(200, 0.003, 2)
+    assert 0.75 < low < 1 < high < 1.3
+    assert not low <= 2 <= high and not low <= 0.5 <= high
+
+
+def test_level_of_the_specification(tmp_path):
+    assert replay.level() == pytest.approx(0.003)
+    path = tmp_path / "limits.toml"
+    path.write_text("[replay]\nother = 1\n")
+    with pytest.raises(ReplayError, match="replay"):
+        replay.level(path)
