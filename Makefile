@@ -8,7 +8,7 @@ ALL_LIB = $(LIB:.lib=_all.lib)
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: venv run test sample monte_carlo lib compare paths signoff pending report bench clean
+.PHONY: venv run test sample monte_carlo lib compare paths signoff pending report proof bench clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,6 +43,9 @@ pending: venv
 
 report: venv
 	$(PY) -m items report
+
+proof: venv
+	PY=$(PY) CORNER=$(CORNER) JOBS="$(JOBS)" bash tests/proof.sh
 
 bench: venv
 	$(PY) -m items bench --corner $(CORNER) -o build/bench_$(CORNER).md $(JOBS_FLAG)

@@ -1,14 +1,18 @@
 import csv
+import datetime
 import json
 import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
 from items import characterise, sample
 
 # seconds on 2 cores, from the architecture's budget table; the whole CI's 56 min less 3 min of installs
-BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240, "monte_carlo": 1800}
+BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
+# the Monte Carlo stage of the budget table spans these stages
+GROUPS = {("monte_carlo", "replay"): 1800}
 WHOLE_BUDGET = 3180
 
 
@@ -57,6 +61,14 @@ def stage_section(rows, cpu_count, before=None, before_path=None):
         lines.append(f"| {row['stage']} | {status} | {row['seconds']:.1f} |{then if before is not None else ''}"
                      f" {budget or '-'}{over} |")
         total += row["seconds"]
+    seconds = {row["stage"]: row["seconds"] for row in rows}
+    for members, budget in GROUPS.items():
+        if not any(member in seconds for member in members):
+            continue
+        spent = sum(seconds.get(member, 0.0) for member in members)
+        over = " over budget" if spent > budget else ""
+        then = f" {sum(earlier.get(member, 0.0) for member in members):.1f} |" if before is not None else ""
+        lines.append(f"| {' and '.join(members)} | | {spent:.1f} |{then} {budget}{over} |")
     if before is None:
         lines.append(f"| all stages | | {total:.1f} | {WHOLE_BUDGET} |")
         return lines
@@ -186,6 +198,9 @@ def build(build_dir=Path("build"), corner="typ", before=None):
         ("Instance parameters (`items probe`)", probe_section(build_dir / "probe.md", stage_rows)),
         ("Monte Carlo (`items sample --run ci`, `items fit --method brute`)",
          monte_carlo_section(build_dir, corner, stage_rows)),
+        ("Replay and a second simulation of the sigma (`items replay --run ci`)",
+         log_section(stages / "replay.log", r"^replay of|OUTSIDE|own:replay|^second simulation|finite differences ",
+                     "replay")),
         ("Sign-off (`signoff run signoff/items.toml`)",
          log_section(stages / "signoff.log", r"^(PASS|FAIL|OPEN|N/A|SKIP) |^SIGNOFF", "signoff")),
     ]
@@ -195,9 +210,67 @@ def build(build_dir=Path("build"), corner="typ", before=None):
     return "\n".join(lines)
 
 
+def run_line(build_dir, rows):
+    """The commit, date, core count and time of the run whose stages are rows."""
+    root = Path(__file__).resolve().parents[1]
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=root,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, cwd=root, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"can't ask git for the commit: {error}") from None
+    state = " with uncommitted changes" if changed else ""
+    seconds = sum(row["seconds"] for row in rows)
+    day = datetime.date.fromtimestamp((Path(build_dir) / "stages.tsv").stat().st_mtime).isoformat()
+    return (f"Run of `make proof` at commit {commit}{state} on {day}, on {cores()} cores, "
+            f"{seconds:.1f} s in all.")
+
+
+def sigma_table(build_dir, corner, method="brute"):
+    """Every row of every fitted cell."""
+    fits = sorted((Path(build_dir) / corner / "fit" / method).glob("*.json"))
+    if not fits:
+        raise ReportError(f"no {method} fits in {Path(build_dir) / corner / 'fit' / method}")
+    lines = ["Energy in fJ, delay and transition in ns, capacitance in pF, at the sigma point of each cell.", ""]
+    for path in fits:
+        content = json.loads(path.read_text())
+        lines += [f"### {content['cell']}", "",
+                  f"{len(content['rows'])} rows, {content['rows'][0]['samples']} samples, seed {content['seed']}, "
+                  f"slew {content['slew']} ns, load {content['load']} pF, ceiling {content['ceiling']}.", "",
+                  "| arc | when | edge | kind | mean | sigma |", "|---|---|---|---|---|---|"]
+        for row in content["rows"]:
+            pin, related_pin, when, edge, kind = row["key"]
+            arc = f"{related_pin}->{pin}" if related_pin else pin
+            lines.append(f"| {arc} | {when or '1'} | {edge} | {kind} | {row['mean']:.5g} | {row['sigma']:.4g} |")
+        lines.append("")
+    return lines
+
+
+def proof(build_dir, corner="typ"):
+    build_dir = Path(build_dir)
+    rows = read_stages(build_dir / "stages.tsv")
+    stages = build_dir / "stages"
+    sections = [
+        ("Stage times", stage_section(rows, cores())),
+        ("Monte Carlo (`items sample --run proof`, `items fit --method brute`)",
+         monte_carlo_section(build_dir, corner, rows)),
+        ("Replay and a second simulation of the sigma (`items replay --run proof`)",
+         log_section(stages / "replay.log", r"^replay of|OUTSIDE|own:replay|^second simulation|finite differences ",
+                     "replay")),
+        ("Brute sigma of every event", sigma_table(build_dir, corner)),
+    ]
+    lines = ["# ITEMS proof run", "", "Generated by `items report --proof` from build/proof/ after `make proof`.", "",
+             run_line(build_dir, rows), ""]
+    for title, body in sections:
+        lines += [f"## {title}", ""] + body + [""]
+    return "\n".join(lines)
+
+
 def main(args):
     try:
-        text = build(args.build, args.corner, args.before)
+        text = proof(args.build, args.corner) if getattr(args, "proof", False) else build(args.build, args.corner,
+                                                                                           args.before)
     except (ReportError, OSError, KeyError, ValueError, json.JSONDecodeError) as error:
         print(f"items report failed: {error}")
         return 1

@@ -1,31 +1,13 @@
 #!/usr/bin/env bash
 # every stage runs even after one fails, and the exit status says whether any failed
 set -u
-mkdir -p build/stages
+stages=build/stages
 summary=build/stages.tsv
-printf 'stage\tstatus\tseconds\n' > "$summary"
-failed=0
 jobs_flag=${JOBS:+--jobs $JOBS}
+source "$(dirname "$0")/stage.sh"
 
 # items lib writes this beside LIB with the left-out cells for the kit and direct checks
 all_lib=${LIB%.lib}_all.lib
-
-stage() {
-    local name=$1
-    shift
-    local log=build/stages/$name.log
-    echo "== $name: $*"
-    local start status micros
-    start=${EPOCHREALTIME/./}
-    "$@" 2>&1 | tee "$log"
-    status=${PIPESTATUS[0]}
-    micros=$(( ${EPOCHREALTIME/./} - start ))
-    printf '%s\t%s\t%d.%d\n' "$name" "$status" $((micros / 1000000)) $((micros / 100000 % 10)) >> "$summary"
-    if [ "$status" -ne 0 ]; then
-        echo "== $name FAILED with status $status"
-        failed=1
-    fi
-}
 
 stage pytest "$PY" -m pytest -q -m "not ngspice" tests
 stage pytest_ngspice "$PY" -m pytest -q -m ngspice tests
@@ -33,6 +15,7 @@ stage probe "$PY" -m items probe
 stage sample "$PY" -m items sample --cells "$CELLS" --corner "$CORNER" $jobs_flag
 stage monte_carlo "$PY" -m items sample --run ci --corner "$CORNER" $jobs_flag
 stage fit "$PY" -m items fit --method brute --run ci --corner "$CORNER"
+stage replay "$PY" -m items replay --run ci --corner "$CORNER" $jobs_flag
 stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
 stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$all_lib"
 stage compare_direct "$PY" -m items compare --against direct --lib "$all_lib" $jobs_flag

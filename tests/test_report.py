@@ -124,3 +124,36 @@ def test_monte_carlo_section_without_its_files_fails(tmp_path):
 def test_monte_carlo_section_of_a_run_without_the_stage_says_so(tmp_path):
     lines = report.monte_carlo_section(tmp_path, "typ", [{"stage": "sample", "status": 0, "seconds": 1.0}])
     assert lines == ["The monte_carlo stage did not run in this `make test`, so there are no Monte Carlo figures."]
+
+
+@pytest.mark.parametrize("replay, over", [(799.9, ""), (800.1, " over budget")])
+def test_monte_carlo_stages_share_one_budget(tmp_path, replay, over):
+    path = stages_file(tmp_path, f"stage\tstatus\tseconds\nmonte_carlo\t0\t1000.0\nreplay\t0\t{replay}\n")
+    lines = report.stage_section(report.read_stages(path), 2)
+    assert f"| monte_carlo and replay | | {1000 + replay:.1f} | 1800{over} |" in lines
+
+
+def test_proof_report(tmp_path):
+    monte_carlo_files(tmp_path)
+    for path in (tmp_path / "typ" / "fit" / "brute").glob("*.json"):
+        content = json.loads(path.read_text())
+        content.update(slew=0.3294, load=0.05, ceiling="100p")
+        for row in content["rows"]:
+            row["mean"] = 0.4
+        path.write_text(json.dumps(content))
+    stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\nreplay\t0\t60.5\n")
+    (tmp_path / "stages").mkdir()
+    (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\npass own:replay:proof/brute: 0 of 3\n")
+    text = report.proof(tmp_path)
+    assert "Run of `make proof` at commit " in text and ", 660.5 s in all." in text
+    assert "| A->Y | B | fall | delay | 0.4 | 0.003 |" in text
+    assert "pass own:replay:proof/brute: 0 of 3" in text
+
+
+def test_proof_report_without_its_inputs_fails(tmp_path):
+    stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\n")
+    with pytest.raises(ReportError):
+        report.proof(tmp_path)
+    monte_carlo_files(tmp_path)
+    with pytest.raises(ReportError, match="replay.log is missing"):
+        report.proof(tmp_path)

@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# make proof: the brute method on every proof cell, in build/proof with the ngspice cache of build/
+set -u
+proof=build/proof
+stages=$proof/stages
+summary=$proof/stages.tsv
+jobs_flag=${JOBS:+--jobs $JOBS}
+mkdir -p build/cache "$proof"
+ln -sfn ../cache "$proof/cache"
+source "$(dirname "$0")/stage.sh"
+
+stage sample "$PY" -m items sample --corner "$CORNER" --build "$proof" $jobs_flag
+stage monte_carlo "$PY" -m items sample --run proof --corner "$CORNER" --build "$proof" $jobs_flag
+stage fit "$PY" -m items fit --method brute --run proof --corner "$CORNER" --build "$proof"
+stage lib "$PY" -m items lib --corner "$CORNER" --build "$proof" -o "$proof/items_$CORNER.lib"
+stage replay "$PY" -m items replay --run proof --corner "$CORNER" --build "$proof" $jobs_flag
+stage report "$PY" -m items report --proof --corner "$CORNER" --build "$proof"
+
+echo "== proof stages"
+cat "$summary"
+[ "$failed" -eq 0 ] && echo "make proof: every stage passed" || echo "make proof: at least one stage failed"
+exit "$failed"
