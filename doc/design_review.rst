@@ -47,8 +47,10 @@ Findings of the plan review
      - Per-row statistical gates fail a correct flow in most runs.
      - high
      - Replay at a family-wise level of 0.003/R with a fixed seed; methods gated by class median.
-     - not built (own:replay:*, own:methods:*)
-     - no
+     - tests/test_replay.py (two sample sets of one generator pass and every sigma scaled by 1.5 fails at the
+       CI sample's 70 rows; one row just inside and just past its interval on both sides); the methods part is
+       not built (own:methods:*)
+     - replay of brute
    * - R5
      - A disabled sg13g2_ebufn_2 output floats and moves by several hundred millivolts.
      - high

@@ -790,6 +790,44 @@ those methods exist, and give the units.
      - the input, none, its edge, the mean over the output, enable and disable events of the pin
      - pF
 
+Replay
+~~~~~~
+
+``items replay --run ci`` runs the brute Monte Carlo of the run again with 100 samples and the run's seed plus
+one, at the ceiling of the fit, and compares the sigma of every row with the fitted one. Under a correct flow the
+ratio of the fitted to the replayed sample sigma is that of two samples of one normal population, so its
+interval comes from the F distribution with 199 and 99 degrees of freedom. The level is the specification's
+0.003 shared over the R rows checked (0.003/R for each row), so a correct flow fails one run in about 330
+whatever the row count. The 70 rows of the CI sample give an interval of 0.709 to 1.457, and about 360 rows would
+give 0.69 to 1.51, where one row 1.5 times off is caught only about half the time. The test therefore scales
+every row. The command prints the interval, the five rows furthest from 1 and the verdict under
+``own:replay:RUN/brute``.
+
+The same command simulates one Monte Carlo sigma a second way. For the output event A_N to Y rise when B and the
+hidden event A_N rise when !B of sg13g2_nand2b_2, the deck of every event is run with each parameter of each
+device moved alone by one per-device sigma down and up, and the central differences give the sensitivity of the
+energy to every device parameter. Each device's sensitivities are combined with its per-device sigmas and the
+correlation of its type, and the devices add in variance, because they are drawn independently. The brute sigma
+must lie within the sampling interval of a sample sigma of 200 samples at the same family-wise level (0.844 to
+1.161 of the result for two rows), under ``own:replay:RUN/finite_difference``.
+
+On 2026-12-20 the replay of the CI sample put all 70 rows inside their interval, the furthest at 1.208
+(sg13g2_xnor2_1 A to Y rise transition when B), and the finite differences gave 0.05467 fJ and 0.05329 fJ against
+the brute 0.05636 fJ and 0.05372 fJ, ratios of 1.031 and 1.008 (``items replay --run ci`` on the samples of an
+``items sample --run ci`` run of that day, 4 workers).
+
+Proof run
+~~~~~~~~~
+
+``make proof`` runs ``items sample``, ``items sample --run proof``, ``items fit --method brute --run proof``,
+``items lib`` and ``items replay --run proof`` on the six proof cells at typ with 200 samples and seed 7, using
+every core, in build/proof/ with the ngspice cache of build/ (tests/proof.sh). ``items report --proof`` then writes
+build/proof/report.md with the commit, the date, the core count and the time of the run, the stage times, the step
+scatter, the replay and finite-difference figures, and the mean and brute sigma of every row of every cell.
+doc/samples/proof_typ.md is its committed copy. A proof row that misses stands on signoff/pending under
+``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
+runs never match each other.
+
 The rules of the methods still to be built stand as they were planned:
 
 * The area and gradient constants describe the difference of a pair of devices in brute, smos and bpv alike, and

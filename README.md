@@ -10,8 +10,10 @@ build/items_typ_all.lib, which the kit and direct checks read, and signoff/pendi
 Of the three mismatch methods, brute is built: every device is drawn on its own from the assumed statistics of
 data/statistics.toml, and the brute sigma of every event of the CI sample (sg13g2_nand2b_2, sg13g2_xnor2_1 and
 sg13g2_ebufn_2, 200 samples, seed 7) is written to a CSV file beside the library, one a cell, in
-build/items_typ/. smos, bpv, the replay and the proof run are not built yet; signoff/pending lists every part of
-the specification that is still open.
+build/items_typ/. `items replay` simulates every row again with the next seed and holds it to its confidence
+interval, and recomputes two sigmas from finite-difference sensitivities. `make proof` runs the brute method on all
+six cells (doc/samples/proof_typ.md). smos and bpv are not built yet; signoff/pending lists every part of the
+specification that is still open.
 
 ## Commands
 
@@ -19,6 +21,7 @@ the specification that is still open.
 |---|---|
 | `make run` | the main job: `items sample`, the brute Monte Carlo of the CI sample, `items fit`, `items lib` and both comparisons on the built cells at typ |
 | `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
+| `make proof` | `items sample`, the brute Monte Carlo, `items fit`, `items lib` and `items replay` on all six cells at typ with every core, in build/proof/, and build/proof/report.md |
 | `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (502 s on 8 cores in a run of 2026-12-20 that found most of the 1 ps reference in the cache; the reference takes longer than the settings when it is not) |
 
 `make test` runs every stage even when an earlier one fails, and exits non-zero if any stage failed.
@@ -31,12 +34,13 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | `items sample --cells LIST --corner typ` | build/typ/nominal/CELL.json, one file a cell |
 | `items sample --run ci` (or `--cells LIST --n N --seed S`) | brute Monte Carlo samples at the sigma point, build/typ/monte_carlo/brute/CELL.json, after the step-scatter check has chosen the step ceiling (step_scatter.json) |
 | `items fit --method brute --run ci` | mean and sigma of every row, build/typ/fit/brute/CELL.json |
+| `items replay --run ci` | the brute run again with 100 samples and the seed plus one, each row's sigma ratio against its interval at the family-wise level 0.003/R, and two sigmas of sg13g2_nand2b_2 from finite differences |
 | `items lib --corner typ -o build/items_typ.lib` | the Liberty library, build/items_typ_all.lib with any left-out cells for the checks, and the sigma CSV of every fitted cell in build/items_typ/ |
 | `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's event totals, a histogram per class |
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
 | `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
 | `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
-| `items report` | build/report.md from the logs of `make test`; `--before FILE` prints an earlier run's stage times beside |
+| `items report` | build/report.md from the logs of `make test`; `--before FILE` prints an earlier run's stage times beside; `--proof --build build/proof` writes the proof report |
 | `items bench` | the solver-settings benchmark that `make bench` runs |
 | `items probe` | build/probe.md, which instance parameters of the PSP model move the drain current, and whether the flow's four offsets act as expected |
 
