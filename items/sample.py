@@ -413,6 +413,10 @@ def monte_carlo_main(args):
     print(f"Monte Carlo step ceiling: {summary['chosen']}")
     for path in written:
         print(f"wrote {path}")
+    return failures(failed, cells)
+
+
+def failures(failed, cells):
     for cell, messages in failed.items():
         for message in messages:
             print(f"FAIL {cell}: {message}")
@@ -439,10 +443,4 @@ def main(args):
             print(f"  largest change of a hidden energy from a bus held at vss to one at vdd: {spread['fj']:+.3f} fJ "
                   f"on {spread['pin']} {spread['edge']} when {spread['when']} at {spread['slew']} ns "
                   "(the table holds the mean)")
-    for cell, messages in failed.items():
-        for message in messages:
-            print(f"FAIL {cell}: {message}")
-    if failed:
-        print(f"items sample failed for {len(failed)} of {len(cells)} cells")
-        return 1
-    return 0
+    return failures(failed, cells)
