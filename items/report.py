@@ -1,9 +1,7 @@
 import csv
-import datetime
 import json
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -199,7 +197,7 @@ def build(build_dir=Path("build"), corner="typ", before=None):
         ("Monte Carlo (`items sample --run ci`, `items fit --method brute`)",
          monte_carlo_section(build_dir, corner, stage_rows)),
         ("Replay and a second simulation of the sigma (`items replay --run ci`)",
-         log_section(stages / "replay.log", r"^replay of|OUTSIDE|own:replay|^second simulation|finite differences ",
+         log_section(stages / "replay.log", r"^replay of|: ratio |own:replay|^second simulation|finite differences ",
                      "replay")),
         ("Sign-off (`signoff run signoff/items.toml`)",
          log_section(stages / "signoff.log", r"^(PASS|FAIL|OPEN|N/A|SKIP) |^SIGNOFF", "signoff")),
@@ -211,20 +209,19 @@ def build(build_dir=Path("build"), corner="typ", before=None):
 
 
 def run_line(build_dir, rows):
-    """The commit, date, core count and time of the run whose stages are rows."""
-    root = Path(__file__).resolve().parents[1]
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=root,
-                                check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, cwd=root, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"can't ask git for the commit: {error}") from None
-    state = " with uncommitted changes" if changed else ""
+    """The commit, date, core count and time of the run whose stages are rows; tests/proof.sh writes the first
+    three to build/proof/run.txt as it starts."""
+    path = Path(build_dir) / "run.txt"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing, so the run has no commit, date and core count")
+    fields = dict(line.split("=", 1) for line in path.read_text().splitlines() if "=" in line)
+    missing = sorted({"commit", "changed", "date", "cores"} - set(fields))
+    if missing:
+        raise ReportError(f"{path} lacks {', '.join(missing)}")
+    state = " with uncommitted changes" if fields["changed"].strip() else ""
     seconds = sum(row["seconds"] for row in rows)
-    day = datetime.date.fromtimestamp((Path(build_dir) / "stages.tsv").stat().st_mtime).isoformat()
-    return (f"Run of `make proof` at commit {commit}{state} on {day}, on {cores()} cores, "
-            f"{seconds:.1f} s in all.")
+    return (f"Run of `make proof` at commit {fields['commit']}{state} on {fields['date']}, on {fields['cores']} "
+            f"cores, {seconds:.1f} s in all.")
 
 
 def sigma_table(build_dir, corner, method="brute"):
@@ -256,7 +253,7 @@ def proof(build_dir, corner="typ"):
         ("Monte Carlo (`items sample --run proof`, `items fit --method brute`)",
          monte_carlo_section(build_dir, corner, rows)),
         ("Replay and a second simulation of the sigma (`items replay --run proof`)",
-         log_section(stages / "replay.log", r"^replay of|OUTSIDE|own:replay|^second simulation|finite differences ",
+         log_section(stages / "replay.log", r"^replay of|: ratio |own:replay|^second simulation|finite differences ",
                      "replay")),
         ("Brute sigma of every event", sigma_table(build_dir, corner)),
     ]

@@ -133,19 +133,24 @@ def test_monte_carlo_stages_share_one_budget(tmp_path, replay, over):
     assert f"| monte_carlo and replay | | {1000 + replay:.1f} | 1800{over} |" in lines
 
 
-def test_proof_report(tmp_path):
-    monte_carlo_files(tmp_path)
-    for path in (tmp_path / "typ" / "fit" / "brute").glob("*.json"):
+def proof_files(build):
+    monte_carlo_files(build)
+    for path in (build / "typ" / "fit" / "brute").glob("*.json"):
         content = json.loads(path.read_text())
         content.update(slew=0.3294, load=0.05, ceiling="100p")
         for row in content["rows"]:
             row["mean"] = 0.4
         path.write_text(json.dumps(content))
+
+
+def test_proof_report(tmp_path):
+    proof_files(tmp_path)
     stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\nreplay\t0\t60.5\n")
     (tmp_path / "stages").mkdir()
     (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\npass own:replay:proof/brute: 0 of 3\n")
+    (tmp_path / "run.txt").write_text("commit=abc1234\nchanged=\ndate=2026-12-20\ncores=8\n")
     text = report.proof(tmp_path)
-    assert "Run of `make proof` at commit " in text and ", 660.5 s in all." in text
+    assert "Run of `make proof` at commit abc1234 on 2026-12-20, on 8 cores, 660.5 s in all." in text
     assert "| A->Y | B | fall | delay | 0.4 | 0.003 |" in text
     assert "pass own:replay:proof/brute: 0 of 3" in text
 
@@ -154,6 +159,13 @@ def test_proof_report_without_its_inputs_fails(tmp_path):
     stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\n")
     with pytest.raises(ReportError):
         report.proof(tmp_path)
-    monte_carlo_files(tmp_path)
+    proof_files(tmp_path)
     with pytest.raises(ReportError, match="replay.log is missing"):
+        report.proof(tmp_path)
+    (tmp_path / "stages").mkdir()
+    (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\n")
+    with pytest.raises(ReportError, match="run.txt is missing"):
+        report.proof(tmp_path)
+    (tmp_path / "run.txt").write_text("commit=abc1234\ndate=2026-12-20\n")
+    with pytest.raises(ReportError, match="lacks changed, cores"):
         report.proof(tmp_path)
