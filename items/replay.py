@@ -171,8 +171,11 @@ def main(args):
                 fitted[key] = fits[content["cell"]][1][tuple(row["key"])]
                 replayed[key] = (fit.sample_sigma(row["values"]), len(row["values"]))
         found, outside = judge(fitted, replayed, family_level)
-        fitted_nand = fits.get(SENSITIVITY_CELL, (None, {}))[1]
-        second = second_simulation(args.corner, args.build, args.jobs, ceiling, fitted_nand) if fitted_nand else {}
+        if SENSITIVITY_CELL not in fits:
+            raise ReplayError(f"the {run.name} run holds no {SENSITIVITY_CELL}, whose sigmas the second simulation "
+                              "recomputes")
+        fitted_nand = fits[SENSITIVITY_CELL][1]
+        second = second_simulation(args.corner, args.build, args.jobs, ceiling, fitted_nand)
         rows = pending.read(args.pending)
     except (ReplayError, sample.RunError, fit.FitError, spec.SpecError, pending.PendingError,
             runner.SimulationError, characterise.CharacteriseError, OSError, KeyError) as error:
@@ -193,22 +196,21 @@ def main(args):
     print(verdict.line())
     status |= int(verdict.fails)
 
-    if second:
-        interval = sampling_interval(run.samples, family_level, len(second))
-        print(f"second simulation of the brute sigma, central differences of one per-device sigma on every "
-              f"device parameter of {SENSITIVITY_CELL}, against the brute sigma of {run.samples} samples "
-              f"(interval of the ratio {interval[0]:.3f} to {interval[1]:.3f}):")
-        misses = []
-        for key, value in second.items():
-            brute = fitted_nand[key][0]
-            ratio = brute / value
-            inside = interval[0] <= ratio <= interval[1]
-            print(f"  {sample.row_text(key)}: brute {brute:.4g}, finite differences {value:.4g}, ratio {ratio:.3f}"
-                  f"{'' if inside else '  OUTSIDE'}")
-            if not inside:
-                misses.append(key)
-        verdict = pending.judge(rows, f"own:replay:{run.name}/finite_difference", not misses,
-                                f"{len(misses)} of {len(second)} rows outside")
-        print(verdict.line())
-        status |= int(verdict.fails)
+    interval = sampling_interval(run.samples, family_level, len(second))
+    print(f"second simulation of the brute sigma, central differences of one per-device sigma on every "
+          f"device parameter of {SENSITIVITY_CELL}, against the brute sigma of {run.samples} samples "
+          f"(interval of the ratio {interval[0]:.3f} to {interval[1]:.3f}):")
+    misses = []
+    for key, value in second.items():
+        brute = fitted_nand[key][0]
+        ratio = brute / value
+        inside = interval[0] <= ratio <= interval[1]
+        print(f"  {sample.row_text(key)}: brute {brute:.4g}, finite differences {value:.4g}, ratio {ratio:.3f}"
+              f"{'' if inside else '  OUTSIDE'}")
+        if not inside:
+            misses.append(key)
+    verdict = pending.judge(rows, f"own:replay:{run.name}/finite_difference", not misses,
+                            f"{len(misses)} of {len(second)} rows outside")
+    print(verdict.line())
+    status |= int(verdict.fails)
     return status

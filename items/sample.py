@@ -401,7 +401,12 @@ def monte_carlo_main(args):
     if samples < 2 or seed < 0:
         print(f"items sample: --n {samples} and --seed {seed} must be at least 2 and 0")
         return 2
-    written, failed, summary = monte_carlo(cells, args.corner, samples, seed, run, Path(args.build), args.jobs)
+    from items import draws, statistics
+    try:
+        written, failed, summary = monte_carlo(cells, args.corner, samples, seed, run, Path(args.build), args.jobs)
+    except (statistics.StatisticsError, draws.DrawError, runner.SimulationError) as error:
+        print(f"items sample failed: {error}")
+        return 1
     for ceiling in CEILINGS[1:]:
         state = "passes" if summary["passed"].get(ceiling) else "fails"
         print(f"step scatter at {ceiling} against {CEILINGS[0]} over {summary['draws']} draws {state}:")

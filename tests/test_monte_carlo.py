@@ -1,3 +1,4 @@
+import argparse
 import csv
 import json
 import math
@@ -268,3 +269,16 @@ def test_sigma_csv(tmp_path):
 
 def test_sigma_csv_path_sits_beside_the_library(tmp_path):
     assert fit.sigma_csv_path(tmp_path / "items_typ.lib", "demo") == tmp_path / "items_typ" / "demo.csv"
+
+
+def test_a_refused_statistics_file_fails_the_run(monkeypatch, capsys, tmp_path):
+    from items import statistics
+
+    def refuse(*_):
+        raise statistics.StatisticsError("data/statistics.toml: nmos.correlation is not symmetric")
+
+    monkeypatch.setattr(statistics, "read", refuse)
+    args = argparse.Namespace(run=None, cells=["sg13g2_nand2b_2"], n=4, seed=7, corner="typ", build=tmp_path,
+                              jobs=1)
+    assert sample.main(args) == 1
+    assert "items sample failed: data/statistics.toml: nmos.correlation is not symmetric" in capsys.readouterr().out

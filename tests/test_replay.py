@@ -1,3 +1,5 @@
+import argparse
+import json
 import math
 
 import numpy as np
@@ -112,3 +114,22 @@ def test_level_of_the_specification(tmp_path):
     path.write_text("[replay]\nother = 1\n")
     with pytest.raises(ReplayError, match="replay"):
         replay.level(path)
+
+
+def test_a_run_without_the_cell_of_the_second_simulation_fails(monkeypatch, capsys, tmp_path):
+    from items import fit, sample
+
+    run = sample.MonteCarloRun("ci", ("sg13g2_xnor2_1",), "typ", 200, 7)
+    monkeypatch.setattr(sample, "monte_carlo_run", lambda name: run)
+    path = fit.fit_path(tmp_path, "typ", "brute", "sg13g2_xnor2_1")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"seed": 7, "ceiling": "100p", "rows": [
+        {"key": ["Y", "A", "B", "rise", "delay"], "sigma": 0.01, "samples": 200}]}))
+    row = {"key": ["Y", "A", "B", "rise", "delay"], "values": [0.1, 0.11, 0.12], "zero": 0.11}
+    written = tmp_path / "replayed.json"
+    written.write_text(json.dumps({"cell": "sg13g2_xnor2_1", "rows": [row]}))
+    monkeypatch.setattr(sample, "monte_carlo", lambda *arguments, **keywords: ([written], {}, {}))
+    args = argparse.Namespace(limits=replay.spec.LIMITS, run="ci", build=tmp_path, corner="typ", jobs=1,
+                              pending=tmp_path / "pending")
+    assert replay.main(args) == 1
+    assert "holds no sg13g2_nand2b_2" in capsys.readouterr().out
