@@ -321,8 +321,9 @@ and in them the stages whose work did not change moved by up to 36 % (signoff, 5
 stage times resolve no change of cost either. A later clean clone at e937d6a took 527.7 s and 187.2 s, the
 direct check past the 180 s budget of then. The architecture now gives the nominal grids 11 min and the direct
 runs 4 min on 2 cores, and a clean clone at 953f114, with the conditioned hidden pairs and the trapezoid charges,
-took 398.3 s and 119.5 s (``taskset -c 0,1``, 2026-12-20, other jobs on the remaining cores; the report of that run
-is doc/samples/report_typ_2cores.md, its stage times doc/samples/stages_typ_2cores_953f114.tsv).
+took 398.3 s and 119.5 s (``taskset -c 0,1``, 2026-12-20, other jobs on the remaining cores, stage times in
+doc/samples/stages_typ_2cores_953f114.tsv). A clean clone at 08832f6, with the Monte Carlo stages, took 464.8 s and
+134.5 s while ``make proof`` ran on the other six cores (doc/samples/report_typ_2cores.md).
 
 Simulation
 ----------
@@ -759,6 +760,11 @@ between the two ceilings stays within 10 % of the row's sigma at the nominal cei
 the longest candidate that passes together with every shorter one, and the nominal ceiling when none does.
 The command prints each candidate's worst row, build/CORNER/monte_carlo/brute/step_scatter.json keeps the
 figures, and the report gives the chosen ceiling.
+
+On 2 cores the brute run of the CI sample took 274.7 s and its replay 105.8 s, 380.5 s of the Monte Carlo
+stage's 30 min (clean clone at 08832f6, doc/samples/report_typ_2cores.md). The brute run simulated 241 decks
+of each cell (200 samples, 40 at the longer step-scatter ceilings and the zero-offset deck), about 1.1 s of wall
+time a sample of the three cells, so the 800 samples of the three methods and the replays come to about 16 min.
 
 Fit and sigma files
 ~~~~~~~~~~~~~~~~~~~

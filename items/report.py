@@ -65,7 +65,8 @@ def stage_section(rows, cpu_count, before=None, before_path=None):
             continue
         spent = sum(seconds.get(member, 0.0) for member in members)
         over = " over budget" if spent > budget else ""
-        then = f" {sum(earlier.get(member, 0.0) for member in members):.1f} |" if before is not None else ""
+        ran_before = [earlier[member] for member in members if member in earlier]
+        then = (f" {sum(ran_before):.1f} |" if ran_before else " - |") if before is not None else ""
         lines.append(f"| {' and '.join(members)} | | {spent:.1f} |{then} {budget}{over} |")
     if before is None:
         lines.append(f"| all stages | | {total:.1f} | {WHOLE_BUDGET} |")

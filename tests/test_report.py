@@ -169,3 +169,11 @@ def test_proof_report_without_its_inputs_fails(tmp_path):
     (tmp_path / "run.txt").write_text("commit=abc1234\ndate=2026-12-20\n")
     with pytest.raises(ReportError, match="lacks changed, cores"):
         report.proof(tmp_path)
+
+
+def test_monte_carlo_stages_without_a_before_run_of_them(tmp_path):
+    path = stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t100.0\nreplay\t0\t50.0\n")
+    (tmp_path / "before").mkdir()
+    earlier = stages_file(tmp_path / "before", "stage\tstatus\tseconds\nsample\t0\t400.0\n")
+    lines = report.stage_section(report.read_stages(path), 2, report.read_stages(earlier), earlier)
+    assert "| monte_carlo and replay | | 150.0 | - | 1800 |" in lines
