@@ -106,8 +106,10 @@ def command_check(args):
         return paths.main(["--lib", str(args.lib or Path(args.build) / f"items_{args.corner}.lib"),
                            "--corner", args.corner, "--build", str(args.build)]
                           + (["--jobs", str(args.jobs)] if args.jobs else []))
-    keys = {"sigma-space": "own:sigma_space:*", "round-trip": "own:round_trip:*"}
-    print(f"items check {args.what} is not built yet; it stands on signoff/pending as {keys[args.what]}")
+    if args.what == "sigma-space":
+        from items import sigma_space
+        return sigma_space.main(args)
+    print(f"items check {args.what} is not built yet; it stands on signoff/pending as own:round_trip:*")
     return 2
 
 
@@ -145,6 +147,9 @@ def parser():
     common(sub)
     sub.add_argument("what", choices=("paths", "sigma-space", "round-trip"))
     sub.add_argument("--lib", type=Path, default=None)
+    sub.add_argument("--run", choices=("ci", "proof"), default="ci", help="the Monte Carlo run whose cells to check")
+    sub.add_argument("--limits", type=Path, default=spec.LIMITS)
+    sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
 
     sub = commands.add_parser("fit", help="sigmas per row from the Monte Carlo samples")
     common(sub)
