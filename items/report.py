@@ -5,7 +5,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from items import characterise, sample
+from items import characterise, sample, sigma_space
 
 # seconds on 2 cores, from the architecture's budget table; the whole CI's 56 min less 3 min of installs
 BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
@@ -161,6 +161,21 @@ def monte_carlo_section(build_dir, corner, stages, method="brute"):
     return lines
 
 
+def sigma_space_section(path, rows):
+    """The verdict of each sigma-space check and the recomputed claims, all of which the log must hold when the
+    stage ran."""
+    if not any(row["stage"] == "sigma_space" for row in rows):
+        return ["The sigma_space stage did not run in this `make test`, so there are no sigma-space figures."]
+    lines = log_section(path, r"^items check sigma-space|^(pass|FAIL|listed miss) own:sigma_space:|^claim ",
+                        "sigma-space")
+    wanted = {name: rf"^(pass|FAIL|listed miss) own:sigma_space:\w+/{name}: " for name in sigma_space.CHECKS}
+    wanted.update({"claim II-D": r"^claim II-D: ", "claim II-A": r"^claim II-A paper"})
+    missing = [name for name, pattern in wanted.items() if not any(re.search(pattern, line) for line in lines)]
+    if missing:
+        raise ReportError(f"{path} lacks the figures of {', '.join(missing)}")
+    return lines
+
+
 def probe_section(path, rows):
     """path: the table of items probe; rows: the stages of the run, which say whether the probe ran."""
     path = Path(path)
@@ -199,6 +214,8 @@ def build(build_dir=Path("build"), corner="typ", before=None):
         ("Replay and a second simulation of the sigma (`items replay --run ci`)",
          log_section(stages / "replay.log", r"^replay of|: ratio |own:replay|^second simulation|finite differences ",
                      "replay")),
+        ("Sigma space and the claims of the smos paper (`items check sigma-space --run ci`)",
+         sigma_space_section(stages / "sigma_space.log", stage_rows)),
         ("Sign-off (`signoff run signoff/items.toml`)",
          log_section(stages / "signoff.log", r"^(PASS|FAIL|OPEN|N/A|SKIP) |^SIGNOFF", "signoff")),
     ]

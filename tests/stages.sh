@@ -15,6 +15,7 @@ stage probe "$PY" -m items probe
 stage sample "$PY" -m items sample --cells "$CELLS" --corner "$CORNER" $jobs_flag
 stage monte_carlo "$PY" -m items sample --run ci --corner "$CORNER" $jobs_flag
 stage fit "$PY" -m items fit --method brute --run ci --corner "$CORNER"
+stage sigma_space "$PY" -m items check sigma-space --run ci
 stage replay "$PY" -m items replay --run ci --corner "$CORNER" $jobs_flag
 stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
 stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$all_lib"

@@ -169,3 +169,45 @@ def test_proof_report_without_its_inputs_fails(tmp_path):
     (tmp_path / "run.txt").write_text("commit=abc1234\ndate=2026-12-20\n")
     with pytest.raises(ReportError, match="lacks changed, cores"):
         report.proof(tmp_path)
+
+
+SIGMA_SPACE_LOG = """items check sigma-space, ci run: sg13g2_nand2b_2, seed 7, 100000 draws
+pass own:sigma_space:ci/pairwise_gradient: worst 0.470 % of 24 items (limit 1 %) at a: b
+pass own:sigma_space:ci/pairwise: worst 0.650 % of 24 items (limit 1 %) at a: b
+listed miss own:sigma_space:ci/correlation: worst 0.0120 of 36 items (limit 0.01) at a: b
+pass own:sigma_space:ci/covariance: worst 7.73e-16 of 4 items (limit 1e-09) at a: b
+claim II-D: worst reproduced correlation of the draws off by 0.0120 with all components
+claim II-A paper, Table I VFB, W/L 3/2 um: 0.144 at 50 um
+"""
+SIGMA_SPACE_STAGES = [{"stage": "sigma_space", "status": 0, "seconds": 2.0}]
+
+
+def test_sigma_space_section(tmp_path):
+    log = tmp_path / "sigma_space.log"
+    log.write_text("progress\n" + SIGMA_SPACE_LOG)
+    lines = report.sigma_space_section(log, SIGMA_SPACE_STAGES)
+    assert lines[0] == "```" and "progress" not in lines
+    assert "listed miss own:sigma_space:ci/correlation: worst 0.0120 of 36 items (limit 0.01) at a: b" in lines
+
+
+@pytest.mark.parametrize("dropped, named", [("ci/covariance", "covariance"), ("ci/pairwise:", "pairwise"),
+                                            ("claim II-A", "claim II-A"), ("claim II-D", "claim II-D")])
+def test_sigma_space_section_lacking_a_figure_fails(tmp_path, dropped, named):
+    log = tmp_path / "sigma_space.log"
+    log.write_text("".join(line + "\n" for line in SIGMA_SPACE_LOG.splitlines() if dropped not in line))
+    with pytest.raises(ReportError, match=f"lacks the figures of {named}$"):
+        report.sigma_space_section(log, SIGMA_SPACE_STAGES)
+
+
+def test_sigma_space_section_of_a_failed_check_fails(tmp_path):
+    log = tmp_path / "sigma_space.log"
+    log.write_text("items check sigma-space failed: no device positions\n")
+    with pytest.raises(ReportError, match="lacks the figures of pairwise_gradient, pairwise, correlation"):
+        report.sigma_space_section(log, SIGMA_SPACE_STAGES)
+    with pytest.raises(ReportError, match="missing"):
+        report.sigma_space_section(tmp_path / "absent.log", SIGMA_SPACE_STAGES)
+
+
+def test_sigma_space_section_of_a_run_without_the_stage_says_so(tmp_path):
+    lines = report.sigma_space_section(tmp_path / "absent.log", [{"stage": "sample", "status": 0, "seconds": 1.0}])
+    assert lines == ["The sigma_space stage did not run in this `make test`, so there are no sigma-space figures."]
