@@ -95,8 +95,9 @@ Findings of the plan review
      - The 0.01 correlation check alone misses a transposed eigenvector matrix.
      - medium
      - An exact covariance check; realistic correlations.
-     - not built (own:sigma_space:*, own:faults:pca_transposed)
-     - no
+     - ``items check sigma-space`` (covariance and correlation rows); the two pca_transposed faults of
+       signoff/items.toml
+     - yes
    * - R12
      - ABC refused a two-cell library, and its default script fails without an inverter.
      - high

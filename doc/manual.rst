@@ -6,7 +6,8 @@ SG13G2 standard cells with ngspice 45 on the kit's transistor netlists and PSP m
 Liberty library. The nominal flow is built for sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1
 and sg13g2_a221oi_1 at typ.
 The mismatch part is described at the end: ``items probe``, the statistics file, the brute method on the CI
-sample and the sigma CSV files are built, while smos, bpv, the replay and the proof run are not.
+sample, the sigma CSV files, the replay, the proof run and the smos generator with its sigma-space check are
+built, while the smos fit and bpv are not.
 
 Flow
 ----
@@ -49,6 +50,12 @@ Flow
      - the library, tests/cases/paths/paths.v
      - build/paths/
      - a path delay exceeds the limit, or a tool fails
+   * - ``items check sigma-space --run ci``
+     - data/statistics.toml, data/monte_carlo.toml, the kit's CDL, device positions from items/geometry.py,
+       signoff/pending
+     - the printed figures
+     - a figure misses its limit on an unlisted row, a listed row passes, or the positions are missing or
+       garbled
    * - ``items pending --build build``
      - signoff/pending, build/CORNER/verdicts/
      - the printed list
@@ -616,6 +623,13 @@ Planted faults
    * - the length of XN1 of sg13g2_nand2b_2 doubled
      - tests/faults/doubled_length.patch
      - signoff's arcs check after ``items lib`` rebuilds the cell
+   * - W times L of smos taken in square metres
+     - tests/faults/wl_unit.patch
+     - the hand calculation of one device's smos sigma (tests/test_sigma_space.py)
+   * - the eigenvector matrix of the principal components transposed
+     - tests/faults/pca_transposed.patch
+     - the covariance check and, as a second entry, the correlation check of ``items check sigma-space`` on the
+       positions of tests/cases/sigma_space/cells.toml (``test_case_passes`` in tests/test_sigma_space.py)
 
 Pending list
 ------------
@@ -730,6 +744,77 @@ The brute method leaves out the gradient term, which belongs to smos. The CI run
 sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_ebufn_2 with 200 samples and seed 7, in data/monte_carlo.toml, and
 ``make proof`` takes the cells, count and seed of ``[proof]`` in spec/limits.toml. sg13g2_ebufn_2 is sampled
 although it is left out of the library, because its sigmas do not depend on signoff's load convention.
+
+smos
+~~~~
+
+The smos generator (items/sigma_space.py) follows Statistical Modeling of Device Mismatch for Analog MOS
+Integrated Circuits, sections II-A to II-D. The variance of the difference of a parameter between two devices of
+one type is A²/(2 W1 L1) + A²/(2 W2 L2) + S² D², where A and S are the area and gradient constants of the
+statistics file, W and L are in µm and D is the distance of the two devices in µm. Each device carries the
+per-device area sigma of brute times its own correlated unit normals. The gradient term enters through
+sigma-space coordinates, which are built for each device type by the triangular construction of section II-B with
+the first device at the origin. The construction is done as a pivoted Cholesky factorisation of the Gram matrix of
+the device positions, so that the coordinates lie exactly as far apart as the devices. An axis whose pivot falls
+below 1e-12 of the largest is dropped, so the devices of one row give one axis. Each axis has one set of
+correlated unit normals, which every device of the type shares, and a device's gradient offset is its coordinate
+on each axis times the gradient constant times the normals of that axis. Devices of different types are
+independent.
+
+The correlated normals come from a principal component analysis of the correlation matrix of the type (section
+II-C). With the eigenvectors V and eigenvalues Λ from ``numpy.linalg.eigh``, V Λ^½ z turns independent unit normals
+z into correlated ones. All four components are kept unless a retained share of the variance is asked for. The
+generator is seeded by the run's seed and the cell name, as brute is, and gives its offsets in the same form.
+
+Device positions are the centroids of the gate fingers of each device, which items/geometry.py reads from the
+kit's LVS of the cell. Positions that lack a device of the cell, name another device, hold a coordinate that is
+not a finite number, or put two devices of one type at one point are refused.
+
+``items check sigma-space`` takes the positions of every cell of the CI run (``--run proof`` for the six cells)
+and draws 100,000 samples with the run's seed, without simulation. Pairs are taken within one device type, and
+every pair is judged for each of the four parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - figure
+     - limit
+   * - ``own:sigma_space:RUN/pairwise_gradient``
+     - pairwise sigma of the gradient component alone, with the area terms at zero, against S D
+     - 1 %
+   * - ``own:sigma_space:RUN/pairwise``
+     - pairwise sigma of the whole generator against the square root of A²/(2 W1 L1) + A²/(2 W2 L2) + S² D²
+     - 1 %
+   * - ``own:sigma_space:RUN/correlation``
+     - sample correlations of the first device's area normals and of each axis's normals against the
+       statistics file
+     - 0.01
+   * - ``own:sigma_space:RUN/covariance``
+     - exact covariance of the generator, whole and gradient alone, against the target, each entry over the
+       product of the largest target sigmas of its two parameters
+     - 1e-9
+
+The whole pairwise figure can't see the gradient term, because in these cells the area part of a pair is several
+hundred times the gradient part, so the gradient component is judged alone as well. The target covariance is
+built from brute's per-device sigmas and the Gram matrix of the positions, and the generator's from the
+coordinates and the principal components, so the exact check compares two separate constructions. The command
+prints the worst item of each figure and judges it with the pending list. A check that can't run fails, as does
+a run without positions or without a device pair.
+
+At 100,000 draws a sample correlation has a standard error of about 0.003, so a correct generator exceeds 0.01 on
+one of the 96 correlation items of the CI sample at about one seed in 20 (14 of 300 seeds on the positions of
+tests/cases/sigma_space/cells.toml), and on one of the about 216 items of the six cells at about one seed in
+eight. The seed is fixed, so the verdict is reproducible. The exact covariance check has no such spread.
+
+The same command recomputes two claims of the paper and prints them without a verdict. Section II-D says that the
+generated correlations deviate from their targets by less than 1 %. The command prints the check's worst
+correlation error with all components and with the 96 % share that section II-C retains. For the four parameters
+of the statistics file, that share keeps all four components, and three components would keep 92.6 % (nmos) and
+90.2 % (pmos) with exact correlation errors of 0.21 and 0.30. Section II-A says that the distance of two devices
+matters little when they are small. The command prints the largest ratio of S D to the area sigma of a pair in
+every cell, and the same ratio for the first row of the paper's Table I (VFB, 0.0623 V µm and 7.33e-5 V/µm) on
+its test transistors (W/L of 3/2, 20/2 and 20/4 µm at 50, 100 and 150 µm), where it runs from 0.144 to 1.58.
 
 Monte Carlo decks
 ~~~~~~~~~~~~~~~~~

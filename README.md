@@ -12,7 +12,9 @@ data/statistics.toml, and the brute sigma of every event of the CI sample (sg13g
 sg13g2_ebufn_2, 200 samples, seed 7) is written to a CSV file beside the library, one a cell, in
 build/items_typ/. `items replay` simulates every row again with the next seed and holds it to its confidence
 interval, and recomputes two sigmas from finite-difference sensitivities. `make proof` runs the brute method on all
-six cells (doc/samples/proof_typ.md). smos and bpv are not built yet; signoff/pending lists every part of the
+six cells (doc/samples/proof_typ.md). The smos generator is built with `items check sigma-space`, which holds its
+pairwise sigmas, correlations and covariance to their limits without simulation and takes the device positions
+from items/geometry.py. The smos fit and bpv are not built yet; signoff/pending lists every part of the
 specification that is still open.
 
 ## Commands
@@ -37,6 +39,7 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | `items replay --run ci` | the brute run again with 100 samples and the seed plus one, each row's sigma ratio against its interval at the family-wise level 0.003/R, and two sigmas of sg13g2_nand2b_2 from finite differences |
 | `items lib --corner typ -o build/items_typ.lib` | the Liberty library, build/items_typ_all.lib with any left-out cells for the checks, and the sigma CSV of every fitted cell in build/items_typ/ |
 | `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's event totals, a histogram per class |
+| `items check sigma-space --run ci` | nothing; prints the four sigma-space figures of the smos generator on the cells of the run and the recomputed claims of its paper |
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
 | `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
 | `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
