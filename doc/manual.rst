@@ -768,8 +768,18 @@ z into correlated ones. All four components are kept unless a retained share of 
 generator is seeded by the run's seed and the cell name, as brute is, and gives its offsets in the same form.
 
 Device positions are the centroids of the gate fingers of each device, which items/geometry.py reads from the
-kit's LVS of the cell. Positions that lack a device of the cell, name another device, hold a coordinate that is
-not a finite number, or put two devices of one type at one point are refused.
+kit's LVS of the cell. The cell is copied out of the kit's GDS, and the kit's own deck
+(libs.tech/klayout/tech/lvs/run_lvs.py, ``--run_mode=deep``) compares it with the kit's CDL on one core. The deck
+exits 0 even when the netlists differ, so a run passes only when its log says that the netlists match and the
+lvsdb pairs the cell and every device. The cross-reference of the lvsdb gives each CDL device its layout device,
+and its fingers are the polygons of GatPoly (5/0) over Activ (1/0), the layer numbers read from the deck's
+layers_definitions.lvs, that lie inside the device's gate terminal shapes. A device's finger count must equal its
+``ng`` in the CDL. The positions are cached under build/geometry/ by the SHA-256 of the GDS, the CDL and the cell
+name. All six proof cells pass, each in 3 to 6 s, and the devices of sg13g2_nand2b_2 lie at (0.515, 1.02) µm (N0),
+(1.81, 0.935) µm (N2, two fingers) and (2.84, 0.935) µm (N1, two fingers), with the pmos devices above them,
+which agrees with the centroids read from the GDS records without KLayout (tests/test_geometry.py).
+Positions that lack a device of the cell, name another device, hold a coordinate that is not a finite number, or
+put two devices of one type at one point are refused.
 
 ``items check sigma-space`` takes the positions of every cell of the CI run (``--run proof`` for the six cells)
 and draws 100,000 samples with the run's seed, without simulation. Pairs are taken within one device type, and

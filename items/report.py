@@ -270,6 +270,8 @@ def proof(build_dir, corner="typ"):
         ("Stage times", stage_section(rows, cores())),
         ("Monte Carlo (`items sample --run proof`, `items fit --method brute`)",
          monte_carlo_section(build_dir, corner, rows)),
+        ("Sigma space and the claims of the smos paper (`items check sigma-space --run proof`)",
+         sigma_space_section(stages / "sigma_space.log", rows)),
         ("Replay and a second simulation of the sigma (`items replay --run proof`)",
          log_section(stages / "replay.log", r"^replay of|: ratio |own:replay|^second simulation|finite differences ",
                      "replay")),

@@ -18,6 +18,7 @@ source "$(dirname "$0")/stage.sh"
 stage sample "$PY" -m items sample --corner "$CORNER" --build "$proof" $jobs_flag
 stage monte_carlo "$PY" -m items sample --run proof --corner "$CORNER" --build "$proof" $jobs_flag
 stage fit "$PY" -m items fit --method brute --run proof --corner "$CORNER" --build "$proof"
+stage sigma_space "$PY" -m items check sigma-space --run proof --build "$proof"
 stage lib "$PY" -m items lib --corner "$CORNER" --build "$proof" -o "$proof/items_$CORNER.lib"
 stage replay "$PY" -m items replay --run proof --corner "$CORNER" --build "$proof" $jobs_flag
 stage report "$PY" -m items report --proof --corner "$CORNER" --build "$proof"
