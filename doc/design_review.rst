@@ -957,3 +957,42 @@ Monte Carlo were built.
      - Kept, as the figures of the published range that the statistics file takes; smos and its claims are to
        be judged with them.
      - ``own:fit:smos``; data/statistics.toml
+
+Findings while building the smos generator
+------------------------------------------
+
+Each of these was found by a run of the generator, its check or the kit's LVS deck while the first part of smos
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The kit's run_lvs.py exits 0 when the layout and the CDL differ, so a cell with a widened device would
+       have given positions.
+     - high
+     - A run passes only when the log says the netlists match and the lvsdb pairs the cell and every device;
+       a finger count other than the CDL's ``ng`` is an error as well.
+     - tests/test_geometry.py (nand2b_2 with N0 widened in its CDL fails and names the cell)
+   * - K2
+     - KLayout's terminal shapes of a merged multi-finger device hold only one finger, so the positions of
+       two-finger devices came out at one finger.
+     - medium
+     - The fingers are the GatPoly over Activ polygons inside each device's gate terminal shapes, completed
+       from the lvsdb's merged devices, and both sources must agree.
+     - tests/test_geometry.py (nand2b_2 against the centroids read from the GDS records)
+   * - K3
+     - At 100,000 draws a sample correlation has a standard error of about 0.003, so the 0.01 limit fails a
+       correct generator at about one seed in 20 on the CI sample's 96 correlation items and one in eight on
+       the six cells (14 of 300 seeds on the positions of tests/cases/sigma_space/cells.toml).
+     - low
+     - Kept as the specification gives it, with the seed fixed so that a verdict repeats; the exact covariance
+       check carries the proof, and a miss at the run's seed would stand on the pending list with its figure.
+       Seed 7 passes on the kit's positions (worst 0.0074).
+     - ``items check sigma-space --run ci`` in CI; manual, smos
