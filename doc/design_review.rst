@@ -981,8 +981,8 @@ was built.
        a finger count other than the CDL's ``ng`` is an error as well.
      - tests/test_geometry.py (nand2b_2 with N0 widened in its CDL fails and names the cell)
    * - K2
-     - KLayout's terminal shapes of a merged multi-finger device hold only one finger, so the positions of
-       two-finger devices came out at one finger.
+     - KLayout's terminal shapes of a multi-finger device leave out the fingers it merged into it, so taken
+       alone they would place a two-finger device at one of its fingers.
      - medium
      - The fingers are the GatPoly over Activ polygons inside each device's gate terminal shapes, completed
        from the lvsdb's merged devices, and both sources must agree.
