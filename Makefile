@@ -24,6 +24,8 @@ sample: venv
 monte_carlo: venv
 	$(PY) -m items sample --run ci --corner $(CORNER) $(JOBS_FLAG)
 	$(PY) -m items fit --method brute --run ci --corner $(CORNER)
+	$(PY) -m items sample --run ci --method smos --corner $(CORNER) $(JOBS_FLAG)
+	$(PY) -m items fit --method smos --run ci --corner $(CORNER)
 
 lib: venv
 	$(PY) -m items lib --corner $(CORNER) -o $(LIB)

@@ -861,6 +861,31 @@ stage's 30 min (clean clone at 08832f6, doc/samples/report_typ_2cores.md). The b
 of each cell (200 samples, 40 at the longer step-scatter ceilings and the zero-offset deck), about 1.1 s of wall
 time a sample of the three cells, so the 800 samples of the three methods and the replays come to about 16 min.
 
+smos Monte Carlo and the method comparison
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``items sample --run ci --method smos`` runs the same decks with the offsets of the smos generator (smos above),
+200 samples with seed 7, at the ceiling that the step-scatter check chose for brute, which it reads from
+build/CORNER/monte_carlo/brute/step_scatter.json. ``items fit --method smos`` fits them as brute's, and
+``items lib`` writes the smos sigma of every row into the sigma_smos column of the cell's CSV, refusing a smos fit
+of another run or seed or with other rows. ``items replay --method smos`` replays the smos column against its own
+generator with seed 8 and 100 samples, at the same family-wise level.
+
+``items compare --against brute --run ci`` reads the sigma CSV files of the run's cells and takes, for every
+energy row, the ratio of the smos sigma to the brute sigma. The rows fall into the six energy classes (output
+rise and fall by the output's edge, hidden rise and fall and the three-state enable and disable by the input's
+edge), and the median ratio of each class must lie within the specification's 20 % of 1. The worst row of each
+class, the one furthest from 1, is printed, and a histogram of each class is written to build/hist/ as
+methods_smos_CLASS.png. A class without rows fails, because nothing was compared, as do a CSV with a missing or
+extra column, a sigma that is not a number and a row without a smos sigma. Each class is judged under
+``own:methods:RUN/smos/CLASS``.
+
+On 2026-12-20 the CI sample gave class medians of 0.985 (output rise), 0.992 (output fall), 1.027 (hidden rise),
+0.969 (hidden fall), 0.866 (three-state enable, two rows) and 0.893 (three-state disable, two rows), and the smos
+replay put all 70 rows inside their interval (``items compare --against brute`` and ``items replay --method smos``
+on the samples of that day in build/). With gradient constants of a few µV/µm the gradient term adds about 0.2 %
+to a pair's sigma in these cells, so smos and brute differ mostly by their draws.
+
 Fit and sigma files
 ~~~~~~~~~~~~~~~~~~~
 

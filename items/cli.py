@@ -76,12 +76,13 @@ def command_lib(args):
             continue
         path = fit.sigma_csv_path(output, item["cell"])
         try:
-            content = json.loads(fit.fit_path(args.build, args.corner, "brute", item["cell"]).read_text())
-            fit.write_sigma_csv({"brute": content}, path, command)
+            fits = {method: json.loads(fit.fit_path(args.build, args.corner, method, item["cell"]).read_text())
+                    for method in fit.BUILT if fit.fit_path(args.build, args.corner, method, item["cell"]).is_file()}
+            fit.write_sigma_csv(fits, path, command)
         except (fit.FitError, ValueError, KeyError, OSError) as error:
             print(f"items lib failed: the sigma file of {item['cell']}: {error}")
             return 1
-        print(f"wrote {path} with {len(content['rows'])} rows")
+        print(f"wrote {path} with {len(fits['brute']['rows'])} rows and the sigmas of {', '.join(fits)}")
     for item in data:
         if not item["hidden"]:
             print(f"{item['cell']}: no hidden-power group, because every input edge moves the output")
@@ -95,9 +96,8 @@ def command_compare(args):
     if args.against == "direct":
         from items import direct
         return direct.main(args)
-    print(f"items compare --against {args.against} is not built yet; it stands on signoff/pending "
-          f"as own:methods:*")
-    return 2
+    from items import methods
+    return methods.main(args)
 
 
 def command_check(args):
@@ -129,6 +129,7 @@ def parser():
     sub.add_argument("--seed", type=int, default=None)
     sub.add_argument("--run", choices=("ci", "proof"), default=None,
                      help="the Monte Carlo run whose cells, sample count and seed fill those not given")
+    sub.add_argument("--method", choices=("brute", "smos"), default="brute", help="the generator of the offsets")
 
     sub = commands.add_parser("lib", help="write the Liberty file")
     common(sub)
@@ -142,6 +143,7 @@ def parser():
     sub.add_argument("--lib", type=Path, default=None)
     sub.add_argument("--limits", type=Path, default=spec.LIMITS)
     sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    sub.add_argument("--run", choices=("ci", "proof"), default="ci", help="the Monte Carlo run of --against brute")
 
     sub = commands.add_parser("check", help="project checks")
     common(sub)
@@ -179,6 +181,7 @@ def parser():
                                              "differences")
     common(sub)
     sub.add_argument("--run", choices=("ci", "proof"), default="ci")
+    sub.add_argument("--method", choices=("brute", "smos"), default="brute")
     sub.add_argument("--limits", type=Path, default=spec.LIMITS)
     sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     return top

@@ -8,7 +8,6 @@ from scipy import stats
 from items import characterise, draws, fit, pending, runner, sample, spec, statistics
 
 SAMPLES = 100
-FOLDER = "brute_replay"
 # the events whose sigma a second simulation recomputes, one output and one hidden event of this cell
 SENSITIVITY_CELL = "sg13g2_nand2b_2"
 SENSITIVITY_ROWS = (("Y", "A_N", "B", "rise", "output_energy"), ("A_N", "", "!B", "rise", "hidden_energy"))
@@ -136,10 +135,10 @@ def sampling_interval(samples, family_level, rows):
             math.sqrt(stats.chi2.ppf(1 - alpha / 2, samples - 1) / (samples - 1)))
 
 
-def fit_rows(build, corner, cell):
-    path = fit.fit_path(build, corner, "brute", cell)
+def fit_rows(build, corner, cell, method="brute"):
+    path = fit.fit_path(build, corner, method, cell)
     if not path.is_file():
-        raise ReplayError(f"{path} is missing; run `items fit --method brute` first")
+        raise ReplayError(f"{path} is missing; run `items fit --method {method}` first")
     try:
         content = json.loads(path.read_text())
         return content, {tuple(row["key"]): (row["sigma"], row["samples"]) for row in content["rows"]}
@@ -151,7 +150,8 @@ def main(args):
     try:
         family_level = level(args.limits)
         run = sample.monte_carlo_run(args.run)
-        fits = {cell: fit_rows(args.build, args.corner, cell) for cell in run.cells}
+        method = getattr(args, "method", None) or "brute"
+        fits = {cell: fit_rows(args.build, args.corner, cell, method) for cell in run.cells}
         seeds = {content["seed"] for content, _ in fits.values()}
         ceilings = {content["ceiling"] for content, _ in fits.values()}
         if seeds != {run.seed} or len(ceilings) != 1:
@@ -159,7 +159,8 @@ def main(args):
                               f"{sorted(ceilings)}, not seed {run.seed} at one ceiling")
         ceiling = ceilings.pop()
         written, failed, _ = sample.monte_carlo(list(run.cells), args.corner, SAMPLES, run.seed + 1, run.name,
-                                                args.build, args.jobs, ceiling=ceiling, folder=FOLDER)
+                                                args.build, args.jobs, ceiling=ceiling, folder=f"{method}_replay",
+                                                method=method)
         if failed:
             raise ReplayError("; ".join(f"{cell}: {' '.join(messages)}" for cell, messages in failed.items()))
         fitted = {}
@@ -171,11 +172,13 @@ def main(args):
                 fitted[key] = fits[content["cell"]][1][tuple(row["key"])]
                 replayed[key] = (fit.sample_sigma(row["values"]), len(row["values"]))
         found, outside = judge(fitted, replayed, family_level)
-        if SENSITIVITY_CELL not in fits:
-            raise ReplayError(f"the {run.name} run holds no {SENSITIVITY_CELL}, whose sigmas the second simulation "
-                              "recomputes")
-        fitted_nand = fits[SENSITIVITY_CELL][1]
-        second = second_simulation(args.corner, args.build, args.jobs, ceiling, fitted_nand)
+        second = {}
+        if method == "brute":
+            if SENSITIVITY_CELL not in fits:
+                raise ReplayError(f"the {run.name} run holds no {SENSITIVITY_CELL}, whose sigmas the second "
+                                  "simulation recomputes")
+            fitted_nand = fits[SENSITIVITY_CELL][1]
+            second = second_simulation(args.corner, args.build, args.jobs, ceiling, fitted_nand)
         rows = pending.read(args.pending)
     except (ReplayError, sample.RunError, fit.FitError, spec.SpecError, pending.PendingError,
             runner.SimulationError, characterise.CharacteriseError, OSError, KeyError) as error:
@@ -183,7 +186,7 @@ def main(args):
         return 1
 
     low, high = found[0][2], found[0][3]
-    print(f"replay of the brute sigmas of the {run.name} run: {SAMPLES} samples with seed {run.seed + 1} against "
+    print(f"replay of the {method} sigmas of the {run.name} run: {SAMPLES} samples with seed {run.seed + 1} against "
           f"{run.samples} with seed {run.seed}, {len(found)} rows at the family-wise level {family_level:g}, "
           f"sigma ratio interval {low:.3f} to {high:.3f}")
     shown = sorted(found, key=lambda item: abs(math.log(item[1])), reverse=True)[:5]
@@ -191,11 +194,13 @@ def main(args):
         mark = "" if low <= ratio <= high else "  OUTSIDE"
         print(f"  {key[0]} {sample.row_text(key[1:])}: ratio {ratio:.3f}{mark}")
     status = 0
-    verdict = pending.judge(rows, f"own:replay:{run.name}/brute", not outside,
+    verdict = pending.judge(rows, f"own:replay:{run.name}/{method}", not outside,
                             f"{len(outside)} of {len(found)} rows outside their interval")
     print(verdict.line())
     status |= int(verdict.fails)
 
+    if method != "brute":
+        return status
     interval = sampling_interval(run.samples, family_level, len(second))
     print(f"second simulation of the brute sigma, central differences of one per-device sigma on every "
           f"device parameter of {SENSITIVITY_CELL}, against the brute sigma of {run.samples} samples "

@@ -1,3 +1,4 @@
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -291,13 +292,27 @@ def choose_ceiling(passed, ceilings=CEILINGS):
     return chosen
 
 
-def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=None, ceiling=None, folder=METHOD):
-    """Brute samples of every cell at the sigma point, written to build/CORNER/monte_carlo/FOLDER/CELL.json.
+def method_offsets(method, cell, mismatch, samples, seed, build):
+    """The offsets of every sample of a cell by the method's generator."""
+    from items import draws, geometry, sigma_space
 
-    Without a ceiling the step-scatter check chooses it; a replay passes the ceiling of the run it repeats."""
-    from items import draws, statistics
+    if method == "brute":
+        return draws.brute(cell, mismatch, samples, seed)
+    if method == "smos":
+        return sigma_space.smos(cell, mismatch, geometry.positions(cell.name, build), samples, seed)
+    raise characterise.CharacteriseError(f"no Monte Carlo generator for method {method!r}")
+
+
+def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=None, ceiling=None, folder=None,
+                method=METHOD):
+    """Samples of every cell at the sigma point by the method's generator, written to
+    build/CORNER/monte_carlo/FOLDER/CELL.json (FOLDER is the method unless given).
+
+    Without a ceiling the step-scatter check chooses it; smos and a replay pass the ceiling of the brute run."""
+    from items import draws, geometry, sigma_space, statistics
 
     build = Path(build)
+    folder = folder or method
     failed = {}
     mismatch = statistics.read()
     work = prepared(cells, corner, build, jobs_n, failed)
@@ -306,12 +321,13 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
         if cell in failed or job.table is None:
             continue
         try:
-            offsets[cell] = draws.brute(job.cell, mismatch, samples, seed)
-        except draws.DrawError as error:
+            offsets[cell] = method_offsets(method, job.cell, mismatch, samples, seed, build)
+        except (draws.DrawError, sigma_space.SigmaSpaceError, geometry.GeometryError,
+                characterise.CharacteriseError) as error:
             failed.setdefault(cell, []).append(str(error))
     scatter_count = min(SCATTER_DRAWS, samples)
     if ceiling is None:
-        ceiling, summary = choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n)
+        ceiling, summary = choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n, method)
         characterise.write(summary, scatter_path(build, corner, folder))
     else:
         summary = {"chosen": ceiling}
@@ -322,7 +338,7 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
     for cell in offsets:
         if cell in failed:
             continue
-        jobs_of, layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell], ceiling, f"{seed}.{ceiling}")
+        jobs_of, layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell], ceiling, f"{method}.{seed}.{ceiling}")
         zero_jobs, _ = monte_carlo_jobs(work[cell], [draws.zero(work[cell].cell)], ceiling, f"zero.{ceiling}")
         batch[cell] = jobs_of + zero_jobs
     written = []
@@ -334,7 +350,7 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
             continue
         i, j, slew, load = work[cell].sigma_point()
         content = {
-            "cell": cell, "corner": corner, "method": METHOD, "run": run, "seed": seed, "samples": samples,
+            "cell": cell, "corner": corner, "method": method, "run": run, "seed": seed, "samples": samples,
             "ceiling": ceiling, "sigma_point": {"i": i, "j": j, "slew": slew, "load": load},
             "rows": [{"key": list(key), "values": values[:-1], "zero": values[-1]}
                      for key, values in sorted(found.items())],
@@ -345,7 +361,7 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
     return written, failed, summary
 
 
-def choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n):
+def choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n, method=METHOD):
     """The longest ceiling whose step scatter over the first draws passes, and the figures of every candidate."""
     columns = {}
     for ceiling in CEILINGS:
@@ -353,7 +369,7 @@ def choose_by_scatter(work, offsets, failed, scatter_count, seed, build, jobs_n)
         layouts = {}
         for cell in offsets:
             batch[cell], layouts[cell] = monte_carlo_jobs(work[cell], offsets[cell][:scatter_count], ceiling,
-                                                          f"{seed}.{ceiling}")
+                                                          f"{method}.{seed}.{ceiling}")
         for cell, results in run_stage(batch, failed, jobs_n, build, f"step scatter {ceiling}").items():
             try:
                 columns[(cell, ceiling)] = figures(work[cell], layouts[cell], results)
@@ -402,11 +418,22 @@ def monte_carlo_main(args):
         print(f"items sample: --n {samples} and --seed {seed} must be at least 2 and 0")
         return 2
     from items import draws, statistics
+    method = getattr(args, "method", None) or METHOD
+    ceiling = None
     try:
-        written, failed, summary = monte_carlo(cells, args.corner, samples, seed, run, Path(args.build), args.jobs)
-    except (statistics.StatisticsError, draws.DrawError, runner.SimulationError) as error:
+        if method != METHOD:
+            # the other generators run at the ceiling that the scatter check chose for brute
+            ceiling = brute_ceiling(args.build, args.corner)
+        written, failed, summary = monte_carlo(cells, args.corner, samples, seed, run, Path(args.build), args.jobs,
+                                               ceiling=ceiling, method=method)
+    except (statistics.StatisticsError, draws.DrawError, runner.SimulationError, RunError) as error:
         print(f"items sample failed: {error}")
         return 1
+    if ceiling is not None:
+        print(f"{method} at the Monte Carlo step ceiling of the brute run: {ceiling}")
+        for path in written:
+            print(f"wrote {path}")
+        return failures(failed, cells)
     for ceiling in CEILINGS[1:]:
         state = "passes" if summary["passed"].get(ceiling) else "fails"
         print(f"step scatter at {ceiling} against {CEILINGS[0]} over {summary['draws']} draws {state}:")
@@ -419,6 +446,16 @@ def monte_carlo_main(args):
     for path in written:
         print(f"wrote {path}")
     return failures(failed, cells)
+
+
+def brute_ceiling(build, corner):
+    path = scatter_path(build, corner, METHOD)
+    try:
+        return json.loads(path.read_text())["chosen"]
+    except FileNotFoundError:
+        raise RunError(f"{path} is missing; run `items sample --run ci` for brute first") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"{path} is garbled: {error!r}") from None
 
 
 def failures(failed, cells):

@@ -19,8 +19,13 @@ stage sample "$PY" -m items sample --corner "$CORNER" --build "$proof" $jobs_fla
 stage monte_carlo "$PY" -m items sample --run proof --corner "$CORNER" --build "$proof" $jobs_flag
 stage fit "$PY" -m items fit --method brute --run proof --corner "$CORNER" --build "$proof"
 stage sigma_space "$PY" -m items check sigma-space --run proof --build "$proof"
+stage monte_carlo_smos "$PY" -m items sample --run proof --method smos --corner "$CORNER" --build "$proof" $jobs_flag
+stage fit_smos "$PY" -m items fit --method smos --run proof --corner "$CORNER" --build "$proof"
 stage lib "$PY" -m items lib --corner "$CORNER" --build "$proof" -o "$proof/items_$CORNER.lib"
+stage methods "$PY" -m items compare --against brute --run proof --corner "$CORNER" --build "$proof" \
+    --hist "$proof/hist"
 stage replay "$PY" -m items replay --run proof --corner "$CORNER" --build "$proof" $jobs_flag
+stage replay_smos "$PY" -m items replay --run proof --method smos --corner "$CORNER" --build "$proof" $jobs_flag
 stage report "$PY" -m items report --proof --corner "$CORNER" --build "$proof"
 
 echo "== proof stages"

@@ -17,7 +17,11 @@ stage monte_carlo "$PY" -m items sample --run ci --corner "$CORNER" $jobs_flag
 stage fit "$PY" -m items fit --method brute --run ci --corner "$CORNER"
 stage sigma_space "$PY" -m items check sigma-space --run ci
 stage replay "$PY" -m items replay --run ci --corner "$CORNER" $jobs_flag
+stage monte_carlo_smos "$PY" -m items sample --run ci --method smos --corner "$CORNER" $jobs_flag
+stage fit_smos "$PY" -m items fit --method smos --run ci --corner "$CORNER"
+stage replay_smos "$PY" -m items replay --run ci --method smos --corner "$CORNER" $jobs_flag
 stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
+stage methods "$PY" -m items compare --against brute --run ci --corner "$CORNER" --hist build/hist/
 stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$all_lib"
 stage compare_direct "$PY" -m items compare --against direct --lib "$all_lib" $jobs_flag
 stage paths "$PY" -m items check paths --lib "$LIB" $jobs_flag

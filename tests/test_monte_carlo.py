@@ -210,7 +210,7 @@ def monte_carlo(values=(1.0, 2.0, 3.0, 4.0), zero=2.0, samples=4):
 
 
 def test_fit_by_hand():
-    energy, delay = fit.fit_brute(monte_carlo(), nominal())
+    energy, delay = fit.fit_samples(monte_carlo(), nominal())
     # the nominal 4.0 plus the shift of the mean 2.5 from the zero-offset 2.0
     assert energy["mean"] == pytest.approx(4.5, rel=1e-12)
     assert energy["sigma"] == pytest.approx(math.sqrt(5 / 3), rel=1e-12)
@@ -229,7 +229,7 @@ def test_fit_of_a_bad_sample_set_fails(change, message):
     data = monte_carlo()
     change(data)
     with pytest.raises(FitError, match=message):
-        fit.fit_brute(data, nominal())
+        fit.fit_samples(data, nominal())
 
 
 def test_fit_without_samples_names_the_command(tmp_path):
@@ -250,15 +250,16 @@ def test_fit_of_a_garbled_file_fails(tmp_path):
 
 def test_fit_of_an_unbuilt_method_fails(tmp_path):
     with pytest.raises(FitError, match="not built yet"):
-        fit.fit(["demo"], "typ", "smos", tmp_path)
+        fit.fit(["demo"], "typ", "bpv", tmp_path)
 
 
 def test_sigma_csv(tmp_path):
     content = {"cell": "demo", "corner": "typ", "method": "brute", "run": "ci", "seed": 7, "ceiling": "100p",
-               "slew": 0.3294, "load": 0.05, "rows": fit.fit_brute(monte_carlo(), nominal())}
+               "slew": 0.3294, "load": 0.05, "rows": fit.fit_samples(monte_carlo(), nominal())}
     path = fit.write_sigma_csv({"brute": content}, tmp_path / "items_typ" / "demo.csv", "items lib")
     lines = path.read_text().splitlines()
-    assert lines[1] == "# sigma_smos and sigma_bpv are empty: smos and bpv are not built yet"
+    assert lines[1] == ("# sigma_smos is empty: smos is not fitted for this cell and sigma_bpv is empty: bpv is not "
+                        "built yet")
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     assert tuple(rows[0]) == fit.COLUMNS
     assert rows[0] == {"cell": "demo", "pin": "Y", "related_pin": "A", "when": "B", "edge": "fall",
@@ -282,3 +283,19 @@ def test_a_refused_statistics_file_fails_the_run(monkeypatch, capsys, tmp_path):
                               jobs=1)
     assert sample.main(args) == 1
     assert "items sample failed: data/statistics.toml: nmos.correlation is not symmetric" in capsys.readouterr().out
+
+
+def test_sigma_csv_with_the_smos_column(tmp_path):
+    brute = {"cell": "demo", "corner": "typ", "method": "brute", "run": "ci", "seed": 7, "ceiling": "100p",
+             "slew": 0.3294, "load": 0.05, "rows": fit.fit_samples(monte_carlo(), nominal())}
+    smos = {**brute, "method": "smos", "rows": [{**row, "sigma": 2 * row["sigma"]} for row in brute["rows"]]}
+    path = fit.write_sigma_csv({"brute": brute, "smos": smos}, tmp_path / "demo.csv", "items lib")
+    lines = path.read_text().splitlines()
+    assert lines[1] == "# sigma_bpv is empty: bpv is not built yet"
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    assert rows[0]["sigma_smos"] == f"{2 * math.sqrt(5 / 3):.6g}" and rows[0]["sigma_bpv"] == ""
+    with pytest.raises(FitError, match="the smos fit is of run proof"):
+        fit.write_sigma_csv({"brute": brute, "smos": {**smos, "run": "proof"}}, tmp_path / "demo.csv", "items lib")
+    smos["rows"] = smos["rows"][:1]
+    with pytest.raises(FitError, match="the smos fit holds other rows"):
+        fit.write_sigma_csv({"brute": brute, "smos": smos}, tmp_path / "demo.csv", "items lib")

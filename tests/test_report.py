@@ -130,7 +130,7 @@ def test_monte_carlo_section_of_a_run_without_the_stage_says_so(tmp_path):
 def test_monte_carlo_stages_share_one_budget(tmp_path, replay, over):
     path = stages_file(tmp_path, f"stage\tstatus\tseconds\nmonte_carlo\t0\t1000.0\nreplay\t0\t{replay}\n")
     lines = report.stage_section(report.read_stages(path), 2)
-    assert f"| monte_carlo and replay | | {1000 + replay:.1f} | 1800{over} |" in lines
+    assert f"| Monte Carlo stages | | {1000 + replay:.1f} | 1800{over} |" in lines
 
 
 def proof_files(build):
@@ -148,11 +148,14 @@ def test_proof_report(tmp_path):
     stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\nreplay\t0\t60.5\n")
     (tmp_path / "stages").mkdir()
     (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\npass own:replay:proof/brute: 0 of 3\n")
+    (tmp_path / "stages" / "replay_smos.log").write_text("pass own:replay:proof/smos: 0 of 3\n")
+    (tmp_path / "stages" / "methods.log").write_text("pass own:methods:proof/smos/output_rise: median 1.010\n")
     (tmp_path / "run.txt").write_text("commit=abc1234\nchanged=\ndate=2026-12-20\ncores=8\n")
     text = report.proof(tmp_path)
     assert "Run of `make proof` at commit abc1234 on 2026-12-20, on 8 cores, 660.5 s in all." in text
-    assert "| A->Y | B | fall | delay | 0.4 | 0.003 |" in text
+    assert "| A->Y | B | fall | delay | 0.4 | 0.003 | - |" in text
     assert "pass own:replay:proof/brute: 0 of 3" in text
+    assert "pass own:methods:proof/smos/output_rise: median 1.010" in text
 
 
 def test_proof_report_without_its_inputs_fails(tmp_path):
@@ -164,6 +167,10 @@ def test_proof_report_without_its_inputs_fails(tmp_path):
         report.proof(tmp_path)
     (tmp_path / "stages").mkdir()
     (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\n")
+    with pytest.raises(ReportError, match="replay_smos.log is missing"):
+        report.proof(tmp_path)
+    (tmp_path / "stages" / "replay_smos.log").write_text("pass own:replay:proof/smos: 0 of 3\n")
+    (tmp_path / "stages" / "methods.log").write_text("pass own:methods:proof/smos/output_rise: median 1.010\n")
     with pytest.raises(ReportError, match="run.txt is missing"):
         report.proof(tmp_path)
     (tmp_path / "run.txt").write_text("commit=abc1234\ndate=2026-12-20\n")
@@ -176,7 +183,7 @@ def test_monte_carlo_stages_without_a_before_run_of_them(tmp_path):
     (tmp_path / "before").mkdir()
     earlier = stages_file(tmp_path / "before", "stage\tstatus\tseconds\nsample\t0\t400.0\n")
     lines = report.stage_section(report.read_stages(path), 2, report.read_stages(earlier), earlier)
-    assert "| monte_carlo and replay | | 150.0 | - | 1800 |" in lines
+    assert "| Monte Carlo stages | | 150.0 | - | 1800 |" in lines
 
 
 SIGMA_SPACE_LOG = """items check sigma-space, ci run: sg13g2_nand2b_2, seed 7, 100000 draws

@@ -7,15 +7,16 @@ sg13g2_xnor2_1, sg13g2_mux2_1, sg13g2_a221oi_1 and the three-state sg13g2_ebufn_
 (mos_tt, 1.20 V, 25 °C). sg13g2_ebufn_2 misses the kit comparison and is left out of build/items_typ.lib; it is in
 build/items_typ_all.lib, which the kit and direct checks read, and signoff/pending gives its figures.
 
-Of the three mismatch methods, brute is built: every device is drawn on its own from the assumed statistics of
-data/statistics.toml, and the brute sigma of every event of the CI sample (sg13g2_nand2b_2, sg13g2_xnor2_1 and
-sg13g2_ebufn_2, 200 samples, seed 7) is written to a CSV file beside the library, one a cell, in
-build/items_typ/. `items replay` simulates every row again with the next seed and holds it to its confidence
-interval, and recomputes two sigmas from finite-difference sensitivities. `make proof` runs the brute method on all
-six cells (doc/samples/proof_typ.md). The smos generator is built with `items check sigma-space`, which holds its
-pairwise sigmas, correlations and covariance to their limits without simulation and takes the device positions
-from items/geometry.py. The smos fit and bpv are not built yet; signoff/pending lists every part of the
-specification that is still open.
+Two of the three mismatch methods are built. brute draws every device on its own from the assumed statistics of
+data/statistics.toml. smos draws the devices with the sigma-space generator of Statistical Modeling of Device
+Mismatch for Analog MOS Integrated Circuits, on device positions from the kit's LVS, and `items check sigma-space`
+holds its pairwise sigmas, correlations and covariance to their limits without simulation. The brute and smos
+sigma of every event of the CI sample (sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_ebufn_2, 200 samples, seed 7) are
+written to a CSV file beside the library, one a cell, in build/items_typ/, and compared by class.
+`items replay` simulates every row again with the next seed and holds it to its confidence interval, and
+recomputes two brute sigmas from finite-difference sensitivities. `make proof` runs both methods on all six cells
+(doc/samples/proof_typ.md). bpv is not built yet; signoff/pending lists every part of the specification that is
+still open.
 
 ## Commands
 
@@ -35,7 +36,9 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 |---|---|
 | `items sample --cells LIST --corner typ` | build/typ/nominal/CELL.json, one file a cell |
 | `items sample --run ci` (or `--cells LIST --n N --seed S`) | brute Monte Carlo samples at the sigma point, build/typ/monte_carlo/brute/CELL.json, after the step-scatter check has chosen the step ceiling (step_scatter.json) |
-| `items fit --method brute --run ci` | mean and sigma of every row, build/typ/fit/brute/CELL.json |
+| `items sample --run ci --method smos` | the same with the smos generator, at the brute run's ceiling |
+| `items fit --method brute --run ci` (or `--method smos`) | mean and sigma of every row, build/typ/fit/METHOD/CELL.json |
+| `items compare --against brute --run ci` | the median ratio of the smos sigma to the brute sigma in each energy class, against 20 %, and a histogram per class |
 | `items replay --run ci` | the brute run again with 100 samples and the seed plus one, each row's sigma ratio against its interval at the family-wise level 0.003/R, and two sigmas of sg13g2_nand2b_2 from finite differences |
 | `items lib --corner typ -o build/items_typ.lib` | the Liberty library, build/items_typ_all.lib with any left-out cells for the checks, and the sigma CSV of every fitted cell in build/items_typ/ |
 | `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's event totals, a histogram per class |
