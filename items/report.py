@@ -8,9 +8,10 @@ from pathlib import Path
 from items import characterise, sample, sigma_space
 
 # seconds on 2 cores, from the architecture's budget table; the whole CI's 56 min less 3 min of installs
-BUDGETS = {"pytest": 120, "sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
+BUDGETS = {"sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
 # the Monte Carlo stage of the budget table spans these stages
-GROUPS = {"Monte Carlo stages": (("monte_carlo", "sigma_space", "replay", "monte_carlo_smos", "replay_smos"), 1800)}
+GROUPS = {"pytest stages": (("pytest", "pytest_ngspice"), 120),
+          "Monte Carlo stages": (("monte_carlo", "sigma_space", "replay", "monte_carlo_smos", "replay_smos"), 1800)}
 WHOLE_BUDGET = 3180
 
 

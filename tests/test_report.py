@@ -226,3 +226,10 @@ def test_sigma_space_section_of_a_failed_check_fails(tmp_path):
 def test_sigma_space_section_of_a_run_without_the_stage_says_so(tmp_path):
     lines = report.sigma_space_section(tmp_path / "absent.log", [{"stage": "sample", "status": 0, "seconds": 1.0}])
     assert lines == ["The sigma_space stage did not run in this `make test`, so there are no sigma-space figures."]
+
+
+@pytest.mark.parametrize("slow, over", [(89.9, ""), (90.1, " over budget")])
+def test_both_pytest_stages_share_two_minutes(tmp_path, slow, over):
+    path = stages_file(tmp_path, f"stage\tstatus\tseconds\npytest\t0\t30.0\npytest_ngspice\t0\t{slow}\n")
+    lines = report.stage_section(report.read_stages(path), 2)
+    assert f"| pytest stages | | {30 + slow:.1f} | 120{over} |" in lines
