@@ -1,3 +1,4 @@
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -379,6 +380,23 @@ def stub_geometry(monkeypatch, positions):
         return positions[cell_name]
 
     monkeypatch.setattr(geometry, "positions", found)
+    # the command tests share one run of the draws for the same cells, positions, count and seed
+    for name in ("check", "correlations"):
+        monkeypatch.setattr(sigma_space, name, remembered(getattr(sigma_space, name)))
+
+
+DRAWN = {}
+
+
+def remembered(function):
+    def call(cells, statistics, positions, count, seed, *rest):
+        key = (function.__name__, tuple(cell.name for cell in cells), json.dumps(positions, sort_keys=True), count,
+               seed, rest)
+        if key not in DRAWN:
+            DRAWN[key] = function(cells, statistics, positions, count, seed, *rest)
+        return DRAWN[key]
+
+    return call
 
 
 def run(tmp_path, pending="", limits=None):
