@@ -329,8 +329,10 @@ stage times resolve no change of cost either. A later clean clone at e937d6a too
 direct check past the 180 s budget of then. The architecture now gives the nominal grids 11 min and the direct
 runs 4 min on 2 cores, and a clean clone at 953f114, with the conditioned hidden pairs and the trapezoid charges,
 took 398.3 s and 119.5 s (``taskset -c 0,1``, 2026-12-20, other jobs on the remaining cores, stage times in
-doc/samples/stages_typ_2cores_953f114.tsv). A clean clone at 08832f6, with the Monte Carlo stages, took 464.8 s and
-134.5 s while ``make proof`` ran on the other six cores (doc/samples/report_typ_2cores.md).
+doc/samples/stages_typ_2cores_953f114.tsv). A clean clone at 08832f6, with the brute Monte Carlo stages, took
+464.8 s and 134.5 s, and one at 57a5415, with smos as well, 402.0 s and 143.4 s, each while ``make proof`` ran on the
+other six cores (doc/samples/stages_typ_2cores_08832f6.tsv, and the report of the later run in
+doc/samples/report_typ_2cores.md). In that run the two pytest stages took 121.7 s against their 2 min.
 
 Simulation
 ----------
@@ -856,10 +858,12 @@ the longest candidate that passes together with every shorter one, and the nomin
 The command prints each candidate's worst row, build/CORNER/monte_carlo/brute/step_scatter.json keeps the
 figures, and the report gives the chosen ceiling.
 
-On 2 cores the brute run of the CI sample took 274.7 s and its replay 105.8 s, 380.5 s of the Monte Carlo
-stage's 30 min (clean clone at 08832f6, doc/samples/report_typ_2cores.md). The brute run simulated 241 decks
-of each cell (200 samples, 40 at the longer step-scatter ceilings and the zero-offset deck), about 1.1 s of wall
-time a sample of the three cells, so the 800 samples of the three methods and the replays come to about 16 min.
+On 2 cores the brute run of the CI sample took 274.7 s and its replay 105.8 s (clean clone at 08832f6). The
+brute run simulated 241 decks of each cell (200 samples, 40 at the longer step-scatter ceilings and the
+zero-offset deck), about 1.1 s of wall time a sample of the three cells, so the 800 samples of the three methods
+and the replays come to about 16 min. With smos as well, the Monte Carlo stages took 677.1 s of their 30 min at
+57a5415: brute 209.5 s, the sigma-space check with the kit's LVS of the three cells 13.0 s, the brute replay with
+the finite differences 112.0 s, smos 225.3 s and its replay 117.3 s (doc/samples/report_typ_2cores.md).
 
 smos Monte Carlo and the method comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -945,12 +949,15 @@ the brute 0.05636 fJ and 0.05372 fJ, ratios of 1.031 and 1.008 (``items replay -
 Proof run
 ~~~~~~~~~
 
-``make proof`` runs ``items sample``, ``items sample --run proof``, ``items fit --method brute --run proof``,
-``items lib`` and ``items replay --run proof`` on the six proof cells at typ with 200 samples and seed 7, using
-every core, in build/proof/ with the ngspice cache of build/ (tests/proof.sh). ``items report --proof`` then writes
-build/proof/report.md with the commit, the date, the core count and the time of the run, the stage times, the step
-scatter, the replay and finite-difference figures, and the mean and brute sigma of every row of every cell.
-doc/samples/proof_typ.md is its committed copy. A proof row that misses stands on signoff/pending under
+``make proof`` runs ``items sample``, the brute and smos Monte Carlo with their fits, ``items check sigma-space``,
+``items lib``, ``items compare --against brute`` and both replays, all with ``--run proof``, on the six proof cells
+at typ with 200 samples and seed 7, using every core, in build/proof/ with the ngspice cache of build/
+(tests/proof.sh). ``items report --proof`` then writes build/proof/report.md with the commit, the date, the core
+count and the time of the run, the stage times, the step scatter, the sigma-space figures and claims, the replay,
+finite-difference and method figures, and the mean and the brute and smos sigma of every row of every cell.
+doc/samples/proof_typ.md is its committed copy. The run at 57a5415 took 1894.0 s on 6 cores from an empty cache,
+kept 100 ps as the ceiling, put all 386 rows of each method inside their replay intervals and gave class medians
+of the smos over the brute sigma from 0.866 to 0.999. A proof row that misses stands on signoff/pending under
 ``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
 runs never match each other.
 
