@@ -24,7 +24,7 @@ still open.
 |---|---|
 | `make run` | the main job: `items sample`, the brute Monte Carlo of the CI sample, `items fit`, `items lib` and both comparisons on the built cells at typ |
 | `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
-| `make proof` | `items sample`, the brute Monte Carlo, `items fit`, `items lib` and `items replay` on all six cells at typ with every core, in build/proof/, and build/proof/report.md |
+| `make proof` | `items sample`, the brute and smos Monte Carlo with their fits, `items check sigma-space`, `items lib`, `items compare --against brute` and both replays on all six cells at typ with every core, in build/proof/, and build/proof/report.md (1894 s on 6 cores from an empty cache at 57a5415) |
 | `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (502 s on 8 cores in a run of 2026-12-20 that found most of the 1 ps reference in the cache; the reference takes longer than the settings when it is not) |
 
 `make test` runs every stage even when an earlier one fails, and exits non-zero if any stage failed.
