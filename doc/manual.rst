@@ -331,8 +331,11 @@ runs 4 min on 2 cores, and a clean clone at 953f114, with the conditioned hidden
 took 398.3 s and 119.5 s (``taskset -c 0,1``, 2026-12-20, other jobs on the remaining cores, stage times in
 doc/samples/stages_typ_2cores_953f114.tsv). A clean clone at 08832f6, with the brute Monte Carlo stages, took
 464.8 s and 134.5 s, and one at 57a5415, with smos as well, 402.0 s and 143.4 s, each while ``make proof`` ran on the
-other six cores (doc/samples/stages_typ_2cores_08832f6.tsv, and the report of the later run in
-doc/samples/report_typ_2cores.md). In that run the two pytest stages took 121.7 s against their 2 min.
+other six cores (doc/samples/stages_typ_2cores_08832f6.tsv and stages_typ_2cores_57a5415.tsv). In the later run
+the two pytest stages took 121.7 s against their 2 min, and the sigma-space command tests now share one run of
+their draws. A clean clone at 639f951 with no other run on the machine took 79.0 s for the pytest stages, 400.1 s
+and 103.3 s for the nominal grids and the direct runs, 659.0 s for the Monte Carlo stages and 1368.7 s in all
+(doc/samples/report_typ_2cores.md).
 
 Simulation
 ----------
@@ -863,7 +866,7 @@ brute run simulated 241 decks of each cell (200 samples, 40 at the longer step-s
 zero-offset deck), about 1.1 s of wall time a sample of the three cells, so the 800 samples of the three methods
 and the replays come to about 16 min. With smos as well, the Monte Carlo stages took 677.1 s of their 30 min at
 57a5415: brute 209.5 s, the sigma-space check with the kit's LVS of the three cells 13.0 s, the brute replay with
-the finite differences 112.0 s, smos 225.3 s and its replay 117.3 s (doc/samples/report_typ_2cores.md).
+the finite differences 112.0 s, smos 225.3 s and its replay 117.3 s (doc/samples/stages_typ_2cores_57a5415.tsv).
 
 smos Monte Carlo and the method comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
