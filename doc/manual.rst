@@ -334,7 +334,7 @@ doc/samples/stages_typ_2cores_953f114.tsv). A clean clone at 08832f6, with the b
 other six cores (doc/samples/stages_typ_2cores_08832f6.tsv and stages_typ_2cores_57a5415.tsv). In the later run
 the two pytest stages took 121.7 s against their 2 min, and the sigma-space command tests now share one run of
 their draws. A clean clone at 639f951 with no other run on the machine took 79.0 s for the pytest stages, 400.1 s
-and 103.3 s for the nominal grids and the direct runs, 659.0 s for the Monte Carlo stages and 1368.7 s in all
+and 103.3 s for the nominal grids and the direct runs, 659.0 s for the Monte Carlo stages and 1369.7 s in all
 (doc/samples/report_typ_2cores.md).
 
 Simulation
