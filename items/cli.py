@@ -76,8 +76,8 @@ def command_lib(args):
             continue
         path = fit.sigma_csv_path(output, item["cell"])
         try:
-            fits = {method: json.loads(fit.fit_path(args.build, args.corner, method, item["cell"]).read_text())
-                    for method in fit.BUILT if fit.fit_path(args.build, args.corner, method, item["cell"]).is_file()}
+            found = {method: fit.fit_path(args.build, args.corner, method, item["cell"]) for method in fit.BUILT}
+            fits = {method: json.loads(source.read_text()) for method, source in found.items() if source.is_file()}
             fit.write_sigma_csv(fits, path, command)
         except (fit.FitError, ValueError, KeyError, OSError) as error:
             print(f"items lib failed: the sigma file of {item['cell']}: {error}")

@@ -12,9 +12,6 @@ COLUMNS = ("cell", "pin", "related_pin", "when", "edge", "kind", "slew_ns", "loa
 TIMING = {"delay": "cell_{edge}", "transition": "{edge}_transition", "output_energy": "{edge}_energy"}
 # the library merges these over side states, so a row's own nominal value is not kept
 MERGED = ("enable_delay", "enable_transition", "disable_delay")
-UNITS = {"output_energy": "fJ", "hidden_energy": "fJ", "enable_energy": "fJ", "disable_energy": "fJ", "delay": "ns",
-         "transition": "ns", "enable_delay": "ns", "enable_transition": "ns", "disable_delay": "ns",
-         "capacitance": "pF"}
 
 
 class FitError(RuntimeError):
@@ -59,13 +56,6 @@ def nominal_value(data, key, i, j):
     raise FitError(f"{label}: unknown kind {kind!r}")
 
 
-def sample_sigma(values):
-    if len(values) < 2:
-        raise FitError(f"a sigma needs two samples, not {len(values)}")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 def fit_samples(monte_carlo, nominal):
     """Rows of one cell: the mean is the nominal value plus the shift of the Monte Carlo mean from the zero-offset
     deck, and the sigma the sample sigma."""
@@ -87,7 +77,7 @@ def fit_samples(monte_carlo, nominal):
         base = nominal_value(nominal, key, point["i"], point["j"])
         rows.append({
             "key": list(key), "mean": (row["zero"] if base is None else base) + shift, "shift": shift,
-            "sigma": sample_sigma(values), "samples": len(values),
+            "sigma": sample.sample_sigma(values), "samples": len(values),
         })
     if not rows:
         raise FitError(f"{monte_carlo['cell']}: no Monte Carlo rows")
@@ -110,7 +100,7 @@ def fit(cells, corner, method, build):
             monte_carlo = json.loads(source.read_text())
             nominal = json.loads(nominal_file.read_text())
             rows = fit_samples(monte_carlo, nominal)
-        except (ValueError, KeyError, TypeError, IndexError) as error:
+        except (ValueError, KeyError, TypeError, IndexError, characterise.CharacteriseError) as error:
             raise FitError(f"{source} or {nominal_file} is garbled: {error!r}") from None
         point = monte_carlo["sigma_point"]
         content = {"cell": cell, "corner": corner, "method": method, "run": monte_carlo["run"],

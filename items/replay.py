@@ -75,29 +75,20 @@ def central_difference(low, high, step):
     return (high - low) / (2 * step)
 
 
-def sensitivity_jobs(work, mismatch, ceiling):
-    """Two decks for each device and parameter, the parameter moved by a per-device sigma down and up."""
-    jobs = []
-    planned = []
-    layouts = None
+def sensitivity_offsets(cell, mismatch):
+    """Offsets of two decks for each device and parameter, the parameter moved by a per-device sigma down and up,
+    device by device, and the step of each pair."""
+    offsets = []
+    steps = []
     keys = [draws.OFFSETS[parameter] for parameter in statistics.PARAMETERS]
-    for device in work.cell.devices:
-        sigmas = draws.sigma(device, mismatch)
-        for index, key in enumerate(keys):
-            step = STEP_SIGMAS * sigmas[index]
+    for device in cell.devices:
+        for key, sigma in zip(keys, draws.sigma(device, mismatch)):
+            steps.append(STEP_SIGMAS * sigma)
             for sign in (-1, 1):
-                offsets = draws.zero(work.cell)
-                offsets[device.name][key] = sign * step
-                work.offsets = offsets
-                try:
-                    job, layouts = work.monte_carlo_job(
-                        f"{work.cell.name}.{work.corner.name}.fd.{device.name}.{key}.{'up' if sign > 0 else 'down'}",
-                        ceiling)
-                finally:
-                    work.offsets = {}
-                jobs.append(job)
-            planned.append((device, index, step))
-    return jobs, planned, layouts
+                moved = draws.zero(cell)
+                moved[device.name][key] = sign * steps[-1]
+                offsets.append(moved)
+    return offsets, steps
 
 
 def second_simulation(corner, build, jobs_n, ceiling, fitted_rows):
@@ -108,21 +99,20 @@ def second_simulation(corner, build, jobs_n, ceiling, fitted_rows):
     work = sample.prepared([SENSITIVITY_CELL], corner, build, jobs_n, failed).get(SENSITIVITY_CELL)
     if failed or work is None:
         raise ReplayError(f"{SENSITIVITY_CELL} can't be prepared: {failed}")
-    jobs, planned, layouts = sensitivity_jobs(work, mismatch, ceiling)
+    offsets, steps = sensitivity_offsets(work.cell, mismatch)
+    jobs, layouts = sample.monte_carlo_jobs(work, offsets, ceiling, "fd")
     results = runner.run_jobs(jobs, jobs_n=jobs_n, build=build, label="finite differences")
     rows = [characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, values)) for values in results]
+    count = len(statistics.PARAMETERS)
     found = {}
     for key in SENSITIVITY_ROWS:
         if key not in fitted_rows:
             raise ReplayError(f"the brute fit of {SENSITIVITY_CELL} has no row {sample.row_text(key)}")
+        slopes = [central_difference(rows[2 * number][key], rows[2 * number + 1][key], step)
+                  for number, step in enumerate(steps)]
         variance = 0.0
-        for device in work.cell.devices:
-            sensitivities = []
-            for number, (owner, index, step) in enumerate(planned):
-                if owner is device:
-                    low, high = rows[2 * number][key], rows[2 * number + 1][key]
-                    sensitivities.append(central_difference(low, high, step))
-            variance += combine(sensitivities, draws.sigma(device, mismatch),
+        for number, device in enumerate(work.cell.devices):
+            variance += combine(slopes[number * count:(number + 1) * count], draws.sigma(device, mismatch),
                                 mismatch[device.kind].correlation) ** 2
         found[key] = math.sqrt(variance)
     return found
@@ -170,7 +160,7 @@ def main(args):
             for row in content["rows"]:
                 key = (content["cell"], *row["key"])
                 fitted[key] = fits[content["cell"]][1][tuple(row["key"])]
-                replayed[key] = (fit.sample_sigma(row["values"]), len(row["values"]))
+                replayed[key] = (sample.sample_sigma(row["values"]), len(row["values"]))
         found, outside = judge(fitted, replayed, family_level)
         second = {}
         if method == "brute":

@@ -277,6 +277,8 @@ def worst_row(found):
 
 
 def sample_sigma(values):
+    if len(values) < 2:
+        raise characterise.CharacteriseError(f"a sigma needs two samples, not {len(values)}")
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 

@@ -133,3 +133,19 @@ def test_a_run_without_the_cell_of_the_second_simulation_fails(monkeypatch, caps
                               pending=tmp_path / "pending")
     assert replay.main(args) == 1
     assert "holds no sg13g2_nand2b_2" in capsys.readouterr().out
+
+
+def test_sensitivity_decks_move_one_parameter_of_one_device_each():
+    from items import draws, netlist, statistics
+
+    cell = netlist.read_cell("sg13g2_nand2b_2")
+    mismatch = statistics.read()
+    offsets, steps = replay.sensitivity_offsets(cell, mismatch)
+    assert len(offsets) == 2 * len(steps) == 2 * 4 * len(cell.devices)
+    first = cell.devices[0]
+    assert steps[:4] == pytest.approx(list(draws.sigma(first, mismatch)), rel=1e-12)
+    for number, moved in enumerate(offsets):
+        changed = [(device, key, value) for device, values in moved.items() for key, value in values.items() if value]
+        device, key, value = changed[0]
+        assert len(changed) == 1 and value == (-1 if number % 2 == 0 else 1) * steps[number // 2]
+        assert device == cell.devices[number // 8].name and key == ("dvt", "dmu", "dl", "dw")[number // 2 % 4]
