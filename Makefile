@@ -26,6 +26,9 @@ monte_carlo: venv
 	$(PY) -m items fit --method brute --run ci --corner $(CORNER)
 	$(PY) -m items sample --run ci --method smos --corner $(CORNER) $(JOBS_FLAG)
 	$(PY) -m items fit --method smos --run ci --corner $(CORNER)
+	$(PY) -m items check round-trip --plan --run ci --corner $(CORNER)
+	$(PY) -m items sample --run ci --method round_trip --corner $(CORNER) $(JOBS_FLAG)
+	$(PY) -m items fit --method bpv --run ci --corner $(CORNER)
 
 lib: venv
 	$(PY) -m items lib --corner $(CORNER) -o $(LIB)

@@ -70,8 +70,10 @@ Findings of the plan review
      - The bpv backward step without cross terms recovered every sigma 16 % low.
      - medium
      - Bounded least squares with the file's correlations.
-     - not built (own:fit:bpv)
-     - no
+     - tests/test_bpv.py (a synthetic model with equal and opposite threshold and mobility sensitivities is
+       recovered within 1 % with the correlations and misses by more than 10 % without them); the
+       bpv_correlations fault of signoff/items.toml
+     - yes
    * - R8
      - The cache key left out the compiled PSP model and the included kit netlist.
      - medium
@@ -89,8 +91,10 @@ Findings of the plan review
      - The round trip cannot see mobility and width at n = 200.
      - high
      - Moment-matched samples; expected errors computed first.
-     - not built (own:round_trip:*)
-     - no
+     - ``items check round-trip --plan`` prints the expected error of each constant before the round-trip
+       runs, and ``items check round-trip`` the measured one; an unobservable constant stands as
+       ``own:round_trip:RUN/CONSTANT/observable`` (tests/test_bpv.py)
+     - yes
    * - R11
      - The 0.01 correlation check alone misses a transposed eigenvector matrix.
      - medium
@@ -176,7 +180,7 @@ Cases from the second review of the plan
 ----------------------------------------
 
 Three cases were raised by reading the plan. All three hold for the plan. Their rules are written into the
-manual (doc/manual.rst, Mismatch), and C1 and C3 are built with the brute method.
+manual (doc/manual.rst, Mismatch); C1 and C3 are built with the brute method and C2 with the bpv round trip.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +198,10 @@ manual (doc/manual.rst, Mismatch), and C1 and C3 are built with the brute method
    * - C2
      - Sensitivities fitted on the same moment-matched runs that are inverted make the round trip recover
        the injected constants whatever the sensitivities' errors.
-     - not built; own:round_trip:independent_sensitivities
+     - built: ``items check round-trip`` fits its sensitivities on the brute runs and reads only the row
+       sigmas of the round-trip runs (tests/test_bpv.py, round-trip runs that answer with 1.3 times the brute
+       sensitivities recover constants 1.3 times too large, and their offsets are never read; the
+       round_trip_reuse fault of signoff/items.toml)
    * - C3
      - Step-control error differs between Monte Carlo samples and adds to the sigma.
      - built: ``items sample --run ci`` runs the first 20 draws at the nominal ceiling and at 200 ps and

@@ -5,9 +5,9 @@ ITEMS measures the delay, transition, internal energy, hidden energy, pin capaci
 SG13G2 standard cells with ngspice 45 on the kit's transistor netlists and PSP models, and writes them as a
 Liberty library. The nominal flow is built for sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1
 and sg13g2_a221oi_1 at typ.
-The mismatch part is described at the end: ``items probe``, the statistics file, the brute method on the CI
-sample, the sigma CSV files, the replay, the proof run and the smos generator with its sigma-space check are
-built, while the smos fit and bpv are not.
+The mismatch part is described at the end: ``items probe``, the statistics file, the three methods (brute, smos
+and bpv) on the CI sample, the sigma CSV files, the replays, the sigma-space check of the smos generator, the bpv
+round trip and the proof run.
 
 Flow
 ----
@@ -32,8 +32,26 @@ Flow
      - the Monte Carlo and measurement files
      - build/typ/fit/brute/CELL.json
      - a file is missing or garbled, a row lacks samples, or the sigma point is off the nominal grid
+   * - ``items sample --run ci --method smos|round_trip``
+     - as above, build/typ/monte_carlo/brute/step_scatter.json for the ceiling, data/round_trip.toml for the round
+       trip's factors, sample count and seed
+     - build/typ/monte_carlo/smos/CELL.json or build/typ/monte_carlo/round_trip/CELL.json
+     - as above, or the round-trip file is refused
+   * - ``items fit --method smos|bpv --run ci``
+     - the Monte Carlo files of the method (bpv: the round-trip runs), data/statistics.toml
+     - build/typ/fit/METHOD/CELL.json
+     - as above, or the offsets of a run are missing, nearly collinear or fewer than the sensitivities
+   * - ``items check round-trip --plan --run ci``
+     - the brute Monte Carlo files, data/statistics.toml, data/round_trip.toml
+     - build/typ/round_trip/ci.plan.json with the expected error of every constant
+     - a file is missing or garbled
+   * - ``items check round-trip --run ci``
+     - the plan, the brute and round-trip Monte Carlo files, signoff/pending
+     - build/typ/round_trip/ci.json
+     - an observable constant misses the limit on an unlisted row, an unobservable constant is not listed, a listed
+       row passes, or the plan belongs to other runs
    * - ``items lib --corner typ -o build/items_typ.lib``
-     - the measurement files, the brute fits, signoff/pending
+     - the measurement files, the brute, smos and bpv fits, signoff/pending
      - the Liberty library, build/items_typ_all.lib with the left-out cells as well, and build/items_typ/CELL.csv
        for every fitted cell
      - a table has a hole, or an unlisted cell has no measurement file
@@ -636,6 +654,14 @@ Planted faults
      - tests/faults/pca_transposed.patch
      - the covariance check and, as a second entry, the correlation check of ``items check sigma-space`` on the
        positions of tests/cases/sigma_space/cells.toml (``test_case_passes`` in tests/test_sigma_space.py)
+   * - the bpv model without the correlations of the statistics file (finding R7)
+     - tests/faults/bpv_correlations.patch
+     - the backward step on a synthetic model with equal and opposite threshold and mobility sensitivities,
+       against sigmas computed from the covariance of the draws (tests/test_bpv.py)
+   * - the round trip's sensitivities fitted on the round-trip runs that it inverts (case C2)
+     - tests/faults/round_trip_reuse.patch
+     - the independence test of tests/test_bpv.py, whose round-trip runs answer with 1.3 times the brute
+       sensitivities
 
 Pending list
 ------------
@@ -842,7 +868,9 @@ bus levels), run in turn in one transient, with an unmeasured slot between two p
 from the end of one to the start of the next and lets a holder take the next plan's level with its switch open.
 Hidden and three-state events therefore run at the sigma point's load, which their one-axis tables do not index.
 The decks carry the tolerances of the nominal decks. The leakage taken off each slot is the nominal leakage of the
-cell's states, not the sample's, which moves an energy by less than 1e-3 fJ over a slot. A deck with zero
+cell's states, not the sample's, which moves an energy by less than 1e-3 fJ over a slot. A second deck of each
+sample, the DC leakage deck of the nominal flow with the sample's offsets, gives the leakage power of every input
+vector. A deck with zero
 offsets is run at the same settings, and each row's mean is the nominal table value plus the shift of the Monte
 Carlo mean from that deck. The enable and disable timing tables of a three-state cell keep the slower side state,
 so those rows have no nominal value of their own and carry the Monte Carlo mean.
@@ -901,8 +929,9 @@ build/CORNER/fit/brute/CELL.json. It fails when the Monte Carlo or nominal file 
 when a row has fewer finite samples than the run, and when the sigma point does not lie on the nominal grid.
 ``items lib`` then writes one CSV for every fitted cell beside the library, in build/items_CORNER/CELL.csv, with
 the columns cell, pin, related_pin, when, edge, kind, slew_ns, load_pf, mean, sigma_brute, sigma_smos, sigma_bpv,
-samples, seed and run. Its comment lines name the command, say that the smos and bpv columns stay empty until
-those methods exist, and give the units.
+samples, seed and run. Its comment lines name the command, say which column is empty and why, name the seed of
+the round-trip runs that the bpv column comes from, and give the units. The seed column is that of the brute
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -922,6 +951,9 @@ those methods exist, and give the units.
    * - capacitance
      - the input, none, its edge, the mean over the output, enable and disable events of the pin
      - pF
+   * - leakage
+     - none, none, none; when is the input vector, and slew_ns and load_pf are empty
+     - pW
 
 Replay
 ~~~~~~
@@ -936,41 +968,107 @@ give 0.69 to 1.51, where one row 1.5 times off is caught only about half the tim
 every row. The command prints the interval, the five rows furthest from 1 and the verdict under
 ``own:replay:RUN/brute``.
 
-The same command simulates one Monte Carlo sigma a second way. For the output event A_N to Y rise when B and the
-hidden event A_N rise when !B of sg13g2_nand2b_2, the deck of every event is run with each parameter of each
-device moved alone by one per-device sigma down and up, and the central differences give the sensitivity of the
-energy to every device parameter. Each device's sensitivities are combined with its per-device sigmas and the
-correlation of its type, and the devices add in variance, because they are drawn independently. The brute sigma
-must lie within the sampling interval of a sample sigma of 200 samples at the same family-wise level (0.844 to
-1.161 of the result for two rows), under ``own:replay:RUN/finite_difference``.
+The same command simulates Monte Carlo sigmas a second way. For the output event A_N to Y rise when B, the
+hidden event A_N rise when !B and the leakage when !A_N&B (the leakage state with the largest sigma) of
+sg13g2_nand2b_2, the decks of every event and of the leakage are run with each parameter of each device moved
+alone by one per-device sigma down and up, and the central differences give the sensitivity of each row to every
+device parameter. Each device's sensitivities are combined with its per-device sigmas and the correlation of its
+type, and the devices add in variance, because they are drawn independently. The brute sigma must lie within the
+sampling interval of a sample sigma of 200 samples at the same family-wise level (0.838 to 1.168 of the result for
+three rows), under ``own:replay:RUN/finite_difference``. The leakage depends on the threshold exponentially, so
+its linear sigma from the differences is expected to lie a little below the sampled one.
 
-On 2026-12-20 the replay of the CI sample put all 70 rows inside their interval, the furthest at 1.208
-(sg13g2_xnor2_1 A to Y rise transition when B), and the finite differences gave 0.05467 fJ and 0.05329 fJ against
-the brute 0.05636 fJ and 0.05372 fJ, ratios of 1.031 and 1.008 (``items replay --run ci`` on the samples of an
-``items sample --run ci`` run of that day, 4 workers).
+On 2026-12-20 the replay of the CI sample put all 82 rows (with the leakage rows) inside their interval, the
+furthest at 1.208 (sg13g2_xnor2_1 A to Y rise transition when B), and the finite differences gave 0.05467 fJ,
+0.05329 fJ and 18.92 pW against the brute 0.05636 fJ, 0.05372 fJ and 20.35 pW, ratios of 1.031, 1.008 and 1.076
+(``items replay --run ci`` on the samples of an ``items sample --run ci`` run of that day in build/, 8 workers,
+at the working tree of the bpv commit).
+
+bpv and the round trip
+~~~~~~~~~~~~~~~~~~~~~~
+
+bpv follows Unified Statistical Modeling for Circuit Simulation, section 5: every row of a cell (energy, delay,
+transition, leakage and pin capacitance at the sigma point) is taken as linear in the offsets of every device
+parameter, and its variance is carried forward from the parameters, or the parameters' variances are solved
+backward from the rows.
+
+Regression (items/regression.py). Each Monte Carlo file keeps the offsets of every sample, device by device in the
+order dvt, dmu, dl, dw. Every row is fitted by ordinary least squares with an intercept (scikit-learn's
+LinearRegression), with the columns scaled to their own spread so that volts and metres do not differ by six
+orders, and the standard error of each sensitivity is the residual variance (over n - p - 1) times the diagonal of
+the inverse of X'X of the centred offsets. A fit with fewer than p + 2 samples, a parameter that does not vary, a
+column-scaled condition number of the offsets past 1e6, or a value that is not a number fails. On the CI sample
+the linear model carries 97 % to 99.99 % of every row's variance (the least, 97.2 %, is the leakage of
+sg13g2_xnor2_1 when !A&!B, whose dependence on the threshold is exponential).
+
+The model (items/bpv.py). With c the eight area constants (nmos and pmos threshold, mobility, length and width,
+in the units of the statistics file), the variance of a row is the sum over the devices of (g b)' R (g b), where
+b holds the row's sensitivities to the device's four parameters, g the per-device sigma of each parameter for a
+constant of 1 (its unit scale over the square root of 2 W L m), and R the correlation matrix of the device's type.
+This is c' Q c for one 8 by 8 matrix Q of each row, which the forward and backward steps share. A test computes
+the same sigma as b' S b with the covariance S that the brute draws use.
+
+Forward step, ``items fit --method bpv --run ci``. The sensitivities are fitted on the round-trip runs (below), and
+each row's sigma is the square root of c' Q c at the constants of the statistics file. The sigma is the linear
+part alone: the residual variance is not added. The fit writes build/typ/fit/bpv/CELL.json with the sigma, the
+share of variance explained, and every sensitivity with its standard error, and ``items lib`` writes the sigma
+into the sigma_bpv column.
+
+Round-trip runs, ``items sample --run ci --method round_trip``. data/round_trip.toml multiplies each area constant
+of the statistics file by a fixed factor between 0.7 and 1.4 (nmos threshold 1.3, mobility 0.8, length 1.2, width
+0.7; pmos threshold 0.75, mobility 1.4, length 0.9, width 1.1) and gives the sample count, 200, and the seed, 11.
+The draws of each cell are normal, centred, whitened by their own sample covariance and coloured by the injected
+covariance, so that their sample covariance equals the injected one to rounding (tests/test_draws.py). A cell needs
+at least two more samples than offsets (sg13g2_mux2_1 has 12 devices and 48 offsets). The generator is named apart
+from brute's, so no seed repeats brute's normals.
+
+Backward step, ``items check round-trip --run ci``. The sensitivities and residual variances come from the brute
+runs, and the round-trip runs give only the sample sigma of every row, never their offsets. Fitted on the runs
+that it inverts, the regression would meet the backward equations by construction (case C2 of the second plan
+review), and a test whose round-trip runs answer with 1.3 times the brute sensitivities shows that the check then
+recovers constants 1.3 times too large. The constants are found by scipy.optimize.least_squares (trust-region
+reflective, lower bound zero, started from the statistics file) on the relative error of every row's sigma, the
+model sigma being the square root of c' Q c plus the brute residual variance, with the correlations inside Q. The
+condition number of the Jacobian at the solution, with its columns scaled to unit length, is printed; a constant
+that no row sees makes it infinite. Each recovered constant is compared with the injected one against the
+specification's 10 %.
+
+Expected errors, ``items check round-trip --plan --run ci``. Before the round-trip runs, the plan takes the brute
+sensitivities and residuals as the truth and repeats the whole arrangement 200 times on that linear model: a brute
+run of 200 normal draws with residuals drawn as random mixtures of the fitted residual rows, fitted again, a
+moment-matched round-trip run of 200 samples, and the backward step with the refitted sensitivities. The
+root-mean-square relative error of each constant over the trials is its expected error. A constant whose expected
+error at three standard deviations is within 10 % is gated on its measured error under
+``own:round_trip:RUN/CONSTANT``. Any other cannot be observed at this sample count: its row
+``own:round_trip:RUN/CONSTANT/observable`` must stand on signoff/pending with the expected error, the check fails
+it while three times the expected error exceeds 10 %, and its measured error is printed and not gated, because a
+pass at one seed would be chance. The plan holds a hash of the brute files, and the check refuses a plan made from
+other runs or another round-trip file.
+
+Second simulation, ``items replay --run ci --method bpv``. The central differences of the brute replay (Replay
+above) give the slope of the A_N to Y rise energy when B of sg13g2_nand2b_2 to every device parameter; the
+parameter whose slope times its per-device sigma is largest is chosen from the differences alone, and the bpv
+sensitivity to it must lie within its standard error of the difference, under ``own:replay:RUN/sensitivity``.
+The same command holds the bpv column to the methods limit against the sigmas of the brute replay (seed 8, 100
+samples), by class median, under ``own:replay:RUN/bpv/CLASS``, and ``items compare --against brute`` judges bpv
+as it judges smos, under ``own:methods:RUN/bpv/CLASS``.
 
 Proof run
 ~~~~~~~~~
 
-``make proof`` runs ``items sample``, the brute and smos Monte Carlo with their fits, ``items check sigma-space``,
-``items lib``, ``items compare --against brute`` and both replays, all with ``--run proof``, on the six proof cells
-at typ with 200 samples and seed 7, using every core, in build/proof/ with the ngspice cache of build/
+``make proof`` runs ``items sample``, the brute, smos and round-trip Monte Carlo with their fits,
+``items check sigma-space``, the round-trip plan and check, ``items lib``, ``items compare --against brute`` and
+the three replays, all with ``--run proof``, on the six proof cells at typ with 200 samples and seed 7 (the round
+trip with its own 200 samples and seed 11), using every core, in build/proof/ with the ngspice cache of build/
 (tests/proof.sh). ``items report --proof`` then writes build/proof/report.md with the commit, the date, the core
 count and the time of the run, the stage times, the step scatter, the sigma-space figures and claims, the replay,
-finite-difference and method figures, and the mean and the brute and smos sigma of every row of every cell.
+finite-difference, round-trip and method figures, and the mean and the brute, smos and bpv sigma of every row of
+every cell.
 doc/samples/proof_typ.md is its committed copy. The run at 57a5415 took 1894.0 s on 6 cores from an empty cache,
 kept 100 ps as the ceiling, put all 386 rows of each method inside their replay intervals and gave class medians
 of the smos over the brute sigma from 0.866 to 0.999. A proof row that misses stands on signoff/pending under
 ``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
 runs never match each other.
-
-The rules of the methods still to be built stand as they were planned:
-
-* The area and gradient constants describe the difference of a pair of devices in brute, smos and bpv alike, and
-  a pairwise check covers the area term as well as the gradient term.
-* The bpv round trip fits its sensitivities on the brute runs and takes only the output sigmas from the
-  moment-matched round-trip runs, and its expected errors are computed for that arrangement
-  (own:round_trip:independent_sensitivities).
 
 Instance parameters
 ~~~~~~~~~~~~~~~~~~~

@@ -143,7 +143,7 @@ class Characterisation:
 
     # dc decks
 
-    def dc_job(self, purpose):
+    def dc_job(self, purpose, name=None):
         sources = [{"pin": pin, "value": "0"} for pin in self.inputs]
         control = []
         expect = []
@@ -159,7 +159,7 @@ class Characterisation:
             control.append("destroy all")
             expect += list(names)
         deck = self.render(purpose, sources, control)
-        return Job(f"{self.cell.name}.{self.corner.name}.{purpose}", deck, expect)
+        return Job(name or f"{self.cell.name}.{self.corner.name}.{purpose}", deck, expect)
 
     def set_dc(self, function_values, leakage_values):
         table = logic.TruthTable(self.inputs, self.outputs)
@@ -179,6 +179,26 @@ class Characterisation:
         self.table = table
         self.events = logic.events(table)
         self.leakage = leakage
+
+    def leakage_power(self, leakage):
+        """{when: leakage power in pW} of every input vector, from the current drawn from VDD."""
+        return {logic.term(vector): leakage[vector_key(vector, self.inputs)][0] * self.vdd * 1e12
+                for vector in logic.vectors(self.inputs)}
+
+    def leakage_rows(self, values):
+        """Monte Carlo rows of one leakage deck (dc_job("leakage")), {("", "", when, "", "leakage"): pW}."""
+        leakage = {}
+        for number, vector in enumerate(logic.vectors(self.inputs)):
+            try:
+                leakage[vector_key(vector, self.inputs)] = (values[f"l{number}_vdd"], values[f"l{number}_vss"])
+            except KeyError as error:
+                raise CharacteriseError(f"{self.cell.name}: the leakage deck gave no {error}") from None
+        rows = {}
+        for when, value in self.leakage_power(leakage).items():
+            if not math.isfinite(value):
+                raise CharacteriseError(f"{self.cell.name}: leakage when {when} is {value}")
+            rows[("", "", when, "", "leakage")] = value
+        return rows
 
     # transient decks
 
@@ -586,10 +606,7 @@ class Characterisation:
             _, value, (i, _, pin, side, edge) = max(spreads, key=lambda item: item[0])
             spread = {"fj": value, "pin": pin, "edge": edge, "when": logic.term(dict(side)) or "1",
                       "slew": self.slews[i]}
-        leakage = []
-        for vector in logic.vectors(self.inputs):
-            current = self.leakage[vector_key(vector, self.inputs)][0]
-            leakage.append({"when": logic.term(vector), "value": current * self.vdd * 1e12})
+        leakage = [{"when": when, "value": value} for when, value in self.leakage_power(self.leakage).items()]
         data = {
             "cell": self.cell.name, "corner": self.corner.name, "vdd": self.vdd, "temp": self.corner.temp,
             "area": self.cell.area, "ports": self.cell.ports, "directions": self.cell.directions,

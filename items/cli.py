@@ -109,8 +109,8 @@ def command_check(args):
     if args.what == "sigma-space":
         from items import sigma_space
         return sigma_space.main(args)
-    print(f"items check {args.what} is not built yet; it stands on signoff/pending as own:round_trip:*")
-    return 2
+    from items import bpv
+    return bpv.main(args)
 
 
 def parser():
@@ -129,7 +129,9 @@ def parser():
     sub.add_argument("--seed", type=int, default=None)
     sub.add_argument("--run", choices=("ci", "proof"), default=None,
                      help="the Monte Carlo run whose cells, sample count and seed fill those not given")
-    sub.add_argument("--method", choices=("brute", "smos"), default="brute", help="the generator of the offsets")
+    sub.add_argument("--method", choices=("brute", "smos", "round_trip"), default="brute",
+                     help="the generator of the offsets (round_trip: the injected constants of data/round_trip.toml, "
+                          "with its sample count and seed)")
 
     sub = commands.add_parser("lib", help="write the Liberty file")
     common(sub)
@@ -150,6 +152,8 @@ def parser():
     sub.add_argument("what", choices=("paths", "sigma-space", "round-trip"))
     sub.add_argument("--lib", type=Path, default=None)
     sub.add_argument("--run", choices=("ci", "proof"), default="ci", help="the Monte Carlo run whose cells to check")
+    sub.add_argument("--plan", action="store_true",
+                     help="round-trip: the expected error of each constant from the brute runs, before the round trip")
     sub.add_argument("--limits", type=Path, default=spec.LIMITS)
     sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
 
@@ -181,7 +185,9 @@ def parser():
                                              "differences")
     common(sub)
     sub.add_argument("--run", choices=("ci", "proof"), default="ci")
-    sub.add_argument("--method", choices=("brute", "smos"), default="brute")
+    sub.add_argument("--method", choices=("brute", "smos", "bpv"), default="brute",
+                     help="bpv: its column against the brute replay by class median, and one sensitivity against a "
+                          "central difference")
     sub.add_argument("--limits", type=Path, default=spec.LIMITS)
     sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     return top

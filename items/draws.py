@@ -54,3 +54,53 @@ def brute(cell, statistics, samples, seed):
 
     keys = [OFFSETS[parameter] for parameter in PARAMETERS]
     return [{name: dict(zip(keys, row)) for name, row in zip(names, sample.tolist())} for sample in offsets]
+
+
+def injected(statistics, factors):
+    """The statistics with every area constant multiplied by its factor, {kind: {parameter: factor}}."""
+    from items.statistics import Mismatch
+
+    found = {}
+    for kind, mismatch in statistics.items():
+        if set(factors.get(kind, {})) != set(PARAMETERS):
+            raise DrawError(f"the round-trip factors of {kind} are {sorted(factors.get(kind, {}))}, "
+                            f"not {list(PARAMETERS)}")
+        area = {parameter: mismatch.area[parameter] * factors[kind][parameter] for parameter in PARAMETERS}
+        found[kind] = Mismatch(area, dict(mismatch.gradient), mismatch.correlation)
+    return found
+
+
+def covariance(cell, statistics):
+    """The covariance of a cell's offsets, device by device in the order of OFFSETS: one block D R D a device."""
+    size = len(PARAMETERS)
+    matrix = np.zeros((size * len(cell.devices), size * len(cell.devices)))
+    for index, device in enumerate(cell.devices):
+        scale = sigma(device, statistics)
+        block = slice(index * size, (index + 1) * size)
+        matrix[block, block] = np.outer(scale, scale) * statistics[device.kind].correlation
+    return matrix
+
+
+def round_trip(cell, statistics, factors, samples, seed):
+    """Draws whose sample covariance equals the covariance of the injected constants exactly: normal draws of the
+    cell are centred, whitened by their own sample covariance and coloured by the injected one. The generator is
+    named apart from brute's, so no seed gives the same normals as a brute run."""
+    if isinstance(samples, bool) or not isinstance(samples, int):
+        raise DrawError(f"samples = {samples!r} is not a whole number")
+    names = [device.name for device in cell.devices]
+    if len(set(names)) < len(names):
+        raise DrawError(f"{cell.name} names a device twice")
+    size = len(PARAMETERS) * len(names)
+    if samples < size + 2:
+        raise DrawError(f"{cell.name}: {samples} samples can't match the covariance of {size} offsets; "
+                        f"at least {size + 2} are needed")
+    target = covariance(cell, injected(statistics, factors))
+    normals = generator(seed, f"round_trip {cell.name}").standard_normal((samples, size))
+    normals -= normals.mean(axis=0)
+    own = np.linalg.cholesky(normals.T @ normals / (samples - 1))
+    white = np.linalg.solve(own, normals.T).T
+    offsets = white @ np.linalg.cholesky(target).T
+
+    keys = [OFFSETS[parameter] for parameter in PARAMETERS]
+    shaped = offsets.reshape(samples, len(names), len(PARAMETERS))
+    return [{name: dict(zip(keys, row)) for name, row in zip(names, sample.tolist())} for sample in shaped]

@@ -6,7 +6,9 @@ from pathlib import Path
 from items import characterise, sample
 
 METHODS = ("brute", "smos", "bpv")
-BUILT = ("brute", "smos")
+BUILT = ("brute", "smos", "bpv")
+# the method whose runs a method fits
+RUNS = {"brute": "brute", "smos": "smos", "bpv": "round_trip"}
 COLUMNS = ("cell", "pin", "related_pin", "when", "edge", "kind", "slew_ns", "load_pf", "mean", "sigma_brute",
            "sigma_smos", "sigma_bpv", "samples", "seed", "run")
 TIMING = {"delay": "cell_{edge}", "transition": "{edge}_transition", "output_energy": "{edge}_energy"}
@@ -48,6 +50,10 @@ def nominal_value(data, key, i, j):
         return find(data["hidden"], label, pin=pin, when=when)[f"{edge}_energy"][i]
     if kind in ("enable_energy", "disable_energy"):
         return find(data["three_state_power"], label, pin=pin, when=when)[f"{edge}_energy"][i]
+    if kind == "leakage":
+        if pin or related_pin or edge:
+            raise FitError(f"{label}: a leakage row names a pin or an edge")
+        return find(data["leakage"], label, when=when)["value"]
     if kind == "capacitance":
         try:
             return data["capacitance"][pin][edge]
@@ -84,10 +90,12 @@ def fit_samples(monte_carlo, nominal):
     return rows
 
 
-def fit(cells, corner, method, build):
+def fit(cells, corner, method, build, run=None):
     if method not in BUILT:
         raise FitError(f"items fit --method {method} is not built yet")
     build = Path(build)
+    if method == "bpv":
+        return fit_bpv(cells, corner, build, run)
     written = []
     for cell in cells:
         source = sample.monte_carlo_path(build, corner, method, cell)
@@ -112,6 +120,25 @@ def fit(cells, corner, method, build):
     return written
 
 
+def fit_bpv(cells, corner, build, run):
+    """The forward step of bpv: sensitivities fitted on the round-trip runs, propagated with the statistics file."""
+    from items import bpv, kit, netlist, statistics
+
+    if run is None:
+        raise FitError("items fit --method bpv needs --run, whose round-trip runs it fits")
+    try:
+        mismatch = statistics.read()
+        found = bpv.forward_fit([netlist.read_cell(cell) for cell in cells], corner, build, run, mismatch)
+    except (bpv.BpvError, statistics.StatisticsError, netlist.NetlistError, kit.KitError) as error:
+        raise FitError(str(error)) from None
+    written = []
+    for cell, content in found.items():
+        path = fit_path(build, corner, "bpv", cell)
+        characterise.write(content, path)
+        written.append((path, content))
+    return written
+
+
 def fitted_cells(build, corner):
     folder = Path(build) / corner / "fit" / BUILT[0]
     return sorted(path.stem for path in folder.glob("*.json")) if folder.is_dir() else []
@@ -125,7 +152,8 @@ def write_sigma_csv(fits, path, command):
     keys = [tuple(row["key"]) for row in brute["rows"]]
     sigmas = {}
     for method, content in fits.items():
-        if (content["run"], content["seed"]) != (brute["run"], brute["seed"]):
+        # bpv is fitted on the round-trip runs, which have a seed of their own
+        if content["run"] != brute["run"] or (method != "bpv" and content["seed"] != brute["seed"]):
             raise FitError(f"{path.stem}: the {method} fit is of run {content['run']} with seed {content['seed']}, "
                            f"the brute fit of run {brute['run']} with seed {brute['seed']}")
         found = {tuple(row["key"]): row["sigma"] for row in content["rows"]}
@@ -142,7 +170,10 @@ def write_sigma_csv(fits, path, command):
                      for method in missing}
             handle.write(f"# {' and '.join(f'sigma_{method} is empty: {method} is {state[method]}' for method in missing)}"
                          "\n")
-        handle.write("# energy in fJ, delay and transition in ns, capacitance in pF; mean is the nominal table value "
+        if "bpv" in fits:
+            handle.write(f"# sigma_bpv propagates sensitivities fitted on the round-trip runs (seed {fits['bpv']['seed']}) "
+                         "with the constants of data/statistics.toml\n")
+        handle.write("# energy in fJ, delay and transition in ns, capacitance in pF, leakage in pW; mean is the nominal table value "
                      "plus the shift of the Monte Carlo mean from a zero-offset deck, and the Monte Carlo mean itself "
                      "for enable and disable timing, whose tables merge the side states\n")
         writer = csv.writer(handle)
@@ -151,8 +182,10 @@ def write_sigma_csv(fits, path, command):
             pin, related_pin, when, edge, kind = row["key"]
             key = tuple(row["key"])
             other = [f"{sigmas[method][key]:.6g}" if method in sigmas else "" for method in ("smos", "bpv")]
-            writer.writerow([brute["cell"], pin, related_pin, when, edge, kind, f"{brute['slew']:.6g}",
-                             f"{brute['load']:.6g}", f"{row['mean']:.6g}", f"{row['sigma']:.6g}", *other,
+            # leakage is a DC figure of an input vector, with no slew or load
+            point = ["", ""] if kind == "leakage" else [f"{brute['slew']:.6g}", f"{brute['load']:.6g}"]
+            writer.writerow([brute["cell"], pin, related_pin, when, edge, kind, *point, f"{row['mean']:.6g}",
+                             f"{row['sigma']:.6g}", *other,
                              row["samples"], brute["seed"], brute["run"]])
     temporary.replace(path)
     return path
@@ -166,13 +199,13 @@ def main(args):
             print(f"items fit failed: {error}")
             return 1
     cells = args.cells or [path.stem for path in
-                           sorted((Path(args.build) / args.corner / "monte_carlo" / args.method).glob("*.json"))
+                           sorted((Path(args.build) / args.corner / "monte_carlo" / RUNS[args.method]).glob("*.json"))
                            if path.stem != "step_scatter"]
     if not cells:
         print(f"no Monte Carlo samples of method {args.method}; run `items sample --run ci` first")
         return 1
     try:
-        written = fit(cells, args.corner, args.method, args.build)
+        written = fit(cells, args.corner, args.method, args.build, getattr(args, "run", None))
     except FitError as error:
         print(f"items fit failed: {error}")
         return 1

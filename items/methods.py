@@ -136,32 +136,44 @@ def sigmas(library, cells, method):
     return found
 
 
+# the methods judged against brute, each by class median
+COMPARED = ("smos", "bpv")
+
+
 def main(args):
-    method = "smos"
     try:
         relative = limit(args.limits)
         run = sample.monte_carlo_run(args.run)
         library = args.lib or Path(args.build) / f"items_{args.corner}.lib"
-        found = ratios(sigmas(library, run.cells, "brute"), sigmas(library, run.cells, method))
-        result = judge(found, relative)
+        brute = sigmas(library, run.cells, "brute")
         rows = pending.read(args.pending)
-        draw(found, method, Path(args.hist))
     except (MethodsError, sample.RunError, pending.PendingError, OSError) as error:
         print(f"items compare --against brute failed: {error}")
         return 1
-    print(f"{method} sigma over brute sigma by class, {run.name} run ({', '.join(run.cells)}), median within "
-          f"{relative:.0%} of 1:")
     status = 0
-    for kind in CLASSES:
-        median, worst, count, passed = result[kind]
-        if median is None:
-            figure = "no row compared"
-        else:
-            ratio, cell, key = worst
-            figure = (f"median {median:.3f} over {count} rows, worst {cell} {sample.row_text(key)} at "
-                      f"{ratio:.3f}")
-        verdict = pending.judge(rows, f"own:methods:{run.name}/{method}/{slug(kind)}", passed, figure)
-        print(verdict.line())
-        status |= int(verdict.fails)
+    for method in COMPARED:
+        try:
+            found = ratios(brute, sigmas(library, run.cells, method))
+            result = judge(found, relative)
+            draw(found, method, Path(args.hist))
+        except (MethodsError, OSError) as error:
+            print(f"items compare --against brute failed for {method}: {error}")
+            status = 1
+            continue
+        print(f"{method} sigma over brute sigma by class, {run.name} run ({', '.join(run.cells)}), median within "
+              f"{relative:.0%} of 1:")
+        for kind in CLASSES:
+            median, worst, count, passed = result[kind]
+            verdict = pending.judge(rows, f"own:methods:{run.name}/{method}/{slug(kind)}", passed,
+                                    class_figure(median, worst, count))
+            print(verdict.line())
+            status |= int(verdict.fails)
     print(f"histograms in {args.hist}")
     return status
+
+
+def class_figure(median, worst, count):
+    if median is None:
+        return "no row compared"
+    ratio, cell, key = worst
+    return f"median {median:.3f} over {count} rows, worst {cell} {sample.row_text(key)} at {ratio:.3f}"

@@ -8,9 +8,11 @@ from scipy import stats
 from items import characterise, draws, fit, pending, runner, sample, spec, statistics
 
 SAMPLES = 100
-# the events whose sigma a second simulation recomputes, one output and one hidden event of this cell
+# the rows whose sigma a second simulation recomputes: one output event, one hidden event and the leakage state
+# with the largest sigma of this cell
 SENSITIVITY_CELL = "sg13g2_nand2b_2"
-SENSITIVITY_ROWS = (("Y", "A_N", "B", "rise", "output_energy"), ("A_N", "", "!B", "rise", "hidden_energy"))
+SENSITIVITY_ROWS = (("Y", "A_N", "B", "rise", "output_energy"), ("A_N", "", "!B", "rise", "hidden_energy"),
+                    ("", "", "!A_N&B", "", "leakage"))
 # finite-difference step, in per-device sigmas
 STEP_SIGMAS = 1.0
 
@@ -91,9 +93,9 @@ def sensitivity_offsets(cell, mismatch):
     return offsets, steps
 
 
-def second_simulation(corner, build, jobs_n, ceiling, fitted_rows):
-    """For each row of SENSITIVITY_ROWS: the sigma from central-difference sensitivities to every device parameter,
-    combined with the per-device sigmas and the correlation of its type, against the brute sigma."""
+def finite_differences(corner, build, jobs_n, ceiling):
+    """The rows of the zero-offset cell with each device parameter of SENSITIVITY_CELL moved down and up by a
+    per-device sigma, as (cell, statistics, steps, {row: [slope per device parameter]})."""
     failed = {}
     mismatch = statistics.read()
     work = sample.prepared([SENSITIVITY_CELL], corner, build, jobs_n, failed).get(SENSITIVITY_CELL)
@@ -102,20 +104,48 @@ def second_simulation(corner, build, jobs_n, ceiling, fitted_rows):
     offsets, steps = sensitivity_offsets(work.cell, mismatch)
     jobs, layouts = sample.monte_carlo_jobs(work, offsets, ceiling, "fd")
     results = runner.run_jobs(jobs, jobs_n=jobs_n, build=build, label="finite differences")
-    rows = [characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, values)) for values in results]
+    rows = sample.sample_rows(work, layouts, results)
+    slopes = {key: [central_difference(rows[2 * number][key], rows[2 * number + 1][key], step)
+                    for number, step in enumerate(steps)] for key in rows[0]}
+    return work.cell, mismatch, steps, slopes
+
+
+def second_simulation(cell, mismatch, slopes, fitted_rows):
+    """For each row of SENSITIVITY_ROWS: the sigma from central-difference sensitivities to every device parameter,
+    combined with the per-device sigmas and the correlation of its type, against the brute sigma."""
     count = len(statistics.PARAMETERS)
     found = {}
     for key in SENSITIVITY_ROWS:
         if key not in fitted_rows:
             raise ReplayError(f"the brute fit of {SENSITIVITY_CELL} has no row {sample.row_text(key)}")
-        slopes = [central_difference(rows[2 * number][key], rows[2 * number + 1][key], step)
-                  for number, step in enumerate(steps)]
         variance = 0.0
-        for number, device in enumerate(work.cell.devices):
-            variance += combine(slopes[number * count:(number + 1) * count], draws.sigma(device, mismatch),
+        for number, device in enumerate(cell.devices):
+            variance += combine(slopes[key][number * count:(number + 1) * count], draws.sigma(device, mismatch),
                                 mismatch[device.kind].correlation) ** 2
         found[key] = math.sqrt(variance)
     return found
+
+
+def largest_contribution(cell, mismatch, slopes):
+    """The index of the device parameter whose slope times its per-device sigma is largest, chosen from the
+    finite differences alone."""
+    spreads = np.concatenate([draws.sigma(device, mismatch) for device in cell.devices])
+    if len(spreads) != len(slopes):
+        raise ReplayError(f"{len(slopes)} slopes for {len(spreads)} device parameters")
+    return int(np.argmax(np.abs(np.asarray(slopes) * spreads)))
+
+
+def parameter_name(cell, index):
+    count = len(statistics.PARAMETERS)
+    return f"{cell.devices[index // count].name} {statistics.PARAMETERS[index % count]}"
+
+
+def sensitivity_check(coefficient, standard_error, slope):
+    """A regression coefficient against the central difference of the same parameter: within its standard
+    error."""
+    if not standard_error > 0 or not all(math.isfinite(value) for value in (coefficient, standard_error, slope)):
+        raise ReplayError(f"coefficient {coefficient}, standard error {standard_error}, difference {slope}")
+    return abs(coefficient - slope) <= standard_error
 
 
 def sampling_interval(samples, family_level, rows):
@@ -136,7 +166,82 @@ def fit_rows(build, corner, cell, method="brute"):
         raise ReplayError(f"{path} is garbled: {error!r}") from None
 
 
+def replayed_sigmas(build, corner, run):
+    """{cell: {row: sigma}} of the brute replay of a run, which items replay --method brute writes."""
+    found = {}
+    for cell in run.cells:
+        path = sample.monte_carlo_path(build, corner, "brute_replay", cell)
+        if not path.is_file():
+            raise ReplayError(f"{path} is missing; run `items replay --run {run.name}` first")
+        try:
+            content = json.loads(path.read_text())
+            if (content["seed"], content["samples"], content["run"]) != (run.seed + 1, SAMPLES, run.name):
+                raise ReplayError(f"{path} holds {content['samples']} samples of the {content['run']} run with seed "
+                                  f"{content['seed']}, not {SAMPLES} with seed {run.seed + 1}")
+            found[cell] = {tuple(row["key"]): sample.sample_sigma(row["values"]) for row in content["rows"]}
+        except (ValueError, KeyError, TypeError, characterise.CharacteriseError) as error:
+            raise ReplayError(f"{path} is garbled: {error!r}") from None
+    return found
+
+
+def bpv_main(args):
+    """The bpv column against the replayed brute sigmas by class median, and one sensitivity of the bpv regression
+    against a central difference."""
+    from items import methods
+
+    try:
+        relative = methods.limit(args.limits)
+        run = sample.monte_carlo_run(args.run)
+        fits = {cell: fit_rows(args.build, args.corner, cell, "bpv") for cell in run.cells}
+        if SENSITIVITY_CELL not in fits:
+            raise ReplayError(f"the {run.name} run holds no {SENSITIVITY_CELL}, whose sensitivity the second "
+                              "simulation recomputes")
+        ceilings = {content["ceiling"] for content, _ in fits.values()}
+        if len(ceilings) != 1:
+            raise ReplayError(f"the bpv fits of the {run.name} run hold ceilings {sorted(ceilings)}")
+        found = methods.ratios(replayed_sigmas(args.build, args.corner, run),
+                               {cell: {key: sigma for key, (sigma, _) in rows.items()} for cell, (_, rows) in
+                                fits.items()})
+        result = methods.judge(found, relative)
+        cell, mismatch, _, slopes = finite_differences(args.corner, args.build, args.jobs, ceilings.pop())
+        key = SENSITIVITY_ROWS[0]
+        index = largest_contribution(cell, mismatch, slopes[key])
+        fitted = [row for row in fits[SENSITIVITY_CELL][0]["rows"] if tuple(row["key"]) == key]
+        if len(fitted) != 1:
+            raise ReplayError(f"the bpv fit of {SENSITIVITY_CELL} has {len(fitted)} rows {sample.row_text(key)}")
+        coefficient = fitted[0]["coefficients"][index]
+        standard_error = fitted[0]["standard_errors"][index]
+        slope = slopes[key][index]
+        close = sensitivity_check(coefficient, standard_error, slope)
+        rows = pending.read(args.pending)
+    except (ReplayError, methods.MethodsError, sample.RunError, pending.PendingError, runner.SimulationError,
+            characterise.CharacteriseError, OSError, KeyError, IndexError) as error:
+        print(f"items replay failed: {error}")
+        return 1
+    print(f"bpv sigma of the {run.name} run over the brute sigma replayed with {SAMPLES} samples and seed "
+          f"{run.seed + 1}, by class, median within {relative:.0%} of 1:")
+    status = 0
+    for kind in methods.CLASSES:
+        median, worst, count, passed = result[kind]
+        verdict = pending.judge(rows, f"own:replay:{run.name}/bpv/{methods.slug(kind)}", passed,
+                                methods.class_figure(median, worst, count))
+        print(verdict.line())
+        status |= int(verdict.fails)
+    print(f"second simulation of one bpv sensitivity: {SENSITIVITY_CELL} {sample.row_text(key)} to "
+          f"{parameter_name(cell, index)}, the device parameter with the largest slope times sigma, central "
+          f"difference of one per-device sigma against the coefficient fitted on the round-trip runs:")
+    verdict = pending.judge(rows, f"own:replay:{run.name}/sensitivity", close,
+                            f"coefficient {coefficient:.5g} with standard error {standard_error:.3g}, central "
+                            f"difference {slope:.5g}, {abs(coefficient - slope) / standard_error:.2f} standard errors "
+                            "apart against 1")
+    print(verdict.line())
+    status |= int(verdict.fails)
+    return status
+
+
 def main(args):
+    if getattr(args, "method", None) == "bpv":
+        return bpv_main(args)
     try:
         family_level = level(args.limits)
         run = sample.monte_carlo_run(args.run)
@@ -168,7 +273,8 @@ def main(args):
                 raise ReplayError(f"the {run.name} run holds no {SENSITIVITY_CELL}, whose sigmas the second "
                                   "simulation recomputes")
             fitted_nand = fits[SENSITIVITY_CELL][1]
-            second = second_simulation(args.corner, args.build, args.jobs, ceiling, fitted_nand)
+            cell, mismatch, _, slopes = finite_differences(args.corner, args.build, args.jobs, ceiling)
+            second = second_simulation(cell, mismatch, slopes, fitted_nand)
         rows = pending.read(args.pending)
     except (ReplayError, sample.RunError, fit.FitError, spec.SpecError, pending.PendingError,
             runner.SimulationError, characterise.CharacteriseError, OSError, KeyError) as error:

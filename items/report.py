@@ -11,7 +11,8 @@ from items import characterise, sample, sigma_space
 BUDGETS = {"sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
 # rows of the budget table that span several stages
 GROUPS = {"pytest stages": (("pytest", "pytest_ngspice"), 120),
-          "Monte Carlo stages": (("monte_carlo", "sigma_space", "replay", "monte_carlo_smos", "replay_smos"), 1800)}
+          "Monte Carlo stages": (("monte_carlo", "sigma_space", "replay", "round_trip_plan", "monte_carlo_round_trip",
+                                  "fit_bpv", "round_trip", "monte_carlo_smos", "replay_smos", "replay_bpv"), 1800)}
 WHOLE_BUDGET = 3180
 
 
@@ -233,7 +234,12 @@ def method_sections(stages, run):
                      "replay")),
         (f"smos replay (`items replay --run {run} --method smos`)",
          log_section(stages / "replay_smos.log", r"^replay of|: ratio |own:replay", "smos replay")),
-        (f"smos against brute (`items compare --against brute --run {run}`)",
+        (f"Round trip of bpv (`items check round-trip --run {run}`)",
+         log_section(stages / "round_trip_plan.log", r"^round-trip plan|expected error", "round-trip plan")
+         + log_section(stages / "round_trip.log", r"^round trip of|own:round_trip", "round trip")),
+        (f"bpv against the brute replay and one bpv sensitivity (`items replay --run {run} --method bpv`)",
+         log_section(stages / "replay_bpv.log", r"^bpv sigma|own:replay|^second simulation", "bpv replay")),
+        (f"smos and bpv against brute (`items compare --against brute --run {run}`)",
          log_section(stages / "methods.log", r"sigma over brute|own:methods", "method comparison")),
     ]
 
@@ -259,20 +265,25 @@ def sigma_table(build_dir, corner, method="brute"):
     fits = sorted((Path(build_dir) / corner / "fit" / method).glob("*.json"))
     if not fits:
         raise ReportError(f"no {method} fits in {Path(build_dir) / corner / 'fit' / method}")
-    lines = ["Energy in fJ, delay and transition in ns, capacitance in pF, at the sigma point of each cell.", ""]
+    lines = ["Energy in fJ, delay and transition in ns, capacitance in pF and leakage in pW, at the sigma point of "
+             "each cell.", ""]
     for path in fits:
         content = json.loads(path.read_text())
-        other = Path(build_dir) / corner / "fit" / "smos" / path.name
-        smos = ({tuple(row["key"]): row["sigma"] for row in json.loads(other.read_text())["rows"]}
-                if other.is_file() else {})
+        others = {}
+        for method in ("smos", "bpv"):
+            other = Path(build_dir) / corner / "fit" / method / path.name
+            others[method] = ({tuple(row["key"]): row["sigma"] for row in json.loads(other.read_text())["rows"]}
+                              if other.is_file() else {})
         lines += [f"### {content['cell']}", "",
                   f"{len(content['rows'])} rows, {content['rows'][0]['samples']} samples, seed {content['seed']}, "
                   f"slew {content['slew']} ns, load {content['load']} pF, ceiling {content['ceiling']}.", "",
-                  "| arc | when | edge | kind | mean | sigma brute | sigma smos |", "|---|---|---|---|---|---|---|"]
+                  "| arc | when | edge | kind | mean | sigma brute | sigma smos | sigma bpv |",
+                  "|---|---|---|---|---|---|---|---|"]
         for row in content["rows"]:
             pin, related_pin, when, edge, kind = row["key"]
             arc = f"{related_pin}->{pin}" if related_pin else pin
-            shown = f"{smos[tuple(row['key'])]:.4g}" if tuple(row["key"]) in smos else "-"
+            shown = " | ".join(f"{others[method][tuple(row['key'])]:.4g}" if tuple(row["key"]) in others[method]
+                               else "-" for method in ("smos", "bpv"))
             lines.append(f"| {arc} | {when or '1'} | {edge} | {kind} | {row['mean']:.5g} | {row['sigma']:.4g} | "
                          f"{shown} |")
         lines.append("")

@@ -212,7 +212,7 @@ SCATTER_SHARE = 0.10
 def row_text(key):
     pin, related_pin, when, edge, kind = key
     arc = f"{related_pin}->{pin}" if related_pin else pin
-    return f"{arc} {edge} {kind} when {when or '1'}"
+    return " ".join(part for part in (arc, edge, kind) if part) + f" when {when or '1'}"
 
 
 def monte_carlo_path(build, corner, method, cell):
@@ -224,24 +224,37 @@ def scatter_path(build, corner, method):
 
 
 def monte_carlo_jobs(work, samples, step, tag):
-    """One deck per sample, every event of the cell at the sigma point; the layouts are the same for all."""
+    """Two decks per sample, one with every event of the cell at the sigma point and one with the leakage of every
+    input vector; the layouts are the same for all."""
     jobs = []
     layouts = None
     try:
         for number, offsets in enumerate(samples):
             work.offsets = offsets
-            job, layouts = work.monte_carlo_job(f"{work.cell.name}.{work.corner.name}.mc.{tag}.{number}", step)
-            jobs.append(job)
+            name = f"{work.cell.name}.{work.corner.name}.mc.{tag}.{number}"
+            job, layouts = work.monte_carlo_job(name, step)
+            jobs += [job, work.dc_job("leakage", f"{name}.leakage")]
     finally:
         work.offsets = {}
     return jobs, layouts
 
 
+def sample_rows(work, layouts, results):
+    """The rows of each sample, {(pin, related_pin, when, edge, kind): value}, from its two decks."""
+    if len(results) % 2:
+        raise characterise.CharacteriseError(f"{work.cell.name}: {len(results)} Monte Carlo results, not two a sample")
+    found = []
+    for number in range(0, len(results), 2):
+        rows = characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, results[number]))
+        rows.update(work.leakage_rows(results[number + 1]))
+        found.append(rows)
+    return found
+
+
 def figures(work, layouts, results):
     """{(pin, related_pin, when, edge, kind): [value per sample]} over the runs of one cell."""
     columns = {}
-    for number, values in enumerate(results):
-        rows = characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, values))
+    for number, rows in enumerate(sample_rows(work, layouts, results)):
         if number and set(rows) != set(columns):
             raise characterise.CharacteriseError(f"{work.cell.name}: Monte Carlo run {number} gives other rows")
         for key, value in rows.items():
@@ -302,6 +315,13 @@ def method_offsets(method, cell, mismatch, samples, seed, build):
         return draws.brute(cell, mismatch, samples, seed)
     if method == "smos":
         return sigma_space.smos(cell, mismatch, geometry.positions(cell.name, build), samples, seed)
+    if method == "round_trip":
+        from items import bpv
+        try:
+            factors = bpv.read_round_trip().factors
+        except bpv.BpvError as error:
+            raise draws.DrawError(str(error)) from None
+        return draws.round_trip(cell, mismatch, factors, samples, seed)
     raise characterise.CharacteriseError(f"no Monte Carlo generator for method {method!r}")
 
 
@@ -354,6 +374,10 @@ def monte_carlo(cells, corner, samples, seed, run, build=Path("build"), jobs_n=N
         content = {
             "cell": cell, "corner": corner, "method": method, "run": run, "seed": seed, "samples": samples,
             "ceiling": ceiling, "sigma_point": {"i": i, "j": j, "slew": slew, "load": load},
+            "devices": [device.name for device in work[cell].cell.devices], "parameters": list(draws.OFFSETS.values()),
+            # the offsets of every sample, device by device in the order of parameters, in V, a fraction, m and m
+            "offsets": [[drawn[device.name][key] for device in work[cell].cell.devices
+                         for key in draws.OFFSETS.values()] for drawn in offsets[cell]],
             "rows": [{"key": list(key), "values": values[:-1], "zero": values[-1]}
                      for key, values in sorted(found.items())],
         }
@@ -406,8 +430,18 @@ def monte_carlo_main(args):
             print(f"items sample: {error}")
             return 2
         cells = args.cells or list(planned.cells)
-        samples = args.n if args.n is not None else planned.samples
-        seed = args.seed if args.seed is not None else planned.seed
+        samples, seed = planned.samples, planned.seed
+        if getattr(args, "method", None) == "round_trip":
+            # the round trip draws its own samples with its own seed
+            from items import bpv
+            try:
+                round_trip = bpv.read_round_trip()
+            except bpv.BpvError as error:
+                print(f"items sample: {error}")
+                return 2
+            samples, seed = round_trip.samples, round_trip.seed
+        samples = args.n if args.n is not None else samples
+        seed = args.seed if args.seed is not None else seed
         if args.corner != planned.corner:
             print(f"items sample: the {args.run} run is at {planned.corner}, not {args.corner}")
             return 2

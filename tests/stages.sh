@@ -17,9 +17,15 @@ stage monte_carlo "$PY" -m items sample --run ci --corner "$CORNER" $jobs_flag
 stage fit "$PY" -m items fit --method brute --run ci --corner "$CORNER"
 stage sigma_space "$PY" -m items check sigma-space --run ci
 stage replay "$PY" -m items replay --run ci --corner "$CORNER" $jobs_flag
+# the expected errors of the round trip come from the brute runs before the round-trip runs exist
+stage round_trip_plan "$PY" -m items check round-trip --plan --run ci --corner "$CORNER"
+stage monte_carlo_round_trip "$PY" -m items sample --run ci --method round_trip --corner "$CORNER" $jobs_flag
+stage fit_bpv "$PY" -m items fit --method bpv --run ci --corner "$CORNER"
+stage round_trip "$PY" -m items check round-trip --run ci --corner "$CORNER"
 stage monte_carlo_smos "$PY" -m items sample --run ci --method smos --corner "$CORNER" $jobs_flag
 stage fit_smos "$PY" -m items fit --method smos --run ci --corner "$CORNER"
 stage replay_smos "$PY" -m items replay --run ci --method smos --corner "$CORNER" $jobs_flag
+stage replay_bpv "$PY" -m items replay --run ci --method bpv --corner "$CORNER" $jobs_flag
 stage lib "$PY" -m items lib --corner "$CORNER" -o "$LIB"
 stage methods "$PY" -m items compare --against brute --run ci --corner "$CORNER" --hist build/hist/
 stage compare_kit "$PY" -m items compare --against kit --hist build/hist/ --lib "$all_lib"

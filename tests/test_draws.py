@@ -163,3 +163,47 @@ def test_smallest_counts_pass(samples, seed):
 def test_bad_draw_fails(devices, samples, seed, message):
     with pytest.raises(DrawError, match=message):
         draws.brute(cell("sg13g2_bad", *devices), plain(), samples, seed)
+
+
+# round-trip draws
+
+FACTORS = {"nmos": {"threshold": 1.3, "mobility": 0.8, "length": 1.2, "width": 0.7},
+           "pmos": {"threshold": 0.75, "mobility": 1.4, "length": 0.9, "width": 1.1}}
+
+
+def two_devices():
+    return cell("pair", device("MN0"), device("MP0", kind="pmos", w=1.12e-6))
+
+
+def test_round_trip_draws_match_the_injected_covariance_exactly(committed):
+    pair = two_devices()
+    drawn = draws.round_trip(pair, committed, FACTORS, 40, 11)
+    offsets = np.column_stack([table(drawn, "MN0"), table(drawn, "MP0")])
+    target = draws.covariance(pair, draws.injected(committed, FACTORS))
+    # every entry over the product of the two target sigmas, so that the zero blocks between devices count too
+    scale = np.sqrt(np.outer(np.diag(target), np.diag(target)))
+    assert np.max(np.abs(np.cov(offsets, rowvar=False, ddof=1) - target) / scale) < 1e-9
+    assert np.allclose(offsets.mean(axis=0), 0, atol=1e-12 * np.sqrt(np.diag(target)).max())
+    # the injected threshold sigma of the nmos device against the file's by hand: 1.3 x 3.5 / sqrt(2 x 0.74 x 0.13)
+    assert math.sqrt(target[0, 0]) == pytest.approx(1.3 * 3.5e-3 / math.sqrt(2 * 0.74 * 0.13), rel=1e-12)
+
+
+@pytest.mark.parametrize("samples, good", [(10, True), (9, False)])
+def test_round_trip_needs_two_more_samples_than_offsets(committed, samples, good):
+    if good:
+        assert len(draws.round_trip(two_devices(), committed, FACTORS, samples, 11)) == samples
+    else:
+        with pytest.raises(DrawError, match="at least 10 are needed"):
+            draws.round_trip(two_devices(), committed, FACTORS, samples, 11)
+
+
+def test_round_trip_draws_differ_from_brute_draws_of_the_same_seed(committed):
+    pair = two_devices()
+    brute = table(draws.brute(pair, committed, 40, 11), "MN0")
+    matched = table(draws.round_trip(pair, committed, FACTORS, 40, 11), "MN0")
+    assert abs(np.corrcoef(brute[:, 0], matched[:, 0])[0, 1]) < 0.5
+
+
+def test_round_trip_factors_of_the_wrong_parameters_fail(committed):
+    with pytest.raises(DrawError, match="factors of pmos"):
+        draws.round_trip(two_devices(), committed, {**FACTORS, "pmos": {"threshold": 1.0}}, 40, 11)

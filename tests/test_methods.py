@@ -100,3 +100,34 @@ def test_a_sigma_csv_without_the_method_fails(tmp_path):
         methods.sigmas(tmp_path / "items_typ.lib", ["demo"], "smos")
     with pytest.raises(MethodsError, match="is missing"):
         methods.sigmas(tmp_path / "items_typ.lib", ["other"], "smos")
+
+
+def full_csv(path, smos, bpv):
+    """Every energy class once, with the smos and bpv sigmas as the given multiples of brute's 0.05."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(fit.COLUMNS)
+        for pin, related_pin, when, edge, kind in ROWS:
+            writer.writerow(["demo", pin, related_pin, when, edge, kind, "0.3", "0.05", "4.5", "0.05",
+                             f"{0.05 * smos:.6g}", f"{0.05 * bpv:.6g}", "200", "7", "ci"])
+
+
+def test_smos_and_bpv_are_judged_under_their_own_keys(tmp_path, monkeypatch, capsys):
+    import argparse
+    from items import sample, spec
+
+    monkeypatch.setattr(sample, "monte_carlo_run", lambda name: sample.MonteCarloRun("ci", ("demo",), "typ", 200, 7))
+    full_csv(fit.sigma_csv_path(tmp_path / "items_typ.lib", "demo"), smos=1.1, bpv=1.25)
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    args = argparse.Namespace(limits=spec.LIMITS, run="ci", lib=None, build=tmp_path, corner="typ",
+                              pending=pending, hist=tmp_path / "hist")
+    assert methods.main(args) == 1
+    out = capsys.readouterr().out
+    assert "pass own:methods:ci/smos/output_rise: median 1.100" in out
+    assert "FAIL own:methods:ci/bpv/output_rise: median 1.250" in out
+    assert (tmp_path / "hist" / "methods_bpv_hidden_fall.png").is_file()
+    pending.write_text("own:methods:ci/bpv/*   bpv misses\n")
+    assert methods.main(args) == 0
+    assert "listed miss own:methods:ci/bpv/three_state_disable" in capsys.readouterr().out

@@ -194,6 +194,13 @@ def test_nominal_value_of_each_kind(key, value):
     assert fit.nominal_value(nominal(), key, 1, 1) == value
 
 
+def test_nominal_leakage_of_a_vector():
+    data = {**nominal(), "leakage": [{"when": "!A&B", "value": 12.5}, {"when": "A&B", "value": 30.0}]}
+    assert fit.nominal_value(data, ("", "", "A&B", "", "leakage"), 1, 1) == 30.0
+    with pytest.raises(FitError, match="0 entries"):
+        fit.nominal_value(data, ("", "", "A&!B", "", "leakage"), 1, 1)
+
+
 @pytest.mark.parametrize("key", [("Y", "A", "C", "fall", "output_energy"), ("B", "", "A", "fall", "hidden_energy"),
                                  ("Y", "A", "B", "fall", "leakage"), ("C", "", "", "rise", "capacitance")])
 def test_nominal_value_that_is_not_there_fails(key):
@@ -248,9 +255,19 @@ def test_fit_of_a_garbled_file_fails(tmp_path):
         fit.fit(["demo"], "typ", "brute", tmp_path)
 
 
-def test_fit_of_an_unbuilt_method_fails(tmp_path):
+def test_fit_of_an_unknown_method_fails(tmp_path):
     with pytest.raises(FitError, match="not built yet"):
+        fit.fit(["demo"], "typ", "nokit", tmp_path)
+
+
+def test_bpv_fit_needs_the_run_whose_round_trip_it_fits(tmp_path):
+    with pytest.raises(FitError, match="needs --run"):
         fit.fit(["demo"], "typ", "bpv", tmp_path)
+
+
+def test_bpv_fit_without_round_trip_runs_fails(tmp_path):
+    with pytest.raises(FitError, match="round_trip/sg13g2_nand2b_2.json is missing"):
+        fit.fit(["sg13g2_nand2b_2"], "typ", "bpv", tmp_path, run="ci")
 
 
 def test_sigma_csv(tmp_path):
@@ -259,7 +276,7 @@ def test_sigma_csv(tmp_path):
     path = fit.write_sigma_csv({"brute": content}, tmp_path / "items_typ" / "demo.csv", "items lib")
     lines = path.read_text().splitlines()
     assert lines[1] == ("# sigma_smos is empty: smos is not fitted for this cell and sigma_bpv is empty: bpv is not "
-                        "built yet")
+                        "fitted for this cell")
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     assert tuple(rows[0]) == fit.COLUMNS
     assert rows[0] == {"cell": "demo", "pin": "Y", "related_pin": "A", "when": "B", "edge": "fall",
@@ -291,7 +308,7 @@ def test_sigma_csv_with_the_smos_column(tmp_path):
     smos = {**brute, "method": "smos", "rows": [{**row, "sigma": 2 * row["sigma"]} for row in brute["rows"]]}
     path = fit.write_sigma_csv({"brute": brute, "smos": smos}, tmp_path / "demo.csv", "items lib")
     lines = path.read_text().splitlines()
-    assert lines[1] == "# sigma_bpv is empty: bpv is not built yet"
+    assert lines[1] == "# sigma_bpv is empty: bpv is not fitted for this cell"
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     assert rows[0]["sigma_smos"] == f"{2 * math.sqrt(5 / 3):.6g}" and rows[0]["sigma_bpv"] == ""
     with pytest.raises(FitError, match="the smos fit is of run proof"):
@@ -299,3 +316,61 @@ def test_sigma_csv_with_the_smos_column(tmp_path):
     smos["rows"] = smos["rows"][:1]
     with pytest.raises(FitError, match="the smos fit holds other rows"):
         fit.write_sigma_csv({"brute": brute, "smos": smos}, tmp_path / "demo.csv", "items lib")
+
+
+def test_sigma_csv_with_the_bpv_column_and_a_leakage_row(tmp_path):
+    data = {**nominal(), "leakage": [{"when": "A&B", "value": 30.0}]}
+    content = monte_carlo()
+    content["rows"].append({"key": ["", "", "A&B", "", "leakage"], "values": [29.0, 31.0, 30.0, 30.0], "zero": 30.0})
+    brute = {"cell": "demo", "corner": "typ", "method": "brute", "run": "ci", "seed": 7, "ceiling": "100p",
+             "slew": 0.3294, "load": 0.05, "rows": fit.fit_samples(content, data)}
+    # bpv is fitted on the round-trip runs, whose seed is their own
+    bpv = {**brute, "method": "bpv", "seed": 11, "rows": [{**row, "sigma": 3 * row["sigma"]} for row in brute["rows"]]}
+    path = fit.write_sigma_csv({"brute": brute, "smos": {**brute, "method": "smos"}, "bpv": bpv},
+                               tmp_path / "demo.csv", "items lib")
+    lines = path.read_text().splitlines()
+    assert "sensitivities fitted on the round-trip runs (seed 11)" in lines[1]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    leakage = rows[-1]
+    assert (leakage["kind"], leakage["slew_ns"], leakage["load_pf"], leakage["mean"]) == ("leakage", "", "", "30")
+    assert leakage["sigma_bpv"] == f"{3 * math.sqrt(2 / 3):.6g}" and leakage["seed"] == "7"
+    with pytest.raises(FitError, match="the bpv fit is of run proof"):
+        fit.write_sigma_csv({"brute": brute, "bpv": {**bpv, "run": "proof"}}, tmp_path / "demo.csv", "items lib")
+    with pytest.raises(FitError, match="the smos fit is of run ci with seed 11"):
+        fit.write_sigma_csv({"brute": brute, "smos": {**brute, "seed": 11}}, tmp_path / "demo.csv", "items lib")
+
+
+class Leaky:
+    """The parts of a characterisation that the Monte Carlo reduction of leakage uses."""
+    def __init__(self):
+        self.inputs = ["A"]
+        self.vdd = 1.2
+        self.cell = type("Cell", (), {"name": "demo"})
+
+    leakage_power = characterise.Characterisation.leakage_power
+    leakage_rows = characterise.Characterisation.leakage_rows
+
+
+def test_leakage_rows_of_one_deck_by_hand():
+    rows = Leaky().leakage_rows({"l0_vdd": 1e-11, "l0_vss": 1.1e-11, "l1_vdd": 2e-11, "l1_vss": 2e-11})
+    # 10 pA from 1.2 V is 12 pW
+    assert rows == {("", "", "!A", "", "leakage"): pytest.approx(12.0, rel=1e-12),
+                    ("", "", "A", "", "leakage"): pytest.approx(24.0, rel=1e-12)}
+
+
+@pytest.mark.parametrize("values, message", [({"l0_vdd": 1e-11, "l0_vss": 1e-11}, "no 'l1_vdd'"),
+                                             ({"l0_vdd": math.nan, "l0_vss": 0, "l1_vdd": 0, "l1_vss": 0}, "is nan")])
+def test_a_missing_or_bad_leakage_figure_fails(values, message):
+    with pytest.raises(CharacteriseError, match=message):
+        Leaky().leakage_rows(values)
+
+
+def test_an_odd_number_of_results_fails():
+    with pytest.raises(CharacteriseError, match="3 Monte Carlo results, not two a sample"):
+        sample.sample_rows(Leaky(), [], [{}, {}, {}])
+
+
+def test_row_text_of_each_kind_of_row():
+    assert sample.row_text(("Y", "A", "B", "rise", "delay")) == "A->Y rise delay when B"
+    assert sample.row_text(("A", "", "", "fall", "capacitance")) == "A fall capacitance when 1"
+    assert sample.row_text(("", "", "!A_N&B", "", "leakage")) == "leakage when !A_N&B"

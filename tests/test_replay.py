@@ -149,3 +149,61 @@ def test_sensitivity_decks_move_one_parameter_of_one_device_each():
         device, key, value = changed[0]
         assert len(changed) == 1 and value == (-1 if number % 2 == 0 else 1) * steps[number // 2]
         assert device == cell.devices[number // 8].name and key == ("dvt", "dmu", "dl", "dw")[number // 2 % 4]
+
+
+# the bpv sensitivity against a central difference
+
+@pytest.mark.parametrize("coefficient, close", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_sensitivity_within_its_standard_error(coefficient, close):
+    assert replay.sensitivity_check(coefficient, 0.1, 1.0) == close
+
+
+@pytest.mark.parametrize("arguments", [(1.0, 0.0, 1.0), (1.0, 0.1, math.nan), (math.inf, 0.1, 1.0)])
+def test_sensitivity_that_cannot_be_judged_fails(arguments):
+    with pytest.raises(ReplayError):
+        replay.sensitivity_check(*arguments)
+
+
+def test_largest_contribution_whatever_the_order():
+    from items import draws, netlist, statistics
+
+    cell = netlist.read_cell("sg13g2_nand2b_2")
+    mismatch = statistics.read()
+    spreads = np.concatenate([draws.sigma(device, mismatch) for device in cell.devices])
+    # equal contributions but for two: the third and the seventh parameter, in both orders
+    for first, second in ((2, 6), (6, 2)):
+        slopes = 1 / spreads
+        slopes[first] *= 3
+        slopes[second] *= -2
+        assert replay.largest_contribution(cell, mismatch, slopes) == first
+    assert replay.parameter_name(cell, 6) == f"{cell.devices[1].name} length"
+    with pytest.raises(ReplayError, match="slopes for"):
+        replay.largest_contribution(cell, mismatch, slopes[:-1])
+
+
+def replay_file(tmp_path, cell, seed=8, samples=100, run="ci"):
+    from items import sample
+
+    path = sample.monte_carlo_path(tmp_path, "typ", "brute_replay", cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    values = [1.0, 2.0] * (samples // 2)
+    path.write_text(json.dumps({"cell": cell, "seed": seed, "samples": samples, "run": run,
+                                "rows": [{"key": ["Y", "A", "B", "rise", "output_energy"], "values": values}]}))
+    return path
+
+
+def test_replayed_brute_sigmas_of_a_run(tmp_path):
+    from items import sample
+
+    run = sample.MonteCarloRun("ci", ("demo",), "typ", 200, 7)
+    replay_file(tmp_path, "demo")
+    found = replay.replayed_sigmas(tmp_path, "typ", run)
+    assert found["demo"][("Y", "A", "B", "rise", "output_energy")] == pytest.approx(math.sqrt(25 / 99), rel=1e-12)
+    replay_file(tmp_path, "demo", seed=7)
+    with pytest.raises(ReplayError, match="not 100 with seed 8"):
+        replay.replayed_sigmas(tmp_path, "typ", run)
+    replay_file(tmp_path, "demo").write_text("{")
+    with pytest.raises(ReplayError, match="garbled"):
+        replay.replayed_sigmas(tmp_path, "typ", run)
+    with pytest.raises(ReplayError, match="is missing"):
+        replay.replayed_sigmas(tmp_path / "none", "typ", run)

@@ -143,6 +143,14 @@ def proof_files(build):
         path.write_text(json.dumps(content))
 
 
+def bpv_logs(stages):
+    (stages / "round_trip_plan.log").write_text("round-trip plan of the proof run\n  nmos_threshold: expected error "
+                                                "0.47 %\n")
+    (stages / "round_trip.log").write_text("round trip of the proof run\npass own:round_trip:proof/nmos_threshold: "
+                                           "injected 4.55\n")
+    (stages / "replay_bpv.log").write_text("bpv sigma of the proof run\npass own:replay:proof/sensitivity: ok\n")
+
+
 def test_proof_report(tmp_path):
     proof_files(tmp_path)
     stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\nreplay\t0\t60.5\n")
@@ -150,10 +158,12 @@ def test_proof_report(tmp_path):
     (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\npass own:replay:proof/brute: 0 of 3\n")
     (tmp_path / "stages" / "replay_smos.log").write_text("pass own:replay:proof/smos: 0 of 3\n")
     (tmp_path / "stages" / "methods.log").write_text("pass own:methods:proof/smos/output_rise: median 1.010\n")
+    bpv_logs(tmp_path / "stages")
     (tmp_path / "run.txt").write_text("commit=abc1234\nchanged=\ndate=2026-12-20\ncores=8\n")
     text = report.proof(tmp_path)
     assert "Run of `make proof` at commit abc1234 on 2026-12-20, on 8 cores, 660.5 s in all." in text
-    assert "| A->Y | B | fall | delay | 0.4 | 0.003 | - |" in text
+    assert "| A->Y | B | fall | delay | 0.4 | 0.003 | - | - |" in text
+    assert "pass own:round_trip:proof/nmos_threshold: injected 4.55" in text
     assert "pass own:replay:proof/brute: 0 of 3" in text
     assert "pass own:methods:proof/smos/output_rise: median 1.010" in text
 
@@ -171,6 +181,13 @@ def test_proof_report_without_its_inputs_fails(tmp_path):
         report.proof(tmp_path)
     (tmp_path / "stages" / "replay_smos.log").write_text("pass own:replay:proof/smos: 0 of 3\n")
     (tmp_path / "stages" / "methods.log").write_text("pass own:methods:proof/smos/output_rise: median 1.010\n")
+    with pytest.raises(ReportError, match="round_trip_plan.log is missing"):
+        report.proof(tmp_path)
+    bpv_logs(tmp_path / "stages")
+    (tmp_path / "stages" / "round_trip.log").write_text("items check round-trip failed: the plan is missing\n")
+    with pytest.raises(ReportError, match="round_trip.log holds no round trip summary"):
+        report.proof(tmp_path)
+    bpv_logs(tmp_path / "stages")
     with pytest.raises(ReportError, match="run.txt is missing"):
         report.proof(tmp_path)
     (tmp_path / "run.txt").write_text("commit=abc1234\ndate=2026-12-20\n")
