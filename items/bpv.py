@@ -1,6 +1,4 @@
-"""Linear propagation of variance after Unified Statistical Modeling for Circuit Simulation, section 5: the
-forward step (sigma of every row from its sensitivities and the statistics file) and the backward step (the area
-constants from the sigmas of the rows), with the round trip that checks the backward step."""
+# propagation of variance after Unified Statistical Modeling for Circuit Simulation, section 5
 import hashlib
 import json
 import math

@@ -1,5 +1,3 @@
-"""Sensitivities of every Monte Carlo row to every device parameter, by linear regression on sampled runs."""
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -87,7 +85,3 @@ def content_arrays(content):
         raise RegressionError(f"{content.get('cell', '?')}: {outputs.shape[0]} outputs a row for "
                               f"{offsets.shape[0]} samples")
     return offsets, outputs, rows
-
-
-def t_value(coefficient, standard_error):
-    return coefficient / standard_error if standard_error > 0 else math.inf
