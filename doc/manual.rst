@@ -895,6 +895,9 @@ zero-offset deck), about 1.1 s of wall time a sample of the three cells, so the 
 and the replays come to about 16 min. With smos as well, the Monte Carlo stages took 677.1 s of their 30 min at
 57a5415: brute 209.5 s, the sigma-space check with the kit's LVS of the three cells 13.0 s, the brute replay with
 the finite differences 112.0 s, smos 225.3 s and its replay 117.3 s (doc/samples/stages_typ_2cores_57a5415.tsv).
+With bpv, the round trip and a leakage deck for every sample, the clean clone at 7284576 took 1208.2 s for the
+Monte Carlo stages and 1900.1 s in all: brute 297.8 s, its replay 157.5 s, the round trip 281.4 s, smos 304.7 s
+and its replay 134.5 s, while a proof run used the other six cores.
 
 smos Monte Carlo and the method comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1053,6 +1056,23 @@ The same command holds the bpv column to the methods limit against the sigmas of
 samples), by class median, under ``own:replay:RUN/bpv/CLASS``, and ``items compare --against brute`` judges bpv
 as it judges smos, under ``own:methods:RUN/bpv/CLASS``.
 
+The clean-clone CI run at 7284576 on 2 cores (``taskset -c 0,1``, 2026-12-20, with a proof run on the other six
+cores) took 281.4 s for the round-trip runs, 9.5 s for the plan and 3.0 s for the check. Its plan found nmos and
+pmos width unobservable at 200 samples (expected errors 3.57 % and 4.04 %), and the check recovered the six
+observable constants within 0.73 % (pmos threshold) with a condition number of 7.08, while the two widths came out
++3.66 % and -4.54 %. bpv over brute gave class medians of 0.918 to 0.993, bpv over the brute replay 0.987 to
+1.098, and the bpv sensitivity of the A_N to Y rise energy when B to the threshold of N0 was -4.3327 fJ/V with a
+standard error of 0.0279 against a central difference of -4.3498 fJ/V, 0.62 standard errors apart.
+
+The proof run at d8c99e5 (six cells, 440 rows) found only nmos width unobservable (expected error 3.58 %) and a
+condition number of 9.46. Its measured errors were larger than their expected errors: nmos mobility -6.36 %
+against 1.34 % expected (4.7 expected errors), nmos threshold +1.93 % against 0.57 % and nmos length +2.07 %
+against 0.89 %, all within the 10 % limit, and nmos width -9.92 %. The trials take the brute residuals as
+unchanged, while the round trip injects nmos threshold at 1.3 times its constant, so the nonlinear part of the
+rows of sg13g2_a221oi_1 and sg13g2_mux2_1 grows in the round-trip runs and is not in the model. The expected
+errors of the proof arrangement are therefore optimistic, and a constant gated on them can miss more often than
+three standard deviations suggest.
+
 Proof run
 ~~~~~~~~~
 
@@ -1064,9 +1084,12 @@ trip with its own 200 samples and seed 11), using every core, in build/proof/ wi
 count and the time of the run, the stage times, the step scatter, the sigma-space figures and claims, the replay,
 finite-difference, round-trip and method figures, and the mean and the brute, smos and bpv sigma of every row of
 every cell.
-doc/samples/proof_typ.md is its committed copy. The run at 57a5415 took 1894.0 s on 6 cores from an empty cache,
-kept 100 ps as the ceiling, put all 386 rows of each method inside their replay intervals and gave class medians
-of the smos over the brute sigma from 0.866 to 0.999. A proof row that misses stands on signoff/pending under
+doc/samples/proof_typ.md is its committed copy, from the run at d8c99e5 on 6 cores, which found every ngspice run
+in the cache of the run at 7284576 and took 235.6 s; the run at 7284576 took 1496 s with the brute transients of
+earlier proof runs in the cache, 454 s for smos and 558 s for the round trip. The run at 57a5415 took 1894.0 s on
+6 cores from an empty cache for brute and smos. At d8c99e5 the ceiling stayed at 100 ps, all 440 rows of brute
+and of smos lay inside their replay intervals, the class medians of smos over brute were 0.866 to 0.999 and of
+bpv over brute 0.918 to 1.028, and bpv over the brute replay 0.975 to 1.004. A proof row that misses stands on signoff/pending under
 ``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
 runs never match each other.
 
