@@ -1071,7 +1071,9 @@ against 0.89 %, all within the 10 % limit, and nmos width -9.92 %. The trials ta
 unchanged, while the round trip injects nmos threshold at 1.3 times its constant, so the nonlinear part of the
 rows of sg13g2_a221oi_1 and sg13g2_mux2_1 grows in the round-trip runs and is not in the model. The expected
 errors of the proof arrangement are therefore optimistic, and a constant gated on them can miss more often than
-three standard deviations suggest.
+three standard deviations suggest. A synthetic cell with a square term on the nmos thresholds shows the same (nmos threshold
+3.96 % off against 0.64 % expected), and stands as a listed xfail in tests/test_bpv.py under
+own:round_trip:nonlinear_expected_error.
 
 Proof run
 ~~~~~~~~~

@@ -393,3 +393,31 @@ def test_the_committed_round_trip_file():
     assert (found.samples, found.seed) == (200, 11)
     values = [value for kind in found.factors.values() for value in kind.values()]
     assert min(values) == 0.7 and max(values) == 1.4 and len(set(values)) == 8
+
+
+# the expected errors of the plan take the brute residuals as unchanged in the round trip, so a row whose nonlinear
+# part grows with the injected constants is recovered worse than expected; listed as
+# own:round_trip:nonlinear_expected_error
+@pytest.mark.xfail(strict=True, reason="own:round_trip:nonlinear_expected_error")
+def test_expected_errors_hold_for_rows_with_a_square_term(tmp_path):
+    cell = demo_cell()
+    sensitivities = demo_sensitivities()
+    # each row also moves with the square of the nmos threshold offsets, as a delay or a leakage does
+    bend = 30 * np.abs(sensitivities[:, 0])
+
+    def content(method, drawn, seed):
+        made = monte_carlo_content(cell, method, drawn, sensitivities, seed)
+        offsets = np.array(made["offsets"])
+        square = offsets[:, 0] ** 2 + offsets[:, 4] ** 2
+        for number, row in enumerate(made["rows"]):
+            row["values"] = (np.array(row["values"]) + bend[number] * square).tolist()
+        return made
+
+    for method, drawn, seed in (("brute", draws.brute(cell, MISMATCH, 200, 7), 7),
+                                ("round_trip", draws.round_trip(cell, MISMATCH, round_trip().factors, 200, 11), 11)):
+        path = sample.monte_carlo_path(tmp_path, "typ", method, "demo")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(content(method, drawn, seed)))
+    _, judged, _ = recover(tmp_path)
+    assert all(abs(item.error) <= bpv.DEVIATIONS * item.expected for item in judged), \
+        [(bpv.constant_name(item.constant), round(item.error, 4), round(item.expected, 4)) for item in judged]
