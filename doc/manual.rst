@@ -84,11 +84,12 @@ Flow
      - build/probe.md
      - the model's parameter list does not parse, one of the flow's four offsets has no effect, the delvto or
        factuo effect is off its estimate by more than 20 %, or an ngspice run fails
-   * - ``items report``
-     - the logs of ``make test``
-     - build/report.md
-     - a section has no data, or build/probe.md or the Monte Carlo figures are missing although the run has
-       their stage
+   * - ``items report`` (``--proof`` for build/proof/)
+     - build/run.txt and the stage table, the logs, fits, verdicts and round-trip files of the run,
+       build/signoff/items/report.json, signoff/pending
+     - build/report.md and its figures beside it (``--output`` names another path)
+     - a section has no data, a corner is neither built nor listed, a fault has no verdict, or a figure passes
+       200 kB
 
 The limits come from the locked spec/limits.toml. A command that needs data from another one stops with a
 message that names the command to run first.
@@ -1094,6 +1095,63 @@ and of smos lay inside their replay intervals, the class medians of smos over br
 bpv over brute 0.918 to 1.028, and bpv over the brute replay 0.975 to 1.004. A proof row that misses stands on signoff/pending under
 ``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
 runs never match each other.
+
+Report
+~~~~~~
+
+``items report`` gathers one run into a single document: build/report.md after ``make test`` and
+build/proof/report.md after ``make proof``, whose last stage it is. tests/stages.sh and tests/proof.sh write
+run.txt as they start (commit, uncommitted changes, date, core count), and the report names that run at its top,
+in the first line of every section and in the footer of every figure. The sections come in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - contents
+   * - Library
+     - per cell the arcs by kind, hidden and three-state power groups, leakage states and grid size, whether the
+       cell is in the library (a left-out cell with its pending row); the kit's six corners, built or pending with
+       their rows; the grid points added and why
+   * - Nominal accuracy
+     - the kit comparison by class over the library's cells (from kit_classes.json, which
+       ``items compare --against kit`` writes beside its histograms) and one figure of the error histograms of
+       every class; the kit and direct verdict of every cell; the direct check's worst off-grid point; the worst
+       timed path and the pending path energy; signoff's verdict and each of its checks, an open item with its row
+   * - Instance parameters
+     - build/probe.md
+   * - Statistics file
+     - the area and gradient constants and the correlation matrices of data/statistics.toml, with its statement
+   * - Methods
+     - the median sigma of each class for brute, smos and bpv, the step scatter, the class medians of smos and bpv
+       over brute with the worst row (the log of ``items compare --against brute``), a figure of the smos and bpv
+       over brute sigma of every energy event, one figure a cell of the bpv sensitivity of each energy event to
+       each device parameter (the regression coefficient times the parameter's per-device sigma), and the sigma of
+       every row by every method
+   * - Replay
+     - the three replays with their intervals and the finite-difference figures
+   * - Sigma space
+     - the four figures of ``items check sigma-space``
+   * - Round trip
+     - every constant injected and recovered, its error, expected error and state (pass, a listed miss, or not
+       observable with its pending row), the condition number, and a figure of the recovery
+   * - Claims of the smos paper
+     - the claims of sections II-A and II-D recomputed by ``items check sigma-space``
+   * - Planted faults
+     - every ``[[fault]]`` entry of signoff/items.toml with the first paragraph of its patch, the check that must
+       catch it and signoff's verdict
+   * - Stage times
+     - every stage with its status and time against the 2-core budget, and the budget groups
+   * - Pending list
+     - every row of signoff/pending with its reason
+
+A section whose input is missing or garbled stops the report with the file it lacks, because a section without
+data would read as a pass. A part that stands on signoff/pending is printed as pending with its row, never as a
+pass: a corner that is neither built nor listed, and an unobservable round-trip constant that is not listed, are
+errors or failures. Figures are PNG files beside the report, named after it (build/report_kit.png), at 90 dpi,
+and a figure past 200 kB stops the report. doc/samples/proof_typ.md and its figures doc/samples/proof_typ_*.png
+are written by ``items report --proof --build build/proof --output doc/samples/proof_typ.md`` after
+``make proof``.
 
 Instance parameters
 ~~~~~~~~~~~~~~~~~~~

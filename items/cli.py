@@ -180,6 +180,8 @@ def parser():
     sub.add_argument("--build", type=Path, default=Path("build"))
     sub.add_argument("--before", type=Path, default=None, help="stages.tsv of an earlier run to print beside")
     sub.add_argument("--proof", action="store_true", help="the report of make proof, from build/proof/")
+    sub.add_argument("--output", type=Path, default=None,
+                     help="the report's path (default BUILD/report.md); its figures are written beside it")
 
     sub = commands.add_parser("replay", help="the brute sigmas again with the next seed, and one sigma by finite "
                                              "differences")

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -655,6 +656,7 @@ def compare_kit(library_path, corner_name, hist_dir, limit, kit_path=None, absen
     result.misses = gate(result.summaries, result.events, limit)
     if hist_dir is not None:
         write_points(result.points, Path(hist_dir))
+        write_classes(result, Path(hist_dir))
         draw(result.summaries, pooled, Path(hist_dir))
     return result
 
@@ -677,6 +679,23 @@ def write_points(points, hist_dir):
                     point.ours_input_group, point.kit_input_group, f"{point.ours_own:.6g}",
                 ]
             )
+
+
+def write_classes(result, hist_dir):
+    """kit_classes.json: the class table of the run, for the report."""
+    classes = {}
+    for kind in ENERGY_CLASSES + TIMING_CLASSES:
+        summary = result.summaries[kind]
+        compared, total = result.events.get(kind, (0, 0))
+        classes[kind] = {
+            "gated": kind in ENERGY_CLASSES, "events": [compared, total], "points": summary.points,
+            "median": summary.median, "table_median": summary.table_median,
+            "worst": summary.worst.describe() if summary.points else None,
+            "worst_error": summary.worst.error if summary.points else None,
+        }
+    content = {"limit": result.limit, "left_out": sorted(result.absent), "classes": classes}
+    hist_dir.mkdir(parents=True, exist_ok=True)
+    (hist_dir / "kit_classes.json").write_text(json.dumps(content, indent=1))
 
 
 def slug(kind):

@@ -221,29 +221,29 @@ def stage_rows(*names):
     return [{"stage": name, "status": 0, "seconds": 1.0} for name in names]
 
 
+def probe_run(tmp_path):
+    return report.Run("make test", "ci", tmp_path, "typ", "abc1234", False, "2026-12-20", "2", stage_rows("probe"))
+
+
 def test_report_includes_the_probe_table(tmp_path):
     path = tmp_path / "probe.md"
     path.write_text("# Instance parameters of psp103va\n\nMeasured.\n\n| parameter |\n|---|\n| delvto |\n")
-    lines = report.probe_section(path, stage_rows("pytest", "probe"))
-    assert lines[0] == "" and "| delvto |" in lines
+    lines = report.probe_section(probe_run(tmp_path))
+    assert lines[0] == "From `items probe` in make test at commit abc1234 on 2026-12-20, 2 cores."
+    assert "| delvto |" in lines
     assert not any(line.startswith("# ") for line in lines)
 
 
-def test_report_fails_without_the_table_of_a_probe_stage(tmp_path):
-    with pytest.raises(ReportError, match="missing although the run has a probe stage"):
-        report.probe_section(tmp_path / "probe.md", stage_rows("pytest", "probe"))
-
-
-def test_report_notes_a_run_without_probe(tmp_path):
-    lines = report.probe_section(tmp_path / "probe.md", stage_rows("pytest"))
-    assert lines == [f"The run has no probe stage and {tmp_path / 'probe.md'} is missing."]
+def test_report_fails_without_the_probe_table(tmp_path):
+    with pytest.raises(ReportError, match="probe.md is missing"):
+        report.probe_section(probe_run(tmp_path))
 
 
 def test_report_fails_on_a_table_without_rows(tmp_path):
     path = tmp_path / "probe.md"
     path.write_text("# Instance parameters of psp103va\n\nitems probe failed\n")
     with pytest.raises(ReportError, match="holds no table"):
-        report.probe_section(path, stage_rows("probe"))
+        report.probe_section(probe_run(tmp_path))
 
 
 # real runs

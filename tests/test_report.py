@@ -1,9 +1,12 @@
 import json
 
+import numpy as np
 import pytest
 
-from items import report
+from items import figures, netlist, report
 from items.report import ReportError
+
+CELL = "sg13g2_nand2b_2"
 
 
 def stages_file(tmp_path, text):
@@ -11,6 +14,8 @@ def stages_file(tmp_path, text):
     path.write_text(text)
     return path
 
+
+# stage times
 
 def test_stage_just_over_budget_is_flagged(tmp_path):
     path = stages_file(tmp_path, "stage\tstatus\tseconds\nsample\t0\t660.1\nsignoff\t0\t240.0\n")
@@ -37,11 +42,6 @@ def test_before_run_is_printed_beside(tmp_path):
     assert lines[-1] == f"| all stages | | 640.0 | 947.7 | {report.WHOLE_BUDGET} |"
 
 
-def test_garbled_before_run_fails(tmp_path):
-    with pytest.raises(ReportError):
-        report.build(tmp_path, before=stages_file(tmp_path, "stage\tstatus\tseconds\nsample\t0\n"))
-
-
 @pytest.mark.parametrize("text", ["", "stage\tstatus\tseconds\n", "stage\tstatus\tseconds\nsample\tok\t1\n",
                                   "stage\tstatus\tseconds\nsample\t0\n"])
 def test_garbled_or_empty_stages_fail(tmp_path, text):
@@ -54,78 +54,6 @@ def test_missing_stages_fail(tmp_path):
         report.read_stages(tmp_path / "stages.tsv")
 
 
-def nominal(folder, cell, peak):
-    folder.mkdir(parents=True, exist_ok=True)
-    data = {"cell": cell, "arcs": [{}], "hidden": [{}] if peak else [], "slews": [1, 2], "loads": [1],
-            "hidden_peak": peak}
-    (folder / f"{cell}.json").write_text(json.dumps(data))
-
-
-def test_cell_section_prints_the_hidden_peak(tmp_path):
-    nominal(tmp_path, "sg13g2_mux2_1", {"volts": 0.0512, "pin": "S", "edge": "rise", "when": "A0&A1",
-                                         "slew": 0.0186, "load": 0.001})
-    nominal(tmp_path, "sg13g2_buf_8", None)
-    lines = report.cell_section(tmp_path)
-    assert "| sg13g2_mux2_1 | 1 | 1 | 2 | 1 | 51.2 mV (S rise when A0&A1, 0.0186 ns) |" in lines
-    assert "| sg13g2_buf_8 | 1 | 0 | 2 | 1 | - |" in lines
-    assert any(line.startswith("sg13g2_buf_8 has no hidden-power group") for line in lines)
-
-
-def test_cell_section_without_files_fails(tmp_path):
-    with pytest.raises(ReportError, match="no measurement files"):
-        report.cell_section(tmp_path)
-
-
-def test_log_section_without_summary_fails(tmp_path):
-    log = tmp_path / "paths.log"
-    log.write_text("mapped nothing\n")
-    with pytest.raises(ReportError, match="no paths summary"):
-        report.log_section(log, r"^worst path", "paths")
-    with pytest.raises(ReportError, match="missing"):
-        report.log_section(tmp_path / "absent.log", r"^worst path", "paths")
-
-
-def monte_carlo_files(build):
-    folder = build / "typ" / "monte_carlo" / "brute"
-    folder.mkdir(parents=True)
-    (folder / "step_scatter.json").write_text(json.dumps({
-        "ceilings": ["100p", "200p"], "chosen": "100p", "draws": 20, "share": 0.1, "seed": 7, "passed": {"200p": False},
-        "cells": {"200p": {"demo": {"rows": 2, "failing": 1, "worst_row": ["Y", "A", "B", "fall", "delay"],
-                                    "worst_scatter": 0.2, "worst_sigma": 1.0}}}}))
-    fits = build / "typ" / "fit" / "brute"
-    fits.mkdir(parents=True)
-    (fits / "demo.json").write_text(json.dumps({"cell": "demo", "seed": 7, "run": "ci", "rows": [
-        {"key": ["Y", "A", "B", "fall", "delay"], "sigma": 0.003, "samples": 200},
-        {"key": ["Y", "A", "B", "rise", "delay"], "sigma": 0.001, "samples": 200},
-        {"key": ["Y", "A", "B", "rise", "delay"], "sigma": 0.002, "samples": 200}]}))
-
-
-STAGES = [{"stage": "monte_carlo", "status": 0, "seconds": 1.0}]
-
-
-def test_monte_carlo_section(tmp_path):
-    monte_carlo_files(tmp_path)
-    lines = report.monte_carlo_section(tmp_path, "typ", STAGES)
-    assert "| 200p | demo | 1 of 2 | A->Y fall delay when B | 20.0% |" in lines
-    assert "Monte Carlo step ceiling: 100p." in lines
-    assert "| demo | delay | 3 | 0.002 | 0.003 | 200 | 7 | ci |" in lines
-
-
-def test_monte_carlo_section_without_its_files_fails(tmp_path):
-    with pytest.raises(ReportError, match="step_scatter.json is missing"):
-        report.monte_carlo_section(tmp_path, "typ", STAGES)
-    monte_carlo_files(tmp_path)
-    for path in (tmp_path / "typ" / "fit" / "brute").glob("*.json"):
-        path.unlink()
-    with pytest.raises(ReportError, match="no brute fits"):
-        report.monte_carlo_section(tmp_path, "typ", STAGES)
-
-
-def test_monte_carlo_section_of_a_run_without_the_stage_says_so(tmp_path):
-    lines = report.monte_carlo_section(tmp_path, "typ", [{"stage": "sample", "status": 0, "seconds": 1.0}])
-    assert lines == ["The monte_carlo stage did not run in this `make test`, so there are no Monte Carlo figures."]
-
-
 @pytest.mark.parametrize("replay, over", [(799.9, ""), (800.1, " over budget")])
 def test_monte_carlo_stages_share_one_budget(tmp_path, replay, over):
     path = stages_file(tmp_path, f"stage\tstatus\tseconds\nmonte_carlo\t0\t1000.0\nreplay\t0\t{replay}\n")
@@ -133,75 +61,14 @@ def test_monte_carlo_stages_share_one_budget(tmp_path, replay, over):
     assert f"| Monte Carlo stages | | {1000 + replay:.1f} | 1800{over} |" in lines
 
 
-def proof_files(build):
-    monte_carlo_files(build)
-    for path in (build / "typ" / "fit" / "brute").glob("*.json"):
-        content = json.loads(path.read_text())
-        content.update(slew=0.3294, load=0.05, ceiling="100p")
-        for row in content["rows"]:
-            row["mean"] = 0.4
-        path.write_text(json.dumps(content))
+@pytest.mark.parametrize("slow, over", [(89.9, ""), (90.1, " over budget")])
+def test_both_pytest_stages_share_two_minutes(tmp_path, slow, over):
+    path = stages_file(tmp_path, f"stage\tstatus\tseconds\npytest\t0\t30.0\npytest_ngspice\t0\t{slow}\n")
+    lines = report.stage_section(report.read_stages(path), 2)
+    assert f"| pytest stages | | {30 + slow:.1f} | 120{over} |" in lines
 
 
-def bpv_logs(stages):
-    (stages / "round_trip_plan.log").write_text("round-trip plan of the proof run\n  nmos_threshold: expected error "
-                                                "0.47 %\n")
-    (stages / "round_trip.log").write_text("round trip of the proof run\npass own:round_trip:proof/nmos_threshold: "
-                                           "injected 4.55\n")
-    (stages / "replay_bpv.log").write_text("bpv sigma of the proof run\npass own:replay:proof/sensitivity: ok\n")
-
-
-def test_proof_report(tmp_path):
-    proof_files(tmp_path)
-    stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\nreplay\t0\t60.5\n")
-    (tmp_path / "stages").mkdir()
-    (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\npass own:replay:proof/brute: 0 of 3\n")
-    (tmp_path / "stages" / "replay_smos.log").write_text("pass own:replay:proof/smos: 0 of 3\n")
-    (tmp_path / "stages" / "methods.log").write_text("pass own:methods:proof/smos/output_rise: median 1.010\n")
-    bpv_logs(tmp_path / "stages")
-    (tmp_path / "run.txt").write_text("commit=abc1234\nchanged=\ndate=2026-12-20\ncores=8\n")
-    text = report.proof(tmp_path)
-    assert "Run of `make proof` at commit abc1234 on 2026-12-20, on 8 cores, 660.5 s in all." in text
-    assert "| A->Y | B | fall | delay | 0.4 | 0.003 | - | - |" in text
-    assert "pass own:round_trip:proof/nmos_threshold: injected 4.55" in text
-    assert "pass own:replay:proof/brute: 0 of 3" in text
-    assert "pass own:methods:proof/smos/output_rise: median 1.010" in text
-
-
-def test_proof_report_without_its_inputs_fails(tmp_path):
-    stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t600.0\n")
-    with pytest.raises(ReportError):
-        report.proof(tmp_path)
-    proof_files(tmp_path)
-    with pytest.raises(ReportError, match="replay.log is missing"):
-        report.proof(tmp_path)
-    (tmp_path / "stages").mkdir()
-    (tmp_path / "stages" / "replay.log").write_text("replay of the brute sigmas: 3 rows\n")
-    with pytest.raises(ReportError, match="replay_smos.log is missing"):
-        report.proof(tmp_path)
-    (tmp_path / "stages" / "replay_smos.log").write_text("pass own:replay:proof/smos: 0 of 3\n")
-    (tmp_path / "stages" / "methods.log").write_text("pass own:methods:proof/smos/output_rise: median 1.010\n")
-    with pytest.raises(ReportError, match="round_trip_plan.log is missing"):
-        report.proof(tmp_path)
-    bpv_logs(tmp_path / "stages")
-    (tmp_path / "stages" / "round_trip.log").write_text("items check round-trip failed: the plan is missing\n")
-    with pytest.raises(ReportError, match="round_trip.log holds no round trip summary"):
-        report.proof(tmp_path)
-    bpv_logs(tmp_path / "stages")
-    with pytest.raises(ReportError, match="run.txt is missing"):
-        report.proof(tmp_path)
-    (tmp_path / "run.txt").write_text("commit=abc1234\ndate=2026-12-20\n")
-    with pytest.raises(ReportError, match="lacks changed, cores"):
-        report.proof(tmp_path)
-
-
-def test_monte_carlo_stages_without_a_before_run_of_them(tmp_path):
-    path = stages_file(tmp_path, "stage\tstatus\tseconds\nmonte_carlo\t0\t100.0\nreplay\t0\t50.0\n")
-    (tmp_path / "before").mkdir()
-    earlier = stages_file(tmp_path / "before", "stage\tstatus\tseconds\nsample\t0\t400.0\n")
-    lines = report.stage_section(report.read_stages(path), 2, report.read_stages(earlier), earlier)
-    assert "| Monte Carlo stages | | 150.0 | - | 1800 |" in lines
-
+# a whole run on disk
 
 SIGMA_SPACE_LOG = """items check sigma-space, ci run: sg13g2_nand2b_2, seed 7, 100000 draws
 pass own:sigma_space:ci/pairwise_gradient: worst 0.470 % of 24 items (limit 1 %) at a: b
@@ -211,42 +78,224 @@ pass own:sigma_space:ci/covariance: worst 7.73e-16 of 4 items (limit 1e-09) at a
 claim II-D: worst reproduced correlation of the draws off by 0.0120 with all components
 claim II-A paper, Table I VFB, W/L 3/2 um: 0.144 at 50 um
 """
-SIGMA_SPACE_STAGES = [{"stage": "sigma_space", "status": 0, "seconds": 2.0}]
+LOGS = {
+    "compare_direct.log": "worst: sg13g2_nand2b_2 B rise when A_N at 0.2 ns, 0.01 pF: library 1 fJ, direct 1 fJ\n"
+                          "36 off-grid points, 0 outside 5% or 0.5 fJ\n",
+    "paths.log": "mapped cells: sg13g2_nand2b_2\nworst path: a > y rise, +1.00 % against a limit of 10 %\n",
+    "signoff.log": "PASS  arcs  3 of 3 items passed\nSIGNOFF OPEN items (not signed off): 1 passed; open: liberty\n",
+    "methods.log": "pass own:methods:ci/smos/output_rise: median 1.010 over 2 rows\n",
+    "replay.log": "replay of the brute sigmas of the ci run\npass own:replay:ci/brute: 0 of 3 rows outside\n",
+    "replay_smos.log": "replay of the smos sigmas\npass own:replay:ci/smos: 0 of 3 rows outside\n",
+    "replay_bpv.log": "bpv sigma of the ci run\npass own:replay:ci/sensitivity: 0.62 standard errors apart\n",
+    "sigma_space.log": SIGMA_SPACE_LOG,
+}
+KEYS = [["Y", "A_N", "B", "rise", "output_energy"], ["Y", "A_N", "B", "fall", "delay"],
+        ["A_N", "", "!B", "fall", "hidden_energy"], ["", "", "A_N&B", "", "leakage"]]
+PENDING = """own:corners:slow       not built
+own:corners:fast       not built
+own:corners:typ_1p50   not built
+own:corners:slow_1p35  not built
+own:corners:fast_1p65  not built
+own:round_trip:ci/pmos_width/observable   expected error 4.04 %
+"""
 
 
-def test_sigma_space_section(tmp_path):
-    log = tmp_path / "sigma_space.log"
-    log.write_text("progress\n" + SIGMA_SPACE_LOG)
-    lines = report.sigma_space_section(log, SIGMA_SPACE_STAGES)
-    assert lines[0] == "```" and "progress" not in lines
-    assert "listed miss own:sigma_space:ci/correlation: worst 0.0120 of 36 items (limit 0.01) at a: b" in lines
+def write_json(path, content):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(content))
 
 
-@pytest.mark.parametrize("dropped, named", [("ci/covariance", "covariance"), ("ci/pairwise:", "pairwise"),
-                                            ("claim II-A", "claim II-A"), ("claim II-D", "claim II-D")])
-def test_sigma_space_section_lacking_a_figure_fails(tmp_path, dropped, named):
-    log = tmp_path / "sigma_space.log"
-    log.write_text("".join(line + "\n" for line in SIGMA_SPACE_LOG.splitlines() if dropped not in line))
-    with pytest.raises(ReportError, match=f"lacks the figures of {named}$"):
-        report.sigma_space_section(log, SIGMA_SPACE_STAGES)
+def whole_run(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    (build / "stages").mkdir(parents=True)
+    (build / "run.txt").write_text("commit=abc1234\nchanged=\ndate=2026-12-20\ncores=2\n")
+    stages_file(build, "stage\tstatus\tseconds\nsample\t0\t400.0\nmonte_carlo\t0\t200.0\n")
+    for name, text in LOGS.items():
+        (build / "stages" / name).write_text(text)
+    (build / "probe.md").write_text("# probe\n\n| parameter | effect |\n|---|---|\n| delvto | yes |\n")
+    write_json(build / "typ" / "nominal" / f"{CELL}.json", {
+        "cell": CELL, "arcs": [{"timing_type": "combinational"}] * 4, "hidden": [{}] * 2, "leakage": [{}] * 4,
+        "slews": [1, 2], "loads": [1, 2, 3], "hidden_peak": None})
+    write_json(build / "hist" / "kit_classes.json", {"limit": 0.4, "left_out": [], "classes": {
+        "output rise": {"gated": True, "events": [2, 2], "points": 3, "median": 0.1, "table_median": 0.05,
+                        "worst": "a point", "worst_error": 0.2},
+        "cell rise": {"gated": False, "events": [2, 2], "points": 3, "median": 0.02, "table_median": 0.02,
+                      "worst": "a point", "worst_error": 0.04}}})
+    (build / "hist" / "kit_points.csv").write_text(
+        "class,cell,error\noutput rise,sg13g2_nand2b_2,0.1\noutput rise,sg13g2_nand2b_2,0.2\n"
+        "cell rise,sg13g2_nand2b_2,0.02\n")
+    for check in ("kit", "direct"):
+        write_json(build / "typ" / "verdicts" / f"{check}.json",
+                   {"cells": {CELL: {"state": "pass", "figure": f"{check} figure"}}})
+    signoff_report = tmp_path / "report.json"
+    write_json(signoff_report, {"checks": {
+        "arcs": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
+        "faults": {"status": "pass", "items": [{"name": entry, "status": "pass"} for entry in (
+            "inverted_hidden_when_nand2b", "inverted_hidden_when_ebufn", "doubled_length_nand2b", "wl_unit_smos",
+            "pca_transposed_covariance", "pca_transposed_correlation", "bpv_correlations", "round_trip_reuse")]}}})
+    monkeypatch.setattr(report, "SIGNOFF_REPORT", signoff_report)
+    write_json(build / "typ" / "monte_carlo" / "brute" / "step_scatter.json", {
+        "ceilings": ["100p", "200p"], "chosen": "100p", "draws": 20, "share": 0.1, "seed": 7,
+        "cells": {"200p": {CELL: {"rows": 2, "failing": 1, "worst_row": KEYS[1], "worst_scatter": 0.2,
+                                  "worst_sigma": 1.0}}}})
+    devices = [device.name for device in netlist.read_cell(CELL).devices]
+    for method, scale in (("brute", 1.0), ("smos", 1.1), ("bpv", 0.9)):
+        rows = [{"key": key, "mean": 1.0, "sigma": scale * 0.01 * (number + 1), "samples": 200,
+                 "coefficients": list(np.linspace(-1, 1, 4 * len(devices))),
+                 "standard_errors": [0.01] * 4 * len(devices)} for number, key in enumerate(KEYS)]
+        write_json(build / "typ" / "fit" / method / f"{CELL}.json", {
+            "cell": CELL, "seed": 11 if method == "bpv" else 7, "slew": 0.3294, "load": 0.01, "ceiling": "100p",
+            "devices": devices, "rows": rows})
+    constants = [{"name": f"{kind}_{parameter}", "injected": 1.0, "recovered": 1.02, "error": 0.02,
+                  "expected": 0.04 if (kind, parameter) == ("pmos", "width") else 0.01,
+                  "observable": (kind, parameter) != ("pmos", "width"),
+                  "passed": (kind, parameter) != ("pmos", "width")}
+                 for kind in ("nmos", "pmos") for parameter in ("threshold", "mobility", "length", "width")]
+    write_json(build / "typ" / "round_trip" / "ci.json", {"condition": 7.1, "samples": 200, "seed": 11, "rows": 4,
+                                                           "limit": 0.1, "constants": constants})
+    write_json(build / "typ" / "round_trip" / "ci.plan.json", {"trials": 200, "condition": 7.0})
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    return build, pending
 
 
-def test_sigma_space_section_of_a_failed_check_fails(tmp_path):
-    log = tmp_path / "sigma_space.log"
-    log.write_text("items check sigma-space failed: no device positions\n")
-    with pytest.raises(ReportError, match="lacks the figures of pairwise_gradient, pairwise, correlation"):
-        report.sigma_space_section(log, SIGMA_SPACE_STAGES)
-    with pytest.raises(ReportError, match="missing"):
-        report.sigma_space_section(tmp_path / "absent.log", SIGMA_SPACE_STAGES)
+def write(build, pending):
+    return report.write(build, "typ", output=build / "report.md", pending_path=pending)
 
 
-def test_sigma_space_section_of_a_run_without_the_stage_says_so(tmp_path):
-    lines = report.sigma_space_section(tmp_path / "absent.log", [{"stage": "sample", "status": 0, "seconds": 1.0}])
-    assert lines == ["The sigma_space stage did not run in this `make test`, so there are no sigma-space figures."]
+@pytest.fixture
+def quick(monkeypatch):
+    """Figures that are not drawn, for the tests of what the report reads."""
+    def stub(*arguments):
+        path = next(argument for argument in arguments if hasattr(argument, "suffix"))
+        path.write_bytes(b"png")
+        return path
+
+    for name in ("kit_histograms", "method_ratios", "sensitivities", "round_trip"):
+        monkeypatch.setattr(figures, name, stub)
 
 
-@pytest.mark.parametrize("slow, over", [(89.9, ""), (90.1, " over budget")])
-def test_both_pytest_stages_share_two_minutes(tmp_path, slow, over):
-    path = stages_file(tmp_path, f"stage\tstatus\tseconds\npytest\t0\t30.0\npytest_ngspice\t0\t{slow}\n")
-    lines = report.stage_section(report.read_stages(path), 2)
-    assert f"| pytest stages | | {30 + slow:.1f} | 120{over} |" in lines
+def test_the_whole_report_in_its_order(tmp_path, monkeypatch):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    text = write(build, pending).read_text()
+    titles = [line[3:] for line in text.splitlines() if line.startswith("## ")]
+    assert titles == list(report.SECTIONS)
+    assert "make test at commit abc1234 on 2026-12-20, 2 cores" in text
+    for name in ("kit", "methods", f"sensitivity_{CELL}", "round_trip"):
+        path = build / f"report_{name}.png"
+        assert path.is_file() and path.stat().st_size < figures.MOST_BYTES
+        assert f"![" in text and f"]({path.name})" in text
+    assert "| leakage when A_N&B | 1 | 0.04 | 0.044 | 0.036 |" in text
+
+
+def test_a_pending_part_is_printed_as_pending_and_not_as_a_pass(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    text = write(build, pending).read_text()
+    width = next(line for line in text.splitlines() if line.startswith("| pmos_width |"))
+    assert "pending (own:round_trip:ci/pmos_width/observable), not observable, not gated" in width
+    assert "pass" not in width
+    assert "| slow | mos_ss | 1.08 | 125 | pending (own:corners:slow) |" in text
+    # the same constant off the list is a failure, and is printed as one
+    pending.write_text(PENDING.replace("own:round_trip:ci/pmos_width/observable", "own:other:x"))
+    width = next(line for line in write(build, pending).read_text().splitlines() if line.startswith("| pmos_width"))
+    assert "FAIL (not observable, and not on the list)" in width
+
+
+def test_a_corner_neither_built_nor_listed_fails(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    pending.write_text(PENDING.replace("own:corners:fast ", "own:other:fast "))
+    with pytest.raises(ReportError, match="corner fast is neither built nor on signoff/pending"):
+        write(build, pending)
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("run.txt", "run.txt is missing"),
+    ("stages.tsv", "stages.tsv is missing"),
+    ("typ/nominal", "no measurement files"),
+    ("hist/kit_classes.json", "kit_classes.json is missing"),
+    ("hist/kit_points.csv", "kit_points.csv is missing"),
+    ("typ/verdicts/direct.json", "direct.json is missing"),
+    ("stages/compare_direct.log", "compare_direct.log is missing"),
+    ("stages/paths.log", "paths.log is missing"),
+    ("stages/signoff.log", "signoff.log is missing"),
+    ("probe.md", "probe.md is missing"),
+    ("typ/fit/bpv", "no bpv fits"),
+    ("typ/monte_carlo/brute/step_scatter.json", "step_scatter.json is missing"),
+    ("stages/methods.log", "methods.log is missing"),
+    ("stages/replay_bpv.log", "replay_bpv.log is missing"),
+    ("stages/sigma_space.log", "sigma_space.log is missing"),
+    ("typ/round_trip/ci.json", "ci.json is missing"),
+    ("typ/round_trip/ci.plan.json", "ci.plan.json is missing"),
+])
+def test_a_missing_section_input_fails(tmp_path, monkeypatch, quick, missing, message):
+    import shutil
+
+    build, pending = whole_run(tmp_path, monkeypatch)
+    target = build / missing
+    shutil.rmtree(target) if target.is_dir() else target.unlink()
+    with pytest.raises(ReportError, match=message):
+        write(build, pending)
+
+
+def test_a_missing_signoff_report_fails(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    report.SIGNOFF_REPORT.unlink()
+    with pytest.raises(ReportError, match="report.json is missing"):
+        write(build, pending)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("claim II-A", "claim"), "lacks the figures of claim II-A"),
+    (lambda text: text.replace("ci/covariance", "ci/other"), "lacks the figures of covariance"),
+    (lambda text: "items check sigma-space failed: no device positions\n", "lacks the figures of pairwise_gradient"),
+])
+def test_a_sigma_space_log_lacking_a_figure_fails(tmp_path, monkeypatch, quick, change, message):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    log = build / "stages" / "sigma_space.log"
+    log.write_text(change(log.read_text()))
+    with pytest.raises(ReportError, match=message):
+        write(build, pending)
+
+
+def test_a_fault_without_a_verdict_fails(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    content = json.loads(report.SIGNOFF_REPORT.read_text())
+    content["checks"]["faults"]["items"].pop()
+    report.SIGNOFF_REPORT.write_text(json.dumps(content))
+    with pytest.raises(ReportError, match="no verdict for the fault round_trip_reuse"):
+        write(build, pending)
+
+
+def test_fits_of_other_cells_fail(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    (build / "typ" / "fit" / "smos" / f"{CELL}.json").rename(build / "typ" / "fit" / "smos" / "other.json")
+    with pytest.raises(ReportError, match="the smos fits hold"):
+        write(build, pending)
+
+
+# figures
+
+def test_a_figure_past_its_size_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "MOST_BYTES", 1000)
+    with pytest.raises(figures.FigureError, match="past the 1000"):
+        figures.round_trip([("nmos_threshold", 1.01, 0.01, True)], 0.1, 3, tmp_path / "a.png", "run")
+
+
+@pytest.mark.parametrize("draw", [
+    lambda path: figures.kit_histograms([], path, "run"),
+    lambda path: figures.method_ratios([], 0.2, path, "run"),
+    lambda path: figures.round_trip([], 0.1, 3, path, "run"),
+    lambda path: figures.sensitivities("demo", ["a"], ["p", "q"], [[1.0]], path, "run"),
+])
+def test_a_figure_without_data_fails(tmp_path, draw):
+    with pytest.raises(figures.FigureError):
+        draw(tmp_path / "a.png")
+
+
+def test_sensitivity_figure_of_the_largest_cell_stays_small(tmp_path):
+    generator = np.random.default_rng(1)
+    events = [f"event {number}" for number in range(160)]
+    parameters = [f"M{number} threshold" for number in range(48)]
+    path = figures.sensitivities("big", events, parameters, generator.standard_normal((160, 48)), tmp_path / "a.png",
+                                 "make proof at commit abc1234 on 2026-12-20, 6 cores")
+    assert path.stat().st_size < figures.MOST_BYTES

@@ -28,7 +28,7 @@ specification that is still open.
 |---|---|
 | `make run` | the main job: `items sample`, the brute, smos and round-trip Monte Carlo of the CI sample with their fits, `items lib` and both comparisons on the built cells at typ |
 | `make test` | the whole test: virtual environment, pytest, the CI flow, `signoff run signoff/items.toml`, the pending list and build/report.md |
-| `make proof` | `items sample`, the brute, smos and round-trip Monte Carlo with their fits, `items check sigma-space`, `items check round-trip`, `items lib`, `items compare --against brute` and the three replays on all six cells at typ with every core, in build/proof/, and build/proof/report.md |
+| `make proof` | the whole flow on all six cells at typ with every core, in build/proof/: `items sample` and `items probe`, the brute, smos and round-trip Monte Carlo with their fits, `items check sigma-space`, `items check round-trip`, `items lib`, `items compare --against brute`, the three replays, the kit, direct and path checks, `signoff run` on the same library in build/, and build/proof/report.md with its figures (doc/samples/proof_typ.md) |
 | `make bench` | scores the solver settings of data/bench.toml against a 1 ps reference and writes build/bench_typ.md (502 s on 8 cores in a run of 2026-12-20 that found most of the 1 ps reference in the cache; the reference takes longer than the settings when it is not) |
 
 `make test` runs every stage even when an earlier one fails, and exits non-zero if any stage failed.
@@ -52,7 +52,7 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
 | `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
 | `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
-| `items report` | build/report.md from the logs of `make test`; `--before FILE` prints an earlier run's stage times beside; `--proof --build build/proof` writes the proof report |
+| `items report` | build/report.md and its PNG figures from the logs and files of `make test`, in twelve sections from the library to the pending list; `--proof --build build/proof` writes the proof report, `--output` another path, and `--before FILE` prints an earlier run's stage times beside |
 | `items bench` | the solver-settings benchmark that `make bench` runs |
 | `items probe` | build/probe.md, which instance parameters of the PSP model move the drain current, and whether the flow's four offsets act as expected |
 
