@@ -1,7 +1,9 @@
+import io
 import math
 from pathlib import Path
 
 import numpy as np
+from PIL import Image
 
 # a committed figure must stay under this size
 MOST_BYTES = 200_000
@@ -27,8 +29,13 @@ def save(figure, path, run):
     figure.text(0.01, 0.005, f"run: {run}", fontsize=7, color="0.35", ha="left", va="bottom")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI)
+    # plots need no more than 256 colours, and a palette image is a third of the size
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png", bbox_inches="tight")
     plt.close(figure)
+    buffer.seek(0)
+    with Image.open(buffer) as drawn:
+        drawn.convert("RGB").quantize(colors=256).save(path, format="PNG", optimize=True)
     size = path.stat().st_size
     if size > MOST_BYTES:
         raise FigureError(f"{path} is {size} bytes, past the {MOST_BYTES} that a committed figure may take")
@@ -105,9 +112,10 @@ def sensitivities(cell, events, parameters, values, path, run):
     image = axis.imshow(values, aspect="auto", cmap="RdBu_r", vmin=-bound, vmax=bound, interpolation="nearest")
     axis.set_xticks(range(len(parameters)))
     axis.set_xticklabels(parameters, rotation=90, fontsize=6)
-    step = max(1, len(events) // 60)
+    # every event is labelled up to the 160 of sg13g2_a221oi_1
+    step = max(1, math.ceil(len(events) / 170))
     axis.set_yticks(range(0, len(events), step))
-    axis.set_yticklabels(events[::step], fontsize=6)
+    axis.set_yticklabels(events[::step], fontsize=5 if len(events) > 60 else 6)
     colour = figure.colorbar(image, ax=axis)
     colour.set_label("fJ per device sigma", fontsize=8)
     axis.set_title(f"{cell}: bpv sensitivity of each event's energy to each device parameter", fontsize=9)

@@ -10,12 +10,7 @@ lib=$proof/items_$CORNER.lib
 mkdir -p build/cache "$proof"
 ln -sfn ../cache "$proof/cache"
 source "$(dirname "$0")/stage.sh"
-{
-    echo "commit=$(git rev-parse --short HEAD)"
-    echo "changed=$(git status --porcelain --untracked-files=no | wc -l | grep -v '^0$')"
-    echo "date=$(date -u +%Y-%m-%d)"
-    echo "cores=$(nproc)"
-} > "$proof/run.txt"
+record "$proof/run.txt"
 
 stage sample "$PY" -m items sample --corner "$CORNER" --build "$proof" $jobs_flag
 stage probe "$PY" -m items probe --build "$proof"

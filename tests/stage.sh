@@ -20,3 +20,13 @@ stage() {
         failed=1
     fi
 }
+
+# record FILE: the commit, the count of changed tracked files, the date and the core count of this run, for the report
+record() {
+    {
+        echo "commit=$(git rev-parse --short HEAD)"
+        echo "changed=$(git status --porcelain --untracked-files=no | wc -l | grep -v '^0$')"
+        echo "date=$(date -u +%Y-%m-%d)"
+        echo "cores=$(nproc)"
+    } > "$1"
+}

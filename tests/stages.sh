@@ -6,13 +6,7 @@ summary=build/stages.tsv
 jobs_flag=${JOBS:+--jobs $JOBS}
 source "$(dirname "$0")/stage.sh"
 
-mkdir -p build
-{
-    echo "commit=$(git rev-parse --short HEAD)"
-    echo "changed=$(git status --porcelain --untracked-files=no | wc -l | grep -v '^0$')"
-    echo "date=$(date -u +%Y-%m-%d)"
-    echo "cores=$(nproc)"
-} > build/run.txt
+record build/run.txt
 
 # items lib writes this beside LIB with the left-out cells for the kit and direct checks
 all_lib=${LIB%.lib}_all.lib
