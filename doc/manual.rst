@@ -1079,22 +1079,21 @@ own:round_trip:nonlinear_expected_error.
 Proof run
 ~~~~~~~~~
 
-``make proof`` runs ``items sample``, the brute, smos and round-trip Monte Carlo with their fits,
-``items check sigma-space``, the round-trip plan and check, ``items lib``, ``items compare --against brute`` and
-the three replays, all with ``--run proof``, on the six proof cells at typ with 200 samples and seed 7 (the round
-trip with its own 200 samples and seed 11), using every core, in build/proof/ with the ngspice cache of build/
-(tests/proof.sh). ``items report --proof`` then writes build/proof/report.md with the commit, the date, the core
-count and the time of the run, the stage times, the step scatter, the sigma-space figures and claims, the replay,
-finite-difference, round-trip and method figures, and the mean and the brute, smos and bpv sigma of every row of
-every cell.
-doc/samples/proof_typ.md is its committed copy, from the run at d8c99e5 on 6 cores, which found every ngspice run
-in the cache of the run at 7284576 and took 235.6 s; the run at 7284576 took 1496 s with the brute transients of
-earlier proof runs in the cache, 454 s for smos and 558 s for the round trip. The run at 57a5415 took 1894.0 s on
-6 cores from an empty cache for brute and smos. At d8c99e5 the ceiling stayed at 100 ps, all 440 rows of brute
-and of smos lay inside their replay intervals, the class medians of smos over brute were 0.866 to 0.999 and of
-bpv over brute 0.918 to 1.028, and bpv over the brute replay 0.975 to 1.004. A proof row that misses stands on signoff/pending under
-``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
-runs never match each other.
+``make proof`` (tests/proof.sh) runs the whole flow on the six proof cells at typ, using every core, in build/proof/
+with the ngspice cache of build/: ``items sample`` and ``items probe``, the brute, smos and round-trip Monte Carlo
+with their fits (200 samples with seed 7, the round trip its own 200 with seed 11), ``items check sigma-space``, the
+round-trip plan and check, ``items lib``, ``items compare --against brute``, the three replays, the kit, direct and
+path checks, ``signoff run signoff/items.toml``, ``items pending`` and ``items report --proof``. The locked
+configuration of signoff names build/items_typ.lib, and its planted faults rebuild the nominal files of build/, so
+the run writes the same nominal files and library there as well (from the cache, in a few seconds).
+
+A proof row that misses stands on signoff/pending under ``own:CHECK:proof/ITEM`` with its figure, and the CI run
+judges only its own ``ci`` rows, as the keys of the two runs never match each other. The run at 7284576 took 1496 s
+on 6 cores with the brute transients of earlier proof runs in the cache, 454 s of it for smos and 558 s for the
+round trip; the run at 57a5415 took 1894.0 s on 6 cores from an empty cache for brute and smos alone. In the run at
+d8c99e5 the ceiling stayed at 100 ps, all 440 rows of brute and of smos lay inside their replay intervals, the class
+medians of smos over brute were 0.866 to 0.999 and of bpv over brute 0.918 to 1.028, and bpv over the brute replay
+0.975 to 1.004.
 
 Report
 ~~~~~~
@@ -1148,8 +1147,9 @@ in the first line of every section and in the footer of every figure. The sectio
 A section whose input is missing or garbled stops the report with the file it lacks, because a section without
 data would read as a pass. A part that stands on signoff/pending is printed as pending with its row, never as a
 pass: a corner that is neither built nor listed, and an unobservable round-trip constant that is not listed, are
-errors or failures. Figures are PNG files beside the report, named after it (build/report_kit.png), at 90 dpi,
-and a figure past 200 kB stops the report. doc/samples/proof_typ.md and its figures doc/samples/proof_typ_*.png
+errors or failures. Figures are PNG files beside the report, named after it (build/report_kit.png), at 90 dpi
+with a palette of 256 colours, and a figure past 200 kB stops the report (the 160 events of sg13g2_a221oi_1 made
+a 245 kB sensitivity map before the palette). doc/samples/proof_typ.md and its figures doc/samples/proof_typ_*.png
 are written by ``items report --proof --build build/proof --output doc/samples/proof_typ.md`` after
 ``make proof``.
 

@@ -23,6 +23,12 @@ def pyplot():
     return plt
 
 
+def locators():
+    from matplotlib import ticker
+
+    return ticker
+
+
 def save(figure, path, run):
     """Writes the figure with the run in a footer, and refuses a file past MOST_BYTES."""
     plt = pyplot()
@@ -78,6 +84,7 @@ def method_ratios(classes, limit, path, run):
         raise FigureError("no method class to draw")
     figure, axes = grid(len(classes), 3)
     markers = {"smos": ("o", "tab:orange"), "bpv": ("s", "tab:green")}
+    ticker = locators()
     for axis, (kind, by_method) in zip(axes, classes):
         for method, pairs in by_method.items():
             if not pairs:
@@ -89,6 +96,7 @@ def method_ratios(classes, limit, path, run):
         axis.axhspan(1 - limit, 1 + limit, color="0.9", zorder=0)
         axis.set_title(kind, fontsize=9)
         axis.ticklabel_format(axis="x", useOffset=False)
+        axis.xaxis.set_major_locator(ticker.MaxNLocator(4))
         axis.set_xlabel("brute sigma (fJ)", fontsize=8)
         axis.set_ylabel("sigma over brute", fontsize=8)
         axis.tick_params(labelsize=7)
