@@ -163,13 +163,6 @@ class CellModel:
     samples: int
 
 
-def moment_matched(generator, samples, covariance):
-    normals = generator.standard_normal((samples, covariance.shape[0]))
-    normals -= normals.mean(axis=0)
-    own = np.linalg.cholesky(normals.T @ normals / (samples - 1))
-    return np.linalg.solve(own, normals.T).T @ np.linalg.cholesky(covariance).T
-
-
 def residual_draws(generator, samples, residuals, freedom):
     """Residual rows whose covariance is that of the fitted residuals: random mixtures of the fitted rows."""
     return generator.standard_normal((samples, residuals.shape[0])) @ residuals / math.sqrt(freedom)
@@ -205,7 +198,7 @@ def expected_errors(models, statistics, round_trip, trials=TRIALS, seed=None):
             refit = regression.fit(offsets, outputs, model.fit.rows)
             forms.append(quadratic_forms(model.cell, correlations, refit.coefficients))
             variances.append(refit.residual_variance)
-            matched = moment_matched(generator, round_trip.samples, target)
+            matched = draws.matched(generator.standard_normal((round_trip.samples, target.shape[0])), target)
             again = matched @ truth.T + residual_draws(generator, round_trip.samples, model.fit.residuals, freedom)
             sigmas.append(np.std(again, axis=0, ddof=1))
         solution = backward(np.concatenate(forms), np.concatenate(sigmas), np.concatenate(variances), start)

@@ -81,6 +81,14 @@ def covariance(cell, statistics):
     return matrix
 
 
+def matched(normals, target):
+    """Normal draws centred, whitened by their own sample covariance and coloured by the target, so that their
+    sample covariance is the target to rounding."""
+    centred = normals - normals.mean(axis=0)
+    own = np.linalg.cholesky(centred.T @ centred / (len(centred) - 1))
+    return np.linalg.solve(own, centred.T).T @ np.linalg.cholesky(target).T
+
+
 def round_trip(cell, statistics, factors, samples, seed):
     """Draws whose sample covariance equals the covariance of the injected constants exactly: normal draws of the
     cell are centred, whitened by their own sample covariance and coloured by the injected one. The generator is
@@ -95,11 +103,7 @@ def round_trip(cell, statistics, factors, samples, seed):
         raise DrawError(f"{cell.name}: {samples} samples can't match the covariance of {size} offsets; "
                         f"at least {size + 2} are needed")
     target = covariance(cell, injected(statistics, factors))
-    normals = generator(seed, f"round_trip {cell.name}").standard_normal((samples, size))
-    normals -= normals.mean(axis=0)
-    own = np.linalg.cholesky(normals.T @ normals / (samples - 1))
-    white = np.linalg.solve(own, normals.T).T
-    offsets = white @ np.linalg.cholesky(target).T
+    offsets = matched(generator(seed, f"round_trip {cell.name}").standard_normal((samples, size)), target)
 
     keys = [OFFSETS[parameter] for parameter in PARAMETERS]
     shaped = offsets.reshape(samples, len(names), len(PARAMETERS))
