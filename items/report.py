@@ -214,6 +214,9 @@ def nominal_section(run, rows, output):
     points = kit_points(run.hist / "kit_points.csv", left_out)
     for kind, entry in table.items():
         compared, total = entry["events"]
+        if len(points.get(kind, [])) != entry["points"]:
+            raise ReportError(f"kit_points.csv holds {len(points.get(kind, []))} points of {kind} and "
+                              f"kit_classes.json {entry['points']}")
         if entry["points"]:
             median = 100 * entry["median"]
             gate = ("pass" if entry["median"] <= limit else "FAIL") if entry["gated"] else "not gated"
@@ -233,7 +236,9 @@ def nominal_section(run, rows, output):
               "|---|---|---|---|"]
     for check in ("kit", "direct"):
         verdict = read_json(run.build / run.corner / "verdicts" / f"{check}.json", f"{check} verdict")
-        for cell, entry in sorted(verdict.get("cells", {}).items()):
+        if not isinstance(verdict.get("cells"), dict) or not verdict["cells"]:
+            raise ReportError(f"the {check} verdict judges no cell")
+        for cell, entry in sorted(verdict["cells"].items()):
             lines.append(f"| {cell} | {check} | {entry['state']} | {entry['figure']} |")
     lines += [""] + log_section(run.logs / "compare_direct.log", r"^worst:|off-grid points", "direct comparison")
     lines += [""] + log_section(run.logs / "paths.log", r"^worst path|^mapped cells", "paths")

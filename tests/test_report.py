@@ -117,9 +117,9 @@ def whole_run(tmp_path, monkeypatch):
         "cell": CELL, "arcs": [{"timing_type": "combinational"}] * 4, "hidden": [{}] * 2, "leakage": [{}] * 4,
         "slews": [1, 2], "loads": [1, 2, 3], "hidden_peak": None})
     write_json(build / "hist" / "kit_classes.json", {"limit": 0.4, "left_out": [], "classes": {
-        "output rise": {"gated": True, "events": [2, 2], "points": 3, "median": 0.1, "table_median": 0.05,
+        "output rise": {"gated": True, "events": [2, 2], "points": 2, "median": 0.15, "table_median": 0.05,
                         "worst": "a point", "worst_error": 0.2},
-        "cell rise": {"gated": False, "events": [2, 2], "points": 3, "median": 0.02, "table_median": 0.02,
+        "cell rise": {"gated": False, "events": [2, 2], "points": 1, "median": 0.02, "table_median": 0.02,
                       "worst": "a point", "worst_error": 0.04}}})
     (build / "hist" / "kit_points.csv").write_text(
         "class,cell,error\noutput rise,sg13g2_nand2b_2,0.1\noutput rise,sg13g2_nand2b_2,0.2\n"
@@ -234,6 +234,21 @@ def test_a_missing_section_input_fails(tmp_path, monkeypatch, quick, missing, me
     target = build / missing
     shutil.rmtree(target) if target.is_dir() else target.unlink()
     with pytest.raises(ReportError, match=message):
+        write(build, pending)
+
+
+def test_kit_points_that_disagree_with_the_class_table_fail(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    path = build / "hist" / "kit_points.csv"
+    path.write_text(path.read_text() + "cell rise,sg13g2_nand2b_2,0.03\n")
+    with pytest.raises(ReportError, match="holds 2 points of cell rise and kit_classes.json 1"):
+        write(build, pending)
+
+
+def test_a_verdict_of_no_cell_fails(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    write_json(build / "typ" / "verdicts" / "kit.json", {"cells": {}})
+    with pytest.raises(ReportError, match="the kit verdict judges no cell"):
         write(build, pending)
 
 
