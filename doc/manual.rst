@@ -1087,8 +1087,10 @@ path checks, ``signoff run signoff/items.toml``, ``items pending`` and ``items r
 configuration of signoff names build/items_typ.lib, and its planted faults rebuild the nominal files of build/, so
 the run writes the same nominal files and library there as well (from the cache, in a few seconds).
 
-A proof row that misses stands on signoff/pending under ``own:CHECK:proof/ITEM`` with its figure, and the CI run
-judges only its own ``ci`` rows, as the keys of the two runs never match each other. The run at 7284576 took 1496 s
+doc/samples/proof_typ.md and its figures come from the run at d806055 on 6 cores, which found every ngspice run in
+the cache of earlier runs and took 372.0 s in all. A proof row that misses stands on signoff/pending under
+``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
+runs never match each other. The run at 7284576 took 1496 s
 on 6 cores with the brute transients of earlier proof runs in the cache, 454 s of it for smos and 558 s for the
 round trip; the run at 57a5415 took 1894.0 s on 6 cores from an empty cache for brute and smos alone. In the run at
 d8c99e5 the ceiling stayed at 100 ps, all 440 rows of brute and of smos lay inside their replay intervals, the class
