@@ -1068,13 +1068,16 @@ standard error of 0.0279 against a central difference of -4.3498 fJ/V, 0.62 stan
 The proof run at d8c99e5 (six cells, 440 rows) found only nmos width unobservable (expected error 3.58 %) and a
 condition number of 9.46. Its measured errors were larger than their expected errors: nmos mobility -6.36 %
 against 1.34 % expected (4.7 expected errors), nmos threshold +1.93 % against 0.57 % and nmos length +2.07 %
-against 0.89 %, all within the 10 % limit, and nmos width -9.92 %. The trials take the brute residuals as
-unchanged, while the round trip injects nmos threshold at 1.3 times its constant, so the nonlinear part of the
-rows of sg13g2_a221oi_1 and sg13g2_mux2_1 grows in the round-trip runs and is not in the model. The expected
-errors of the proof arrangement are therefore optimistic, and a constant gated on them can miss more often than
-three standard deviations suggest. A synthetic cell with a square term on the nmos thresholds shows the same (nmos threshold
-3.96 % off against 0.64 % expected), and stands as a listed xfail in tests/test_bpv.py under
-own:round_trip:nonlinear_expected_error.
+against 0.89 %, all within the 10 % limit, and nmos width -9.92 %. The trials take the brute slopes and residuals
+as true in the round trip as well. The response is not linear over the wider round-trip spread (nmos threshold at
+1.3 times its constant), so its slopes there differ from the brute ones: the round-trip sigmas of
+sg13g2_a221oi_1 and sg13g2_mux2_1 scatter by 1.16 % and 1.13 % about their prediction from the brute slopes, and by
+0.02 % about the prediction from slopes fitted on the round-trip runs themselves (a fit made outside the flow for
+this comparison), while their residuals carry about 0.1 % of the variance. These two cells alone recover nmos
+mobility 9.9 % and 7.5 % low. The expected errors of the proof arrangement are therefore optimistic, and a constant
+gated on them can miss more often than three standard deviations suggest. Synthetic cells with a cube term on the
+nmos threshold (1.08 % off against 0.08 % expected) and with a square term (3.96 % against 0.64 %) show the same,
+and stand as listed xfails in tests/test_bpv.py under own:round_trip:nonlinear_expected_error.
 
 Proof run
 ~~~~~~~~~

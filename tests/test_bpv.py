@@ -12,6 +12,9 @@ MISMATCH = statistics.read()
 CORRELATIONS = {kind: MISMATCH[kind].correlation for kind in statistics.KINDS}
 FILE = np.array([MISMATCH[kind].area[parameter] for kind, parameter in bpv.CONSTANTS])
 INDEX = {bpv.constant_name(constant): number for number, constant in enumerate(bpv.CONSTANTS)}
+# a cube term on the nmos threshold that moves the slope by about 2 % at the file's sigma and 3 % at the round
+# trip's 1.3 times, the order of the 1.2 % spread of the proof's round-trip sigmas about the brute prediction
+CUBE = 100
 
 
 def device(name, kind, w=0.74e-6, l=0.13e-6, m=1):
@@ -411,6 +414,32 @@ def test_expected_errors_hold_for_rows_with_a_square_term(tmp_path):
         square = offsets[:, 0] ** 2 + offsets[:, 4] ** 2
         for number, row in enumerate(made["rows"]):
             row["values"] = (np.array(row["values"]) + bend[number] * square).tolist()
+        return made
+
+    for method, drawn, seed in (("brute", draws.brute(cell, MISMATCH, 200, 7), 7),
+                                ("round_trip", draws.round_trip(cell, MISMATCH, round_trip().factors, 200, 11), 11)):
+        path = sample.monte_carlo_path(tmp_path, "typ", method, "demo")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(content(method, drawn, seed)))
+    _, judged, _ = recover(tmp_path)
+    assert all(abs(item.error) <= bpv.DEVIATIONS * item.expected for item in judged), \
+        [(bpv.constant_name(item.constant), round(item.error, 4), round(item.expected, 4)) for item in judged]
+
+
+# with a cube term the slope that a regression finds grows with the spread, so the brute slopes misjudge the wider
+# round-trip runs; the proof round trip shows the same (own:round_trip:nonlinear_expected_error)
+@pytest.mark.xfail(strict=True, reason="own:round_trip:nonlinear_expected_error")
+def test_expected_errors_hold_for_rows_with_a_cube_term(tmp_path):
+    cell = demo_cell()
+    sensitivities = demo_sensitivities()
+    # each row also moves with the cube of the first nmos threshold offset
+    bend = CUBE * sensitivities[:, 0]
+
+    def content(method, drawn, seed):
+        made = monte_carlo_content(cell, method, drawn, sensitivities, seed)
+        cube = np.array(made["offsets"])[:, 0] ** 3
+        for number, row in enumerate(made["rows"]):
+            row["values"] = (np.array(row["values"]) + bend[number] * cube).tolist()
         return made
 
     for method, drawn, seed in (("brute", draws.brute(cell, MISMATCH, 200, 7), 7),
