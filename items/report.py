@@ -1,6 +1,5 @@
 import csv
 import json
-import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -28,10 +27,6 @@ FAULTS = Path("signoff/items.toml")
 
 class ReportError(RuntimeError):
     pass
-
-
-def cores():
-    return len(os.sched_getaffinity(0))
 
 
 # the run whose logs and files the report reads
