@@ -1138,7 +1138,8 @@ in the first line of every section and in the footer of every figure. The sectio
      - the four figures of ``items check sigma-space``
    * - Round trip
      - every constant injected and recovered, its error, expected error and state (pass, a listed miss, or not
-       observable with its pending row), the condition number, and a figure of the recovery
+       observable with its pending row, and how many expected errors off it lies when that is more than three),
+       the condition number, and a figure of the recovery
    * - Claims of the smos paper
      - the claims of sections II-A and II-D recomputed by ``items check sigma-space``
    * - Planted faults

@@ -493,6 +493,10 @@ def round_trip_section(run, rows, output):
             if item["observable"]:
                 state = "pass" if item["passed"] else (pending_note(rows, f"own:round_trip:{run.name}/"
                                                                         f"{item['name']}") or "FAIL")
+                # a measured error past three expected errors says the expected error is too small
+                apart = abs(item["error"]) / item["expected"] if item["expected"] > 0 else float("inf")
+                if apart > bpv.DEVIATIONS:
+                    state += f", {apart:.1f} expected errors off"
             else:
                 state = (pending_note(rows, f"own:round_trip:{run.name}/{item['name']}/observable")
                          or "FAIL (not observable, and not on the list)") + ", not observable, not gated"

@@ -195,10 +195,22 @@ def test_a_pending_part_is_printed_as_pending_and_not_as_a_pass(tmp_path, monkey
     assert "pending (own:round_trip:ci/pmos_width/observable), not observable, not gated" in width
     assert "pass" not in width
     assert "| slow | mos_ss | 1.08 | 125 | pending (own:corners:slow) |" in text
+    # 2 % measured against 1 % expected is within three expected errors, 2 % against 0.5 % is not
+    assert "| nmos_threshold | 1 | 1.02 | +2.00 % | 1.00 % | 3.00 % | pass |" in text
     # the same constant off the list is a failure, and is printed as one
     pending.write_text(PENDING.replace("own:round_trip:ci/pmos_width/observable", "own:other:x"))
     width = next(line for line in write(build, pending).read_text().splitlines() if line.startswith("| pmos_width"))
     assert "FAIL (not observable, and not on the list)" in width
+
+
+def test_a_constant_past_three_expected_errors_is_marked(tmp_path, monkeypatch, quick):
+    build, pending = whole_run(tmp_path, monkeypatch)
+    path = build / "typ" / "round_trip" / "ci.json"
+    content = json.loads(path.read_text())
+    content["constants"][0]["expected"] = 0.005
+    path.write_text(json.dumps(content))
+    assert "| nmos_threshold | 1 | 1.02 | +2.00 % | 0.50 % | 1.50 % | pass, 4.0 expected errors off |" in \
+        write(build, pending).read_text()
 
 
 def test_a_corner_neither_built_nor_listed_fails(tmp_path, monkeypatch, quick):
