@@ -354,7 +354,10 @@ other six cores (doc/samples/stages_typ_2cores_08832f6.tsv and stages_typ_2cores
 the two pytest stages took 121.7 s against their 2 min, and the sigma-space command tests now share one run of
 their draws. A clean clone at 639f951 with no other run on the machine took 79.0 s for the pytest stages, 400.1 s
 and 103.3 s for the nominal grids and the direct runs, 659.0 s for the Monte Carlo stages and 1369.7 s in all
-(doc/samples/report_typ_2cores.md).
+(doc/samples/report_typ_2cores.md). The clean clone at 320a844, with bpv, the round trip, the leakage decks and the report
+with its figures, took 95.4 s for the pytest stages, 455.3 s and 134.9 s for the nominal grids and the direct runs,
+1099.9 s for the Monte Carlo stages and 1919.3 s in all, with no other run on the machine
+(doc/samples/stages_typ_2cores_320a844.tsv, copied from that run's build/stages.tsv).
 
 Simulation
 ----------
