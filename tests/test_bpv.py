@@ -398,55 +398,46 @@ def test_the_committed_round_trip_file():
     assert min(values) == 0.7 and max(values) == 1.4 and len(set(values)) == 8
 
 
+def bent_recovery(tmp_path, bent):
+    """The round trip of the demo cell whose rows also move by bent(offsets), samples by rows."""
+    cell = demo_cell()
+    for method, drawn, seed in (("brute", draws.brute(cell, MISMATCH, 200, 7), 7),
+                                ("round_trip", draws.round_trip(cell, MISMATCH, round_trip().factors, 200, 11), 11)):
+        made = monte_carlo_content(cell, method, drawn, demo_sensitivities(), seed)
+        moved = bent(np.array(made["offsets"]))
+        for number, row in enumerate(made["rows"]):
+            row["values"] = (np.array(row["values"]) + moved[:, number]).tolist()
+        path = sample.monte_carlo_path(tmp_path, "typ", method, "demo")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(made))
+    _, judged, _ = recover(tmp_path)
+    return judged
+
+
+def within_expected(judged):
+    return all(abs(item.error) <= bpv.DEVIATIONS * item.expected for item in judged)
+
+
+def errors(judged):
+    return [(bpv.constant_name(item.constant), round(item.error, 4), round(item.expected, 4)) for item in judged]
+
+
 # the expected errors of the plan take the brute residuals as unchanged in the round trip, so a row whose nonlinear
 # part grows with the injected constants is recovered worse than expected; listed as
 # own:round_trip:nonlinear_expected_error
 @pytest.mark.xfail(strict=True, reason="own:round_trip:nonlinear_expected_error")
 def test_expected_errors_hold_for_rows_with_a_square_term(tmp_path):
-    cell = demo_cell()
-    sensitivities = demo_sensitivities()
     # each row also moves with the square of the nmos threshold offsets, as a delay or a leakage does
-    bend = 30 * np.abs(sensitivities[:, 0])
-
-    def content(method, drawn, seed):
-        made = monte_carlo_content(cell, method, drawn, sensitivities, seed)
-        offsets = np.array(made["offsets"])
-        square = offsets[:, 0] ** 2 + offsets[:, 4] ** 2
-        for number, row in enumerate(made["rows"]):
-            row["values"] = (np.array(row["values"]) + bend[number] * square).tolist()
-        return made
-
-    for method, drawn, seed in (("brute", draws.brute(cell, MISMATCH, 200, 7), 7),
-                                ("round_trip", draws.round_trip(cell, MISMATCH, round_trip().factors, 200, 11), 11)):
-        path = sample.monte_carlo_path(tmp_path, "typ", method, "demo")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(content(method, drawn, seed)))
-    _, judged, _ = recover(tmp_path)
-    assert all(abs(item.error) <= bpv.DEVIATIONS * item.expected for item in judged), \
-        [(bpv.constant_name(item.constant), round(item.error, 4), round(item.expected, 4)) for item in judged]
+    bend = 30 * np.abs(demo_sensitivities()[:, 0])
+    judged = bent_recovery(tmp_path, lambda offsets: np.outer(offsets[:, 0] ** 2 + offsets[:, 4] ** 2, bend))
+    assert within_expected(judged), errors(judged)
 
 
 # with a cube term the slope that a regression finds grows with the spread, so the brute slopes misjudge the wider
 # round-trip runs; the proof round trip shows the same (own:round_trip:nonlinear_expected_error)
 @pytest.mark.xfail(strict=True, reason="own:round_trip:nonlinear_expected_error")
 def test_expected_errors_hold_for_rows_with_a_cube_term(tmp_path):
-    cell = demo_cell()
-    sensitivities = demo_sensitivities()
     # each row also moves with the cube of the first nmos threshold offset
-    bend = CUBE * sensitivities[:, 0]
-
-    def content(method, drawn, seed):
-        made = monte_carlo_content(cell, method, drawn, sensitivities, seed)
-        cube = np.array(made["offsets"])[:, 0] ** 3
-        for number, row in enumerate(made["rows"]):
-            row["values"] = (np.array(row["values"]) + bend[number] * cube).tolist()
-        return made
-
-    for method, drawn, seed in (("brute", draws.brute(cell, MISMATCH, 200, 7), 7),
-                                ("round_trip", draws.round_trip(cell, MISMATCH, round_trip().factors, 200, 11), 11)):
-        path = sample.monte_carlo_path(tmp_path, "typ", method, "demo")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(content(method, drawn, seed)))
-    _, judged, _ = recover(tmp_path)
-    assert all(abs(item.error) <= bpv.DEVIATIONS * item.expected for item in judged), \
-        [(bpv.constant_name(item.constant), round(item.error, 4), round(item.expected, 4)) for item in judged]
+    bend = CUBE * demo_sensitivities()[:, 0]
+    judged = bent_recovery(tmp_path, lambda offsets: np.outer(offsets[:, 0] ** 3, bend))
+    assert within_expected(judged), errors(judged)
