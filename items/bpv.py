@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from items import draws, regression
+from items import characterise, draws, regression, sample
 from items.statistics import KINDS, PARAMETERS, SCALE
 
 ROUND_TRIP = Path(__file__).resolve().parents[1] / "data" / "round_trip.toml"
@@ -54,8 +54,9 @@ def read_round_trip(path=ROUND_TRIP):
         raise BpvError(f"{path}: the keys are {sorted(data)}, not factors, samples and seed")
     for key in ("samples", "seed"):
         value = data[key]
-        if isinstance(value, bool) or not isinstance(value, int) or value < (2 if key == "samples" else 0):
-            raise BpvError(f"{path}: {key} = {value!r} is not a whole number of at least {2 if key == 'samples' else 0}")
+        least = 2 if key == "samples" else 0
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise BpvError(f"{path}: {key} = {value!r} is not a whole number of at least {least}")
     factors = data["factors"]
     if not isinstance(factors, dict) or set(factors) != set(KINDS):
         raise BpvError(f"{path}: [factors] must hold {', '.join(KINDS)}")
@@ -73,8 +74,16 @@ def read_round_trip(path=ROUND_TRIP):
 
 def device_scales(device):
     """Per-device sigma of each parameter for an area constant of 1 in file units."""
-    area_um2 = (device.w * 1e6) * (device.l * 1e6) * device.m
-    return np.array([SCALE[parameter] for parameter in PARAMETERS]) / math.sqrt(2 * area_um2)
+    return np.array([SCALE[parameter] for parameter in PARAMETERS]) / math.sqrt(2 * draws.area_um2(device))
+
+
+def file_constants(statistics):
+    """The area constants of the statistics file in the order of CONSTANTS."""
+    return np.array([statistics[kind].area[parameter] for kind, parameter in CONSTANTS])
+
+
+def correlations(statistics):
+    return {kind: statistics[kind].correlation for kind in KINDS}
 
 
 def quadratic_forms(cell, correlations, coefficients):
@@ -106,8 +115,6 @@ def forward(forms, constants):
 class Solution:
     constants: np.ndarray
     condition: float
-    cost: float
-    status: int
 
 
 def column_scaled_condition(jacobian):
@@ -150,7 +157,7 @@ def backward(forms, sigmas, residual_variance, start):
                           xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=1000)
     if found.status <= 0:
         raise BpvError(f"the backward step did not converge: {found.message}")
-    return Solution(found.x, column_scaled_condition(jacobian(found.x)), float(found.cost), int(found.status))
+    return Solution(found.x, column_scaled_condition(jacobian(found.x)))
 
 
 # one cell's share of the backward step
@@ -177,8 +184,8 @@ def expected_errors(models, statistics, round_trip, trials=TRIALS, seed=None):
         raise BpvError("no cell to compute the expected errors from")
     generator = np.random.default_rng([round_trip.seed if seed is None else seed, 2])
     injected = round_trip.injected(statistics)
-    start = np.array([statistics[kind].area[parameter] for kind, parameter in CONSTANTS])
-    correlations = {kind: statistics[kind].correlation for kind in KINDS}
+    start = file_constants(statistics)
+    matrices = correlations(statistics)
     prepared = []
     for model in models:
         nominal = draws.covariance(model.cell, statistics)
@@ -196,7 +203,7 @@ def expected_errors(models, statistics, round_trip, trials=TRIALS, seed=None):
             offsets = generator.standard_normal((model.samples, colour.shape[0])) @ colour.T
             outputs = offsets @ truth.T + residual_draws(generator, model.samples, model.fit.residuals, freedom)
             refit = regression.fit(offsets, outputs, model.fit.rows)
-            forms.append(quadratic_forms(model.cell, correlations, refit.coefficients))
+            forms.append(quadratic_forms(model.cell, matrices, refit.coefficients))
             variances.append(refit.residual_variance)
             matched = draws.matched(generator.standard_normal((round_trip.samples, target.shape[0])), target)
             again = matched @ truth.T + residual_draws(generator, round_trip.samples, model.fit.residuals, freedom)
@@ -278,21 +285,16 @@ def row_sigmas(content, rows):
         if not isinstance(values, list) or len(values) < 2 or not all(
                 isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise BpvError(f"{content.get('cell')} {row.get('key')}: the values are not two or more numbers")
-        found[tuple(row["key"])] = float(np.std(values, ddof=1))
+        found[tuple(row["key"])] = sample.sample_sigma(values)
     if set(found) != set(rows):
         raise BpvError(f"{content.get('cell')}: the round-trip runs hold other rows than the brute runs")
     return np.array([found[key] for key in rows])
 
 
-def monte_carlo_file(build, corner, method, cell):
-    from items import sample
-    return sample.monte_carlo_path(build, corner, method, cell)
-
-
 def brute_models(cells, corner, build, run):
     models = []
     for cell in cells:
-        path = monte_carlo_file(build, corner, "brute", cell.name)
+        path = sample.monte_carlo_path(build, corner, "brute", cell.name)
         content = load_content(path)
         if content.get("run") != run:
             raise BpvError(f"{path} is of the {content.get('run')} run, not {run}")
@@ -308,19 +310,12 @@ def result_path(build, corner, run):
     return Path(build) / corner / "round_trip" / f"{run}.json"
 
 
-def write_json(content, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(content, indent=1))
-    temporary.replace(path)
-
-
 def make_plan(cells, corner, build, run, statistics, round_trip, limit, trials=TRIALS):
     """The expected error of each constant for this arrangement, computed from the brute runs alone before the
     round-trip runs, and whether each is observable."""
     models = brute_models(cells, corner, build, run)
     expected, condition = expected_errors(models, statistics, round_trip, trials)
-    paths = [monte_carlo_file(build, corner, "brute", cell.name) for cell in cells]
+    paths = [sample.monte_carlo_path(build, corner, "brute", cell.name) for cell in cells]
     return {
         "run": run, "cells": [cell.name for cell in cells], "brute": digest(paths),
         "round_trip": {"samples": round_trip.samples, "seed": round_trip.seed, "factors": round_trip.factors},
@@ -335,7 +330,7 @@ def recover(cells, corner, build, run, statistics, round_trip, plan, limit):
     if plan.get("run") != run or plan.get("cells") != [cell.name for cell in cells]:
         raise BpvError(f"the plan is of the {plan.get('run')} run with {plan.get('cells')}; run "
                        f"`items check round-trip --plan --run {run}` again")
-    paths = [monte_carlo_file(build, corner, "brute", cell.name) for cell in cells]
+    paths = [sample.monte_carlo_path(build, corner, "brute", cell.name) for cell in cells]
     if plan.get("brute") != digest(paths):
         raise BpvError("the brute runs changed after the plan was made; run `items check round-trip --plan` again")
     if plan.get("round_trip") != {"samples": round_trip.samples, "seed": round_trip.seed,
@@ -343,23 +338,23 @@ def recover(cells, corner, build, run, statistics, round_trip, plan, limit):
         raise BpvError(f"the plan is for the round trip {plan.get('round_trip')}, not the one in "
                        f"{ROUND_TRIP.name}; run `items check round-trip --plan` again")
     models = brute_models(cells, corner, build, run)
-    correlations = {kind: statistics[kind].correlation for kind in KINDS}
+    matrices = correlations(statistics)
     forms = []
     sigmas = []
     variances = []
     for model in models:
-        path = monte_carlo_file(build, corner, "round_trip", model.cell.name)
+        path = sample.monte_carlo_path(build, corner, "round_trip", model.cell.name)
         content = load_content(path)
         if content.get("method") != "round_trip" or content.get("run") != run:
             raise BpvError(f"{path} is a {content.get('method')} file of the {content.get('run')} run")
         if (content.get("samples"), content.get("seed")) != (round_trip.samples, round_trip.seed):
             raise BpvError(f"{path} holds {content.get('samples')} samples with seed {content.get('seed')}, not "
                            f"{round_trip.samples} with seed {round_trip.seed}")
-        forms.append(quadratic_forms(model.cell, correlations, model.fit.coefficients))
+        forms.append(quadratic_forms(model.cell, matrices, model.fit.coefficients))
         sigmas.append(row_sigmas(content, model.fit.rows))
         variances.append(model.fit.residual_variance)
-    start = np.array([statistics[kind].area[parameter] for kind, parameter in CONSTANTS])
-    solution = backward(np.concatenate(forms), np.concatenate(sigmas), np.concatenate(variances), start)
+    solution = backward(np.concatenate(forms), np.concatenate(sigmas), np.concatenate(variances),
+                        file_constants(statistics))
     try:
         expected = [float(plan["expected"][constant_name(constant)]) for constant in CONSTANTS]
     except (KeyError, TypeError, ValueError) as error:
@@ -371,18 +366,16 @@ def recover(cells, corner, build, run, statistics, round_trip, plan, limit):
 def forward_fit(cells, corner, build, run, statistics):
     """Each row's sigma from sensitivities fitted on the round-trip runs and the constants of the statistics file,
     {cell: content} of build/CORNER/fit/bpv/."""
-    correlations = {kind: statistics[kind].correlation for kind in KINDS}
-    constants = np.array([statistics[kind].area[parameter] for kind, parameter in CONSTANTS])
+    matrices = correlations(statistics)
+    constants = file_constants(statistics)
     found = {}
     for cell in cells:
-        path = monte_carlo_file(build, corner, "round_trip", cell.name)
+        path = sample.monte_carlo_path(build, corner, "round_trip", cell.name)
         content = load_content(path)
         if content.get("run") != run:
             raise BpvError(f"{path} is of the {content.get('run')} run, not {run}")
         model = cell_model(content, cell, "round_trip")
-        sigmas = forward(quadratic_forms(cell, correlations, model.fit.coefficients), constants)
-        offsets, outputs, _ = regression.content_arrays(content)
-        explained = model.fit.explained(outputs)
+        sigmas = forward(quadratic_forms(cell, matrices, model.fit.coefficients), constants)
         point = content["sigma_point"]
         found[cell.name] = {
             "cell": cell.name, "corner": corner, "method": "bpv", "run": run, "seed": content["seed"],
@@ -391,7 +384,7 @@ def forward_fit(cells, corner, build, run, statistics):
             "rows": [{"key": list(key), "sigma": float(sigma), "samples": model.samples,
                       "explained": float(share), "coefficients": model.fit.coefficients[number].tolist(),
                       "standard_errors": model.fit.standard_errors[number].tolist()}
-                     for number, (key, sigma, share) in enumerate(zip(model.fit.rows, sigmas, explained))],
+                     for number, (key, sigma, share) in enumerate(zip(model.fit.rows, sigmas, model.fit.explained))],
         }
     return found
 
@@ -421,7 +414,7 @@ def main(args):
         if getattr(args, "plan", False):
             plan = make_plan(cells, args.corner, args.build, run.name, mismatch, round_trip, limit)
             path = plan_path(args.build, args.corner, run.name)
-            write_json(plan, path)
+            characterise.write(plan, path)
         else:
             rows = pending.read(args.pending)
             plan = load_content(plan_path(args.build, args.corner, run.name))
@@ -464,7 +457,7 @@ def main(args):
                                     "error is printed and not gated")
         print(verdict.line())
         status |= int(verdict.fails)
-    write_json({"run": run.name, "cells": list(run.cells), "condition": solution.condition,
+    characterise.write({"run": run.name, "cells": list(run.cells), "condition": solution.condition,
                 "samples": round_trip.samples, "seed": round_trip.seed, "rows": count, "limit": limit,
                 "constants": [{"name": constant_name(item.constant), "injected": item.injected,
                                "recovered": item.recovered, "error": item.error, "expected": item.expected,

@@ -18,18 +18,34 @@ def generator(seed, name):
     return np.random.default_rng([seed, zlib.crc32(name.encode())])
 
 
+def area_um2(device):
+    """W times L of a device in um2; the m copies of a device share one offset, so they count as one device of m
+    times the area."""
+    if device.w <= 0 or device.l <= 0 or device.m < 1:
+        raise DrawError(f"device {device.name} has w = {device.w}, l = {device.l}, m = {device.m}")
+    return (device.w * 1e6) * (device.l * 1e6) * device.m
+
+
 def sigma(device, statistics):
     """The per-device area sigmas of threshold, mobility, length and width, in V, a fraction, m and m."""
     if device.kind not in statistics:
         raise DrawError(f"device {device.name} is a {device.kind!r}, which has no statistics")
-    if device.w <= 0 or device.l <= 0 or device.m < 1:
-        raise DrawError(f"device {device.name} has w = {device.w}, l = {device.l}, m = {device.m}")
     mismatch = statistics[device.kind]
-
-    # the m copies of a device share one offset, so they count as one device of m times the area
-    area_um2 = (device.w * 1e6) * (device.l * 1e6) * device.m
     constants = np.array([mismatch.area[parameter] * SCALE[parameter] for parameter in PARAMETERS])
-    return constants / np.sqrt(2 * area_um2)
+    return constants / np.sqrt(2 * area_um2(device))
+
+
+def device_names(cell):
+    names = [device.name for device in cell.devices]
+    if len(set(names)) < len(names):
+        raise DrawError(f"{cell.name} names a device twice")
+    return names
+
+
+def as_samples(names, offsets):
+    """samples by devices by parameters as a list of {device: {dvt, dmu, dl, dw}}."""
+    keys = [OFFSETS[parameter] for parameter in PARAMETERS]
+    return [{name: dict(zip(keys, row)) for name, row in zip(names, drawn.tolist())} for drawn in offsets]
 
 
 def zero(cell):
@@ -41,9 +57,7 @@ def brute(cell, statistics, samples, seed):
     """Every device drawn on its own with covariance D R D, as a list of {device: {dvt, dmu, dl, dw}}."""
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
         raise DrawError(f"samples = {samples!r} is not a whole number of at least 1")
-    names = [device.name for device in cell.devices]
-    if len(set(names)) < len(names):
-        raise DrawError(f"{cell.name} names a device twice")
+    names = device_names(cell)
 
     normals = generator(seed, cell.name).standard_normal((samples, len(names), len(PARAMETERS)))
     offsets = np.empty_like(normals)
@@ -51,9 +65,7 @@ def brute(cell, statistics, samples, seed):
         scale = sigma(device, statistics)
         factor = np.linalg.cholesky(statistics[device.kind].correlation)
         offsets[:, index] = (normals[:, index] @ factor.T) * scale
-
-    keys = [OFFSETS[parameter] for parameter in PARAMETERS]
-    return [{name: dict(zip(keys, row)) for name, row in zip(names, sample.tolist())} for sample in offsets]
+    return as_samples(names, offsets)
 
 
 def injected(statistics, factors):
@@ -95,16 +107,11 @@ def round_trip(cell, statistics, factors, samples, seed):
     named apart from brute's, so no seed gives the same normals as a brute run."""
     if isinstance(samples, bool) or not isinstance(samples, int):
         raise DrawError(f"samples = {samples!r} is not a whole number")
-    names = [device.name for device in cell.devices]
-    if len(set(names)) < len(names):
-        raise DrawError(f"{cell.name} names a device twice")
+    names = device_names(cell)
     size = len(PARAMETERS) * len(names)
     if samples < size + 2:
         raise DrawError(f"{cell.name}: {samples} samples can't match the covariance of {size} offsets; "
                         f"at least {size + 2} are needed")
     target = covariance(cell, injected(statistics, factors))
     offsets = matched(generator(seed, f"round_trip {cell.name}").standard_normal((samples, size)), target)
-
-    keys = [OFFSETS[parameter] for parameter in PARAMETERS]
-    shaped = offsets.reshape(samples, len(names), len(PARAMETERS))
-    return [{name: dict(zip(keys, row)) for name, row in zip(names, sample.tolist())} for sample in shaped]
+    return as_samples(names, offsets.reshape(samples, len(names), len(PARAMETERS)))

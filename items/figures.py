@@ -23,11 +23,6 @@ def pyplot():
     return plt
 
 
-def locators():
-    from matplotlib import ticker
-
-    return ticker
-
 
 def save(figure, path, run):
     """Writes the figure with the run in a footer, and refuses a file past MOST_BYTES."""
@@ -83,8 +78,9 @@ def method_ratios(classes, limit, path, run):
     if not classes:
         raise FigureError("no method class to draw")
     figure, axes = grid(len(classes), 3)
+    from matplotlib import ticker
+
     markers = {"smos": ("o", "tab:orange"), "bpv": ("s", "tab:green")}
-    ticker = locators()
     for axis, (kind, by_method) in zip(axes, classes):
         for method, pairs in by_method.items():
             if not pairs:

@@ -20,12 +20,7 @@ class Sensitivities:
     residual_variance: np.ndarray  # rows, the residual sum of squares over n - p - 1
     residuals: np.ndarray        # samples by rows
     samples: int
-
-    def explained(self, outputs):
-        """The share of each row's sample variance that the linear model carries (R squared)."""
-        variance = np.var(outputs, axis=0, ddof=1)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            return 1 - np.var(self.residuals, axis=0, ddof=1) / variance
+    explained: np.ndarray        # rows, the share of each row's sample variance that the model carries (R squared)
 
 
 def fit(offsets, outputs, rows):
@@ -63,8 +58,10 @@ def fit(offsets, outputs, rows):
     residual_variance = np.sum(residuals ** 2, axis=0) / freedom
     inverse = np.diag(np.linalg.inv(scaled.T @ scaled)) / scale ** 2
     standard_errors = np.sqrt(np.outer(residual_variance, inverse))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        explained = 1 - np.var(residuals, axis=0, ddof=1) / np.var(outputs, axis=0, ddof=1)
     return Sensitivities(list(rows), coefficients, standard_errors, intercepts, residual_variance, residuals,
-                         samples)
+                         samples, explained)
 
 
 def content_arrays(content):

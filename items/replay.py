@@ -95,7 +95,7 @@ def sensitivity_offsets(cell, mismatch):
 
 def finite_differences(corner, build, jobs_n, ceiling):
     """The rows of the zero-offset cell with each device parameter of SENSITIVITY_CELL moved down and up by a
-    per-device sigma, as (cell, statistics, steps, {row: [slope per device parameter]})."""
+    per-device sigma, as (cell, statistics, {row: [slope per device parameter]})."""
     failed = {}
     mismatch = statistics.read()
     work = sample.prepared([SENSITIVITY_CELL], corner, build, jobs_n, failed).get(SENSITIVITY_CELL)
@@ -107,7 +107,7 @@ def finite_differences(corner, build, jobs_n, ceiling):
     rows = sample.sample_rows(work, layouts, results)
     slopes = {key: [central_difference(rows[2 * number][key], rows[2 * number + 1][key], step)
                     for number, step in enumerate(steps)] for key in rows[0]}
-    return work.cell, mismatch, steps, slopes
+    return work.cell, mismatch, slopes
 
 
 def second_simulation(cell, mismatch, slopes, fitted_rows):
@@ -203,7 +203,7 @@ def bpv_main(args):
                                {cell: {key: sigma for key, (sigma, _) in rows.items()} for cell, (_, rows) in
                                 fits.items()})
         result = methods.judge(found, relative)
-        cell, mismatch, _, slopes = finite_differences(args.corner, args.build, args.jobs, ceilings.pop())
+        cell, mismatch, slopes = finite_differences(args.corner, args.build, args.jobs, ceilings.pop())
         key = SENSITIVITY_ROWS[0]
         index = largest_contribution(cell, mismatch, slopes[key])
         fitted = [row for row in fits[SENSITIVITY_CELL][0]["rows"] if tuple(row["key"]) == key]
@@ -273,7 +273,7 @@ def main(args):
                 raise ReplayError(f"the {run.name} run holds no {SENSITIVITY_CELL}, whose sigmas the second "
                                   "simulation recomputes")
             fitted_nand = fits[SENSITIVITY_CELL][1]
-            cell, mismatch, _, slopes = finite_differences(args.corner, args.build, args.jobs, ceiling)
+            cell, mismatch, slopes = finite_differences(args.corner, args.build, args.jobs, ceiling)
             second = second_simulation(cell, mismatch, slopes, fitted_nand)
         rows = pending.read(args.pending)
     except (ReplayError, sample.RunError, fit.FitError, spec.SpecError, pending.PendingError,

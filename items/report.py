@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from items import characterise, figures, kit, pending, sample, sigma_space, statistics
+from items import characterise, figures, fit, kit, methods, pending, sample, sigma_space, statistics, verdicts
 
 # seconds on 2 cores, from the architecture's budget table; the whole CI's 56 min less 3 min of installs
 BUDGETS = {"sample": 660, "compare_direct": 240, "paths": 120, "signoff": 240}
@@ -19,7 +19,6 @@ WHOLE_BUDGET = 3180
 # the sections of the report, in this order
 SECTIONS = ("Library", "Nominal accuracy", "Instance parameters", "Statistics file", "Methods", "Replay",
             "Sigma space", "Round trip", "Claims of the smos paper", "Planted faults", "Stage times", "Pending list")
-METHODS = ("brute", "smos", "bpv")
 ENERGY_KINDS = ("output_energy", "hidden_energy", "enable_energy", "disable_energy")
 SIGNOFF_REPORT = Path("build/signoff/items/report.json")
 FAULTS = Path("signoff/items.toml")
@@ -230,11 +229,14 @@ def nominal_section(run, rows, output):
     lines += ["Per cell, from build/CORNER/verdicts/ (kit and direct):", "", "| cell | check | state | figure |",
               "|---|---|---|---|"]
     for check in ("kit", "direct"):
-        verdict = read_json(run.build / run.corner / "verdicts" / f"{check}.json", f"{check} verdict")
-        if not isinstance(verdict.get("cells"), dict) or not verdict["cells"]:
+        try:
+            judged = verdicts.read(run.build, run.corner, check)
+        except verdicts.VerdictError as error:
+            raise ReportError(str(error)) from None
+        if not judged:
             raise ReportError(f"the {check} verdict judges no cell")
-        for cell, entry in sorted(verdict["cells"].items()):
-            lines.append(f"| {cell} | {check} | {entry['state']} | {entry['figure']} |")
+        for cell, (state, figure) in sorted(judged.items()):
+            lines.append(f"| {cell} | {check} | {state} | {figure} |")
     lines += [""] + log_section(run.logs / "compare_direct.log", r"^worst:|off-grid points", "direct comparison")
     lines += [""] + log_section(run.logs / "paths.log", r"^worst path|^mapped cells", "paths")
     energy = pending_note(rows, f"own:path_energy:{run.corner}")
@@ -305,7 +307,7 @@ def statistics_section(run, path=statistics.STATISTICS):
 def fits(run):
     """{method: {cell: content}} of the fits of the run."""
     found = {}
-    for method in METHODS:
+    for method in fit.METHODS:
         folder = run.build / run.corner / "fit" / method
         files = sorted(folder.glob("*.json"))
         if not files:
@@ -319,18 +321,12 @@ def fits(run):
 
 
 def row_class(key):
-    _, _, _, edge, kind = key
-    if kind in ("output_energy", "hidden_energy"):
-        return f"{kind.split('_')[0]} {edge}"
-    if kind == "enable_energy":
-        return "three-state enable"
-    if kind == "disable_energy":
-        return "three-state disable"
-    return kind.replace("_", " ")
+    """The energy class of a row, else its kind."""
+    return methods.energy_class(key) or key[4].replace("_", " ")
 
 
-ORDER = ("output rise", "output fall", "hidden rise", "hidden fall", "three-state enable", "three-state disable",
-         "delay", "transition", "enable delay", "enable transition", "disable delay", "capacitance", "leakage")
+ORDER = methods.CLASSES + ("delay", "transition", "enable delay", "enable transition", "disable delay",
+                           "capacitance", "leakage")
 
 
 def class_order(kind):
@@ -355,13 +351,13 @@ def methods_section(run, output):
              "| class | rows | brute | smos | bpv |", "|---|---|---|---|---|"]
     for kind in sorted(classes, key=class_order):
         members = classes[kind]
-        medians = [float(np.median([sigmas[method][member] for member in members])) for method in METHODS]
+        medians = [float(np.median([sigmas[method][member] for member in members])) for method in fit.METHODS]
         lines.append(f"| {kind} | {len(members)} | " + " | ".join(f"{value:.4g}" for value in medians) + " |")
     lines += [""] + scatter_lines(run)
     lines += ["", "Class medians of each method over brute, with the worst row:", ""]
     lines += log_section(run.logs / "methods.log", r"own:methods", "method comparison")
 
-    energy = [kind for kind in ORDER[:6] if kind in classes]
+    energy = [kind for kind in methods.CLASSES if kind in classes]
     drawn = [(kind, {method: [(sigmas["brute"][member], sigmas[method][member]) for member in classes[kind]]
                      for method in ("smos", "bpv")}) for kind in energy]
     limit = methods_limit()
@@ -394,8 +390,6 @@ def scatter_lines(run):
 
 
 def methods_limit():
-    from items import methods
-
     try:
         return methods.limit()
     except methods.MethodsError as error:

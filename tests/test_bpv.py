@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from items import bpv, draws, regression, sample, statistics
+from items import bpv, characterise, draws, regression, sample, statistics
 from items.bpv import BpvError
 from items.netlist import Cell, Device
 
@@ -178,7 +178,7 @@ def test_the_check_lists_an_unobservable_constant_under_its_own_row(tmp_path, ca
     build = synthetic_runs(tmp_path)
     plan = bpv.make_plan([demo_cell()], "typ", build, "ci", MISMATCH, round_trip(), 0.10, trials=20)
     plan["expected"]["pmos_width"] = 0.05
-    bpv.write_json(plan, bpv.plan_path(build, "typ", "ci"))
+    characterise.write(plan, bpv.plan_path(build, "typ", "ci"))
     monkeypatch.setattr(bpv, "read_round_trip", lambda *_: round_trip())
     pending = tmp_path / "pending"
     pending.write_text("own:round_trip:ci/pmos_width/observable   not observable at 200 samples\n")

@@ -28,7 +28,7 @@ def test_coefficients_and_standard_errors_against_a_second_calculation():
     assert np.allclose(found.standard_errors, errors, rtol=1e-6)
     # the true sensitivities lie within a few standard errors, and the scale of each column is kept
     assert np.all(np.abs(found.coefficients - truth) < 4 * found.standard_errors)
-    assert found.explained(outputs)[0] > 0.9
+    assert found.explained[0] > 0.9
 
 
 def test_standard_error_matches_the_scatter_over_seeds():

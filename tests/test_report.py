@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from items import figures, netlist, report
+from items import figures, netlist, report, verdicts
 from items.report import ReportError
 
 CELL = "sg13g2_nand2b_2"
@@ -125,8 +125,7 @@ def whole_run(tmp_path, monkeypatch):
         "class,cell,error\noutput rise,sg13g2_nand2b_2,0.1\noutput rise,sg13g2_nand2b_2,0.2\n"
         "cell rise,sg13g2_nand2b_2,0.02\n")
     for check in ("kit", "direct"):
-        write_json(build / "typ" / "verdicts" / f"{check}.json",
-                   {"cells": {CELL: {"state": "pass", "figure": f"{check} figure"}}})
+        verdicts.write(build, "typ", check, {CELL: ("pass", f"{check} figure")})
     signoff_report = tmp_path / "report.json"
     write_json(signoff_report, {"checks": {
         "arcs": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
@@ -259,8 +258,12 @@ def test_kit_points_that_disagree_with_the_class_table_fail(tmp_path, monkeypatc
 
 def test_a_verdict_of_no_cell_fails(tmp_path, monkeypatch, quick):
     build, pending = whole_run(tmp_path, monkeypatch)
-    write_json(build / "typ" / "verdicts" / "kit.json", {"cells": {}})
+    verdicts.write(build, "typ", "kit", {})
     with pytest.raises(ReportError, match="the kit verdict judges no cell"):
+        write(build, pending)
+    path = build / "typ" / "verdicts" / "kit.json"
+    path.write_text(path.read_text().replace('"typ"', '"slow"'))
+    with pytest.raises(ReportError, match="not kit at typ"):
         write(build, pending)
 
 
