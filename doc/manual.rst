@@ -1093,8 +1093,8 @@ path checks, ``signoff run signoff/items.toml``, ``items pending`` and ``items r
 configuration of signoff names build/items_typ.lib, and its planted faults rebuild the nominal files of build/, so
 the run writes the same nominal files and library there as well (from the cache, in a few seconds).
 
-doc/samples/proof_typ.md and its figures come from the run at 282529a on 6 cores, which found every ngspice run in
-the cache of earlier runs and took 336.0 s in all. A proof row that misses stands on signoff/pending under
+doc/samples/proof_typ.md and its figures come from the run at b14e968 on 6 cores, which found every ngspice run in
+the cache of earlier runs and took 299.1 s in all. A proof row that misses stands on signoff/pending under
 ``own:CHECK:proof/ITEM`` with its figure, and the CI run judges only its own ``ci`` rows, as the keys of the two
 runs never match each other. The run at 7284576 took 1496 s
 on 6 cores with the brute transients of earlier proof runs in the cache, 454 s of it for smos and 558 s for the
