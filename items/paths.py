@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -18,7 +19,7 @@ from items import kit, liberty, runner, spec
 from items.netlist import NetlistError, subckt_block
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "tests" / "cases" / "paths" / "paths.v"
+DESIGNS = ROOT / "tests" / "cases" / "paths" / "designs.toml"
 TOP = "paths"
 SCRIPT = ROOT / "tcl" / "paths.tcl"
 LIMITS = spec.LIMITS
@@ -30,9 +31,11 @@ ABC_SCRIPT = "+strash;dch;map;topo"
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
 
-# stimulus and time step, ns
+# stimulus and time step, ns; each edge has WINDOW, or STAGE_WINDOW a stage where that is longer, after its ramp
+# to reach the far end and settle
 SETTLE = 0.5
 WINDOW = 3.0
+STAGE_WINDOW = 0.6
 STEP = 0.01
 # output rails before and after an edge, share of vdd
 RAIL = 0.01
@@ -40,6 +43,19 @@ RAIL = 0.01
 
 class PathsError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    verilog: Path
+    top: str
+    mapped: bool
+    slews: tuple
+    load: float
+    ends: tuple
+    stages: tuple
+    tied: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -98,13 +114,15 @@ class Row:
     spice: float
     error: float
     passed: bool
+    design: str = ""
+    slew: float = 0.0
 
 
 @dataclass
 class PathsResult:
     rows: list
     limit: float
-    counts: Counter
+    counts: dict
     untimed: list = field(default_factory=list)
 
     @property
@@ -114,6 +132,52 @@ class PathsResult:
     @property
     def passed(self):
         return bool(self.rows) and all(row.passed for row in self.rows)
+
+
+# designs
+
+DESIGN_KEYS = {"name", "verilog", "top", "mapped", "slews_ns", "load_pf", "stages"}
+
+
+def read_designs(path=DESIGNS):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("design")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PathsError(f"cannot read the path designs {path}: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise PathsError(f"{path} lists no [[design]]")
+    designs = []
+    for entry in entries:
+        label = f"{path} design {entry.get('name', len(designs) + 1)}"
+        missing = DESIGN_KEYS - set(entry)
+        extra = set(entry) - DESIGN_KEYS - {"ends", "tied"}
+        if missing or extra:
+            raise PathsError(f"{label}: missing {sorted(missing)}, unknown {sorted(extra)}")
+        slews, stages, ends, tied = entry["slews_ns"], entry["stages"], entry.get("ends", []), entry.get("tied", {})
+        numbers = [*slews, entry["load_pf"], *stages] if isinstance(slews, list) and isinstance(stages, list) else []
+        if not numbers or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers):
+            raise PathsError(f"{label}: slews_ns, load_pf and stages must be numbers")
+        if not slews or min(slews) <= 0 or entry["load_pf"] < 0:
+            raise PathsError(f"{label}: needs a positive slew and a load of at least 0")
+        if len(stages) != 2 or not 1 <= stages[0] <= stages[1] or any(int(value) != value for value in stages):
+            raise PathsError(f"{label}: stages must be a least and a most count of stages")
+        if not isinstance(entry["mapped"], bool) or not isinstance(ends, list) \
+                or not all(isinstance(end, str) for end in ends):
+            raise PathsError(f"{label}: mapped must be true or false and ends a list of outputs")
+        if not isinstance(tied, dict) or any(value not in (0, 1) or isinstance(value, bool) for value in tied.values()):
+            raise PathsError(f"{label}: tied must map inputs to 0 or 1")
+        verilog = path.parent / entry["verilog"]
+        if not verilog.is_file():
+            raise PathsError(f"{label}: {verilog} is missing")
+        designs.append(Design(str(entry["name"]), verilog, str(entry["top"]), entry["mapped"],
+                              tuple(float(slew) for slew in slews), float(entry["load_pf"]), tuple(ends),
+                              (int(stages[0]), int(stages[1])), {name: bool(value) for name, value in tied.items()}))
+    names = [design.name for design in designs]
+    if len(set(names)) != len(names):
+        raise PathsError(f"{path} names a design twice")
+    return designs
 
 
 # liberty functions
@@ -186,19 +250,20 @@ def read_library(path):
 
 # mapped netlist
 
-def read_netlist(data, library, cells=CELLS):
-    """Yosys JSON of the mapped design to a Netlist in topological order."""
+def read_netlist(data, library, cells=CELLS, top=TOP, minimum=MINIMUM_CELLS):
+    """Yosys JSON of the mapped design to a Netlist in topological order; minimum is the least number of cell
+    kinds that it must use."""
     try:
-        return netlist_from_json(data, library, cells)
+        return netlist_from_json(data, library, cells, top, minimum)
     except (KeyError, TypeError, IndexError, AttributeError) as error:
         raise PathsError(f"garbled mapped netlist ({type(error).__name__}: {error})") from None
 
 
-def netlist_from_json(data, library, cells):
+def netlist_from_json(data, library, cells, top, minimum):
     modules = data.get("modules", {})
-    if TOP not in modules:
-        raise PathsError(f"mapped netlist has no module {TOP}")
-    module = modules[TOP]
+    if top not in modules:
+        raise PathsError(f"mapped netlist has no module {top}")
+    module = modules[top]
     names = {}
     for name, port in module["ports"].items():
         if len(port["bits"]) != 1:
@@ -243,9 +308,9 @@ def netlist_from_json(data, library, cells):
             raise PathsError(f"{name} has a bus pin")
         instances.append(Instance(name, kind, {pin: net(bits[0]) for pin, bits in connections.items()}))
     counts = Counter(instance.cell for instance in instances)
-    if len(counts) < MINIMUM_CELLS:
+    if len(counts) < minimum:
         raise PathsError(f"mapped netlist uses {len(counts)} cells ({', '.join(sorted(counts)) or 'none'}),"
-                         f" the check needs {MINIMUM_CELLS}")
+                         f" the check needs {minimum}")
     netlist = Netlist(inputs, outputs, instances, counts)
     netlist.instances = order(netlist, library)
     return netlist
@@ -302,8 +367,10 @@ def evaluate(netlist, library, inputs):
 
 # paths
 
-def routes(netlist, library, maximum=STAGES[1]):
-    """Every structural route from an input to an output, as (input, output, stages)."""
+def routes(netlist, library, stages_range=STAGES, ends=()):
+    """Every structural route from an input to an output (to one of ends, where given), as (input, output,
+    stages)."""
+    maximum = stages_range[1]
     loads = {}
     for instance in netlist.instances:
         for pin in library.cells[instance.cell]["inputs"]:
@@ -311,12 +378,12 @@ def routes(netlist, library, maximum=STAGES[1]):
     found = []
 
     def walk(start, net, stages):
-        if net in netlist.outputs and stages:
+        if net in netlist.outputs and stages and (not ends or net in ends):
             found.append((start, net, list(stages)))
         if len(stages) > maximum and loads.get(net):
             label = " > ".join([start, *(stage.instance for stage in stages)])
             raise PathsError(f"route {label} runs past {maximum} stages, the design must keep"
-                             f" {STAGES[0]} to {STAGES[1]}")
+                             f" {stages_range[0]} to {maximum}")
         for instance, pin in loads.get(net, []):
             for output in library.cells[instance.cell]["outputs"]:
                 stages.append(Stage(instance.name, pin, output, instance.pins[output]))
@@ -328,12 +395,14 @@ def routes(netlist, library, maximum=STAGES[1]):
     return found
 
 
-def sensitise(netlist, library, start, stages):
-    """First side vector, in port order, under which the route's stages toggle and no side pin does."""
+def sensitise(netlist, library, start, stages, tied=None):
+    """First side vector, in port order, under which the route's stages toggle and no side pin does; the tied
+    inputs keep their values."""
+    tied = tied or {}
     instances = {instance.name: instance for instance in netlist.instances}
-    side = [name for name in netlist.inputs if name != start]
+    side = [name for name in netlist.inputs if name != start and name not in tied]
     for vector in product((False, True), repeat=len(side)):
-        state = dict(zip(side, vector))
+        state = {**tied, **dict(zip(side, vector))}
         low = evaluate(netlist, library, {**state, start: False})
         high = evaluate(netlist, library, {**state, start: True})
         for stage in stages:
@@ -348,34 +417,40 @@ def sensitise(netlist, library, start, stages):
     return None
 
 
-def depends(netlist, library, start, end):
-    side = [name for name in netlist.inputs if name != start]
+def depends(netlist, library, start, end, tied=None):
+    tied = tied or {}
+    side = [name for name in netlist.inputs if name != start and name not in tied]
     for vector in product((False, True), repeat=len(side)):
-        state = dict(zip(side, vector))
+        state = {**tied, **dict(zip(side, vector))}
         if evaluate(netlist, library, {**state, start: False})[end] != \
                 evaluate(netlist, library, {**state, start: True})[end]:
             return True
     return False
 
 
-def timed_paths(netlist, library):
-    """Routes that one side vector sensitises alone, and the labels of the routes that none does."""
+def timed_paths(netlist, library, stages_range=STAGES, ends=(), tied=None):
+    """Routes that one side vector sensitises alone, and the labels of the routes that none does. tied maps
+    inputs to the values that they keep, and no route starts there."""
+    tied = tied or {}
+    missing = [end for end in ends if end not in netlist.outputs] + [name for name in tied if name not in netlist.inputs]
+    if missing:
+        raise PathsError(f"the netlist has no port {missing[0]} to end a path or to tie")
     paths, untimed, pairs = [], [], set()
-    found = routes(netlist, library)
+    found = [route for route in routes(netlist, library, stages_range, ends) if route[0] not in tied]
     for start, end, stages in found:
         label = " > ".join([start, *(stage.instance for stage in stages), end])
-        sensitised = sensitise(netlist, library, start, stages)
+        sensitised = sensitise(netlist, library, start, stages, tied)
         if sensitised is None:
             untimed.append(label)
             continue
-        if not STAGES[0] <= len(stages) <= STAGES[1]:
+        if not stages_range[0] <= len(stages) <= stages_range[1]:
             raise PathsError(f"path {label} has {len(stages)} stages, the design must keep"
-                             f" {STAGES[0]} to {STAGES[1]}")
+                             f" {stages_range[0]} to {stages_range[1]}")
         side, edges = sensitised
         paths.append(TimedPath(f"p{len(paths) + 1}", start, end, stages, side, edges))
         pairs.add((start, end))
     for start, end, _ in found:
-        if (start, end) not in pairs and depends(netlist, library, start, end):
+        if (start, end) not in pairs and depends(netlist, library, start, end, tied):
             raise PathsError(f"output {end} depends on input {start}, but no route between them"
                              f" is sensitised alone")
     if not paths:
@@ -406,19 +481,25 @@ def run(command, folder, log, env=None):
     return done
 
 
-def synthesise(liberty, library, folder, cells=CELLS):
+def synthesise(liberty, library, folder, design, cells=CELLS):
+    """The design's netlist on the library's cells: mapped by ABC from its RTL, or read as it instantiates them."""
     yosys = tool("yosys")
-    dont_use = "".join(f" -dont_use {name}" for name in [*library.cells, *library.others] if name not in cells)
-    # With no inverter in the cells, map leaves a bare buffer wherever it wanted one, and yosys
-    # connects it as a wire. The netlist is therefore not the function of the RTL; it is timed
-    # as mapped, with side vectors taken from its own logic.
     script = [
         f"read_liberty -lib {liberty}",
-        f"read_verilog {DESIGN}",
-        f"hierarchy -check -top {TOP}",
-        "proc; opt; techmap; opt",
-        f"abc -liberty {liberty} -script {ABC_SCRIPT}{dont_use}",
-        "opt_clean -purge",
+        f"read_verilog {design.verilog.resolve()}",
+        f"hierarchy -check -top {design.top}",
+    ]
+    if design.mapped:
+        dont_use = "".join(f" -dont_use {name}" for name in [*library.cells, *library.others] if name not in cells)
+        # With no inverter in the cells, map leaves a bare buffer wherever it wanted one, and yosys
+        # connects it as a wire. The netlist is therefore not the function of the RTL; it is timed
+        # as mapped, with side vectors taken from its own logic.
+        script += [
+            "proc; opt; techmap; opt",
+            f"abc -liberty {liberty} -script {ABC_SCRIPT}{dont_use}",
+            "opt_clean -purge",
+        ]
+    script += [
         "rename -enumerate",
         "stat",
         "write_verilog -noattr mapped.v",
@@ -431,12 +512,13 @@ def synthesise(liberty, library, folder, cells=CELLS):
         data = json.loads((folder / "mapped.json").read_text())
     except (OSError, ValueError) as error:
         raise PathsError(f"cannot read the mapped netlist: {error}") from None
-    return read_netlist(data, library, cells)
+    return read_netlist(data, library, cells, design.top, MINIMUM_CELLS if design.mapped else 1)
 
 
 # opensta
 
-SETTINGS = re.compile(r"^settings input_slew_ns (\S+) output_load_pf (\S+)$")
+SETTINGS = re.compile(r"^settings input_slew_ns (\S+)$")
+LOAD = re.compile(r"^load (\S+) (\S+)$")
 PATH = re.compile(r"^path (\w+) (rise|fall)$")
 POINT = re.compile(r"^point (\S+) ([v^]) (\S+)$")
 ARRIVAL = re.compile(r"^arrival (\w+) (rise|fall) (\S+)$")
@@ -453,9 +535,10 @@ def number(text, line):
     return value
 
 
-def parse_report(text, paths):
-    """OpenSTA report to the shared settings and the arrival of every path and output edge, ns."""
-    settings = None
+def parse_report(text, paths, settings):
+    """OpenSTA report to the arrival of every path and output edge, ns, after checking that the script applied
+    settings (the input slew in ns and the load of each output in pF)."""
+    slew, loads = None, {}
     sections = {}
     current = None
     done = False
@@ -466,7 +549,9 @@ def parse_report(text, paths):
         if done:
             raise PathsError(f"STA report continues after its end: {line!r}")
         if match := SETTINGS.match(line):
-            settings = {"slew": number(match.group(1), line), "load": number(match.group(2), line)}
+            slew = number(match.group(1), line)
+        elif match := LOAD.match(line):
+            loads[match.group(1)] = number(match.group(2), line)
         elif match := PATH.match(line):
             current = match.groups()
             if current in sections:
@@ -490,8 +575,13 @@ def parse_report(text, paths):
             raise PathsError(f"cannot parse STA report line {line!r}")
     if not done:
         raise PathsError("STA report has no end line, the script stopped early")
-    if settings is None or settings["slew"] <= 0 or settings["load"] <= 0:
-        raise PathsError("STA report has no usable settings line")
+    if slew is None or not math.isclose(slew, settings["slew"], rel_tol=1e-9):
+        raise PathsError(f"STA report gives the input slew {slew} ns, the check set {settings['slew']} ns")
+    for port, load in settings["loads"].items():
+        if port not in loads or not math.isclose(loads[port], load, rel_tol=1e-9, abs_tol=1e-12):
+            raise PathsError(f"STA report gives output {port} a load of {loads.get(port)} pF, the check set {load} pF")
+    if set(loads) != set(settings["loads"]):
+        raise PathsError(f"STA report loads {sorted(set(loads) - set(settings['loads']))}, which the check did not")
     arrivals = {}
     for path in paths:
         for edge in EDGES:
@@ -502,7 +592,7 @@ def parse_report(text, paths):
             if points != expected:
                 raise PathsError(f"OpenSTA timed {path.name} {edge} along {points}, expected {expected}")
             arrivals[(path.name, edge)] = arrival
-    return settings, arrivals
+    return arrivals
 
 
 def expected_points(path, edge):
@@ -521,6 +611,10 @@ def expected_points(path, edge):
     return points
 
 
+def fmt(value):
+    return f"{value:.9g}"
+
+
 def braced(text):
     return "{" + str(text) + "}"
 
@@ -535,12 +629,16 @@ def side_arcs(path, netlist, library):
     return arcs
 
 
-def time_paths(liberty, folder, paths, netlist, library):
+def time_paths(liberty, folder, paths, netlist, library, settings, top=TOP):
+    """settings: the input slew in ns and the load of every output in pF."""
     sta = tool("sta")
+    loads = " ".join(f"{port} {fmt(load)}" for port, load in settings["loads"].items())
     lines = [
         f"set liberty {braced(Path(liberty).resolve())}",
         f"set netlist {braced((folder / 'mapped.v').resolve())}",
-        f"set top {TOP}",
+        f"set top {top}",
+        f"set input_slew_ns {fmt(settings['slew'])}",
+        f"set loads {braced(loads)}",
         "set paths {",
     ]
     for path in paths:
@@ -554,7 +652,7 @@ def time_paths(liberty, folder, paths, netlist, library):
     errors = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith("Error")]
     if errors:
         raise PathsError(f"OpenSTA reported {errors[0]}")
-    return parse_report(done.stdout, paths)
+    return parse_report(done.stdout, paths, settings)
 
 
 # ngspice
@@ -590,12 +688,15 @@ def spice_nodes(netlist):
 
 
 def deck(path, netlist, library, ports, settings, corner):
+    """settings: the input slew in ns and the load of every output in pF."""
     vdd = corner.vdd
     thresholds = library.thresholds
     nodes = spice_nodes(netlist)
-    first, second = SETTLE, SETTLE + WINDOW
-    rise = first + ramp_ns(settings["slew"], thresholds, "rise")
-    fall = second + ramp_ns(settings["slew"], thresholds, "fall")
+    ramps = {edge: ramp_ns(settings["slew"], thresholds, edge) for edge in EDGES}
+    span = max(ramps.values()) + max(WINDOW, STAGE_WINDOW * len(path.stages))
+    first, second = SETTLE, SETTLE + span
+    rise = first + ramps["rise"]
+    fall = second + ramps["fall"]
     lines = [
         f"* items check paths {path.name} ({path.label}) at {corner.name}",
         f".lib cornerMOSlv.lib {corner.section}",
@@ -616,8 +717,11 @@ def deck(path, netlist, library, ports, settings, corner):
             else:
                 raise PathsError(f"{instance.cell} port {port} is neither a Liberty pin nor a supply")
         lines.append(f"x{instance.name} {' '.join(connections)} {instance.cell}")
-    lines += [f"c_{name} {name} 0 {settings['load']}p" for name in netlist.outputs]
-    lines.append(f".tran {STEP}n {SETTLE + 2 * WINDOW}n 0 {STEP}n")
+    if set(settings["loads"]) != set(netlist.outputs):
+        raise PathsError(f"the loads name {sorted(settings['loads'])}, the netlist's outputs are {netlist.outputs}")
+    lines += [f"c_{name} {name} 0 {fmt(settings['loads'][name])}p" for name in netlist.outputs
+              if settings["loads"][name] > 0]
+    lines.append(f".tran {STEP}n {fmt(SETTLE + 2 * span)}n 0 {STEP}n")
     expect = []
     for edge in EDGES:
         start = path.input_edge(edge)
@@ -628,7 +732,7 @@ def deck(path, netlist, library, ports, settings, corner):
             f".meas tran delay_{edge} trig v({path.input}) val={trigger:.6g} td={moment}n {start}=1"
             f" targ v({path.output}) val={target:.6g} td={moment}n {edge}=1",
             f".meas tran before_{edge} find v({path.output}) at={moment - STEP:.6g}n",
-            f".meas tran after_{edge} find v({path.output}) at={moment + WINDOW - STEP:.6g}n",
+            f".meas tran after_{edge} find v({path.output}) at={moment + span - STEP:.6g}n",
         ]
         expect += [f"delay_{edge}", f"before_{edge}", f"after_{edge}"]
     lines.append(".end")
@@ -649,18 +753,26 @@ def delays(name, values, vdd, source):
     return {edge: values[f"delay_{edge}"] * 1e9 for edge in EDGES}
 
 
-def simulate_paths(paths, netlist, library, settings, corner, folder, build, jobs=None):
-    ports = subckt_ports(sorted(netlist.counts))
-    work = []
-    for path in paths:
-        text, expect = deck(path, netlist, library, ports, settings, corner)
-        (folder / f"{path.name}.sp").write_text(text)
-        work.append(runner.Job(f"paths.{path.name}", text, expect))
+def simulate_paths(runs, corner, build, jobs=None):
+    """runs: (key, paths, netlist, library, settings, folder); one ngspice run a path, all in one batch. Returns
+    {key: [delays of each path]}."""
+    work, places = [], []
+    for key, paths, netlist, library, settings, folder in runs:
+        ports = subckt_ports(sorted(netlist.counts))
+        for path in paths:
+            text, expect = deck(path, netlist, library, ports, settings, corner)
+            source = folder / f"{path.name}.sp"
+            source.write_text(text)
+            work.append(runner.Job(f"paths.{folder.parent.name}.{folder.name}.{path.name}", text, expect))
+            places.append((key, path.name, source))
     try:
         found = runner.run_jobs(work, jobs_n=jobs, build=build, label="paths")
     except runner.SimulationError as error:
         raise PathsError(str(error)) from None
-    return [delays(path.name, values, corner.vdd, folder / f"{path.name}.sp") for path, values in zip(paths, found)]
+    result = {}
+    for (key, name, source), values in zip(places, found):
+        result.setdefault(key, []).append(delays(name, values, corner.vdd, source))
+    return result
 
 
 # comparison
@@ -672,19 +784,20 @@ def limit():
         raise PathsError(str(error)) from None
 
 
-def compare(path, edge, sta, spice, relative):
+def compare(path, edge, sta, spice, relative, design="", slew=0.0):
     if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0:
-        raise PathsError(f"{path} {edge}: cannot compare STA {sta} ns with ngspice {spice} ns")
+        raise PathsError(f"{design} {path} {edge}: cannot compare STA {sta} ns with ngspice {spice} ns")
     error = (sta - spice) / spice
-    return Row(path, edge, sta, spice, error, abs(error) <= relative)
+    return Row(path, edge, sta, spice, error, abs(error) <= relative, design, slew)
 
 
 def worst_row(rows):
     return max(rows, key=lambda row: abs(row.error), default=None)
 
 
-def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELLS, jobs=None):
+def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELLS, jobs=None, designs=DESIGNS):
     relative = limit()
+    designs = read_designs(designs)
     try:
         corner = kit.corner(corner_name)
         kit.ngspice()
@@ -697,21 +810,40 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
     # no deck or netlist of an earlier run may stand in for this one
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    netlist = synthesise(Path(liberty_path).resolve(), library, folder, cells)
-    paths, untimed = timed_paths(netlist, library)
-    settings, arrivals = time_paths(liberty_path, folder, paths, netlist, library)
-    simulated = simulate_paths(paths, netlist, library, settings, corner, folder, Path(build), jobs)
-    rows = [compare(path.label, edge, arrivals[(path.name, edge)], delay[edge], relative)
-            for path, delay in zip(paths, simulated) for edge in EDGES]
-    return PathsResult(rows, relative, netlist.counts, untimed)
+    runs, timed, counts, untimed = [], {}, {}, []
+    for design in designs:
+        place = folder / design.name
+        place.mkdir()
+        netlist = synthesise(Path(liberty_path).resolve(), library, place, design, cells)
+        paths, missed = timed_paths(netlist, library, design.stages, design.ends, design.tied)
+        counts[design.name] = netlist.counts
+        untimed += [f"{design.name}: {label}" for label in missed]
+        for number, slew in enumerate(design.slews):
+            loads = {name: 0.0 if name in design.ends else design.load for name in netlist.outputs}
+            settings = {"slew": slew, "loads": loads}
+            run_folder = place / f"slew{number + 1}"
+            run_folder.mkdir()
+            shutil.copy(place / "mapped.v", run_folder / "mapped.v")
+            arrivals = time_paths(liberty_path, run_folder, paths, netlist, library, settings, design.top)
+            runs.append(((design.name, slew), paths, netlist, library, settings, run_folder))
+            timed[(design.name, slew)] = arrivals
+    simulated = simulate_paths(runs, corner, Path(build), jobs)
+    rows = []
+    for (key, paths, *_) in runs:
+        for path, delay in zip(paths, simulated[key]):
+            rows += [compare(path.label, edge, timed[key][(path.name, edge)], delay[edge], relative, *key)
+                     for edge in EDGES]
+    return PathsResult(rows, relative, counts, untimed)
 
 
 def table(result):
-    width = max(len(row.path) for row in [Row("path", "", 0, 0, 0, True), *result.rows])
-    lines = [f"{'path':<{width}}  edge  STA ns  ngspice ns  error %"]
+    rows = [Row("path", "", 0, 0, 0, True, "design"), *result.rows]
+    width = max(len(row.path) for row in rows)
+    named = max(len(row.design) for row in rows)
+    lines = [f"{'design':<{named}}  slew ns  {'path':<{width}}  edge  STA ns  ngspice ns  error %"]
     for row in result.rows:
-        lines.append(f"{row.path:<{width}}  {row.edge:<4}  {row.sta:6.4f}  {row.spice:10.4f}"
-                     f"  {100 * row.error:+7.2f}{'' if row.passed else '  miss'}")
+        lines.append(f"{row.design:<{named}}  {row.slew:7.4g}  {row.path:<{width}}  {row.edge:<4}  {row.sta:6.4f}"
+                     f"  {row.spice:10.4f}  {100 * row.error:+7.2f}{'' if row.passed else '  miss'}")
     return "\n".join(lines)
 
 
@@ -728,13 +860,14 @@ def main(args=None):
     except PathsError as error:
         print(f"items check paths: {error}", file=sys.stderr)
         return 1
-    print("mapped cells: " + ", ".join(f"{cell} {count}" for cell, count in sorted(result.counts.items())))
+    for name, counts in result.counts.items():
+        print(f"cells of {name}: " + ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items())))
     for label in result.untimed:
         print(f"not compared, no side vector sensitises it alone: {label}")
     print(table(result))
     worst = result.worst
-    print(f"worst path: {worst.path} {worst.edge}, {100 * worst.error:+.2f} % against a limit of"
-          f" {100 * result.limit:g} %")
+    print(f"worst path: {worst.design} at {worst.slew:g} ns, {worst.path} {worst.edge}, {100 * worst.error:+.2f} %"
+          f" against a limit of {100 * result.limit:g} %")
     misses = [row for row in result.rows if not row.passed]
     if misses:
         print(f"items check paths: {len(misses)} of {len(result.rows)} path edges miss the limit", file=sys.stderr)

@@ -1,15 +1,14 @@
-# shared with the ngspice decks through the settings line
-set input_slew_ns 0.12
-set output_load_pf 0.03
-
 read_liberty $liberty
 read_verilog $netlist
 link_design $top
 set_cmd_units -time ns -capacitance pF
 
 set_input_transition $input_slew_ns [all_inputs]
-set_load $output_load_pf [all_outputs]
-puts "settings input_slew_ns $input_slew_ns output_load_pf $output_load_pf"
+puts "settings input_slew_ns $input_slew_ns"
+foreach {port load} $loads {
+  set_load $load [get_ports $port]
+  puts "load $port $load"
+}
 
 # Each path is timed under case analysis of its side inputs. OpenSTA 3.1.0 then disables every
 # `when` arc whose condition is false, and the default arc beside a true one, so only the

@@ -43,7 +43,10 @@ def chain(library):
     return paths.read_netlist(chain_json(), library)
 
 
-def report(paths_list, settings="settings input_slew_ns 0.12 output_load_pf 0.03", skip=(), arrival=0.5):
+SETTINGS = {"slew": 0.12, "loads": {"y": 0.03}}
+
+
+def report(paths_list, settings="settings input_slew_ns 0.12\nload y 0.03", skip=(), arrival=0.5):
     lines = [settings]
     for path in paths_list:
         for edge in paths.EDGES:
@@ -262,8 +265,7 @@ def test_false_route_is_listed(library):
 
 def test_report_parses(chain, library):
     timed = paths.timed_paths(chain, library)[0]
-    settings, arrivals = paths.parse_report(report(timed), timed)
-    assert settings == {"slew": 0.12, "load": 0.03}
+    arrivals = paths.parse_report(report(timed), timed, SETTINGS)
     assert arrivals[("p1", "rise")] == 0.5
     assert len(arrivals) == 2 * len(timed)
 
@@ -272,7 +274,11 @@ def test_report_parses(chain, library):
     lambda text: text.replace("arrival p2 fall 0.500000", "arrival p2 fall 0.5x"),
     lambda text: text.replace("point u3/X", "pont u3/X", 1),
     lambda text: text.replace("done\n", ""),
-    lambda text: text.replace("settings input_slew_ns 0.12 output_load_pf 0.03\n", ""),
+    lambda text: text.replace("settings input_slew_ns 0.12\n", ""),
+    lambda text: text.replace("settings input_slew_ns 0.12\n", "settings input_slew_ns 0.13\n"),
+    lambda text: text.replace("load y 0.03\n", ""),
+    lambda text: text.replace("load y 0.03\n", "load y 0.003\n"),
+    lambda text: text.replace("load y 0.03\n", "load y 0.03\nload w 0.03\n"),
     lambda text: text.replace("arrival p1 rise 0.500000", "arrival p1 rise nan"),
     lambda text: text + "stray line\n",
     lambda text: text.replace("path p3 rise", "missing p3 rise"),
@@ -285,19 +291,19 @@ def test_garbled_report_fails(chain, library, change):
     changed = change(text)
     assert changed != text
     with pytest.raises(PathsError):
-        paths.parse_report(changed, timed)
+        paths.parse_report(changed, timed, SETTINGS)
 
 
 def test_missing_report_section_fails(chain, library):
     timed = paths.timed_paths(chain, library)[0]
     with pytest.raises(PathsError, match="no arrival for p2"):
-        paths.parse_report(report(timed, skip={("p2", "fall")}), timed)
+        paths.parse_report(report(timed, skip={("p2", "fall")}), timed, SETTINGS)
 
 
 def test_report_warnings_pass(chain, library):
     timed = paths.timed_paths(chain, library)[0]
     text = "Warning: cells.lib line 3, library attribute ignored.\n" + report(timed)
-    assert paths.parse_report(text, timed)[0]["slew"] == 0.12
+    assert paths.parse_report(text, timed, SETTINGS)[("p1", "rise")] == 0.5
 
 
 def test_sta_honours_when_under_case_analysis(chain, library, tmp_path):
@@ -305,8 +311,7 @@ def test_sta_honours_when_under_case_analysis(chain, library, tmp_path):
     # side vector holds b low, so the fast arcs must be timed
     shutil.copy(CASES / "chain.v", tmp_path / "mapped.v")
     timed = paths.timed_paths(chain, library)[0]
-    settings, arrivals = paths.time_paths(LIBRARY, tmp_path, timed, chain, library)
-    assert settings["slew"] > 0 and settings["load"] > 0
+    arrivals = paths.time_paths(LIBRARY, tmp_path, timed, chain, library, SETTINGS)
     assert arrivals[("p1", "rise")] == pytest.approx(0.11 + 0.07 + 0.02)
     assert arrivals[("p1", "fall")] == pytest.approx(0.12 + 0.08 + 0.03)
     # b with a low: xnor B arc when !A, negative
@@ -327,7 +332,7 @@ def test_sta_takes_no_slew_from_a_held_input(tmp_path):
     chain = paths.read_netlist(chain_json(), library)
     shutil.copy(CASES / "chain.v", tmp_path / "mapped.v")
     timed = paths.timed_paths(chain, library)[0]
-    arrivals = paths.time_paths(CASES / "slews.lib", tmp_path, timed, chain, library)[1]
+    arrivals = paths.time_paths(CASES / "slews.lib", tmp_path, timed, chain, library, SETTINGS)
     assert arrivals[("p1", "rise")] == pytest.approx(0.11 + 0.07 + 0.02)
     assert arrivals[("p1", "fall")] == pytest.approx(0.12 + 0.08 + 0.03)
     # on p3 the slow B arc is the path's own, so the buf sees its 1 ns slew
@@ -341,7 +346,7 @@ def test_deck(chain, library):
     ports = {"sg13g2_xnor2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_nand2b_2": ["Y", "A_N", "B", "VDD", "VSS"],
              "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
     corner = paths.kit.corner("typ")
-    text, expect = paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "load": 0.03}, corner)
+    text, expect = paths.deck(timed[0], chain, library, ports, SETTINGS, corner)
     lines = text.splitlines()
     assert lines[0].startswith("* items check paths p1")
     assert ".lib cornerMOSlv.lib mos_tt" in lines
@@ -354,7 +359,15 @@ def test_deck(chain, library):
     assert "c_y y 0 0.03p" in lines
     # output rise comes from the input fall of the second window
     rise = next(line for line in lines if line.startswith(".meas tran delay_rise"))
-    assert f"td={paths.SETTLE + paths.WINDOW}n fall=1" in rise and "targ v(y) val=0.6" in rise
+    assert f"td={paths.SETTLE + 0.2 + paths.WINDOW}n fall=1" in rise and "targ v(y) val=0.6" in rise
+    after = next(line for line in lines if line.startswith(".meas tran after_rise"))
+    assert f"at={paths.SETTLE + 2 * (0.2 + paths.WINDOW) - paths.STEP:.6g}n" in after
+    assert f".tran {paths.STEP}n {paths.SETTLE + 2 * (0.2 + paths.WINDOW):.9g}n 0 {paths.STEP}n" in lines
+    # an output that ends a path carries no capacitor of its own
+    text = paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "loads": {"y": 0.0}}, corner)[0]
+    assert not any(line.startswith("c_y") for line in text.splitlines())
+    with pytest.raises(PathsError, match="loads"):
+        paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "loads": {"w": 0.03}}, corner)
     assert set(expect) == {f"{kind}_{edge}" for kind in ("delay", "before", "after") for edge in paths.EDGES}
 
 
@@ -363,7 +376,7 @@ def test_deck_refuses_an_unknown_port(chain, library):
     ports = {"sg13g2_xnor2_1": ["Y", "A", "B", "VDD", "VSS", "VNW"], "sg13g2_nand2b_2": ["Y", "A_N", "B", "VDD", "VSS"],
              "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
     with pytest.raises(PathsError, match="VNW"):
-        paths.deck(timed[0], chain, library, ports, {"slew": 0.12, "load": 0.03}, paths.kit.corner("typ"))
+        paths.deck(timed[0], chain, library, ports, SETTINGS, paths.kit.corner("typ"))
 
 
 def test_delays_from_measurements():
@@ -410,9 +423,82 @@ def test_failing_tool_fails(tmp_path, monkeypatch, library):
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(PathsError, match="yosys failed.*no abc"):
-        paths.synthesise(LIBRARY.resolve(), library, tmp_path)
+        paths.synthesise(LIBRARY.resolve(), library, tmp_path, paths.read_designs()[0])
 
 
 def test_main_fails_without_a_library(tmp_path, capsys):
     assert paths.main(["--lib", str(tmp_path / "none.lib"), "--build", str(tmp_path)]) == 1
     assert "items check paths" in capsys.readouterr().err
+
+
+# designs
+
+def test_designs_read():
+    designs = {design.name: design for design in paths.read_designs()}
+    assert designs["mapped"].mapped and designs["mapped"].stages == paths.STAGES and not designs["mapped"].ends
+    fanout = designs["fanout_9"]
+    assert not fanout.mapped and fanout.ends == ("y",) and fanout.tied == {"lo": False}
+    assert fanout.slews == (0.05, 1.2) and fanout.stages == (9, 9) and fanout.verilog.is_file()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('top = "fanout_1"\n', ""), "missing"),
+    (lambda text: text.replace('top = "fanout_1"\n', 'top = "fanout_1"\nwidth = 3\n'), "unknown"),
+    (lambda text: text.replace("stages = [9, 9]", "stages = [9]"), "stages"),
+    (lambda text: text.replace("stages = [9, 9]", "stages = [0, 9]"), "stages"),
+    (lambda text: text.replace("stages = [9, 9]", "stages = [9, 8]"), "stages"),
+    (lambda text: text.replace("slews_ns = [0.12]", "slews_ns = []"), "slew"),
+    (lambda text: text.replace("slews_ns = [0.12]", "slews_ns = [0.12, -1]"), "slew"),
+    (lambda text: text.replace("slews_ns = [0.12]", 'slews_ns = ["fast"]'), "numbers"),
+    (lambda text: text.replace("load_pf = 0.03", "load_pf = -0.03"), "load"),
+    (lambda text: text.replace("tied = {lo = 0}", "tied = {lo = 2}", 1), "tied"),
+    (lambda text: text.replace('ends = ["y"]', 'ends = "y"', 1), "ends"),
+    (lambda text: text.replace("mapped = true", 'mapped = "yes"'), "mapped"),
+    (lambda text: text.replace('verilog = "paths.v"', 'verilog = "none.v"'), "missing"),
+    (lambda text: text.replace('name = "fanout_2"', 'name = "fanout_1"'), "twice"),
+    (lambda text: text.replace("[[design]]", "[design]", 1), "cannot read"),
+    (lambda text: text.replace("[[design]]", "[[designs]]"), "no \\[\\[design\\]\\]"),
+])
+def test_garbled_designs_fail(tmp_path, change, message):
+    text = paths.DESIGNS.read_text()
+    changed = change(text)
+    assert changed != text
+    for verilog in paths.DESIGNS.parent.glob("*.v"):
+        shutil.copy(verilog, tmp_path)
+    (tmp_path / "designs.toml").write_text(changed)
+    with pytest.raises(PathsError, match=message):
+        paths.read_designs(tmp_path / "designs.toml")
+
+
+def test_missing_designs_fail(tmp_path):
+    with pytest.raises(PathsError, match="cannot read"):
+        paths.read_designs(tmp_path / "designs.toml")
+
+
+def test_tied_input_starts_no_path_and_holds_its_value(chain, library):
+    timed, untimed = paths.timed_paths(chain, library, tied={"c": True})
+    assert [path.label for path in timed] == ["a > u1 > u2 > u3 > y", "b > u1 > u2 > u3 > y"]
+    assert all(path.side["c"] is True for path in timed)
+    # with B held low the nand2b output is always high, so no input reaches y
+    with pytest.raises(PathsError, match="no sensitisable path"):
+        paths.timed_paths(chain, library, tied={"c": False})
+    with pytest.raises(PathsError, match="no port d"):
+        paths.timed_paths(chain, library, tied={"d": True})
+
+
+def test_paths_end_only_at_the_ends(library):
+    # n1 also drives a buffer to output w, which is a load and no end
+    data = chain_json(extra={"u4": ("sg13g2_buf_8", {"A": [6], "X": [8]})})
+    data["modules"]["paths"]["ports"]["w"] = {"direction": "output", "bits": [8]}
+    netlist = paths.read_netlist(data, library)
+    everywhere = [path.label for path in paths.timed_paths(netlist, library, (1, 5))[0]]
+    assert "a > u1 > u4 > w" in everywhere
+    ended = [path.label for path in paths.timed_paths(netlist, library, (1, 5), ends=("y",))[0]]
+    assert ended == ["a > u1 > u2 > u3 > y", "b > u1 > u2 > u3 > y", "c > u2 > u3 > y"]
+    with pytest.raises(PathsError, match="no port v"):
+        paths.timed_paths(netlist, library, ends=("v",))
+
+
+def test_least_cell_kinds_apply_to_a_mapped_design_only(library):
+    data = chain_json(cells={"u3": ("sg13g2_nand2b_2", {"A_N": [7], "B": ["1"], "Y": [5]})})
+    assert paths.read_netlist(data, library, minimum=1).counts["sg13g2_nand2b_2"] == 2

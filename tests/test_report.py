@@ -81,7 +81,7 @@ claim II-A paper, Table I VFB, W/L 3/2 um: 0.144 at 50 um
 LOGS = {
     "compare_direct.log": "worst: sg13g2_nand2b_2 B rise when A_N at 0.2 ns, 0.01 pF: library 1 fJ, direct 1 fJ\n"
                           "36 off-grid points, 0 outside 5% or 0.5 fJ\n",
-    "paths.log": "mapped cells: sg13g2_nand2b_2\nworst path: a > y rise, +1.00 % against a limit of 10 %\n",
+    "paths.log": "cells of mapped: sg13g2_nand2b_2\nworst path: mapped at 0.12 ns, a > y rise, +1.00 % against a limit of 10 %\n",
     "signoff.log": "PASS  arcs  3 of 3 items passed\nSIGNOFF OPEN items (not signed off): 1 passed; open: liberty\n",
     "methods.log": "pass own:methods:ci/smos/output_rise: median 1.010 over 2 rows\n",
     "replay.log": "replay of the brute sigmas of the ci run\npass own:replay:ci/brute: 0 of 3 rows outside\n",
