@@ -1003,3 +1003,22 @@ was built.
        check carries the proof, and a miss at the run's seed would stand on the pending list with its figure.
        Seed 7 passes on the kit's positions (worst 0.0074).
      - ``items check sigma-space --run ci`` in CI; manual, smos
+
+Findings on whole timed paths
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - An sg13g2_a221oi_1 into three sg13g2_buf_8 A inputs timed 22.8 % slow: the pin capacitance held Miller
+       charge arriving after the driver's threshold.
+     - high
+     - Capacitance up to the input threshold; energy groups carry the rest.
+     - ``items check paths`` (fanout.v)

@@ -266,7 +266,7 @@ Nominal and direct decks use ``.option reltol=1e-5 trtol=2 chgtol=1e-15`` and a 
 ngspice's default tolerances the transition at 1 fF was up to 64 % off (doc/design_review.rst, F1).
 
 ``items bench`` simulates a fixed subset of grid points (data/bench.toml) at a reference setting and at each
-candidate setting, and scores every delay, transition, energy and pin capacitance of the subset against the
+candidate setting, and scores every delay, transition, energy and switching capacitance of the subset against the
 reference in units of its bound:
 
 .. list-table::
@@ -278,7 +278,7 @@ reference in units of its bound:
      - 1 % and 0.5 ps
    * - energy
      - 0.5 % and 0.1 fJ
-   * - pin capacitance, at the first grid point of output and three-state events, where the library takes it
+   * - switching capacitance, at the first grid point of output and three-state events, where the library takes it
      - 0.5 % and 0.07 fF (the energy's 0.1 fJ over vdd squared)
 
 The subset holds the output decks of sg13g2_nand2b_2, sg13g2_xnor2_1 and sg13g2_buf_8 at the slews 0.0186,
@@ -386,7 +386,8 @@ Measurements
      - vdd times the charge through the rail over the slot, less vdd times the load charge that the rail
        carries (VDD on a rising output, VSS on a falling one), less the leakage energy of the slot
    * - internal and hidden energy
-     - the mean of the VDD and VSS rail energies of the measured edge
+     - the mean of the VDD and VSS rail energies of the measured edge; the written groups add the carried
+       energy of the input's edge
    * - load charge
      - the charge through a 0 V source in series with the load capacitor
    * - leakage over a slot
@@ -396,8 +397,14 @@ Measurements
      - every output of a hidden event takes a net charge through its load of less than 10 % of the load times
        vdd over the slot, ends within 10 % of vdd of its start level, and never reaches the output threshold
    * - pin capacitance
-     - the charge into the pin over the slot divided by vdd, for rise and fall, averaged over the pin's
-       output, enable and disable events at the first slew and the smallest load
+     - the charge into the pin from the start of its edge to the input threshold, divided by that share of the
+       swing (half of vdd), for rise and fall, averaged over the pin's output, enable and disable events at the
+       slowest slew and the smallest load
+   * - switching capacitance
+     - the charge into the pin over the slot divided by vdd, averaged over the same events at the first slew and
+       the smallest load
+   * - carried energy
+     - half of vdd squared times the switching capacitance less the pin capacitance, for each pin and edge
    * - enable delay, transition and energy
      - as for an output event, with the output starting at the other rail
    * - disable delay
@@ -426,11 +433,46 @@ trapezoid and 3.860 fJ at a 1 ps ceiling, and the change moved no energy of sg13
 more than 0.065 fJ. The released capacitance of sg13g2_ebufn_2 went from 5.215 fF to 5.216 fF (5.2157 fF at a
 1 ps ceiling).
 
-The pin capacitance counts the charge over the whole slot because that is the charge that a driver delivers.
-Charge that the Miller coupling draws after a fast ramp arrives within the ramp once the ramp is slower: for
-sg13g2_buf_8 A, the charge during the ramp alone reaches the whole-slot value of 9.69 fF from a slew of
-0.3294 ns. Hidden side states present a smaller capacitance (sg13g2_nand2b_2 B 4.2 fF against 6.6 fF), and
-they are left out because the pin is timed only when its edge moves the output.
+The pin capacitance is the load that a driver's delay sees. A receiving cell draws part of its input charge
+through the Miller coupling of its input devices once its own output moves, and much of that charge arrives after
+the driving edge has passed its delay threshold. The charge up to the threshold therefore sets the capacitance.
+At the slowest slew of the index the receiver switches within the edge, so the capacitance holds the largest share
+of the Miller charge that any slew of the table gives. The written values and the switching capacitance of the
+pins that the path check loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - pin capacitance, rise and fall (fF)
+     - switching capacitance (fF)
+   * - sg13g2_buf_8 A
+     - 8.049, 7.757
+     - 9.689
+   * - sg13g2_nand2b_2 B
+     - 5.538, 5.876
+     - 6.642
+   * - sg13g2_a221oi_1 C1
+     - 3.287, 2.836
+     - 3.749
+   * - sg13g2_xnor2_1 B
+     - 4.845, 5.001
+     - 5.102
+
+The switching capacitance is the charge that a driver delivers over the whole edge, which a net's switching energy
+needs. Every energy group of a pin edge (output, hidden, enable and disable) carries the carried energy of that
+edge, so that a power engine's internal plus switching energy of every event is what it is with the switching
+capacitance written (1.181 fJ on a rising and 1.391 fJ on a falling sg13g2_buf_8 A edge). Hidden side states take
+less charge than the output events (sg13g2_nand2b_2 B when A_N 4.23 fF against 6.64 fF), so a power engine counts
+their switching energy high by half of vdd squared times the difference (1.74 fJ an edge there). The hidden
+groups do not give that difference back, because signoff's energy check holds each pin's groups to the cell's own
+supplies: the groups of sg13g2_nand2b_2 B when A_N would then sum to -2.07 fJ against its 0.93 fJ, and fail
+(``signoff run signoff/items.toml --only arcs`` on a library built that way on 2026-12-21).
+
+An RC network with a second input capacitor behind a resistor, whose time constant equals the input ramp, gives
+the pin capacitance, the switching capacitance and the carried energy of the hand calculation
+(tests/test_energy_spice.py): the late capacitor holds 0.2131 of its swing at the threshold and all of it by the
+end of the slot.
 
 The still guard looks at charge rather than the peak voltage, because coupling from the cell's own input lifts a
 driven output for a few picoseconds while almost no charge stays on the load. On sg13g2_a221oi_1 at 0.0186 ns
@@ -597,21 +639,55 @@ check loads a three-state output with the table's load as an outside capacitor, 
 row ``own:disable_timing:sg13g2_ebufn_2/typ`` and the cell's present row say so with reasons that start with
 ``tool:``.
 
-``items check paths`` maps tests/cases/paths/paths.v onto the library with ABC's classic mapper, times every
-sensitisable route with OpenSTA under case analysis of its side inputs, and runs the same mapped netlist at
-transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice. The design maps onto all
-five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1),
-and the check needs at least three.
+``items check paths`` times each design of tests/cases/paths/designs.toml at each of its input slews with OpenSTA,
+and runs the same netlist at transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice.
+The first design, tests/cases/paths/paths.v, is mapped onto the library with ABC's classic mapper, and every
+sensitisable route is timed under case analysis of its side inputs at a 0.12 ns input ramp with 30 fF on every
+output. It maps onto all five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1
+and sg13g2_a221oi_1), and the check needs at least three. The other designs instantiate the cells themselves
+(tests/cases/paths/fanout.v): chains of one, two and nine sg13g2_a221oi_1 stages from C1, with A1, A2, B1 and B2
+on one input held low. Each inner net drives the next stage, three sg13g2_buf_8 A inputs and three sg13g2_nand2b_2
+B inputs (A_N held low), and the last net drives three sg13g2_buf_8 A inputs, every load cell with 5 fF on its
+output. Most of each stage's load is input capacitance there. A path ends at the last net, which carries no
+capacitor of its own, and the chains are timed at input ramps of 0.05 ns and 1.2 ns. Each design names its held
+inputs, its path ends, its output load and the stage count that its routes must keep. An edge has 3 ns after its
+ramp, or 0.6 ns a stage where that is longer, to reach the end of the path and settle within 1 % of the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - OpenSTA against ngspice at 0.05 ns, output rise and fall
+     - the same at 1.2 ns
+   * - fanout_1
+     - +6.24 %, +6.91 %
+     - +2.14 %, +2.68 %
+   * - fanout_2
+     - -5.53 %, -2.56 %
+     - -1.85 %, -3.08 %
+   * - fanout_9
+     - -6.96 %, -7.34 %
+     - -6.17 %, -6.27 %
+
+The mapped design's routes lie between -6.08 % (f, _21_, _24_, spread, v rising) and +4.20 % (d, _12_, _13_,
+drive, w rising). The figures are from ``make test`` on 2026-12-21.
 
 OpenSTA's delay calculation merges at a stage output the slews of every arc into it, including arcs from inputs
 that case analysis holds and conditional arcs that it has turned off. The check therefore disables, for each
 path, the arcs from the held inputs of every stage (``set_disable_timing``), because those arcs carry no edge in
-the simulated circuit. Without that, the route k, _24_, spread, v took the 101 ps fall slew of another arc at
-the sg13g2_a221oi_1 output, where ngspice and the sensitised arc give 54 ps, and came out 13.6 % slow; with it
-the route is 3.1 % slow. A conditional arc of the path's own input can't be disabled alone, and its slew is
-still merged: on the route b, _11_, _13_, drive, w the rise slew at the sg13g2_xnor2_1 output is taken from the
-A to Y arc when !B although B is held high, and the route is 8.5 % slow against ngspice. The figures are from
-``items check paths`` on the five-cell library at the commit that brought sg13g2_mux2_1 and sg13g2_a221oi_1.
+the simulated circuit. The route k, _24_, spread, v falls 7.21 % slow without that and 1.58 % fast with it. The
+conditional arcs of the path's own input whose ``when`` is false stay enabled, so their slews are still merged.
+On the route b, _11_, _13_, drive, w the rise slew at the sg13g2_xnor2_1 output comes from the A to Y arc when !B
+although B is held high, and the route is 3.91 % slow.
+
+The fanout chains depend on that merge. The sg13g2_a221oi_1 arcs from C1 of the other side states are slower
+than the sensitised one, and their slew stands in for the Miller charge that the receivers draw after the
+threshold. That charge slows each next stage, and no single capacitance of a pin gives both that and the delay of
+the last stage. With the arcs that case analysis turns off disabled as well (each timing edge for which OpenSTA
+reports ``is_disabled_constant``), the nine-stage chain reads 16.22 % to 19.36 % fast and the two-stage chain
+12.56 % fast on its falling output at 0.05 ns, while with the whole charge written as the pin capacitance the
+one-stage chain read 22.82 % slow. The first two figures come from ``items check paths`` with such a copy of
+tcl/paths.tcl on 2026-12-21, and the last from ``items check paths`` at commit 9a4f8c4.
 
 Power read through OpenSTA 3.1.0 has a limit of its own. OpenSTA weights an output internal_power group by the
 toggle rate of its related pin and the Boolean difference of the function, and does not look at the group's
@@ -877,7 +953,9 @@ sample, the DC leakage deck of the nominal flow with the sample's offsets, gives
 vector. A deck with zero
 offsets is run at the same settings, and each row's mean is the nominal table value plus the shift of the Monte
 Carlo mean from that deck. The enable and disable timing tables of a three-state cell keep the slower side state,
-so those rows have no nominal value of their own and carry the Monte Carlo mean.
+so those rows have no nominal value of their own and carry the Monte Carlo mean. An energy row samples the cell's
+own energy, and its mean includes the carried energy of the nominal table, which the library fixes from the
+nominal pin and switching capacitances. The capacitance rows are the switching capacitance.
 
 With zero offsets the deck of sg13g2_nand2b_2 gives the output energies of the pin decks within 0.02 fJ and the
 delays within 0.5 ps, and a higher nmos threshold slows the falls of Y (tests/test_monte_carlo_spice.py).
@@ -955,7 +1033,7 @@ runs.
    * - enable_delay, enable_transition, disable_delay
      - the three-state output, the enable input, the edge of Liberty's table (rise for 0 to Z on a disable)
      - ns
-   * - capacitance
+   * - switching_capacitance
      - the input, none, its edge, the mean over the output, enable and disable events of the pin
      - pF
    * - leakage

@@ -249,6 +249,10 @@ class Characterisation:
                  for slot in plan.measured()}
         return plan, moved
 
+    def capacitance_point(self):
+        """The grid point whose edges give the written pin capacitance: the slowest slew, at the smallest load."""
+        return len(self.slews) - 1, 0
+
     def points(self, kind):
         loads = self.loads[:1] if kind == "hidden" else self.loads
         return [((i, j), self.slews[i], loads[j]) for i in range(len(self.slews)) for j in range(len(loads))]
@@ -414,7 +418,8 @@ class Characterisation:
         for label, slew, load in points:
             timing = self.timing(slew, load, step)
             lines, slot_names = measure.point_lines(
-                timing, plan, moved, self.outputs, self.thresholds, self.vdd, "p" + "_".join(map(str, label)), usage)
+                timing, plan, moved, self.outputs, self.thresholds, self.vdd, "p" + "_".join(map(str, label)), usage,
+                threshold_charge=kind != "hidden" and label == self.capacitance_point())
             control += lines
             names[label] = (slew, load, timing, slot_names)
         first = self.timing(points[0][1], points[0][2], step)
@@ -476,6 +481,9 @@ class Characterisation:
                     "outputs": {},
                     "peaks": peaks,
                 }
+                if "qthreshold" in names:
+                    record["threshold_capacitance"] = measure.threshold_capacitance(
+                        values, names, slot.edge, self.vdd, self.thresholds) * 1e12
                 for output, edge in edges.items():
                     record["outputs"][output] = {
                         "edge": edge,
@@ -508,7 +516,7 @@ class Characterisation:
 
     # assembly
 
-    def three_state_tables(self, records):
+    def three_state_tables(self, records, carried):
         """Timing groups of each three-state output, and one internal_power group on the enable pin per side state.
 
         Liberty reads the enable arc's rise tables for Z to 1 and its fall tables for Z to 0, and the disable arc's
@@ -539,14 +547,14 @@ class Characterisation:
                     timing = arcs[(event.output, event.pin, "three_state_enable")]
                     edge, found = enable_edge, record["outputs"][event.output]
                     if j == 0:
-                        power[f"{enabling}_energy"][i] = record["energy"]
+                        power[f"{enabling}_energy"][i] = record["energy"] + carried[pin][enabling]
                 elif role == "disable_timing":
                     # the transition is set from the other arcs into the output (disable_transitions)
                     timing = arcs[(event.output, event.pin, "three_state_disable")]
                     edge, found = disable_edge, {"delay": record["delay"]}
                 elif role == "disable":
                     if j == 0:
-                        power[f"{disabling}_energy"][i] = record["energy"]
+                        power[f"{disabling}_energy"][i] = record["energy"] + carried[pin][disabling]
                     continue
                 else:
                     continue
@@ -560,6 +568,13 @@ class Characterisation:
 
     def result(self, output_records, hidden_records, three_state_records=None):
         three_state_records = three_state_records or {}
+        # an enable pin is timed by its enable and disable edges
+        timed = dict(output_records)
+        timed.update({key: record for key, record in three_state_records.items() if key[4] in ("enable", "disable")})
+        switching = pin_capacitances(self.cell.name, self.inputs, timed)
+        capacitance = pin_capacitances(self.cell.name, self.inputs, timed, "threshold_capacitance",
+                                       self.capacitance_point())
+        carried = carried_energies(switching, capacitance, self.vdd)
         arcs = []
         for pin, side in self.pairs("output"):
             for event in self.events:
@@ -574,7 +589,7 @@ class Characterisation:
                     edge = record["outputs"][event.output]["edge"]
                     tables[f"cell_{edge}"][i][j] = record["outputs"][event.output]["delay"]
                     tables[f"{edge}_transition"][i][j] = record["outputs"][event.output]["transition"]
-                    tables[f"{edge}_energy"][i][j] = record["energy"]
+                    tables[f"{edge}_energy"][i][j] = record["energy"] + carried[pin][record["edge"]]
                 arcs.append({"pin": event.output, "related_pin": pin, "when": event.when,
                              "sense": event.sense, "timing_type": "combinational", **tables})
         hidden = []
@@ -583,16 +598,12 @@ class Characterisation:
             fall = [None] * len(self.slews)
             for (i, j, record_pin, record_side, edge), record in hidden_records.items():
                 if record_pin == pin and record_side == side:
-                    (rise if edge == "rise" else fall)[i] = record["energy"]
+                    (rise if edge == "rise" else fall)[i] = record["energy"] + carried[pin][edge]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
-        three_state_arcs, three_state_power = self.three_state_tables(three_state_records)
+        three_state_arcs, three_state_power = self.three_state_tables(three_state_records, carried)
         output_capacitance = {output: {"rise": value, "fall": value} for output, value in self.own_capacitance.items()}
         disable_transitions(arcs + three_state_arcs)
         arcs += three_state_arcs
-        # an enable pin is timed by its enable and disable edges
-        timed = dict(output_records)
-        timed.update({key: record for key, record in three_state_records.items() if key[4] in ("enable", "disable")})
-        capacitance = pin_capacitances(self.cell.name, self.inputs, timed)
         moves = [(volts, key) for key, record in hidden_records.items() for volts in record["peaks"].values()]
         peak = None
         if moves:
@@ -614,7 +625,8 @@ class Characterisation:
             "function": {output: self.table.function(output) for output in self.outputs},
             "three_state": {output: self.table.three_state(output) for output in self.outputs
                             if self.table.three_state(output)},
-            "leakage": leakage, "capacitance": capacitance,
+            "leakage": leakage, "capacitance": capacitance, "switching_capacitance": switching,
+            "carried_energy": carried,
             "slews": self.slews, "loads": self.loads, "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
             "arcs": arcs, "hidden": hidden, "hidden_peak": peak, "held_spread": spread,
             "three_state_power": three_state_power, "output_capacitance": output_capacitance,
@@ -629,8 +641,8 @@ def monte_carlo_rows(records):
     Energy rows sit where the library writes the energy: an output event on its output with the input as related
     pin and the output's edge, a hidden, enable or disable event on its input with the input's edge. A delay or
     transition row takes the output's edge, and a disable delay the edge of Liberty's disable tables (rise for 0
-    to Z). The pin capacitance of an edge is the mean over the output, enable and disable events of that pin, as
-    the library takes it."""
+    to Z). The switching capacitance of an edge (the whole charge over the swing) is the mean over the output,
+    enable and disable events of that pin, as the library takes it."""
     rows = {}
     charges = {}
 
@@ -662,7 +674,7 @@ def monte_carlo_rows(records):
             put((output, pin, when, moved["edge"], "enable_delay"), moved["delay"])
             put((output, pin, when, moved["edge"], "enable_transition"), moved["transition"])
     for (pin, edge), found in charges.items():
-        put((pin, "", "", edge, "capacitance"), sum(found) / len(found))
+        put((pin, "", "", edge, "switching_capacitance"), sum(found) / len(found))
     return rows
 
 
@@ -692,7 +704,7 @@ def combine_held(low, high):
     for key, record in low.items():
         other = high[key]
         merged = dict(record)
-        for name in ("energy", "vdd_rail", "vss_rail"):
+        for name in ("energy", "vdd_rail", "vss_rail", "capacitance"):
             merged[name] = (record[name] + other[name]) / 2
         merged["spread"] = other["energy"] - record["energy"]
         merged["peaks"] = {output: max(value, other["peaks"].get(output, value))
@@ -701,19 +713,32 @@ def combine_held(low, high):
     return combined
 
 
-def pin_capacitances(cell, inputs, output_records):
-    # a pin is timed when its edge moves, enables or disables an output, so only those events set its capacitance
+def pin_capacitances(cell, inputs, output_records, key="capacitance", point=(0, 0)):
+    """Mean of key over the output, enable and disable events of each pin and edge at point; a pin is timed when its
+    edge moves, enables or disables an output, so only those events set its capacitance."""
     capacitance = {}
     for pin in inputs:
         capacitance[pin] = {}
         for edge in ("rise", "fall"):
-            found = [record["capacitance"]
+            found = [record.get(key)
                      for (i, j, record_pin, _, _), record in output_records.items()
-                     if i == 0 and j == 0 and record_pin == pin and record["edge"] == edge]
+                     if (i, j) == point and record_pin == pin and record["edge"] == edge]
             if not found:
-                raise CharacteriseError(f"{cell}: no output or enable event measures the capacitance of {pin}")
+                raise CharacteriseError(f"{cell}: no output or enable event measures the {key.replace('_', ' ')} "
+                                        f"of {pin}")
+            if any(value is None or not math.isfinite(value) for value in found):
+                raise CharacteriseError(f"{cell}: an event of {pin} {edge} has no {key.replace('_', ' ')}")
             capacitance[pin][edge] = sum(found) / len(found)
     return capacitance
+
+
+def carried_energies(switching, capacitance, vdd):
+    """{pin: {edge: fJ}}: half of vdd squared times the switching capacitance less the written one. Every energy
+    group of the pin's edge carries it, so that a power engine's internal and switching energy of every event add
+    up as they would with the switching capacitance written."""
+    return {pin: {edge: 0.5 * vdd ** 2 * (switching[pin][edge] - capacitance[pin][edge]) * 1e-12 * FJ
+                  for edge in ("rise", "fall")} for pin in switching}
+
 
 
 TIMING_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

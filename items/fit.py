@@ -54,11 +54,11 @@ def nominal_value(data, key, i, j):
         if pin or related_pin or edge:
             raise FitError(f"{label}: a leakage row names a pin or an edge")
         return find(data["leakage"], label, when=when)["value"]
-    if kind == "capacitance":
+    if kind == "switching_capacitance":
         try:
-            return data["capacitance"][pin][edge]
+            return data["switching_capacitance"][pin][edge]
         except KeyError:
-            raise FitError(f"{label}: no nominal capacitance") from None
+            raise FitError(f"{label}: no nominal switching capacitance") from None
     raise FitError(f"{label}: unknown kind {kind!r}")
 
 

@@ -25,8 +25,10 @@ def slot_window(slot, timing):
     return start, start + timing["slot"]
 
 
-def event_names(prefix, slot, outputs, moved):
+def event_names(prefix, slot, outputs, moved, threshold_charge=False):
     names = {"qvdd": f"{prefix}_qvdd", "qvss": f"{prefix}_qvss", "qin": f"{prefix}_qin"}
+    if threshold_charge:
+        names["qthreshold"] = f"{prefix}_qt"
     for output in outputs:
         key = output.lower()
         names[f"qload_{output}"] = f"{prefix}_ql_{key}"
@@ -89,6 +91,14 @@ def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
     lines = charge_lines(names["qvdd"], "vdd", start, end)
     lines += charge_lines(names["qvss"], "vss", start, end)
     lines += charge_lines(names["qin"], f"v{pin}", start, end)
+    if "qthreshold" in names:
+        # the charge that the pin has taken when its own edge crosses the delay threshold
+        key = names["qthreshold"]
+        input_level = thresholds[f"input_{slot.edge}"] * vdd
+        lines += [
+            f"meas tran {key}_to find q_v{pin} when v({pin})={fmt(input_level)} {slot.edge}=1 td={fmt(start)}",
+            f"let {key} = {key}_to - {names['qin']}_from",
+        ]
     for output in outputs:
         lines += charge_lines(names["qload_" + output], f"vload_{output}", start, end)
         lines += [
@@ -117,10 +127,11 @@ def measure_lines(slot, timing, names, outputs, moved, thresholds, vdd):
     return lines
 
 
-def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix, usage=False):
+def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix, usage=False, threshold_charge=False):
     """events: {slot.index: {output: edge}} for measured slots; returns (lines, {slot.index: names}).
 
-    usage adds ngspice's count of Newton iterations and its analysis time of the transient, for the benchmark."""
+    usage adds ngspice's count of Newton iterations and its analysis time of the transient, for the benchmark, and
+    threshold_charge the charge that each measured input takes up to its delay threshold."""
     lines = [f"alterparam {key}={fmt(timing[key])}" for key in ("ramp", "slot", "load")]
     stop = schedule.count * timing["slot"] + 1e-12
     lines += ["reset", f"tran 10p {fmt(stop)} 0 {timing.get('step', MAX_STEP)}"]
@@ -133,7 +144,7 @@ def point_lines(timing, schedule, events, outputs, thresholds, vdd, prefix, usag
     slot_names = {}
     for slot in schedule.measured():
         moved = events[slot.index]
-        names = event_names(f"{prefix}s{slot.index}", slot, outputs, moved)
+        names = event_names(f"{prefix}s{slot.index}", slot, outputs, moved, threshold_charge)
         lines += measure_lines(slot, timing, names, outputs, moved, thresholds, vdd)
         slot_names[slot.index] = names
     printed = [name for names in slot_names.values() for name in names.values()]
@@ -173,6 +184,15 @@ def pin_capacitance(values, names, edge, vdd):
     if edge == "fall":
         charge = -charge
     return charge / vdd
+
+
+def threshold_capacitance(values, names, edge, vdd, thresholds):
+    """Charge into the pin from the start of its edge to the delay threshold, over that part of the swing."""
+    charge = -values[names["qthreshold"]]
+    share = thresholds[f"input_{edge}"]
+    if edge == "fall":
+        charge, share = -charge, 1 - share
+    return charge / (share * vdd)
 
 
 def check_settled(values, names, output, expected, vdd, where):

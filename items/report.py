@@ -326,7 +326,7 @@ def row_class(key):
 
 
 ORDER = methods.CLASSES + ("delay", "transition", "enable delay", "enable transition", "disable delay",
-                           "capacitance", "leakage")
+                           "switching capacitance", "leakage")
 
 
 def class_order(kind):

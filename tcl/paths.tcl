@@ -10,11 +10,10 @@ foreach {port load} $loads {
   puts "load $port $load"
 }
 
-# Each path is timed under case analysis of its side inputs. OpenSTA 3.1.0 then disables every
-# `when` arc whose condition is false, and the default arc beside a true one, so only the
-# sensitised arc of each cell is timed. Without case analysis it takes the worst of all arcs.
-# It still merges into a stage output the slew of arcs from inputs that the side vector holds,
-# so those arcs are disabled too: they carry no edge in the simulated path.
+# Each path is timed under case analysis of its side inputs, so its delay comes from the arc whose
+# `when` holds. OpenSTA 3.1.0 still merges into a stage output the slews of every arc into it. Arcs
+# from the held inputs carry no edge in the simulated path and are disabled. The arcs of the path's
+# own input whose `when` is false are left enabled, and their slews stay merged.
 foreach path $paths {
   lassign $path name edge from to side held
   foreach {pin value} $side {

@@ -271,6 +271,36 @@ def test_enable_pin_capacitance_comes_from_its_enable_and_disable_edges():
     assert found["TE_B"] == {"rise": pytest.approx(0.0062), "fall": pytest.approx(0.0066)}
 
 
+def test_threshold_capacitance_is_taken_at_the_capacitance_point_alone():
+    records = {
+        (0, 0, "B", (("A_N", 0),), "rise"): {"edge": "rise", "capacitance": 0.0066},
+        (2, 0, "B", (("A_N", 0),), "rise"): {"edge": "rise", "capacitance": 0.0066, "threshold_capacitance": 0.0055},
+        (2, 0, "B", (("A_N", 1),), "rise"): {"edge": "rise", "capacitance": 0.0066, "threshold_capacitance": 0.0051},
+        (2, 1, "B", (("A_N", 0),), "rise"): {"edge": "rise", "capacitance": 0.0066, "threshold_capacitance": 0.0099},
+        (2, 0, "B", (("A_N", 0),), "fall"): {"edge": "fall", "capacitance": 0.0066, "threshold_capacitance": 0.0058},
+    }
+    found = characterise.pin_capacitances("demo", ["B"], records, "threshold_capacitance", (2, 0))
+    assert found["B"] == {"rise": pytest.approx(0.0053), "fall": pytest.approx(0.0058)}
+    del records[(2, 0, "B", (("A_N", 1),), "rise")]["threshold_capacitance"]
+    with pytest.raises(CharacteriseError, match="has no threshold capacitance"):
+        characterise.pin_capacitances("demo", ["B"], records, "threshold_capacitance", (2, 0))
+    records[(2, 0, "B", (("A_N", 1),), "rise")]["threshold_capacitance"] = math.nan
+    with pytest.raises(CharacteriseError, match="has no threshold capacitance"):
+        characterise.pin_capacitances("demo", ["B"], records, "threshold_capacitance", (2, 0))
+
+
+def test_carried_energy_is_the_switching_charge_beyond_the_written_capacitance():
+    # 6.6 fF over the swing against 5.5 fF written for the rise: half of 1.44 V squared times 1.1 fF
+    switching = {"B": {"rise": 0.0066, "fall": 0.0066}}
+    written = {"B": {"rise": 0.0055, "fall": 0.0060}}
+    carried = characterise.carried_energies(switching, written, 1.2)
+    assert carried["B"] == {"rise": pytest.approx(0.792), "fall": pytest.approx(0.432)}
+    # swapped, the written capacitance would exceed the switching one and the groups would give energy back
+    assert characterise.carried_energies(written, switching, 1.2)["B"]["rise"] == pytest.approx(-0.792)
+    with pytest.raises(KeyError):
+        characterise.carried_energies(switching, {"B": {"rise": 0.0055}}, 1.2)
+
+
 def test_pin_without_output_event_fails():
     records = {(0, 0, "A", (), "rise"): {"edge": "rise", "capacitance": 0.001}}
     with pytest.raises(CharacteriseError, match="no output or enable event measures the capacitance of A"):
@@ -408,8 +438,9 @@ def three_state_records(scale=1.0):
             for j in range(2):
                 base = 1 + i + 2 * j + 10 * level
                 records[(i, j, "TE_B", side, "enable")] = {
-                    "energy": scale * base, "outputs": {"Z": {"edge": edge, "delay": 0.1 * base, "transition": 0.2 * base}}}
-                records[(i, j, "TE_B", side, "disable")] = {"edge": "rise", "energy": -0.01 * base}
+                    "energy": scale * base, "edge": "fall", "capacitance": 0.0055,
+                    "outputs": {"Z": {"edge": edge, "delay": 0.1 * base, "transition": 0.2 * base}}}
+                records[(i, j, "TE_B", side, "disable")] = {"edge": "rise", "energy": -0.01 * base, "capacitance": 0.0048}
                 records[(i, j, "TE_B", side, "disable_timing")] = {"delay": 0.03 * base, "transition": 0.04 * base}
                 records[(i, j, "TE_B", side, "hold")] = {"output": "Z", "edge": "fall" if level else "rise",
                                                          "capacitance": 0.005 + 0.001 * level + 0.1 * (i + j)}
@@ -418,7 +449,8 @@ def three_state_records(scale=1.0):
 
 def test_three_state_tables_put_each_transition_on_its_table():
     work = bare(three_state_events())
-    arcs, powers = characterise.Characterisation.three_state_tables(work, three_state_records())
+    arcs, powers = characterise.Characterisation.three_state_tables(work, three_state_records(),
+                                                                    {"TE_B": {"rise": 0.5, "fall": 0.25}})
     enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
     disable = next(arc for arc in arcs if arc["timing_type"] == "three_state_disable")
     assert (enable["sense"], disable["sense"]) == ("negative_unate", "positive_unate")
@@ -429,12 +461,15 @@ def test_three_state_tables_put_each_transition_on_its_table():
     assert disable["cell_rise"][1][1] == pytest.approx(0.03 * 4) and disable["cell_fall"][1][1] == pytest.approx(0.03 * 14)
     # the disable transition is left unset here and set later from the arcs that drive the output
     assert disable["rise_transition"] == [[None, None], [None, None]] == disable["fall_transition"]
-    # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load
+    # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load, each with
+    # the carried energy of its own edge
     low = next(power for power in powers if power["when"] == "!A")
     high = next(power for power in powers if power["when"] == "A")
     assert low["pin"] == "TE_B" and low["output"] == "Z"
-    assert low["fall_energy"] == [1, 2] and low["rise_energy"] == pytest.approx([-0.01, -0.02])
-    assert high["fall_energy"] == [11, 12] and high["rise_energy"] == pytest.approx([-0.11, -0.12])
+    assert low["fall_energy"] == pytest.approx([1.25, 2.25])
+    assert low["rise_energy"] == pytest.approx([-0.01 + 0.5, -0.02 + 0.5])
+    assert high["fall_energy"] == pytest.approx([11.25, 12.25])
+    assert high["rise_energy"] == pytest.approx([-0.11 + 0.5, -0.12 + 0.5])
 
 
 def test_three_state_tables_keep_the_slower_side_state_in_either_order():
@@ -445,16 +480,19 @@ def test_three_state_tables_keep_the_slower_side_state_in_either_order():
         for i in range(2):
             for j in range(2):
                 records[(i, j, "TE_B", event.side, "enable")] = {
-                    "energy": 1.0, "outputs": {"Z": {"edge": "rise", "delay": delay, "transition": delay / 2}}}
+                    "energy": 1.0, "edge": "rise", "capacitance": 0.005,
+                    "outputs": {"Z": {"edge": "rise", "delay": delay, "transition": delay / 2}}}
     for events in ([first, second], [second, first]):
-        arcs, _ = characterise.Characterisation.three_state_tables(bare(events), records)
+        arcs, _ = characterise.Characterisation.three_state_tables(bare(events), records,
+                                                                   {"TE_B": {"rise": 0.0, "fall": 0.0}})
         enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
         assert enable["cell_rise"] == [[0.3, 0.3], [0.3, 0.3]]
         assert enable["rise_transition"] == [[0.15, 0.15], [0.15, 0.15]]
 
 
 def held_record(energy, peak):
-    return {"energy": energy, "vdd_rail": 2 * energy, "vss_rail": 0.0, "peaks": {"Z": peak}}
+    return {"energy": energy, "vdd_rail": 2 * energy, "vss_rail": 0.0, "peaks": {"Z": peak},
+            "capacitance": energy / 1000}
 
 
 def test_combine_held_takes_the_mean_energy_and_the_larger_move_in_either_order():
@@ -464,6 +502,7 @@ def test_combine_held_takes_the_mean_energy_and_the_larger_move_in_either_order(
         combined = characterise.combine_held({key: low}, {key: high})[key]
         assert combined["energy"] == pytest.approx(4.415)
         assert combined["vdd_rail"] == pytest.approx(8.83)
+        assert combined["capacitance"] == pytest.approx(0.004415)
         assert combined["peaks"] == {"Z": 0.52}
         assert combined["spread"] == pytest.approx(high["energy"] - low["energy"])
 

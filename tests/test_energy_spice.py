@@ -37,18 +37,19 @@ def expected_names(slot_names):
 
 
 def rc_run(build, name, timing, drive=1, couple=0.0, resistance=1e3, probe=True, up=UP, down=DOWN,
-           hold=1e12):
+           hold=1e12, late=0.0, late_resistance=0.0):
     plan = decks.schedule(["A"], [("A", {})])
     moved = {slot.index: {"X": slot.edge} if drive else {} for slot in plan.measured()}
-    lines, slot_names = measure.point_lines(timing, plan, moved, ["X"], THRESHOLDS, VDD, "p")
+    lines, slot_names = measure.point_lines(timing, plan, moved, ["X"], THRESHOLDS, VDD, "p",
+                                            threshold_charge=bool(late))
     deck = environment().get_template("rc.sp.j2").render(
         options=measure.NOMINAL_OPTIONS, vdd=VDD, ramp=measure.fmt(timing["ramp"]),
         slot=measure.fmt(timing["slot"]), load=measure.fmt(LOAD), pwl=plan.pwl("A"),
         input=measure.fmt(INPUT), up=measure.fmt(up), down=measure.fmt(down), leak=measure.fmt(LEAK),
         switched=measure.fmt(SWITCHED),
         drive=drive, resistance=measure.fmt(resistance), couple=measure.fmt(couple) if couple else "",
-        hold=measure.fmt(hold),
-        probe=probe, control=lines,
+        hold=measure.fmt(hold), late=measure.fmt(late) if late else "",
+        late_resistance=measure.fmt(late_resistance), probe=probe, control=lines,
     )
     values = runner.run_job(Job(name, deck, expected_names(slot_names)), build=build)
     return {slot.edge: (slot, moved[slot.index], slot_names[slot.index]) for slot in plan.measured()}, values
@@ -87,6 +88,36 @@ def test_rc_rails_match_hand_figure(rc, edge):
     assert vss_rail == pytest.approx(HAND[edge], abs=RC_TOLERANCE)
     assert measure.internal_energy(vdd_rail, vss_rail) == pytest.approx(HAND[edge], abs=RC_TOLERANCE)
     assert measure.pin_capacitance(values, names, edge, VDD) == pytest.approx(INPUT, rel=1e-3)
+
+
+# a late capacitor whose time constant equals the ramp holds 2 (0.5 - (1 - exp(-0.5))) = 0.2131 of its swing at
+# the input's threshold, and all but 8e-5 of it at the end of the 1 ns slot
+LATE = 2e-15
+LATE_SHARE = 2 * (0.5 - (1 - math.exp(-0.5)))
+
+
+@pytest.fixture(scope="module")
+def rc_late(tmp_path_factory):
+    return rc_run(tmp_path_factory.mktemp("rc_late"), "rc_late", RC_TIMING, late=LATE,
+                  late_resistance=RC_TIMING["ramp"] / LATE)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_threshold_capacitance_leaves_out_the_late_charge(rc_late, edge):
+    slots, values = rc_late
+    slot, moved, names = slots[edge]
+    threshold = measure.threshold_capacitance(values, names, edge, VDD, THRESHOLDS)
+    assert threshold == pytest.approx(INPUT + LATE_SHARE * LATE, rel=2e-3)
+    assert measure.pin_capacitance(values, names, edge, VDD) == pytest.approx(INPUT + LATE, rel=2e-3)
+    # the groups carry half of vdd squared times the rest: 1.133 fJ
+    switching = {"A": dict.fromkeys(("rise", "fall"), measure.pin_capacitance(values, names, edge, VDD) * 1e12)}
+    carried = characterise.carried_energies(switching, {"A": dict.fromkeys(("rise", "fall"), threshold * 1e12)}, VDD)
+    assert carried["A"][edge] == pytest.approx(0.5 * VDD ** 2 * (1 - LATE_SHARE) * LATE * 1e15, rel=5e-3)
+    # read with the other edge's sense, the charge has the wrong sign
+    assert measure.threshold_capacitance(values, names, "fall" if edge == "rise" else "rise", VDD, THRESHOLDS) < 0
+    partial = {name: value for name, value in values.items() if name != names["qthreshold"]}
+    with pytest.raises(KeyError):
+        measure.threshold_capacitance(partial, names, edge, VDD, THRESHOLDS)
 
 
 @pytest.mark.parametrize("up, down", [(DOWN, UP), (2 * UP, 2 * DOWN)], ids=["swapped", "doubled"])

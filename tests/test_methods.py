@@ -25,7 +25,7 @@ def sigma_sets(scale=1.0, skip=()):
 def test_classes_of_the_energy_rows():
     assert {key: methods.energy_class(key) for key in ROWS} == ROWS
     assert methods.energy_class(("Y", "A", "B", "rise", "delay")) is None
-    assert methods.energy_class(("A", "", "", "rise", "capacitance")) is None
+    assert methods.energy_class(("A", "", "", "rise", "switching_capacitance")) is None
 
 
 @pytest.mark.parametrize("scale, passes", [(1.1999, True), (1.2001, False), (0.8001, True), (0.7999, False)])

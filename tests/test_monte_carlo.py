@@ -77,7 +77,7 @@ def test_rows_of_one_deck():
         ("Y", "A", "B", "fall", "transition"): 0.3, ("Y", "A", "B", "rise", "output_energy"): 4.0,
         ("Y", "A", "B", "rise", "delay"): 0.25, ("Y", "A", "B", "rise", "transition"): 0.35,
         ("B", "", "!A", "rise", "hidden_energy"): 1.5,
-        ("A", "", "", "rise", "capacitance"): 0.004, ("A", "", "", "fall", "capacitance"): 0.006,
+        ("A", "", "", "rise", "switching_capacitance"): 0.004, ("A", "", "", "fall", "switching_capacitance"): 0.006,
     }
 
 
@@ -97,15 +97,16 @@ def test_three_state_rows():
     assert rows[("Z", "TE_B", "A", "rise", "enable_transition")] == 0.4
     # Liberty's disable fall tables are 1 to Z
     assert rows[("Z", "TE_B", "A", "fall", "disable_delay")] == 0.05
-    assert rows[("TE_B", "", "", "fall", "capacitance")] == 0.006
-    assert rows[("TE_B", "", "", "rise", "capacitance")] == 0.008
+    assert rows[("TE_B", "", "", "fall", "switching_capacitance")] == 0.006
+    assert rows[("TE_B", "", "", "rise", "switching_capacitance")] == 0.008
 
 
 def test_capacitance_is_the_mean_over_the_events_of_an_edge():
     found = records()
     found["output"][(6, 6, "A", (("B", 0),), "rise")] = record(2.0, 0.008, "rise", {"Y": {"edge": "rise",
                                                                                         "delay": 1, "transition": 1}})
-    assert characterise.monte_carlo_rows(found)[("A", "", "", "rise", "capacitance")] == pytest.approx(0.006)
+    assert characterise.monte_carlo_rows(found)[("A", "", "", "rise", "switching_capacitance")] == \
+        pytest.approx(0.006)
 
 
 @pytest.mark.parametrize("energy", [math.nan, math.inf, None])
@@ -177,7 +178,7 @@ def nominal():
                  {"pin": "Y", "related_pin": "A", "when": "!B", "timing_type": "combinational", **tables}],
         "hidden": [{"pin": "B", "when": "!A", "rise_energy": [5.0, 6.0], "fall_energy": [7.0, 8.0]}],
         "three_state_power": [{"pin": "E", "when": "A", "rise_energy": [0.5, 0.6], "fall_energy": [9.0, 9.5]}],
-        "capacitance": {"A": {"rise": 0.004, "fall": 0.005}},
+        "switching_capacitance": {"A": {"rise": 0.004, "fall": 0.005}},
     }
 
 
@@ -187,7 +188,7 @@ def nominal():
     (("B", "", "!A", "fall", "hidden_energy"), 8.0),
     (("E", "", "A", "fall", "enable_energy"), 9.5),
     (("E", "", "A", "rise", "disable_energy"), 0.6),
-    (("A", "", "", "fall", "capacitance"), 0.005),
+    (("A", "", "", "fall", "switching_capacitance"), 0.005),
     (("Z", "E", "A", "rise", "enable_delay"), None),
 ])
 def test_nominal_value_of_each_kind(key, value):
@@ -202,7 +203,7 @@ def test_nominal_leakage_of_a_vector():
 
 
 @pytest.mark.parametrize("key", [("Y", "A", "C", "fall", "output_energy"), ("B", "", "A", "fall", "hidden_energy"),
-                                 ("Y", "A", "B", "fall", "leakage"), ("C", "", "", "rise", "capacitance")])
+                                 ("Y", "A", "B", "fall", "leakage"), ("C", "", "", "rise", "switching_capacitance")])
 def test_nominal_value_that_is_not_there_fails(key):
     with pytest.raises(FitError):
         fit.nominal_value(nominal(), key, 1, 1)
@@ -372,5 +373,5 @@ def test_an_odd_number_of_results_fails():
 
 def test_row_text_of_each_kind_of_row():
     assert sample.row_text(("Y", "A", "B", "rise", "delay")) == "A->Y rise delay when B"
-    assert sample.row_text(("A", "", "", "fall", "capacitance")) == "A fall capacitance when 1"
+    assert sample.row_text(("A", "", "", "fall", "switching_capacitance")) == "A fall switching_capacitance when 1"
     assert sample.row_text(("", "", "!A_N&B", "", "leakage")) == "leakage when !A_N&B"

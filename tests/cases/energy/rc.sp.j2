@@ -7,6 +7,11 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vA A 0 {{ pwl }}
 cin A 0 {{ input }}
+{% if late %}
+* a capacitor behind a resistor takes its charge after the input's edge, as a receiver's Miller charge does
+rlate A late {{ late_resistance }}
+clate late 0 {{ late }}
+{% endif %}
 
 * pull-up above half swing of A and pull-down below it, so no current crosses between the rails
 bup VDD X i={{ drive }}*max(0, 2*v(A)/vdd-1)*(v(VDD)-v(X))/{{ resistance }}

@@ -50,7 +50,7 @@ The single steps are also commands of their own (`.venv/bin/python -m items --he
 | `items compare --against kit --hist build/hist/` | median energy error per arc class against the kit's event totals, a histogram per class |
 | `items check sigma-space --run ci` | nothing; prints the four sigma-space figures of the smos generator on the cells of the run and the recomputed claims of its paper |
 | `items compare --against direct` | the library's energy at off-grid points against direct ngspice runs of the kit's subcircuit |
-| `items check paths` | whole path delays of a mapped design, OpenSTA against transistor-level ngspice |
+| `items check paths` | whole path delays of the designs in tests/cases/paths/designs.toml at each of their input slews, OpenSTA against transistor-level ngspice |
 | `items pending` | prints signoff/pending, fails if an accuracy gate stands on it, and judges the rows of left-out cells |
 | `items report` | build/report.md and its PNG figures from the logs and files of `make test`, in twelve sections from the library to the pending list; `--proof --build build/proof` writes the proof report, `--output` another path, and `--before FILE` prints an earlier run's stage times beside |
 | `items bench` | the solver-settings benchmark that `make bench` runs |
