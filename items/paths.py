@@ -119,11 +119,19 @@ class Row:
 
 
 @dataclass
+class Proof:
+    design: str
+    passed: bool
+    text: str
+
+
+@dataclass
 class PathsResult:
     rows: list
     limit: float
     counts: dict
     untimed: list = field(default_factory=list)
+    proofs: list = field(default_factory=list)
 
     @property
     def worst(self):
@@ -131,7 +139,7 @@ class PathsResult:
 
     @property
     def passed(self):
-        return bool(self.rows) and all(row.passed for row in self.rows)
+        return bool(self.rows) and all(row.passed for row in self.rows) and all(proof.passed for proof in self.proofs)
 
 
 # designs
@@ -515,6 +523,59 @@ def synthesise(liberty, library, folder, design, cells=CELLS):
     return read_netlist(data, library, cells, design.top, MINIMUM_CELLS if design.mapped else 1)
 
 
+# equivalence of a mapped netlist with its RTL
+
+PROVED = "SAT proof finished - no model found: SUCCESS!"
+DISPROVED = "proof did fail"
+COUNTER = re.compile(r"^\s*\\(in_\w+|gold_\w+|gate_\w+)\s+\S+\s+\S+\s+(\S+)\s*$")
+
+
+def prove(design, folder, corner_name):
+    """Proof with Yosys's SAT solver that the mapped netlist in folder computes the RTL of design, with the cell
+    functions of the kit's Liberty of the corner as cell models."""
+    yosys = tool("yosys")
+    try:
+        models = kit.liberty_path(corner_name)
+    except kit.KitError as error:
+        raise PathsError(str(error)) from None
+    script = [
+        f"read_verilog {design.verilog.resolve()}",
+        "proc",
+        f"rename {design.top} gold",
+        f"read_liberty -ignore_miss_func {models}",
+        "read_verilog mapped.v",
+        f"rename {design.top} gate",
+        "miter -equiv -flatten -make_assert gold gate miter",
+        "hierarchy -top miter",
+        "sat -verify -prove-asserts -show-ports miter",
+    ]
+    (folder / "prove.ys").write_text("\n".join(script) + "\n")
+    try:
+        done = subprocess.run([yosys, "-s", "prove.ys"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "TMPDIR": "/tmp"})
+    except OSError as error:
+        raise PathsError(f"yosys could not start: {error}") from None
+    output = done.stdout + done.stderr
+    (folder / "prove.log").write_text(output)
+    return proof_verdict(design.name, output, done.returncode, folder / "prove.log")
+
+
+def proof_verdict(name, output, returncode, log):
+    proved, disproved = PROVED in output, DISPROVED in output
+    if proved and not disproved and returncode == 0:
+        return Proof(name, True, "the mapped netlist computes the RTL's function (Yosys SAT proof of the miter)")
+    if disproved and not proved and returncode != 0:
+        inputs = []
+        for line in output.splitlines():
+            match = COUNTER.match(line)
+            if match and match.group(1).startswith("in_"):
+                inputs.append(f"{match.group(1)[3:]}={match.group(2)}")
+        if not inputs:
+            raise PathsError(f"the equivalence proof of {name} failed without a counterexample, see {log}")
+        return Proof(name, False, f"the mapped netlist differs from the RTL, for example at {' '.join(inputs)}")
+    raise PathsError(f"the equivalence proof of {name} neither passed nor failed (exit code {returncode}), see {log}")
+
+
 # opensta
 
 SETTINGS = re.compile(r"^settings input_slew_ns (\S+)$")
@@ -810,11 +871,13 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
     # no deck or netlist of an earlier run may stand in for this one
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    runs, timed, counts, untimed = [], {}, {}, []
+    runs, timed, counts, untimed, proofs = [], {}, {}, [], []
     for design in designs:
         place = folder / design.name
         place.mkdir()
         netlist = synthesise(Path(liberty_path).resolve(), library, place, design, cells)
+        if design.mapped:
+            proofs.append(prove(design, place, corner_name))
         paths, missed = timed_paths(netlist, library, design.stages, design.ends, design.tied)
         counts[design.name] = netlist.counts
         untimed += [f"{design.name}: {label}" for label in missed]
@@ -833,7 +896,7 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
         for path, delay in zip(paths, simulated[key]):
             rows += [compare(path.label, edge, timed[key][(path.name, edge)], delay[edge], relative, *key)
                      for edge in EDGES]
-    return PathsResult(rows, relative, counts, untimed)
+    return PathsResult(rows, relative, counts, untimed, proofs)
 
 
 def table(result):
@@ -862,6 +925,8 @@ def main(args=None):
         return 1
     for name, counts in result.counts.items():
         print(f"cells of {name}: " + ", ".join(f"{cell} {count}" for cell, count in sorted(counts.items())))
+    for proof in result.proofs:
+        print(f"equivalence of {proof.design}: {'pass' if proof.passed else 'miss'}, {proof.text}")
     for label in result.untimed:
         print(f"not compared, no side vector sensitises it alone: {label}")
     print(table(result))
@@ -871,5 +936,8 @@ def main(args=None):
     misses = [row for row in result.rows if not row.passed]
     if misses:
         print(f"items check paths: {len(misses)} of {len(result.rows)} path edges miss the limit", file=sys.stderr)
-        return 1
-    return 0
+    unproved = [proof.design for proof in result.proofs if not proof.passed]
+    if unproved:
+        print(f"items check paths: the mapped netlist of {', '.join(unproved)} does not compute its RTL",
+              file=sys.stderr)
+    return 1 if misses or unproved else 0

@@ -502,3 +502,51 @@ def test_paths_end_only_at_the_ends(library):
 def test_least_cell_kinds_apply_to_a_mapped_design_only(library):
     data = chain_json(cells={"u3": ("sg13g2_nand2b_2", {"A_N": [7], "B": ["1"], "Y": [5]})})
     assert paths.read_netlist(data, library, minimum=1).counts["sg13g2_nand2b_2"] == 2
+
+
+# equivalence with the RTL
+
+PROVED_LOG = "Solving problem with 420 variables and 1066 clauses..\nSAT proof finished - no model found: SUCCESS!\n"
+FAILED_LOG = """ERROR: Called with -verify and proof did fail!
+SAT proof finished - model found: FAIL!
+  Signal Name             Dec       Hex           Bin
+  --------------- ----------- --------- -------------
+  \\in_a                     0         0             0
+  \\in_b                     1         1             1
+  \\trigger                  1         1             1
+"""
+
+
+def test_proof_verdicts():
+    assert paths.proof_verdict("p", PROVED_LOG, 0, "log").passed
+    failed = paths.proof_verdict("p", FAILED_LOG, 1, "log")
+    assert not failed.passed and "a=0 b=1" in failed.text
+
+
+@pytest.mark.parametrize("output, returncode", [
+    (PROVED_LOG, 1),
+    ("", 0),
+    (FAILED_LOG.split("  Signal")[0], 1),
+    (PROVED_LOG + FAILED_LOG, 0),
+    (FAILED_LOG, 0),
+])
+def test_proof_without_a_verdict_fails(output, returncode):
+    with pytest.raises(PathsError, match="proof of p"):
+        paths.proof_verdict("p", output, returncode, "log")
+
+
+@pytest.mark.parametrize("mapped, passed", [("xnor_right.v", True), ("xnor_wrong.v", False)])
+def test_proof_against_the_rtl(tmp_path, mapped, passed):
+    design = paths.Design("proof", CASES / "xnor_rtl.v", "proof", True, (0.1,), 0.01, (), (1, 1))
+    shutil.copy(CASES / mapped, tmp_path / "mapped.v")
+    proof = paths.prove(design, tmp_path, "typ")
+    assert proof.passed is passed
+    if not passed:
+        # y is !b where the RTL gives !(a ^ b), so they differ exactly where a is high
+        assert "a=1" in proof.text
+
+
+def test_result_fails_on_an_unproved_mapping():
+    row = paths.Row("a > u1 > y", "rise", 0.2, 0.2, 0.0, True)
+    assert paths.PathsResult([row], 0.1, {}).passed
+    assert not paths.PathsResult([row], 0.1, {}, proofs=[paths.Proof("mapped", False, "differs")]).passed

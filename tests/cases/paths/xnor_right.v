@@ -1,0 +1,5 @@
+module proof (a, b, y);
+  input a, b;
+  output y;
+  sg13g2_xnor2_1 u1 (.A(a), .B(b), .Y(y));
+endmodule
