@@ -105,8 +105,8 @@ Findings of the plan review
    * - R12
      - ABC refused a two-cell library, and its default script fails without an inverter.
      - high
-     - Three cells in the first library; ABC's classic ``map`` script.
-     - ``items check paths`` in CI (see F3 below for what the mapped netlist is)
+     - Three cells in the first library; ABC maps onto generic gates that become cells (F3).
+     - ``items check paths`` in CI
      - yes
    * - R13
      - The kit's 7 by 7 index is too coarse for 5 % between points.
@@ -149,14 +149,11 @@ Each of these was found by a run of this flow on the kit, and is fixed in the de
        ``items``. The accuracy-gate guard looks at the check part whatever the name.
      - ``signoff run`` in CI reads the list; tests/test_pending.py
    * - F3
-     - R12's classic mapper does not compute the design's logic with the first library. Without an
-       inverter, ABC's ``map`` places a bare buffer where it needs one, and Yosys connects it as a wire;
-       a miter of the mapped netlist against the RTL fails.
+     - ABC's mapping onto the inverter-free library left wires where inverters belong; the netlist differed
+       from the RTL.
      - medium
-     - The path check times the mapped netlist itself on both sides, and takes its side inputs from the
-       mapped netlist's own logic, so the comparison stands. Routes that no vector sensitises alone are
-       printed and not compared.
-     - ``items check paths`` in CI
+     - ABC maps onto generic gates that yosys/cells_map.v makes cells; a SAT proof against the RTL gates it.
+     - ``items check paths``
    * - F4
      - The first load interval of the kit's index spans a factor of 23 to 187 and bends most.
        signoff's between-point check found sg13g2_xnor2_1 B to Y fall delay 9.6 % low at 796.4 ps and

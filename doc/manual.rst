@@ -641,10 +641,16 @@ row ``own:disable_timing:sg13g2_ebufn_2/typ`` and the cell's present row say so 
 
 ``items check paths`` times each design of tests/cases/paths/designs.toml at each of its input slews with OpenSTA,
 and runs the same netlist at transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice.
-The first design, tests/cases/paths/paths.v, is mapped onto the library with ABC's classic mapper, and every
-sensitisable route is timed under case analysis of its side inputs at a 0.12 ns input ramp with 30 fF on every
-output. It maps onto all five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1
-and sg13g2_a221oi_1), and the check needs at least three. The other designs instantiate the cells themselves
+The first design, tests/cases/paths/paths.v, is mapped by ABC onto generic gates (``abc -g
+NAND,ORNOT,XNOR,MUX,AOI3,AOI4``), and yosys/cells_map.v makes each gate one cell of the library. The inverter is
+sg13g2_nand2b_2 with A_N low, and NAND and the three- and four-input and-or-inverts are sg13g2_a221oi_1 with the
+unused inputs low. ABC's own mapping onto the library leaves a wire wherever it needs an inverter, because none of
+the five cells is one, and its netlist does not compute the design's function. The check proves the mapped
+netlist equal to the RTL with Yosys's SAT solver on a miter, with the cell functions of the kit's Liberty of the
+corner, and fails when the proof fails. Every sensitisable route is timed under case analysis of its side inputs
+at a 0.12 ns input ramp with 30 fF on every output. The design maps onto all five combinational cells
+(sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1), and the check needs at least
+three. The other designs instantiate the cells themselves
 (tests/cases/paths/fanout.v): chains of one, two and nine sg13g2_a221oi_1 stages from C1, with A1, A2, B1 and B2
 on one input held low. Each inner net drives the next stage, three sg13g2_buf_8 A inputs and three sg13g2_nand2b_2
 B inputs (A_N held low), and the last net drives three sg13g2_buf_8 A inputs, every load cell with 5 fF on its
@@ -669,16 +675,16 @@ ramp, or 0.6 ns a stage where that is longer, to reach the end of the path and s
      - -6.96 %, -7.34 %
      - -6.17 %, -6.27 %
 
-The mapped design's routes lie between -6.08 % (f, _21_, _24_, spread, v rising) and +4.20 % (d, _12_, _13_,
-drive, w rising). The figures are from ``make test`` on 2026-12-21.
+The mapped design's routes lie between -5.09 % (d, _15_, _16_, drive, w falling) and +4.20 % (the same route
+rising). The figures are from ``make test`` on 2026-12-21.
 
 OpenSTA's delay calculation merges at a stage output the slews of every arc into it, including arcs from inputs
 that case analysis holds and conditional arcs that it has turned off. The check therefore disables, for each
 path, the arcs from the held inputs of every stage (``set_disable_timing``), because those arcs carry no edge in
-the simulated circuit. The route k, _24_, spread, v falls 7.21 % slow without that and 1.58 % fast with it. The
-conditional arcs of the path's own input whose ``when`` is false stay enabled, so their slews are still merged.
-On the route b, _11_, _13_, drive, w the rise slew at the sg13g2_xnor2_1 output comes from the A to Y arc when !B
-although B is held high, and the route is 3.91 % slow.
+the simulated circuit. The route k, _28_, _29_, spread, v falls 7.87 % slow without that and 2.13 % fast with it.
+The conditional arcs of the path's own input whose ``when`` is false stay enabled, so their slews are still
+merged. The route d, _15_, _16_, drive, w passes the sg13g2_xnor2_1 _16_ from B with A held high, and its rise is
+4.20 % slow with the slew of the B to Y arc when !A merged and 2.96 % fast with that arc disabled.
 
 The fanout chains depend on that merge. The sg13g2_a221oi_1 arcs from C1 of the other side states are slower
 than the sensitised one, and their slew stands in for the Miller charge that the receivers draw after the

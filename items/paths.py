@@ -27,7 +27,9 @@ LIMITS = spec.LIMITS
 CELLS = ("sg13g2_nand2b_2", "sg13g2_buf_8", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_a221oi_1")
 MINIMUM_CELLS = 3
 STAGES = (2, 5)
-ABC_SCRIPT = "+strash;dch;map;topo"
+# abc maps onto these gates, and the technology map makes each one cell
+ABC_GATES = "NAND,ORNOT,XNOR,MUX,AOI3,AOI4"
+CELL_MAP = ROOT / "yosys" / "cells_map.v"
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
 
@@ -498,13 +500,12 @@ def synthesise(liberty, library, folder, design, cells=CELLS):
         f"hierarchy -check -top {design.top}",
     ]
     if design.mapped:
-        dont_use = "".join(f" -dont_use {name}" for name in [*library.cells, *library.others] if name not in cells)
-        # With no inverter in the cells, map leaves a bare buffer wherever it wanted one, and yosys
-        # connects it as a wire. The netlist is therefore not the function of the RTL; it is timed
-        # as mapped, with side vectors taken from its own logic.
+        # abc -liberty maps onto a library without an inverter wrongly, leaving a wire where it wants one
         script += [
             "proc; opt; techmap; opt",
-            f"abc -liberty {liberty} -script {ABC_SCRIPT}{dont_use}",
+            f"abc -g {ABC_GATES}",
+            "opt_clean -purge",
+            f"techmap -map {CELL_MAP}",
             "opt_clean -purge",
         ]
     script += [

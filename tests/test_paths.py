@@ -550,3 +550,34 @@ def test_result_fails_on_an_unproved_mapping():
     row = paths.Row("a > u1 > y", "rise", 0.2, 0.2, 0.0, True)
     assert paths.PathsResult([row], 0.1, {}).passed
     assert not paths.PathsResult([row], 0.1, {}, proofs=[paths.Proof("mapped", False, "differs")]).passed
+
+
+@pytest.mark.parametrize("swap", [None, (".A1(A), .A2(B), .B1(C), .B2(D)", ".A1(A), .A2(C), .B1(B), .B2(D)")])
+def test_each_gate_of_the_technology_map_is_its_cell(tmp_path, swap):
+    cell_map = tmp_path / "cells_map.v"
+    text = paths.CELL_MAP.read_text()
+    if swap:
+        assert swap[0] in text
+        text = text.replace(*swap)
+    cell_map.write_text(text)
+    # the kit's cells are read last, because the map would also turn the gates inside their models into cells
+    script = [
+        f"read_rtlil {CASES / 'gates_generic.il'}",
+        f"techmap -map {cell_map}",
+        "rename gates gate",
+        f"read_verilog {CASES / 'gates_rtl.v'}",
+        "proc",
+        "rename gates gold",
+        f"read_liberty -ignore_miss_func {paths.kit.liberty_path('typ')}",
+        "miter -equiv -flatten -make_assert gold gate miter",
+        "hierarchy -top miter",
+        "sat -verify -prove-asserts miter",
+    ]
+    (tmp_path / "gates.ys").write_text("\n".join(script) + "\n")
+    done = paths.run([paths.tool("yosys"), "-s", "gates.ys"], tmp_path, "gates.log") if not swap else None
+    if swap:
+        # an and-or-invert with its pairs crossed computes another function, and the proof says so
+        with pytest.raises(PathsError, match="yosys failed"):
+            paths.run([paths.tool("yosys"), "-s", "gates.ys"], tmp_path, "gates.log")
+    else:
+        assert paths.PROVED in done.stdout

@@ -79,6 +79,7 @@ The Python dependencies are in pyproject.toml. No package named in the specifica
 | items/ | the Python package |
 | decks/ | SPICE deck templates (Jinja2), one a cell on decks/cell.sp.j2, decks/direct.sp.j2 and decks/probe.sp.j2 |
 | tcl/ | the OpenSTA script of the path check |
+| yosys/ | the technology map that turns the gates of the path check's ABC mapping into the library's cells |
 | data/grid.toml | points added to a cell's load index, each with the check that showed the need |
 | data/bench.toml | the grid subset, reference and candidate solver settings of `make bench` |
 | data/statistics.toml | the assumed mismatch statistics: area and gradient constants and correlations |
