@@ -1019,3 +1019,96 @@ Findings on whole timed paths
      - high
      - Capacitance up to the input threshold; energy groups carry the rest.
      - ``items check paths`` (fanout.v)
+
+Review of the pin capacitance change
+------------------------------------
+
+One fresh reviewer got the issues, the architecture and the changed design (the measurement rows, the carried
+energy and the path designs), and worked cases with its own ngspice and OpenSTA decks and edited copies of the
+library. It read no project code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The fanout chains pass only while OpenSTA merges the slower slews of the other C1 arcs. Nine
+       sg13g2_nand2b_2 stages from B, which have nothing to merge, read 16.5 % fast (-2.3 % with the whole
+       charge), and one stage 22.4 % slow with it.
+     - high
+     - None within one capacitance a pin; the manual states the dependence and the nand2b_2 figures, and a
+       receiver model is named as the remedy. Issue 33 stays open on it.
+     - manual, path check; the closing note of the session
+   * - C2
+     - OpenSTA prices both edges of a net at the larger of the rise and fall capacitance, 0.21 fJ to 0.33 fJ
+       more than the carried energy assumes on one edge.
+     - low
+     - The manual states it; the written values keep each edge's own measurement.
+     - manual, measurements
+   * - C3
+     - At other corners a pin's charge up to the threshold can exceed its whole charge (sg13g2_a221oi_1 C1
+       rise at typ_1p50 and fast_1p65 in the reviewer's decks), giving a carried energy below zero.
+     - medium
+     - The carried energy keeps its sign, as the manual says. The corners are not built
+       (``own:corners:*`` rows); make release will judge them.
+     - signoff/pending
+   * - C4
+     - The reviewer could not rebuild the manual's -2.07 fJ and feared signoff's energy items would fail.
+     - medium
+     - The manual gives the sum (0.05 - 0.94 - 1.18 fJ) and the signoff result of the written library.
+     - ``signoff run`` in CI (316 of 316 arcs items)
+   * - C5
+     - Monte Carlo energy rows sampled the cell's own energy only, so the spread of the input's charge that the
+       groups carry was missing; the written capacitance has no sigma row.
+     - medium
+     - Energy rows add half of vdd times the event's own input charge; the manual says the written
+       capacitance has no sigma row.
+     - tests/test_monte_carlo.py (rows with the charge added, a missing charge fails)
+   * - C6
+     - Manual sentences overstated (the threshold charge sets the driver's delay, not every stage's), the RC
+       share was given as a share of the swing, and the three-state output's capacitance was not named.
+     - low
+     - Reworded.
+     - manual
+
+Review of the path mapping
+--------------------------
+
+A second fresh reviewer got the issues, the architecture and the changed mapping, and ran Yosys, OpenSTA and
+ngspice on its own copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 6 29 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The technology map names four cells whatever the library holds; a library without sg13g2_mux2_1 still
+       got one instantiated.
+     - medium
+     - The mapping fails first and names every cell of the map that the library or the cell list lacks.
+     - tests/test_paths.py (the made-up library lacks sg13g2_a221oi_1)
+   * - M2
+     - A generic gate that the map does not cover would pass the proof, which models the gate itself.
+     - low
+     - Already refused: the netlist reader fails on any cell whose type starts with ``$``.
+     - tests/test_paths.py (an unmapped ``$_AND_`` fails)
+   * - M3
+     - The proof read only the kit's cell functions, so a written function that differs would pass.
+     - low
+     - A second proof with the written library's functions; either failing fails the check.
+     - tests/test_paths.py (a written xnor that computes an xor fails)
+   * - M4
+     - An x tie passes a SAT proof that treats x as a value.
+     - low
+     - Already refused: the netlist reader fails on any net value other than 0, 1 or a net.
+     - tests/test_paths.py (an input tied to x fails)

@@ -399,7 +399,8 @@ Measurements
    * - pin capacitance
      - the charge into the pin from the start of its edge to the input threshold, divided by that share of the
        swing (half of vdd), for rise and fall, averaged over the pin's output, enable and disable events at the
-       slowest slew and the smallest load
+       slowest slew and the smallest load; a three-state output writes its whole charge with the driver off
+       (Decks)
    * - switching capacitance
      - the charge into the pin over the slot divided by vdd, averaged over the same events at the first slew and
        the smallest load
@@ -433,12 +434,16 @@ trapezoid and 3.860 fJ at a 1 ps ceiling, and the change moved no energy of sg13
 more than 0.065 fJ. The released capacitance of sg13g2_ebufn_2 went from 5.215 fF to 5.216 fF (5.2157 fF at a
 1 ps ceiling).
 
-The pin capacitance is the load that a driver's delay sees. A receiving cell draws part of its input charge
-through the Miller coupling of its input devices once its own output moves, and much of that charge arrives after
-the driving edge has passed its delay threshold. The charge up to the threshold therefore sets the capacitance.
-At the slowest slew of the index the receiver switches within the edge, so the capacitance holds the largest share
-of the Miller charge that any slew of the table gives. The written values and the switching capacitance of the
-pins that the path check loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21).
+The pin capacitance is the load that the delay of the driving stage sees. A receiving cell draws part of its
+input charge through the Miller coupling of its input devices once its own output moves, and much of that charge
+arrives after the driving edge has passed its delay threshold. The charge up to the threshold therefore sets the
+driver's delay. At a slower edge the receiver switches earlier in the edge, so more of its Miller charge arrives
+before the threshold (sg13g2_buf_8 A rising: 6.93 fF at 0.0186 ns, 7.53 fF at 0.3294 ns and 8.05 fF at
+2.5074 ns), and the slowest slew of the index sets the written value. The charge that arrives after the threshold
+still slows the next stage, because it holds the driving net below its rail, and no single capacitance of a pin
+gives both effects (see the path check). The written values and the switching capacitance of the pins that the
+path check loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21, and the slews other
+than the slowest from the same measurement in a deck of its own).
 
 .. list-table::
    :header-rows: 1
@@ -461,18 +466,26 @@ pins that the path check loads most are below (``items sample`` and ``items lib`
 
 The switching capacitance is the charge that a driver delivers over the whole edge, which a net's switching energy
 needs. Every energy group of a pin edge (output, hidden, enable and disable) carries the carried energy of that
-edge, so that a power engine's internal plus switching energy of every event is what it is with the switching
-capacitance written (1.181 fJ on a rising and 1.391 fJ on a falling sg13g2_buf_8 A edge). Hidden side states take
+edge (1.181 fJ on a rising and 1.391 fJ on a falling sg13g2_buf_8 A edge), so that a power engine that prices
+each edge of a net at that edge's capacitance adds up the same internal plus switching energy as with the switching
+capacitance written. OpenSTA 3.1.0 prices both edges at the larger of the rise and fall capacitance, which counts
+half of vdd squared times their difference more on the edge with the smaller one (0.21 fJ on a falling
+sg13g2_buf_8 A edge, 0.33 fJ on a falling sg13g2_a221oi_1 C1 edge). The driving cell's own table is also read at
+the smaller load. A carried energy keeps its sign, and it is below zero where a pin's charge up to the threshold
+exceeds its whole charge, which no pin of the six cells does at typ. Hidden side states take
 less charge than the output events (sg13g2_nand2b_2 B when A_N 4.23 fF against 6.64 fF), so a power engine counts
 their switching energy high by half of vdd squared times the difference (1.74 fJ an edge there). The hidden
 groups do not give that difference back, because signoff's energy check holds each pin's groups to the cell's own
-supplies: the groups of sg13g2_nand2b_2 B when A_N would then sum to -2.07 fJ against its 0.93 fJ, and fail
-(``signoff run signoff/items.toml --only arcs`` on a library built that way on 2026-12-21).
+supplies: the groups of sg13g2_nand2b_2 B when A_N would then sum to -2.07 fJ (the cell's own 0.05 fJ, less
+0.94 fJ and 1.18 fJ) against its 0.93 fJ, and fail (``signoff run signoff/items.toml --only arcs`` on a library
+built that way on 2026-12-21). With the carried energy in the hidden groups every energy item of signoff's arcs
+check passes (316 of 316 arcs items in ``make test`` on 2026-12-21).
 
 An RC network with a second input capacitor behind a resistor, whose time constant equals the input ramp, gives
 the pin capacitance, the switching capacitance and the carried energy of the hand calculation
-(tests/test_energy_spice.py): the late capacitor holds 0.2131 of its swing at the threshold and all of it by the
-end of the slot.
+(tests/test_energy_spice.py): the late capacitor has reached 0.1065 of the swing when the input crosses half of
+it, so it adds 0.2131 of its capacitance to the pin capacitance, and all but 8e-5 of it to the switching
+capacitance.
 
 The still guard looks at charge rather than the peak voltage, because coupling from the cell's own input lifts a
 driven output for a few picoseconds while almost no charge stays on the load. On sg13g2_a221oi_1 at 0.0186 ns
@@ -574,6 +587,11 @@ disable) must not exceed the kit limit of spec/limits.toml. The medians of table
 input-pin share, are printed beside them and are not gated. Timing tables are compared group to group by the same
 rule and printed.
 
+The library's groups are compared as written, carried energy included, and the kit's as shipped. The carried
+energy raises the library's side of an event by 0.2 fJ to 1.4 fJ, and the class medians at typ are output rise
+8.41 %, output fall 19.73 %, hidden rise 4.81 % and hidden fall 8.00 %. The per-cell median of sg13g2_a221oi_1
+output fall, which is printed and not gated, is 39.28 % (``make test`` on 2026-12-21).
+
 An input-pin group of a pin that a three-state condition names holds the enable on its enabling edge and the
 disable on the other. The kit's total for the enable adds its output table of the enabled output's edge at the
 kit's smallest load, because the library's group is measured there, and the kit's output tables count on the
@@ -646,11 +664,12 @@ NAND,ORNOT,XNOR,MUX,AOI3,AOI4``), and yosys/cells_map.v makes each gate one cell
 sg13g2_nand2b_2 with A_N low, and NAND and the three- and four-input and-or-inverts are sg13g2_a221oi_1 with the
 unused inputs low. ABC's own mapping onto the library leaves a wire wherever it needs an inverter, because none of
 the five cells is one, and its netlist does not compute the design's function. The check proves the mapped
-netlist equal to the RTL with Yosys's SAT solver on a miter, with the cell functions of the kit's Liberty of the
-corner, and fails when the proof fails. Every sensitisable route is timed under case analysis of its side inputs
-at a 0.12 ns input ramp with 30 fF on every output. The design maps onto all five combinational cells
-(sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1), and the check needs at least
-three. The other designs instantiate the cells themselves
+netlist equal to the RTL with Yosys's SAT solver on a miter, once with the cell functions of the kit's Liberty of
+the corner and once with those of the written library, and fails when either proof fails. Every sensitisable
+route is timed under case analysis of its side inputs at a 0.12 ns input ramp with 30 fF on every output. The
+design maps onto all five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and
+sg13g2_a221oi_1). The mapping fails, naming the cell, where the library lacks a cell of the technology map, and
+the mapped netlist must use at least three cells. The other designs instantiate the cells themselves
 (tests/cases/paths/fanout.v): chains of one, two and nine sg13g2_a221oi_1 stages from C1, with A1, A2, B1 and B2
 on one input held low. Each inner net drives the next stage, three sg13g2_buf_8 A inputs and three sg13g2_nand2b_2
 B inputs (A_N held low), and the last net drives three sg13g2_buf_8 A inputs, every load cell with 5 fF on its
@@ -694,6 +713,16 @@ reports ``is_disabled_constant``), the nine-stage chain reads 16.22 % to 19.36 %
 12.56 % fast on its falling output at 0.05 ns, while with the whole charge written as the pin capacitance the
 one-stage chain read 22.82 % slow. The first two figures come from ``items check paths`` with such a copy of
 tcl/paths.tcl on 2026-12-21, and the last from ``items check paths`` at commit 9a4f8c4.
+
+A chain of sg13g2_nand2b_2 stages from B (A_N held low) with the same loads has a single arc from B and no slew to
+merge, and it is not among the check's designs, because it misses. One stage reads 6.25 % and 6.76 % slow at
+0.05 ns, but nine stages read 16.44 % and 16.54 % fast at 0.05 ns and 12.47 % and 12.18 % fast at 1.2 ns. With
+the whole charge written the same chains read 17.55 % and 22.41 % slow and 2.33 % and 2.25 % fast at 0.05 ns
+(``items check paths`` with designs of such chains added, on 2026-12-21). The Liberty's one capacitance of a pin
+cannot time both paths of these chains within 10 %, and a receiver model that takes the charge before and after
+the threshold apart (Liberty's receiver_capacitance groups) would be needed. OpenSTA 3.1.0 does not use such a
+group in its delay calculation without parasitics: one on sg13g2_buf_8 A left the one-stage chain's arrival at
+0.211044 ns with both the dmp_ceff_elmore and the ccs_ceff calculator (a run of 2026-12-21).
 
 Power read through OpenSTA 3.1.0 has a limit of its own. OpenSTA weights an output internal_power group by the
 toggle rate of its related pin and the Boolean difference of the function, and does not look at the group's
@@ -960,8 +989,10 @@ vector. A deck with zero
 offsets is run at the same settings, and each row's mean is the nominal table value plus the shift of the Monte
 Carlo mean from that deck. The enable and disable timing tables of a three-state cell keep the slower side state,
 so those rows have no nominal value of their own and carry the Monte Carlo mean. An energy row samples the cell's
-own energy, and its mean includes the carried energy of the nominal table, which the library fixes from the
-nominal pin and switching capacitances. The capacitance rows are the switching capacitance.
+own energy plus half of vdd times the charge that the event's own input takes, because a power engine needs that
+charge from the group beyond the written capacitance, which is the same in every sample. Its mean is the nominal
+table value, carried energy included, plus the shift. The capacitance rows are the switching capacitance, and the
+written pin capacitance has no sigma row.
 
 With zero offsets the deck of sg13g2_nand2b_2 gives the output energies of the pin decks within 0.02 fJ and the
 delays within 0.5 ps, and a higher nmos threshold slows the falls of Y (tests/test_monte_carlo_spice.py).

@@ -635,14 +635,18 @@ class Characterisation:
         return data
 
 
-def monte_carlo_rows(records):
+def monte_carlo_rows(records, vdd):
     """Figures of one Monte Carlo deck, {(pin, related_pin, when, edge, kind): value}, in fJ, ns and pF.
 
     Energy rows sit where the library writes the energy: an output event on its output with the input as related
     pin and the output's edge, a hidden, enable or disable event on its input with the input's edge. A delay or
     transition row takes the output's edge, and a disable delay the edge of Liberty's disable tables (rise for 0
     to Z). The switching capacitance of an edge (the whole charge over the swing) is the mean over the output,
-    enable and disable events of that pin, as the library takes it."""
+    enable and disable events of that pin, as the library takes it.
+
+    An energy row is the cell's own energy plus half of vdd times the charge that the event's own input takes
+    (charge_energy). The library's written capacitance is the same in every sample, so the row's spread is that of
+    the energy a power engine needs from the group, and the fit's shift of the mean is as well."""
     rows = {}
     charges = {}
 
@@ -656,19 +660,19 @@ def monte_carlo_rows(records):
     for (_, _, pin, side, edge), record in records["output"].items():
         when = logic.term(dict(side))
         for output, moved in record["outputs"].items():
-            put((output, pin, when, moved["edge"], "output_energy"), record["energy"])
+            put((output, pin, when, moved["edge"], "output_energy"), energy_row(record, vdd))
             put((output, pin, when, moved["edge"], "delay"), moved["delay"])
             put((output, pin, when, moved["edge"], "transition"), moved["transition"])
         charges.setdefault((pin, record["edge"]), []).append(record["capacitance"])
     for (_, _, pin, side, edge), record in records["hidden"].items():
-        put((pin, "", logic.term(dict(side)), edge, "hidden_energy"), record["energy"])
+        put((pin, "", logic.term(dict(side)), edge, "hidden_energy"), energy_row(record, vdd))
     for (_, _, pin, side, role), record in records["three_state"].items():
         when = logic.term(dict(side))
         if role == "disable_timing":
             released = "rise" if record["level"] == 0 else "fall"
             put((record["output"], pin, when, released, "disable_delay"), record["delay"])
             continue
-        put((pin, "", when, record["edge"], f"{role}_energy"), record["energy"])
+        put((pin, "", when, record["edge"], f"{role}_energy"), energy_row(record, vdd))
         charges.setdefault((pin, record["edge"]), []).append(record["capacitance"])
         for output, moved in record["outputs"].items():
             put((output, pin, when, moved["edge"], "enable_delay"), moved["delay"])
@@ -730,6 +734,18 @@ def pin_capacitances(cell, inputs, output_records, key="capacitance", point=(0, 
                 raise CharacteriseError(f"{cell}: an event of {pin} {edge} has no {key.replace('_', ' ')}")
             capacitance[pin][edge] = sum(found) / len(found)
     return capacitance
+
+
+def charge_energy(record, vdd):
+    """fJ: half of vdd times the charge that the event's own input takes over its slot."""
+    return 0.5 * vdd ** 2 * record["capacitance"] * 1e-12 * FJ
+
+
+def energy_row(record, vdd):
+    """A Monte Carlo energy row: the event's energy plus its charge_energy, None where either figure is missing."""
+    if record.get("energy") is None or record.get("capacitance") is None:
+        return None
+    return record["energy"] + charge_energy(record, vdd)
 
 
 def carried_energies(switching, capacitance, vdd):

@@ -491,9 +491,22 @@ def run(command, folder, log, env=None):
     return done
 
 
+def map_cells(path=CELL_MAP):
+    """The cells that the technology map instantiates."""
+    try:
+        return sorted(set(re.findall(r"\b(sg13g2_\w+)\s+_TECHMAP_REPLACE_", Path(path).read_text())))
+    except OSError as error:
+        raise PathsError(f"cannot read the technology map {path}: {error}") from None
+
+
 def synthesise(liberty, library, folder, design, cells=CELLS):
     """The design's netlist on the library's cells: mapped by ABC from its RTL, or read as it instantiates them."""
     yosys = tool("yosys")
+    if design.mapped:
+        missing = [cell for cell in map_cells() if cell not in library.cells or cell not in cells]
+        if missing:
+            raise PathsError(f"the mapping of {design.name} needs {', '.join(missing)}, which library "
+                             f"{library.name} or the cell list lacks")
     script = [
         f"read_liberty -lib {liberty}",
         f"read_verilog {design.verilog.resolve()}",
@@ -531,14 +544,21 @@ DISPROVED = "proof did fail"
 COUNTER = re.compile(r"^\s*\\(in_\w+|gold_\w+|gate_\w+)\s+\S+\s+\S+\s+(\S+)\s*$")
 
 
-def prove(design, folder, corner_name):
-    """Proof with Yosys's SAT solver that the mapped netlist in folder computes the RTL of design, with the cell
-    functions of the kit's Liberty of the corner as cell models."""
-    yosys = tool("yosys")
+def prove(design, folder, corner_name, liberty):
+    """Proofs with Yosys's SAT solver that the mapped netlist in folder computes the RTL of design, once with the
+    cell functions of the kit's Liberty of the corner as cell models and once with those of the written library;
+    the verdict fails where either proof fails."""
     try:
-        models = kit.liberty_path(corner_name)
+        models = {"kit": kit.liberty_path(corner_name), "library": Path(liberty).resolve()}
     except kit.KitError as error:
         raise PathsError(str(error)) from None
+    proofs = [prove_with(design, folder, name, path) for name, path in models.items()]
+    failed = [proof for proof in proofs if not proof.passed]
+    return failed[0] if failed else proofs[0]
+
+
+def prove_with(design, folder, name, models):
+    yosys = tool("yosys")
     script = [
         f"read_verilog {design.verilog.resolve()}",
         "proc",
@@ -550,15 +570,17 @@ def prove(design, folder, corner_name):
         "hierarchy -top miter",
         "sat -verify -prove-asserts -show-ports miter",
     ]
-    (folder / "prove.ys").write_text("\n".join(script) + "\n")
+    (folder / f"prove_{name}.ys").write_text("\n".join(script) + "\n")
     try:
-        done = subprocess.run([yosys, "-s", "prove.ys"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run([yosys, "-s", f"prove_{name}.ys"], cwd=folder, capture_output=True, text=True,
                               env={**os.environ, "TMPDIR": "/tmp"})
     except OSError as error:
         raise PathsError(f"yosys could not start: {error}") from None
     output = done.stdout + done.stderr
-    (folder / "prove.log").write_text(output)
-    return proof_verdict(design.name, output, done.returncode, folder / "prove.log")
+    log = folder / f"prove_{name}.log"
+    log.write_text(output)
+    proof = proof_verdict(design.name, output, done.returncode, log)
+    return Proof(proof.design, proof.passed, f"{proof.text}, with the {name}'s cell functions")
 
 
 def proof_verdict(name, output, returncode, log):
@@ -878,7 +900,7 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
         place.mkdir()
         netlist = synthesise(Path(liberty_path).resolve(), library, place, design, cells)
         if design.mapped:
-            proofs.append(prove(design, place, corner_name))
+            proofs.append(prove(design, place, corner_name, liberty_path))
         paths, missed = timed_paths(netlist, library, design.stages, design.ends, design.tied)
         counts[design.name] = netlist.counts
         untimed += [f"{design.name}: {label}" for label in missed]

@@ -182,7 +182,7 @@ def test_too_few_cells_fail(library):
         paths.read_netlist(data, library)
 
 
-@pytest.mark.parametrize("damage", ["no module", "no bits", "bad pins", "loop", "floating"])
+@pytest.mark.parametrize("damage", ["no module", "no bits", "bad pins", "loop", "floating", "undefined"])
 def test_garbled_netlist_fails(library, damage):
     data = chain_json()
     module = data["modules"]["paths"]
@@ -196,6 +196,8 @@ def test_garbled_netlist_fails(library, damage):
         module["cells"]["u1"]["connections"]["B"] = [7]
     elif damage == "floating":
         module["cells"]["u2"]["connections"]["B"] = [9]
+    elif damage == "undefined":
+        module["cells"]["u2"]["connections"]["B"] = ["x"]
     with pytest.raises(PathsError):
         paths.read_netlist(data, library)
 
@@ -422,8 +424,9 @@ def test_failing_tool_fails(tmp_path, monkeypatch, library):
     stub.write_text("#!/bin/sh\necho 'ERROR: no abc' >&2\nexit 1\n")
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    # a design that instantiates its cells, because the made-up library lacks a cell of the technology map
     with pytest.raises(PathsError, match="yosys failed.*no abc"):
-        paths.synthesise(LIBRARY.resolve(), library, tmp_path, paths.read_designs()[0])
+        paths.synthesise(LIBRARY.resolve(), library, tmp_path, paths.read_designs()[1])
 
 
 def test_main_fails_without_a_library(tmp_path, capsys):
@@ -539,11 +542,32 @@ def test_proof_without_a_verdict_fails(output, returncode):
 def test_proof_against_the_rtl(tmp_path, mapped, passed):
     design = paths.Design("proof", CASES / "xnor_rtl.v", "proof", True, (0.1,), 0.01, (), (1, 1))
     shutil.copy(CASES / mapped, tmp_path / "mapped.v")
-    proof = paths.prove(design, tmp_path, "typ")
+    proof = paths.prove(design, tmp_path, "typ", LIBRARY)
     assert proof.passed is passed
     if not passed:
         # y is !b where the RTL gives !(a ^ b), so they differ exactly where a is high
         assert "a=1" in proof.text
+
+
+def test_proof_reads_the_written_functions_as_well(tmp_path):
+    # the written xnor computes an xor here, which the kit's functions alone would not see
+    text = LIBRARY.read_text()
+    assert 'function : "!(A^B)";' in text
+    wrong = tmp_path / "wrong.lib"
+    wrong.write_text(text.replace('function : "!(A^B)";', 'function : "(A^B)";'))
+    design = paths.Design("proof", CASES / "xnor_rtl.v", "proof", True, (0.1,), 0.01, (), (1, 1))
+    shutil.copy(CASES / "xnor_right.v", tmp_path / "mapped.v")
+    proof = paths.prove(design, tmp_path, "typ", wrong)
+    assert not proof.passed and "library's cell functions" in proof.text
+
+
+def test_mapping_names_the_cell_that_the_library_lacks(tmp_path, library):
+    assert paths.map_cells() == ["sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_nand2b_2", "sg13g2_xnor2_1"]
+    # the made-up library has no sg13g2_a221oi_1
+    with pytest.raises(PathsError, match="needs sg13g2_a221oi_1, which library paths_cases"):
+        paths.synthesise(LIBRARY.resolve(), library, tmp_path, paths.read_designs()[0])
+    with pytest.raises(PathsError, match="cannot read the technology map"):
+        paths.map_cells(tmp_path / "none.v")
 
 
 def test_result_fails_on_an_unproved_mapping():
