@@ -750,11 +750,10 @@ def energy_row(record, vdd):
 
 def carried_energies(switching, capacitance, vdd):
     """{pin: {edge: fJ}}: half of vdd squared times the switching capacitance less the written one. Every energy
-    group of the pin's edge carries it, so that a power engine's internal and switching energy of every event add
-    up as they would with the switching capacitance written."""
+    group of the pin's edge carries it, so that a power engine that prices each edge at its own capacitance adds
+    up the internal and switching energy of every event as it would with the switching capacitance written."""
     return {pin: {edge: 0.5 * vdd ** 2 * (switching[pin][edge] - capacitance[pin][edge]) * 1e-12 * FJ
                   for edge in ("rise", "fall")} for pin in switching}
-
 
 
 TIMING_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -541,7 +541,7 @@ def synthesise(liberty, library, folder, design, cells=CELLS):
 
 PROVED = "SAT proof finished - no model found: SUCCESS!"
 DISPROVED = "proof did fail"
-COUNTER = re.compile(r"^\s*\\(in_\w+|gold_\w+|gate_\w+)\s+\S+\s+\S+\s+(\S+)\s*$")
+COUNTER = re.compile(r"^\s*\\in_(\w+)\s+\S+\s+\S+\s+(\S+)\s*$")
 
 
 def prove(design, folder, corner_name, liberty):
@@ -554,7 +554,10 @@ def prove(design, folder, corner_name, liberty):
         raise PathsError(str(error)) from None
     proofs = [prove_with(design, folder, name, path) for name, path in models.items()]
     failed = [proof for proof in proofs if not proof.passed]
-    return failed[0] if failed else proofs[0]
+    if failed:
+        return failed[0]
+    return Proof(design.name, True, "the mapped netlist computes the RTL's function with the kit's and with the "
+                                    "library's cell functions (Yosys SAT proofs of the miter)")
 
 
 def prove_with(design, folder, name, models):
@@ -590,9 +593,8 @@ def proof_verdict(name, output, returncode, log):
     if disproved and not proved and returncode != 0:
         inputs = []
         for line in output.splitlines():
-            match = COUNTER.match(line)
-            if match and match.group(1).startswith("in_"):
-                inputs.append(f"{match.group(1)[3:]}={match.group(2)}")
+            if match := COUNTER.match(line):
+                inputs.append(f"{match.group(1)}={match.group(2)}")
         if not inputs:
             raise PathsError(f"the equivalence proof of {name} failed without a counterexample, see {log}")
         return Proof(name, False, f"the mapped netlist differs from the RTL, for example at {' '.join(inputs)}")
