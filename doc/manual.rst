@@ -443,7 +443,7 @@ before the threshold (sg13g2_buf_8 A rising: 6.93 fF at 0.0186 ns, 7.53 fF at 0.
 still slows the next stage, because it holds the driving net below its rail, and no single capacitance of a pin
 gives both effects (see the path check). The written values and the switching capacitance of the pins that the
 path check loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21, and the slews other
-than the slowest from the same measurement in a deck of its own).
+than the slowest from the same measurement in a deck of its own with 5 fF on X, on the same day).
 
 .. list-table::
    :header-rows: 1
@@ -588,8 +588,8 @@ input-pin share, are printed beside them and are not gated. Timing tables are co
 rule and printed.
 
 The library's groups are compared as written, carried energy included, and the kit's as shipped. The carried
-energy raises the library's side of an event by 0.2 fJ to 1.4 fJ, and the class medians at typ are output rise
-8.41 %, output fall 19.73 %, hidden rise 4.81 % and hidden fall 8.00 %. The per-cell median of sg13g2_a221oi_1
+energy raises the library's side of an event by up to 1.39 fJ (sg13g2_buf_8 A falling), and the class medians
+at typ are output rise 8.41 %, output fall 19.73 %, hidden rise 4.81 % and hidden fall 8.00 %. The per-cell median of sg13g2_a221oi_1
 output fall, which is printed and not gated, is 39.28 % (``make test`` on 2026-12-21).
 
 An input-pin group of a pin that a three-state condition names holds the enable on its enabling edge and the
