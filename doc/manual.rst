@@ -992,7 +992,7 @@ so those rows have no nominal value of their own and carry the Monte Carlo mean.
 own energy plus half of vdd times the charge that the event's own input takes, because a power engine needs that
 charge from the group beyond the written capacitance, which is the same in every sample. Its mean is the nominal
 table value, carried energy included, plus the shift. The capacitance rows are the switching capacitance, and the
-written pin capacitance has no sigma row.
+written pin capacitance has no sigma row (``own:sigma_csv:typ/pin_capacitance``).
 
 With zero offsets the deck of sg13g2_nand2b_2 gives the output energies of the pin decks within 0.02 fJ and the
 delays within 0.5 ps, and a higher nmos threshold slows the falls of Y (tests/test_monte_carlo_spice.py).

@@ -16,6 +16,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from items import kit, liberty, runner, spec
+from items.measure import fmt
 from items.netlist import NetlistError, subckt_block
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -477,14 +478,15 @@ def tool(name):
     return found
 
 
-def run(command, folder, log, env=None):
+def run(command, folder, log, env=None, check=True):
+    """The finished process, its output written to folder/log; a non-zero exit fails unless check is off."""
     label = Path(command[0]).name
     try:
         done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
     except OSError as error:
         raise PathsError(f"{label} could not start: {error}") from None
     (folder / log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if check and done.returncode != 0:
         message = (done.stderr.strip() or done.stdout.strip()).splitlines()
         raise PathsError(f"{label} failed with exit code {done.returncode}, see {folder / log}: "
                          f"{message[-1] if message else 'no output'}")
@@ -574,15 +576,10 @@ def prove_with(design, folder, name, models):
         "sat -verify -prove-asserts -show-ports miter",
     ]
     (folder / f"prove_{name}.ys").write_text("\n".join(script) + "\n")
-    try:
-        done = subprocess.run([yosys, "-s", f"prove_{name}.ys"], cwd=folder, capture_output=True, text=True,
-                              env={**os.environ, "TMPDIR": "/tmp"})
-    except OSError as error:
-        raise PathsError(f"yosys could not start: {error}") from None
-    output = done.stdout + done.stderr
-    log = folder / f"prove_{name}.log"
-    log.write_text(output)
-    proof = proof_verdict(design.name, output, done.returncode, log)
+    # a failed proof exits non-zero, and its verdict is read from the log
+    done = run([yosys, "-s", f"prove_{name}.ys"], folder, f"prove_{name}.log", {**os.environ, "TMPDIR": "/tmp"},
+               check=False)
+    proof = proof_verdict(design.name, done.stdout + done.stderr, done.returncode, folder / f"prove_{name}.log")
     return Proof(proof.design, proof.passed, f"{proof.text}, with the {name}'s cell functions")
 
 
@@ -695,10 +692,6 @@ def expected_points(path, edge):
         previous = stage.net
     points.append((path.output, polarity(path.output)))
     return points
-
-
-def fmt(value):
-    return f"{value:.9g}"
 
 
 def braced(text):
