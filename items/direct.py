@@ -152,17 +152,12 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
             continue
         reduced.append((cell, kind, pair, point, job, layout, records_of))
     for cell, kind, pair, point, job, layout, records_of in reduced:
-        work, data = works[cell]
+        work = works[cell][0]
         pin, side = pair
         _, slew, load = point
-        carried = data.get("carried_energy", {}).get(pin)
-        if carried is None:
-            raise DirectError(f"{sample.nominal_path(build, corner, cell)} gives no carried energy of pin {pin}; "
-                              f"run `items sample --cells {cell}` again")
-        remainder = lambda record: carried[record["edge"]]
         if kind == "three_state":
             found_points, found_timings = three_state_points(work, records, records_of, pin, side, slew, load,
-                                                             energy_unit, time_unit, remainder)
+                                                             energy_unit, time_unit)
             points += found_points
             timings += found_timings
             continue
@@ -174,21 +169,19 @@ def compare(library_path, corner, cells, build=Path("build"), jobs_n=None):
                     value = library_energy(records, cell, output, pin, when, moved["edge"], slew, load,
                                            energy_unit)
                     points.append(Point(cell, "output", pin, output, when, moved["edge"], slew, load,
-                                        value, record["energy"] + remainder(record)))
+                                        value, record["energy"]))
                     if output in work.three_state_outputs:
                         timings += output_timings(records, cell, output, pin, when, "combinational", moved, slew,
                                                   load, time_unit)
             else:
                 when = logic.term(dict(side))
                 value = library_energy(records, cell, pin, "", when, edge, slew, load, energy_unit)
-                points.append(Point(cell, "hidden", "", pin, when, edge, slew, load, value,
-                                    record["energy"] + remainder(record)))
+                points.append(Point(cell, "hidden", "", pin, when, edge, slew, load, value, record["energy"]))
     return points, timings
 
 
-def three_state_points(work, records, found, pin, side, slew, load, energy_unit, time_unit, remainder):
-    """Enable and disable energy, and the disable delay, which signoff does not simulate; remainder gives the
-    energy that the groups of a record's pin edge carry beyond the cell's own."""
+def three_state_points(work, records, found, pin, side, slew, load, energy_unit, time_unit):
+    """Enable and disable energy, and the disable delay, which signoff does not simulate."""
     points = []
     timings = []
     when = logic.term(dict(side))
@@ -205,8 +198,7 @@ def three_state_points(work, records, found, pin, side, slew, load, energy_unit,
         # the enable pin's own group, measured at the smallest load, is held to the energy at every load
         for group, edge, record in (("enable", enabling, enable), ("disable", disabling, disable)):
             value = library_energy(records, work.cell.name, pin, "", when, edge, slew, load, energy_unit)
-            points.append(Point(work.cell.name, group, "", pin, when, edge, slew, load, value,
-                                record["energy"] + remainder(record)))
+            points.append(Point(work.cell.name, group, "", pin, when, edge, slew, load, value, record["energy"]))
         moved = enable["outputs"][output]
         timings += output_timings(records, work.cell.name, output, pin, "", "three_state_enable", moved, slew, load,
                                   time_unit, when)

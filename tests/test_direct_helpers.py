@@ -235,8 +235,7 @@ def test_cell_verdict_names_a_disable_miss_in_either_order():
 # jobs and the comparison on a three-state cell
 
 EBUFN = {"cell": "sg13g2_ebufn_2", "slews": [0.02, 0.1, 0.5], "loads": [0.006, 0.01, 0.05, 0.2],
-         "output_capacitance": {"Z": {"rise": 0.005, "fall": 0.005}},
-         "carried_energy": {pin: {"rise": 0.25, "fall": 0.5} for pin in ("A", "TE_B")}}
+         "output_capacitance": {"Z": {"rise": 0.005, "fall": 0.005}}}
 
 
 def dc_values(inputs):
@@ -316,9 +315,8 @@ def test_compare_averages_hidden_energy_over_both_bus_levels(tmp_path, monkeypat
     points, _ = run_compare(tmp_path, monkeypatch)
     hidden = [found for found in points if found.group == "hidden"]
     assert len(hidden) == 4
-    # each with the carried energy of its pin edge, as the library's groups hold it
-    assert [found.direct for found in hidden] == near([1.5 + EBUFN["carried_energy"]["A"][found.edge]
-                                                       for found in hidden])
+    # the cell's own energy alone, with nothing added for the input's charge
+    assert [found.direct for found in hidden] == near([1.5] * 4)
 
 
 # three-state energy edges
@@ -340,6 +338,5 @@ def test_three_state_points_take_the_enabling_edge_from_the_sense(monkeypatch, s
                         energy.get(name, 0.0))
     event = logic.Event("TE", (("A", 1),), "three_state", "Z", sense, 1)
     work = SimpleNamespace(events=[event], cell=SimpleNamespace(name="demo_ebuf"))
-    points, _ = direct.three_state_points(work, [], enable_records(), "TE", (("A", 1),), 0.1, 0.02, 1e-15, 1e-9,
-                                          lambda record: 0.0)
+    points, _ = direct.three_state_points(work, [], enable_records(), "TE", (("A", 1),), 0.1, 0.02, 1e-15, 1e-9)
     assert [(found.group, found.edge, found.library, found.direct) for found in points] == edges
