@@ -1017,15 +1017,21 @@ Findings on whole timed paths
      - An sg13g2_a221oi_1 into three sg13g2_buf_8 A inputs timed 22.8 % slow: the pin capacitance held Miller
        charge arriving after the driver's threshold.
      - high
-     - Capacitance up to the input threshold; energy groups carry the rest.
+     - Capacitance up to the input threshold.
      - ``items check paths`` (fanout.v)
+   * - P2
+     - Energy groups and Monte Carlo rows carried input charge; sg13g2_nand2b_2 Y from B missed its direct
+       runs by 2.1 times the bound.
+     - high
+     - Both hold the cell's own energy.
+     - ``items compare --against direct``; tests/test_monte_carlo.py
 
 Review of the pin capacitance change
 ------------------------------------
 
-One fresh reviewer got the issues, the architecture and the changed design (the measurement rows, the carried
-energy and the path designs), and worked cases with its own ngspice and OpenSTA decks and edited copies of the
-library. It read no project code.
+One fresh reviewer got the issues, the architecture and the changed design (the measurement rows, the energy
+that the groups then carried beyond the cell's own, and the path designs), and worked cases with its own ngspice
+and OpenSTA decks and edited copies of the library. It read no project code.
 
 .. list-table::
    :header-rows: 1
@@ -1045,30 +1051,30 @@ library. It read no project code.
        receiver model is named as the remedy. Issue 33 stays open on it.
      - manual, path check; the closing note of the session
    * - C2
-     - OpenSTA prices both edges of a net at the larger of the rise and fall capacitance, 0.21 fJ to 0.33 fJ
-       more than the carried energy assumes on one edge.
+     - OpenSTA prices both edges of a net at the larger of the rise and fall capacitance, 0.21 fJ to 0.32 fJ
+       more on one edge than that edge's own capacitance gives.
      - low
      - The manual states it; the written values keep each edge's own measurement.
      - manual, measurements
    * - C3
      - At other corners a pin's charge up to the threshold can exceed its whole charge (sg13g2_a221oi_1 C1
-       rise at typ_1p50 and fast_1p65 in the reviewer's decks), giving a carried energy below zero.
+       rise at typ_1p50 and fast_1p65 in the reviewer's decks).
      - medium
-     - The carried energy keeps its sign, as the manual says. The corners are not built
+     - The energy groups no longer depend on the difference (P2). The corners are not built
        (``own:corners:*`` rows); make release will judge them.
      - signoff/pending
    * - C4
      - The reviewer could not rebuild the manual's -2.07 fJ and feared signoff's energy items would fail.
      - medium
-     - The manual gives the sum (0.05 - 0.94 - 1.18 fJ) and the signoff result of the written library.
-     - ``signoff run`` in CI (316 of 316 arcs items)
+     - The groups hold the cell's own energy (P2), which signoff's energy items judge.
+     - ``signoff run`` in CI
    * - C5
      - Monte Carlo energy rows sampled the cell's own energy only, so the spread of the input's charge that the
        groups carry was missing; the written capacitance has no sigma row.
      - medium
-     - Energy rows add half of vdd times the event's own input charge; the manual says the written
-       capacitance has no sigma row.
-     - tests/test_monte_carlo.py (rows with the charge added, a missing charge fails)
+     - None: an energy row is the cell's own energy, as its group (P2). The written capacitance has no sigma
+       row (``own:sigma_csv:typ/pin_capacitance``).
+     - tests/test_monte_carlo.py (an energy row is the cell's own energy), signoff/pending
    * - C6
      - Manual sentences overstated (the threshold charge sets the driver's delay, not every stage's), the RC
        share was given as a share of the swing, and the three-state output's capacitance was not named.

@@ -386,8 +386,8 @@ Measurements
      - vdd times the charge through the rail over the slot, less vdd times the load charge that the rail
        carries (VDD on a rising output, VSS on a falling one), less the leakage energy of the slot
    * - internal and hidden energy
-     - the mean of the VDD and VSS rail energies of the measured edge; the written groups add the carried
-       energy of the input's edge
+     - the mean of the VDD and VSS rail energies of the measured edge, which every internal_power group and
+       every energy row of the sigma CSV holds as it is
    * - load charge
      - the charge through a 0 V source in series with the load capacitor
    * - leakage over a slot
@@ -404,8 +404,6 @@ Measurements
    * - switching capacitance
      - the charge into the pin over the slot divided by vdd, averaged over the same events at the first slew and
        the smallest load
-   * - carried energy
-     - half of vdd squared times the switching capacitance less the pin capacitance, for each pin and edge
    * - enable delay, transition and energy
      - as for an output event, with the output starting at the other rail
    * - disable delay
@@ -439,9 +437,8 @@ input charge through the Miller coupling of its input devices once its own outpu
 arrives after the driving edge has passed its delay threshold. The charge up to the threshold therefore sets the
 driver's delay. At a slower edge the receiver switches earlier in the edge, so more of its Miller charge arrives
 before the threshold (sg13g2_buf_8 A rising: 6.93 fF at 0.0186 ns, 7.53 fF at 0.3294 ns and 8.05 fF at
-2.5074 ns), and the slowest slew of the index sets the written value. The charge that arrives after the threshold
-still slows the next stage, because it holds the driving net below its rail, and no single capacitance of a pin
-gives both effects (see the path check). The written values and the switching capacitance of the pins that the
+2.5074 ns), and the slowest slew of the index sets the written value. What the charge after the threshold does to
+the next stage is described with the path check. The written values and the switching capacitance of the pins that the
 path check loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21, and the slews other
 than the slowest from the same measurement in a deck of its own with 5 fF on X, on the same day).
 
@@ -464,28 +461,24 @@ than the slowest from the same measurement in a deck of its own with 5 fF on X, 
      - 4.845, 5.001
      - 5.102
 
-The switching capacitance is the charge that a driver delivers over the whole edge, which a net's switching energy
-needs. Every energy group of a pin edge (output, hidden, enable and disable) carries the carried energy of that
-edge (1.181 fJ on a rising and 1.391 fJ on a falling sg13g2_buf_8 A edge), so that a power engine that prices
-each edge of a net at that edge's capacitance adds up the same internal plus switching energy as with the switching
-capacitance written. OpenSTA 3.1.0 prices both edges at the larger of the rise and fall capacitance, which counts
-half of vdd squared times their difference more on the edge with the smaller one (0.21 fJ on a falling
-sg13g2_buf_8 A edge, 0.33 fJ on a falling sg13g2_a221oi_1 C1 edge). The driving cell's own table is also read at
-the smaller load. A carried energy keeps its sign, and it is below zero where a pin's charge up to the threshold
-exceeds its whole charge, which no pin of the six cells does at typ. Hidden side states take
-less charge than the output events (sg13g2_nand2b_2 B when A_N 4.23 fF against 6.64 fF), so a power engine counts
-their switching energy high by half of vdd squared times the difference (1.74 fJ an edge there). The hidden
-groups do not give that difference back, because signoff's energy check holds each pin's groups to the cell's own
-supplies: the groups of sg13g2_nand2b_2 B when A_N would then sum to -2.07 fJ (the cell's own 0.05 fJ, less
-0.94 fJ and 1.18 fJ) against its 0.93 fJ, and fail (``signoff run signoff/items.toml --only arcs`` on a library
-built that way on 2026-12-21). With the carried energy in the hidden groups every energy item of signoff's arcs
-check passes (316 of 316 arcs items in ``make test`` on 2026-12-21).
+The switching capacitance is the charge that a driver delivers to the pin over the whole edge, over vdd. A net's
+switching energy priced at the written capacitances falls short of the whole charge by half of vdd squared times
+the switching less the written capacitance of each receiving pin (1.18 fJ on a rising and 1.39 fJ on a falling
+sg13g2_buf_8 A edge, 0.79 fJ and 0.55 fJ on sg13g2_nand2b_2 B, from the table above). The energy groups do not
+make up that share, because each holds the cell's own energy as the measurement rows define it. OpenSTA 3.1.0
+prices both edges of a net at the larger of the rise and fall capacitance, which counts half of vdd squared times
+their difference more on the edge with the smaller one (0.21 fJ on a falling sg13g2_buf_8 A edge, 0.32 fJ on a
+falling sg13g2_a221oi_1 C1 edge). A hidden side state can take less charge than the written capacitance
+(sg13g2_nand2b_2 B when A_N 4.23 fF rising and 4.24 fF falling against 5.538 fF and 5.876 fF), and there OpenSTA
+3.1.0, which prices both edges at 5.876 fF, counts 1.19 fJ more on a rising and 1.18 fJ more on a falling edge
+than the pin draws (the cell's hidden and output decks at the first and last slew of the index and the smallest
+load, run on 2026-12-21 by a script that is not part of the project).
 
 An RC network with a second input capacitor behind a resistor, whose time constant equals the input ramp, gives
-the pin capacitance, the switching capacitance and the carried energy of the hand calculation
-(tests/test_energy_spice.py): the late capacitor has reached 0.1065 of the swing when the input crosses half of
-it, so it adds 0.2131 of its capacitance to the pin capacitance, and all but 8e-5 of it to the switching
-capacitance.
+the pin capacitance and the switching capacitance of the hand calculation, and rail energies that the input's
+charge leaves as they were (tests/test_energy_spice.py): the late capacitor has reached 0.1065 of the swing when
+the input crosses half of it, so it adds 0.2131 of its capacitance to the pin capacitance, and all but 8e-5 of it
+to the switching capacitance.
 
 The still guard looks at charge rather than the peak voltage, because coupling from the cell's own input lifts a
 driven output for a few picoseconds while almost no charge stays on the load. On sg13g2_a221oi_1 at 0.0186 ns
@@ -587,10 +580,9 @@ disable) must not exceed the kit limit of spec/limits.toml. The medians of table
 input-pin share, are printed beside them and are not gated. Timing tables are compared group to group by the same
 rule and printed.
 
-The library's groups are compared as written, carried energy included, and the kit's as shipped. The carried
-energy raises the library's side of an event by up to 1.39 fJ (sg13g2_buf_8 A falling), and the class medians
-at typ are output rise 8.41 %, output fall 19.73 %, hidden rise 4.81 % and hidden fall 8.00 %. The per-cell median of sg13g2_a221oi_1
-output fall, which is printed and not gated, is 39.28 % (``make test`` on 2026-12-21).
+The library's groups and the kit's are compared as written. The class medians at typ are output rise 10.26 %,
+output fall 16.77 %, hidden rise 13.17 % and hidden fall 17.55 %, and the per-cell median of sg13g2_a221oi_1
+output fall, which is printed and not gated, is 26.96 % (``make test`` on 2026-12-21).
 
 An input-pin group of a pin that a three-state condition names holds the enable on its enabling edge and the
 disable on the other. The kit's total for the enable adds its output table of the enabled output's edge at the
@@ -621,11 +613,10 @@ that group to every A edge. Under Liberty's default-group rule it is part of the
 edge, and the library has no such group, so the converted output classes are compared against 24.14 fJ at that
 point.
 
-On the six-cell library of ``make test`` at 1c6b374 the converted classes of sg13g2_ebufn_2 are output rise
+On the six-cell library of ``make test`` on 2026-12-21 the converted classes of sg13g2_ebufn_2 are output rise
 23.31 %, output fall 16.94 %, three-state enable 21.56 % and three-state disable 62.39 %, against 49.51 %,
 47.95 % and 45.61 % for the first three before the conversion (``make test`` on 2026-12-20 at the earlier
-settings of Measurements). The
-disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative error is large
+settings of Measurements). The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative error is large
 where both are near zero, and the disable class still misses. The cell stays out of the library in any case,
 because signoff's arcs check loads Z at another convention (the direct check below, and
 doc/design_review.rst, G1).
@@ -979,20 +970,17 @@ Monte Carlo decks
 One deck for each sample holds every event of its cell at the sigma point, the middle point of the kit's index
 (0.3294 ns, the fourth load of the kit's index of the cell, for a three-state output the whole net). The plans of
 the nominal decks, the three-state events, the output events and the hidden events (for a three-state cell at both
-bus levels), run in turn in one transient, with an unmeasured slot between two plans that carries the inputs
-from the end of one to the start of the next and lets a holder take the next plan's level with its switch open.
-Hidden and three-state events therefore run at the sigma point's load, which their one-axis tables do not index.
-The decks carry the tolerances of the nominal decks. The leakage taken off each slot is the nominal leakage of the
-cell's states, not the sample's, which moves an energy by less than 1e-3 fJ over a slot. A second deck of each
-sample, the DC leakage deck of the nominal flow with the sample's offsets, gives the leakage power of every input
-vector. A deck with zero
-offsets is run at the same settings, and each row's mean is the nominal table value plus the shift of the Monte
-Carlo mean from that deck. The enable and disable timing tables of a three-state cell keep the slower side state,
-so those rows have no nominal value of their own and carry the Monte Carlo mean. An energy row samples the cell's
-own energy plus half of vdd times the charge that the event's own input takes, because a power engine needs that
-charge from the group beyond the written capacitance, which is the same in every sample. Its mean is the nominal
-table value, carried energy included, plus the shift. The capacitance rows are the switching capacitance, and the
-written pin capacitance has no sigma row (``own:sigma_csv:typ/pin_capacitance``).
+bus levels), run in turn in one transient, with an unmeasured slot between two plans that carries the inputs from
+the end of one to the start of the next and lets a holder take the next plan's level with its switch open. Hidden
+and three-state events therefore run at the sigma point's load, which their one-axis tables do not index. The decks
+carry the tolerances of the nominal decks. The leakage taken off each slot is the nominal leakage of the cell's
+states, not the sample's, which moves an energy by less than 1e-3 fJ over a slot. A second deck of each sample, the
+DC leakage deck of the nominal flow with the sample's offsets, gives the leakage power of every input vector. A deck
+with zero offsets is run at the same settings, and each row's mean is the nominal table value plus the shift of the
+Monte Carlo mean from that deck. The enable and disable timing tables of a three-state cell keep the slower side
+state, so those rows have no nominal value of their own and carry the Monte Carlo mean. An energy row samples the
+cell's own energy, as its group holds it. The capacitance rows are the switching capacitance, and the written pin
+capacitance has no sigma row (``own:sigma_csv:typ/pin_capacitance``).
 
 With zero offsets the deck of sg13g2_nand2b_2 gives the output energies of the pin decks within 0.02 fJ and the
 delays within 0.5 ps, and a higher nmos threshold slows the falls of Y (tests/test_monte_carlo_spice.py).

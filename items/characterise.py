@@ -516,7 +516,7 @@ class Characterisation:
 
     # assembly
 
-    def three_state_tables(self, records, carried):
+    def three_state_tables(self, records):
         """Timing groups of each three-state output, and one internal_power group on the enable pin per side state.
 
         Liberty reads the enable arc's rise tables for Z to 1 and its fall tables for Z to 0, and the disable arc's
@@ -547,14 +547,14 @@ class Characterisation:
                     timing = arcs[(event.output, event.pin, "three_state_enable")]
                     edge, found = enable_edge, record["outputs"][event.output]
                     if j == 0:
-                        power[f"{enabling}_energy"][i] = record["energy"] + carried[pin][enabling]
+                        power[f"{enabling}_energy"][i] = record["energy"]
                 elif role == "disable_timing":
                     # the transition is set from the other arcs into the output (disable_transitions)
                     timing = arcs[(event.output, event.pin, "three_state_disable")]
                     edge, found = disable_edge, {"delay": record["delay"]}
                 elif role == "disable":
                     if j == 0:
-                        power[f"{disabling}_energy"][i] = record["energy"] + carried[pin][disabling]
+                        power[f"{disabling}_energy"][i] = record["energy"]
                     continue
                 else:
                     continue
@@ -574,7 +574,6 @@ class Characterisation:
         switching = pin_capacitances(self.cell.name, self.inputs, timed)
         capacitance = pin_capacitances(self.cell.name, self.inputs, timed, "threshold_capacitance",
                                        self.capacitance_point())
-        carried = carried_energies(switching, capacitance, self.vdd)
         arcs = []
         for pin, side in self.pairs("output"):
             for event in self.events:
@@ -589,7 +588,7 @@ class Characterisation:
                     edge = record["outputs"][event.output]["edge"]
                     tables[f"cell_{edge}"][i][j] = record["outputs"][event.output]["delay"]
                     tables[f"{edge}_transition"][i][j] = record["outputs"][event.output]["transition"]
-                    tables[f"{edge}_energy"][i][j] = record["energy"] + carried[pin][record["edge"]]
+                    tables[f"{edge}_energy"][i][j] = record["energy"]
                 arcs.append({"pin": event.output, "related_pin": pin, "when": event.when,
                              "sense": event.sense, "timing_type": "combinational", **tables})
         hidden = []
@@ -598,9 +597,9 @@ class Characterisation:
             fall = [None] * len(self.slews)
             for (i, j, record_pin, record_side, edge), record in hidden_records.items():
                 if record_pin == pin and record_side == side:
-                    (rise if edge == "rise" else fall)[i] = record["energy"] + carried[pin][edge]
+                    (rise if edge == "rise" else fall)[i] = record["energy"]
             hidden.append({"pin": pin, "when": logic.term(dict(side)), "rise_energy": rise, "fall_energy": fall})
-        three_state_arcs, three_state_power = self.three_state_tables(three_state_records, carried)
+        three_state_arcs, three_state_power = self.three_state_tables(three_state_records)
         output_capacitance = {output: {"rise": value, "fall": value} for output, value in self.own_capacitance.items()}
         disable_transitions(arcs + three_state_arcs)
         arcs += three_state_arcs
@@ -626,7 +625,6 @@ class Characterisation:
             "three_state": {output: self.table.three_state(output) for output in self.outputs
                             if self.table.three_state(output)},
             "leakage": leakage, "capacitance": capacitance, "switching_capacitance": switching,
-            "carried_energy": carried,
             "slews": self.slews, "loads": self.loads, "kit_slews": self.kit_slews, "kit_loads": self.kit_loads,
             "arcs": arcs, "hidden": hidden, "hidden_peak": peak, "held_spread": spread,
             "three_state_power": three_state_power, "output_capacitance": output_capacitance,
@@ -635,18 +633,14 @@ class Characterisation:
         return data
 
 
-def monte_carlo_rows(records, vdd):
+def monte_carlo_rows(records):
     """Figures of one Monte Carlo deck, {(pin, related_pin, when, edge, kind): value}, in fJ, ns and pF.
 
     Energy rows sit where the library writes the energy: an output event on its output with the input as related
     pin and the output's edge, a hidden, enable or disable event on its input with the input's edge. A delay or
     transition row takes the output's edge, and a disable delay the edge of Liberty's disable tables (rise for 0
     to Z). The switching capacitance of an edge (the whole charge over the swing) is the mean over the output,
-    enable and disable events of that pin, as the library takes it.
-
-    An energy row is the cell's own energy plus half of vdd times the charge that the event's own input takes
-    (charge_energy). The library's written capacitance is the same in every sample, so the row's spread is that of
-    the energy a power engine needs from the group, and the fit's shift of the mean is as well."""
+    enable and disable events of that pin. An energy row is the cell's own energy, as the library's groups hold it."""
     rows = {}
     charges = {}
 
@@ -660,25 +654,25 @@ def monte_carlo_rows(records, vdd):
     for (_, _, pin, side, edge), record in records["output"].items():
         when = logic.term(dict(side))
         for output, moved in record["outputs"].items():
-            put((output, pin, when, moved["edge"], "output_energy"), energy_row(record, vdd))
+            put((output, pin, when, moved["edge"], "output_energy"), record.get("energy"))
             put((output, pin, when, moved["edge"], "delay"), moved["delay"])
             put((output, pin, when, moved["edge"], "transition"), moved["transition"])
         charges.setdefault((pin, record["edge"]), []).append(record["capacitance"])
     for (_, _, pin, side, edge), record in records["hidden"].items():
-        put((pin, "", logic.term(dict(side)), edge, "hidden_energy"), energy_row(record, vdd))
+        put((pin, "", logic.term(dict(side)), edge, "hidden_energy"), record.get("energy"))
     for (_, _, pin, side, role), record in records["three_state"].items():
         when = logic.term(dict(side))
         if role == "disable_timing":
             released = "rise" if record["level"] == 0 else "fall"
             put((record["output"], pin, when, released, "disable_delay"), record["delay"])
             continue
-        put((pin, "", when, record["edge"], f"{role}_energy"), energy_row(record, vdd))
+        put((pin, "", when, record["edge"], f"{role}_energy"), record.get("energy"))
         charges.setdefault((pin, record["edge"]), []).append(record["capacitance"])
         for output, moved in record["outputs"].items():
             put((output, pin, when, moved["edge"], "enable_delay"), moved["delay"])
             put((output, pin, when, moved["edge"], "enable_transition"), moved["transition"])
     for (pin, edge), found in charges.items():
-        put((pin, "", "", edge, "switching_capacitance"), sum(found) / len(found))
+        put((pin, "", "", edge, "switching_capacitance"), None if None in found else sum(found) / len(found))
     return rows
 
 
@@ -734,26 +728,6 @@ def pin_capacitances(cell, inputs, output_records, key="capacitance", point=(0, 
                 raise CharacteriseError(f"{cell}: an event of {pin} {edge} has no {key.replace('_', ' ')}")
             capacitance[pin][edge] = sum(found) / len(found)
     return capacitance
-
-
-def charge_energy(record, vdd):
-    """fJ: half of vdd times the charge that the event's own input takes over its slot."""
-    return 0.5 * vdd ** 2 * record["capacitance"] * 1e-12 * FJ
-
-
-def energy_row(record, vdd):
-    """A Monte Carlo energy row: the event's energy plus its charge_energy, None where either figure is missing."""
-    if record.get("energy") is None or record.get("capacitance") is None:
-        return None
-    return record["energy"] + charge_energy(record, vdd)
-
-
-def carried_energies(switching, capacitance, vdd):
-    """{pin: {edge: fJ}}: half of vdd squared times the switching capacitance less the written one. Every energy
-    group of the pin's edge carries it, so that a power engine that prices each edge at its own capacitance adds
-    up the internal and switching energy of every event as it would with the switching capacitance written."""
-    return {pin: {edge: 0.5 * vdd ** 2 * (switching[pin][edge] - capacitance[pin][edge]) * 1e-12 * FJ
-                  for edge in ("rise", "fall")} for pin in switching}
 
 
 TIMING_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

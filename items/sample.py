@@ -245,7 +245,7 @@ def sample_rows(work, layouts, results):
         raise characterise.CharacteriseError(f"{work.cell.name}: {len(results)} Monte Carlo results, not two a sample")
     found = []
     for number in range(0, len(results), 2):
-        rows = characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, results[number]), work.vdd)
+        rows = characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, results[number]))
         rows.update(work.leakage_rows(results[number + 1]))
         found.append(rows)
     return found

@@ -289,18 +289,6 @@ def test_threshold_capacitance_is_taken_at_the_capacitance_point_alone():
         characterise.pin_capacitances("demo", ["B"], records, "threshold_capacitance", (2, 0))
 
 
-def test_carried_energy_is_the_switching_charge_beyond_the_written_capacitance():
-    # 6.6 fF over the swing against 5.5 fF written for the rise: half of 1.44 V squared times 1.1 fF
-    switching = {"B": {"rise": 0.0066, "fall": 0.0066}}
-    written = {"B": {"rise": 0.0055, "fall": 0.0060}}
-    carried = characterise.carried_energies(switching, written, 1.2)
-    assert carried["B"] == {"rise": pytest.approx(0.792), "fall": pytest.approx(0.432)}
-    # swapped, the written capacitance would exceed the switching one and the groups would give energy back
-    assert characterise.carried_energies(written, switching, 1.2)["B"]["rise"] == pytest.approx(-0.792)
-    with pytest.raises(KeyError):
-        characterise.carried_energies(switching, {"B": {"rise": 0.0055}}, 1.2)
-
-
 def test_pin_without_output_event_fails():
     records = {(0, 0, "A", (), "rise"): {"edge": "rise", "capacitance": 0.001}}
     with pytest.raises(CharacteriseError, match="no output or enable event measures the capacitance of A"):
@@ -449,8 +437,7 @@ def three_state_records(scale=1.0):
 
 def test_three_state_tables_put_each_transition_on_its_table():
     work = bare(three_state_events())
-    arcs, powers = characterise.Characterisation.three_state_tables(work, three_state_records(),
-                                                                    {"TE_B": {"rise": 0.5, "fall": 0.25}})
+    arcs, powers = characterise.Characterisation.three_state_tables(work, three_state_records())
     enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
     disable = next(arc for arc in arcs if arc["timing_type"] == "three_state_disable")
     assert (enable["sense"], disable["sense"]) == ("negative_unate", "positive_unate")
@@ -461,15 +448,14 @@ def test_three_state_tables_put_each_transition_on_its_table():
     assert disable["cell_rise"][1][1] == pytest.approx(0.03 * 4) and disable["cell_fall"][1][1] == pytest.approx(0.03 * 14)
     # the disable transition is left unset here and set later from the arcs that drive the output
     assert disable["rise_transition"] == [[None, None], [None, None]] == disable["fall_transition"]
-    # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load, each with
-    # the carried energy of its own edge
+    # the energy is on TE_B: its falling edge enables and its rising edge disables, at the smallest load
     low = next(power for power in powers if power["when"] == "!A")
     high = next(power for power in powers if power["when"] == "A")
     assert low["pin"] == "TE_B" and low["output"] == "Z"
-    assert low["fall_energy"] == pytest.approx([1.25, 2.25])
-    assert low["rise_energy"] == pytest.approx([-0.01 + 0.5, -0.02 + 0.5])
-    assert high["fall_energy"] == pytest.approx([11.25, 12.25])
-    assert high["rise_energy"] == pytest.approx([-0.11 + 0.5, -0.12 + 0.5])
+    assert low["fall_energy"] == pytest.approx([1.0, 2.0])
+    assert low["rise_energy"] == pytest.approx([-0.01, -0.02])
+    assert high["fall_energy"] == pytest.approx([11.0, 12.0])
+    assert high["rise_energy"] == pytest.approx([-0.11, -0.12])
 
 
 def test_three_state_tables_keep_the_slower_side_state_in_either_order():
@@ -483,8 +469,7 @@ def test_three_state_tables_keep_the_slower_side_state_in_either_order():
                     "energy": 1.0, "edge": "rise", "capacitance": 0.005,
                     "outputs": {"Z": {"edge": "rise", "delay": delay, "transition": delay / 2}}}
     for events in ([first, second], [second, first]):
-        arcs, _ = characterise.Characterisation.three_state_tables(bare(events), records,
-                                                                   {"TE_B": {"rise": 0.0, "fall": 0.0}})
+        arcs, _ = characterise.Characterisation.three_state_tables(bare(events), records)
         enable = next(arc for arc in arcs if arc["timing_type"] == "three_state_enable")
         assert enable["cell_rise"] == [[0.3, 0.3], [0.3, 0.3]]
         assert enable["rise_transition"] == [[0.15, 0.15], [0.15, 0.15]]

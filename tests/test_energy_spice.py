@@ -109,10 +109,9 @@ def test_threshold_capacitance_leaves_out_the_late_charge(rc_late, edge):
     threshold = measure.threshold_capacitance(values, names, edge, VDD, THRESHOLDS)
     assert threshold == pytest.approx(INPUT + LATE_SHARE * LATE, rel=2e-3)
     assert measure.pin_capacitance(values, names, edge, VDD) == pytest.approx(INPUT + LATE, rel=2e-3)
-    # the groups carry half of vdd squared times the rest: 1.133 fJ
-    switching = {"A": dict.fromkeys(("rise", "fall"), measure.pin_capacitance(values, names, edge, VDD) * 1e12)}
-    carried = characterise.carried_energies(switching, {"A": dict.fromkeys(("rise", "fall"), threshold * 1e12)}, VDD)
-    assert carried["A"][edge] == pytest.approx(0.5 * VDD ** 2 * (1 - LATE_SHARE) * LATE * 1e15, rel=5e-3)
+    # the input's charge, late share included, comes from the input's source and leaves the energy as it was
+    vdd_rail, vss_rail = rc_rails(values, slot, names, RC_TIMING, moved)
+    assert measure.internal_energy(vdd_rail, vss_rail) == pytest.approx(HAND[edge], abs=RC_TOLERANCE)
     # read with the other edge's sense, the charge has the wrong sign
     assert measure.threshold_capacitance(values, names, "fall" if edge == "rise" else "rise", VDD, THRESHOLDS) < 0
     partial = {name: value for name, value in values.items() if name != names["qthreshold"]}

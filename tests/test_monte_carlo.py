@@ -71,13 +71,13 @@ def records():
 
 
 def test_rows_of_one_deck():
-    rows = characterise.monte_carlo_rows(records(), 1.2)
-    # an energy row adds half of vdd squared times its event's own pin capacitance: 2.88 fJ for 4 fF at 1.2 V
+    rows = characterise.monte_carlo_rows(records())
+    # an energy row is the cell's own energy alone, whatever charge its input takes
     assert rows == pytest.approx({
-        ("Y", "A", "B", "fall", "output_energy"): 3.0 + 2.88, ("Y", "A", "B", "fall", "delay"): 0.2,
-        ("Y", "A", "B", "fall", "transition"): 0.3, ("Y", "A", "B", "rise", "output_energy"): 4.0 + 4.32,
+        ("Y", "A", "B", "fall", "output_energy"): 3.0, ("Y", "A", "B", "fall", "delay"): 0.2,
+        ("Y", "A", "B", "fall", "transition"): 0.3, ("Y", "A", "B", "rise", "output_energy"): 4.0,
         ("Y", "A", "B", "rise", "delay"): 0.25, ("Y", "A", "B", "rise", "transition"): 0.35,
-        ("B", "", "!A", "rise", "hidden_energy"): 1.5 + 2.88,
+        ("B", "", "!A", "rise", "hidden_energy"): 1.5,
         ("A", "", "", "rise", "switching_capacitance"): 0.004, ("A", "", "", "fall", "switching_capacitance"): 0.006,
     })
 
@@ -91,9 +91,9 @@ def test_three_state_rows():
         (6, 6, "TE_B", side, "disable"): record(0.2, 0.008, "rise"),
         (6, 6, "TE_B", side, "disable_timing"): {"edge": "rise", "output": "Z", "level": 1, "delay": 0.05},
     }
-    rows = characterise.monte_carlo_rows(found, 1.0)
-    assert rows[("TE_B", "", "A", "fall", "enable_energy")] == pytest.approx(8.0 + 3.0)
-    assert rows[("TE_B", "", "A", "rise", "disable_energy")] == pytest.approx(0.2 + 4.0)
+    rows = characterise.monte_carlo_rows(found)
+    assert rows[("TE_B", "", "A", "fall", "enable_energy")] == pytest.approx(8.0)
+    assert rows[("TE_B", "", "A", "rise", "disable_energy")] == pytest.approx(0.2)
     assert rows[("Z", "TE_B", "A", "rise", "enable_delay")] == 0.5
     assert rows[("Z", "TE_B", "A", "rise", "enable_transition")] == 0.4
     # Liberty's disable fall tables are 1 to Z
@@ -106,17 +106,20 @@ def test_capacitance_is_the_mean_over_the_events_of_an_edge():
     found = records()
     found["output"][(6, 6, "A", (("B", 0),), "rise")] = record(2.0, 0.008, "rise", {"Y": {"edge": "rise",
                                                                                         "delay": 1, "transition": 1}})
-    assert characterise.monte_carlo_rows(found, 1.2)[("A", "", "", "rise", "switching_capacitance")] == \
+    assert characterise.monte_carlo_rows(found)[("A", "", "", "rise", "switching_capacitance")] == \
         pytest.approx(0.006)
 
 
-@pytest.mark.parametrize("field", ["energy", "capacitance"])
+@pytest.mark.parametrize("kind, key, field, row", [
+    ("hidden", (6, 0, "B", (("A", 0),), "rise"), "energy", "hidden_energy"),
+    ("output", (6, 6, "A", (("B", 1),), "rise"), "capacitance", "switching_capacitance"),
+])
 @pytest.mark.parametrize("value", [math.nan, math.inf, None])
-def test_a_figure_that_is_not_a_number_fails(field, value):
+def test_a_figure_that_is_not_a_number_fails(kind, key, field, row, value):
     found = records()
-    found["hidden"][(6, 0, "B", (("A", 0),), "rise")][field] = value
-    with pytest.raises(CharacteriseError, match="hidden_energy"):
-        characterise.monte_carlo_rows(found, 1.2)
+    found[kind][key][field] = value
+    with pytest.raises(CharacteriseError, match=row):
+        characterise.monte_carlo_rows(found)
 
 
 # step scatter

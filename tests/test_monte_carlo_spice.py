@@ -17,8 +17,7 @@ def deck_rows(work, name, offsets=None):
         job, layouts = work.monte_carlo_job(name)
     finally:
         work.offsets = {}
-    return characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, runner.run_job(job, build=work.build)),
-                                         work.vdd)
+    return characterise.monte_carlo_rows(work.reduce_monte_carlo(layouts, runner.run_job(job, build=work.build)))
 
 
 def test_one_deck_of_every_event_gives_the_pin_decks_figures(nand):
@@ -32,8 +31,7 @@ def test_one_deck_of_every_event_gives_the_pin_decks_figures(nand):
         when = "&".join(("" if value else "!") + name for name, value in side)
         for output, moved in record["outputs"].items():
             energy = rows[(output, pin, when, moved["edge"], "output_energy")]
-            # the row adds the energy of the input's own charge, as the pin deck's record gives it
-            assert energy == pytest.approx(characterise.energy_row(record, nand.vdd), abs=0.02)
+            assert energy == pytest.approx(record["energy"], abs=0.02)
             assert rows[(output, pin, when, moved["edge"], "delay")] == pytest.approx(moved["delay"], abs=0.0005)
             compared += 1
     assert compared == 4
