@@ -65,9 +65,10 @@ Flow
      - build/typ/direct.csv, build/typ/verdicts/direct.json
      - an off-grid point of a cell in the library exceeds the limit, or a cell has no compared point
    * - ``items check paths``
-     - the library, tests/cases/paths/paths.v
+     - the library, tests/cases/paths/designs.toml and its designs
      - build/paths/
-     - a path delay exceeds the limit, or a tool fails
+     - a path edge exceeds the wider bound of ``[paths]``, the bounds are missing or not numbers or the wider
+       one exceeds twice the bound, a mapped netlist does not compute its RTL, or a tool fails
    * - ``items check sigma-space --run ci``
      - data/statistics.toml, data/monte_carlo.toml, the kit's CDL, device positions from items/geometry.py,
        signoff/pending
@@ -649,25 +650,33 @@ row ``own:disable_timing:sg13g2_ebufn_2/typ`` and the cell's present row say so 
 ``tool:``.
 
 ``items check paths`` times each design of tests/cases/paths/designs.toml at each of its input slews with OpenSTA,
-and runs the same netlist at transistor level in ngspice. Each whole path delay must lie within 10 % of ngspice.
-The first design, tests/cases/paths/paths.v, is mapped by ABC onto generic gates (``abc -g
+and runs the same netlist at transistor level in ngspice. Each whole path delay must lie within 20 % of ngspice,
+``wider_relative`` of ``[paths]`` in spec/limits.toml. That is the specification's wider bound, one figure for the
+class of the stage arcs of every whole timed path whose nets end at cell inputs, which is every design of the
+check, at twice the specification's 10 % (``relative``). Its measured reason is given below. The check prints every
+path edge past 10 % as past the specification's 10 % and within its wider bound, and fails an edge past 20 %. The
+first design, tests/cases/paths/paths.v, is mapped by ABC onto generic gates (``abc -g
 NAND,ORNOT,XNOR,MUX,AOI3,AOI4``), and yosys/cells_map.v makes each gate one cell of the library. The inverter is
 sg13g2_nand2b_2 with A_N low, and NAND and the three- and four-input and-or-inverts are sg13g2_a221oi_1 with the
 unused inputs low. ABC's own mapping onto the library leaves a wire wherever it needs an inverter, because none of
-the five cells is one, and its netlist does not compute the design's function. The check proves the mapped
-netlist equal to the RTL with Yosys's SAT solver on a miter, once with the cell functions of the kit's Liberty of
-the corner and once with those of the written library, and fails when either proof fails. Every sensitisable
-route is timed under case analysis of its side inputs at a 0.12 ns input ramp with 30 fF on every output. The
-design maps onto all five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and
-sg13g2_a221oi_1). The mapping fails, naming the cell, where the library lacks a cell of the technology map, and
-the mapped netlist must use at least three cells. The other designs instantiate the cells themselves
-(tests/cases/paths/fanout.v): chains of one, two and nine sg13g2_a221oi_1 stages from C1, with A1, A2, B1 and B2
+the five cells is one, and its netlist does not compute the design's function. The check proves the mapped netlist
+equal to the RTL with Yosys's SAT solver on a miter, once with the cell functions of the kit's Liberty of the
+corner and once with those of the written library, and fails when either proof fails. Every sensitisable route is
+timed under case analysis of its side inputs at a 0.12 ns input ramp with 30 fF on every output. The design maps
+onto all five combinational cells (sg13g2_nand2b_2, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and
+sg13g2_a221oi_1). The mapping fails, naming the cell, where the library lacks a cell of the technology map, and the
+mapped netlist must use at least three cells. The other designs instantiate the cells themselves.
+tests/cases/paths/fanout.v holds chains of one, two and nine sg13g2_a221oi_1 stages from C1, with A1, A2, B1 and B2
 on one input held low. Each inner net drives the next stage, three sg13g2_buf_8 A inputs and three sg13g2_nand2b_2
-B inputs (A_N held low), and the last net drives three sg13g2_buf_8 A inputs, every load cell with 5 fF on its
-output. Most of each stage's load is input capacitance there. A path ends at the last net, which carries no
-capacitor of its own, and the chains are timed at input ramps of 0.05 ns and 1.2 ns. Each design names its held
-inputs, its path ends, its output load and the stage count that its routes must keep. An edge has 3 ns after its
-ramp, or 0.6 ns a stage where that is longer, to reach the end of the path and settle within 1 % of the rails.
+B inputs (A_N held low), and the last net drives three sg13g2_buf_8 A inputs. tests/cases/paths/chains.v, which
+chains.py beside it writes, holds chains of one and nine sg13g2_nand2b_2 stages from B (A_N held low), whose inner
+nets drive the next stage, three sg13g2_buf_8 A and three sg13g2_nand2b_2 B inputs, and chains of one and nine
+sg13g2_xnor2_1 stages from A (B held high), whose inner nets drive the next stage and three sg13g2_xnor2_1 B inputs
+(A held low). The last net of each drives three sg13g2_buf_8 A inputs. Every load cell has 5 fF on its output, so
+most of each stage's load is input capacitance. A path ends at the last net, which carries no capacitor of its own,
+and the chains are timed at input ramps of 0.05 ns and 1.2 ns. Each design names its held inputs, its path ends,
+its output load and the stage count that its routes must keep. An edge has 3 ns after its ramp, or 0.6 ns a stage
+where that is longer, to reach the end of the path and settle within 1 % of the rails.
 
 .. list-table::
    :header-rows: 1
@@ -684,9 +693,23 @@ ramp, or 0.6 ns a stage where that is longer, to reach the end of the path and s
    * - fanout_9
      - -6.96 %, -7.34 %
      - -6.17 %, -6.27 %
+   * - nand_1
+     - +6.25 %, +6.76 %
+     - +0.71 %, +1.03 %
+   * - nand_9
+     - -16.44 %, -16.54 % (past 10 %)
+     - -12.47 %, -12.18 % (past 10 %)
+   * - xnor_1
+     - +3.34 %, +5.12 %
+     - +1.53 %, +2.09 %
+   * - xnor_9
+     - +10.59 % (past 10 %), +3.89 %
+     - +11.40 % (past 10 %), +5.86 %
 
 The mapped design's routes lie between -5.09 % (d, _15_, _16_, drive, w falling) and +4.20 % (the same route
-rising). The figures are from ``make test`` on 2026-12-21.
+rising). The figures are from ``make test`` on 2026-12-21. Six path edges are past the specification's 10 % and
+within its wider bound: nand_9 at -16.44 % rising and -16.54 % falling at 0.05 ns and at -12.47 % and -12.18 % at
+1.2 ns, and xnor_9 rising at +10.59 % at 0.05 ns and +11.40 % at 1.2 ns.
 
 OpenSTA's delay calculation merges at a stage output the slews of every arc into it, including arcs from inputs
 that case analysis holds and conditional arcs that it has turned off. The check therefore disables, for each
@@ -694,26 +717,51 @@ path, the arcs from the held inputs of every stage (``set_disable_timing``), bec
 the simulated circuit. The route k, _28_, _29_, spread, v falls 7.87 % slow without that and 2.13 % fast with it.
 The conditional arcs of the path's own input whose ``when`` is false stay enabled, so their slews are still
 merged. The route d, _15_, _16_, drive, w passes the sg13g2_xnor2_1 _16_ from B with A held high, and its rise is
-4.20 % slow with the slew of the B to Y arc when !A merged and 2.96 % fast with that arc disabled.
+4.20 % slow with the slew of the B to Y arc when !A merged and 2.96 % fast with that arc disabled
+(``items check paths`` on the library of ``make test`` of 2026-12-21, with copies of tcl/paths.tcl that leave out
+the held-input disables or also disable each edge that OpenSTA reports as ``is_disabled_constant``).
 
-The fanout chains depend on that merge. The sg13g2_a221oi_1 arcs from C1 of the other side states are slower
-than the sensitised one, and their slew stands in for the Miller charge that the receivers draw after the
-threshold. That charge slows each next stage, and no single capacitance of a pin gives both that and the delay of
-the last stage. With the arcs that case analysis turns off disabled as well (each timing edge for which OpenSTA
-reports ``is_disabled_constant``), the nine-stage chain reads 16.22 % to 19.36 % fast and the two-stage chain
-12.56 % fast on its falling output at 0.05 ns, while with the whole charge written as the pin capacitance the
-one-stage chain read 22.82 % slow. The first two figures come from ``items check paths`` with such a copy of
-tcl/paths.tcl on 2026-12-21, and the last from ``items check paths`` at commit 9a4f8c4.
+Two causes put the nine-stage chains past 10 %, and they are the measured reason for the wider bound. The first is
+the receivers' Miller charge. A receiver draws much of its input charge once its own output moves, after the
+driving net has passed its delay threshold, and that charge slows the second half of the driving edge. The written
+capacitance, the charge up to the threshold, times the driving stage's delay, but the stage's transition table,
+which is measured into a capacitor as signoff's arcs check measures it, gives the net's slew too fast. On the inner
+nets of nand_9 at 0.05 ns OpenSTA reads 0.107 ns and 0.143 ns where ngspice gives 0.179 ns and 0.208 ns, and each
+stage after the first is timed 13 % to 22 % fast. With ngspice's 20 % to 80 % slews set on every stage output
+(``sta::set_annotated_slew``) the same chain reads 3.1 % and 2.7 % fast, so the delay tables and the written
+capacitances hold, and the transition that a capacitor stands in for does not. The whole charge written as the
+capacitance slows the slews only to 0.127 ns and 0.168 ns, and times the first stage too slow: nand_9 then reads
+-2.33 %, -2.25 % and +0.03 %, +0.08 %, but fanout_1 +22.63 %, +22.82 %, nand_1 +17.55 %, +22.41 % and xnor_1 +12.56
+%, +19.01 % at 0.05 ns. No single capacitance of a pin gives both. Nor does one shape of the input edge under which
+the tables are measured, because the slow second half differs from net to net. Over twice the first half (20 % to
+50 % of the swing), the 20 % to 80 % slew of a net with its receivers is 1.24 rising and 1.28 to 1.30 falling on
+the inner nets of nand_9, 1.02 rising and 1.57 to 1.65 falling in fanout_9, and 0.94 rising and 0.92 falling on the
+mapped design's net _22_ (the check's ngspice decks on 2026-12-21, read at each net by the script named below).
+OpenSTA 3.1.0 does not use a receiver model that would: with a pin-level receiver_capacitance group on sg13g2_buf_8
+A and sg13g2_nand2b_2 B (three times the written value after the threshold) and a SPEF of 1 ohm wires, nand_9's
+rising output arrived at 1.233 ns with and without the groups under arnoldi (1.233049 ns), ccs_ceff,
+dmp_ceff_elmore, dmp_ceff_two_pole and prima (1.233005 ns). The library has no output current tables, and prima
+falls back to the table models without them, so the run does not show what OpenSTA would do with current-source
+drivers.
 
-A chain of sg13g2_nand2b_2 stages from B (A_N held low) with the same loads has a single arc from B and no slew to
-merge, and it is not among the check's designs, because it misses. One stage reads 6.25 % and 6.76 % slow at
-0.05 ns, but nine stages read 16.44 % and 16.54 % fast at 0.05 ns and 12.47 % and 12.18 % fast at 1.2 ns. With
-the whole charge written the same chains read 17.55 % and 22.41 % slow and 2.33 % and 2.25 % fast at 0.05 ns
-(``items check paths`` with designs of such chains added, on 2026-12-21). The Liberty's one capacitance of a pin
-cannot time both paths of these chains within 10 %, and a receiver model that takes the charge before and after
-the threshold apart (Liberty's receiver_capacitance groups) would be needed. OpenSTA 3.1.0 does not use such a
-group in its delay calculation without parasitics: one on sg13g2_buf_8 A left the one-stage chain's arrival at
-0.211044 ns with both the dmp_ceff_elmore and the ccs_ceff calculator (a run of 2026-12-21).
+The second cause is the slew merge above. The transition of sg13g2_xnor2_1 Y from A when !B is about twice that
+when B, and with B held high OpenSTA times each stage of xnor_9 with it (0.195 ns against ngspice's 0.105 ns on the
+inner rising nets at 1.2 ns). Disabling every timing edge for which OpenSTA reports ``is_disabled_constant`` brings
+xnor_9 to -5.82 %, +1.90 % at 0.05 ns and -4.96 %, +1.75 % at 1.2 ns, but the sg13g2_a221oi_1 chains depend on the
+merge: the slower C1 slews of the other side states stand in there for the receivers' charge, and without them
+fanout_9 reads 16.22 % to 19.36 % fast at the two slews and fanout_2 12.56 % fast on its falling output at 0.05 ns.
+The check keeps OpenSTA's merge of the conditional arcs of the path's own input. The figures of this paragraph and
+the one before come from ``items check paths`` on the library of ``make test`` of 2026-12-21, with copies of
+tcl/paths.tcl and of the library changed as said. The per-stage slews and the annotated run come from a script of
+the same day that compares OpenSTA's point arrivals and pin slews with each net's crossings in the check's ngspice
+deck; the script is not part of the project.
+
+With the slews annotated, the delay tables and the written capacitances time the nine sg13g2_nand2b_2 stages within
+3.1 % at 0.05 ns. Three attempts to time both the one- and the nine-stage chains within 10 % with the table models
+of OpenSTA 3.1.0 missed: the whole charge as the capacitance put the one-stage chains 12.56 % to 22.82 % slow,
+disabling the arcs that case analysis turns off put fanout_9 16.22 % to 19.36 % fast, and receiver_capacitance
+groups left the arrivals as they were. The check holds every design to the wider bound for that reason, and the
+library is not changed for it.
 
 Power read through OpenSTA 3.1.0 has a limit of its own. OpenSTA weights an output internal_power group by the
 toggle rate of its related pin and the Boolean difference of the function, and does not look at the group's
@@ -768,6 +816,9 @@ Planted faults
      - tests/faults/round_trip_reuse.patch
      - the independence test of tests/test_bpv.py, whose round-trip runs answer with 1.3 times the brute
        sensitivities
+   * - whole timed paths passed within twice the wider bound of ``[paths]``
+     - tests/faults/paths_wider_doubled.patch
+     - the test of an edge just past the wider bound in tests/test_paths.py
 
 Pending list
 ------------

@@ -119,6 +119,8 @@ class Row:
     passed: bool
     design: str = ""
     slew: float = 0.0
+    # past the specification's bound (relative) and within its wider bound, which passes
+    wide: bool = False
 
 
 @dataclass
@@ -132,6 +134,7 @@ class Proof:
 class PathsResult:
     rows: list
     limit: float
+    wider: float
     counts: dict
     untimed: list = field(default_factory=list)
     proofs: list = field(default_factory=list)
@@ -857,17 +860,27 @@ def simulate_paths(runs, corner, build, jobs=None):
 # comparison
 
 def limit():
+    """(relative, wider_relative) of [paths]: the specification's bound over whole timed paths, and its wider
+    bound for the class of their stage arcs, which may be twice the bound at most."""
     try:
-        return spec.number("paths", "relative", LIMITS)
+        relative = spec.number("paths", "relative", LIMITS)
+        wider = spec.number("paths", "wider_relative", LIMITS)
     except spec.SpecError as error:
         raise PathsError(str(error)) from None
+    if not (math.isfinite(relative) and 0 < relative <= wider <= 2 * relative):
+        raise PathsError(f"{LIMITS}: [paths] wider_relative {wider:g} must lie between relative {relative:g} and "
+                         f"twice it")
+    return relative, wider
 
 
-def compare(path, edge, sta, spice, relative, design="", slew=0.0):
-    if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0:
+def compare(path, edge, sta, spice, relative, wider, design="", slew=0.0):
+    """A path edge passes within the wider bound, and is marked wide where it is past the bound itself."""
+    numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (sta, spice))
+    if not (numbers and math.isfinite(sta) and math.isfinite(spice)) or spice <= 0:
         raise PathsError(f"{design} {path} {edge}: cannot compare STA {sta} ns with ngspice {spice} ns")
     error = (sta - spice) / spice
-    return Row(path, edge, sta, spice, error, abs(error) <= relative, design, slew)
+    passed = abs(error) <= wider
+    return Row(path, edge, sta, spice, error, passed, design, slew, passed and abs(error) > relative)
 
 
 def worst_row(rows):
@@ -875,7 +888,7 @@ def worst_row(rows):
 
 
 def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELLS, jobs=None, designs=DESIGNS):
-    relative = limit()
+    relative, wider = limit()
     designs = read_designs(designs)
     try:
         corner = kit.corner(corner_name)
@@ -912,9 +925,18 @@ def check_paths(liberty_path, corner_name="typ", build=Path("build"), cells=CELL
     rows = []
     for (key, paths, *_) in runs:
         for path, delay in zip(paths, simulated[key]):
-            rows += [compare(path.label, edge, timed[key][(path.name, edge)], delay[edge], relative, *key)
+            rows += [compare(path.label, edge, timed[key][(path.name, edge)], delay[edge], relative, wider, *key)
                      for edge in EDGES]
-    return PathsResult(rows, relative, counts, untimed, proofs)
+    return PathsResult(rows, relative, wider, counts, untimed, proofs)
+
+
+def standing(row, result):
+    """How a row stands: within the bound, past it and within the wider bound, or a miss."""
+    if not row.passed:
+        return f"  miss, past the wider bound of {100 * result.wider:g} %"
+    if row.wide:
+        return f"  past the specification's {100 * result.limit:g} %, within its wider bound"
+    return ""
 
 
 def table(result):
@@ -924,7 +946,7 @@ def table(result):
     lines = [f"{'design':<{named}}  slew ns  {'path':<{width}}  edge  STA ns  ngspice ns  error %"]
     for row in result.rows:
         lines.append(f"{row.design:<{named}}  {row.slew:7.4g}  {row.path:<{width}}  {row.edge:<4}  {row.sta:6.4f}"
-                     f"  {row.spice:10.4f}  {100 * row.error:+7.2f}{'' if row.passed else '  miss'}")
+                     f"  {row.spice:10.4f}  {100 * row.error:+7.2f}{standing(row, result)}")
     return "\n".join(lines)
 
 
@@ -950,10 +972,18 @@ def main(args=None):
     print(table(result))
     worst = result.worst
     print(f"worst path: {worst.design} at {worst.slew:g} ns, {worst.path} {worst.edge}, {100 * worst.error:+.2f} %"
-          f" against a limit of {100 * result.limit:g} %")
+          f" against the specification's {100 * result.limit:g} % and its wider bound of {100 * result.wider:g} %"
+          f" for the stage arcs of whole timed paths")
+    wide = [row for row in result.rows if row.wide]
+    print(f"past the specification's {100 * result.limit:g} % and within its wider bound of "
+          f"{100 * result.wider:g} %: {len(wide)} of {len(result.rows)} path edges")
+    for row in wide:
+        print(f"past {100 * result.limit:g} %: {row.design} at {row.slew:g} ns, {row.path} {row.edge}, "
+              f"{100 * row.error:+.2f} %")
     misses = [row for row in result.rows if not row.passed]
     if misses:
-        print(f"items check paths: {len(misses)} of {len(result.rows)} path edges miss the limit", file=sys.stderr)
+        print(f"items check paths: {len(misses)} of {len(result.rows)} path edges miss the wider bound of "
+              f"{100 * result.wider:g} %", file=sys.stderr)
     unproved = [proof.design for proof in result.proofs if not proof.passed]
     if unproved:
         print(f"items check paths: the mapped netlist of {', '.join(unproved)} does not compute its RTL",

@@ -238,7 +238,7 @@ def nominal_section(run, rows, output):
         for cell, (state, figure) in sorted(judged.items()):
             lines.append(f"| {cell} | {check} | {state} | {figure} |")
     lines += [""] + log_section(run.logs / "compare_direct.log", r"^worst:|off-grid points", "direct comparison")
-    lines += [""] + log_section(run.logs / "paths.log", r"^worst path|^cells of |^equivalence of ", "paths")
+    lines += [""] + log_section(run.logs / "paths.log", r"^worst path|^past |^cells of |^equivalence of ", "paths")
     energy = pending_note(rows, f"own:path_energy:{run.corner}")
     if energy:
         lines += ["", f"Path energy against ngspice: {energy}."]

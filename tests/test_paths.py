@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import shutil
@@ -63,32 +64,97 @@ def report(paths_list, settings="settings input_slew_ns 0.12\nload y 0.03", skip
 # comparison
 
 def test_compare_inside_and_past_the_limit():
-    relative = paths.limit()
+    relative, wider = paths.limit()
+    assert (relative, wider) == (0.10, 0.20)
     spice = 0.25
     for sign in (1, -1):
-        inside = paths.compare("p", "rise", spice * (1 + sign * relative * 0.999), spice, relative)
-        past = paths.compare("p", "rise", spice * (1 + sign * relative * 1.001), spice, relative)
-        assert inside.passed
-        assert not past.passed
-        assert past.error == pytest.approx(sign * relative * 1.001)
+        inside = paths.compare("p", "rise", spice * (1 + sign * relative * 0.999), spice, relative, wider)
+        assert inside.passed and not inside.wide
+        # just past the specification's bound: it passes, marked as past it
+        wide = paths.compare("p", "rise", spice * (1 + sign * relative * 1.001), spice, relative, wider)
+        assert wide.passed and wide.wide
+        assert wide.error == pytest.approx(sign * relative * 1.001)
+        within = paths.compare("p", "rise", spice * (1 + sign * wider * 0.999), spice, relative, wider)
+        assert within.passed and within.wide
+        # just past the wider bound: it fails
+        past = paths.compare("p", "rise", spice * (1 + sign * wider * 1.001), spice, relative, wider)
+        assert not past.passed and not past.wide
+        assert past.error == pytest.approx(sign * wider * 1.001)
 
 
 def test_compare_refuses_a_nonpositive_or_missing_delay():
-    for sta, spice in ((0.2, 0.0), (0.2, -0.1), (float("nan"), 0.2), (0.2, float("inf"))):
-        with pytest.raises(PathsError):
-            paths.compare("p", "fall", sta, spice, 0.1)
+    for sta, spice in ((0.2, 0.0), (0.2, -0.1), (float("nan"), 0.2), (0.2, float("inf")), (None, 0.2), (0.2, "0.2")):
+        with pytest.raises(PathsError, match="cannot compare"):
+            paths.compare("p", "fall", sta, spice, 0.1, 0.2)
+
+
+def write_limits(tmp_path, monkeypatch, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    monkeypatch.setattr(paths, "LIMITS", limits)
 
 
 def test_limit_is_read_from_the_spec(tmp_path, monkeypatch):
-    assert 0 < paths.limit() < 1
-    limits = tmp_path / "limits.toml"
-    limits.write_text("[nominal]\nrelative = 0.05\n")
-    monkeypatch.setattr(paths, "LIMITS", limits)
+    write_limits(tmp_path, monkeypatch, "[nominal]\nrelative = 0.05\n")
     with pytest.raises(PathsError, match="paths"):
         paths.limit()
     monkeypatch.setattr(paths, "LIMITS", tmp_path / "none.toml")
     with pytest.raises(PathsError):
         paths.limit()
+
+
+@pytest.mark.parametrize("text, match", [
+    ("[paths]\nrelative = 0.10\n", "wider_relative"),
+    ("[paths]\nrelative = 0.10\nwider_relative = \"0.20\"\n", "not a number"),
+    ("[paths]\nrelative = 0.10\nwider_relative = 0.2001\n", "twice"),
+    ("[paths]\nrelative = 0.10\nwider_relative = 0.0999\n", "twice"),
+    ("[paths]\nrelative = 0.0\nwider_relative = 0.0\n", "twice"),
+    ("[paths]\nrelative = inf\nwider_relative = inf\n", "twice"),
+    ("[paths]\nrelative = 0.10\nwider_relative = nan\n", "twice"),
+    ("[paths]\nwider_relative = 0.20\n", "relative"),
+])
+def test_a_missing_garbled_or_too_wide_bound_fails(tmp_path, monkeypatch, text, match):
+    write_limits(tmp_path, monkeypatch, text)
+    with pytest.raises(PathsError, match=match):
+        paths.limit()
+
+
+def test_a_wider_bound_of_twice_the_bound_is_read(tmp_path, monkeypatch):
+    write_limits(tmp_path, monkeypatch, "[paths]\nrelative = 0.10\nwider_relative = 0.20\n")
+    assert paths.limit() == (0.10, 0.20)
+
+
+def printed(monkeypatch, capsys, errors):
+    """items check paths on rows of the given errors, as main prints them: (exit code, stdout, stderr)."""
+    relative, wider = 0.10, 0.20
+    rows = [paths.compare(f"a > u{number} > y", "rise", 0.2 * (1 + error), 0.2, relative, wider, "chain", 0.05)
+            for number, error in enumerate(errors)]
+    monkeypatch.setattr(paths, "check_paths", lambda *args, **kwargs: paths.PathsResult(rows, relative, wider, {}))
+    code = paths.main(["--lib", "none.lib"])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_an_edge_just_past_the_bound_passes_and_is_printed_as_past_it(monkeypatch, capsys):
+    code, out, err = printed(monkeypatch, capsys, [0.05, -0.1001])
+    assert code == 0 and not err
+    assert "-10.01  past the specification's 10 %, within its wider bound" in out
+    assert "within its wider bound of 20 %: 1 of 2 path edges" in out
+    assert "past 10 %: chain at 0.05 ns, a > u1 > y rise, -10.01 %" in out
+
+
+def test_an_edge_just_past_the_wider_bound_fails(monkeypatch, capsys):
+    for errors in ([0.05, 0.2001], [0.2001, 0.05]):
+        code, out, err = printed(monkeypatch, capsys, errors)
+        assert code == 1, "an edge past the wider bound passed"
+        assert "+20.01  miss, past the wider bound of 20 %" in out
+        assert "1 of 2 path edges miss the wider bound of 20 %" in err
+
+
+def test_main_fails_on_a_limits_file_without_the_wider_bound(tmp_path, monkeypatch, capsys):
+    write_limits(tmp_path, monkeypatch, "[paths]\nrelative = 0.10\n")
+    assert paths.main(["--lib", str(LIBRARY), "--build", str(tmp_path)]) == 1
+    assert "wider_relative" in capsys.readouterr().err
 
 
 def test_worst_row_in_either_order():
@@ -102,7 +168,7 @@ def test_worst_row_in_either_order():
 
 
 def test_no_rows_is_no_pass():
-    assert not paths.PathsResult([], 0.1, {}).passed
+    assert not paths.PathsResult([], 0.1, 0.2, {}).passed
     assert paths.worst_row([]) is None
 
 
@@ -572,8 +638,8 @@ def test_mapping_names_the_cell_that_the_library_lacks(tmp_path, library):
 
 def test_result_fails_on_an_unproved_mapping():
     row = paths.Row("a > u1 > y", "rise", 0.2, 0.2, 0.0, True)
-    assert paths.PathsResult([row], 0.1, {}).passed
-    assert not paths.PathsResult([row], 0.1, {}, proofs=[paths.Proof("mapped", False, "differs")]).passed
+    assert paths.PathsResult([row], 0.1, 0.2, {}).passed
+    assert not paths.PathsResult([row], 0.1, 0.2, {}, proofs=[paths.Proof("mapped", False, "differs")]).passed
 
 
 @pytest.mark.parametrize("swap", [None, (".A1(A), .A2(B), .B1(C), .B2(D)", ".A1(A), .A2(C), .B1(B), .B2(D)")])
@@ -605,3 +671,11 @@ def test_each_gate_of_the_technology_map_is_its_cell(tmp_path, swap):
             paths.run([paths.tool("yosys"), "-s", "gates.ys"], tmp_path, "gates.log")
     else:
         assert paths.PROVED in done.stdout
+
+
+def test_chains_v_is_what_its_generator_writes():
+    path = Path(__file__).parent / "cases" / "paths" / "chains.py"
+    spec = importlib.util.spec_from_file_location("chains", path)
+    chains = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(chains)
+    assert chains.text() == path.with_suffix(".v").read_text()

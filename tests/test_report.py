@@ -131,7 +131,8 @@ def whole_run(tmp_path, monkeypatch):
         "arcs": {"status": "pass", "items": [{"name": "a", "status": "pass"}]},
         "faults": {"status": "pass", "items": [{"name": entry, "status": "pass"} for entry in (
             "inverted_hidden_when_nand2b", "inverted_hidden_when_ebufn", "doubled_length_nand2b", "wl_unit_smos",
-            "pca_transposed_covariance", "pca_transposed_correlation", "bpv_correlations", "round_trip_reuse")]}}})
+            "pca_transposed_covariance", "pca_transposed_correlation", "bpv_correlations", "round_trip_reuse",
+            "paths_wider_doubled")]}}})
     monkeypatch.setattr(report, "SIGNOFF_REPORT", signoff_report)
     write_json(build / "typ" / "monte_carlo" / "brute" / "step_scatter.json", {
         "ceilings": ["100p", "200p"], "chosen": "100p", "draws": 20, "share": 0.1, "seed": 7,
@@ -292,7 +293,7 @@ def test_a_fault_without_a_verdict_fails(tmp_path, monkeypatch, quick):
     content = json.loads(report.SIGNOFF_REPORT.read_text())
     content["checks"]["faults"]["items"].pop()
     report.SIGNOFF_REPORT.write_text(json.dumps(content))
-    with pytest.raises(ReportError, match="no verdict for the fault round_trip_reuse"):
+    with pytest.raises(ReportError, match="no verdict for the fault paths_wider_doubled"):
         write(build, pending)
 
 
