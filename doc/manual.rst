@@ -433,15 +433,15 @@ trapezoid and 3.860 fJ at a 1 ps ceiling, and the change moved no energy of sg13
 more than 0.065 fJ. The released capacitance of sg13g2_ebufn_2 went from 5.215 fF to 5.216 fF (5.2157 fF at a
 1 ps ceiling).
 
-The pin capacitance is the load that the delay of the driving stage sees. A receiving cell draws part of its
-input charge through the Miller coupling of its input devices once its own output moves, and much of that charge
-arrives after the driving edge has passed its delay threshold. The charge up to the threshold therefore sets the
-driver's delay. At a slower edge the receiver switches earlier in the edge, so more of its Miller charge arrives
-before the threshold (sg13g2_buf_8 A rising: 6.93 fF at 0.0186 ns, 7.53 fF at 0.3294 ns and 8.05 fF at
-2.5074 ns), and the slowest slew of the index sets the written value. What the charge after the threshold does to
-the next stage is described with the path check. The written values and the switching capacitance of the pins that the
-path check loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21, and the slews other
-than the slowest from the same measurement in a deck of its own with 5 fF on X, on the same day).
+The pin capacitance is the load that the delay of the driving stage sees. A receiving cell draws part of its input
+charge through the Miller coupling of its input devices once its own output moves, and much of that charge arrives
+after the driving edge has passed its delay threshold. The charge up to the threshold therefore sets the driver's
+delay. At a slower edge the receiver switches earlier in the edge, so more of its Miller charge arrives before the
+threshold (sg13g2_buf_8 A rising: 6.93 fF at 0.0186 ns, 7.53 fF at 0.3294 ns and 8.05 fF at 2.5074 ns), and the
+slowest slew of the index sets the written value. What the charge after the threshold does to the next stage is
+described with the path check. The written values and the switching capacitance of the pins that the path check
+loads most are below (``items sample`` and ``items lib`` at typ on 2026-12-21, and the slews other than the slowest
+from the same measurement in a deck of its own with 5 fF on X, on the same day).
 
 .. list-table::
    :header-rows: 1
@@ -615,11 +615,11 @@ edge, and the library has no such group, so the converted output classes are com
 point.
 
 On the six-cell library of ``make test`` on 2026-12-21 the converted classes of sg13g2_ebufn_2 are output rise
-23.31 %, output fall 16.94 %, three-state enable 21.56 % and three-state disable 62.39 %, against 49.51 %,
-47.95 % and 45.61 % for the first three before the conversion (``make test`` on 2026-12-20 at the earlier
-settings of Measurements). The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative error is large
-where both are near zero, and the disable class still misses. The cell stays out of the library in any case,
-because signoff's arcs check loads Z at another convention (the direct check below, and
+23.31 %, output fall 16.94 %, three-state enable 21.56 % and three-state disable 62.39 %, against 49.51 %, 47.95 %
+and 45.61 % for the first three before the conversion (``make test`` on 2026-12-20 at the earlier settings of
+Measurements). The disable energies of the kit cross zero and the library's agree within 0.3 fJ, so the relative
+error is large where both are near zero, and the disable class still misses. The cell stays out of the library in
+any case, because signoff's arcs check loads Z at another convention (the direct check below, and
 doc/design_review.rst, G1).
 
 A hidden event for which the kit has no input-pin group is counted and printed as not compared. This holds for
