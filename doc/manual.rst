@@ -67,8 +67,8 @@ Flow
    * - ``items check paths``
      - the library, tests/cases/paths/designs.toml and its designs
      - build/paths/
-     - a path edge exceeds the wider bound of ``[paths]``, the bounds are missing or not numbers or the wider
-       one exceeds twice the bound, a mapped netlist does not compute its RTL, or a tool fails
+     - a path edge exceeds the wider bound of ``[paths]``, a bound is missing or not a number, the wider one
+       lies below the bound or above twice it, a mapped netlist does not compute its RTL, or a tool fails
    * - ``items check sigma-space --run ci``
      - data/statistics.toml, data/monte_carlo.toml, the kit's CDL, device positions from items/geometry.py,
        signoff/pending
