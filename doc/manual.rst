@@ -721,28 +721,27 @@ merged. The route d, _15_, _16_, drive, w passes the sg13g2_xnor2_1 _16_ from B 
 (``items check paths`` on the library of ``make test`` of 2026-12-21, with copies of tcl/paths.tcl that leave out
 the held-input disables or also disable each edge that OpenSTA reports as ``is_disabled_constant``).
 
-Two causes put the nine-stage chains past 10 %, and they are the measured reason for the wider bound. The first is
-the receivers' Miller charge. A receiver draws much of its input charge once its own output moves, after the
-driving net has passed its delay threshold, and that charge slows the second half of the driving edge. The written
-capacitance, the charge up to the threshold, times the driving stage's delay, but the stage's transition table,
-which is measured into a capacitor as signoff's arcs check measures it, gives the net's slew too fast. On the inner
-nets of nand_9 at 0.05 ns OpenSTA reads 0.107 ns and 0.143 ns where ngspice gives 0.179 ns and 0.208 ns, and each
-stage after the first is timed 13 % to 22 % fast. With ngspice's 20 % to 80 % slews set on every stage output
-(``sta::set_annotated_slew``) the same chain reads 3.1 % and 2.7 % fast, so the delay tables and the written
-capacitances hold, and the transition that a capacitor stands in for does not. The whole charge written as the
-capacitance slows the slews only to 0.127 ns and 0.168 ns, and times the first stage too slow: nand_9 then reads
--2.33 %, -2.25 % and +0.03 %, +0.08 %, but fanout_1 +22.63 %, +22.82 %, nand_1 +17.55 %, +22.41 % and xnor_1 +12.56
-%, +19.01 % at 0.05 ns. No single capacitance of a pin gives both. Nor does one shape of the input edge under which
-the tables are measured, because the slow second half differs from net to net. Over twice the first half (20 % to
-50 % of the swing), the 20 % to 80 % slew of a net with its receivers is 1.24 rising and 1.28 to 1.30 falling on
-the inner nets of nand_9, 1.02 rising and 1.57 to 1.65 falling in fanout_9, and 0.94 rising and 0.92 falling on the
-mapped design's net _22_ (the check's ngspice decks on 2026-12-21, read at each net by the script named below).
-OpenSTA 3.1.0 does not use a receiver model that would: with a pin-level receiver_capacitance group on sg13g2_buf_8
-A and sg13g2_nand2b_2 B (three times the written value after the threshold) and a SPEF of 1 ohm wires, nand_9's
-rising output arrived at 1.233 ns with and without the groups under arnoldi (1.233049 ns), ccs_ceff,
-dmp_ceff_elmore, dmp_ceff_two_pole and prima (1.233005 ns). The library has no output current tables, and prima
-falls back to the table models without them, so the run does not show what OpenSTA would do with current-source
-drivers.
+Two causes put the nine-stage chains past 10 %. The first is the receivers' Miller charge. A receiver draws much of
+its input charge once its own output moves, after the driving net has passed its delay threshold, and that charge
+slows the second half of the driving edge. The written capacitance, the charge up to the threshold, times the
+driving stage's delay, but the stage's transition table, which is measured into a capacitor as signoff's arcs check
+measures it, gives the net's slew too fast. On the inner nets of nand_9 at 0.05 ns OpenSTA reads 0.107 ns and
+0.143 ns where ngspice gives 0.179 ns and 0.208 ns, and each stage after the first is timed 13 % to 22 % fast. With
+ngspice's 20 % to 80 % slews set on every stage output (``sta::set_annotated_slew``) the same chain reads 3.1 % and
+2.7 % fast, so the delay tables and the written capacitances hold, and the transition that a capacitor stands in
+for does not. The whole charge written as the capacitance slows the slews only to 0.127 ns and 0.168 ns, and times
+the first stage too slow: nand_9 then reads -2.33 %, -2.25 % and +0.03 %, +0.08 %, but fanout_1 +22.63 %, +22.82 %,
+nand_1 +17.55 %, +22.41 % and xnor_1 +12.56 %, +19.01 % at 0.05 ns. No single capacitance of a pin gives both. Nor
+does one shape of the input edge under which the tables are measured, because the slow second half differs from net
+to net. Over twice the first half (20 % to 50 % of the swing), the 20 % to 80 % slew of a net with its receivers is
+1.24 rising and 1.28 to 1.30 falling on the inner nets of nand_9, 1.02 rising and 1.57 to 1.65 falling in fanout_9,
+and 0.94 rising and 0.92 falling on the mapped design's net _22_ (the check's ngspice decks on 2026-12-21, read at
+each net by the script named below). OpenSTA 3.1.0 does not use a receiver model that would: with a pin-level
+receiver_capacitance group on sg13g2_buf_8 A and sg13g2_nand2b_2 B (three times the written value after the
+threshold) and a SPEF of 1 ohm wires, nand_9's rising output arrived at 1.233 ns with and without the groups under
+arnoldi (1.233049 ns), ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole and prima (1.233005 ns). The library has no
+output current tables, and prima falls back to the table models without them, so the run does not show what OpenSTA
+would do with current-source drivers.
 
 The second cause is the slew merge above. The transition of sg13g2_xnor2_1 Y from A when !B is about twice that
 when B, and with B held high OpenSTA times each stage of xnor_9 with it (0.195 ns against ngspice's 0.105 ns on the
@@ -756,12 +755,10 @@ tcl/paths.tcl and of the library changed as said. The per-stage slews and the an
 the same day that compares OpenSTA's point arrivals and pin slews with each net's crossings in the check's ngspice
 deck; the script is not part of the project.
 
-With the slews annotated, the delay tables and the written capacitances time the nine sg13g2_nand2b_2 stages within
-3.1 % at 0.05 ns. Three attempts to time both the one- and the nine-stage chains within 10 % with the table models
-of OpenSTA 3.1.0 missed: the whole charge as the capacitance put the one-stage chains 12.56 % to 22.82 % slow,
-disabling the arcs that case analysis turns off put fanout_9 16.22 % to 19.36 % fast, and receiver_capacitance
-groups left the arrivals as they were. The check holds every design to the wider bound for that reason, and the
-library is not changed for it.
+The two causes are the measured reason for the wider bound. The annotated run shows that the delay tables and the
+written capacitances hold, and each of the three attempts above (the whole charge as the capacitance, the arcs that
+case analysis turns off disabled, and receiver_capacitance groups) left a chain past 10 %. The library is not
+changed for the bound.
 
 Power read through OpenSTA 3.1.0 has a limit of its own. OpenSTA weights an output internal_power group by the
 toggle rate of its related pin and the Boolean difference of the function, and does not look at the group's
